@@ -1,0 +1,59 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ibias: the one bias reference of citclk. An always-on NMOS diode takes the 10 uA that the bench (or the SoC) drives into IBIAS,
+and separate mirror legs give each user its own current, so that no leg loads another (design review DR-3).
+NBCP sinks 10 uA (the cp's PMOS diode), IFLOOR sinks 3 uA (the v2i's floor current), ISTART sources 10 uA (vstart).
+All devices L = 2 um: long enough that the legs' different V_DS move them under 3%; ratios set by counts of one unit device (NMOS 1/2, PMOS 2/2; mult, so each device is one mismatch draw).} -400 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 1 {name=M0 L=2 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 70 0 0 {name=l1 lab=IBIAS}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l2 lab=IBIAS}
+C {devices/lab_pin.sym} -20 130 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l4 lab=VSS}
+T {M0: the diode, ten 1/2 units: V_GS about 0.7 V at 10 uA (tt), so the legs keep 0.2 V or more above saturation} -200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 L=2 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l5 lab=NBCP}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l6 lab=IBIAS}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 320 100 0 0 {name=l8 lab=VSS}
+T {M1: NBCP leg, ten units = 1:1, 10 uA into the cp's PMOS diode} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 L=2 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l9 lab=IFLOOR}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l10 lab=IBIAS}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l12 lab=VSS}
+T {M2: IFLOOR leg, three units = 0.3:1, 3 uA: the ring's floor (f_floor 20-40 MHz, DR-5)} 660 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=2 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 0 {name=l13 lab=PST}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l14 lab=IBIAS}
+C {devices/lab_pin.sym} 920 130 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l16 lab=VSS}
+T {M3: five units, 5 uA into the PMOS diode M4 (half current, to save supply)} 960 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 1 {name=M4 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 920 -100 0 0 {name=l18 lab=PST}
+C {devices/lab_pin.sym} 880 -70 0 0 {name=l19 lab=PST}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l20 lab=VDD}
+T {M4: PMOS diode, two 2/2 units at 5 uA} 700 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M5 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l22 lab=PST}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l23 lab=ISTART}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l24 lab=VDD}
+T {M5: ISTART leg, four units = 2:1 of M4, 10 uA sourced into vstart; V_SD stays above 0.5 V up to VSTART = 1.1 V at 1.62 V} 1260 -100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 250 0 0 {name=Cw_ibias value=5f m=1}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l25 lab=IBIAS}
+C {devices/lab_pin.sym} 100 280 0 0 {name=l26 lab=VSS}
+T {Cw_ibias: estimated wire load of the gate line that runs along the four NMOS legs} 140 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 -250 0 0 {name=Cw_pst value=1f m=1}
+C {devices/lab_pin.sym} 1000 -280 0 0 {name=l27 lab=PST}
+C {devices/lab_pin.sym} 1000 -220 0 0 {name=l28 lab=VDD}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=IBIAS}
+C {devices/opin.sym} -300 -270 0 0 {name=p2 lab=NBCP}
+C {devices/opin.sym} -300 -240 0 0 {name=p3 lab=ISTART}
+C {devices/opin.sym} -300 -210 0 0 {name=p4 lab=IFLOOR}
+C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -300 -150 0 0 {name=p6 lab=VSS}
