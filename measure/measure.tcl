@@ -227,8 +227,18 @@ proc meas::phase_offset_ps {ref_edges fb_edges n} {
     check_edges phase_offset_ps $ref_edges 2
     check_edges phase_offset_ps $fb_edges $n
     set tref [expr {([lindex $ref_edges end] - [lindex $ref_edges 0]) / ([llength $ref_edges] - 1)}]
+    # a feedback edge within half a period after the record's last reference
+    # edge is paired with that edge; one past it has its reference edge
+    # beyond the record's end, and is left out
+    set fbs {}
+    foreach fb $fb_edges {
+        if {$fb <= [lindex $ref_edges end] + 0.5 * $tref} { lappend fbs $fb }
+    }
+    if {[llength $fbs] < $n} {
+        fail phase_offset_ps "[llength $fbs] feedback edges within the reference record; need $n"
+    }
     set sum 0.0
-    foreach fb [lrange $fb_edges end-[expr {$n - 1}] end] {
+    foreach fb [lrange $fbs end-[expr {$n - 1}] end] {
         set best {}
         foreach r $ref_edges {
             if {$best eq {} || abs($fb - $r) < abs($fb - $best)} { set best $r }

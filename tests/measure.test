@@ -142,9 +142,16 @@ test spo-2 {swapped lists give the opposite sign} -body {
 test spo-3 {too few feedback edges fail} -body {
     meas::phase_offset_ps {0 20e-9 40e-9} {1e-12 20.001e-9} 20
 } -returnCodes error -match glob -result {*need at least 20*}
-test spo-4 {a feedback edge past the reference record fails} -body {
-    meas::phase_offset_ps {0 20e-9 40e-9} {75e-9} 1
+test spo-4 {a feedback edge before the reference record fails} -body {
+    meas::phase_offset_ps {50e-9 70e-9 90e-9} {35e-9} 1
 } -returnCodes error -match glob -result {*half a period*}
+test spo-4b {a feedback edge whose reference edge lies past the record is left out} -body {
+    # the last feedback edge (99.9 ns) leads a reference edge at 100 ns that the record misses
+    format %.3f [meas::phase_offset_ps {0 20e-9 40e-9 60e-9 80e-9} {0.01e-9 20.01e-9 40.01e-9 60.01e-9 80.01e-9 99.9e-9} 3]
+} -result 10.000
+test spo-4c {too few feedback edges inside the reference record fail} -body {
+    meas::phase_offset_ps {0 20e-9} {0.01e-9 35e-9 55e-9} 2
+} -returnCodes error -match glob -result {*within the reference record*}
 
 test spo-5 {offset from currents: DN larger makes the feedback lag} -body {
     format %.3f [meas::spo_ps 200 10e-6 10.5e-6]

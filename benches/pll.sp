@@ -1,0 +1,40 @@
+citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
+* REF (50 MHz) and EN come from ideal sources through kit buffers, so the
+* PLL sees real edges and a real source impedance; IBIAS is 10 uA from a
+* source with 1 Mohm and 1 pF. CLK drives one sky130_fd_sc_hd__clkbuf_4
+* input plus 50 fF. Bench-side cells run from their own supply VDDB, so
+* VDD's current is the PLL's alone. EN is low from the operating point
+* (VCTRL precharged by vstart) and rises at 210 ns, mid REF period.
+* Figures (measure/pll_post.tcl): fout_mhz, lock_ns, ripple_mv, idd_ua,
+* phase_offset_ps.
+.include spice/vco_core.spice
+.include spice/ring.spice
+.include spice/div8.spice
+.include spice/citclk_ctl.spice
+.include spice/citclk.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+vensrc ensrc 0 pwl(0 0 210n 0 210.1n {vdd})
+xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+iib 0 ibias 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+
+xdut vdd 0 ref en ibias clk citclk
+
+xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
+cload clk 0 50f
+
+.control
+set num_threads=1
+save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+* 50 ps print step; the step control still refines every edge
+tran 50p 2.8u
+set wr_singlescale
+set wr_vecnames
+wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+.endc
+.end

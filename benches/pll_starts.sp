@@ -1,0 +1,48 @@
+citclk pll_starts bench: the whole PLL from VCTRL = 0 and from VCTRL = VDD, EN low 5 us, then 2.6 us locking
+* REF (50 MHz) and EN come from ideal sources through kit buffers, so the
+* PLL sees real edges and a real source impedance; IBIAS is 10 uA from a
+* source with 1 Mohm and 1 pF. CLK drives one sky130_fd_sc_hd__clkbuf_4
+* input plus 50 fF. Bench-side cells run from their own supply VDDB, so
+* VDD's current is the PLL's alone. Outside CI (make starts): VCTRL starts
+* at 0 (power-on, or REF lost) in the first run and at VDD in the second;
+* EN is held low for 5 us, the datasheet's least EN-low time, while vstart
+* precharges VCTRL, and rises at 5010 ns, mid REF period.
+* Figures (measure/pll_post.tcl, prefixed from0_ and fromvdd_): fout_mhz,
+* lock_ns (from EN's rise), ripple_mv, idd_ua, phase_offset_ps.
+.include spice/vco_core.spice
+.include spice/ring.spice
+.include spice/div8.spice
+.include spice/citclk_ctl.spice
+.include spice/citclk.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+vensrc ensrc 0 pwl(0 0 5010n 0 5010.1n {vdd})
+xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+iib 0 ibias 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+
+xdut vdd 0 ref en ibias clk citclk
+
+xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
+cload clk 0 50f
+.param vcfrac=0
+.ic v(xdut.vctrl)={vcfrac*vdd}
+
+.control
+set num_threads=1
+save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+* 50 ps print step; the step control still refines every edge
+set wr_singlescale
+set wr_vecnames
+tran 50p 7.6u
+wrdata pll_from0.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+alterparam vcfrac=1
+reset
+tran 50p 7.6u
+wrdata pll_fromvdd.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+.endc
+.end

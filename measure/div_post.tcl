@@ -1,0 +1,100 @@
+# div bench, post script: reads div.txt (written by benches/div.sp in $SIGNOFF_DIR) and prints
+#   fmax_ok              1 when FB is exactly CK/8 over the whole run and its first rise is
+#                        launched by the 8th CK rise after RSTN's release, else 0
+#   div_first_fb_periods CK rises from RSTN's release up to the one that launches FB's first rise
+#   f_test_mhz           CK frequency at the divider's input, from its rising crossings
+#   div_latency_ps       from the launching CK rise to FB's rise (the ripple chain's delay)
+# Every level is VDD/2. The first stage's state node s (xdut.x1.s) makes one transition for
+# every CK rise it takes, and settles within one CK period whenever the stage divides (its
+# toggle loop needs it), so the CK rise that launches a transition of s is the last one before
+# it. FB's first rise is walked back through the ripple chain (the last Q2 rise before it, the
+# last Q1 rise before that, the last rise of s before that; each is shorter than its input's
+# period), and the transitions of s up to there are counted:
+#   div_first_fb_periods = (CK rises up to the one that launched s's first transition) - 1
+#                          + (transitions of s up to the one behind FB's first rise).
+# Exits non-zero, printing nothing it could not measure, when the wave is missing or garbled,
+# when RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than two rises after the release.
+
+if {![namespace exists ::meas]} { source [file join measure measure.tcl] }
+
+proc after_t {list t} {
+    set out {}
+    foreach x $list { if {$x > $t} { lappend out $x } }
+    return $out
+}
+proc last_before {list t} {
+    set best {}
+    foreach x $list { if {$x < $t} { set best $x } }
+    if {$best eq {}} { error "no edge before $t" }
+    return $best
+}
+proc count_in {list t0 t1} {
+    set n 0
+    foreach x $list { if {$x > $t0 && $x <= $t1} { incr n } }
+    return $n
+}
+
+set vdd  $env(SIGNOFF_VDD)
+set half [expr {$vdd / 2.0}]
+set w    [meas::read_wave [file join $env(SIGNOFF_DIR) div.txt]]
+set t    [dict get $w time]
+set tend [lindex $t end]
+foreach {key col} {ck v(ck) rstn v(rstn) s v(xdut.x1.s) q1 v(xdut.q1) q2 v(xdut.q2) fb v(fb)} {
+    set r($key) [meas::crossings $t [dict get $w $col] $half rise]
+}
+set sfall [meas::crossings $t [dict get $w v(xdut.x1.s)] $half fall]
+
+if {[llength $r(rstn)] < 1} { error "RSTN never rises" }
+set trel [lindex $r(rstn) 0]
+set ck   [after_t $r(ck) $trel]
+if {[llength $ck] < 16} { error "fewer than 16 CK rises after the release" }
+set f_mhz [meas::freq_mhz $ck $trel $tend]
+# The clock source must swing rail to rail, or the figure would judge the source.
+set cklo $vdd; set ckhi 0.0
+foreach x [dict get $w time] v [dict get $w v(ck)] {
+    if {$x > $trel} {
+        if {$v < $cklo} { set cklo $v }
+        if {$v > $ckhi} { set ckhi $v }
+    }
+}
+if {$cklo > 0.1 * $vdd || $ckhi < 0.9 * $vdd} {
+    error [format "CK swings only %.3f to %.3f V: the clock source, not the divider, fails" $cklo $ckhi]
+}
+set tck   [expr {1e-6 / $f_mhz}]
+set fb    [after_t $r(fb) $trel]
+
+if {[llength $fb] < 2} {
+    puts "fmax_ok = 0"
+    puts [format "f_test_mhz = %.1f" $f_mhz]
+    puts stderr "FB has [llength $fb] rises after the release"
+    exit 1
+}
+
+# The CK rise that launched FB's first rise, and the chain's latency.
+set stran [lsort -real [concat [after_t $r(s) $trel] [after_t $sfall $trel]]]
+if {[llength $stran] < 8} { error "the first stage's node s makes [llength $stran] transitions after the release" }
+set k1  [count_in $ck $trel [last_before $ck [lindex $stran 0]]]
+set t2  [last_before $r(q2) [lindex $fb 0]]
+set t1  [last_before $r(q1) $t2]
+set ts  [last_before $r(s) $t1]
+set m   [count_in $stran $trel $ts]
+set first [expr {$k1 - 1 + $m}]
+set lat [expr {[lindex $fb 0] - [last_before $ck $ts]}]
+
+# Exactly 8 CK rises between consecutive FB rises, and no FB rise missing at the end.
+set ok [expr {$first == 8}]
+for {set i 1} {$i < [llength $fb]} {incr i} {
+    set n [count_in $ck [lindex $fb [expr {$i - 1}]] [lindex $fb $i]]
+    if {$n != 8} { set ok 0; puts stderr "FB period $i holds $n CK rises" }
+}
+set expected [expr {[count_in $ck $trel [expr {$tend - $lat}]] / 8}]
+if {[llength $fb] != $expected} {
+    set ok 0
+    puts stderr "FB rises [llength $fb], expected $expected from the CK rises"
+}
+if {[llength $fb] < 4} { set ok 0; puts stderr "run too short: [llength $fb] FB rises" }
+
+puts "fmax_ok = $ok"
+puts "div_first_fb_periods = $first"
+puts [format "f_test_mhz = %.1f" $f_mhz]
+puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]

@@ -1,0 +1,151 @@
+// Reset and sequence test of citclk_ctl in Icarus (iverilog -g2012).
+// Runs on the RTL (rtl/citclk_ctl.sv) or on the synthesised netlist with the kit's cell models;
+// see the Makefile (make test). Prints "failures = N" and "unknown_outputs = N" and exits non-zero
+// (through $fatal) when either is not zero.
+//
+// Checks:
+//  - EN, unknown at time zero, driven low at 1 ns: the outputs settle to PDN = 1, PRE = 1,
+//    RSTN = 0 with no REF edge;
+//  - from then on no output is ever X or Z (sampled at every REF edge, every EN change and
+//    every nanosecond);
+//  - EN rising at mid REF period: no output moves at the first REF rise; all three are
+//    released (PDN 0, PRE 0, RSTN 1) within 2 ns after the second REF rise;
+//  - the three outputs always agree (PDN = PRE = !RSTN) 1 ns after any of them changes;
+//  - EN falling returns all three within 2 ns with REF held still, and again with REF running;
+//  - EN high for a single REF rise releases nothing;
+//  - EN rising while REF is stopped releases nothing until two REF rises have come.
+`timescale 1ns / 1ps
+
+module ctl_reset_tb;
+  logic REF = 1'b0;
+  logic EN;                 // unknown until power-up drives it low at 1 ns
+  logic ref_run = 1'b1;
+  wire PDN, PRE, RSTN;
+  int failures = 0;
+  int unknown_outputs = 0;
+  bit check_x = 1'b0;
+
+  citclk_ctl dut (.REF(REF), .EN(EN), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
+
+  // REF: 50 MHz, rising at every multiple of 20 ns while ref_run is set.
+  always begin
+    #10 if (ref_run) REF = 1'b0;
+    #10 if (ref_run) REF = 1'b1;
+  end
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL at %t: %s (PDN=%b PRE=%b RSTN=%b)", $time, what, PDN, PRE, RSTN);
+  endtask
+
+  // Held state: PDN = 1, PRE = 1, RSTN = 0.  Running state: PDN = 0, PRE = 0, RSTN = 1.
+  function automatic bit held();
+    return PDN === 1'b1 && PRE === 1'b1 && RSTN === 1'b0;
+  endfunction
+  function automatic bit running();
+    return PDN === 1'b0 && PRE === 1'b0 && RSTN === 1'b1;
+  endfunction
+
+  // Unknown outputs, once the first reset has been checked.
+  task automatic sample_x();
+    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN))) begin
+      unknown_outputs++;
+      $display("UNKNOWN at %t: PDN=%b PRE=%b RSTN=%b", $time, PDN, PRE, RSTN);
+    end
+  endtask
+  always @(REF or EN) sample_x();
+  always #1 sample_x();
+
+  // The three outputs move together.
+  always @(PDN or PRE or RSTN) begin
+    #1;
+    if (check_x && !(held() || running())) fail("outputs disagree 1 ns after a change");
+  end
+
+  // Wait for the next rising REF edge, then d ns.
+  task automatic after_ref_rise(input realtime d);
+    @(posedge REF);
+    #(d);
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    // Power-up: EN driven low at 1 ns; the outputs must be held without any REF edge.
+    ref_run = 1'b0;
+    #1 EN = 1'b0;
+    #4;
+    if (!held()) fail("outputs not held 4 ns after EN went low, no REF edge");
+    check_x = 1'b1;
+    ref_run = 1'b1;
+
+    // EN rises at 210 ns, mid REF period (REF rises at 220 and 240 ns).
+    #(210 - $time);
+    EN = 1'b1;
+    after_ref_rise(0.5);           // first REF rise after EN: 220 ns
+    if ($time < 220 || $time > 221) fail("REF edges out of place");
+    if (!held()) fail("released at the first REF rise after EN");
+    #(19.0);
+    if (!held()) fail("released before the second REF rise after EN");
+    after_ref_rise(2.0);           // second REF rise: 240 ns
+    if (!running()) fail("not released 2 ns after the second REF rise after EN");
+    #(100);
+    if (!running()) fail("not still released 100 ns later");
+
+    // EN falls at mid period with REF held still: everything returns at once.
+    ref_run = 1'b0;
+    #(7);
+    EN = 1'b0;
+    #(2);
+    if (!held()) fail("not held 2 ns after EN fell, REF still");
+    #(20);
+    if (!held()) fail("not held 22 ns after EN fell, REF still");
+    ref_run = 1'b1;
+
+    // EN high over a single REF rise: nothing is released.
+    @(negedge REF);
+    EN = 1'b1;
+    after_ref_rise(3.0);
+    if (!held()) fail("released after a single REF rise");
+    EN = 1'b0;
+    #(2);
+    if (!held()) fail("not held after a short EN pulse");
+    repeat (3) after_ref_rise(1.0);
+    if (!held()) fail("released after a short EN pulse had ended");
+
+    // EN rises while REF is stopped: nothing until two REF rises have come.
+    @(negedge REF);
+    ref_run = 1'b0;
+    #(3);
+    EN = 1'b1;
+    #(200);
+    if (!held()) fail("released with REF stopped");
+    ref_run = 1'b1;
+    after_ref_rise(2.0);
+    if (!held()) fail("released at the first REF rise after REF restarted");
+    after_ref_rise(2.0);
+    if (!running()) fail("not released at the second REF rise after REF restarted");
+
+    // EN falls with REF running, at mid period.
+    @(negedge REF);
+    #(3);
+    EN = 1'b0;
+    #(2);
+    if (!held()) fail("not held 2 ns after EN fell, REF running");
+    repeat (4) after_ref_rise(1.0);
+    if (!held()) fail("released while EN is low");
+
+    // A second start from a long hold, as in use.
+    @(negedge REF);
+    EN = 1'b1;
+    after_ref_rise(2.0);
+    if (!held()) fail("second start: released at the first REF rise");
+    after_ref_rise(2.0);
+    if (!running()) fail("second start: not released at the second REF rise");
+    #(50);
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (failures != 0 || unknown_outputs != 0) $fatal(1, "citclk_ctl reset test failed");
+    $finish;
+  end
+endmodule
