@@ -6,7 +6,7 @@ S {}
 E {}
 T {ibias: the one bias reference of citclk. An always-on NMOS diode takes the 10 uA that the bench (or the SoC) drives into IBIAS,
 and separate mirror legs give each user its own current, so that no leg loads another (design review DR-3).
-NBCP sinks 10 uA (the cp's PMOS diode), IFLOOR sinks 3 uA (the v2i's floor current), ISTART sources 40 uA (vstart, only while it precharges VCTRL).
+NBCP sinks 10 uA (the cp's PMOS diode), IFLOOR sinks 3 uA (the v2i's floor current), ISTART sources 32.5 uA (vstart, only while it precharges VCTRL).
 All devices L = 2 um: long enough that the legs' different V_DS move them under 3%; ratios set by counts of one unit device (NMOS 1/2, PMOS 2/2; mult, so each device is one mismatch draw).} -400 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 1 {name=M0 L=2 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l1 lab=IBIAS}
@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 920 -100 0 0 {name=l18 lab=PST}
 C {devices/lab_pin.sym} 880 -70 0 0 {name=l19 lab=PST}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l20 lab=VDD}
 T {M4: PMOS diode, two 2/2 units at 5 uA} 700 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M5 L=2 W=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M5 L=2 W=2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l22 lab=PST}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l23 lab=ISTART}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l24 lab=VDD}
-T {M5: ISTART leg, sixteen units = 8:1 of M4, 40 uA sourced into vstart while it precharges (vstart cuts it when locked):
+T {M5: ISTART leg, thirteen units = 6.5:1 of M4, 32.5 uA sourced into vstart while it precharges (vstart cuts it when locked):
 enough to slew the 40 pF filter to its start voltage and settle within the 5 us that EN is held low; V_SD stays above 0.5 V up to VSTART = 1.1 V at 1.62 V} 1260 -100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 250 0 0 {name=Cw_ibias value=5f m=1}
 C {devices/lab_pin.sym} 100 220 0 0 {name=l25 lab=IBIAS}
