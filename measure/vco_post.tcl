@@ -1,6 +1,6 @@
 # vco bench, post script: reads vco_floor.txt, steps.txt, vco.txt and vco_unst.txt (written by
 # benches/vco.sp in $SIGNOFF_DIR) and prints, each as "name = number" (schematic or extracted, as simulated):
-#   f_at_0v4_mhz    frequency at VCTRL = 0.4 V (run 1, from 200 ns to its end)
+#   f_at_0v4_mhz    frequency at VCTRL = 0.4 V (run 1, from 150 ns to its end)
 #   f_at_1v1_mhz    frequency at VCTRL = 1.1 V
 #   kvco_mhz_per_v  K_VCO at 400 MHz: least-squares slope of the 5 mV points within 370-430 MHz
 #   kvco_dev_pct    largest |K_i - K_mean| / K_mean over the 5 mV slopes that span 300-500 MHz,
@@ -9,6 +9,7 @@
 #   fmax_mhz        frequency at VCTRL = VDD
 #   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS, mean over the 1.1 V step
 #   lock_v          VCTRL at 400 MHz, interpolated between the two 5 mV points around it
+#   vgs_lock_v      V_GS of the v2i NMOS on the 5 mV step nearest 400 MHz (for vstart's replica)
 #   i_core_ua       mean VDD current of the VCO core over the 5 mV step nearest 400 MHz
 #   clk_rise_ps, ckdiv_rise_ps   10-90% rise time of CLK and CKDIV on that step
 #   f_unstarved_mhz the ring alone with its starvers fully on (run 3, from 5 ns to its end)
@@ -28,7 +29,7 @@ set dir  $env(SIGNOFF_DIR)
 set vdd  $env(SIGNOFF_VDD)
 set half [expr {$vdd / 2.0}]
 
-# ---- steps: start, end, settling (ns), VCTRL, kind (0 floor, 1 fine, 2 coarse, 3 VDD)
+# ---- steps: start, end, settling (ns), VCTRL, kind (1 fine, 2 coarse, 3 VDD, 4 lead-in)
 set fh [open [file join $dir steps.txt] r]
 set lines [split [string trim [read $fh]] "\n"]
 close $fh
@@ -70,7 +71,7 @@ proc record_freq {file col half a b} {
     return [meas::freq_mhz $e $a $b]
 }
 
-set f04 [record_freq [file join $dir vco_floor.txt] v(clk) $half 200e-9 450e-9]
+set f04 [record_freq [file join $dir vco_floor.txt] v(clk) $half 150e-9 350e-9]
 set funst [record_freq [file join $dir vco_unst.txt] v(uclk) $half 5e-9 25e-9]
 
 set fine {}
@@ -150,6 +151,7 @@ for {set i 1} {$i < [llength $fine]} {incr i} {
 if {$lockv eq {}} { fail "no 400 MHz crossing among the fine points" }
 lassign [lindex $fine $best 2] l0 l1 ls
 set icore [expr {-1e6 * [meas::mean $t [meas::column $w i(vcore)] [expr {$l0 + $ls}] $l1]}]
+set vgsl [meas::mean $t [meas::column $w vgs1] [expr {$l0 + $ls}] $l1]
 
 # 10-90% rise time, mean over the rising edges inside a window
 proc rise_ps {t v vdd a b} {
@@ -189,6 +191,7 @@ puts [format "kvco_dev_pct = %.2f" $kdev]
 puts [format "fmax_mhz = %.1f" $fmax]
 puts [format "vds_margin_mv = %.1f" $margin]
 puts [format "lock_v = %.4f" $lockv]
+puts [format "vgs_lock_v = %.4f" $vgsl]
 puts [format "i_core_ua = %.1f" $icore]
 puts [format "clk_rise_ps = %.1f" $clkr]
 puts [format "ckdiv_rise_ps = %.1f" $ckdr]
