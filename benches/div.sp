@@ -6,11 +6,13 @@ citclk div bench: div8 alone, clocked at the ring's unstarved speed plus 10%
 * (from the launching CK rise to FB's rise).
 *
 * Clock per corner, chosen from {vdd}: 1.62 V -> ss_cold, 1.8 V -> tt, 1.98 V -> ff_hot.
-* These are the ring's expected unstarved speed plus 10%; the VCO bench's fmax_mhz
-* sets them.
+* These are the ring's unstarved speed plus 10% or more: the vco bench's f_unstarved_mhz
+* reads 1.80 GHz at ss_cold, 2.56 GHz at tt and 3.12 GHz at ff_hot (schematic), so
+* 1.98, 2.81 and 3.44 GHz at least; at 1.98 V the clock also covers fast silicon cold
+* (3.45 GHz unstarved, the crossings run): 3.8 GHz.
 .param f_ss_cold = 2.0e9
-.param f_tt      = 2.7e9
-.param f_ff_hot  = 3.3e9
+.param f_tt      = 2.85e9
+.param f_ff_hot  = 3.8e9
 .param fck  = {vdd < 1.71 ? f_ss_cold : (vdd < 1.89 ? f_tt : f_ff_hot)}
 .param tck  = {1/fck}
 .param tr_src = 30p
