@@ -75,11 +75,12 @@ set num_threads=1
 * ---- the corner's fine window, from the supply
 * The corner's 300 and 500 MHz points (schematic, nominal: ss_cold 0.76 and 0.90 V, tt 0.635
 * and 0.735 V, ff_hot 0.62 and 0.70 V; the tt mismatch run moves them by up to 30 mV) with
-* 45 mV or more each side. v300 and kest give each step's length: long enough for five and a
+* 45 mV or more each side. At 1.62 V the window also holds slow silicon hot (the crossings
+* run, ss at 105 C: 300 MHz near 0.61 V, 460 MHz at 0.715 V), so it starts at 0.555 V. v300 and kest give each step's length: long enough for five and a
 * half periods at the frequency that the step would have 80 MHz below the nominal line
 * (at least 200 MHz), after 6 ns of settling.
 if vddc lt 1.7
-  let vlo = 0.715
+  let vlo = 0.555
   let vhi = 0.945
   let v300 = 0.76
   let kest = 1.4e9

@@ -1,0 +1,49 @@
+citclk: cases from the second review of the plan
+=================================================
+
+The second review read the plan and the specification and raised three cases.
+Each is entered here in brief, with the simulation that showed whether it held
+and what answers it now. Figures are from the schematic, simulated by ngspice
+through ``signoff sim`` (bench and corner named); docs/review.md carries the
+first review's findings (DR-1 to DR-6) in the same way.
+
+Case 1: five microseconds of EN low could not precharge VCTRL at ss_cold
+-------------------------------------------------------------------------
+
+*Held for the plan.* With ISTART at 10 uA, 40 pF of filter needs 4 us to reach
+1 V before the replica diode starts to take a share, and the plan's pll deck
+started already precharged, so no bench ran the case.
+
+*Answer.* ISTART is now 32.5 uA (ibias M5) and the replica in vstart is two
+copies of the v2i leg at the lock point's current density, with a full
+transmission gate. The vstart bench became dynamic: it starts VCTRL at 0 and,
+in a second run, at VDD, holds PRE and PDN high for the least 5 us, then runs
+the ring at the precharged voltage. It prints the precharge error against the
+settled voltage for both starts and the worse start error, which a new own row
+(``start_error``, at most 100 MHz, every corner) judges. The recorded
+``make starts`` run (signoff/starts.toml) runs the whole PLL from VCTRL = 0 and
+from VCTRL = VDD with EN low for 5 us. Results: CASE1_RESULTS
+
+Case 2: lock_ns took the last exit from the band, not the final return
+-----------------------------------------------------------------------
+
+*Held for the plan's wording.* A start that overshoots leaves the band early and
+returns late; the last exit is the early time.
+
+*Answer.* ``meas::lock_ns`` (measure/measure.tcl) averages the frequency over
+the 8 CLK periods that end at each CLK rise after EN, and takes the end of the
+last average outside 396 to 404 MHz; a record whose last average lies outside
+the band is an error (the bench then exits non-zero), and a start that never
+leaves the band locks at the end of its first average. tcltest cases lock-1 to
+lock-5 (tests/measure.test) include the review's overshoot, which must read
+about 2050 ns, not 900 ns.
+
+Case 3: the K_VCO flatness figure skipped the ends of 300 to 500 MHz
+--------------------------------------------------------------------
+
+*Held for the plan's 25 mV steps* (at ff_hot about 55 MHz a step).
+
+*Answer.* The vco bench steps VCTRL by 5 mV across the part of the curve that
+holds 300 to 500 MHz (found from a coarse sweep), and judges every slope that
+touches the range, including the two that straddle its ends, using the points
+just outside. CASE3_RESULTS

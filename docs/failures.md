@@ -1,0 +1,176 @@
+# Design failures
+
+Each failure met while designing citclk, with its cause and its fix (or what is
+still open). Newest last within each block. Figures are from `signoff sim` runs of
+the schematic unless a line says otherwise.
+
+## ibias and vstart
+
+- **vstart aimed 190 mV high.** The first replica was one copy of the v2i leg fed
+  with 40 uA, on the plan's guess of the v2i's lock current. The v2i NMOS carries
+  only about 15 uA at the 400 MHz point (tt), so VSTART was 0.888 V against a lock
+  voltage of 0.696 V: the ring started near 800 MHz and the whole PLL took 1570 ns
+  to lock at tt. Fix: two copies of the v2i leg in parallel fed with 32.5 uA
+  (16 uA each, the lock point's current density); start error +25 MHz at tt
+  (vstart bench), lock 502 ns.
+- **The ibias mirror ratios came out 15-20% low with W-scaled devices.** Legs of
+  W 3 and W 8 against diodes of W 10 and W 4 (all L 2) gave 2.45 uA for 3 and
+  7.7 uA for 10 (tt, scratch operating point). Cause: narrow-width effects differ
+  between widths. Fix: every leg is a count of one unit device (NMOS 1/2, PMOS
+  2/2); the legs now read 2.9 and 9.2 uA of 9.3 uA in.
+- **The second start of the vstart bench did not run.** `alterparam vc0={vdd}`
+  failed ("Undefined parameter [vdd]"): the parameter that the control language
+  re-evaluates can't name the deck's supply parameter there. Fix: the start
+  voltage is `{vc0frac*vdd}` and the second run sets `vc0frac=1`.
+
+## Measurement
+
+- **A correct run lost every figure.** pll_post's phase offset paired the last FB
+  edge of the record (2.7998 us) with a REF edge 19.8 ns away, because its own REF
+  edge (2.8 us) lay just past the record's end; the pairing check failed, the post
+  exited non-zero and signoff dropped all five figures of the run. Fix: a feedback
+  edge more than half a period past the last reference edge is left out; a tcltest
+  case keeps it (spo-4b).
+
+## pfd, cp and lpf
+
+- pfd: reset pulse too long. Cause: the first cut drew the reset path (NAND of UP and DN, NAND with RSTN,
+  the flop's X discharge, QB rise, output inverter) at minimum widths with L = 1 um keepers, whose gates loaded
+  UP and DN; t_rst came out at 394 ps at tt (target 150 to 250 ps). Fix: widened the NANDs (N stack 1.26, RST
+  pull-up 2/0.15), QB pull-up (1.68), output inverter (2/1.26), keepers shortened to 0.42/0.5; t_rst 219 ps at tt
+  (174 ps ff_hot, 326 ps ss_cold).
+- cp: charge per coincident pulse well above I_CP t_rst. Cause: with the switches on the rail side the source's
+  drain stays at OUT, but its source node (between switch and long-L source) sinks about 0.3 V while off, and the
+  source passes that charge on to OUT after turn-off, a tail of several ns. With an 8/1 PMOS source, q_up was
+  7.5 fC and q_dn 4.0 fC against I_CP t_rst = 2.6 fC (tt), q_net 3.5 fC a pulse. Fix (partial): PMOS source and
+  its diodes 8/1 -> 4/1 (the tail scales with the source node's capacitance): q_up 5.9 fC, q_dn 3.6 fC, q_net
+  2.2 fC at tt. Still open: about 2 fC of net UP charge a cycle, about 0.2 ns of in-loop phase offset.
+- cp: a shorter source (L = 0.5 um, same W/L) to cut that tail broke the output window: |I_UP - I_DN| / I_CP
+  reached 6.2% at OUT = 0.45 V at ss_cold (limit 5%). Cause: channel-length modulation of the 0.5 um devices.
+  Fix: kept L = 1 um and narrowed only the PMOS (4/1); the window holds 3.8% worst (ss_cold).
+- bench (scratch deck): a .param named ln (and lp) for the sink's length clashed with ngspice's ln() function and
+  voided the run ("Expression err: ln"). Fix: other names. Not in a project file.
+
+## cp, second pass (current steering)
+
+- cp: about 2.2 fC more charge per UP pulse than per DN pulse (q_up 5.9, q_dn 3.6 fC at tt; -362 ps of locked
+  phase offset in the pll). Cause: with the switches on the rail side, the long-L source's own source node
+  sinks about 0.3 V while off and drains into OUT as a tail of several ns; the charge goes as W L of the source,
+  and the PMOS's is the larger. Fix: current steering. The source and the sink stay on; transmission gates steer
+  each current into OUT or into a dummy node VD that a unity-gain buffer (low-threshold NMOS pair, 5 uA)
+  holds at V(OUT). q_net is -0.26 / +0.30 / -0.21 fC at tt / ss_cold / ff_hot (cp bench).
+- cp: steering gates of standard devices (N 0.42/0.15, P 0.42/0.15) did not conduct at OUT = 1.0 V, 1.62 V,
+  ss_cold: the gates dropped 0.39 V each (pu 1.29 V, nu 0.52 V with VD 0.91 V). Cause: the standard PMOS has
+  |V_T| near 1 V at ss, -20 C, and the NMOS had only 0.62 V of V_GS. Fix: low-threshold gates
+  (nfet_01v8_lvt 0.42/0.15, pfet_01v8_lvt 0.42/0.35).
+- cp buffer: at ss_cold the loop gain never reached 0 dB (the .ac measure found no crossing). Cause: its
+  standard 1/1 PMOS mirror needed 1.2 V of V_SG at ss, -20 C (oa at 0.32 V) and pushed the pair into triode.
+  Fix: pfet_01v8_lvt 4/1 mirror and a 4/1 pair; phase margin 85 to 89 degrees at the three corners.
+- cp: wider steering gates made the charge balance worse, not better: q_net at tt went from -0.6 (0.42 um)
+  to -1.1 (1 um) to -2.0 fC (2 um) in scratch runs. Cause: channel charge and the break-before-make gap of a
+  transmission gate at mid-rail (both of its devices are off while the gate voltage lies between
+  V_node - |V_TP| and V_node + V_TN) grow with the width. Fix: the smallest gates that still carry 10 uA.
+- cp: |I_UP - I_DN| / I_CP reached 5.7% at OUT = 1.1 V, ss_cold (limit 5%) once the sink's diode leg was
+  halved to 5 uA. Cause: I_DN rises and I_UP falls with OUT, and the window was centred at 0.6 V, not at the
+  window's middle. Fix: NMOS diode MN1 1.52/1 against the sink's 2 x 1.5/1 (the sink 1.3% low): 4.4 / 4.3 / 4.6%.
+- cp bench: the charge of the second coincident pulse (230 ns) was 0.5 fC off the steady value. Cause: the
+  bench holds DN on for 70 ns before, the buffer (5 uA) cannot sink the 10 uA that UP steers into VD, VD rises
+  to 1.4 V and slews back at 20 mV/ns. Fix: five coincident pulses (210 .. 290 ns); the charge is read on the
+  last two, the width on the last three; they agree to 1 aC.
+- cp bench: with the trapezoidal rule the current of the source that holds OUT rang by +-0.13 uA from step to
+  step. Fix: `.options method=gear` in the deck.
+- scratch: plain ngspice runs of the signoff run.sp (without the kit's .spiceinit, so without the hsa
+  compatibility mode) gave the buffer a different offset (-7.6 mV instead of +9.7 mV at tt) and q_net -0.55
+  instead of -0.30 fC. Cause: the compatibility mode changes how the kit's models are read. Fix: decisions
+  taken on signoff sim runs only; no project file affected.
+- open: t_rst at ss_cold is 339 ps (plan 150 to 250 ps; 229 ps tt, 183 ps ff_hot). The gate-delay spread
+  from ss_cold to ff_hot is 1.85x, more than the 1.67x that the plan's window allows, so scaling the
+  pfd's reset path cannot put all three corners inside; the pfd is unchanged in this pass.
+
+## div8 and control logic
+
+- div2 (TSPC) failed at low frequency at ff_hot. Cause: a, b and s are dynamic for half a CK
+  period; at ff, 1.98 V, 105 C leakage moved a floating node by about 40 mV/ns (a held low by nothing
+  while CK is high, with M2 leaking from x1 = VDD), so the divider miscounted at 50 MHz and below (first FB
+  after 2 or 4 CK rises, i.e. FB too fast: in the PLL that pumps down to the floor and stalls). Fix:
+  keepers M17-M26, one per floating state; three pairs gated so they never fight, two weak ones
+  (clock device L 0.5). Now divides at 1 MHz ff_hot. A first try with L = 1 weak inverters on s and b
+  loaded the critical nodes with 3.6 fF gates each and broke 2 GHz at ss_cold; replaced by the gated set.
+- div2 keepers cost speed: fmax at ss_cold 3.75 -> 2.75 GHz (sharp source), tt 5.5 -> 4.0, ff 6.5 -> 5.0 GHz;
+  400 MHz current 17 -> 24 uA. Upsizing the stage 1.5x bought only 2.75 -> 2.9 GHz; not taken.
+- div bench, edge attribution: walking back from FB's first rise through Q2, Q1 to "the last CK rise
+  before" assumed each stage's latency under its input period; at ss_cold 3 GHz CK -> Q1 rise took
+  353 ps > T = 333 ps, so a correct divider read as div_first_fb_periods = 9. Fix: walk back to the
+  first stage's state node s (its latency must be under T whenever the stage divides) and count the
+  transitions of s.
+- div bench, clock source: pulse -> clkbuf_1 -> clkbuf_4 swung only 0.36 to 1.78 V at 3 GHz ss_cold, and
+  fmax_ok = 0 blamed the divider. Fix: pulse -> clkbuf_4, and the post script exits non-zero when CK does
+  not swing 10%/90% of VDD after the release (the source fails, not the divider).
+- ctl synthesis: Yosys merged the equal PDN and PRE flops (opt_merge), leaving PRE = PDN, which write_spice
+  turns into a zero-volt source between two ports; (* keep *) on the wires did not stop it. Fix:
+  setattr keep on the flop cells after proc (read_slang makes $aldff), before synth. Yosys's Tcl mode
+  also took `proc` as Tcl's and `$adff` as a variable: use `yosys proc` and braces.
+- ctl write_spice: Yosys's write_spice takes pin order from Liberty (CLK D Q RESET_B) and drops power pins.
+  Fix: flow/ctl_to_spice.py reads the JSON netlist and the kit's .subckt port order.
+- ctl RTL test: EN initialised to 0 at time zero gives no negedge, so the async-clear flops stayed X in
+  RTL simulation. Fix (test): EN starts unknown and is driven low at 1 ns (power-up); the hardware clear is
+  level-sensitive and the gate-level run with the kit's models passes the same test.
+
+## VCO core
+
+- **Ring too slow unstarved with small starvers.** First sizing (PMOS starver 10 um, NMOS 4 um,
+  L 0.5) gave an unstarved ring of about 1.5 GHz at ss (scratch, nominal resistors): no margin on
+  the 3 x 500 MHz rule, and the stage's own series resistance set the droop. Halving them dropped
+  it to 1.2 GHz, which showed the starvers, not the inverter, set the unstarved speed. Fix: PMOS
+  starver 25 um (5 x 5 um, lvt, 1.25 x the 20 um diode), NMOS starver 10 um; unstarved 1.80 GHz
+  at ss_cold, 2.56 GHz tt, 3.12 GHz ff_hot.
+- **v2i NMOS short of V_DS at ss_cold with a 10 um PMOS diode.** With a 10 um lvt diode and
+  100 uA of leg current at VCTRL = 1.1 V, PB sat near 0.74 V and M1 kept under 100 mV above
+  V_DSsat (scratch estimate). Fix: the diode widened to 20 um (lvt, L 0.5); vds_margin_mv is
+  457 at ss_cold.
+- **The floor current never reached PB.** The first scratch v2i joined IFLOOR to PB with a
+  zero-valued current source (an open), so the floor did nothing and the ring stalled at
+  VCTRL = 0.4 V. Fix: IFLOOR joins PB through R2 (res_high_po, about 0.5 kohm; a subcircuit
+  cannot short two ports), and the bench measures f(0.4 V) from real crossings.
+- **Scattered 5 mV slopes with a free time step.** With `tran 100p` the staircase's points
+  scattered by 1-2% and kvco_dev_pct read 38% at ss_cold (true about 3%): a 5 mV step moves f
+  by 2.5%, so a 1% error in f is a 40% error in the slope. Fix: the staircase run caps the step
+  at 20 ps (40 ps still scattered the slopes by about 3%); the floor and unstarved runs, which
+  need only their frequency, keep freer steps.
+- **Scratch and signoff disagreed by 3-5% in frequency.** Plain ngspice without the kit's
+  compatibility mode gave f(0.65 V) = 324 MHz where signoff's runs (compatibility mode hs a)
+  give 307 MHz at tt. Cause: the kit's expressions are evaluated differently without it. Fix:
+  every figure reported is from `signoff sim`; scratch decks need `set ngbehavior=hsa` in a
+  .spiceinit to compare.
+- **ngspice control language read `<` and `>` as redirections.** `if vddc < 1.7` and
+  `(k > 0)` in the staircase builder failed with invalid-RHS errors; the comparisons are
+  written `lt`, `gt`, `le`, `eq`. Vectors made in one plot are not visible after the next
+  analysis: figures are carried across analyses in `set` variables.
+- **The first jitter estimate held the stage at its DC switching point.** With IN at V_M and
+  OUT held at VDD/2, the stage's current was the crowbar current (2.4 uA at ss_cold, 13 uA tt),
+  not the starved charging current, and the estimate read 16 ps at ss_cold. Fix: OUT held at
+  VDD/2 with IN at either rail (the charging and the discharging half of an edge), current
+  22-40 uA; the estimate is 4.4-4.8 ps.
+- **First 5 mV step read low, and one mismatch sample ran out of window.** In the first 30-sample
+  run, sample 30's first fine step (straight after the power-down start) read 278 MHz against
+  about 298 MHz on the trend, so its slope came out at 5.6 GHz/V and kvco_dev_pct at 167%; and
+  sample 11's curve moved 30 mV, so the tt window (0.61-0.765 V) ended at 499 MHz and the post
+  failed. Cause: settling from power-down took longer than the first step's 20 ns, and the windows
+  had 25 mV of margin where mismatch moves the curve by up to 30 mV. Fix: a 50 ns lead-in step that
+  is not measured, windows with 45 mV or more each side, and each step sized for 5.5 periods at
+  80 MHz below the corner's line, after 6 ns of settling. The rerun measured all 30 samples
+  (kvco_dev_pct 4.9 to 16.1%).
+
+## Benches
+
+- **The vco bench could not measure slow silicon hot.** Its 5 mV window is chosen
+  from the supply alone, and at 1.62 V it started at 0.715 V, the ss_cold 300 MHz
+  point less 45 mV; at ss, 1.62 V, 105 C (the crossings run) the ring already ran
+  461 MHz there, so the post script found no fine step at or below 300 MHz and
+  exited non-zero. Fix: at 1.62 V the window starts at 0.555 V (300 MHz near
+  0.61 V at ss, 105 C); kvco_dev_pct 2.4% there.
+- **The div bench clocked below the ring's unstarved speed plus 10% at tt and
+  ff_hot.** Its clocks (2.7 and 3.3 GHz) were set before the ring was measured
+  (2.56 and 3.12 GHz unstarved, so 2.81 and 3.44 GHz needed). Fix: 2.85 GHz at
+  1.8 V and 3.8 GHz at 1.98 V (also above fast silicon cold, 3.45 GHz); fmax_ok
+  is 1 at both.
