@@ -5,6 +5,8 @@
 #   make test       the measurement tests (tcltest) and the control logic's reset test
 #   make sim BENCH=vco CORNER=ss_cold   one bench at one corner, while designing
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
+#   make crossings  each block's shortest bench at the range's crossings (outside CI)
+#   make plots      the datasheet's PNG plots from the pll and vco runs (needs matplotlib)
 
 SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
@@ -16,7 +18,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic ctl test check main sim starts clean
+.PHONY: all netlists symbols logic ctl test check main sim starts crossings plots clean
 
 all: netlists symbols logic
 
@@ -74,6 +76,18 @@ sim: all
 
 starts: all
 	signoff sim signoff/starts.toml pll_starts --corner $(CORNER)
+
+crossings: all
+	@for c in ss_hot ff_cold tt_rchigh tt_rclow; do for b in cp vstart div vco; do \
+	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 | head -1; done; done
+
+# The plots read the pll and vco runs of every corner; matplotlib goes into a
+# private virtual environment under build/.
+plots: all
+	signoff sim signoff/citclk.toml pll --samples 0 -j 3
+	signoff sim signoff/citclk.toml vco --samples 0 -j 3
+	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
+	build/venv/bin/python docs/plots.py build/signoff
 
 clean:
 	rm -rf build

@@ -28,13 +28,32 @@ plus 50 fF). The datasheet is [docs/datasheet.md](docs/datasheet.md).
 ## Results
 
 Every figure below is from the **schematic** (transistors, with junction areas
-and estimated wire loads), simulated by ngspice through `signoff`. The run that
-made the table is `signoff run signoff/citclk.toml` (its table is
-build/signoff/citclk/spec/table.md); the CI log carries the same table. No
-figure here is from an extracted layout or from the model: the VCO core's
-layout and the model are not built yet (see signoff/pending).
+and estimated wire loads), simulated by ngspice through `signoff`, on the runs
+named under the table; `signoff run signoff/citclk.toml` in CI makes them all
+again and writes them to build/signoff/citclk/spec/table.md. No figure here is
+from an extracted layout or from the model: the VCO core's layout and the model
+are not built yet (see signoff/pending).
 
-RESULTS_TABLE
+| row (locked) | figure | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| function_typical, function | pll.fout_mhz | 399.99 | 400.00 | 400.00 | 396 to 404 MHz | met (schematic) |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 499.9 | 745.7 | 239.5 | at most 2000 ns | met on the schematic; the row asks for the extracted VCO core (pending) |
+| vco_low_end | vco.f_at_0v4_mhz | 101.4 | 81.9 | 80.7 | at most 300 MHz | met on the schematic; extracted pending |
+| vco_high_end | vco.f_at_1v1_mhz | 1160 | 755 | 1579 | at least 500 MHz | met on the schematic; extracted pending |
+| kvco_flatness | vco.kvco_dev_pct | 6.5 | 2.8 | 14.75 | at most 20% | met on the schematic; extracted pending |
+| ripple | pll.ripple_mv | 0.14 | 0.11 | 0.29 | at most 10 mV | met (schematic) |
+| static_phase_offset | cp.spo_abs_ps | 29.5 (worst of 30 samples) | | | at most 50 ps | met (schematic) |
+| *_mismatch (vco, 30 samples at tt) | vco.* | f(0.4) 77 to 159, f(1.1) 1109 to 1209, dev 4.9 to 16.1% | | | as above | met (schematic) |
+| supply_current | pll.idd_ua | 256.8 | | | at most 650 uA | met (schematic) |
+| vco_jitter (stretch) | jitter.period_rms_ps | 4.84 | 4.36 | 4.31 | under 5 ps | an estimate from .noise; gates nothing |
+| phase_margin, lock_every_start, model_lock_* | model.* | | | | | model not built: pending |
+| logic_* | ctl_bench.*, ctl_flow.* | | | | | not built: pending |
+
+Runs: `signoff sim signoff/citclk.toml BENCH --corner C` for pll, vco, cp and
+jitter at each corner (schematic), and the fixed-seed mismatch runs of the cp
+and vco benches at tt (`--samples 30`). The project's own rows (start error,
+the cp buffer's phase margin, the divider's speed) and every other figure are
+in the [datasheet](docs/datasheet.md).
 
 Rows still open, each with its reason and best figure, are in
 [signoff/pending](signoff/pending), which CI prints.
