@@ -14,87 +14,114 @@
 #                          + (transitions of s up to the one behind FB's first rise).
 # Exits non-zero, printing nothing it could not measure, when the wave is missing or garbled,
 # when RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than two rises after the release.
+# The computations are procedures in div_post:: (tests/posts.test calls them); the main part
+# runs only when the script is run itself (tclsh measure/div_post.tcl).
 
-if {![namespace exists ::meas]} { source [file join measure measure.tcl] }
+if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
-proc after_t {list t} {
+namespace eval div_post {}
+
+proc div_post::after_t {list t} {
     set out {}
     foreach x $list { if {$x > $t} { lappend out $x } }
     return $out
 }
-proc last_before {list t} {
+proc div_post::last_before {list t} {
     set best {}
     foreach x $list { if {$x < $t} { set best $x } }
     if {$best eq {}} { error "no edge before $t" }
     return $best
 }
-proc count_in {list t0 t1} {
+proc div_post::count_in {list t0 t1} {
     set n 0
     foreach x $list { if {$x > $t0 && $x <= $t1} { incr n } }
     return $n
 }
 
-set vdd  $env(SIGNOFF_VDD)
-set half [expr {$vdd / 2.0}]
-set w    [meas::read_wave [file join $env(SIGNOFF_DIR) div.txt]]
-set t    [dict get $w time]
-set tend [lindex $t end]
-foreach {key col} {ck v(ck) rstn v(rstn) s v(xdut.x1.s) q1 v(xdut.q1) q2 v(xdut.q2) fb v(fb)} {
-    set r($key) [meas::crossings $t [dict get $w $col] $half rise]
-}
-set sfall [meas::crossings $t [dict get $w v(xdut.x1.s)] $half fall]
-
-if {[llength $r(rstn)] < 1} { error "RSTN never rises" }
-set trel [lindex $r(rstn) 0]
-set ck   [after_t $r(ck) $trel]
-if {[llength $ck] < 16} { error "fewer than 16 CK rises after the release" }
-set f_mhz [meas::freq_mhz $ck $trel $tend]
-# The clock source must swing rail to rail, or the figure would judge the source.
-set cklo $vdd; set ckhi 0.0
-foreach x [dict get $w time] v [dict get $w v(ck)] {
-    if {$x > $trel} {
-        if {$v < $cklo} { set cklo $v }
-        if {$v > $ckhi} { set ckhi $v }
+# The clock source must swing rail to rail after the release (10% / 90% of VDD), or the
+# figure would judge the source.
+proc div_post::check_swing {t v trel vdd} {
+    set cklo $vdd; set ckhi 0.0
+    foreach x $t y $v {
+        if {$x > $trel} {
+            if {$y < $cklo} { set cklo $y }
+            if {$y > $ckhi} { set ckhi $y }
+        }
+    }
+    if {$cklo > 0.1 * $vdd || $ckhi < 0.9 * $vdd} {
+        error [format "CK swings only %.3f to %.3f V: the clock source, not the divider, fails" $cklo $ckhi]
     }
 }
-if {$cklo > 0.1 * $vdd || $ckhi < 0.9 * $vdd} {
-    error [format "CK swings only %.3f to %.3f V: the clock source, not the divider, fails" $cklo $ckhi]
-}
-set tck   [expr {1e-6 / $f_mhz}]
-set fb    [after_t $r(fb) $trel]
 
-if {[llength $fb] < 2} {
-    puts "fmax_ok = 0"
-    puts [format "f_test_mhz = %.1f" $f_mhz]
-    puts stderr "FB has [llength $fb] rises after the release"
-    exit 1
+# The CK rise that launched FB's first rise, walked back through the chain, and the chain's
+# latency. ck, fb: rises after the release; s_rise, q1_rise, q2_rise: all rises; stran: the
+# transitions of s after the release, in order. Returns {div_first_fb_periods latency (s)}.
+proc div_post::first_fb {ck s_rise stran q1_rise q2_rise fb trel} {
+    if {[llength $stran] < 8} { error "the first stage's node s makes [llength $stran] transitions after the release" }
+    set k1  [count_in $ck $trel [last_before $ck [lindex $stran 0]]]
+    set t2  [last_before $q2_rise [lindex $fb 0]]
+    set t1  [last_before $q1_rise $t2]
+    set ts  [last_before $s_rise $t1]
+    set m   [count_in $stran $trel $ts]
+    set first [expr {$k1 - 1 + $m}]
+    set lat [expr {[lindex $fb 0] - [last_before $ck $ts]}]
+    return [list $first $lat]
 }
 
-# The CK rise that launched FB's first rise, and the chain's latency.
-set stran [lsort -real [concat [after_t $r(s) $trel] [after_t $sfall $trel]]]
-if {[llength $stran] < 8} { error "the first stage's node s makes [llength $stran] transitions after the release" }
-set k1  [count_in $ck $trel [last_before $ck [lindex $stran 0]]]
-set t2  [last_before $r(q2) [lindex $fb 0]]
-set t1  [last_before $r(q1) $t2]
-set ts  [last_before $r(s) $t1]
-set m   [count_in $stran $trel $ts]
-set first [expr {$k1 - 1 + $m}]
-set lat [expr {[lindex $fb 0] - [last_before $ck $ts]}]
-
-# Exactly 8 CK rises between consecutive FB rises, and no FB rise missing at the end.
-set ok [expr {$first == 8}]
-for {set i 1} {$i < [llength $fb]} {incr i} {
-    set n [count_in $ck [lindex $fb [expr {$i - 1}]] [lindex $fb $i]]
-    if {$n != 8} { set ok 0; puts stderr "FB period $i holds $n CK rises" }
+# fmax_ok: exactly 8 CK rises between consecutive FB rises, the first FB rise from the 8th CK
+# rise, no FB rise missing at the end (every 8th CK rise up to tend - latency gives one) and
+# at least four FB rises. Returns {flag {reasons}}.
+proc div_post::fmax_ok {ck fb trel tend first lat} {
+    set why {}
+    set ok [expr {$first == 8}]
+    for {set i 1} {$i < [llength $fb]} {incr i} {
+        set n [count_in $ck [lindex $fb [expr {$i - 1}]] [lindex $fb $i]]
+        if {$n != 8} { set ok 0; lappend why "FB period $i holds $n CK rises" }
+    }
+    set expected [expr {[count_in $ck $trel [expr {$tend - $lat}]] / 8}]
+    if {[llength $fb] != $expected} {
+        set ok 0
+        lappend why "FB rises [llength $fb], expected $expected from the CK rises"
+    }
+    if {[llength $fb] < 4} { set ok 0; lappend why "run too short: [llength $fb] FB rises" }
+    return [list $ok $why]
 }
-set expected [expr {[count_in $ck $trel [expr {$tend - $lat}]] / 8}]
-if {[llength $fb] != $expected} {
-    set ok 0
-    puts stderr "FB rises [llength $fb], expected $expected from the CK rises"
-}
-if {[llength $fb] < 4} { set ok 0; puts stderr "run too short: [llength $fb] FB rises" }
 
-puts "fmax_ok = $ok"
-puts "div_first_fb_periods = $first"
-puts [format "f_test_mhz = %.1f" $f_mhz]
-puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    namespace eval div_post {
+        set vdd  $::env(SIGNOFF_VDD)
+        set half [expr {$vdd / 2.0}]
+        set w    [meas::read_wave [file join $::env(SIGNOFF_DIR) div.txt]]
+        set t    [meas::column $w time]
+        set tend [lindex $t end]
+        foreach {key col} {ck v(ck) rstn v(rstn) s v(xdut.x1.s) q1 v(xdut.q1) q2 v(xdut.q2) fb v(fb)} {
+            set r($key) [meas::crossings $t [meas::column $w $col] $half rise]
+        }
+        set sfall [meas::crossings $t [meas::column $w v(xdut.x1.s)] $half fall]
+
+        if {[llength $r(rstn)] < 1} { error "RSTN never rises" }
+        set trel [lindex $r(rstn) 0]
+        set ck   [after_t $r(ck) $trel]
+        if {[llength $ck] < 16} { error "fewer than 16 CK rises after the release" }
+        set f_mhz [meas::freq_mhz $ck $trel $tend]
+        check_swing $t [meas::column $w v(ck)] $trel $vdd
+        set fb    [after_t $r(fb) $trel]
+
+        if {[llength $fb] < 2} {
+            puts "fmax_ok = 0"
+            puts [format "f_test_mhz = %.1f" $f_mhz]
+            puts stderr "FB has [llength $fb] rises after the release"
+            exit 1
+        }
+
+        set stran [lsort -real [concat [after_t $r(s) $trel] [after_t $sfall $trel]]]
+        lassign [first_fb $ck $r(s) $stran $r(q1) $r(q2) $fb $trel] first lat
+        lassign [fmax_ok $ck $fb $trel $tend $first $lat] ok why
+        foreach line $why { puts stderr $line }
+
+        puts "fmax_ok = $ok"
+        puts "div_first_fb_periods = $first"
+        puts [format "f_test_mhz = %.1f" $f_mhz]
+        puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]
+    }
+}

@@ -73,8 +73,11 @@ proc meas::check_pair {where times values} {
         fail $where "[llength $times] times but [llength $values] values"
     }
     if {[llength $times] < 2} { fail $where "fewer than two samples" }
+    set last -Inf
     foreach t $times v $values {
         if {![is_number $t] || ![is_number $v]} { fail $where "'$t $v' is not a pair of numbers" }
+        if {$t < $last} { fail $where "times go back ($t after $last)" }
+        set last $t
     }
 }
 
@@ -138,9 +141,14 @@ proc meas::freq_mhz {edges t0 t1} {
     return [expr {([llength $in] - 1) / ([lindex $in end] - [lindex $in 0]) / 1e6}]
 }
 
-# Linear interpolation of a sampled signal at time t (inside the record).
+# Linear interpolation of a sampled signal at time t, which must lie inside
+# the record (no extrapolation).
 proc meas::value_at {times values t} {
     set n [llength $times]
+    if {$n < 2} { fail value_at "fewer than two samples" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail value_at "time $t lies outside the record \[[lindex $times 0], [lindex $times end]\]"
+    }
     set lo 0
     set hi [expr {$n - 1}]
     while {$hi - $lo > 1} {

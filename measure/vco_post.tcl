@@ -20,37 +20,34 @@
 # or above 500 MHz must count. Writes
 # vco_curve.txt (VCTRL, MHz) for the datasheet and the model. Exits non-zero, printing
 # nothing, when a file is missing or garbled or a figure cannot be measured.
+# The computations are procedures in vco_post:: (tests/posts.test calls them); the main part
+# runs only when the script is run itself (tclsh measure/vco_post.tcl).
 
-if {![namespace exists ::meas]} { source [file join measure measure.tcl] }
+if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
-proc fail {msg} { puts stderr "vco_post: $msg"; exit 1 }
+namespace eval vco_post {}
 
-set dir  $env(SIGNOFF_DIR)
-set vdd  $env(SIGNOFF_VDD)
-set half [expr {$vdd / 2.0}]
-
-# ---- steps: start, end, settling (ns), VCTRL, kind (1 fine, 2 coarse, 3 VDD, 4 lead-in)
-set fh [open [file join $dir steps.txt] r]
-set lines [split [string trim [read $fh]] "\n"]
-close $fh
-if {[llength $lines] < 10} { fail "steps.txt holds [llength $lines] lines" }
-set steps {}
-foreach line [lrange $lines 1 end] {
-    set row [regexp -inline -all {\S+} $line]
-    if {[llength $row] != 5} { fail "steps.txt: '$line'" }
-    foreach x $row { if {![string is double -strict $x]} { fail "steps.txt: '$x' is not a number" } }
-    lassign $row a b c v k
-    lappend steps [list [expr {$a*1e-9}] [expr {$b*1e-9}] [expr {$c*1e-9}] $v [expr {int(round($k))}]]
+# steps.txt: a header, then one row a step: start, end, settling (ns), VCTRL, kind
+# (1 fine, 2 coarse, 3 VDD, 4 lead-in). Returns {t0 t1 tsettle vctrl kind} a step, in seconds.
+proc vco_post::read_steps {path} {
+    if {![file exists $path]} { error "no file $path" }
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] "\n"]
+    close $fh
+    if {[llength $lines] < 10} { error "steps.txt holds [llength $lines] lines" }
+    set steps {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -inline -all {\S+} $line]
+        if {[llength $row] != 5} { error "steps.txt: '$line'" }
+        foreach x $row { if {![meas::is_number $x]} { error "steps.txt: '$x' is not a number" } }
+        lassign $row a b c v k
+        lappend steps [list [expr {$a*1e-9}] [expr {$b*1e-9}] [expr {$c*1e-9}] $v [expr {int(round($k))}]]
+    }
+    return $steps
 }
 
-set w [meas::read_wave [file join $dir vco.txt]]
-set t [meas::column $w time]
-set clk [meas::column $w v(clk)]
-set edges [meas::crossings $t $clk $half rise]
-if {[llength $edges] < 10} { fail "CLK has [llength $edges] rising crossings" }
-
 # frequency of one step, or {} when its window holds fewer than five whole periods
-proc step_freq {edges st} {
+proc vco_post::step_freq {edges st} {
     lassign $st t0 t1 ts
     set n 0
     foreach e $edges { if {$e >= $t0 + $ts && $e <= $t1} { incr n } }
@@ -61,100 +58,97 @@ proc step_freq {edges st} {
 }
 
 # frequency from a whole record's crossings inside [a, b], at least five periods
-proc record_freq {file col half a b} {
+proc vco_post::record_freq {file col half a b} {
     set w [meas::read_wave $file]
     set t [meas::column $w time]
     set e [meas::crossings $t [meas::column $w $col] $half rise]
     set n 0
     foreach x $e { if {$x >= $a && $x <= $b} { incr n } }
-    if {$n < 6} { fail "[file tail $file]: $n rising crossings in \[$a, $b\]; need six" }
+    if {$n < 6} { error "[file tail $file]: $n rising crossings in \[$a, $b\]; need six" }
     return [meas::freq_mhz $e $a $b]
 }
 
-set f04 [record_freq [file join $dir vco_floor.txt] v(clk) $half 150e-9 350e-9]
-set funst [record_freq [file join $dir vco_unst.txt] v(uclk) $half 5e-9 25e-9]
-
-set fine {}
-set f11 {}; set fmax {}
-foreach st $steps {
-    lassign $st t0 t1 ts v k
-    set f [step_freq $edges $st]
-    switch $k {
-        1 { lappend fine [list $v $f $st] }
-        2 { if {abs($v - 1.1) < 1e-6} { set f11 $f; set st11 $st } }
-        3 { set fmax $f }
+# The fine points {VCTRL MHz step} (MHz {} where a step does not count), checked: 5 mV apart,
+# one at or below 300 MHz, every one measured from the last such on, the last at or above
+# 500 MHz. Returns the points from the last one at or below 300 MHz on.
+proc vco_post::fine_span {fine} {
+    for {set i 1} {$i < [llength $fine]} {incr i} {
+        set dv [expr {[lindex $fine $i 0] - [lindex $fine $i-1 0]}]
+        if {abs($dv - 0.005) > 1e-6} { error "fine steps not 5 mV apart near [lindex $fine $i 0] V" }
     }
-}
-if {$f11 eq {}} { fail "no five periods at VCTRL = 1.1 V" }
-if {$fmax eq {}} { fail "no five periods at VCTRL = VDD" }
-for {set i 1} {$i < [llength $fine]} {incr i} {
-    set dv [expr {[lindex $fine $i 0] - [lindex $fine $i-1 0]}]
-    if {abs($dv - 0.005) > 1e-6} { fail "fine steps not 5 mV apart near [lindex $fine $i 0] V" }
-}
-# from the last fine step at or below 300 MHz on, every step must be measured
-set lo -1
-for {set i 0} {$i < [llength $fine]} {incr i} {
-    set f [lindex $fine $i 1]
-    if {$f ne {} && $f <= 300.0} { set lo $i }
-}
-if {$lo < 0} { fail "no fine step at or below 300 MHz: the window starts too high" }
-set fine [lrange $fine $lo end]
-foreach p $fine {
-    if {[lindex $p 1] eq {}} { fail "fine step at [lindex $p 0] V not measured" }
-}
-if {!([lindex $fine end 1] >= 500.0)} { fail "the fine window ends at [lindex $fine end 1] MHz, below 500 MHz" }
-
-# the span: last point at or below 300 MHz to the first at or above 500 MHz
-set i0 -1; set i1 -1
-for {set i 0} {$i < [llength $fine]} {incr i} {
-    set f [lindex $fine $i 1]
-    if {$f <= 300.0} { set i0 $i }
-    if {$i1 < 0 && $f >= 500.0} { set i1 $i }
-}
-if {$i0 < 0 || $i1 < 0 || $i1 <= $i0 + 1} { fail "300-500 MHz not spanned by the fine points" }
-set ks {}
-for {set i $i0} {$i < $i1} {incr i} {
-    lassign [lindex $fine $i] va fa
-    lassign [lindex $fine $i+1] vb fb
-    lappend ks [expr {($fb - $fa) / ($vb - $va)}]
-}
-set kmean [expr {([lindex $fine $i1 1] - [lindex $fine $i0 1]) / ([lindex $fine $i1 0] - [lindex $fine $i0 0])}]
-if {!($kmean > 0)} { fail "K_VCO mean is $kmean" }
-set devs {}
-foreach k $ks { lappend devs [expr {($k - $kmean) / $kmean}] }
-set kdev [expr {100.0 * abs([meas::worst_abs $devs])}]
-
-# K at 400 MHz: least squares over the points within 370-430 MHz
-set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set n 0
-foreach p $fine {
-    lassign $p v f
-    if {$f >= 370.0 && $f <= 430.0} {
-        set sx [expr {$sx + $v}]; set sy [expr {$sy + $f}]
-        set sxx [expr {$sxx + $v*$v}]; set sxy [expr {$sxy + $v*$f}]
-        incr n
+    # from the last fine step at or below 300 MHz on, every step must be measured
+    set lo -1
+    for {set i 0} {$i < [llength $fine]} {incr i} {
+        set f [lindex $fine $i 1]
+        if {$f ne {} && $f <= 300.0} { set lo $i }
     }
-}
-if {$n < 3} { fail "only $n points within 370-430 MHz" }
-set kvco [expr {($n*$sxy - $sx*$sy) / ($n*$sxx - $sx*$sx)}]
-
-# lock voltage and the step nearest 400 MHz
-set lockv {}
-set best {}
-for {set i 1} {$i < [llength $fine]} {incr i} {
-    lassign [lindex $fine $i-1] va fa
-    lassign [lindex $fine $i] vb fb
-    if {$fa < 400.0 && $fb >= 400.0} {
-        set lockv [expr {$va + (400.0 - $fa) * ($vb - $va) / ($fb - $fa)}]
-        set best [expr {(400.0 - $fa) < ($fb - 400.0) ? $i - 1 : $i}]
+    if {$lo < 0} { error "no fine step at or below 300 MHz: the window starts too high" }
+    set fine [lrange $fine $lo end]
+    foreach p $fine {
+        if {[lindex $p 1] eq {}} { error "fine step at [lindex $p 0] V not measured" }
     }
+    if {!([lindex $fine end 1] >= 500.0)} { error "the fine window ends at [lindex $fine end 1] MHz, below 500 MHz" }
+    return $fine
 }
-if {$lockv eq {}} { fail "no 400 MHz crossing among the fine points" }
-lassign [lindex $fine $best 2] l0 l1 ls
-set icore [expr {-1e6 * [meas::mean $t [meas::column $w i(vcore)] [expr {$l0 + $ls}] $l1]}]
-set vgsl [meas::mean $t [meas::column $w vgs1] [expr {$l0 + $ls}] $l1]
 
-# 10-90% rise time, mean over the rising edges inside a window
-proc rise_ps {t v vdd a b} {
+# K_VCO flatness over the points from fine_span: the 5 mV slopes from the last point at or
+# below 300 MHz to the first at or above 500 MHz, each against the chord over that span.
+# Returns {largest |K_i - K_mean| / K_mean in per cent, number of slopes}.
+proc vco_post::kvco_dev {fine} {
+    set i0 -1; set i1 -1
+    for {set i 0} {$i < [llength $fine]} {incr i} {
+        set f [lindex $fine $i 1]
+        if {$f <= 300.0} { set i0 $i }
+        if {$i1 < 0 && $f >= 500.0} { set i1 $i }
+    }
+    if {$i0 < 0 || $i1 < 0 || $i1 <= $i0 + 1} { error "300-500 MHz not spanned by the fine points" }
+    set ks {}
+    for {set i $i0} {$i < $i1} {incr i} {
+        lassign [lindex $fine $i] va fa
+        lassign [lindex $fine $i+1] vb fb
+        lappend ks [expr {($fb - $fa) / ($vb - $va)}]
+    }
+    set kmean [expr {([lindex $fine $i1 1] - [lindex $fine $i0 1]) / ([lindex $fine $i1 0] - [lindex $fine $i0 0])}]
+    if {!($kmean > 0)} { error "K_VCO mean is $kmean" }
+    set devs {}
+    foreach k $ks { lappend devs [expr {($k - $kmean) / $kmean}] }
+    return [list [expr {100.0 * abs([meas::worst_abs $devs])}] [llength $ks]]
+}
+
+# K at 400 MHz: least-squares slope (MHz/V) over the points within [lo, hi] MHz, at least three
+proc vco_post::kvco_ls {fine {lo 370.0} {hi 430.0}} {
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set n 0
+    foreach p $fine {
+        lassign $p v f
+        if {$f >= $lo && $f <= $hi} {
+            set sx [expr {$sx + $v}]; set sy [expr {$sy + $f}]
+            set sxx [expr {$sxx + $v*$v}]; set sxy [expr {$sxy + $v*$f}]
+            incr n
+        }
+    }
+    if {$n < 3} { error "only $n points within $lo-$hi MHz" }
+    return [expr {($n*$sxy - $sx*$sy) / ($n*$sxx - $sx*$sx)}]
+}
+
+# VCTRL at f_mhz, interpolated between the two fine points around its (last) upward
+# crossing, and the index of the nearer of those two points: {vctrl index}
+proc vco_post::lock_point {fine {f_mhz 400.0}} {
+    set lockv {}
+    set best {}
+    for {set i 1} {$i < [llength $fine]} {incr i} {
+        lassign [lindex $fine $i-1] va fa
+        lassign [lindex $fine $i] vb fb
+        if {$fa < $f_mhz && $fb >= $f_mhz} {
+            set lockv [expr {$va + ($f_mhz - $fa) * ($vb - $va) / ($fb - $fa)}]
+            set best [expr {($f_mhz - $fa) < ($fb - $f_mhz) ? $i - 1 : $i}]
+        }
+    }
+    if {$lockv eq {}} { error "no [format %g $f_mhz] MHz crossing among the fine points" }
+    return [list $lockv $best]
+}
+
+# 10-90% rise time (ps), mean over the rising edges whose 10% crossing lies inside [a, b]
+proc vco_post::rise_ps {t v vdd a b} {
     set lo [meas::crossings $t $v [expr {0.1*$vdd}] rise]
     set hi [meas::crossings $t $v [expr {0.9*$vdd}] rise]
     set sum 0.0; set n 0
@@ -162,38 +156,87 @@ proc rise_ps {t v vdd a b} {
         if {$x < $a || $x > $b} continue
         foreach y $hi { if {$y > $x} { set sum [expr {$sum + $y - $x}]; incr n; break } }
     }
-    if {$n < 3} { fail "fewer than 3 rising edges to time in \[$a, $b\]" }
+    if {$n < 3} { error "fewer than 3 rising edges to time in \[$a, $b\]" }
     return [expr {1e12 * $sum / $n}]
 }
-set clkr [rise_ps $t $clk $vdd [expr {$l0 + $ls}] $l1]
-set ckdr [rise_ps $t [meas::column $w v(ckdiv)] $vdd [expr {$l0 + $ls}] $l1]
 
-# V_DS margin of the v2i NMOS on the 1.1 V step
-lassign $st11 a b s
-set vds [meas::mean $t [meas::column $w vds1] [expr {$a + $s}] $b]
-set vdsat [meas::mean $t [meas::column $w vdsat1] [expr {$a + $s}] $b]
-set margin [expr {1000.0 * ($vds - $vdsat)}]
+proc vco_post::main {dir vdd} {
+    set half [expr {$vdd / 2.0}]
+    set steps [read_steps [file join $dir steps.txt]]
 
-# the curve, for the datasheet and the model
-set fh [open [file join $dir vco_curve.txt] w]
-puts $fh "vctrl_v f_mhz"
-puts $fh [format "%.4f %.3f" 0.4 $f04]
-foreach st $steps {
-    set f [step_freq $edges $st]
-    if {$f ne {}} { puts $fh [format "%.4f %.3f" [lindex $st 3] $f] }
+    set w [meas::read_wave [file join $dir vco.txt]]
+    set t [meas::column $w time]
+    set clk [meas::column $w v(clk)]
+    set edges [meas::crossings $t $clk $half rise]
+    if {[llength $edges] < 10} { error "CLK has [llength $edges] rising crossings" }
+
+    set f04 [record_freq [file join $dir vco_floor.txt] v(clk) $half 150e-9 350e-9]
+    set funst [record_freq [file join $dir vco_unst.txt] v(uclk) $half 5e-9 25e-9]
+
+    set fine {}
+    set f11 {}; set fmax {}
+    foreach st $steps {
+        lassign $st t0 t1 ts v k
+        set f [step_freq $edges $st]
+        switch $k {
+            1 { lappend fine [list $v $f $st] }
+            2 { if {abs($v - 1.1) < 1e-6} { set f11 $f; set st11 $st } }
+            3 { set fmax $f }
+        }
+    }
+    if {$f11 eq {}} { error "no five periods at VCTRL = 1.1 V" }
+    if {$fmax eq {}} { error "no five periods at VCTRL = VDD" }
+    set fine [fine_span $fine]
+    lassign [kvco_dev $fine] kdev nslopes
+    set kvco [kvco_ls $fine]
+
+    # lock voltage and the step nearest 400 MHz
+    lassign [lock_point $fine] lockv best
+    lassign [lindex $fine $best 2] l0 l1 ls
+    set icore [expr {-1e6 * [meas::mean $t [meas::column $w i(vcore)] [expr {$l0 + $ls}] $l1]}]
+    set vgsl [meas::mean $t [meas::column $w vgs1] [expr {$l0 + $ls}] $l1]
+    set clkr [rise_ps $t $clk $vdd [expr {$l0 + $ls}] $l1]
+    set ckdr [rise_ps $t [meas::column $w v(ckdiv)] $vdd [expr {$l0 + $ls}] $l1]
+
+    # V_DS margin of the v2i NMOS on the 1.1 V step
+    lassign $st11 a b s
+    set vds [meas::mean $t [meas::column $w vds1] [expr {$a + $s}] $b]
+    set vdsat [meas::mean $t [meas::column $w vdsat1] [expr {$a + $s}] $b]
+    set margin [expr {1000.0 * ($vds - $vdsat)}]
+
+    # the curve, for the datasheet and the model
+    set fh [open [file join $dir vco_curve.txt] w]
+    puts $fh "vctrl_v f_mhz"
+    puts $fh [format "%.4f %.3f" 0.4 $f04]
+    foreach st $steps {
+        set f [step_freq $edges $st]
+        if {$f ne {}} { puts $fh [format "%.4f %.3f" [lindex $st 3] $f] }
+    }
+    close $fh
+
+    return [join [list \
+        [format "f_at_0v4_mhz = %.2f" $f04] \
+        [format "f_at_1v1_mhz = %.2f" $f11] \
+        [format "kvco_mhz_per_v = %.1f" $kvco] \
+        [format "kvco_dev_pct = %.2f" $kdev] \
+        [format "fmax_mhz = %.1f" $fmax] \
+        [format "vds_margin_mv = %.1f" $margin] \
+        [format "lock_v = %.4f" $lockv] \
+        [format "vgs_lock_v = %.4f" $vgsl] \
+        [format "i_core_ua = %.1f" $icore] \
+        [format "clk_rise_ps = %.1f" $clkr] \
+        [format "ckdiv_rise_ps = %.1f" $ckdr] \
+        [format "f_unstarved_mhz = %.1f" $funst] \
+        [format "kvco_slopes = %d" $nslopes]] "\n"]
 }
-close $fh
 
-puts [format "f_at_0v4_mhz = %.2f" $f04]
-puts [format "f_at_1v1_mhz = %.2f" $f11]
-puts [format "kvco_mhz_per_v = %.1f" $kvco]
-puts [format "kvco_dev_pct = %.2f" $kdev]
-puts [format "fmax_mhz = %.1f" $fmax]
-puts [format "vds_margin_mv = %.1f" $margin]
-puts [format "lock_v = %.4f" $lockv]
-puts [format "vgs_lock_v = %.4f" $vgsl]
-puts [format "i_core_ua = %.1f" $icore]
-puts [format "clk_rise_ps = %.1f" $clkr]
-puts [format "ckdiv_rise_ps = %.1f" $ckdr]
-puts [format "f_unstarved_mhz = %.1f" $funst]
-puts [format "kvco_slopes = %d" [llength $ks]]
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "vco_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"; exit 2
+    }
+    if {[catch {vco_post::main $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)} out]} {
+        puts stderr "vco_post: $out"
+        exit 1
+    }
+    puts $out
+}

@@ -102,6 +102,16 @@ test periods-3 {a garbled edge fails} -body {
     meas::periods {1.0 x3.5 6.0}
 } -returnCodes error -match glob -result {*not a number*}
 
+test cross-6 {times that go back fail} -body {
+    meas::crossings {0 2 1} {0 1 2} 0.5 rise
+} -returnCodes error -match glob -result {*times go back*}
+test value-1 {a time outside the record fails, with no extrapolation} -body {
+    meas::value_at {0 1 2} {0 1 2} 5
+} -returnCodes error -match glob -result {*outside the record*}
+test value-2 {interpolation inside the record} -body {
+    meas::value_at {0 1 2} {0 1 4} 1.5
+} -result 2.5
+
 # ---- mean and worst
 test mean-1 {mean of a ramp over a window} -body {
     format %.6f [meas::mean {0 1 2} {0 1 2} 0.5 1.5]

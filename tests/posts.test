@@ -1,0 +1,673 @@
+# tcltest cases for the benches' post scripts (measure/vco_post.tcl,
+# cp_post.tcl, div_post.tcl, vstart_post.tcl): their own computations with
+# known answers, tight enough to catch a factor of 2, a swapped edge or sign
+# and a worst picked by sign instead of magnitude (unequal values, both
+# orders); and whole runs of each script on synthetic run folders, where a
+# missing or garbled input must make it exit non-zero and print no figure.
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root measure measure.tcl]
+foreach s {vco_post cp_post div_post vstart_post} {
+    source [file join $root measure $s.tcl]
+}
+set cases [file join $here cases]
+
+# Run folders are written under one temporary directory, removed at the end.
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] citclk_posts_[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+proc close_to {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# A fresh run folder under the temporary directory.
+proc rundir {name} {
+    set d [file join $::tmp $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# Runs a post script on a folder as signoff does: returns {exit-code stdout stderr}.
+proc run_post {script dir vdd} {
+    set err [file join $::tmp stderr.txt]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_VDD) $vdd
+    set rc 0
+    set cwd [pwd]
+    cd $::root
+    set outf [file join $::tmp stdout.txt]
+    if {[catch {exec [info nameofexecutable] [file join measure $script.tcl] > $outf 2> $err} msg opts]} {
+        set rc 1
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { set rc [lindex $code 2] }
+    }
+    cd $cwd
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    set fh [open $outf]; set out [read $fh]; close $fh
+    set fh [open $err]; set e [read $fh]; close $fh
+    return [list $rc [string trim $out] [string trim $e]]
+}
+
+# The figures of a post script's stdout as a dict name -> value.
+proc figures {out} {
+    set d [dict create]
+    foreach line [split $out "\n"] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> n v]} { dict set d $n $v }
+    }
+    return $d
+}
+
+# Writes a wrdata-like file (header, one row a time point) from PWL columns:
+# cols is a list of {name {t0 v0 t1 v1 ...}}; every column is interpolated at
+# the union of all breakpoints (held flat outside its own).
+proc write_pwl {path cols} {
+    set ts {}
+    foreach c $cols { foreach {t v} [lindex $c 1] { lappend ts $t } }
+    set ts [lsort -real -unique $ts]
+    set fh [open $path w]
+    puts -nonewline $fh " time"
+    foreach c $cols { puts -nonewline $fh " [lindex $c 0]" }
+    puts $fh ""
+    set k [lrepeat [llength $cols] 0]
+    foreach t $ts {
+        set row [format " %.12e" $t]
+        set j 0
+        foreach c $cols {
+            set p [lindex $c 1]
+            set i [lindex $k $j]
+            set n [expr {[llength $p] / 2}]
+            while {$i < $n - 1 && [lindex $p [expr {2 * ($i + 1)}]] <= $t} { incr i }
+            lset k $j $i
+            set ta [lindex $p [expr {2 * $i}]]; set va [lindex $p [expr {2 * $i + 1}]]
+            if {$t <= $ta || $i == $n - 1} {
+                set v $va
+            } else {
+                set tb [lindex $p [expr {2 * $i + 2}]]; set vb [lindex $p [expr {2 * $i + 3}]]
+                set v [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+            }
+            append row [format " %.12e" $v]
+            incr j
+        }
+        puts $fh $row
+    }
+    close $fh
+}
+
+# PWL breakpoints of a logic signal that starts at level0 (0 or 1) and toggles
+# at each time in toggles (its VDD/2 crossings), with linear ramps of width tr
+# centred there; held to tend.
+proc logic_pwl {level0 toggles tr vdd tend} {
+    set v [expr {$level0 ? $vdd : 0.0}]
+    set p [list 0.0 $v]
+    foreach x $toggles {
+        lappend p [expr {$x - $tr / 2}] $v
+        set v [expr {$v > 0 ? 0.0 : $vdd}]
+        lappend p [expr {$x + $tr / 2}] $v
+    }
+    lappend p $tend $v
+    return $p
+}
+
+# Toggle times of a clock whose frequency (MHz) is given by the command fcmd at
+# each rise, from t0 to t1, high half of each period: returns {rises toggles}.
+proc clock_toggles {fcmd t0 t1} {
+    set rises {}; set tog {}
+    set t $t0
+    while {$t < $t1} {
+        set p [expr {1e-6 / [{*}$fcmd $t]}]
+        lappend rises $t
+        lappend tog $t [expr {$t + $p / 2}]
+        set t [expr {$t + $p}]
+    }
+    return [list $rises $tog]
+}
+proc const_f {f t} { return $f }
+
+# ============================================================ vco_post
+# Fine points {VCTRL MHz step} 5 mV apart from v0, one a frequency given.
+proc fine_pts {v0 fs} {
+    set out {}; set i 0
+    foreach f $fs {
+        lappend out [list [expr {$v0 + 0.005 * $i}] $f {}]
+        incr i
+    }
+    return $out
+}
+# Frequencies from f0 with the given steps (MHz a 5 mV step).
+proc f_from_steps {f0 steps} {
+    set fs [list $f0]
+    foreach s $steps { lappend fs [expr {[lindex $fs end] + $s}] }
+    return $fs
+}
+
+test vco-dev-1 {a straight 2 GHz/V line deviates by nothing, over 20 slopes} -body {
+    lassign [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 [lrepeat 20 10]]]] d n
+    list [format %.4f $d] $n
+} -result {0.0000 20}
+test vco-dev-2 {the largest deviation is a low slope (-30%), larger than a high one (+20%)} -body {
+    # 20 slopes of 10 MHz a step but one of 7, one of 12, one of 11: chord 2000 MHz/V
+    set s [lrepeat 20 10]; lset s 4 7; lset s 9 12; lset s 14 11
+    format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $s]]] 0]
+} -result 30.000
+test vco-dev-3 {the same slopes in the other order} -body {
+    set s [lrepeat 20 10]; lset s 15 7; lset s 10 12; lset s 5 11
+    format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $s]]] 0]
+} -result 30.000
+test vco-dev-4 {the largest deviation a high slope (+30%), in both orders} -body {
+    set a [lrepeat 20 10]; lset a 4 13; lset a 9 8; lset a 14 9
+    set b [lrepeat 20 10]; lset b 15 13; lset b 10 8; lset b 5 9
+    list [format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $a]]] 0]] \
+         [format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $b]]] 0]]
+} -result {30.000 30.000}
+test vco-dev-5 {both end slopes count, each from the point just outside 300-500 MHz} -body {
+    # 290, then 310 .. 500 by 10: the first slope is 4000 MHz/V, the chord 2100 MHz/V;
+    # a point past 500 MHz (600) is no slope of the span
+    set fs [concat 290 [f_from_steps 310 [lrepeat 19 10]] 600]
+    lassign [vco_post::kvco_dev [fine_pts 0.6 $fs]] d n
+    list [format %.3f $d] $n
+} -result {90.476 20}
+test vco-dev-6 {a falling curve fails} -body {
+    vco_post::kvco_dev [fine_pts 0.6 {300 290 510}]
+} -returnCodes error -match glob -result {*not spanned*}
+
+test vco-ls-1 {K at 400 MHz is the slope inside 370-430 MHz only} -body {
+    # 1000 MHz/V below 370 and above 430 MHz, 2000 MHz/V between
+    set fs [concat [f_from_steps 300 [lrepeat 14 5]] [f_from_steps 380 [lrepeat 5 10]] [f_from_steps 435 [lrepeat 6 5]]]
+    format %.1f [vco_post::kvco_ls [fine_pts 0.6 $fs]]
+} -result 2000.0
+test vco-ls-2 {a doubled slope reads double} -body {
+    format %.1f [vco_post::kvco_ls [fine_pts 0.6 [f_from_steps 300 [lrepeat 20 20]]]]
+} -result 4000.0
+test vco-ls-3 {fewer than three points in the band fail} -body {
+    vco_post::kvco_ls [fine_pts 0.6 {300 350 400 450 500}]
+} -returnCodes error -match glob -result {*only 1 points*}
+
+test vco-lock-1 {lock voltage interpolated; the nearer point is the lower one} -body {
+    lassign [vco_post::lock_point [fine_pts 0.69 {390 398 410}]] v i
+    list [format %.6f $v] $i
+} -result {0.695833 1}
+test vco-lock-2 {the nearer point is the upper one} -body {
+    lassign [vco_post::lock_point [fine_pts 0.69 {390 394 401}]] v i
+    list [format %.6f $v] $i
+} -result {0.699286 2}
+test vco-lock-3 {no crossing of 400 MHz fails} -body {
+    vco_post::lock_point [fine_pts 0.6 {300 350 399}]
+} -returnCodes error -match glob -result {*no 400 MHz crossing*}
+
+test vco-span-1 {unmeasured slow steps before the last one at or below 300 MHz are dropped} -body {
+    set fine [concat [fine_pts 0.58 {{} {} 290}] [lrange [fine_pts 0.58 {0 0 0 400 510}] 3 end]]
+    llength [vco_post::fine_span $fine]
+} -result 3
+test vco-span-2 {an unmeasured step inside the span fails} -body {
+    vco_post::fine_span [fine_pts 0.6 {290 {} 400 510}]
+} -returnCodes error -match glob -result {*at 0.605 V not measured*}
+test vco-span-3 {steps not 5 mV apart fail} -body {
+    vco_post::fine_span {{0.6 290 {}} {0.61 400 {}} {0.615 510 {}}}
+} -returnCodes error -match glob -result {*not 5 mV apart*}
+test vco-span-4 {a window that starts above 300 MHz fails} -body {
+    vco_post::fine_span [fine_pts 0.6 {310 400 510}]
+} -returnCodes error -match glob -result {*starts too high*}
+test vco-span-5 {a window that ends below 500 MHz fails} -body {
+    vco_post::fine_span [fine_pts 0.6 {290 400 499}]
+} -returnCodes error -match glob -result {*below 500 MHz*}
+
+test vco-step-1 {a 400 MHz step reads 400 MHz; a doubled period 200 MHz} -body {
+    lassign [clock_toggles {const_f 400.0} 1e-9 101e-9] e400
+    lassign [clock_toggles {const_f 200.0} 1e-9 101e-9] e200
+    list [format %.3f [vco_post::step_freq $e400 {0 100e-9 6e-9}]] \
+         [format %.3f [vco_post::step_freq $e200 {0 100e-9 6e-9}]]
+} -result {400.000 200.000}
+test vco-step-2 {a window under five periods does not count} -body {
+    lassign [clock_toggles {const_f 100.0} 0 100e-9] e
+    vco_post::step_freq $e {0 50e-9 6e-9}
+} -result {}
+
+# A trapezoid clock: rise and fall ramps of different widths, 1.8 V.
+proc trap_wave {p n trise tfall} {
+    set ts {}; set vs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t0 [expr {$i * $p}]
+        lappend ts $t0 [expr {$t0 + $trise}] [expr {$t0 + $p / 2}] [expr {$t0 + $p / 2 + $tfall}]
+        lappend vs 0.0 1.8 1.8 0.0
+    }
+    return [list $ts $vs]
+}
+test vco-rise-1 {10-90% rise of a 62.5 ps ramp is 50 ps, not the 100 ps fall} -body {
+    lassign [trap_wave 2.5e-9 20 62.5e-12 125e-12] t v
+    format %.3f [vco_post::rise_ps $t $v 1.8 5e-9 40e-9]
+} -result 50.000
+test vco-rise-2 {fewer than three edges in the window fail} -body {
+    lassign [trap_wave 2.5e-9 20 62.5e-12 125e-12] t v
+    vco_post::rise_ps $t $v 1.8 5e-9 8e-9
+} -returnCodes error -match glob -result {*fewer than 3*}
+
+test vco-steps-1 {a garbled steps.txt fails} -body {
+    vco_post::read_steps [file join $cases vco_steps_garbled.txt]
+} -returnCodes error -match glob -result {*'0.6x05' is not a number*}
+test vco-steps-2 {a short steps.txt fails} -body {
+    vco_post::read_steps [file join $cases vco_steps_short.txt]
+} -returnCodes error -match glob -result {*holds 4 lines*}
+test vco-steps-3 {a missing steps.txt fails} -body {
+    vco_post::read_steps [file join $cases no_such_steps.txt]
+} -returnCodes error -match glob -result {*no file*}
+
+# A whole vco run folder: f = 305 MHz + 2 GHz/V (VCTRL - 0.6 V) on the fine
+# steps 0.595 .. 0.705 V (295 .. 515 MHz: 21 slopes from 295 to 505 MHz), 1300 MHz at 1.1 V, 1500 MHz at VDD; CLK and CKDIV
+# with 62.5 ps ramps (50 ps 10-90%); I(VCORE) -186 uA, V_GS 0.6352 V, V_DS
+# 0.9 V, V_DSsat 0.2 V; the floor run 60 MHz up to 150 ns, 100 MHz after.
+# scale multiplies every frequency of the main run.
+proc vco_folder {name {scale 1.0}} {
+    set d [rundir $name]
+    set steps {{0 20 20 0.58 4}}
+    set t 20.0
+    for {set i 0} {$i < 23} {incr i} {
+        set v [expr {0.595 + 0.005 * $i}]
+        lappend steps [list $t [expr {$t + 30}] 6 $v 1]
+        set t [expr {$t + 30}]
+    }
+    lappend steps [list $t [expr {$t + 16}] 4 1.1 2]
+    set t [expr {$t + 16}]
+    lappend steps [list $t [expr {$t + 16}] 4 1.8 3]
+    set tend [expr {($t + 16) * 1e-9}]
+    set fh [open [file join $d steps.txt] w]
+    puts $fh "tstart_ns tend_ns tsettle_ns vctrl kind"
+    foreach s $steps { puts $fh [format "%g %g %g %g %d" {*}$s] }
+    close $fh
+    set ::vco_steps $steps
+    lassign [clock_toggles [list vco_f $scale] 1e-9 [expr {$tend - 1e-9}]] r tog
+    set clk [logic_pwl 0 $tog 62.5e-12 1.8 $tend]
+    write_pwl [file join $d vco.txt] [list [list v(clk) $clk] [list v(ckdiv) $clk] \
+        [list i(vcore) [list 0 -186e-6]] [list v(vctrl) [list 0 0.6]] [list vds1 [list 0 0.9]] \
+        [list vdsat1 [list 0 0.2]] [list vgs1 [list 0 0.6352]]]
+    lassign [clock_toggles floor_f 2e-9 349e-9] r tog
+    write_pwl [file join $d vco_floor.txt] [list [list v(clk) [logic_pwl 0 $tog 50e-12 1.8 350e-9]] [list v(vctrl) {0 0.4}]]
+    lassign [clock_toggles {const_f 2500.0} 1e-9 24.9e-9] r tog
+    write_pwl [file join $d vco_unst.txt] [list [list v(uclk) [logic_pwl 0 $tog 20e-12 1.8 25e-9]]]
+    return $d
+}
+# the floor run: 60 MHz while it starts (before 150 ns), 100 MHz after
+proc floor_f {t} { expr {$t < 150e-9 ? 60.0 : 100.0} }
+# the frequency at time t of the run written by vco_folder
+proc vco_f {scale t} {
+    set f 200.0
+    foreach s $::vco_steps {
+        lassign $s a b ts v k
+        if {$t >= $a * 1e-9 && $t < $b * 1e-9} {
+            switch $k {
+                1 { set f [expr {305.0 + 2000.0 * ($v - 0.6)}] }
+                2 { set f 1300.0 }
+                3 { set f 1500.0 }
+                4 { set f 200.0 }
+            }
+        }
+    }
+    return [expr {$f * $scale}]
+}
+
+set vco_expect {f_at_0v4_mhz 100.00 f_at_1v1_mhz 1300.00 kvco_mhz_per_v 2000.0 kvco_dev_pct 0.00
+    fmax_mhz 1500.0 vds_margin_mv 700.0 lock_v 0.6475 vgs_lock_v 0.6352 i_core_ua 186.0
+    clk_rise_ps 50.0 ckdiv_rise_ps 50.0 f_unstarved_mhz 2500.0 kvco_slopes 21}
+test vco-run-1 {a whole run prints every figure with its known value} -body {
+    set d [vco_folder vco_ok]
+    lassign [run_post vco_post $d 1.8] rc out err
+    set got [figures $out]
+    set bad {}
+    dict for {n v} $vco_expect {
+        if {![dict exists $got $n] || [dict get $got $n] ne $v} { lappend bad $n [expr {[dict exists $got $n] ? [dict get $got $n] : "missing"}] }
+    }
+    list $rc [dict size $got] $bad
+} -result {0 13 {}}
+test vco-run-2 {the curve file holds the floor point and every counted step} -body {
+    set fh [open [file join $tmp vco_ok vco_curve.txt]]; set c [split [string trim [read $fh]] "\n"]; close $fh
+    list [lindex $c 0] [lindex $c 1] [llength $c] [lindex $c end]
+} -result {{vctrl_v f_mhz} {0.4000 100.000} 27 {1.8000 1500.000}}
+test vco-run-3 {every frequency doubled: the 300-500 MHz window is lost, and the script fails} -body {
+    set d [vco_folder vco_x2 2.0]
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*starts too high*" $err]
+} -result {1 {} 1}
+test vco-run-4 {a missing vco.txt fails, printing nothing} -body {
+    set d [vco_folder vco_missing]
+    file delete [file join $d vco.txt]
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*no file*vco.txt*" $err]
+} -result {1 {} 1}
+test vco-run-5 {a garbled steps.txt fails, printing nothing} -body {
+    set d [vco_folder vco_garbled]
+    file copy -force [file join $cases vco_steps_garbled.txt] [file join $d steps.txt]
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out
+} -result {1 {}}
+test vco-run-6 {a garbled vco_unst.txt fails, printing nothing} -body {
+    set d [vco_folder vco_unst_garbled]
+    file copy -force [file join $cases vco_unst_garbled.txt] [file join $d vco_unst.txt]
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*not a number*" $err]
+} -result {1 {} 1}
+
+# ============================================================ cp_post
+# A cp run: UP held 10-92 ns and DN 110-192 ns, as benches/cp.sp; the held
+# currents iu (UP) and id (DN) in A, each a list of six values for the OUT
+# steps 0.45 .. 1.1 V, and one at the lock voltage; the PDN tails (A);
+# coincident pulses at 210 .. 290 ns, UP 200 ps and DN 220 ps wide from
+# 250 ns on (400 ps before); steering-gate currents during the pulses.
+proc cp_folder {name args} {
+    array set o {iu_lock 10e-6 id_lock 10.5e-6 iu {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6}
+        id {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6} tail_up 50e-9 tail_dn -80e-9 wup 200e-12 wdn 220e-12
+        npulse 5}
+    array set o $args
+    set d [rundir $name]
+    set e 1e-12   ;# 1 ps transitions
+    # iout: UP held
+    set p [list 0 0 [expr {10.5e-9}] 0 [expr {10.5e-9 + $e}] $o(iu_lock)]
+    set k 0
+    foreach tstep {30.1 38.1 46.1 54.1 62.1 70.1} {
+        set a [expr {$tstep * 1e-9}]
+        lappend p $a [lindex $p end] [expr {$a + $e}] [lindex $o(iu) $k]
+        incr k
+    }
+    lappend p 80.5e-9 [lindex $p end] [expr {80.5e-9 + $e}] $o(tail_up) 88.5e-9 $o(tail_up) [expr {88.5e-9 + $e}] 0 110.5e-9 0 [expr {110.5e-9 + $e}] [expr {-$o(id_lock)}]
+    set k 0
+    foreach tstep {130.1 138.1 146.1 154.1 162.1 170.1} {
+        set a [expr {$tstep * 1e-9}]
+        lappend p $a [lindex $p end] [expr {$a + $e}] [expr {-[lindex $o(id) $k]}]
+        incr k
+    }
+    lappend p 180.5e-9 [lindex $p end] [expr {180.5e-9 + $e}] $o(tail_dn) 188.5e-9 $o(tail_dn) [expr {188.5e-9 + $e}] 0
+    # net charge into OUT per coincident pulse: -1 uA for 300 ps at 270 ns, 500 ps at 290 ns
+    lappend p 272e-9 0 [expr {272e-9 + $e}] -1e-6 272.3e-9 -1e-6 [expr {272.3e-9 + $e}] 0 \
+              292e-9 0 [expr {292e-9 + $e}] -1e-6 292.5e-9 -1e-6 [expr {292.5e-9 + $e}] 0 312e-9 0
+    # UP and DN: held, then coincident pulses (VDD/2 crossings)
+    set uptog {10.1e-9 92.1e-9}
+    set dntog {110.1e-9 192.1e-9}
+    foreach tk [lrange {210 230 250 270 290} 0 [expr {$o(npulse) - 1}]] {
+        set a [expr {$tk * 1e-9 + 0.15e-9}]
+        if {$tk < 250} { set wu 400e-12; set wd 400e-12 } else { set wu $o(wup); set wd $o(wdn) }
+        lappend uptog $a [expr {$a + $wu}]
+        lappend dntog $a [expr {$a + $wd}]
+    }
+    # steering-gate currents during the pulses at 270 and 290 ns: UP 8 + 2 uA for 200 ps,
+    # DN 9 + 1.5 uA for 220 ps
+    set iun {0 0}; set iup {0 0}; set idn {0 0}; set idp {0 0}
+    foreach tk {270 290} {
+        set a [expr {$tk * 1e-9 + 0.15e-9}]
+        foreach {var amp w} {iun 8e-6 200e-12 iup 2e-6 200e-12 idn 9e-6 220e-12 idp 1.5e-6 220e-12} {
+            lappend $var $a 0 [expr {$a + $e}] $amp [expr {$a + $w}] $amp [expr {$a + $w + $e}] 0
+        }
+    }
+    foreach var {iun iup idn idp} { lappend $var 312e-9 0 }
+    write_pwl [file join $d cp.txt] [list [list v(ref) {0 0}] [list v(fb) {0 0}] \
+        [list v(up) [logic_pwl 0 $uptog 20e-12 1.8 312e-9]] [list v(dn) [logic_pwl 0 $dntog 20e-12 1.8 312e-9]] \
+        [list iout $p] [list iun $iun] [list iup $iup] [list idn $idn] [list idp $idp]]
+    return $d
+}
+
+test cp-run-1 {a whole run prints every figure with its known value} -body {
+    set d [cp_folder cp_ok iu {10e-6 10.2e-6 10e-6 10e-6 10e-6 9.6e-6}]
+    lassign [run_post cp_post $d 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict size $g] \
+        [format %.4f [dict get $g i_up_ua]] [format %.4f [dict get $g i_dn_ua]] \
+        [format %.3f [dict get $g t_rst_ps]] [format %.4f [dict get $g spo_ps]] [format %.4f [dict get $g spo_abs_ps]] \
+        [format %.4f [dict get $g q_up_fc]] [format %.4f [dict get $g q_dn_fc]] [format %.4f [dict get $g q_net_fc]] \
+        [format %.3f [dict get $g q_up_rel_pct]] [format %.3f [dict get $g q_dn_rel_pct]] \
+        [format %.3f [dict get $g i_mismatch_max_pct]] [format %.3f [dict get $g i_tail_pdn_na]]
+} -result {0 12 10.0000 10.5000 210.000 10.5000 10.5000 2.0000 2.3100 -0.4000 -4.762 4.762 4.082 80.000}
+test cp-run-2 {swapped UP and DN currents flip the offset's sign} -body {
+    set d [cp_folder cp_swap iu_lock 10.5e-6 id_lock 10e-6]
+    lassign [run_post cp_post $d 1.8] rc out err
+    set g [figures $out]
+    list $rc [format %.4f [dict get $g spo_ps]] [format %.4f [dict get $g spo_abs_ps]]
+} -result {0 -10.0000 10.0000}
+test cp-run-3 {a missing pulse leaves t_rst, spo and the relative charges unmeasured, and fails} -body {
+    set d [cp_folder cp_short npulse 4]
+    lassign [run_post cp_post $d 1.8] rc out err
+    set g [figures $out]
+    list $rc [lsort [dict keys $g]] [string match "*t_rst_ps not measured*" $err]
+} -result {1 {i_dn_ua i_mismatch_max_pct i_tail_pdn_na i_up_ua q_dn_fc q_net_fc q_up_fc} 1}
+test cp-run-4 {a missing cp.txt fails, printing nothing} -body {
+    lassign [run_post cp_post [rundir cp_missing] 1.8] rc out err
+    list [expr {$rc != 0}] $out
+} -result {1 {}}
+test cp-run-5 {a garbled cp.txt fails, printing nothing} -body {
+    set d [rundir cp_garbled]
+    file copy [file join $cases cp_garbled.txt] [file join $d cp.txt]
+    lassign [run_post cp_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*not a number*" $err]
+} -result {1 {} 1}
+test cp-run-6 {a cp.txt without the gate currents fails on the charges} -body {
+    set d [rundir cp_nocol]
+    file copy [file join $cases cp_no_gates.txt] [file join $d cp.txt]
+    lassign [run_post cp_post $d 1.8] rc out err
+    list [expr {$rc != 0}] [string match "*q_up_fc not measured*no column 'iun'*" $err]
+} -result {1 1}
+
+# the procedures alone, on a held-current record
+proc cp_rec {pairs} {
+    # pairs: {a_ns b_ns amps ...} flat segments; zero elsewhere, 0 .. 312 ns
+    set t {0}; set i {0}
+    foreach {a b amp} $pairs {
+        lappend t [expr {$a * 1e-9}] [expr {$a * 1e-9 + 1e-12}] [expr {$b * 1e-9}] [expr {$b * 1e-9 + 1e-12}]
+        lappend i 0 $amp $amp 0
+    }
+    lappend t 312e-9; lappend i 0
+    return [list $t $i]
+}
+test cp-i-1 {UP's current must flow into OUT, DN's out of it} -body {
+    lassign [cp_rec {20 30 -10e-6 120 130 10e-6}] t i
+    list [catch {cp_post::i_up_ua $t $i} m1] [string match {no current into OUT with UP held (-1*e-*5 A)} $m1] \
+         [catch {cp_post::i_dn_ua $t $i} m2] [string match {no current out of OUT with DN held (-1*e-*5 A)} $m2]
+} -result {1 1 1 1}
+test cp-i-2 {held currents in uA} -body {
+    lassign [cp_rec {20 30 9.5e-6 120 130 -10.25e-6}] t i
+    list [format %.4f [cp_post::i_up_ua $t $i]] [format %.4f [cp_post::i_dn_ua $t $i]]
+} -result {9.5000 10.2500}
+test cp-mis-1 {mismatch worst: a larger DN (-) beats a smaller UP excess (+), both orders} -body {
+    # steps end at 38 .. 78 ns; UP read over [e-3, e-0.5], DN 100 ns later
+    proc mis {ups dns} {
+        set segs {}
+        foreach e {38 46 54 62 70 78} u $ups { lappend segs [expr {$e - 3.5}] $e $u }
+        foreach e {38 46 54 62 70 78} dn $dns { lappend segs [expr {$e + 96.5}] [expr {$e + 100}] [expr {-$dn}] }
+        lassign [cp_rec $segs] t i
+        format %.4f [cp_post::i_mismatch_max_pct $t $i]
+    }
+    list [mis {10.2e-6 10e-6 10e-6 10e-6 10e-6 10e-6} {10e-6 10e-6 10e-6 10e-6 10e-6 10.4e-6}] \
+         [mis {10e-6 10e-6 10e-6 10e-6 10e-6 10.2e-6} {10.4e-6 10e-6 10e-6 10e-6 10e-6 10e-6}] \
+         [mis {10.4e-6 10e-6 10e-6 10e-6 10e-6 10e-6} {10e-6 10e-6 10e-6 10e-6 10e-6 10.2e-6}]
+} -result {3.9216 3.9216 3.9216}
+test cp-mis-2 {no DN current on a step fails} -body {
+    lassign [cp_rec {35 38 10e-6}] t i
+    cp_post::i_mismatch_max_pct $t $i
+} -returnCodes error -match glob -result {*step ending at 38 ns*}
+test cp-tail-1 {the PDN tail is the larger magnitude, both orders} -body {
+    lassign [cp_rec {84 88 -120e-9 184 188 90e-9}] t1 i1
+    lassign [cp_rec {84 88 90e-9 184 188 -120e-9}] t2 i2
+    list [format %.3f [cp_post::i_tail_pdn_na $t1 $i1]] [format %.3f [cp_post::i_tail_pdn_na $t2 $i2]]
+} -result {120.000 120.000}
+test cp-trst-1 {a pulse that starts before the window (a fall first) is no reset pulse} -body {
+    set t {0 246e-9 246.01e-9 250e-9 250.01e-9 250.2e-9 250.21e-9 270e-9 270.01e-9 270.2e-9 270.21e-9 290e-9 290.01e-9 290.2e-9 290.21e-9 300e-9}
+    set v {1.8 1.8 0 0 1.8 1.8 0 0 1.8 1.8 0 0 1.8 1.8 0 0}
+    cp_post::t_rst_ps $t [list v(up) $v] 0.9
+} -returnCodes error -match glob -result {*v(up): 3 rises and 4 falls*}
+test cp-q-1 {a side with no charge fails} -body {
+    lassign [cp_rec {} ] t i
+    cp_post::q_fc $t [list $i] "UP delivered no charge"
+} -returnCodes error -match glob -result {UP delivered no charge*}
+test cp-qrel-1 {relative charge: 2.1 fC against 10 uA x 200 ps is +5%} -body {
+    list [format %.3f [cp_post::q_rel_pct 2.1 10 200]] [format %.3f [cp_post::q_rel_pct 1.9 10 200]]
+} -result {5.000 -5.000}
+
+# ============================================================ div_post
+# A div run: CK at f_mhz from 1 ns, RSTN released half a period before a CK
+# rise; after it the stage-1 node s toggles at each CK rise it takes (40 ps
+# after), Q1 follows s (30 ps), Q2 toggles at each Q1 rise, FB at each Q2
+# rise (dq each, 30 ps unless given); all start at 1 (RSTN low holds every Q at 1). skip: CK
+# rises (counted from the release, from 1) that s does not take. swing: CK's
+# high level as a fraction of VDD. nck: CK rises after the release.
+proc div_folder {name args} {
+    array set o {f_mhz 1000.0 skip {} swing 1.0 nck 42 vdd 1.8 rstn 1 stall 0 dq 30e-12}
+    array set o $args
+    set d [rundir $name]
+    set p [expr {1e-6 / $o(f_mhz)}]
+    set trel [expr {1e-9 + 2.5 * $p}]
+    set tend [expr {1e-9 + (2 + $o(nck)) * $p + 0.05 * $p}]
+    lassign [clock_toggles [list const_f $o(f_mhz)] 1e-9 $tend] ckr cktog
+    set s 1; set q1 1; set q2 1; set fb 1
+    set stog {}; set q1tog {}; set q2tog {}; set fbtog {}
+    set n 0
+    foreach c $ckr {
+        if {$c < $trel} continue
+        incr n
+        if {$n in $o(skip) || $o(stall)} continue
+        set ts [expr {$c + 40e-12}]
+        lappend stog $ts
+        set s [expr {!$s}]
+        lappend q1tog [expr {$ts + 30e-12}]
+        set q1 $s
+        if {$q1} {
+            lappend q2tog [expr {$ts + 30e-12 + $o(dq)}]
+            set q2 [expr {!$q2}]
+            if {$q2} { lappend fbtog [expr {$ts + 30e-12 + 2 * $o(dq)}]; set fb [expr {!$fb}] }
+        }
+    }
+    set ck [logic_pwl 0 $cktog 20e-12 [expr {$o(swing) * $o(vdd)}] $tend]
+    set rstn [expr {$o(rstn) ? [logic_pwl 0 [list $trel] 20e-12 $o(vdd) $tend] : [list 0 0 $tend 0]}]
+    write_pwl [file join $d div.txt] [list [list v(ck) $ck] [list v(rstn) $rstn] \
+        [list v(xdut.x1.s) [logic_pwl 1 $stog 20e-12 $o(vdd) $tend]] \
+        [list v(xdut.q1) [logic_pwl 1 $q1tog 20e-12 $o(vdd) $tend]] \
+        [list v(xdut.q2) [logic_pwl 1 $q2tog 20e-12 $o(vdd) $tend]] \
+        [list v(fb) [logic_pwl 1 $fbtog 20e-12 $o(vdd) $tend]]]
+    return $d
+}
+
+test div-run-1 {a good divider: FB on the 8th CK rise, 130 ps behind it, exactly CK/8} -body {
+    lassign [run_post div_post [div_folder div_ok] 1.8] rc out err
+    list $rc $out $err
+} -result {0 {fmax_ok = 1
+div_first_fb_periods = 8
+f_test_mhz = 1000.0
+div_latency_ps = 130} {}}
+test div-run-2 {a doubled CK period reads 500 MHz} -body {
+    lassign [run_post div_post [div_folder div_500 f_mhz 500.0] 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict get $g f_test_mhz] [dict get $g fmax_ok]
+} -result {0 500.0 1}
+test div-run-2b {a latency longer than a CK period (270 ps at 4 GHz) is timed from the launching CK rise} -body {
+    lassign [run_post div_post [div_folder div_slow f_mhz 4000.0 dq 100e-12] 1.8] rc out err
+    list $rc $out
+} -result {0 {fmax_ok = 1
+div_first_fb_periods = 8
+f_test_mhz = 4000.0
+div_latency_ps = 270}}
+test div-run-3 {a CK rise swallowed mid-run: one FB period holds 9, fmax_ok 0} -body {
+    lassign [run_post div_post [div_folder div_swallow skip 13] 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict get $g fmax_ok] [dict get $g div_first_fb_periods] [string match "*FB period 1 holds 9 CK rises*" $err]
+} -result {0 0 8 1}
+test div-run-4 {the first CK rise after the release not taken: FB's first rise on the 9th, fmax_ok 0} -body {
+    lassign [run_post div_post [div_folder div_late skip 1] 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict get $g fmax_ok] [dict get $g div_first_fb_periods] [dict get $g div_latency_ps]
+} -result {0 0 9 130}
+test div-run-5 {a run too short for four FB rises: fmax_ok 0} -body {
+    lassign [run_post div_post [div_folder div_short nck 26] 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict get $g fmax_ok] [string match "*run too short: 3 FB rises*" $err]
+} -result {0 0 1}
+test div-run-6 {a stalled divider (FB never rises) prints fmax_ok 0 and fails} -body {
+    lassign [run_post div_post [div_folder div_stall stall 1] 1.8] rc out err
+    list [expr {$rc != 0}] $out
+} -result {1 {fmax_ok = 0
+f_test_mhz = 1000.0}}
+test div-run-7 {a clock that swings to 80% of VDD fails, printing nothing} -body {
+    lassign [run_post div_post [div_folder div_swing swing 0.8] 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*CK swings only*" $err]
+} -result {1 {} 1}
+test div-run-8 {RSTN that never rises fails, printing nothing} -body {
+    lassign [run_post div_post [div_folder div_norst rstn 0] 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*RSTN never rises*" $err]
+} -result {1 {} 1}
+test div-run-9 {a missing div.txt fails, printing nothing} -body {
+    lassign [run_post div_post [rundir div_missing] 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*no file*" $err]
+} -result {1 {} 1}
+test div-run-10 {a garbled div.txt fails, printing nothing} -body {
+    set d [rundir div_garbled]
+    file copy [file join $cases div_garbled.txt] [file join $d div.txt]
+    lassign [run_post div_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*not a number*" $err]
+} -result {1 {} 1}
+test div-count-1 {count_in takes (t0, t1]; last_before is strict} -body {
+    list [div_post::count_in {1 2 3 4} 1 3] [div_post::last_before {1 2 3 4} 3] [catch {div_post::last_before {1 2} 1}]
+} -result {2 2 1}
+test div-ok-1 {fmax_ok: exact CK/8 passes; one period of 7 fails} -body {
+    set ck {}; for {set i 1} {$i <= 41} {incr i} { lappend ck [expr {$i * 1e-9}] }
+    set good {8.13e-9 16.13e-9 24.13e-9 32.13e-9 40.13e-9}
+    set bad  {8.13e-9 15.13e-9 23.13e-9 31.13e-9 39.13e-9}
+    list [lindex [div_post::fmax_ok $ck $good 0.5e-9 41.5e-9 8 0.13e-9] 0] \
+         [div_post::fmax_ok $ck $bad 0.5e-9 41.5e-9 8 0.13e-9]
+} -result {1 {0 {{FB period 1 holds 7 CK rises}}}}
+
+# ============================================================ vstart_post
+# A vstart record: VCTRL through the given PWL, CLK at f_mhz from 5.02 us to tend.
+proc vstart_file {path vpwl f_mhz {tend 5.3e-6}} {
+    lassign [clock_toggles [list const_f $f_mhz] 5.02e-6 [expr {$tend - 1e-9}]] r tog
+    write_pwl $path [list [list v(vctrl) $vpwl] [list v(clk) [logic_pwl 0 $tog 30e-12 1.8 $tend]]]
+}
+proc vstart_folder {name flo fhi} {
+    set d [rundir $name]
+    vstart_file [file join $d vstart_lo.txt] {0 0 4e-6 0.70 5e-6 0.701 5.3e-6 0.7005} $flo
+    vstart_file [file join $d vstart_hi.txt] {0 1.8 4e-6 0.71 5e-6 0.702 5.3e-6 0.7005} $fhi
+    return $d
+}
+test vstart-run-1 {a whole run prints every figure with its known value} -body {
+    lassign [run_post vstart_post [vstart_folder vs_ok 420.0 370.0] 1.8] rc out err
+    list $rc $out
+} -result {0 {vstart_v = 0.7010
+precharge_err_lo_mv = 0.500
+precharge_err_hi_mv = 1.500
+start_error_mhz = -30.00
+start_error_abs_mhz = 30.00}}
+test vstart-run-2 {the starts swapped: the worse one is still the -30 MHz one} -body {
+    lassign [run_post vstart_post [vstart_folder vs_swap 370.0 420.0] 1.8] rc out err
+    set g [figures $out]
+    list $rc [dict get $g start_error_mhz] [dict get $g start_error_abs_mhz]
+} -result {0 -30.00 30.00}
+test vstart-run-3 {a missing vstart_hi.txt fails, printing nothing} -body {
+    set d [vstart_folder vs_missing 420.0 370.0]
+    file delete [file join $d vstart_hi.txt]
+    lassign [run_post vstart_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*no file*" $err]
+} -result {1 {} 1}
+test vstart-run-4 {a garbled vstart_lo.txt fails, printing nothing} -body {
+    set d [vstart_folder vs_garbled 420.0 370.0]
+    file copy -force [file join $cases vstart_garbled.txt] [file join $d vstart_lo.txt]
+    lassign [run_post vstart_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out
+} -result {1 {}}
+test vstart-start-1 {the start frequency at 400 MHz and at a doubled period} -body {
+    vstart_file [file join $tmp vs_400.txt] {0 0.7} 400.0
+    vstart_file [file join $tmp vs_200.txt] {0 0.7} 200.0
+    list [format %.3f [lindex [vstart_post::start [file join $tmp vs_400.txt] 0.9] 2]] \
+         [format %.3f [lindex [vstart_post::start [file join $tmp vs_200.txt] 0.9] 2]]
+} -result {400.000 200.000}
+test vstart-start-2 {a record that ends before 5.3 us fails (no value is extrapolated)} -body {
+    vstart_file [file join $tmp vs_short.txt] {0 0.7} 400.0 5.25e-6
+    vstart_post::start [file join $tmp vs_short.txt] 0.9
+} -returnCodes error -match glob -result {*does not span*}
+test vstart-err-1 {the worse start error by magnitude, sign kept, both orders} -body {
+    list [vstart_post::start_error_mhz 430 360] [vstart_post::start_error_mhz 360 430] \
+         [vstart_post::start_error_mhz 440 370] [vstart_post::start_error_mhz 370 440]
+} -result {-40.0 -40.0 40.0 40.0}
+test vstart-err-2 {precharge error: end of precharge minus the final value, in mV} -body {
+    list [format %.3f [vstart_post::precharge_err_mv 0.7010 0.7005]] [format %.3f [vstart_post::precharge_err_mv 0.7005 0.7010]]
+} -result {0.500 -0.500}
+
+file delete -force $tmp
+cleanupTests

@@ -174,3 +174,14 @@ the schematic unless a line says otherwise.
   (2.56 and 3.12 GHz unstarved, so 2.81 and 3.44 GHz needed). Fix: 2.85 GHz at
   1.8 V and 3.8 GHz at 1.98 V (also above fast silicon cold, 3.45 GHz); fmax_ok
   is 1 at both.
+
+## Measurement tests
+
+- **Unsorted times gave a wrong figure instead of an error.** A test's current
+  record built out of time order made `meas::mean` return 0; `meas::crossings`,
+  `meas::value_at`, `meas::mean` and `meas::ripple_mv` did not check that times
+  increase, and `meas::value_at` extrapolated past the record's end. Fix: both
+  checks in measure/measure.tcl, with tcltest cases cross-6 and value-1.
+- **A known-answer curve sat exactly on the 300 MHz edge** and rounding decided
+  whether the span took one more slope. Fix: the test curve is offset so that no
+  point sits on 300 or 500 MHz.
