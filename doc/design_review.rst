@@ -22,7 +22,12 @@ the ring at the precharged voltage. It prints the precharge error against the
 settled voltage for both starts and the worse start error, which a new own row
 (``start_error``, at most 100 MHz, every corner) judges. The recorded
 ``make starts`` run (signoff/starts.toml) runs the whole PLL from VCTRL = 0 and
-from VCTRL = VDD with EN low for 5 us. Results: CASE1_RESULTS
+from VCTRL = VDD with EN low for 5 us. Results (schematic): after 5 us of EN low, VCTRL lies within 1 mV of its
+settled value from either rail at tt and ff_hot, and within 9 mV (from VDD) at
+ss_cold; the worse start error is +46.8 / -89.5 / -36.2 MHz at tt / ss_cold /
+ff_hot (vstart bench). The whole PLL, started from VCTRL = 0 and from VCTRL =
+VDD with EN low 5 us, locks in 512 / 751 / 242 ns from EN's rise (both starts
+alike; ``signoff sim signoff/starts.toml pll_starts --corner C``).
 
 Case 2: lock_ns took the last exit from the band, not the final return
 -----------------------------------------------------------------------
@@ -46,4 +51,7 @@ Case 3: the K_VCO flatness figure skipped the ends of 300 to 500 MHz
 *Answer.* The vco bench steps VCTRL by 5 mV across the part of the curve that
 holds 300 to 500 MHz (found from a coarse sweep), and judges every slope that
 touches the range, including the two that straddle its ends, using the points
-just outside. CASE3_RESULTS
+just outside (measure/vco_post.tcl; tcltest cases in tests/posts.test check
+that the end slopes count). Results (schematic): 20 / 29 / 19 slopes judged at
+tt / ss_cold / ff_hot, kvco_dev_pct 6.5 / 2.8 / 14.75 (limit 20); the window
+at 1.62 V also covers ss at 105 C (2.4%).

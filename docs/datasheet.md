@@ -39,7 +39,14 @@ rise to the end of the last 8-CLK-period frequency average outside 396 to
 | phase_offset_ps (REF to FB, mean of last 20) | +36.6 | -60.0 | +64.9 | (none; static_phase_offset is the cp bench's) |
 
 Starts from the rails (`make starts`, benches/pll_starts.sp; EN low 5 us,
-VCTRL starting at 0 or at VDD): STARTS_TABLE
+VCTRL starting at 0 or at VDD):
+
+| start (EN low 5 us first) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCTRL from 0: lock_ns / fout_mhz | 512.5 / 399.99 | 750.7 / 400.00 | 241.9 / 399.99 |
+| VCTRL from VDD: lock_ns / fout_mhz | 512.5 / 399.99 | 749.2 / 400.00 | 241.9 / 399.99 |
+
+Run: `signoff sim signoff/starts.toml pll_starts --corner C` (schematic).
 
 ![lock](lock.png)
 
@@ -76,7 +83,7 @@ spo = t_rst (I_DN - I_UP) / I_UP.
 |---|---|---|---|
 | i_up_ua / i_dn_ua (DC, OUT at the lock voltage) | 9.16 / 8.97 | 8.56 / 8.57 | 9.60 / 9.17 |
 | t_rst_ps (coincident UP/DN width) | 229 | 339 | 183 |
-| spo_abs_ps (nominal; limit 50 at tt, worst of 30 samples) | 4.9 | 0.5 | 8.1 |
+| spo_abs_ps (nominal; limit 50 at tt, worst of 30 samples: 29.5) | 4.9 | 0.5 | 8.1 |
 | q_up_fc / q_dn_fc (charge per coincident pulse) | 1.75 / 2.01 | 3.24 / 2.94 | 1.48 / 1.69 |
 | i_mismatch_max_pct (OUT 0.45 to 1.1 V; plan under 5) | 4.45 | 4.28 | 4.60 |
 | buf_pm_deg (the steering buffer's phase margin) | 85.3 | 87.1 | 89.3 |

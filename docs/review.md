@@ -12,7 +12,7 @@ yet.
 |---|---|---|
 | DR-1 VCO misses 500 MHz at 1.1 V at ss_cold | vco bench at ss_cold (`signoff sim signoff/citclk.toml vco --corner ss_cold`): f_at_1v1_mhz, vds_margin_mv; cp bench at every corner: i_mismatch_max_pct over OUT 0.45 to 1.1 V | answered on the schematic: f_at_1v1_mhz 755 at ss_cold (plan: at least 650 before extraction; limit 500 extracted), vds_margin_mv 457 at ss_cold (at least 100); i_mismatch_max_pct 4.45 / 4.28 / 4.60 at tt / ss_cold / ff_hot (under 5). Open: the extracted VCO (layout not built); the crossings run reads 7.4% at ss 105 C and 5.9% at ff -20 C (pending) |
 | DR-2 ring droop breaks K_VCO flatness | vco bench at every corner: kvco_dev_pct, f_unstarved_mhz, fmax_mhz | kvco_dev_pct 6.5 / 2.8 / 14.75 (limit 20 met; the plan's schematic budget of 12 is missed at ff_hot, pending with its cause); f_unstarved_mhz 2556 / 1798 / 3125 (at least 1500 at ss_cold); worst mismatch sample at tt 16.1 |
-| DR-3 precharge neither aims right nor drives, shares IBIAS | vstart bench at every corner (starts from 0 and from VDD, 5 us of EN low): start_error_abs_mhz, own row start_error; `make starts` (recorded whole-PLL runs from VCTRL = 0 and VDD) | ISTART 32.5 uA into a two-copy replica at the lock point's current density, its own ibias leg, full transmission gate; start_error_mhz +46.8 / -89.5 / -36.2 (own row, at most 100), both starts settled within 1 mV at tt and ff_hot, 9 mV from VDD at ss_cold; whole-PLL starts from the rails: STARTS_SUMMARY |
+| DR-3 precharge neither aims right nor drives, shares IBIAS | vstart bench at every corner (starts from 0 and from VDD, 5 us of EN low): start_error_abs_mhz, own row start_error; `make starts` (recorded whole-PLL runs from VCTRL = 0 and VDD) | ISTART 32.5 uA into a two-copy replica at the lock point's current density, its own ibias leg, full transmission gate; start_error_mhz +46.8 / -89.5 / -36.2 (own row, at most 100), both starts settled within 1 mV at tt and ff_hot, 9 mV from VDD at ss_cold; whole-PLL starts from the rails: lock_ns 512 / 751 / 242 from VCTRL = 0 and 512 / 749 / 242 from VCTRL = VDD, EN low 5 us first (`signoff sim signoff/starts.toml pll_starts --corner C`) |
 | DR-4 charge sharing swamps the wanted charge | cp bench at every corner: i_up_ua, i_dn_ua, q_up_fc, q_dn_fc, q_net_fc; pll bench: phase_offset_ps, ripple_mv | current steering: sources always on, steered between OUT and a node held at OUT by a unity-gain buffer (phase margin 85 to 89 degrees, own row); spo from DC currents at the lock voltage; q_up / q_dn 1.75/2.01, 3.24/2.94, 1.48/1.69 fC (net under 0.5 fC); pll phase_offset_ps +36.6 / -60.0 / +64.9, ripple_mv 0.14 / 0.11 / 0.29. The first cut (rail-side switches) gave 2.2 fC of net UP charge and -362 ps in the loop (docs/failures.md) |
 | DR-5 VCO low end unmeasurable below threshold | vco bench at ss_cold: f_at_0v4_mhz from real crossings (3 uA floor from ibias) | f_at_0v4_mhz 81.9 at ss_cold from real crossings (101.4 tt, 80.7 ff_hot): the floor keeps the ring running with the NMOS off. The plan's f(0.4 V) of 150 to 200 MHz at ff_hot is not reached (80.7): the v2i's threshold at ff_hot is higher than planned, which only widens the margin to the 300 MHz limit |
 | DR-6 model and transistor lock times can differ by over 20% | goals model_lock_error_tt, _ss_cold, _ff_hot | not built: the model comes in a later issue; the three goals and the model rows stand in signoff/pending |
