@@ -5,6 +5,8 @@ Generator: the .sym files in xschem/ are made by this script from the
 ipin/opin/iopin instances of each .sch, in the schematic's port order
 (inputs on the left, outputs and supplies on the right).
 Usage: tools/mksym.py xschem/CELL.sch  (writes xschem/CELL.sym)
+       tools/mksym.py --check xschem/CELL.sch NETLIST.spice
+         (fails unless the netlist's .subckt ports are the schematic's, in order)
 """
 import re
 import sys
@@ -42,15 +44,22 @@ def symbol(name, pins):
         f"T {{@symname}} -40 {h + 25} 0 0 0.3 0.3 {{}}",
         "T {@name} 120 -30 0 0 0.2 0.2 {}",
     ]
-    for side, group in ((-1, left), (1, right)):
-        for i, (pname, pdir) in enumerate(group):
-            y = 20 * i + 10
-            x = 140 * side
-            lines.append(f"L 4 {120 * side} {y} {x} {y} {{}}")
-            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pname} dir={pdir}}}")
-            tx = 115 * side
-            flip = 0 if side < 0 else 1
-            lines.append(f"T {{{pname}}} {tx} {y - 6} 0 {flip} 0.2 0.2 {{}}")
+    # xschem orders a subcircuit's ports as its symbol's pins (B 5 lines)
+    # come, so the pins are written in the schematic's port order, each on
+    # its side
+    row = {}
+    for group in (left, right):
+        for i, p in enumerate(group):
+            row[p] = i
+    for pname, pdir in pins:
+        side = -1 if pdir == "in" else 1
+        y = 20 * row[(pname, pdir)] + 10
+        x = 140 * side
+        lines.append(f"L 4 {120 * side} {y} {x} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pname} dir={pdir}}}")
+        tx = 115 * side
+        flip = 0 if side < 0 else 1
+        lines.append(f"T {{{pname}}} {tx} {y - 6} 0 {flip} 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
 
 
@@ -65,7 +74,24 @@ def main(path):
         f.write(symbol(name, pins))
 
 
+def check(sch, netlist):
+    with open(sch) as f:
+        want = [p[0] for p in ports(f.read())]
+    name = re.sub(r".*/", "", sch)[:-4]
+    with open(netlist) as f:
+        for line in f:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+                if words[2:] != want:
+                    sys.exit(f"mksym: {netlist} orders the ports {words[2:]}, the schematic {want}")
+                return
+    sys.exit(f"mksym: {netlist} has no .subckt {name}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or not sys.argv[1].endswith(".sch"):
-        sys.exit("usage: tools/mksym.py xschem/CELL.sch")
-    main(sys.argv[1])
+    if len(sys.argv) == 4 and sys.argv[1] == "--check":
+        check(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 2 and sys.argv[1].endswith(".sch"):
+        main(sys.argv[1])
+    else:
+        sys.exit("usage: tools/mksym.py xschem/CELL.sch | --check xschem/CELL.sch NETLIST")

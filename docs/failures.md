@@ -185,3 +185,15 @@ the schematic unless a line says otherwise.
 - **A known-answer curve sat exactly on the 300 MHz edge** and rounding decided
   whether the span took one more slope. Fix: the test curve is offset so that no
   point sits on 300 or 500 MHz.
+
+## Build
+
+- **Committed symbols reordered the leaf cells' ports.** The first symbols from
+  tools/mksym.py listed the input pins first and then the outputs; xschem orders
+  a subcircuit's ports as its symbol's pins, so once the .sym files were committed
+  a clean build netlisted ring_stage as `IN PB NB SETLO SETHIB OUT VDD VSS`
+  against the levels' `IN OUT PB NB ...`: the ring did not run (ngspice: timestep
+  too small) and the pll bench saw no FB edge. Work trees built before the
+  symbols existed did not show it. Fix: the symbol's pins come in the schematic's
+  port order, and every netlist is checked against the schematic's port order
+  (`tools/mksym.py --check`, in the netlist rule).
