@@ -24,7 +24,9 @@ all: netlists symbols logic
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+# xschem takes a subcircuit's port order from the cell's symbol, so the
+# netlist follows the .sym too, and is checked against the schematic's order.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
@@ -69,13 +71,15 @@ check: all test
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 main: all
-	signoff sim signoff/citclk.toml pll --corner tt
+	signoff sim signoff/citclk.toml pll --corner tt --samples 0
 
+# --samples 0: one nominal run; a bench whose rows have samples would
+# otherwise run its 30 mismatch samples too
 sim: all
-	signoff sim signoff/citclk.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/citclk.toml $(BENCH) --corner $(CORNER) --samples 0
 
 starts: all
-	signoff sim signoff/starts.toml pll_starts --corner $(CORNER)
+	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0
 
 crossings: all
 	@for c in ss_hot ff_cold tt_rchigh tt_rclow; do for b in cp vstart div vco; do \
@@ -86,7 +90,7 @@ crossings: all
 plots: all
 	signoff sim signoff/citclk.toml pll --samples 0 -j 3
 	signoff sim signoff/citclk.toml vco --samples 0 -j 3
-	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
+	$(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
 	build/venv/bin/python docs/plots.py build/signoff
 
 clean:
