@@ -7,8 +7,6 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * (VCTRL precharged by vstart) and rises at 210 ns, mid REF period.
 * Figures (measure/pll_post.tcl): fout_mhz, lock_ns, ripple_mv, idd_ua,
 * phase_offset_ps.
-.include spice/vco_core.spice
-.include spice/ring.spice
 .include spice/div8.spice
 .include spice/citclk_ctl.spice
 .include spice/citclk.spice

@@ -9,8 +9,6 @@ citclk pll_starts bench: the whole PLL from VCTRL = 0 and from VCTRL = VDD, EN l
 * precharges VCTRL, and rises at 5010 ns, mid REF period.
 * Figures (measure/pll_post.tcl, prefixed from0_ and fromvdd_): fout_mhz,
 * lock_ns (from EN's rise), ripple_mv, idd_ua, phase_offset_ps.
-.include spice/vco_core.spice
-.include spice/ring.spice
 .include spice/div8.spice
 .include spice/citclk_ctl.spice
 .include spice/citclk.spice

@@ -24,8 +24,6 @@ citclk vco bench: VCO core on a VCTRL staircase, loaded by div8 and the CLK load
 * Figures (measure/vco_post.tcl): f_at_0v4_mhz, f_at_1v1_mhz, kvco_mhz_per_v, kvco_dev_pct,
 * fmax_mhz, vds_margin_mv, lock_v, vgs_lock_v, i_core_ua, f_unstarved_mhz, clk_rise_ps,
 * ckdiv_rise_ps, kvco_slopes, and the curve in vco_curve.txt (VCTRL, MHz).
-.include spice/ring.spice
-.include spice/vco_core.spice
 .include spice/div8.spice
 
 .csparam vddc = {vdd}

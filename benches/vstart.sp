@@ -8,8 +8,6 @@ citclk vstart bench: VCTRL precharge from both rails in the 5 us that EN is held
 * precharged voltage, and the start frequency is measured over 5.1-5.3 us.
 * Figures (measure/vstart_post.tcl): vstart_v, precharge_err_lo_mv,
 * precharge_err_hi_mv, start_error_mhz, start_error_abs_mhz.
-.include spice/ring.spice
-.include spice/vco_core.spice
 .include spice/div8.spice
 .param vc0frac=0
 

@@ -55,7 +55,4 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l23 lab=OUT}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l24 lab=VDD}
 T {MN3, MP3 minimum W 0.42: power-down presets; they fight nothing, as both starvers are off then,
 and add under 1 fF to OUT.} 460 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 0 0 0 {name=Cw_OUT value=1.5f m=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l25 lab=OUT}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l26 lab=VSS}
-T {Cw_OUT: estimated stage-to-stage wire (about 12 um in the tiled row).} 860 -10 0 0 0.2 0.2 {}
+T {No estimated wire loads: the VCO core is drawn (layout/vco_core.tcl), and its extraction brings the real ones.} -600 -700 0 0 0.2 0.2 {}

@@ -88,14 +88,4 @@ C {devices/lab_pin.sym} 400 270 0 0 {name=l40 lab=PB}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l41 lab=IFLOOR}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=VSS}
 T {R2 W 1 L 1 (about 0.5 kohm): joins the floor sink to the diode node; 3 uA drops 1.5 mV.} 460 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -100 0 0 {name=Cw_PB value=10f m=1}
-C {devices/lab_pin.sym} 1600 -130 0 0 {name=l43 lab=PB}
-C {devices/lab_pin.sym} 1600 -70 0 0 {name=l44 lab=VSS}
-C {devices/capa.sym} 1600 100 0 0 {name=Cw_NB value=10f m=1}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l45 lab=NB}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l46 lab=VSS}
-C {devices/capa.sym} 1600 300 0 0 {name=Cw_SRC value=3f m=1}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l47 lab=SRC}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l48 lab=VSS}
-T {Estimated wire loads: PB and NB run along the five ring stages (about 60 um each);
-SRC joins M1 to the serpentine R_vi.} 1660 90 0 0 0.2 0.2 {}
+T {No estimated wire loads: the VCO core is drawn (layout/vco_core.tcl), and its extraction brings the real ones.} -600 -700 0 0 0.2 0.2 {}

@@ -83,13 +83,4 @@ C {devices/lab_pin.sym} 920 530 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l48 lab=VSS}
 T {M11/M12 W 4/2: CKDIV driver for the div8's first stage (about 7 fF) and its wire; sharp edges
 for the TSPC clock.} 960 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -100 0 0 {name=Cw_CLK value=5f m=1}
-C {devices/lab_pin.sym} 1300 -130 0 0 {name=l49 lab=CLK}
-C {devices/lab_pin.sym} 1300 -70 0 0 {name=l50 lab=VSS}
-C {devices/capa.sym} 1300 100 0 0 {name=Cw_CKDIV value=4f m=1}
-C {devices/lab_pin.sym} 1300 70 0 0 {name=l51 lab=CKDIV}
-C {devices/lab_pin.sym} 1300 130 0 0 {name=l52 lab=VSS}
-C {devices/capa.sym} 1300 300 0 0 {name=Cw_B value=1f m=1}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l53 lab=B}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l54 lab=VSS}
-T {Estimated wire loads: CLK to the core's edge (about 40 um), CKDIV to the divider (about 30 um), B's fork.} 1360 90 0 0 0.2 0.2 {}
+T {No estimated wire loads: the VCO core is drawn (layout/vco_core.tcl), and its extraction brings the real ones.} -600 -700 0 0 0.2 0.2 {}
