@@ -5,17 +5,47 @@
 # VCO_TILE=1 in the environment draws one ring tile alone as cell ring_stage, with its
 # ports labelled, to measure its extracted node capacitance.
 
-# ---- Sizes: each device's w per finger, l and nf, as in the schematics (xschem/*.sch).
-#      name  model          w     l    nf   why
+# ---- Sizes, as in the schematics (xschem/ring_stage.sch, spice/ring.spice, xschem/v2i.sch,
+# xschem/vcobuf.sch): each MOS's w per finger (the generators' w), l, nf; a resistor's strip
+# width, length per unit strip and number of unit strips in series.
+#      name  model             w     l     nf   why
 set sizes {
-    MP1  pfet_01v8_lvt   5     0.5  5    {ring PMOS starver, 1.25 x M3's current on M3's finger}
-    MP2  pfet_01v8       3     0.15 1    {ring switching PMOS, 2 x MN2}
-    MP3  pfet_01v8       0.42  0.15 1    {ring preset to VDD, minimum}
-    MN2  nfet_01v8       1.5   0.15 1    {ring switching NMOS}
-    MN3  nfet_01v8       0.42  0.15 1    {ring preset to VSS, minimum}
-    MN1  nfet_01v8       5     0.5  2    {ring NMOS starver, 2.5 x M5}
+    MP1  pfet_01v8_lvt      5     0.5   5    {ring PMOS starver, 1.25 x M3 on M3's finger}
+    MP2  pfet_01v8          3     0.15  1    {ring switching PMOS, 2 x MN2}
+    MP3  pfet_01v8          0.42  0.15  1    {ring preset to VDD, minimum}
+    MN2  nfet_01v8          1.5   0.15  1    {ring switching NMOS}
+    MN3  nfet_01v8          0.42  0.15  1    {ring preset to VSS, minimum}
+    MN1  nfet_01v8          5     0.5   2    {ring NMOS starver, 2.5 x M5}
+    MPI  pfet_01v8          0.84  0.15  1    {ring's preset inverter (PDN to pdnb), static}
+    MNI  nfet_01v8          0.42  0.15  1    {ring's preset inverter}
+    VM1  nfet_01v8          5     0.5   4    {v2i V-to-I device, near V_T}
+    VM2  nfet_01v8          5     0.15  2    {v2i power-down switch at R_vi's foot}
+    VM3  pfet_01v8_lvt      5     0.5   4    {v2i PMOS diode (PB), the starvers' finger}
+    VM4  pfet_01v8_lvt      5     0.5   2    {v2i NB leg, half of M3}
+    VM5  nfet_01v8          4     0.5   1    {v2i NB diode}
+    VM6  pfet_01v8          1     0.15  1    {v2i PB pull-up in power-down}
+    VM7  nfet_01v8          0.5   0.15  1    {v2i NB pull-down in power-down}
+    VM8  pfet_01v8          1     0.15  1    {v2i local PDN inverter}
+    VM9  nfet_01v8          0.5   0.15  1    {v2i local PDN inverter}
+    VR1  res_high_po_1p41   1.41  5.17  4    {R_vi: unit strips in series, a dummy strip at each end}
+    VR2  res_high_po_1p41   1.41  2.2   1    {floor resistor, IFLOOR to PB}
+    BM1  pfet_01v8          1     0.15  1    {vcobuf restorer input: small on its ring node}
+    BM2  nfet_01v8          0.5   0.15  1    {vcobuf restorer input}
+    BM3  pfet_01v8          2     0.15  1    {vcobuf restorer output}
+    BM4  nfet_01v8          1     0.15  1    {vcobuf restorer output}
+    BM5  pfet_01v8          5     0.15  1    {vcobuf taper x2.5}
+    BM6  nfet_01v8          2.5   0.15  1    {vcobuf taper}
+    BM7  pfet_01v8          5     0.15  3    {vcobuf CLK driver}
+    BM8  nfet_01v8          2.5   0.15  3    {vcobuf CLK driver}
+    BM9  pfet_01v8          2     0.15  1    {vcobuf divider tap}
+    BM10 nfet_01v8          1     0.15  1    {vcobuf divider tap}
+    BM11 pfet_01v8          4     0.15  1    {vcobuf CKDIV driver}
+    BM12 nfet_01v8          2     0.15  1    {vcobuf CKDIV driver}
 }
 foreach {n model w l nf why} $sizes { set dev($n) [list $model $w $l $nf] }
+# end dummies: one finger of the starvers' (and the diodes') own
+set dev(DPL) [lreplace $dev(MP1) 3 3 1]; set dev(DPR) $dev(DPL)
+set dev(DNL) [lreplace $dev(MN1) 3 3 1]; set dev(DNR) $dev(DNL)
 
 # ---- Drawing helpers. Coordinates in um, snapped to the 5 nm grid.
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -61,7 +91,7 @@ proc mos {name x y {opts {}}} {
     set key "$model $w $l $nf $opts"
     if {![info exists gcell($key)]} {
         set gcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $nf guard 0 {*}$opts]
+            w $w l $l nf $nf guard 0 min_effl 0 {*}$opts]
     }
     # the generator centres the cell's extent, not the gate: a contact row on one side
     # only (topc/botc) shifts the gate away from it
@@ -74,7 +104,8 @@ proc mos {name x y {opts {}}} {
     getcell $gcell($key) child 0 0 parent [g $x]um [g [expr {$y + ($et - $eb) / 2.0}]]um
     identify $name
     select clear
-    set he [expr {($nf > 1 && $l < 0.185) ? 0.0925 : $l / 2.0}]
+    set he [expr {$l / 2.0}]
+    set x [g $x]
     set geo($name) [dict create x $x y $y w $w l $l nf $nf pitch [expr {2*$he + 0.29}] \
         top [expr {$y + $w/2.0}] bot [expr {$y - $w/2.0}] \
         padt [expr {$y + $w/2.0 + $gp}] padb [expr {$y - $w/2.0 - $gp}] \
@@ -84,6 +115,69 @@ proc G {name key} { return [dict get $::geo($name) $key] }
 proc strip {name j} {
     return [expr {[G $name x] + ($j - [G $name nf] / 2.0) * [G $name pitch]}]
 }
+
+# a poly contact with li, mcon and its m1 pad, centred at x y
+proc pcon {x y} {
+    R poly [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    R pc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R li [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
+# m1 from a strip of a device to y (a rail, a bar)
+proc link {name j y} {
+    set x [strip $name $j]
+    if {$y > [G $name y]} { set y1 [expr {[G $name top]-0.1}] } else { set y1 [expr {[G $name bot]+0.1}] }
+    R m1 [expr {$x-0.115}] [expr {min($y,$y1)}] [expr {$x+0.115}] [expr {max($y,$y1)}]
+}
+# an inverter column on the tile's grid: PMOS above the gate row yin, NMOS below, no
+# contacts of their own; a poly bar at yin joins the gates, with the input contact east of
+# the fingers at xpad. Drains (odd strips) join through yin on m1; sources go to the rails.
+proc inv {pn nn xpad} {
+    global T
+    lassign [lrange $::dev($pn) 1 end] wp lp nf
+    lassign [lrange $::dev($nn) 1 end] wn
+    set he [expr {$lp / 2.0}]
+    set x [expr {$xpad - 0.45 - $nf / 2.0 * (2*$he + 0.29)}]
+    mos $pn $x [expr {$T(yin) + 0.4 + $wp/2.0}] {topc 0 botc 0 min_allc 0}
+    mos $nn $x [expr {$T(yin) - 0.275 - $wn/2.0}] {topc 0 botc 0 min_allc 0}
+    R poly [expr {[strip $pn 0]}] [expr {$T(yin)-0.165}] $xpad [expr {$T(yin)+0.165}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {[strip $pn $k] + $he + 0.145}]
+        R poly [expr {$xg-$lp/2.0}] $T(yin) [expr {$xg+$lp/2.0}] [G $pn bot]
+    }
+    pcon $xpad $T(yin)
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {$j % 2} {
+            set xs [strip $pn $j]
+            R m1 [expr {$xs-0.115}] [expr {[G $nn top]-0.1}] [expr {$xs+0.115}] [expr {[G $pn bot]+0.1}]
+        } else {
+            link $pn $j [expr {$T(ht)-0.5}]
+            link $nn $j 0.5
+        }
+    }
+    R m1 [expr {[strip $pn 1]-0.115}] [expr {$T(yin)-0.115}] [expr {[strip $pn [expr {$nf - 1 + ($nf % 2)}]]+0.115}] [expr {$T(yin)+0.115}]
+}
+# res_high_po unit strips side by side from the kit's generator, centred at x y; geometry
+# recorded like a MOS's: strip i at x + (i - (n-1)/2) * pitch, heads at y +- hc
+proc res {name x y n} {
+    global dev gcell geo
+    lassign $dev([regsub {_.*} $name {}]) model w l
+    set key "$model $w $l $n"
+    if {![info exists gcell($key)]} {
+        set gcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nx $n guard 0]
+    }
+    load $::cur
+    box values 0 0 0 0
+    getcell $gcell($key) child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    select clear
+    set geo($name) [dict create x $x y $y n $n pitch [expr {$w + 0.48}] \
+        hc [expr {($l - 0.16) / 2.0 + 1.08}] half [expr {$n * ($w + 0.48) / 2.0}]]
+}
+proc rstrip {name i} { return [expr {[G $name x] + ($i - ([G $name n] - 1) / 2.0) * [G $name pitch]}] }
+proc rhead {name i end} { return [expr {[G $name y] + ($end eq "top" ? 1 : -1) * [G $name hc]}] }
 
 # ---- The ring tile: one current-starved stage (ring_stage.sch) as it sits in the row.
 # Bottom to top: VSS rail on a p-tap strip; MN1 (NMOS starver, gates up to the NB bar);
@@ -122,6 +216,7 @@ proc ring_tile {} {
     # pitch: the widest band (starvers) plus diffusion spacing with margin
     set wt [expr {max(2*($nfp1*($lp1/2.0+0.145)+0.145), 2*($nfn1*($ln1/2.0+0.145)+0.145)) + 0.36}]
     array set T [list wt $wt ht $ht xi $xi x3 $x3 xv $xv yin $yin trk $trk ypb $ypb ynb $ynb \
+        yn1 $yn1 yp1 $yp1 yn3 $yn3 yp3 $yp3 ynw [expr {$yin + 0.09}] \
         sethib [expr {$yp3 - $wp3/2.0 - 0.32}] setlo [expr {$yn3 + $wn3/2.0 + 0.275}] \
         out [expr {$xi - 0.43}] in [expr {$xi + 0.63}]]
 
@@ -136,7 +231,7 @@ proc ring_tile {} {
     # rails, taps and the n-well
     tap p 0 $wt 0
     tap n 0 $wt [expr {$ht - 0.52}]
-    R nwell -0.2 [expr {[G MP2 bot] - 0.31}] [expr {$wt + 0.2}] [expr {$ht + 0.2}]
+    R nwell -0.2 $T(ynw) [expr {$wt + 0.2}] [expr {$ht + 0.2}]
     # starvers' rail strips: MN1 even strips to VSS, MP1 odd strips to VDD
     for {set j 0} {$j <= $nfn1} {incr j 2} {
         set x [strip MN1 $j]; R m1 [expr {$x-0.115}] 0.5 [expr {$x+0.115}] [expr {[G MN1 bot]+0.1}]
@@ -145,8 +240,10 @@ proc ring_tile {} {
         set x [strip MP1 $j]; R m1 [expr {$x-0.115}] [expr {[G MP1 top]-0.1}] [expr {$x+0.115}] [expr {$ht-0.5}]
     }
     # bias bars across the tile, over the starvers' gate contacts
-    R m1 0 [expr {$ynb-0.115}] $wt [expr {$ynb+0.115}]
-    R m1 0 [expr {$ypb-0.115}] $wt [expr {$ypb+0.115}]
+    # (NB's starts at MN1 so that an end dummy's gate contact, a pitch away, stays clear)
+    set xnb [expr {$xn1 - [G MN1 half] - 0.1}]
+    R m1 $xnb [expr {$ynb-0.125}] [expr {$xnb+$wt}] [expr {$ynb+0.125}]
+    R m1 0 [expr {$ypb-0.125}] $wt [expr {$ypb+0.125}]
     # P: MP1's even strips by an m2 bar, down to MP2's source strip
     for {set j 0} {$j <= $nfp1} {incr j 2} { V1 [strip MP1 $j] $yp1 }
     R m2 [expr {[strip MP1 0]-0.13}] [expr {$yp1-0.16}] [expr {[strip MP1 [expr {$nfp1 - ($nfp1 % 2)}]]+0.13}] [expr {$yp1+0.16}]
@@ -212,3 +309,288 @@ if {[info exists env(VCO_TILE)]} {
     gds write ring_stage.gds
     quit -noprompt
 }
+
+# ---- The core. The ring tile is one cell, placed five times in a row at one pitch W in the
+# order 1 5 2 4 3, so that every stage wire is two pitches of m3 whichever way it runs. West
+# of the row: end dummies, vcobuf (fed by stage 5's wire) and the ring's preset inverter;
+# east: v2i's mirror devices in the starvers' bands (M3 beside the PMOS starvers, M5 beside
+# the NMOS starvers, same orientation, dummies at the far ends), then the rest of v2i.
+set cur vco_core
+cellname rename (UNNAMED) $cur
+cellname create ring_tile
+set cur ring_tile
+load ring_tile
+ring_tile
+set cur vco_core
+load vco_core
+set W $T(wt)
+set yin $T(yin); set ypb $T(ypb); set ynb $T(ynb); set ht $T(ht)
+lassign $T(trk) t0 t1 t2
+set order {1 5 2 4 3}
+for {set p 0} {$p < 5} {incr p} {
+    set k [lindex $order $p]
+    box values 0 0 0 0
+    getcell ring_tile child 0 0 parent [g [expr {$p*$W}]]um 0
+    identify xs$k
+    set px($k) [expr {$p*$W}]
+}
+select clear
+
+# stage wires: stage k's OUT to stage k+1's IN, each 2W + (in - out) long: the short hops
+# run on past their ends (ext l/r) over the row's ends. Stage 5's runs west to vcobuf.
+set L [expr {2*$W + $T(in) - $T(out)}]
+foreach {k ty ext} [list 1 $t1 - 2 $t2 - 3 $t1 r 4 $t0 r 5 $t0 l] {
+    set n [expr {$k % 5 + 1}]
+    set xo [expr {$px($k) + $T(out)}]
+    set xn [expr {$px($n) + $T(in)}]
+    set x1 [expr {min($xo,$xn)}]; set x2 [expr {max($xo,$xn)}]
+    if {$ext eq "l"} { set x1 [expr {$x2 - $L}] }
+    if {$ext eq "r"} { set x2 [expr {$x1 + $L}] }
+    R m3 [expr {$x1-0.165}] [expr {$ty-0.165}] [expr {$x2+0.165}] [expr {$ty+0.165}]
+    foreach x [list $xo $xn] { R m2 [expr {$x-0.13}] $yin [expr {$x+0.13}] $ty; V2 $x $ty }
+    if {$k == 5} { set xbuf $x1 }
+}
+# presets: stages 1, 3, 5 SETLO = PDN, SETHIB = VDD; stages 2, 4 SETLO = VSS, SETHIB = pdnb
+foreach k {1 2 3 4 5} {
+    set x0 $px($k)
+    set xv [expr {$x0 + $T(xv)}]; set x3 [expr {$x0 + $T(x3)}]
+    if {$k % 2} {
+        V2 $x3 $T(setlo)
+        R m2 [expr {$xv-0.13}] [expr {$T(sethib)-0.13}] $x3 [expr {$T(sethib)+0.13}]
+        R m2 [expr {$xv-0.13}] $T(sethib) [expr {$xv+0.13}] $T(yp3)
+    } else {
+        V2 $x3 $T(sethib)
+        R m2 [expr {$xv-0.13}] [expr {$T(setlo)-0.13}] $x3 [expr {$T(setlo)+0.13}]
+        R m2 [expr {$xv-0.13}] $T(yn3) [expr {$xv+0.13}] $T(setlo)
+    }
+}
+
+# end dummies and v2i's mirror devices, at the starvers' pitch
+set spP [expr {$W - 2*[G MP1 half]}]
+set spN [expr {$W - 2*[G MN1 half]}]
+set eP [expr {[G MP1 x] - [G MP1 half]}]               ;# MP1's west edge in a tile
+set eN [expr {[G MN1 x] - [G MN1 half]}]
+proc place {name west y opts} {
+    lassign [lrange $::dev($name) 1 end] w l nf
+    set he [expr {$l / 2.0}]
+    mos $name [expr {$west + $nf*($he+0.145) + 0.145}] $y $opts
+    return [expr {$west + 2*($nf*($he+0.145) + 0.145)}]  ;# east edge
+}
+proc dummy {name side} {
+    # all strips to the rail; the gate tied to one strip, the one away from the bias bar
+    global T
+    set up [string match DP* $name]
+    set j [expr {$side eq "w" ? 0 : 1}]
+    set rail [expr {$up ? $T(ht)-0.5 : 0.5}]
+    set yb [expr {$up ? $T(ypb) : $T(ynb)}]
+    link $name 0 $rail; link $name 1 $rail; link $name $j $yb
+    set xs [strip $name $j]; set xg [G $name x]
+    R m1 [expr {min($xs,$xg)-0.25}] [expr {$yb-0.125}] [expr {max($xs,$xg)+0.25}] [expr {$yb+0.125}]
+}
+proc width {name} {
+    lassign [lrange $::dev($name) 1 end] w l nf
+    set he [expr {$l / 2.0}]
+    return [expr {2*($nf*($he+0.145) + 0.145)}]
+}
+place DPL [expr {$eP - $spP - [width DPL]}] $T(yp1) {topc 0 botc 1}
+dummy DPL w
+place DNL [expr {$eN - $spN - [width DNL]}] $T(yn1) {topc 1 botc 0}
+dummy DNL w
+set e [place VM3 [expr {5*$W + $eP}] $T(yp1) {topc 0 botc 1}]
+set e [place VM4 [expr {$e + $spP}] $T(yp1) {topc 0 botc 1}]
+set xpbe [expr {$e - 0.31}]                          ;# PB bar's east end: M4's last gate contact
+set e [place DPR [expr {$e + $spP}] $T(yp1) {topc 0 botc 1}]
+dummy DPR e
+set xe $e
+set w5 [lindex $dev(VM5) 1]
+set e [place VM5 [expr {5*$W + $eN}] [expr {$ynb - 0.275 - $w5/2.0}] {topc 1 botc 0}]
+set xnbe [expr {$e + 0.5}]                           ;# NB bar's east end, past M5's contact
+set e [place DNR [expr {$e + $spN}] $T(yn1) {topc 1 botc 0}]
+dummy DNR e
+set xe [expr {max($xe, $e)}]
+# PB and NB bars on from the row over M3, M4 and M5's gate contacts
+R m1 [expr {5*$W - 0.1}] [expr {$ypb-0.125}] $xpbe [expr {$ypb+0.125}]
+R m1 [expr {5*$W + [G MN1 x] - [G MN1 half] - 0.2}] [expr {$ynb-0.125}] $xnbe [expr {$ynb+0.125}]
+# M3, the PB diode: sources (even strips) to VDD; drains (odd) to its gate contacts' bar:
+# the diode's gate-to-drain link
+for {set j 0} {$j <= [G VM3 nf]} {incr j} {
+    if {$j % 2} { link VM3 $j $ypb } else { link VM3 $j [expr {$ht-0.5}] }
+}
+# M4: sources to VDD; drain (NB) down on m2, beside M5, onto the NB bar
+for {set j 0} {$j <= [G VM4 nf]} {incr j 2} { link VM4 $j [expr {$ht-0.5}] }
+for {set j 1} {$j <= [G VM4 nf]} {incr j 2} { V1 [strip VM4 $j] $T(yp1) }
+set x4 [strip VM4 1]
+R m2 [expr {$x4-0.13}] [expr {$T(yp1)-0.16}] [expr {[strip VM4 [expr {[G VM4 nf] - 1 + ([G VM4 nf] % 2)}]]+0.13}] [expr {$T(yp1)+0.16}]
+set xnl [expr {$xnbe - 0.16}]
+V1h $xnl $ynb
+R m2 [expr {$x4-0.13}] $ynb [expr {$x4+0.13}] $T(yp1)
+R m2 $xnl [expr {$ynb-0.13}] [expr {$x4+0.13}] [expr {$ynb+0.13}]
+# M5, the NB diode: source to VSS, drain up to its gate contact on the NB bar
+link VM5 0 0.5
+link VM5 1 $ynb
+# M6 (PB pull-up) under M3 below the PB bar, M7 (NB pull-down) under M5 above the NB bar
+set w6 [lindex $dev(VM6) 1]; set w7 [lindex $dev(VM7) 1]
+mos VM6 [G VM3 x] [expr {$ypb - 0.52 - $w6/2.0}] {topc 0 botc 1}
+link VM6 1 $ypb
+V1 [strip VM6 0] [G VM6 y]
+R m2 [expr {[strip VM6 0]-0.13}] [G VM6 y] [expr {[strip VM6 0]+0.13}] [expr {$ht-0.26}]
+V1 [strip VM6 0] [expr {$ht-0.26}]
+V1h [G VM6 x] [G VM6 padb]
+set ypdnb [G VM6 padb]
+V2 [G VM6 x] $ypdnb
+mos VM7 [G VM5 x] [expr {$ynb + 0.52 + $w7/2.0}] {topc 1 botc 0}
+link VM7 1 $ynb
+V1 [strip VM7 0] [G VM7 y]
+R m2 [expr {[strip VM7 0]-0.13}] 0.26 [expr {[strip VM7 0]+0.13}] [G VM7 y]
+V1 [strip VM7 0] 0.26
+V1h [G VM7 x] [G VM7 padt]
+V2 [G VM7 x] [G VM7 padt]
+
+# v2i's column east of the dummies: M1 and M2 over the VSS rail, R_vi's strips (no n-well
+# under them), R2, then the local PDN inverter M8/M9 in its own n-well
+set x0 [expr {$xe + 1.0}]
+set e [place VM1 $x0 $T(yn1) {topc 1 botc 0}]
+set nf1 [G VM1 nf]
+R m1 [expr {[strip VM1 0]}] [expr {$ynb-0.125}] [expr {[strip VM1 $nf1]}] [expr {$ynb+0.125}]
+set yd1 [expr {$T(yn1) + 1.2}]; set ys1 [expr {$T(yn1) - 1.2}]
+for {set j 0} {$j <= $nf1} {incr j} {
+    if {$j % 2} { V1 [strip VM1 $j] $yd1 } else { V1 [strip VM1 $j] $ys1 }
+}
+R m2 [expr {[strip VM1 1]-0.13}] [expr {$yd1-0.16}] [expr {[strip VM1 [expr {$nf1 - 1 + ($nf1 % 2)}]]+0.13}] [expr {$yd1+0.16}]
+R m2 [expr {[strip VM1 0]-0.13}] [expr {$ys1-0.16}] [expr {[strip VM1 [expr {$nf1 - ($nf1 % 2)}]]+0.13}] [expr {$ys1+0.16}]
+# M1's drain (PB) up on m2 and west on m3 to the PB bar
+set xd [strip VM1 [expr {$nf1 - 1 + ($nf1 % 2)}]]
+R m2 [expr {$xd-0.13}] $yd1 [expr {$xd+0.13}] $ypb
+V2 $xd $ypb
+set xpl $xpbe
+V1h $xpl $ypb
+V2 $xpl $ypb
+# M2: no contacts of its own; a poly bar above joins its gates, contact at the east end
+set e2 [place VM2 [expr {$e + 0.6}] $T(yn1) {topc 0 botc 0 min_allc 0}]
+set lg [lindex $dev(VM2) 2]
+set yg2 [expr {[G VM2 top] + 0.3}]
+set xg2 [expr {$e2 + 0.3}]
+R poly [strip VM2 0] [expr {$yg2-0.165}] $xg2 [expr {$yg2+0.165}]
+for {set k 0} {$k < [G VM2 nf]} {incr k} {
+    set xg [expr {[strip VM2 $k] + [G VM2 pitch]/2.0}]
+    R poly [expr {$xg-$lg/2.0}] [G VM2 top] [expr {$xg+$lg/2.0}] $yg2
+}
+pcon $xg2 $yg2
+V1 $xg2 $yg2
+R m2 [expr {$xg2-0.13}] $yg2 [expr {$xg2+0.13}] $ypdnb
+V2 $xg2 $ypdnb
+for {set j 0} {$j <= [G VM2 nf]} {incr j 2} { link VM2 $j 0.5 }
+set yrb [expr {$T(yn1) + 1.0}]
+V1 [strip VM2 1] $yrb
+# R_vi: the unit strips in series, end to end alternately at the bottom and top heads;
+# strip 0 and strip n+1 are dummies, covered in m1 and tied to VSS at both ends
+lassign [lrange $dev(VR1) 1 end] wr lr nr
+set hc [expr {($lr - 0.16) / 2.0 + 1.08}]
+set xr [expr {$xg2 + 1.2 + ($nr + 2) * ($wr + 0.48) / 2.0}]
+res VR1 $xr [expr {1.1 + 1.05 + $hc}] [expr {$nr + 2}]
+foreach i [list 0 [expr {$nr + 1}]] {
+    set x [rstrip VR1 $i]
+    R m1 [expr {$x-0.655}] 0.3 [expr {$x+0.655}] [expr {[rhead VR1 $i top]+1.05}]
+}
+for {set i 1} {$i < $nr} {incr i} {
+    set end [expr {$i % 2 ? "top" : "bot"}]
+    set y [rhead VR1 $i $end]
+    R m1 [rstrip VR1 $i] [expr {$y-0.5}] [rstrip VR1 [expr {$i+1}]] [expr {$y+0.5}]
+}
+# SRC: M1's sources to strip 1's foot; RB: strip n's free end to M2's drain
+set xs [rstrip VR1 1]
+V1 $xs $ys1
+R m2 [strip VM1 0] [expr {$ys1-0.16}] $xs [expr {$ys1+0.16}]
+set xrb [rstrip VR1 $nr]
+set yrbh [rhead VR1 $nr [expr {$nr % 2 ? "top" : "bot"}]]
+V1 $xrb $yrbh
+R m2 [strip VM2 1] [expr {$yrb-0.16}] [expr {$xrb+0.13}] [expr {$yrb+0.16}]
+R m2 [expr {$xrb-0.13}] [expr {min($yrb,$yrbh)}] [expr {$xrb+0.13}] [expr {max($yrb,$yrbh)}]
+# R2: its top head on PB (m3 from M1's drain), its foot is IFLOOR
+lassign [lrange $dev(VR2) 1 end] wr2 lr2
+set hc2 [expr {($lr2 - 0.16) / 2.0 + 1.08}]
+set xr2 [expr {[rstrip VR1 [expr {$nr+1}]] + $wr/2.0 + 1.2 + $wr2/2.0}]
+res VR2 $xr2 [expr {$ypb - $hc2}] 1
+V1 $xr2 $ypb
+V2 $xr2 $ypb
+R m3 [expr {$xpl-0.165}] [expr {$ypb-0.165}] [expr {$xr2+0.165}] [expr {$ypb+0.165}]
+set yfl [rhead VR2 0 bot]
+R m1 [expr {$xr2-0.5}] [expr {$yfl-0.5}] [expr {$xr2+0.5}] [expr {$yfl+0.5}]    ;# IFLOOR's label
+# M8/M9: PDN in from its track, PDNB out on m3 to M2's and M6's gates
+set xpad [expr {$xr2 + $wr2/2.0 + 1.2 + [width VM8] + 0.45}]
+inv VM8 VM9 $xpad
+V1 $xpad $yin
+R m2 [expr {$xpad-0.13}] $T(setlo) [expr {$xpad+0.13}] $yin
+V2 $xpad $T(setlo)
+set xo [strip VM8 1]
+V1 $xo $yin
+R m2 [expr {$xo-0.13}] $yin [expr {$xo+0.13}] $ypdnb
+V2 $xo $ypdnb
+R m3 [expr {[G VM6 x]-0.165}] [expr {$ypdnb-0.165}] [expr {$xo+0.165}] [expr {$ypdnb+0.165}]
+set xR [expr {$xpad + 1.0}]
+set xnw2 [expr {[strip VM8 0] - 0.145 - 0.5}]       ;# M8's own n-well, west edge
+set xnw1 [expr {$e2 + 0.8}]                          ;# the main n-well's east edge
+
+# vcobuf west of the row: restorer input on stage 5's wire, then the chain westward;
+# B (restorer output) also feeds the divider branch over the CLK branch on m2
+set xp $xbuf
+foreach {pn nn} {BM1 BM2 BM3 BM4 BM5 BM6 BM7 BM8 BM9 BM10 BM11 BM12} {
+    inv $pn $nn $xp
+    set pad($pn) $xp
+    set xp [expr {[strip $pn 0] - 0.55}]
+}
+V1 $xbuf $yin
+R m2 [expr {$xbuf-0.13}] $yin [expr {$xbuf+0.13}] $t0
+V2 $xbuf $t0
+foreach {a b} {BM1 BM3 BM3 BM5 BM5 BM7 BM9 BM11} {
+    R m1 $pad($b) [expr {$yin-0.115}] [strip $a 1] [expr {$yin+0.115}]
+}
+V1 [strip BM3 1] $yin
+V1 $pad(BM9) $yin
+R m2 $pad(BM9) [expr {$yin-0.16}] [strip BM3 1] [expr {$yin+0.16}]
+# the ring's preset inverter: PDN in from its track, pdnb out to its track
+inv MPI MNI $xp
+V1 $xp $yin
+R m2 [expr {$xp-0.13}] $T(setlo) [expr {$xp+0.13}] $yin
+V2 $xp $T(setlo)
+set xo [strip MPI 1]
+V1 $xo $yin
+R m2 [expr {$xo-0.13}] $yin [expr {$xo+0.13}] $T(sethib)
+V2 $xo $T(sethib)
+R m3 [expr {$xp-0.165}] [expr {$T(setlo)-0.165}] [expr {$xpad+0.165}] [expr {$T(setlo)+0.165}]
+R m3 [expr {$xo-0.165}] [expr {$T(sethib)-0.165}] [expr {5*$W}] [expr {$T(sethib)+0.165}]
+set xL [expr {[strip MPI 0] - 0.145 - 1.2}]
+
+# rails and taps outside the tiles, n-wells, and the p-tap guard ring around the core
+tap p [expr {$xL-0.52}] 0 0
+tap p [expr {5*$W}] [expr {$xR+0.52}] 0
+tap n [expr {$xL + 1.0}] 0 [expr {$ht - 0.52}]
+tap n [expr {5*$W}] $xnw1 [expr {$ht - 0.52}]
+tap n [expr {$xnw2 + 0.3}] [expr {$xR - 0.7}] [expr {$ht - 0.52}]
+R m1 [expr {$xL+0.5}] [expr {$ht-0.52}] [expr {$xR-0.5}] $ht
+R nwell [expr {$xL + 0.7}] $T(ynw) [expr {$xnw1 + 0.2}] [expr {$ht + 0.2}]
+R nwell $xnw2 $T(ynw) [expr {$xR - 0.4}] [expr {$ht + 0.2}]
+set yt [expr {$ht + 0.7}]
+foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] 0 $xL [expr {$yt+0.52}] \
+        $xR 0 [expr {$xR+0.52}] [expr {$yt+0.52}] [expr {$xL-0.52}] $yt [expr {$xR+0.52}] [expr {$yt+0.52}]] {
+    R psubdiff [expr {$x1+0.05}] [expr {$y1+0.05}] [expr {$x2-0.05}] [expr {$y2-0.05}]
+    R li [expr {$x1+0.095}] [expr {$y1+0.095}] [expr {$x2-0.095}] [expr {$y2-0.095}]
+    R psc [expr {$x1+0.175}] [expr {$y1+0.175}] [expr {$x2-0.175}] [expr {$y2-0.175}]
+    R mcon [expr {$x1+0.175}] [expr {$y1+0.175}] [expr {$x2-0.175}] [expr {$y2-0.175}]
+    R m1 $x1 $y1 $x2 $y2
+}
+
+# ports, labelled on metal
+foreach {p x y l} [list VCTRL [G VM1 x] $ynb m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
+        IFLOOR $xr2 $yfl m1 CLK [expr {[strip BM7 1]+0.2}] $yin m1 \
+        CKDIV [expr {[strip BM11 1]}] [expr {$yin+0.3}] m1 VDD [expr {$xL+0.7}] [expr {$ht-0.05}] m1 \
+        VSS [expr {$xL+0.3}] 0.05 m1] {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $p c $l
+    port make
+}
+puts "vco_core: [g [expr {$xR - $xL + 1.04}]] x [g [expr {$yt + 0.52}]] um; tile pitch [g $W] um"
+select top cell
+writeall force
+gds write vco_core.gds
+quit -noprompt
