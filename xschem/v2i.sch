@@ -6,9 +6,9 @@ S {}
 E {}
 T {v2i: linearised V-to-I stage of the citclk VCO (hand-written).
 I = (VCTRL - V_GS)/R_vi + I_floor: M1 is wide and long enough to run near V_T over the whole
-range, so V_GS moves little and R_vi (res_high_po, about 4.7 kohm) sets the slope. M3 (lvt diode)
-turns the leg current into PB for the ring's PMOS starvers; M4/M5 copy half of it into NB for the
-NMOS starvers. IFLOOR (an ibias sink of 3 uA) pulls the floor current through M3, so the ring
+range, so V_GS moves little and R_vi (res_high_po, about 4.0 kohm) sets the slope. M3 (lvt diode)
+turns the leg current into PB for the ring's PMOS starvers; M4/M5 copy it into NB for the NMOS
+starvers; both starvers take 0.71 of the leg. IFLOOR (an ibias sink of 3 uA) pulls the floor current through M3, so the ring
 keeps running at 20-40 MHz with M1 off. PDN high: M2 opens the leg, M6 lifts PB to VDD,
 M7 grounds NB; the ring starves to a stop.} -600 -560 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=VCTRL}
@@ -18,21 +18,44 @@ C {devices/opin.sym} -600 -210 0 0 {name=p4 lab=PB}
 C {devices/opin.sym} -600 -180 0 0 {name=p5 lab=NB}
 C {devices/iopin.sym} -600 -150 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -600 -120 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 lab=PB}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=VCTRL}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l3 lab=SRC}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
-T {M1 W 20 (4 x 5) L 0.5: the V-to-I device. Wide, so it stays near V_T (weak to moderate inversion,
-the largest gm a given current allows); L 0.5 for matching and output resistance. At 400 MHz its leg
-carries 13 uA (tt), 21 uA (ss_cold), 18 uA (ff_hot) at V_GS 0.64, 0.72, 0.59 V; 1/gm is then near
-half of R_vi, so K_VCO still grows with current (most at ff_hot).} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l5 lab=SRC}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l6 lab=RB}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l7 lab=VSS}
-T {R_vi: res_high_po W 1 L 13, about 4.7 kohm (4.5 to 5 kohm asked): sets dI/dVCTRL, hence K_VCO,
-and tracks R_P of the loop filter over the resistor corner. W 1 for matching and low 1/f.} 60 190 0 0 0.2 0.2 {}
+T {M1 lvt W 160 (16 x 10) L 0.5: the V-to-I device. Low V_T and wide, so it runs near V_T with the
+largest gm its current allows and leaves the most of VCTRL's range above V_GS (the high end at ss_cold).
+At 400 MHz (schematic with the drawn tile's 4 fF a ring node) its leg carries about 40 uA (tt), 58 uA (ss_cold), 45 uA (ff_hot), so
+gm R_vi is 3.7, 6.4 and 3.1: V_GS moves little and R_vi sets K_VCO (review R-5). Its gate is about
+0.7 pF on VCTRL, beside C2's 3.6 pF.} 60 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 500 0 0 {name=R1a W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 470 0 0 {name=l100 lab=SRC}
+C {devices/lab_pin.sym} -300 530 0 0 {name=l101 lab=RV1}
+C {devices/lab_pin.sym} -320 500 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -150 500 0 0 {name=R1b W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -150 470 0 0 {name=l103 lab=RV1}
+C {devices/lab_pin.sym} -150 530 0 0 {name=l104 lab=RV2}
+C {devices/lab_pin.sym} -170 500 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R1c W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l106 lab=RV2}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l107 lab=RV3}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 500 0 0 {name=R1d W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 150 470 0 0 {name=l109 lab=RV3}
+C {devices/lab_pin.sym} 150 530 0 0 {name=l110 lab=RB}
+C {devices/lab_pin.sym} 130 500 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -450 500 0 0 {name=R1x W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -450 470 0 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} -450 530 0 0 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} -470 500 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=R1y W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l117 lab=VSS}
+T {R_vi: four unit strips of res_high_po W 1.41 L 3.0 in series (R1a-R1d), about 4.0 kohm at tt
+(1.1 x at ss_cold, 0.9 x at ff_hot), with a dummy strip at each end (R1x, R1y, both ends on VSS) so that
+the four see the same neighbours when drawn. Sets dI/dVCTRL, hence K_VCO, and tracks R_P of the loop
+filter over the resistor corner. W 1.41 is a precision width of the kit's generator.} -300 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l8 lab=RB}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=PDNB}
@@ -40,26 +63,28 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l11 lab=VSS}
 T {M2 W 10 L 0.15: power-down switch at the foot of R_vi; about 30 ohm on at ss_cold,
 under 1% of R_vi, and it costs M1 no headroom.} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=0.5 W=35 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l15 lab=VDD}
-T {M3 lvt W 20 (4 x 5) L 0.5: the PMOS diode; low V_T and wide so that PB sits high and M1 keeps
-its V_DS above saturation at ss_cold, 1.62 V, VCTRL 1.1 V. Reference of the ring's starvers (W 25).} 460 -110 0 0 0.2 0.2 {}
+T {M3 lvt W 35 (7 x 5) L 0.5: the PMOS diode; low V_T and wide so that PB sits high and M1 keeps
+its V_DS above saturation at ss_cold, 1.62 V, VCTRL 1.1 V. The ring's PMOS starvers (W 25, same finger)
+take 25/35 = 0.71 of its current: a low mirror ratio, so the leg runs at 2.5 x the current it ran at
+with a ratio of 1.25, for the same ring current (review R-5).} 460 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=M4 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l19 lab=VDD}
-T {M4 lvt W 10 L 0.5: half of M3, so the NB leg costs half the leg current.} 860 -110 0 0 0.2 0.2 {}
+T {M4 lvt W 10 L 0.5: 10/35 of M3, so the NB leg costs 0.29 of the leg current.} 860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l20 lab=NB}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l21 lab=NB}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l23 lab=VSS}
 T {M5 W 4 L 0.5: NB diode; the ring's NMOS starvers (W 10) take 2.5 x its current,
-1.25 x the leg, as the PMOS starvers do.} 860 90 0 0 0.2 0.2 {}
+0.71 x the leg, as the PMOS starvers do.} 860 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l25 lab=PDNB}
@@ -83,9 +108,9 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=l37 lab=PDN}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l39 lab=VSS}
 T {M8/M9: local PDN inverter for M2 and M6; minimum size, static.} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R2 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R2 W=1.41 L=1.41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l40 lab=PB}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l41 lab=IFLOOR}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=VSS}
-T {R2 W 1 L 1 (about 0.5 kohm): joins the floor sink to the diode node; 3 uA drops 1.5 mV.} 460 290 0 0 0.2 0.2 {}
+T {R2 W 1.41 L 1.41 (about 0.55 kohm, a precision width): joins the floor sink to the diode node; 3 uA drops 1.5 mV.} 460 290 0 0 0.2 0.2 {}
 T {No estimated wire loads: the VCO core is drawn (layout/vco_core.tcl), and its extraction brings the real ones.} -600 -700 0 0 0.2 0.2 {}
