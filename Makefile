@@ -91,7 +91,7 @@ starts: all
 	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0
 
 crossings: all
-	@for c in ss_hot ff_cold tt_rchigh tt_rclow; do for b in cp vstart div vco; do \
+	@for c in ss_hot ff_cold ff_hot_lowv tt_rchigh tt_rclow ss_rclow ff_rchigh; do for b in cp vstart div vco; do \
 	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 | head -1; done; done
 
 # The plots read the pll and vco runs of every corner; matplotlib goes into a
