@@ -7,6 +7,7 @@
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
 #   make plots      the datasheet's PNG plots from the pll and vco runs (needs matplotlib)
+#   make layout     the VCO core's layout (Magic): build/layout/vco_core.gds and its .mag cells
 
 SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
@@ -22,9 +23,9 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic ctl test check main sim starts crossings plots clean
+.PHONY: all netlists symbols logic layout ctl test check main sim starts crossings plots clean
 
-all: netlists symbols logic
+all: netlists symbols logic layout
 
 netlists: $(NETLISTS) build/vco_core/vco_core.spice
 
@@ -49,6 +50,19 @@ build/sym/%.sym: xschem/%.sch tools/mksym.py
 	cp $< build/sym/$*.sch
 	$(PYTHON) tools/mksym.py build/sym/$*.sch
 	rm build/sym/$*.sch
+
+# The VCO core's layout: layout/vco_core.tcl draws it with the kit's device generators
+# (Magic, batch) and writes every cell's .mag and the GDS into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl \
+	  </dev/null >vco_core.log 2>&1 || { cat vco_core.log; exit 1; }
+	@grep -q "^vco_core: " build/layout/vco_core.log && test -s $@ || { cat build/layout/vco_core.log; exit 1; }
+	@grep "^vco_core: " build/layout/vco_core.log
 
 # The control logic, synthesised to kit cells and written as SPICE; the
 # committed spice/citclk_ctl.spice must equal this rebuilt one (signoff's

@@ -18,17 +18,17 @@ set sizes {
     MN1  nfet_01v8          5     0.5   2    {ring NMOS starver, 2.5 x M5}
     MPI  pfet_01v8          0.84  0.15  1    {ring's preset inverter (PDN to pdnb), static}
     MNI  nfet_01v8          0.42  0.15  1    {ring's preset inverter}
-    VM1  nfet_01v8          5     0.5   4    {v2i V-to-I device, near V_T}
+    VM1  nfet_01v8_lvt      10    0.5   16   {v2i V-to-I device, low V_T and wide: near V_T}
     VM2  nfet_01v8          5     0.15  2    {v2i power-down switch at R_vi's foot}
-    VM3  pfet_01v8_lvt      5     0.5   4    {v2i PMOS diode (PB), the starvers' finger}
+    VM3  pfet_01v8_lvt      5     0.5   7    {v2i PMOS diode (PB), the starvers' finger}
     VM4  pfet_01v8_lvt      5     0.5   2    {v2i NB leg, half of M3}
     VM5  nfet_01v8          4     0.5   1    {v2i NB diode}
     VM6  pfet_01v8          1     0.15  1    {v2i PB pull-up in power-down}
     VM7  nfet_01v8          0.5   0.15  1    {v2i NB pull-down in power-down}
     VM8  pfet_01v8          1     0.15  1    {v2i local PDN inverter}
     VM9  nfet_01v8          0.5   0.15  1    {v2i local PDN inverter}
-    VR1  res_high_po_1p41   1.41  5.17  4    {R_vi: unit strips in series, a dummy strip at each end}
-    VR2  res_high_po_1p41   1.41  2.2   1    {floor resistor, IFLOOR to PB}
+    VR1  res_high_po_1p41   1.41  3.0   4    {R_vi: unit strips in series, a dummy strip at each end}
+    VR2  res_high_po_1p41   1.41  1.41  1    {floor resistor, IFLOOR to PB}
     BM1  pfet_01v8          1     0.15  1    {vcobuf restorer input: small on its ring node}
     BM2  nfet_01v8          0.5   0.15  1    {vcobuf restorer input}
     BM3  pfet_01v8          2     0.15  1    {vcobuf restorer output}
@@ -446,13 +446,15 @@ V1 [strip VM7 0] 0.26
 V1h [G VM7 x] [G VM7 padt]
 V2 [G VM7 x] [G VM7 padt]
 
-# v2i's column east of the dummies: M1 and M2 over the VSS rail, R_vi's strips (no n-well
-# under them), R2, then the local PDN inverter M8/M9 in its own n-well
+# v2i's column east of the dummies, out of the main n-well: M1 (tall) and M2 over the
+# VSS rail, R_vi's strips, R2, then the local PDN inverter M8/M9 in its own n-well
+set xnw1 [expr {$xe + 0.5}]                          ;# the main n-well's east edge
 set x0 [expr {$xe + 1.0}]
-set e [place VM1 $x0 $T(yn1) {topc 1 botc 0}]
+set w1 [lindex $dev(VM1) 1]
+set e [place VM1 $x0 [expr {0.8 + $w1/2.0}] {topc 1 botc 0}]
 set nf1 [G VM1 nf]
-R m1 [expr {[strip VM1 0]}] [expr {$ynb-0.125}] [expr {[strip VM1 $nf1]}] [expr {$ynb+0.125}]
-set yd1 [expr {$T(yn1) + 1.2}]; set ys1 [expr {$T(yn1) - 1.2}]
+R m1 [expr {[strip VM1 0]}] [expr {[G VM1 padt]-0.125}] [expr {[strip VM1 $nf1]}] [expr {[G VM1 padt]+0.125}]
+set yd1 [expr {[G VM1 top] - 1.2}]; set ys1 [expr {[G VM1 bot] + 1.2}]
 for {set j 0} {$j <= $nf1} {incr j} {
     if {$j % 2} { V1 [strip VM1 $j] $yd1 } else { V1 [strip VM1 $j] $ys1 }
 }
@@ -499,8 +501,10 @@ for {set i 1} {$i < $nr} {incr i} {
 }
 # SRC: M1's sources to strip 1's foot; RB: strip n's free end to M2's drain
 set xs [rstrip VR1 1]
-V1 $xs $ys1
-R m2 [strip VM1 0] [expr {$ys1-0.16}] $xs [expr {$ys1+0.16}]
+set ysh [rhead VR1 1 bot]
+V1 $xs $ysh
+R m2 [strip VM1 0] [expr {$ys1-0.16}] [expr {$xs+0.13}] [expr {$ys1+0.16}]
+R m2 [expr {$xs-0.13}] [expr {min($ys1,$ysh)}] [expr {$xs+0.13}] [expr {max($ys1,$ysh)}]
 set xrb [rstrip VR1 $nr]
 set yrbh [rhead VR1 $nr [expr {$nr % 2 ? "top" : "bot"}]]
 V1 $xrb $yrbh
@@ -509,7 +513,7 @@ R m2 [expr {$xrb-0.13}] [expr {min($yrb,$yrbh)}] [expr {$xrb+0.13}] [expr {max($
 # R2: its top head on PB (m3 from M1's drain), its foot is IFLOOR
 lassign [lrange $dev(VR2) 1 end] wr2 lr2
 set hc2 [expr {($lr2 - 0.16) / 2.0 + 1.08}]
-set xr2 [expr {[rstrip VR1 [expr {$nr+1}]] + $wr/2.0 + 1.2 + $wr2/2.0}]
+set xr2 [expr {[rstrip VR1 [expr {$nr+1}]] + $wr/2.0 + 1.6 + $wr2/2.0}]
 res VR2 $xr2 [expr {$ypb - $hc2}] 1
 V1 $xr2 $ypb
 V2 $xr2 $ypb
@@ -529,7 +533,6 @@ V2 $xo $ypdnb
 R m3 [expr {[G VM6 x]-0.165}] [expr {$ypdnb-0.165}] [expr {$xo+0.165}] [expr {$ypdnb+0.165}]
 set xR [expr {$xpad + 1.0}]
 set xnw2 [expr {[strip VM8 0] - 0.145 - 0.5}]       ;# M8's own n-well, west edge
-set xnw1 [expr {$e2 + 0.8}]                          ;# the main n-well's east edge
 
 # vcobuf west of the row: restorer input on stage 5's wire, then the chain westward;
 # B (restorer output) also feeds the divider branch over the CLK branch on m2
@@ -565,10 +568,10 @@ set xL [expr {[strip MPI 0] - 0.145 - 1.2}]
 tap p [expr {$xL-0.52}] 0 0
 tap p [expr {5*$W}] [expr {$xR+0.52}] 0
 tap n [expr {$xL + 1.0}] 0 [expr {$ht - 0.52}]
-tap n [expr {5*$W}] $xnw1 [expr {$ht - 0.52}]
+tap n [expr {5*$W}] [expr {$xnw1 - 0.3}] [expr {$ht - 0.52}]
 tap n [expr {$xnw2 + 0.3}] [expr {$xR - 0.7}] [expr {$ht - 0.52}]
 R m1 [expr {$xL+0.5}] [expr {$ht-0.52}] [expr {$xR-0.5}] $ht
-R nwell [expr {$xL + 0.7}] $T(ynw) [expr {$xnw1 + 0.2}] [expr {$ht + 0.2}]
+R nwell [expr {$xL + 0.7}] $T(ynw) $xnw1 [expr {$ht + 0.2}]
 R nwell $xnw2 $T(ynw) [expr {$xR - 0.4}] [expr {$ht + 0.2}]
 set yt [expr {$ht + 0.7}]
 foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] 0 $xL [expr {$yt+0.52}] \
@@ -581,7 +584,7 @@ foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] 0 $xL [expr {$yt+0.52}] \
 }
 
 # ports, labelled on metal
-foreach {p x y l} [list VCTRL [G VM1 x] $ynb m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
+foreach {p x y l} [list VCTRL [G VM1 x] [G VM1 padt] m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
         IFLOOR $xr2 $yfl m1 CLK [expr {[strip BM7 1]+0.2}] $yin m1 \
         CKDIV [expr {[strip BM11 1]}] [expr {$yin+0.3}] m1 VDD [expr {$xL+0.7}] [expr {$ht-0.05}] m1 \
         VSS [expr {$xL+0.3}] 0.05 m1] {
