@@ -243,6 +243,7 @@ proc ring_tile {} {
     # (NB's starts at MN1 so that an end dummy's gate contact, a pitch away, stays clear)
     set xnb [expr {$xn1 - [G MN1 half] - 0.1}]
     R m1 $xnb [expr {$ynb-0.125}] [expr {$xnb+$wt}] [expr {$ynb+0.125}]
+    set T(xnb) $xnb
     R m1 0 [expr {$ypb-0.125}] $wt [expr {$ypb+0.125}]
     # P: MP1's even strips by an m2 bar, down to MP2's source strip
     for {set j 0} {$j <= $nfp1} {incr j 2} { V1 [strip MP1 $j] $yp1 }
@@ -297,7 +298,7 @@ if {[info exists env(VCO_TILE)]} {
     V2 $T(in) $t0
     R m3 [expr {$T(in)-0.6}] [expr {$t0-0.165}] [expr {$T(in)+0.165}] [expr {$t0+0.165}]
     foreach {p x y l} [list IN [expr {$T(xi)+0.3}] $T(yin) m1 OUT $T(out) [expr {$T(yin)+0.4}] m1 \
-            PB 0.1 $T(ypb) m1 NB 0.1 $T(ynb) m1 SETLO [expr {$T(x3)+0.145}] $T(setlo) m2 \
+            PB 0.1 $T(ypb) m1 NB [expr {$T(xnb)+0.1}] $T(ynb) m1 SETLO [expr {$T(x3)+0.145}] $T(setlo) m2 \
             SETHIB [expr {$T(x3)+0.145}] $T(sethib) m2 VDD [expr {$T(wt)-0.1}] [expr {$T(ht)-0.26}] m1 VSS [expr {$T(wt)-0.1}] 0.26 m1] {
         box values [g $x]um [g $y]um [g $x]um [g $y]um
         label $p c $l
@@ -561,7 +562,8 @@ V1 $xo $yin
 R m2 [expr {$xo-0.13}] $yin [expr {$xo+0.13}] $T(sethib)
 V2 $xo $T(sethib)
 R m3 [expr {$xp-0.165}] [expr {$T(setlo)-0.165}] [expr {$xpad+0.165}] [expr {$T(setlo)+0.165}]
-R m3 [expr {$xo-0.165}] [expr {$T(sethib)-0.165}] [expr {5*$W}] [expr {$T(sethib)+0.165}]
+# (pdnb stops at the last tile that takes it, stage 4: less of it beside the stage wires)
+R m3 [expr {$xo-0.165}] [expr {$T(sethib)-0.165}] [expr {max($px(2),$px(4)) + $T(x3) + 0.165}] [expr {$T(sethib)+0.165}]
 set xL [expr {[strip MPI 0] - 0.145 - 1.2}]
 
 # rails and taps outside the tiles, n-wells, and the p-tap guard ring around the core
