@@ -37,12 +37,13 @@ C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l11 lab=N}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l12 lab=VSS}
 T {MN2 W 1.5 L 0.15: switching NMOS.} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l13 lab=N}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
-T {MN1 W 10 (2 x 5) L 0.5: NMOS starver, 2.5 x the NB diode M5, the same current as MP1.} 60 190 0 0 0.2 0.2 {}
+T {MN1 W 10 (5 x 2) L 0.5: NMOS starver, 2.5 x the NB diode M5 (2 x 2, the same 2 um finger, so the
+mirror ratio does not ride on a width effect), the same current as MP1.} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=OUT}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l18 lab=SETLO}

@@ -78,12 +78,12 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l19 lab=VDD}
 T {M4 lvt W 10 L 0.5: 10/35 of M3, so the NB leg costs 0.29 of the leg current.} 860 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l20 lab=NB}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l21 lab=NB}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l23 lab=VSS}
-T {M5 W 4 L 0.5: NB diode; the ring's NMOS starvers (W 10) take 2.5 x its current,
+T {M5 W 4 (2 x 2) L 0.5: NB diode, on the ring starvers' 2 um finger; the ring's NMOS starvers (W 10) take 2.5 x its current,
 0.71 x the leg, as the PMOS starvers do.} 860 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l24 lab=VDD}
