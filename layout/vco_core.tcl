@@ -15,14 +15,14 @@ set sizes {
     MP3  pfet_01v8          0.42  0.15  1    {ring preset to VDD, minimum}
     MN2  nfet_01v8          1.5   0.15  1    {ring switching NMOS}
     MN3  nfet_01v8          0.42  0.15  1    {ring preset to VSS, minimum}
-    MN1  nfet_01v8          5     0.5   2    {ring NMOS starver, 2.5 x M5}
+    MN1  nfet_01v8          2     0.5   5    {ring NMOS starver, 2.5 x M5 on M5's finger}
     MPI  pfet_01v8          0.84  0.15  1    {ring's preset inverter (PDN to pdnb), static}
     MNI  nfet_01v8          0.42  0.15  1    {ring's preset inverter}
     VM1  nfet_01v8_lvt      10    0.5   16   {v2i V-to-I device, low V_T and wide: near V_T}
     VM2  nfet_01v8          5     0.15  2    {v2i power-down switch at R_vi's foot}
     VM3  pfet_01v8_lvt      5     0.5   7    {v2i PMOS diode (PB), the starvers' finger}
     VM4  pfet_01v8_lvt      5     0.5   2    {v2i NB leg, half of M3}
-    VM5  nfet_01v8          4     0.5   1    {v2i NB diode}
+    VM5  nfet_01v8          2     0.5   2    {v2i NB diode, the NMOS starvers' finger}
     VM6  pfet_01v8          1     0.15  1    {v2i PB pull-up in power-down}
     VM7  nfet_01v8          0.5   0.15  1    {v2i NB pull-down in power-down}
     VM8  pfet_01v8          1     0.15  1    {v2i local PDN inverter}
@@ -212,7 +212,7 @@ proc ring_tile {} {
     set ht [expr {$yp1 + $wp1/2.0 + 0.3 + 0.47}]
     # x of the starvers: MP1's first strip clear of the VDD drop; MN1's N strip under MN2's source
     set xp1 [expr {$xv + 0.42 + $nfp1 / 2.0 * ($lp1 + 0.29)}]
-    set xn1 [expr {$xi + $so2 - (($nfn1 % 2) ? 0.5 * ($ln1 + 0.29) : 0)}]
+    set xn1 [expr {$xv + 0.42 + ($nfn1 / 2.0 - 1) * ($ln1 + 0.29)}]
     # pitch: the widest band (starvers) plus diffusion spacing with margin
     set wt [expr {max(2*($nfp1*($lp1/2.0+0.145)+0.145), 2*($nfn1*($ln1/2.0+0.145)+0.145)) + 0.36}]
     array set T [list wt $wt ht $ht xi $xi x3 $x3 xv $xv yin $yin trk $trk ypb $ypb ynb $ynb \
@@ -253,9 +253,8 @@ proc ring_tile {} {
     R m2 [expr {$xs2-0.13}] [expr {[G MP2 top]-0.2}] [expr {$xs2+0.13}] $yp1
     # N: MN1's odd strips by an m2 bar, up to MN2's source strip
     for {set j 1} {$j <= $nfn1} {incr j 2} { V1 [strip MN1 $j] $yn1 }
-    if {$nfn1 > 2} {
-        R m2 [expr {[strip MN1 1]-0.13}] [expr {$yn1-0.16}] [expr {[strip MN1 [expr {$nfn1 - 1 + ($nfn1 % 2)}]]+0.13}] [expr {$yn1+0.16}]
-    }
+    set xs2 [expr {$xi + $so2}]
+    R m2 [expr {min([strip MN1 1],$xs2)-0.13}] [expr {$yn1-0.16}] [expr {max([strip MN1 [expr {$nfn1 - 1 + ($nfn1 % 2)}]],$xs2)+0.13}] [expr {$yn1+0.16}]
     V1 $xs2 [expr {[G MN2 bot]+0.2}]
     R m2 [expr {$xs2-0.13}] $yn1 [expr {$xs2+0.13}] [expr {[G MN2 bot]+0.2}]
     # OUT: MP2 and MN2 drains joined west of the gate contact; presets' drains jog in
@@ -427,8 +426,9 @@ V1h $xnl $ynb
 R m2 [expr {$x4-0.13}] $ynb [expr {$x4+0.13}] $T(yp1)
 R m2 $xnl [expr {$ynb-0.13}] [expr {$x4+0.13}] [expr {$ynb+0.13}]
 # M5, the NB diode: source to VSS, drain up to its gate contact on the NB bar
-link VM5 0 0.5
-link VM5 1 $ynb
+for {set j 0} {$j <= [G VM5 nf]} {incr j} {
+    if {$j % 2} { link VM5 $j $ynb } else { link VM5 $j 0.5 }
+}
 # M6 (PB pull-up) under M3 below the PB bar, M7 (NB pull-down) under M5 above the NB bar
 set w6 [lindex $dev(VM6) 1]; set w7 [lindex $dev(VM7) 1]
 mos VM6 [G VM3 x] [expr {$ypb - 0.52 - $w6/2.0}] {topc 0 botc 1}
@@ -463,13 +463,13 @@ R m2 [expr {[strip VM1 1]-0.13}] [expr {$yd1-0.16}] [expr {[strip VM1 [expr {$nf
 R m2 [expr {[strip VM1 0]-0.13}] [expr {$ys1-0.16}] [expr {[strip VM1 [expr {$nf1 - ($nf1 % 2)}]]+0.13}] [expr {$ys1+0.16}]
 # M1's drain (PB) up on m2 and west on m3 to the PB bar
 set xd [strip VM1 [expr {$nf1 - 1 + ($nf1 % 2)}]]
-R m2 [expr {$xd-0.13}] $yd1 [expr {$xd+0.13}] $ypb
+R m2 [expr {$xd-0.13}] [expr {min($yd1,$ypb)}] [expr {$xd+0.13}] [expr {max($yd1,$ypb)}]
 V2 $xd $ypb
 set xpl $xpbe
 V1h $xpl $ypb
 V2 $xpl $ypb
 # M2: no contacts of its own; a poly bar above joins its gates, contact at the east end
-set e2 [place VM2 [expr {$e + 0.6}] $T(yn1) {topc 0 botc 0 min_allc 0}]
+set e2 [place VM2 [expr {$e + 0.6}] [expr {0.8 + [lindex $dev(VM2) 1]/2.0}] {topc 0 botc 0 min_allc 0}]
 set lg [lindex $dev(VM2) 2]
 set yg2 [expr {[G VM2 top] + 0.3}]
 set xg2 [expr {$e2 + 0.3}]
@@ -483,7 +483,7 @@ V1 $xg2 $yg2
 R m2 [expr {$xg2-0.13}] $yg2 [expr {$xg2+0.13}] $ypdnb
 V2 $xg2 $ypdnb
 for {set j 0} {$j <= [G VM2 nf]} {incr j 2} { link VM2 $j 0.5 }
-set yrb [expr {$T(yn1) + 1.0}]
+set yrb [expr {[G VM2 y] + 1.0}]
 V1 [strip VM2 1] $yrb
 # R_vi: the unit strips in series, end to end alternately at the bottom and top heads;
 # strip 0 and strip n+1 are dummies, covered in m1 and tied to VSS at both ends
