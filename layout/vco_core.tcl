@@ -229,7 +229,8 @@ proc ring_tile {} {
     mos MP1 $xp1 $yp1 {topc 0 botc 1}
 
     # rails, taps and the n-well
-    tap p 0 $wt 0
+    set xnb [expr {$xn1 - [G MN1 half] - 0.1}]
+    tap p $xnb [expr {$xnb + $wt}] 0
     tap n 0 $wt [expr {$ht - 0.52}]
     R nwell -0.2 $T(ynw) [expr {$wt + 0.2}] [expr {$ht + 0.2}]
     # starvers' rail strips: MN1 even strips to VSS, MP1 odd strips to VDD
@@ -240,8 +241,8 @@ proc ring_tile {} {
         set x [strip MP1 $j]; R m1 [expr {$x-0.115}] [expr {[G MP1 top]-0.1}] [expr {$x+0.115}] [expr {$ht-0.5}]
     }
     # bias bars across the tile, over the starvers' gate contacts
-    # (NB's starts at MN1 so that an end dummy's gate contact, a pitch away, stays clear)
-    set xnb [expr {$xn1 - [G MN1 half] - 0.1}]
+    # (NB's starts at MN1, as the VSS rail, so that an end dummy's gate contact, a pitch
+    # away, stays clear)
     R m1 $xnb [expr {$ynb-0.125}] [expr {$xnb+$wt}] [expr {$ynb+0.125}]
     set T(xnb) $xnb
     R m1 0 [expr {$ypb-0.125}] $wt [expr {$ypb+0.125}]
@@ -298,7 +299,7 @@ if {[info exists env(VCO_TILE)]} {
     R m3 [expr {$T(in)-0.6}] [expr {$t0-0.165}] [expr {$T(in)+0.165}] [expr {$t0+0.165}]
     foreach {p x y l} [list IN [expr {$T(xi)+0.3}] $T(yin) m1 OUT $T(out) [expr {$T(yin)+0.4}] m1 \
             PB 0.1 $T(ypb) m1 NB [expr {$T(xnb)+0.1}] $T(ynb) m1 SETLO [expr {$T(x3)+0.145}] $T(setlo) m2 \
-            SETHIB [expr {$T(x3)+0.145}] $T(sethib) m2 VDD [expr {$T(wt)-0.1}] [expr {$T(ht)-0.26}] m1 VSS [expr {$T(wt)-0.1}] 0.26 m1] {
+            SETHIB [expr {$T(x3)+0.145}] $T(sethib) m2 VDD [expr {$T(wt)-0.1}] [expr {$T(ht)-0.26}] m1 VSS [expr {$T(xnb)+0.1}] 0.05 m1] {
         box values [g $x]um [g $y]um [g $x]um [g $y]um
         label $p c $l
         port make
@@ -567,8 +568,8 @@ R m3 [expr {$xo-0.165}] [expr {$T(sethib)-0.165}] [expr {max($px(2),$px(4)) + $T
 set xL [expr {[strip MPI 0] - 0.145 - 1.2}]
 
 # rails and taps outside the tiles, n-wells, and the p-tap guard ring around the core
-tap p [expr {$xL-0.52}] 0 0
-tap p [expr {5*$W}] [expr {$xR+0.52}] 0
+tap p [expr {$xL-0.52}] $T(xnb) 0
+tap p [expr {5*$W + $T(xnb)}] [expr {$xR+0.52}] 0
 tap n [expr {$xL + 1.0}] 0 [expr {$ht - 0.52}]
 tap n [expr {5*$W}] [expr {$xnw1 - 0.3}] [expr {$ht - 0.52}]
 tap n [expr {$xnw2 + 0.3}] [expr {$xR - 0.7}] [expr {$ht - 0.52}]
