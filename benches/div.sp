@@ -1,41 +1,55 @@
-citclk div bench: div8 alone, clocked at the ring's unstarved speed plus 10%
+citclk div bench: div8 alone, clocked 10% above the fastest that the VCO core makes
 * Figures (from measure/div_post.tcl): fmax_ok (1 when FB is exactly CK/8 over the
 * whole run and FB's first rise comes from the 8th CK rise after RSTN's release),
 * div_first_fb_periods (CK rises from the release to the one that launches FB's first
-* rise), f_test_mhz (CK frequency measured at the divider's input), div_latency_ps
-* (from the launching CK rise to FB's rise).
+* rise), f_core_max_mhz (the VCO core's CLK with VCTRL at VDD, run 1), f_test_mhz (CK
+* frequency measured at the divider's input, run 2), div_latency_ps (from the launching
+* CK rise to FB's rise).
 *
-* Clock per corner, chosen from {vdd}: 1.62 V -> ss_cold, 1.8 V -> tt, 1.98 V -> ff_hot.
-* These are the ring's unstarved speed plus 10% or more: the vco bench's f_unstarved_mhz
-* reads 1.80 GHz at ss_cold, 2.56 GHz at tt and 3.12 GHz at ff_hot (schematic), so
-* 1.98, 2.81 and 3.44 GHz at least; at 1.98 V the clock also covers fast silicon cold
-* (3.45 GHz unstarved, the crossings run): 3.8 GHz.
-.param f_ss_cold = 2.0e9
-.param f_tt      = 2.85e9
-.param f_ff_hot  = 3.8e9
-.param fck  = {vdd < 1.71 ? f_ss_cold : (vdd < 1.89 ? f_tt : f_ff_hot)}
-.param tck  = {1/fck}
-.param tr_src = 30p
-* RSTN's source rises with a falling CK source edge near 3 ns, so the release reaches
-* the divider about half a CK period away from any CK rise at every corner.
-.param ncyc_rel = {floor(3n*fck)}
-.param t_rel = {0.2n + ncyc_rel*tck + tck/2}
-* 8 FB periods after the release and a few CK periods of tail; 5 ps step: the crossings
-* of a 300 ps clock are interpolated from points at most 5 ps apart.
-.param t_stop = {t_rel + 70*tck}
-.tran 5p {t_stop}
-
+* Nothing is typed in per corner and nothing is inferred from {vdd}: the test clock comes
+* from this deck's own first run.
+* Run 1 (div_core.txt): the VCO core (as simulated: schematic or extracted) at its fastest,
+*   VCTRL at VDD through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the
+*   PLL (CKDIV by a running div8, CLK by one clkbuf_4 input plus 50 fF), 40 ns. Its
+*   frequency is timed over CLK's rises from 20 ns on (the start from power-down has settled
+*   by then at this current: 10 ns at tt, schematic), and the test clock is set 10% above it.
+* Run 2 (div.txt): the core in power-down; div8 alone on that clock (a pulse source through
+*   a clkbuf_4, which gives the edges and the source impedance), RSTN released once through
+*   a kit buffer, 8 FB periods after the release and a few CK periods of tail.
+*   RSTN's source rises with a falling CK source edge about 3 ns in, so the release reaches
+*   the divider about half a CK period away from any CK rise. 5 ps step: the crossings of a
+*   300 ps clock are interpolated from points at most 5 ps apart.
 .include spice/div8.spice
+.csparam vddc = {vdd}
 
 Vdd vdd 0 {vdd}
 Vdiv vdd_div 0 {vdd}
+vcore vcore 0 {vdd}
 
-* CK: pulse -> clkbuf_4; the kit cell gives the edges and the source impedance.
-Vck ck_src 0 pulse(0 {vdd} 0.2n {tr_src} {tr_src} {tck/2-tr_src} {tck})
+* ---- run 1: the VCO core at VCTRL = VDD, with the loads it has in the PLL
+iib 0 ibias 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+xib ibias nbcp istart ifloor vdd 0 ibias
+rnbcp vdd nbcp 20k
+ristart istart 0 10k
+vpdns pdns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+xbpdn pdns 0 0 vdd vdd pdn sky130_fd_sc_hd__buf_2
+vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
+xbrst rsts 0 0 vdd vdd rstnl sky130_fd_sc_hd__buf_2
+rcs vdd vctrl 1k
+xvco vctrl pdn ifloor clk ckdiv vcore 0 vco_core
+xdivl ckdiv rstnl fbl vdd 0 div8
+xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
+xclkl clk 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
+cclk clk 0 50f
+
+* ---- run 2: div8 alone. CK: pulse -> clkbuf_4 (held low in run 1; set in .control)
+Vck ck_src 0 pulse(0 {vdd} 1 30p 30p 1n 2n)
 Xck ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
-* RSTN: low from the start, released once through a kit buffer.
-Vrst rstn_src 0 pwl(0 0 {t_rel} 0 {t_rel+tr_src} {vdd})
+* RSTN: low, released once through a kit buffer (set in .control)
+Vrst rstn_src 0 pwl(0 0 1 0)
 Xrst rstn_src 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
 
 Xdut ck rstn fb vdd_div 0 div8
@@ -47,8 +61,47 @@ Xld fb 0 0 vdd vdd fb_ld sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let half = vddc/2
+* ---- run 1
+save v(clk)
+tran 10p 40n
+wrdata div_core.txt v(clk)
+* the rising VDD/2 crossings of CLK from 20 ns on, interpolated, found on whole vectors
+* (tc: every crossing time, up: 1 where CLK rises), so that no meas can fail
+let x = v(clk) - half
+let np2 = length(x) - 2
+let np1 = length(x) - 1
+let x0 = x[0,$&np2]
+let x1 = x[1,$&np1]
+let tv = time
+let t0 = tv[0,$&np2]
+let t1 = tv[1,$&np1]
+let up = (x0 lt 0)*(x1 ge 0)
+let tc = t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))
+let m = up*(tc ge 20e-9)
+let cnt = mean(m)*length(m)
+if cnt lt 9
+  echo "div bench: the core's CLK makes fewer than eight periods from 20 ns to 40 ns"
+  quit 1
+end
+let fcore = (cnt - 1)/(vecmax(tc*m) - vecmin(tc*m + (1 - m)))
+let fck = 1.1*fcore
+let tck = 1/fck
+let fcoremhz = fcore/1e6
+let fckmhz = fck/1e6
+echo "div bench: core at VDD $&fcoremhz MHz, test clock $&fckmhz MHz"
+* ---- run 2: the core powered down, div8 on the test clock
+let tr = 30e-12
+let pw = tck/2 - tr
+let ncyc = floor(3e-9*fck)
+let trel = 0.2e-9 + ncyc*tck + tck/2
+let trel2 = trel + tr
+let tstop = trel + 70*tck
+alter @vpdns[pwl] = [ 0 $&vddc 1 $&vddc ]
+alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr $&tr $&pw $&tck ]
+alter @vrst[pwl] = [ 0 0 $&trel 0 $&trel2 $&vddc ]
 save v(ck) v(rstn) v(fb) v(xdut.x1.s) v(xdut.q1) v(xdut.q2)
-run
+tran 5p $&tstop
 wrdata div.txt v(ck) v(rstn) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(fb)
 .endc
 .end

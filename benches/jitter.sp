@@ -17,31 +17,76 @@ citclk jitter bench: RMS period jitter of the VCO at 400 MHz, an ESTIMATE from .
 * sigma_T^2 = (T/2) (S_rise/I_rise^2 + S_fall/I_fall^2) / 2, with T = 2.5 ns (400 MHz).
 * Holding IN at the rail rather than mid-swing puts each input device fully on: slightly
 * more current and less noise than the real edge's, a small optimism of this estimate.
-* PB and NB come from the real v2i at the corner's lock VCTRL (from the vco bench:
-* 0.83 V at ss_cold, 0.70 V at tt, 0.66 V at ff_hot, told apart by {vdd}), its floor from
-* the ibias block. A second run holds PB and NB with noiseless sources at the same voltages,
-* to show the V-to-I stage's share. A lone R_vi-sized res_high_po is run through .noise too,
-* against a plain resistor of the same value (4kTR), to show that the poly resistor makes
-* noise (rvi_noise_ratio: its white noise over 4kTR, near 1).
+*
+* The held stage and the V-to-I stage are the SCHEMATIC's ring_stage and v2i (from
+* build/xschem, netlisted by make), whatever core signoff simulates: the drawn core is one
+* flat leaf, whose extracted netlist holds no stage to hold. With the core's schematic,
+* signoff's cells define ring_stage and v2i first and ngspice ignores these copies
+* ("redefinition ... ignored"): the same netlist, the same text. With the extracted core
+* they are the only definitions. So the figure is an estimate on the schematic's stage, at
+* the VCTRL where the simulated core (schematic or extracted) runs at 400 MHz.
+*
+* That VCTRL is found in this deck, nothing typed in per corner or inferred from {vdd}:
+* the VCO core (as simulated), loaded as in the PLL (CKDIV by a running div8, CLK by one
+* clkbuf_4 input plus 50 fF), its floor from an ibias, PDN released at 2 ns through a kit
+* buffer, runs two transients from power-down with VCTRL from a staircase through 1 kohm:
+* 1. coarse (100 ps step): 100 ns at 0.4 V (the start from power-down, not measured), then
+*    50 mV steps of 25 ns (5 ns of settling) up to 1.2 V; the 400 MHz point is interpolated
+*    between the two steps around it;
+* 2. fine (50 ps step): 100 ns 25 mV below that point, then 5 mV steps of 26 ns (6 ns of
+*    settling) from 20 mV below it to 20 mV above; the 400 MHz VCTRL is interpolated
+*    between the two steps around it (a fine window that does not straddle 400 MHz stops
+*    the run with an error).
+* Each step's frequency comes from CLK's rising VDD/2 crossings inside it, found on whole
+* vectors, so no meas can fail.
+* PB and NB then come from the schematic v2i at that VCTRL, its floor from an ibias. A second
+* run holds PB and NB with noiseless sources at the same voltages, to show the V-to-I stage's
+* share. A lone R_vi-sized res_high_po is run through .noise too, against a plain resistor
+* of the same value (4kTR), to show that the poly resistor makes noise (rvi_noise_ratio: its
+* white noise over 4kTR, near 1).
 * Figures: period_rms_ps (the estimate), period_rms_local_ps (PB and NB noiseless: the stage
-* alone), i_rise_ua, i_fall_ua, s_rise_pa2hz, s_fall_pa2hz (S_i in pA^2/Hz, with the v2i),
-* rvi_noise_ratio (white noise over 4kTR), rvi_noise_nv (its noise, nV/rtHz).
-.include spice/ring.spice
+* alone), vctrl_400_v (the VCTRL found), i_rise_ua, i_fall_ua, s_rise_pa2hz, s_fall_pa2hz
+* (S_i in pA^2/Hz, with the v2i), rvi_noise_ratio (white noise over 4kTR), rvi_noise_nv (its
+* noise, nV/rtHz).
+.include spice/div8.spice
+.include build/xschem/ring_stage.spice
+.include build/xschem/v2i.spice
 .options sparse
 .csparam vddc = {vdd}
-.param vlock = {vdd < 1.7 ? 0.83 : (vdd > 1.9 ? 0.66 : 0.70)}
 
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 
-* bias: ibias for the floor, v2i at the lock VCTRL through 1 kohm
+* ---- the VCO core, for the 400 MHz VCTRL (transient); its own supply, bias and loads
+vcore vcore 0 {vdd}
+vddb vddb 0 {vdd}
+iibc 0 ibiasc 10u
+ribc ibiasc 0 1meg
+cibc ibiasc 0 1p
+xibc ibiasc nbcpc istartc ifloorc vddb 0 ibias
+rnbcpc vddb nbcpc 20k
+ristartc istartc 0 10k
+vpdns pdns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+xbpdn pdns 0 0 vddb vddb pdnc sky130_fd_sc_hd__buf_2
+vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
+xbrst rsts 0 0 vddb vddb rstnc sky130_fd_sc_hd__buf_2
+vcs vcs 0 pwl(0 0.4 1u 0.4)
+rcs vcs vctrlc 1k
+xdut vctrlc pdnc ifloorc clk ckdiv vcore 0 vco_core
+xdiv ckdiv rstnc fb vddb 0 div8
+xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
+xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
+cclk clk 0 50f
+
+* ---- the .noise estimate (the schematic's v2i and ring_stage)
+* bias: ibias for the floor, v2i at the 400 MHz VCTRL (set in .control) through 1 kohm
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 xib ibias nbcp istart ifloor vdd 0 ibias
 rnbcp vdd nbcp 20k
 ristart istart 0 10k
-vctl vctls 0 {vlock}
+vctl vctls 0 0.7
 rctl vctls vctrl 1k
 vpdn pdn 0 0
 xv2i vctrl pdn ifloor pb nb vdd 0 v2i
@@ -76,9 +121,158 @@ rrr rr 0 4.7k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = vddc/2
+* ---- pass 1: 100 ns at 0.4 V, then 50 mV steps of 25 ns up to 1.2 V
+let nc = 17
+let cts = vector(nc)
+let cte = vector(nc)
+let cvs = vector(nc)
+let cts[0] = 0
+let cte[0] = 100e-9
+let cvs[0] = 0.4
+let k = 1
+while k lt nc
+  let cts[k] = cte[k-1]
+  let cte[k] = cts[k] + 25e-9
+  let cvs[k] = 0.4 + 0.05*k
+  let k = k + 1
+end
+let pwa = vector(4*nc)
+let k = 0
+while k lt nc
+  let pwa[4*k] = cts[k]
+  if k gt 0
+    let pwa[4*k] = cts[k] + 50e-12
+  end
+  let pwa[4*k+1] = cvs[k]
+  let pwa[4*k+2] = cte[k]
+  let pwa[4*k+3] = cvs[k]
+  let k = k + 1
+end
+let tstopa = cte[nc-1]
+save v(clk)
+alter @vcs[pwl] = pwa
+tran 100p $&tstopa
+* rising VDD/2 crossings of CLK (tc, where up is 1), then each step's frequency from those
+* inside it after 5 ns: (n - 1) periods from the first to the last, 0 for fewer than three
+let x = v(clk) - half
+let np2 = length(x) - 2
+let np1 = length(x) - 1
+let x0 = x[0,$&np2]
+let x1 = x[1,$&np1]
+let tv = time
+let t0 = tv[0,$&np2]
+let t1 = tv[1,$&np1]
+let up = (x0 lt 0)*(x1 ge 0)
+let tc = t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))
+let cf = vector(nc)
+let vc4 = 0
+let k = 1
+while k lt nc
+  let m = up*(tc ge (cts[k] + 5e-9))*(tc le cte[k])
+  let cnt = mean(m)*length(m)
+  let cf[k] = 0
+  if cnt ge 3
+    let cf[k] = (cnt - 1)/(vecmax(tc*m) - vecmin(tc*m + (1 - m)))
+  end
+  if vc4 eq 0
+    if cf[k] ge 400e6
+      let vc4 = cvs[k] - 0.025
+      if cf[k-1] gt 0
+        let vc4 = cvs[k-1] + (400e6 - cf[k-1])*(cvs[k] - cvs[k-1])/(cf[k] - cf[k-1])
+      end
+    end
+  end
+  let k = k + 1
+end
+if vc4 eq 0
+  echo "jitter bench: the core does not reach 400 MHz below 1.2 V"
+  quit 1
+end
+* ---- pass 2: 100 ns 25 mV below, then nine 5 mV steps of 26 ns around that point
+* (its step table in the const plot: a vector made in one transient's plot is not seen
+* from the next one's)
+set vc4v = "$&vc4"
+setplot const
+let vf0 = 0.005*floor($vc4v/0.005 + 0.5) - 0.02
+let nfw = 10
+let fts = vector(nfw)
+let fte = vector(nfw)
+let fvs = vector(nfw)
+let fts[0] = 0
+let fte[0] = 100e-9
+let fvs[0] = vf0 - 0.005
+let k = 1
+while k lt nfw
+  let fts[k] = fte[k-1]
+  let fte[k] = fts[k] + 26e-9
+  let fvs[k] = vf0 + 0.005*(k - 1)
+  let k = k + 1
+end
+let pwb = vector(4*nfw)
+let k = 0
+while k lt nfw
+  let pwb[4*k] = fts[k]
+  if k gt 0
+    let pwb[4*k] = fts[k] + 50e-12
+  end
+  let pwb[4*k+1] = fvs[k]
+  let pwb[4*k+2] = fte[k]
+  let pwb[4*k+3] = fvs[k]
+  let k = k + 1
+end
+let tstopb = fte[nfw-1]
+alter @vcs[pwl] = pwb
+tran 50p $&tstopb
+let x = v(clk) - half
+let np2 = length(x) - 2
+let np1 = length(x) - 1
+let x0 = x[0,$&np2]
+let x1 = x[1,$&np1]
+let tv = time
+let t0 = tv[0,$&np2]
+let t1 = tv[1,$&np1]
+let up = (x0 lt 0)*(x1 ge 0)
+let tc = t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))
+let ff = vector(nfw)
+let vlock = 0
+let k = 1
+while k lt nfw
+  let m = up*(tc ge (fts[k] + 6e-9))*(tc le fte[k])
+  let cnt = mean(m)*length(m)
+  let ff[k] = 0
+  if cnt ge 3
+    let ff[k] = (cnt - 1)/(vecmax(tc*m) - vecmin(tc*m + (1 - m)))
+  end
+  if k gt 1
+    if vlock eq 0
+      if ff[k-1] gt 0
+        if ff[k-1] lt 400e6
+          if ff[k] ge 400e6
+            let vlock = fvs[k-1] + (400e6 - ff[k-1])*(fvs[k] - fvs[k-1])/(ff[k] - ff[k-1])
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+if vlock eq 0
+  echo "jitter bench: the fine steps do not straddle 400 MHz (coarse point $vc4v V)"
+  quit 1
+end
+echo "vctrl_400_v = $&vlock"
+set vlockv = "$&vlock"
+alter vctl dc = $vlockv
+* ---- the .noise estimate (its vectors in the const plot, which every later plot sees;
+* the transients' save list is cleared, so that op and noise keep their own outputs)
+delete all
+setplot const
 * one noise run: S_i (mean over 100 MHz - 1 GHz) and I of the held stage, into variables
-* (ngspice numbers its noise plots noise1, noise3, ... : one spectrum plot and one total each)
-let np = 1
+* (each noise run makes a spectrum plot and then a totals plot, which is left current:
+* setplot previous reaches the spectrum)
 let sres = vector(4)
 let ires = vector(4)
 let j = 0
@@ -110,8 +304,7 @@ while j lt 4
     set vnbv = "$&vnbop"
   end
   noise v(iout) vin dec 20 1e6 1e10
-  set pn = "noise$&np"
-  setplot $pn
+  setplot previous
   let s = onoise_spectrum^2
   let f = frequency
   let n = length(f)
@@ -132,7 +325,6 @@ while j lt 4
   setplot const
   let sres[j] = $svv
   let ires[j] = abs($ihv)
-  let np = np + 2
   let j = j + 1
 end
 * ---- R_vi alone: its voltage noise against a plain resistor's 4kTR, 1 to 10 MHz (white)
@@ -141,15 +333,12 @@ let rval = v(rn)/10e-6
 set rvalv = "$&rval"
 alter rrr resistance = $rvalv
 noise v(rn) irn dec 10 1e6 1e7
-set pn = "noise$&np"
-setplot $pn
+setplot previous
 let sr = mean(onoise_spectrum^2)
 set srv = "$&sr"
 setplot const
-let np = np + 2
 noise v(rr) irr dec 10 1e6 1e7
-set pn = "noise$&np"
-setplot $pn
+setplot previous
 let sref = mean(onoise_spectrum^2)
 set srefv = "$&sref"
 setplot const

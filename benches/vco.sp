@@ -1,34 +1,49 @@
-citclk vco bench: VCO core on a VCTRL staircase, loaded by div8 and the CLK load
-* The VCO core (v2i, ring, vcobuf) with its real loads: CKDIV drives div8 (running, its FB
-* loaded by one kit inverter standing for the PFD input), CLK drives one clkbuf_4 input plus
-* 50 fF. IFLOOR comes from the ibias block, IBIAS fed 10 uA through 1 Mohm || 1 pF.
-* VCTRL comes from a staircase source through 1 kohm (about 40 ps with the v2i's gate).
-* PDN and RSTN come through kit buffers and release at 2 ns, so every run also shows the
-* ring's start from its power-down preset.
-*
-* Three transient runs, each from the power-down operating point:
-* 1. VCTRL = 0.4 V for 350 ns (the floor, 50 to 150 MHz: ten periods and more once PB has settled,
-*    from 150 ns on); 100 ps step, enough for a frequency to 1%.
-* 2. The staircase (built in .control, written to steps.txt: start, end, settling, VCTRL and
-*    kind of each step): a 50 ns lead-in (settling from the power-down start, not measured),
-*    then 5 mV steps across a window that holds 300 to 500 MHz with margin at this corner and
-*    in mismatch, each 6 ns of settling plus five and a half periods (14 to 33 ns, see below);
-*    the post script fails if the window does not reach past both ends; then 50 mV steps
-*    of 16 ns up to 1.2 V (1.1 V among them), and VCTRL = VDD (fmax). 20 ps step: a 5 mV
-*    step moves f by only 2.5%, and a freer step control (100 ps) scattered the points by
-*    1-2%, which the 5 mV slopes multiply 40-fold.
-* 3. The ring alone, unstarved (a second ring instance, PB at 0, NB at VDD, loaded by a
-*    vcobuf like the core's), 25 ns: the divider must count above this speed plus 10%.
-*    In runs 1 and 2 this instance sits in power-down, starvers off.
-* The corner is known only from {vdd}: 1.62 V ss_cold, 1.8 V tt, 1.98 V ff_hot.
+citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz window, loaded by div8 and the CLK load
+* The VCO core (one drawn leaf: v2i, ring, vcobuf) with its real loads: CKDIV drives div8
+* (running, its FB loaded by one kit inverter standing for the PFD input), CLK drives one
+* clkbuf_4 input plus 50 fF. IFLOOR comes from the ibias block, IBIAS fed 10 uA through
+* 1 Mohm || 1 pF. VCTRL comes from a staircase source through 1 kohm (about 40 ps with the
+* v2i's gate). PDN and RSTN come through kit buffers and release at 2 ns, so every run also
+* shows the ring's start from its power-down preset.
+* The deck probes the core at its ports only (VCTRL, CLK, CKDIV and its supply): the
+* extracted core is flat, and it holds none of the schematic's inner nets or device names.
+* Nothing here is typed in per corner, and nothing is inferred from {vdd}: the deck finds
+* the core's 300 and 500 MHz points itself, in two transient runs from the power-down
+* operating point:
+* A. The coarse pass (100 ps step; written to steps_coarse.txt and vco_coarse.txt):
+*    VCTRL = 0.4 V for 350 ns (the floor, tens to a few hundred MHz: PB settles slowly at
+*    that current, so the floor is measured from 150 ns on), then 50 mV steps of 25 ns
+*    (5 ns of settling) from 0.45 to 1.2 V (1.1 V among them), then VCTRL = VDD (fmax).
+*    After the run, each step's frequency is taken from CLK's crossings inside it, and the
+*    300 and 500 MHz points are interpolated between the coarse steps around them.
+* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 5 mV below the
+*    window (the start from power-down, not measured: near 300 MHz at tt the ring's first
+*    edge comes about 45 ns after PDN falls, as PB and NB slew, and it settles by 80 ns), then 5 mV steps from 20 mV
+*    below the 300 MHz point to 20 mV above the 500 MHz point (the coarse points' error is a
+*    few mV: the curve's bend between two 50 mV points, and the two runs' step control).
+*    Each step is 6 ns of settling plus five and a half periods at the frequency that the
+*    coarse line gives it less 40 MHz (at least 150 MHz). The post script fails if the window
+*    does not reach past both ends. 20 ps step: a 5 mV step moves f by only 2 to 3%, and a
+*    freer step control (100 ps) scattered the points by 1-2%, which the 5 mV slopes
+*    multiply 40-fold.
+* C. vgs_lock_v and vds_margin_mv need the v2i NMOS's source node and its V_DSsat, which the
+*    extracted core does not hold. They come from a schematic v2i held beside the core
+*    (xv2s, its own ibias floor, PDN low), swept by .dc over VCTRL (v2i_dc.txt): the v2i is
+*    a DC stage, so its schematic's operating point at the core's measured lock VCTRL stands
+*    in for the drawn one's. The core itself sits in power-down during the sweep.
 * Figures (measure/vco_post.tcl): f_at_0v4_mhz, f_at_1v1_mhz, kvco_mhz_per_v, kvco_dev_pct,
-* fmax_mhz, vds_margin_mv, lock_v, vgs_lock_v, i_core_ua, f_unstarved_mhz, clk_rise_ps,
-* ckdiv_rise_ps, kvco_slopes, and the curve in vco_curve.txt (VCTRL, MHz).
+* fmax_mhz, lock_v, i_core_ua, clk_rise_ps, ckdiv_rise_ps, kvco_slopes (the core, as
+* simulated: schematic or extracted), vgs_lock_v, vds_margin_mv (schematic v2i), and the
+* curve in vco_curve.txt (VCTRL, MHz).
 .include spice/div8.spice
+* The schematic v2i for run C. With the core's schematic, signoff's cells define v2i first
+* and ngspice ignores this copy ("redefinition ... ignored"): the same netlist, the same text.
+* With the extracted core this is the only v2i.
+.include build/xschem/v2i.spice
 
 .csparam vddc = {vdd}
 
-* core supply alone on vcore; ibias, divider and bench cells on vddb
+* core supply alone on vcore; ibias, divider, bench cells and the v2i copy on vddb
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -58,101 +73,178 @@ xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
-* the ring alone, for its unstarved speed (run 3 only)
-vupb upb 0 {vdd}
-vunb unb 0 0
-vupdns updns 0 pwl(0 {vdd} 1 {vdd})
-xbupdn updns 0 0 vddb vddb updn sky130_fd_sc_hd__buf_2
-xur upb unb updn urout vddb 0 ring
-xub urout uclk uckdiv vddb 0 vcobuf
-cuclk uclk 0 55f
-cuckdiv uckdiv 0 7f
+* run C: the schematic v2i, its floor from a second ibias (as the core's), PDN low
+iib2 0 ibias2 10u
+rib2 ibias2 0 1meg
+xib2 ibias2 nbcp2 istart2 ifloor2 vddb 0 ibias
+rnbcp2 vddb nbcp2 20k
+ristart2 istart2 0 10k
+vvs vvs 0 0.7
+xv2s vvs 0 ifloor2 pbs nbs vddb 0 v2i
 
 .control
 set num_threads=1
-* ---- the corner's fine window, from the supply
-* The corner's 300 and 500 MHz points (schematic, nominal: ss_cold 0.76 and 0.90 V, tt 0.635
-* and 0.735 V, ff_hot 0.62 and 0.70 V; the tt mismatch run moves them by up to 30 mV) with
-* 45 mV or more each side. At 1.62 V the window also holds slow silicon hot (the crossings
-* run, ss at 105 C: 300 MHz near 0.61 V, 460 MHz at 0.715 V), so it starts at 0.555 V. v300 and kest give each step's length: long enough for five and a
-* half periods at the frequency that the step would have 80 MHz below the nominal line
-* (at least 200 MHz), after 6 ns of settling.
-if vddc lt 1.7
-  let vlo = 0.555
-  let vhi = 0.945
-  let v300 = 0.76
-  let kest = 1.4e9
-else
-  if vddc gt 1.9
-    let vlo = 0.575
-    let vhi = 0.745
-    let v300 = 0.62
-    let kest = 2.3e9
-  else
-    let vlo = 0.585
-    let vhi = 0.785
-    let v300 = 0.635
-    let kest = 2.0e9
+set wr_singlescale
+set wr_vecnames
+let half = vddc/2
+* ================= run A: the floor, then the coarse 50 mV steps and VDD
+* step table: start, end, settling (s), VCTRL, kind (5 floor, 2 coarse, 3 VDD)
+let nca = 18
+let cts = vector(nca)
+let cte = vector(nca)
+let cvs = vector(nca)
+let cst = vector(nca)
+let ckd = vector(nca)
+let cts[0] = 0
+let cte[0] = 350e-9
+let cvs[0] = 0.4
+let cst[0] = 150e-9
+let ckd[0] = 5
+let k = 1
+while k lt nca
+  let cts[k] = cte[k-1]
+  let cte[k] = cts[k] + 25e-9
+  let cvs[k] = 0.4 + 0.05*k
+  let cst[k] = 5e-9
+  let ckd[k] = 2
+  let k = k + 1
+end
+let cvs[nca-1] = vddc
+let ckd[nca-1] = 3
+let tstopa = cte[nca-1]
+* PWL: each level holds from its start to its end; 50 ps ramps between levels
+let pwa = vector(4*nca)
+let k = 0
+while k lt nca
+  let pwa[4*k] = cts[k]
+  if k gt 0
+    let pwa[4*k] = cts[k] + 50e-12
   end
+  let pwa[4*k+1] = cvs[k]
+  let pwa[4*k+2] = cte[k]
+  let pwa[4*k+3] = cvs[k]
+  let k = k + 1
 end
-* ---- build the staircase: tstart/tend/vc per step, and the PWL vector
+echo "tstart_ns tend_ns tsettle_ns vctrl kind" > steps_coarse.txt
+let k = 0
+while k lt nca
+  let a = cts[k]*1e9
+  let b = cte[k]*1e9
+  let c = cst[k]*1e9
+  let d = cvs[k]
+  let e = ckd[k]
+  echo "$&a $&b $&c $&d $&e" >> steps_coarse.txt
+  let k = k + 1
+end
+save v(clk) v(vctrl)
+alter @vcs[pwl] = pwa
+tran 100p $&tstopa
+wrdata vco_coarse.txt v(clk) v(vctrl)
+* each step's frequency from the rising VDD/2 crossings of CLK inside its window (after its
+* settling), interpolated as the post script does: (n - 1) periods over the time from the
+* first to the last; 0 when the window holds fewer than three (below about 100 MHz). The
+* crossings are found on whole vectors (tc: every interpolated crossing time, up: 1 where
+* CLK rises through VDD/2), so no meas can fail and print an error.
+let x = v(clk) - half
+let np2 = length(x) - 2
+let np1 = length(x) - 1
+let x0 = x[0,$&np2]
+let x1 = x[1,$&np1]
+let tv = time
+let t0 = tv[0,$&np2]
+let t1 = tv[1,$&np1]
+let up = (x0 lt 0)*(x1 ge 0)
+let tc = t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))
+let cf = vector(nca)
+let k = 0
+while k lt nca
+  let m = up*(tc ge (cts[k] + cst[k]))*(tc le cte[k])
+  let cnt = mean(m)*length(m)
+  let cf[k] = 0
+  if cnt ge 3
+    let cf[k] = (cnt - 1)/(vecmax(tc*m) - vecmin(tc*m + (1 - m)))
+  end
+  let k = k + 1
+end
+* the 300 and 500 MHz points, between the first step at or above each and the one below it
+* (a point below that is not measured counts as that step less 50 mV)
+let v300 = 0
+let v500 = 0
+let k = 0
+while k lt nca - 1
+  if v300 eq 0
+    if cf[k] ge 300e6
+      let v300 = cvs[k]
+      if k gt 0
+        let v300 = cvs[k] - 0.05
+        if cf[k-1] gt 0
+          let v300 = cvs[k-1] + (300e6 - cf[k-1])*(cvs[k] - cvs[k-1])/(cf[k] - cf[k-1])
+        end
+      end
+    end
+  end
+  if v500 eq 0
+    if cf[k] ge 500e6
+      let v500 = cvs[k]
+      if k gt 0
+        let v500 = cvs[k] - 0.05
+        if cf[k-1] gt 0
+          let v500 = cvs[k-1] + (500e6 - cf[k-1])*(cvs[k] - cvs[k-1])/(cf[k] - cf[k-1])
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+* not reached below 1.2 V: the window ends at 1.2 V, and the post script fails on it
+if v500 eq 0
+  let v500 = 1.2
+end
+if v300 eq 0
+  let v300 = v500 - 0.05
+end
+if v500 - v300 lt 0.01
+  let v500 = v300 + 0.01
+end
+let kest = 200e6/(v500 - v300)
+let vlo = 0.005*floor((v300 - 0.02)/0.005 + 1e-6)
+let vhi = 0.005*ceil((v500 + 0.02)/0.005 - 1e-6)
+* at most 101 fine steps (0.5 V); a wider window fails in the post script
+if vhi - vlo gt 0.5
+  let vhi = vlo + 0.5
+end
+let v300mv = v300*1e3
+let v500mv = v500*1e3
+echo "vco bench: coarse 300 MHz at $&v300mv mV, 500 MHz at $&v500mv mV"
+* ================= run B: the fine window
 let nfine = floor((vhi - vlo)/0.005 + 0.5) + 1
-* a lead-in step at vlo - 5 mV (kind 4, not measured) settles the start from power-down
-let ncoarse = 0
-let v = floor(vhi/0.05) + 1
-while v le 24
-  let ncoarse = ncoarse + 1
-  let v = v + 1
-end
-let nstep = 1 + nfine + ncoarse + 1
+let nstep = 1 + nfine
 let ts = vector(nstep)
 let te = vector(nstep)
 let vs = vector(nstep)
 let tsettle = vector(nstep)
 let kind = vector(nstep)
-let k = 0
-let t = 0
-let ts[k] = 0
-let vs[k] = vlo - 0.005
-let t = 50e-9
-let te[k] = t
-let tsettle[k] = 50e-9
-let kind[k] = 4
-let k = k + 1
-let j = 0
-while j lt nfine
+let ts[0] = 0
+let vs[0] = vlo - 0.005
+let te[0] = 100e-9
+let tsettle[0] = 100e-9
+let kind[0] = 4
+let t = 100e-9
+let k = 1
+while k lt nstep
   let ts[k] = t
-  let vs[k] = vlo + 0.005*j
-  let fsafe = 300e6 + (vs[k] - v300)*kest - 80e6
-  if fsafe lt 200e6
-    let fsafe = 200e6
+  let vs[k] = vlo + 0.005*(k - 1)
+  let fsafe = 300e6 + (vs[k] - v300)*kest - 40e6
+  if fsafe lt 150e6
+    let fsafe = 150e6
   end
   let t = t + 6e-9 + 5.5/fsafe
+  let te[k] = t
   let tsettle[k] = 6e-9
   let kind[k] = 1
-  let te[k] = t
   let k = k + 1
-  let j = j + 1
 end
-let v = floor(vhi/0.05) + 1
-while v le 24
-  let ts[k] = t
-  let vs[k] = 0.05*v
-  let t = t + 16e-9
-  let te[k] = t
-  let tsettle[k] = 4e-9
-  let kind[k] = 2
-  let k = k + 1
-  let v = v + 1
-end
-let ts[k] = t
-let vs[k] = vddc
-let t = t + 16e-9
-let te[k] = t
-let tsettle[k] = 4e-9
-let kind[k] = 3
 let tstop = t
-* PWL: each level holds from ts to te; 50 ps ramps between levels
 let pw = vector(4*nstep)
 let k = 0
 while k lt nstep
@@ -177,26 +269,17 @@ while k lt nstep
   let k = k + 1
 end
 let tstopns = tstop*1e9
-echo "vco bench: $&nstep steps, $&tstopns ns"
-set wr_singlescale
-set wr_vecnames
-* ---- run 1: the floor, VCTRL = 0.4 V
-save v(clk) v(ckdiv) i(vcore) v(vctrl) v(xdut.pb) v(xdut.xv2i.src) v(uclk) @m.xdut.xv2i.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-tran 100p 350n
-wrdata vco_floor.txt v(clk) v(vctrl)
-* ---- run 2: the staircase
+echo "vco bench: $&nfine fine steps, $&tstopns ns"
+save v(clk) v(ckdiv) i(vcore) v(vctrl)
 alter @vcs[pwl] = pw
 tran 20p $&tstop
-let vdsat1 = @m.xdut.xv2i.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let vds1 = v(xdut.pb) - v(xdut.xv2i.src)
-let vgs1 = v(vctrl) - v(xdut.xv2i.src)
-wrdata vco.txt v(clk) v(ckdiv) i(vcore) v(vctrl) vds1 vdsat1 vgs1
-* ---- run 3: the ring alone, unstarved
-alter @vcs[pwl] = [ 0 0.4 1 0.4 ]
-alter vupb dc = 0
-alter vunb dc = $&vddc
-alter @vupdns[pwl] = [ 0 $&vddc 1e-9 $&vddc 1.05e-9 0 ]
-tran 10p 25n
-wrdata vco_unst.txt v(uclk)
+wrdata vco.txt v(clk) v(ckdiv) i(vcore) v(vctrl)
+* ================= run C: the schematic v2i's operating point over VCTRL (core in power-down)
+save v(vvs) v(pbs) v(xv2s.src) @m.xv2s.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+dc vvs 0.3 1.2 0.005
+let vgs = v(vvs) - v(xv2s.src)
+let vds = v(pbs) - v(xv2s.src)
+let vdsat = @m.xv2s.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata v2i_dc.txt vgs vds vdsat
 .endc
 .end

@@ -1,9 +1,14 @@
-# div bench, post script: reads div.txt (written by benches/div.sp in $SIGNOFF_DIR) and prints
+# div bench, post script: reads div_core.txt and div.txt (written by benches/div.sp in
+# $SIGNOFF_DIR) and prints
 #   fmax_ok              1 when FB is exactly CK/8 over the whole run and its first rise is
 #                        launched by the 8th CK rise after RSTN's release, else 0
 #   div_first_fb_periods CK rises from RSTN's release up to the one that launches FB's first rise
-#   f_test_mhz           CK frequency at the divider's input, from its rising crossings
+#   f_core_max_mhz       the VCO core's CLK with VCTRL at VDD (run 1), from its rising
+#                        crossings from 20 ns to the run's end (at least eight periods)
+#   f_test_mhz           CK frequency at the divider's input (run 2), from its rising crossings
 #   div_latency_ps       from the launching CK rise to FB's rise (the ripple chain's delay)
+# The test clock must be at least 1.1 x f_core_max_mhz (within 0.5%, the deck's own timing
+# of the core against this one), else the run tested the wrong speed and the script fails.
 # Every level is VDD/2. The first stage's state node s (xdut.x1.s) makes one transition for
 # every CK rise it takes, and settles within one CK period whenever the stage divides (its
 # toggle loop needs it), so the CK rise that launches a transition of s is the last one before
@@ -12,8 +17,10 @@
 # period), and the transitions of s up to there are counted:
 #   div_first_fb_periods = (CK rises up to the one that launched s's first transition) - 1
 #                          + (transitions of s up to the one behind FB's first rise).
-# Exits non-zero, printing nothing it could not measure, when the wave is missing or garbled,
-# when RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than two rises after the release.
+# Exits non-zero, printing nothing it could not measure, when a wave is missing or garbled,
+# when the core's CLK or the test clock cannot be timed or the test clock is too slow, when
+# RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than
+# two rises after the release.
 # The computations are procedures in div_post:: (tests/posts.test calls them); the main part
 # runs only when the script is run itself (tclsh measure/div_post.tcl).
 
@@ -50,6 +57,24 @@ proc div_post::check_swing {t v trel vdd} {
     }
     if {$cklo > 0.1 * $vdd || $ckhi < 0.9 * $vdd} {
         error [format "CK swings only %.3f to %.3f V: the clock source, not the divider, fails" $cklo $ckhi]
+    }
+}
+
+# The VCO core's fastest (MHz): CLK's rising crossings of half in a wrdata file, from 20 ns
+# to its end; at least eight whole periods.
+proc div_post::core_fmax {path half} {
+    set w [meas::read_wave $path]
+    set t [meas::column $w time]
+    set e [after_t [meas::crossings $t [meas::column $w v(clk)] $half rise] 20e-9]
+    if {[llength $e] < 9} { error "[file tail $path]: [llength $e] CLK rises after 20 ns; need nine" }
+    return [meas::freq_mhz $e 20e-9 [lindex $t end]]
+}
+
+# The test clock must be at least 1.1 x the core's fastest, within 0.5%.
+proc div_post::check_test_clock {f_test f_core} {
+    if {!($f_core > 0)} { error "the core's fastest is $f_core MHz" }
+    if {$f_test < 1.1 * $f_core * 0.995} {
+        error [format "test clock %.1f MHz is not 1.1 x the core's %.1f MHz" $f_test $f_core]
     }
 }
 
@@ -91,6 +116,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     namespace eval div_post {
         set vdd  $::env(SIGNOFF_VDD)
         set half [expr {$vdd / 2.0}]
+        set fcore [core_fmax [file join $::env(SIGNOFF_DIR) div_core.txt] $half]
         set w    [meas::read_wave [file join $::env(SIGNOFF_DIR) div.txt]]
         set t    [meas::column $w time]
         set tend [lindex $t end]
@@ -105,10 +131,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[llength $ck] < 16} { error "fewer than 16 CK rises after the release" }
         set f_mhz [meas::freq_mhz $ck $trel $tend]
         check_swing $t [meas::column $w v(ck)] $trel $vdd
+        check_test_clock $f_mhz $fcore
         set fb    [after_t $r(fb) $trel]
 
         if {[llength $fb] < 2} {
             puts "fmax_ok = 0"
+            puts [format "f_core_max_mhz = %.1f" $fcore]
             puts [format "f_test_mhz = %.1f" $f_mhz]
             puts stderr "FB has [llength $fb] rises after the release"
             exit 1
@@ -121,6 +149,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
 
         puts "fmax_ok = $ok"
         puts "div_first_fb_periods = $first"
+        puts [format "f_core_max_mhz = %.1f" $fcore]
         puts [format "f_test_mhz = %.1f" $f_mhz]
         puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]
     }

@@ -20,9 +20,10 @@ proc meas::is_number {x} {
 }
 
 # Read a file written by ngspice's wrdata with wr_singlescale and
-# wr_vecnames set: one header line of column names (the first is "time"),
-# then one row of numbers a time point. Returns a dict name -> list.
-proc meas::read_wave {path} {
+# wr_vecnames set: one header line of column names (the first is the
+# scale: "time" by default, "v-sweep" for a .dc sweep), then one row of
+# numbers a point; the scale must not go back. Returns a dict name -> list.
+proc meas::read_wave {path {scale time}} {
     if {![file exists $path]} { fail read_wave "no file $path" }
     set fh [open $path r]
     set text [read $fh]
@@ -32,8 +33,8 @@ proc meas::read_wave {path} {
         fail read_wave "$path holds [llength $lines] lines; need a header and at least two rows"
     }
     set names [regexp -inline -all {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        fail read_wave "$path: the header's first column is '[lindex $names 0]', not 'time'"
+    if {[lindex $names 0] ne $scale} {
+        fail read_wave "$path: the header's first column is '[lindex $names 0]', not '$scale'"
     }
     set ncol [llength $names]
     set cols [lrepeat $ncol {}]
@@ -49,7 +50,7 @@ proc meas::read_wave {path} {
             if {![is_number $x]} { fail read_wave "$path line $lineno: '$x' is not a number" }
         }
         set t [lindex $row 0]
-        if {$t < $last} { fail read_wave "$path line $lineno: time goes back ($t after $last)" }
+        if {$t < $last} { fail read_wave "$path line $lineno: $scale goes back ($t after $last)" }
         set last $t
         for {set i 0} {$i < $ncol} {incr i} {
             lset cols $i end+1 [lindex $row $i]

@@ -1,25 +1,28 @@
-# vco bench, post script: reads vco_floor.txt, steps.txt, vco.txt and vco_unst.txt (written by
-# benches/vco.sp in $SIGNOFF_DIR) and prints, each as "name = number" (schematic or extracted, as simulated):
-#   f_at_0v4_mhz    frequency at VCTRL = 0.4 V (run 1, from 150 ns to its end)
-#   f_at_1v1_mhz    frequency at VCTRL = 1.1 V
+# vco bench, post script: reads steps_coarse.txt, vco_coarse.txt, steps.txt, vco.txt and
+# v2i_dc.txt (written by benches/vco.sp in $SIGNOFF_DIR) and prints, each as "name = number":
+#   f_at_0v4_mhz    frequency at VCTRL = 0.4 V (run A's floor step, from 150 ns to its end)
+#   f_at_1v1_mhz    frequency at VCTRL = 1.1 V (run A's coarse step)
 #   kvco_mhz_per_v  K_VCO at 400 MHz: least-squares slope of the 5 mV points within 370-430 MHz
 #   kvco_dev_pct    largest |K_i - K_mean| / K_mean over the 5 mV slopes that span 300-500 MHz,
 #                   both end slopes included (each uses the point just outside the range);
 #                   K_mean = the chord from that first point to that last point
-#   fmax_mhz        frequency at VCTRL = VDD
-#   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS, mean over the 1.1 V step
+#   fmax_mhz        frequency at VCTRL = VDD (run A's last step)
 #   lock_v          VCTRL at 400 MHz, interpolated between the two 5 mV points around it
-#   vgs_lock_v      V_GS of the v2i NMOS on the 5 mV step nearest 400 MHz (for vstart's replica)
 #   i_core_ua       mean VDD current of the VCO core over the 5 mV step nearest 400 MHz
 #   clk_rise_ps, ckdiv_rise_ps   10-90% rise time of CLK and CKDIV on that step
-#   f_unstarved_mhz the ring alone with its starvers fully on (run 3, from 5 ns to its end)
+#   kvco_slopes     the number of 5 mV slopes that kvco_dev_pct judges
+#   vgs_lock_v      V_GS of the v2i NMOS at lock_v (for vstart's replica), and
+#   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS at VCTRL = 1.1 V: both from the schematic
+#                   v2i held beside the core (run C, .dc), interpolated in VCTRL; the drawn
+#                   core's inner nets and devices are not in its extracted netlist
+# Every other figure is the core's as simulated (schematic or extracted).
 # Frequencies are from rising crossings of VDD/2 on CLK: the mean over the crossings inside a
 # step's window (after its settling time); a step counts only when its window is at least five
-# periods long and holds at least five crossings. A fine step too slow for that (below about
-# 250 MHz) is left out; every fine step from the last one at or below 300 MHz to the first at
-# or above 500 MHz must count. Writes
-# vco_curve.txt (VCTRL, MHz) for the datasheet and the model. Exits non-zero, printing
-# nothing, when a file is missing or garbled or a figure cannot be measured.
+# periods long and holds at least five crossings. A fine step too slow for that is left out;
+# every fine step from the last one at or below 300 MHz to the first at or above 500 MHz must
+# count. Writes vco_curve.txt (VCTRL, MHz) for the datasheet and the model: the floor point,
+# the coarse points outside the fine window and the fine points, by VCTRL. Exits non-zero,
+# printing nothing, when a file is missing or garbled or a figure cannot be measured.
 # The computations are procedures in vco_post:: (tests/posts.test calls them); the main part
 # runs only when the script is run itself (tclsh measure/vco_post.tcl).
 
@@ -27,9 +30,10 @@ if {![namespace exists ::meas]} { source [file join [file dirname [info script]]
 
 namespace eval vco_post {}
 
-# steps.txt: a header, then one row a step: start, end, settling (ns), VCTRL, kind
-# (1 fine, 2 coarse, 3 VDD, 4 lead-in). Returns {t0 t1 tsettle vctrl kind} a step, in seconds.
-proc vco_post::read_steps {path} {
+# steps.txt and steps_coarse.txt: a header, then one row a step: start, end, settling (ns),
+# VCTRL, kind (1 fine, 2 coarse, 3 VDD, 4 lead-in, 5 floor); kinds lists the kinds that the
+# file may hold. Returns {t0 t1 tsettle vctrl kind} a step, in seconds.
+proc vco_post::read_steps {path {kinds {1 2 3 4 5}}} {
     if {![file exists $path]} { error "no file $path" }
     set fh [open $path r]
     set lines [split [string trim [read $fh]] "\n"]
@@ -41,7 +45,9 @@ proc vco_post::read_steps {path} {
         if {[llength $row] != 5} { error "steps.txt: '$line'" }
         foreach x $row { if {![meas::is_number $x]} { error "steps.txt: '$x' is not a number" } }
         lassign $row a b c v k
-        lappend steps [list [expr {$a*1e-9}] [expr {$b*1e-9}] [expr {$c*1e-9}] $v [expr {int(round($k))}]]
+        set k [expr {int(round($k))}]
+        if {$k ni $kinds} { error "[file tail $path]: step kind $k (this file holds kinds $kinds)" }
+        lappend steps [list [expr {$a*1e-9}] [expr {$b*1e-9}] [expr {$c*1e-9}] $v $k]
     }
     return $steps
 }
@@ -55,17 +61,6 @@ proc vco_post::step_freq {edges st} {
     set f [meas::freq_mhz $edges [expr {$t0 + $ts}] $t1]
     if {($t1 - $t0 - $ts) * $f * 1e6 < 5.0} { return {} }
     return $f
-}
-
-# frequency from a whole record's crossings inside [a, b], at least five periods
-proc vco_post::record_freq {file col half a b} {
-    set w [meas::read_wave $file]
-    set t [meas::column $w time]
-    set e [meas::crossings $t [meas::column $w $col] $half rise]
-    set n 0
-    foreach x $e { if {$x >= $a && $x <= $b} { incr n } }
-    if {$n < 6} { error "[file tail $file]: $n rising crossings in \[$a, $b\]; need six" }
-    return [meas::freq_mhz $e $a $b]
 }
 
 # The fine points {VCTRL MHz step} (MHz {} where a step does not count), checked: 5 mV apart,
@@ -160,32 +155,79 @@ proc vco_post::rise_ps {t v vdd a b} {
     return [expr {1e12 * $sum / $n}]
 }
 
+# The rising VDD/2 crossings of CLK in a wave file
+proc vco_post::clk_edges {path half} {
+    set w [meas::read_wave $path]
+    set t [meas::column $w time]
+    set edges [meas::crossings $t [meas::column $w v(clk)] $half rise]
+    if {[llength $edges] < 10} { error "[file tail $path]: CLK has [llength $edges] rising crossings" }
+    return [list $w $t $edges]
+}
+
+# The curve for the datasheet and the model: the points {VCTRL MHz} of coarse that lie
+# outside the fine points' span, and the fine points, in increasing VCTRL; a point that
+# did not count ({} for MHz) is left out.
+proc vco_post::curve {coarse fine} {
+    set fv {}
+    foreach p $fine { if {[lindex $p 1] ne {}} { lappend fv [lindex $p 0] } }
+    if {[llength $fv] < 2} { error "fewer than two fine points for the curve" }
+    set lo [tcl::mathfunc::min {*}$fv]
+    set hi [tcl::mathfunc::max {*}$fv]
+    set pts {}
+    foreach p $coarse {
+        lassign $p v f
+        if {$f ne {} && ($v < $lo - 1e-9 || $v > $hi + 1e-9)} { lappend pts [list $v $f] }
+    }
+    foreach p $fine {
+        lassign $p v f
+        if {$f ne {}} { lappend pts [list $v $f] }
+    }
+    return [lsort -real -index 0 $pts]
+}
+
+# The schematic v2i's figures from its .dc table (v2i_dc.txt: v-sweep, vgs, vds, vdsat):
+# {V_GS at lockv (V), V_DS - V_DSsat at 1.1 V (mV)}; no value outside the sweep.
+proc vco_post::v2i_figures {path lockv} {
+    set w [meas::read_wave $path v-sweep]
+    set vc [meas::column $w v-sweep]
+    set vgs [meas::value_at $vc [meas::column $w vgs] $lockv]
+    set vds [meas::value_at $vc [meas::column $w vds] 1.1]
+    set vdsat [meas::value_at $vc [meas::column $w vdsat] 1.1]
+    if {!($vdsat > 0)} { error "v2i_dc.txt: V_DSsat at 1.1 V is $vdsat" }
+    return [list $vgs [expr {1000.0 * ($vds - $vdsat)}]]
+}
+
 proc vco_post::main {dir vdd} {
     set half [expr {$vdd / 2.0}]
-    set steps [read_steps [file join $dir steps.txt]]
 
-    set w [meas::read_wave [file join $dir vco.txt]]
-    set t [meas::column $w time]
-    set clk [meas::column $w v(clk)]
-    set edges [meas::crossings $t $clk $half rise]
-    if {[llength $edges] < 10} { error "CLK has [llength $edges] rising crossings" }
-
-    set f04 [record_freq [file join $dir vco_floor.txt] v(clk) $half 150e-9 350e-9]
-    set funst [record_freq [file join $dir vco_unst.txt] v(uclk) $half 5e-9 25e-9]
-
-    set fine {}
-    set f11 {}; set fmax {}
-    foreach st $steps {
+    # run A: the floor, the coarse steps and VDD
+    set csteps [read_steps [file join $dir steps_coarse.txt] {2 3 5}]
+    lassign [clk_edges [file join $dir vco_coarse.txt] $half] cw ct cedges
+    set f04 {}; set f11 {}; set fmax {}
+    set coarse {}
+    foreach st $csteps {
         lassign $st t0 t1 ts v k
-        set f [step_freq $edges $st]
+        set f [step_freq $cedges $st]
         switch $k {
-            1 { lappend fine [list $v $f $st] }
-            2 { if {abs($v - 1.1) < 1e-6} { set f11 $f; set st11 $st } }
+            5 { set f04 $f }
+            2 { if {abs($v - 1.1) < 1e-6} { set f11 $f } }
             3 { set fmax $f }
         }
+        lappend coarse [list $v $f]
     }
+    if {$f04 eq {}} { error "no five periods at VCTRL = 0.4 V" }
     if {$f11 eq {}} { error "no five periods at VCTRL = 1.1 V" }
     if {$fmax eq {}} { error "no five periods at VCTRL = VDD" }
+
+    # run B: the fine window
+    set steps [read_steps [file join $dir steps.txt] {1 4}]
+    lassign [clk_edges [file join $dir vco.txt] $half] w t edges
+    set fine {}
+    foreach st $steps {
+        lassign $st t0 t1 ts v k
+        if {$k == 1} { lappend fine [list $v [step_freq $edges $st] $st] }
+    }
+    set allfine $fine
     set fine [fine_span $fine]
     lassign [kvco_dev $fine] kdev nslopes
     set kvco [kvco_ls $fine]
@@ -194,24 +236,16 @@ proc vco_post::main {dir vdd} {
     lassign [lock_point $fine] lockv best
     lassign [lindex $fine $best 2] l0 l1 ls
     set icore [expr {-1e6 * [meas::mean $t [meas::column $w i(vcore)] [expr {$l0 + $ls}] $l1]}]
-    set vgsl [meas::mean $t [meas::column $w vgs1] [expr {$l0 + $ls}] $l1]
-    set clkr [rise_ps $t $clk $vdd [expr {$l0 + $ls}] $l1]
+    set clkr [rise_ps $t [meas::column $w v(clk)] $vdd [expr {$l0 + $ls}] $l1]
     set ckdr [rise_ps $t [meas::column $w v(ckdiv)] $vdd [expr {$l0 + $ls}] $l1]
 
-    # V_DS margin of the v2i NMOS on the 1.1 V step
-    lassign $st11 a b s
-    set vds [meas::mean $t [meas::column $w vds1] [expr {$a + $s}] $b]
-    set vdsat [meas::mean $t [meas::column $w vdsat1] [expr {$a + $s}] $b]
-    set margin [expr {1000.0 * ($vds - $vdsat)}]
+    # run C: the schematic v2i at the lock voltage and at 1.1 V
+    lassign [v2i_figures [file join $dir v2i_dc.txt] $lockv] vgsl margin
 
     # the curve, for the datasheet and the model
     set fh [open [file join $dir vco_curve.txt] w]
     puts $fh "vctrl_v f_mhz"
-    puts $fh [format "%.4f %.3f" 0.4 $f04]
-    foreach st $steps {
-        set f [step_freq $edges $st]
-        if {$f ne {}} { puts $fh [format "%.4f %.3f" [lindex $st 3] $f] }
-    }
+    foreach p [curve $coarse $allfine] { puts $fh [format "%.4f %.3f" {*}$p] }
     close $fh
 
     return [join [list \
@@ -226,7 +260,6 @@ proc vco_post::main {dir vdd} {
         [format "i_core_ua = %.1f" $icore] \
         [format "clk_rise_ps = %.1f" $clkr] \
         [format "ckdiv_rise_ps = %.1f" $ckdr] \
-        [format "f_unstarved_mhz = %.1f" $funst] \
         [format "kvco_slopes = %d" $nslopes]] "\n"]
 }
 
