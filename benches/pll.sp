@@ -6,7 +6,10 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * VDD's current is the PLL's alone. EN is low from the operating point
 * (VCTRL precharged by vstart) and rises at 210 ns, mid REF period.
 * Figures (measure/pll_post.tcl): fout_mhz, lock_ns, ripple_mv, idd_ua,
-* phase_offset_ps.
+* phase_offset_ps, fb_first_ns (PDN's fall to the first FB rise) and
+* fb_first_lag_ns (that FB rise less the first REF rise after PDN's fall):
+* the first feedback edge after release, which the model must reproduce.
+* PDN (xdut.pdn) is saved for those two.
 .include spice/div8.spice
 .include spice/citclk_ctl.spice
 .include spice/citclk.spice
@@ -28,11 +31,11 @@ cload clk 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
 * 50 ps print step; the step control still refines every edge
 tran 50p 2.8u
 set wr_singlescale
 set wr_vecnames
-wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
 .endc
 .end

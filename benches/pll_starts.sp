@@ -8,7 +8,8 @@ citclk pll_starts bench: the whole PLL from VCTRL = 0 and from VCTRL = VDD, EN l
 * EN is held low for 5 us, the datasheet's least EN-low time, while vstart
 * precharges VCTRL, and rises at 5010 ns, mid REF period.
 * Figures (measure/pll_post.tcl, prefixed from0_ and fromvdd_): fout_mhz,
-* lock_ns (from EN's rise), ripple_mv, idd_ua, phase_offset_ps.
+* lock_ns (from EN's rise), ripple_mv, idd_ua, phase_offset_ps, fb_first_ns
+* and fb_first_lag_ns (the first FB rise after PDN's fall; PDN is saved for them).
 .include spice/div8.spice
 .include spice/citclk_ctl.spice
 .include spice/citclk.spice
@@ -32,15 +33,15 @@ cload clk 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
 * 50 ps print step; the step control still refines every edge
 set wr_singlescale
 set wr_vecnames
 tran 50p 7.6u
-wrdata pll_from0.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+wrdata pll_from0.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
 alterparam vcfrac=1
 reset
 tran 50p 7.6u
-wrdata pll_fromvdd.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd)
+wrdata pll_fromvdd.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
 .endc
 .end

@@ -272,6 +272,8 @@ proc meas::ripple_mv {times values period t0 t1} {
     set worst 0.0
     for {set ws $t0} {$ws + $period <= $t1 * (1 + 1e-12)} {set ws [expr {$ws + $period}]} {
         set we [expr {$ws + $period}]
+        # the windows' starts add up in floating point: the last may end an ulp past t1
+        if {$we > $t1} { set we $t1 }
         set lo [value_at $times $values $ws]
         set hi $lo
         set ve [value_at $times $values $we]

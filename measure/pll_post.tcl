@@ -1,60 +1,129 @@
-# pll bench figures from a run's wrdata file of CLK, REF, EN, FB, VCTRL and
-# VDD's current (default pll.txt). Prints fout_mhz, lock_ns, ripple_mv,
-# idd_ua and phase_offset_ps as "name = number", each name after an
-# optional prefix; a figure that can't be measured is reported on stderr
-# and makes the script exit non-zero.
+# pll bench figures from a run's wrdata file of CLK, REF, EN, FB, VCTRL,
+# VDD's current and PDN (default pll.txt). Prints, as "name = number", each
+# name after an optional prefix:
+#   fout_mhz         mean CLK frequency over the last 0.5 us
+#   lock_ns          EN's rise to the end of the last 8-CLK-period average outside 396-404 MHz
+#   ripple_mv        largest VCTRL peak-to-peak within one REF period, last 0.5 us
+#   idd_ua           mean VDD current plus IBIAS, last 0.5 us
+#   phase_offset_ps  REF rise to FB rise, mean of the last 20
+#   fb_first_ns      PDN's first fall after EN's rise to the first FB rise after it
+#   fb_first_lag_ns  that FB rise less the first REF rise after PDN's fall (positive: FB late)
+# Every level is VDD/2. A figure that can't be measured is reported on stderr
+# and makes the script exit non-zero; a missing or garbled file prints nothing.
 #   tclsh measure/pll_post.tcl ?FILE? ?PREFIX?
-source [file join [file dirname [info script]] measure.tcl]
+# The computations are procedures in pll_post:: (tests/posts.test calls them);
+# the main part runs only when the script is run itself.
 
-set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
-set vdd $env(SIGNOFF_VDD)
-set half [expr {$vdd / 2.0}]
-set tref 20e-9        ;# reference period
-set ibias 10e-6       ;# bias current into IBIAS, counted in idd_ua
-set window 0.5e-6     ;# the last 0.5 us: locked figures
+if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
-lassign [list pll.txt ""] file prefix
-if {$argc >= 1} { set file [lindex $argv 0] }
-if {$argc >= 2} { set prefix [lindex $argv 1] }
-if {$argc > 2} { puts stderr "usage: pll_post.tcl ?FILE? ?PREFIX?"; exit 2 }
-set w [meas::read_wave [file join $dir $file]]
-set t [meas::column $w time]
-set tend [lindex $t end]
-set t0 [expr {$tend - $window}]
+namespace eval pll_post {
+    variable tref 20e-9        ;# reference period
+    variable ibias 10e-6       ;# bias current into IBIAS, counted in idd_ua
+    variable window 0.5e-6     ;# the last 0.5 us: locked figures
+}
 
-set bad 0
-proc figure {name script} {
-    upvar bad bad prefix prefix
-    set name $prefix$name
-    if {[catch {uplevel 1 $script} v]} {
-        puts stderr "pll_post: $name not measured: $v"
-        incr bad
-    } else {
-        puts [format "%s = %.6g" $name $v]
+# The first of a list of increasing times that lies after t, or {} when none does.
+proc pll_post::first_after {times t} {
+    foreach x $times { if {$x > $t} { return $x } }
+    return {}
+}
+
+# The first feedback edge after the release: PDN's fall (s), REF's and FB's rises (s).
+# Returns {fb_first_ns fb_first_lag_ns}: the first FB rise after PDN's fall, from that
+# fall and from the first REF rise after it.
+proc pll_post::fb_first {tpdn ref fb} {
+    if {![meas::is_number $tpdn]} { error "PDN's fall '$tpdn' is not a number" }
+    set tfb [first_after $fb $tpdn]
+    if {$tfb eq {}} { error "no FB rise after PDN's fall at $tpdn s" }
+    set tr [first_after $ref $tpdn]
+    if {$tr eq {}} { error "no REF rise after PDN's fall at $tpdn s" }
+    return [list [expr {($tfb - $tpdn) * 1e9}] [expr {($tfb - $tr) * 1e9}]]
+}
+
+# PDN's first fall (VDD/2) after EN's first rise.
+proc pll_post::pdn_fall {t en pdn half} {
+    set ten [lindex [meas::crossings $t $en $half rise] 0]
+    if {$ten eq {}} { error "EN never rises" }
+    set tp [first_after [meas::crossings $t $pdn $half fall] $ten]
+    if {$tp eq {}} { error "PDN never falls after EN's rise" }
+    return $tp
+}
+
+# Every figure of one run: returns {lines bad}, lines "name = number" of those
+# measured, bad the count of those that were not (each reported on stderr).
+proc pll_post::main {path prefix vdd} {
+    variable tref
+    variable ibias
+    variable window
+    set half [expr {$vdd / 2.0}]
+    set w [meas::read_wave $path]
+    set t [meas::column $w time]
+    set tend [lindex $t end]
+    set t0 [expr {$tend - $window}]
+    set lines {}
+    set bad 0
+    set figs {
+        fout_mhz {
+            set clk [meas::crossings $t [meas::column $w v(clk)] $half rise]
+            meas::freq_mhz $clk $t0 $tend
+        }
+        lock_ns {
+            set ten [lindex [meas::crossings $t [meas::column $w v(en)] $half rise] 0]
+            if {$ten eq ""} { error "EN never rises" }
+            meas::lock_ns [meas::crossings $t [meas::column $w v(clk)] $half rise] $ten 396 404 8
+        }
+        ripple_mv {
+            meas::ripple_mv $t [meas::column $w v(xdut.vctrl)] $tref $t0 $tend
+        }
+        idd_ua {
+            # ngspice gives a source's current flowing into its + node: negate
+            set i [meas::column $w i(vdd)]
+            expr {(-[meas::mean $t $i $t0 $tend] + $ibias) * 1e6}
+        }
+        phase_offset_ps {
+            set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
+            set fb [meas::crossings $t [meas::column $w v(xdut.fb)] $half rise]
+            meas::phase_offset_ps $ref $fb 20
+        }
+        fb_first_ns {
+            set tp [pdn_fall $t [meas::column $w v(en)] [meas::column $w v(xdut.pdn)] $half]
+            set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
+            set fb [meas::crossings $t [meas::column $w v(xdut.fb)] $half rise]
+            set first [fb_first $tp $ref $fb]
+            lindex $first 0
+        }
+        fb_first_lag_ns {
+            lindex $first 1
+        }
     }
+    foreach {name script} $figs {
+        if {[catch $script v]} {
+            puts stderr "pll_post: $prefix$name not measured: $v"
+            incr bad
+            # a figure that follows from this one is not measured either
+            if {$name eq "fb_first_ns"} { set first {} }
+        } elseif {$v eq {}} {
+            puts stderr "pll_post: $prefix$name not measured"
+            incr bad
+        } else {
+            lappend lines [format "%s%s = %.6g" $prefix $name $v]
+        }
+    }
+    return [list $lines $bad]
 }
 
-figure fout_mhz {
-    set clk [meas::crossings $t [meas::column $w v(clk)] $half rise]
-    meas::freq_mhz $clk $t0 $tend
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
+    lassign [list pll.txt ""] file prefix
+    if {$argc >= 1} { set file [lindex $argv 0] }
+    if {$argc >= 2} { set prefix [lindex $argv 1] }
+    if {$argc > 2} { puts stderr "usage: pll_post.tcl ?FILE? ?PREFIX?"; exit 2 }
+    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD)} out]} {
+        puts stderr "pll_post: $out"
+        exit 1
+    }
+    lassign $out lines bad
+    foreach line $lines { puts $line }
+    exit [expr {$bad ? 1 : 0}]
 }
-figure lock_ns {
-    set ten [lindex [meas::crossings $t [meas::column $w v(en)] $half rise] 0]
-    if {$ten eq ""} { error "EN never rises" }
-    meas::lock_ns $clk $ten 396 404 8
-}
-figure ripple_mv {
-    meas::ripple_mv $t [meas::column $w v(xdut.vctrl)] $tref $t0 $tend
-}
-figure idd_ua {
-    # ngspice gives a source's current flowing into its + node: negate
-    set i [meas::column $w i(vdd)]
-    expr {(-[meas::mean $t $i $t0 $tend] + $ibias) * 1e6}
-}
-figure phase_offset_ps {
-    set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
-    set fb [meas::crossings $t [meas::column $w v(xdut.fb)] $half rise]
-    meas::phase_offset_ps $ref $fb 20
-}
-exit [expr {$bad ? 1 : 0}]

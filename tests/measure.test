@@ -54,6 +54,14 @@ test read-6 {a file with no header fails} -body {
 test read-7 {time going back fails} -body {
     meas::read_wave [file join $cases wave_time_back.txt]
 } -returnCodes error -match glob -result {*time goes back*}
+test read-9 {a .dc sweep's file reads with its scale named} -body {
+    set w [meas::read_wave [file join $cases wave_dc_sweep.txt] v-sweep]
+    list [dict keys $w] [lindex [dict get $w vgs] 2] [format %.4f [meas::value_at [dict get $w v-sweep] [dict get $w vds] 0.31]]
+} -result {{v-sweep vgs vds} 5.20000000e-01 1.3450}
+test read-10 {a .dc sweep's file read as a transient's (scale time) fails, and the other way round} -body {
+    list [catch {meas::read_wave [file join $cases wave_dc_sweep.txt]} m1] [string match {*'v-sweep', not 'time'*} $m1] \
+         [catch {meas::read_wave [file join $cases wave_ramp.txt] v-sweep} m2] [string match {*'time', not 'v-sweep'*} $m2]
+} -result {1 1 1 1}
 test read-8 {an absent column fails} -body {
     meas::column [meas::read_wave [file join $cases wave_ramp.txt]] v(fb)
 } -returnCodes error -match glob -result {*no column 'v(fb)'*}
@@ -181,6 +189,9 @@ test ripple-2 {drift across windows is not ripple within one} -body {
     # 1 mV a window of slow drift, no step inside a window bigger than that
     format %.3f [meas::ripple_mv {0 20e-9 40e-9} {0.700 0.701 0.702} 20e-9 0 40e-9]
 } -result 1.000
+test ripple-4 {windows that add up to an ulp past the span's end still read (0.7 to 1.2 us by 20 ns)} -body {
+    format %.3f [meas::ripple_mv {0 1000e-9 1005e-9 1010e-9 1.2e-6} {0.7 0.7 0.703 0.7 0.7} 20e-9 0.7e-6 1.2e-6]
+} -result 3.000
 test ripple-3 {a span under one period fails} -body {
     meas::ripple_mv {0 1e-9 2e-9} {0 0 0} 20e-9 0 2e-9
 } -returnCodes error -match glob -result {*no whole period*}

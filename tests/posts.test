@@ -1,5 +1,5 @@
 # tcltest cases for the benches' post scripts (measure/vco_post.tcl,
-# cp_post.tcl, div_post.tcl, vstart_post.tcl): their own computations with
+# cp_post.tcl, div_post.tcl, vstart_post.tcl, pll_post.tcl): their own computations with
 # known answers, tight enough to catch a factor of 2, a swapped edge or sign
 # and a worst picked by sign instead of magnitude (unequal values, both
 # orders); and whole runs of each script on synthetic run folders, where a
@@ -11,7 +11,7 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root measure measure.tcl]
-foreach s {vco_post cp_post div_post vstart_post} {
+foreach s {vco_post cp_post div_post vstart_post pll_post} {
     source [file join $root measure $s.tcl]
 }
 set cases [file join $here cases]
@@ -31,8 +31,9 @@ proc rundir {name} {
     return $d
 }
 
-# Runs a post script on a folder as signoff does: returns {exit-code stdout stderr}.
-proc run_post {script dir vdd} {
+# Runs a post script on a folder as signoff does, with any arguments after the
+# script's name: returns {exit-code stdout stderr}.
+proc run_post {script dir vdd args} {
     set err [file join $::tmp stderr.txt]
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) $dir
@@ -41,7 +42,7 @@ proc run_post {script dir vdd} {
     set cwd [pwd]
     cd $::root
     set outf [file join $::tmp stdout.txt]
-    if {[catch {exec [info nameofexecutable] [file join measure $script.tcl] > $outf 2> $err} msg opts]} {
+    if {[catch {exec [info nameofexecutable] [file join measure $script.tcl] {*}$args > $outf 2> $err} msg opts]} {
         set rc 1
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} { set rc [lindex $code 2] }
@@ -257,13 +258,34 @@ test vco-steps-3 {a missing steps.txt fails} -body {
     vco_post::read_steps [file join $cases no_such_steps.txt]
 } -returnCodes error -match glob -result {*no file*}
 
-# A whole vco run folder: f = 305 MHz + 2 GHz/V (VCTRL - 0.6 V) on the fine
-# steps 0.595 .. 0.705 V (295 .. 515 MHz: 21 slopes from 295 to 505 MHz), 1300 MHz at 1.1 V, 1500 MHz at VDD; CLK and CKDIV
-# with 62.5 ps ramps (50 ps 10-90%); I(VCORE) -186 uA, V_GS 0.6352 V, V_DS
-# 0.9 V, V_DSsat 0.2 V; the floor run 60 MHz up to 150 ns, 100 MHz after.
-# scale multiplies every frequency of the main run.
+# A whole vco run folder, as benches/vco.sp writes it.
+# Run A (steps_coarse.txt, vco_coarse.txt): the floor at 0.4 V, 0 to 350 ns (60 MHz up to
+# 150 ns, 100 MHz after); coarse steps of 25 ns (5 ns of settling) at 0.45 .. 1.2 V with
+# f = 305 MHz + 2 GHz/V (VCTRL - 0.6 V), but at least 150 MHz (0.45 .. 0.55 V: under five
+# periods, so they do not count) and 1300 MHz at 1.1 V; VDD (1.8 V) at 1500 MHz.
+# Run B (steps.txt, vco.txt): a lead-in at 0.58 V (200 MHz), then the fine steps 0.595 ..
+# 0.705 V (295 .. 515 MHz: 21 slopes from 295 to 505 MHz) with the same line; CLK and CKDIV
+# with 62.5 ps ramps (50 ps 10-90%); I(VCORE) -186 uA.
+# Run C (v2i_dc.txt): VCTRL 0.3 .. 1.2 V, V_GS = 0.5 + 0.2 (VCTRL - 0.3), V_DS = 1.5 - 0.5 VCTRL,
+# V_DSsat = 0.05 + 0.1 VCTRL: 0.5695 V at 0.6475 V, and 950 - 160 = 790 mV at 1.1 V.
+# scale multiplies every frequency of runs A and B but the floor's.
 proc vco_folder {name {scale 1.0}} {
     set d [rundir $name]
+    # run A
+    set csteps {{0 350 150 0.4 5}}
+    set t 350.0
+    for {set i 1} {$i <= 16} {incr i} {
+        lappend csteps [list $t [expr {$t + 25}] 5 [expr {0.4 + 0.05 * $i}] 2]
+        set t [expr {$t + 25}]
+    }
+    lappend csteps [list $t [expr {$t + 25}] 5 1.8 3]
+    set tenda [expr {($t + 25) * 1e-9}]
+    write_steps [file join $d steps_coarse.txt] $csteps
+    set ::vco_steps $csteps
+    lassign [clock_toggles [list vco_f $scale] 2e-9 [expr {$tenda - 1e-9}]] r tog
+    write_pwl [file join $d vco_coarse.txt] [list [list v(clk) [logic_pwl 0 $tog 62.5e-12 1.8 $tenda]] \
+        [list v(vctrl) {0 0.4}]]
+    # run B
     set steps {{0 20 20 0.58 4}}
     set t 20.0
     for {set i 0} {$i < 23} {incr i} {
@@ -271,29 +293,30 @@ proc vco_folder {name {scale 1.0}} {
         lappend steps [list $t [expr {$t + 30}] 6 $v 1]
         set t [expr {$t + 30}]
     }
-    lappend steps [list $t [expr {$t + 16}] 4 1.1 2]
-    set t [expr {$t + 16}]
-    lappend steps [list $t [expr {$t + 16}] 4 1.8 3]
-    set tend [expr {($t + 16) * 1e-9}]
-    set fh [open [file join $d steps.txt] w]
-    puts $fh "tstart_ns tend_ns tsettle_ns vctrl kind"
-    foreach s $steps { puts $fh [format "%g %g %g %g %d" {*}$s] }
-    close $fh
+    set tend [expr {$t * 1e-9}]
+    write_steps [file join $d steps.txt] $steps
     set ::vco_steps $steps
     lassign [clock_toggles [list vco_f $scale] 1e-9 [expr {$tend - 1e-9}]] r tog
     set clk [logic_pwl 0 $tog 62.5e-12 1.8 $tend]
     write_pwl [file join $d vco.txt] [list [list v(clk) $clk] [list v(ckdiv) $clk] \
-        [list i(vcore) [list 0 -186e-6]] [list v(vctrl) [list 0 0.6]] [list vds1 [list 0 0.9]] \
-        [list vdsat1 [list 0 0.2]] [list vgs1 [list 0 0.6352]]]
-    lassign [clock_toggles floor_f 2e-9 349e-9] r tog
-    write_pwl [file join $d vco_floor.txt] [list [list v(clk) [logic_pwl 0 $tog 50e-12 1.8 350e-9]] [list v(vctrl) {0 0.4}]]
-    lassign [clock_toggles {const_f 2500.0} 1e-9 24.9e-9] r tog
-    write_pwl [file join $d vco_unst.txt] [list [list v(uclk) [logic_pwl 0 $tog 20e-12 1.8 25e-9]]]
+        [list i(vcore) [list 0 -186e-6]] [list v(vctrl) [list 0 0.6]]]
+    # run C
+    set fh [open [file join $d v2i_dc.txt] w]
+    puts $fh " v-sweep vgs vds vdsat"
+    for {set i 0} {$i <= 18} {incr i} {
+        set v [expr {0.3 + 0.05 * $i}]
+        puts $fh [format " %.8e %.8e %.8e %.8e" $v [expr {0.5 + 0.2 * ($v - 0.3)}] [expr {1.5 - 0.5 * $v}] [expr {0.05 + 0.1 * $v}]]
+    }
+    close $fh
     return $d
 }
-# the floor run: 60 MHz while it starts (before 150 ns), 100 MHz after
-proc floor_f {t} { expr {$t < 150e-9 ? 60.0 : 100.0} }
-# the frequency at time t of the run written by vco_folder
+proc write_steps {path steps} {
+    set fh [open $path w]
+    puts $fh "tstart_ns tend_ns tsettle_ns vctrl kind"
+    foreach s $steps { puts $fh [format "%g %g %g %g %d" {*}$s] }
+    close $fh
+}
+# the frequency at time t of the run whose steps are in ::vco_steps
 proc vco_f {scale t} {
     set f 200.0
     foreach s $::vco_steps {
@@ -301,9 +324,10 @@ proc vco_f {scale t} {
         if {$t >= $a * 1e-9 && $t < $b * 1e-9} {
             switch $k {
                 1 { set f [expr {305.0 + 2000.0 * ($v - 0.6)}] }
-                2 { set f 1300.0 }
+                2 { set f [expr {abs($v - 1.1) < 1e-6 ? 1300.0 : max(150.0, 305.0 + 2000.0 * ($v - 0.6))}] }
                 3 { set f 1500.0 }
                 4 { set f 200.0 }
+                5 { return [expr {$t < 150e-9 ? 60.0 : 100.0}] }
             }
         }
     }
@@ -311,8 +335,8 @@ proc vco_f {scale t} {
 }
 
 set vco_expect {f_at_0v4_mhz 100.00 f_at_1v1_mhz 1300.00 kvco_mhz_per_v 2000.0 kvco_dev_pct 0.00
-    fmax_mhz 1500.0 vds_margin_mv 700.0 lock_v 0.6475 vgs_lock_v 0.6352 i_core_ua 186.0
-    clk_rise_ps 50.0 ckdiv_rise_ps 50.0 f_unstarved_mhz 2500.0 kvco_slopes 21}
+    fmax_mhz 1500.0 vds_margin_mv 790.0 lock_v 0.6475 vgs_lock_v 0.5695 i_core_ua 186.0
+    clk_rise_ps 50.0 ckdiv_rise_ps 50.0 kvco_slopes 21}
 test vco-run-1 {a whole run prints every figure with its known value} -body {
     set d [vco_folder vco_ok]
     lassign [run_post vco_post $d 1.8] rc out err
@@ -322,34 +346,72 @@ test vco-run-1 {a whole run prints every figure with its known value} -body {
         if {![dict exists $got $n] || [dict get $got $n] ne $v} { lappend bad $n [expr {[dict exists $got $n] ? [dict get $got $n] : "missing"}] }
     }
     list $rc [dict size $got] $bad
-} -result {0 13 {}}
-test vco-run-2 {the curve file holds the floor point and every counted step} -body {
+} -result {0 12 {}}
+test vco-run-2 {the curve: the floor, the coarse points outside the fine window, the fine points, by VCTRL} -body {
     set fh [open [file join $tmp vco_ok vco_curve.txt]]; set c [split [string trim [read $fh]] "\n"]; close $fh
-    list [lindex $c 0] [lindex $c 1] [llength $c] [lindex $c end]
-} -result {{vctrl_v f_mhz} {0.4000 100.000} 27 {1.8000 1500.000}}
+    list [lindex $c 0] [lindex $c 1] [lindex $c 2] [lindex $c 24] [lindex $c 25] [llength $c] [lindex $c end]
+} -result {{vctrl_v f_mhz} {0.4000 100.000} {0.5950 295.000} {0.7050 515.000} {0.7500 605.000} 36 {1.8000 1500.000}}
 test vco-run-3 {every frequency doubled: the 300-500 MHz window is lost, and the script fails} -body {
     set d [vco_folder vco_x2 2.0]
     lassign [run_post vco_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out [string match "*starts too high*" $err]
 } -result {1 {} 1}
-test vco-run-4 {a missing vco.txt fails, printing nothing} -body {
-    set d [vco_folder vco_missing]
-    file delete [file join $d vco.txt]
-    lassign [run_post vco_post $d 1.8] rc out err
-    list [expr {$rc != 0}] $out [string match "*no file*vco.txt*" $err]
-} -result {1 {} 1}
+test vco-run-4 {a missing vco.txt, vco_coarse.txt or v2i_dc.txt fails, printing nothing} -body {
+    set r {}
+    foreach f {vco.txt vco_coarse.txt v2i_dc.txt steps_coarse.txt} {
+        set d [vco_folder vco_missing]
+        file delete [file join $d $f]
+        lassign [run_post vco_post $d 1.8] rc out err
+        lappend r [expr {$rc != 0}] $out [string match "*no file*$f*" $err]
+    }
+    set r
+} -result {1 {} 1 1 {} 1 1 {} 1 1 {} 1}
 test vco-run-5 {a garbled steps.txt fails, printing nothing} -body {
     set d [vco_folder vco_garbled]
     file copy -force [file join $cases vco_steps_garbled.txt] [file join $d steps.txt]
     lassign [run_post vco_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out
 } -result {1 {}}
-test vco-run-6 {a garbled vco_unst.txt fails, printing nothing} -body {
-    set d [vco_folder vco_unst_garbled]
-    file copy -force [file join $cases vco_unst_garbled.txt] [file join $d vco_unst.txt]
+test vco-run-6 {a garbled v2i_dc.txt fails, printing nothing} -body {
+    set d [vco_folder vco_dc_garbled]
+    file copy -force [file join $cases vco_v2i_dc_garbled.txt] [file join $d v2i_dc.txt]
     lassign [run_post vco_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out [string match "*not a number*" $err]
 } -result {1 {} 1}
+test vco-run-7 {the coarse and fine step files swapped: a step kind out of place fails, printing nothing} -body {
+    set d [vco_folder vco_swapped]
+    file rename [file join $d steps.txt] [file join $d s.txt]
+    file rename [file join $d steps_coarse.txt] [file join $d steps.txt]
+    file rename [file join $d s.txt] [file join $d steps_coarse.txt]
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*step kind*" $err]
+} -result {1 {} 1}
+test vco-run-8 {no 1.1 V step in run A fails, printing nothing} -body {
+    set d [vco_folder vco_no11]
+    set fh [open [file join $d steps_coarse.txt]]; set txt [read $fh]; close $fh
+    set fh [open [file join $d steps_coarse.txt] w]; puts -nonewline $fh [string map {" 1.1 2" " 1.12 2"} $txt]; close $fh
+    lassign [run_post vco_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*VCTRL = 1.1 V*" $err]
+} -result {1 {} 1}
+
+test vco-curve-1 {coarse points inside the fine span and those that did not count are left out} -body {
+    vco_post::curve {{0.4 100.0} {0.5 {}} {0.6 300.0} {0.7 500.0} {0.8 700.0}} \
+        {{0.60 300.5 x} {0.65 400.0 x} {0.70 499.0 x} {0.55 {} x}}
+} -result {{0.4 100.0} {0.60 300.5} {0.65 400.0} {0.70 499.0} {0.8 700.0}}
+test vco-curve-2 {the points come out by VCTRL whatever their order in} -body {
+    vco_post::curve {{0.8 700.0} {0.4 100.0}} {{0.70 499.0 x} {0.60 300.5 x}}
+} -result {{0.4 100.0} {0.60 300.5} {0.70 499.0} {0.8 700.0}}
+test vco-v2i-1 {V_GS at the lock voltage and the V_DS margin at 1.1 V, interpolated} -body {
+    set d [vco_folder vco_v2i]
+    lassign [vco_post::v2i_figures [file join $d v2i_dc.txt] 0.6475] vgs m
+    list [format %.4f $vgs] [format %.1f $m]
+} -result {0.5695 790.0}
+test vco-v2i-2 {a lock voltage outside the sweep fails (no extrapolation)} -body {
+    vco_post::v2i_figures [file join $tmp vco_v2i v2i_dc.txt] 1.25
+} -returnCodes error -match glob -result {*outside the record*}
+test vco-steps-4 {a step kind that the file may not hold fails} -body {
+    vco_post::read_steps [file join $tmp vco_v2i steps.txt] {2 3 5}
+} -returnCodes error -match glob -result {*step kind 4*}
 
 # ============================================================ cp_post
 # A cp run: UP held 10-92 ns and DN 110-192 ns, as benches/cp.sp; the held
@@ -510,10 +572,14 @@ test cp-qrel-1 {relative charge: 2.1 fC against 10 uA x 200 ps is +5%} -body {
 # rise (dq each, 30 ps unless given); all start at 1 (RSTN low holds every Q at 1). skip: CK
 # rises (counted from the release, from 1) that s does not take. swing: CK's
 # high level as a fraction of VDD. nck: CK rises after the release.
+# Run 1 (div_core.txt): the core's CLK at f_core MHz (f_mhz / 1.1 unless given) from 2 ns
+# to 40 ns.
 proc div_folder {name args} {
-    array set o {f_mhz 1000.0 skip {} swing 1.0 nck 42 vdd 1.8 rstn 1 stall 0 dq 30e-12}
+    array set o {f_mhz 1000.0 f_core {} skip {} swing 1.0 nck 42 vdd 1.8 rstn 1 stall 0 dq 30e-12}
     array set o $args
     set d [rundir $name]
+    if {$o(f_core) eq {}} { set o(f_core) [expr {$o(f_mhz) / 1.1}] }
+    core_file [file join $d div_core.txt] $o(f_core)
     set p [expr {1e-6 / $o(f_mhz)}]
     set trel [expr {1e-9 + 2.5 * $p}]
     set tend [expr {1e-9 + (2 + $o(nck)) * $p + 0.05 * $p}]
@@ -546,11 +612,18 @@ proc div_folder {name args} {
     return $d
 }
 
+# the core's CLK at f_mhz from 2 ns to 40 ns, 30 ps ramps
+proc core_file {path f_mhz} {
+    lassign [clock_toggles [list const_f $f_mhz] 2e-9 39.9e-9] r tog
+    write_pwl $path [list [list v(clk) [logic_pwl 0 $tog 30e-12 1.8 40e-9]]]
+}
+
 test div-run-1 {a good divider: FB on the 8th CK rise, 130 ps behind it, exactly CK/8} -body {
     lassign [run_post div_post [div_folder div_ok] 1.8] rc out err
     list $rc $out $err
 } -result {0 {fmax_ok = 1
 div_first_fb_periods = 8
+f_core_max_mhz = 909.1
 f_test_mhz = 1000.0
 div_latency_ps = 130} {}}
 test div-run-2 {a doubled CK period reads 500 MHz} -body {
@@ -563,6 +636,7 @@ test div-run-2b {a latency longer than a CK period (270 ps at 4 GHz) is timed fr
     list $rc $out
 } -result {0 {fmax_ok = 1
 div_first_fb_periods = 8
+f_core_max_mhz = 3636.4
 f_test_mhz = 4000.0
 div_latency_ps = 270}}
 test div-run-3 {a CK rise swallowed mid-run: one FB period holds 9, fmax_ok 0} -body {
@@ -584,6 +658,7 @@ test div-run-6 {a stalled divider (FB never rises) prints fmax_ok 0 and fails} -
     lassign [run_post div_post [div_folder div_stall stall 1] 1.8] rc out err
     list [expr {$rc != 0}] $out
 } -result {1 {fmax_ok = 0
+f_core_max_mhz = 909.1
 f_test_mhz = 1000.0}}
 test div-run-7 {a clock that swings to 80% of VDD fails, printing nothing} -body {
     lassign [run_post div_post [div_folder div_swing swing 0.8] 1.8] rc out err
@@ -599,10 +674,35 @@ test div-run-9 {a missing div.txt fails, printing nothing} -body {
 } -result {1 {} 1}
 test div-run-10 {a garbled div.txt fails, printing nothing} -body {
     set d [rundir div_garbled]
+    core_file [file join $d div_core.txt] 909.0
     file copy [file join $cases div_garbled.txt] [file join $d div.txt]
     lassign [run_post div_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out [string match "*not a number*" $err]
 } -result {1 {} 1}
+test div-run-11 {a test clock under 1.1 x the core's fastest fails, printing nothing} -body {
+    lassign [run_post div_post [div_folder div_slowck f_core 950.0] 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*test clock 1000.0 MHz is not 1.1 x the core's 950.0 MHz*" $err]
+} -result {1 {} 1}
+test div-run-12 {a missing div_core.txt fails, printing nothing} -body {
+    set d [div_folder div_nocore]
+    file delete [file join $d div_core.txt]
+    lassign [run_post div_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*no file*div_core.txt*" $err]
+} -result {1 {} 1}
+test div-core-1 {the core's fastest: 2 GHz reads 2000 MHz, a doubled period 1000 MHz} -body {
+    core_file [file join $tmp core_2000.txt] 2000.0
+    core_file [file join $tmp core_1000.txt] 1000.0
+    list [format %.3f [div_post::core_fmax [file join $tmp core_2000.txt] 0.9]] \
+         [format %.3f [div_post::core_fmax [file join $tmp core_1000.txt] 0.9]]
+} -result {2000.000 1000.000}
+test div-core-2 {fewer than nine CLK rises after 20 ns fail} -body {
+    core_file [file join $tmp core_400.txt] 400.0
+    div_post::core_fmax [file join $tmp core_400.txt] 0.9
+} -returnCodes error -match glob -result {*8 CLK rises after 20 ns*}
+test div-clk-1 {the test clock: 1.1 x and 0.4% under pass, 0.6% under fails} -body {
+    list [div_post::check_test_clock 1100.0 1000.0] [div_post::check_test_clock 1095.6 1000.0] \
+         [catch {div_post::check_test_clock 1093.4 1000.0}] [catch {div_post::check_test_clock 1000.0 0}]
+} -result {{} {} 1 1}
 test div-count-1 {count_in takes (t0, t1]; last_before is strict} -body {
     list [div_post::count_in {1 2 3 4} 1 3] [div_post::last_before {1 2 3 4} 3] [catch {div_post::last_before {1 2} 1}]
 } -result {2 2 1}
@@ -668,6 +768,85 @@ test vstart-err-1 {the worse start error by magnitude, sign kept, both orders} -
 test vstart-err-2 {precharge error: end of precharge minus the final value, in mV} -body {
     list [format %.3f [vstart_post::precharge_err_mv 0.7010 0.7005]] [format %.3f [vstart_post::precharge_err_mv 0.7005 0.7010]]
 } -result {0.500 -0.500}
+
+# ============================================================ pll_post
+# A pll run, 0 to 1.2 us: REF rises every 20 ns from 20 ns; EN rises at 210 ns; PDN falls at
+# 260.5 ns; CLK at 400 MHz from 262 ns (in the band from its first average: locked at its
+# 9th rise after EN, 282 ns, so lock_ns 72); FB rises every 20 ns from fb0 (283.2 ns: 3.2 ns
+# after REF's rise at 280 ns, 22.7 ns after PDN's fall); VCTRL 0.7 V with one 3 mV bump at
+# 1000-1010 ns; I(VDD) -250 uA (idd_ua 260 with the 10 uA of IBIAS). nopdn leaves out PDN.
+proc pll_folder {name args} {
+    array set o {fb0 283.2e-9 nopdn 0 file pll.txt}
+    array set o $args
+    set d [rundir $name]
+    set tend 1.2e-6
+    lassign [clock_toggles {const_f 400.0} 262e-9 [expr {$tend - 1e-9}]] r clktog
+    lassign [clock_toggles {const_f 50.0} 20e-9 [expr {$tend - 1e-9}]] r reftog
+    lassign [clock_toggles {const_f 50.0} $o(fb0) [expr {$tend - 1e-9}]] r fbtog
+    set cols [list [list v(clk) [logic_pwl 0 $clktog 50e-12 1.8 $tend]] \
+        [list v(ref) [logic_pwl 0 $reftog 100e-12 1.8 $tend]] \
+        [list v(en) [logic_pwl 0 {210e-9} 100e-12 1.8 $tend]] \
+        [list v(xdut.fb) [logic_pwl 0 $fbtog 50e-12 1.8 $tend]] \
+        [list v(xdut.vctrl) [list 0 0.7 1000e-9 0.7 1005e-9 0.703 1010e-9 0.7 $tend 0.7]] \
+        [list i(vdd) [list 0 -250e-6]]]
+    if {!$o(nopdn)} { lappend cols [list v(xdut.pdn) [logic_pwl 1 {260.5e-9} 50e-12 1.8 $tend]] }
+    write_pwl [file join $d $o(file)] $cols
+    return $d
+}
+proc pll_fig {out name} { format %.4f [dict get [figures $out] $name] }
+
+test pll-run-1 {a whole run prints every figure with its known value} -body {
+    lassign [run_post pll_post [pll_folder pll_ok] 1.8] rc out err
+    set r [list $rc [dict size [figures $out]]]
+    foreach n {fout_mhz lock_ns ripple_mv idd_ua phase_offset_ps fb_first_ns fb_first_lag_ns} { lappend r [pll_fig $out $n] }
+    set r
+} -result {0 7 400.0000 72.0000 3.0000 260.0000 3200.0000 22.7000 3.2000}
+test pll-run-2 {FB's first rise before REF's: the lag turns negative} -body {
+    lassign [run_post pll_post [pll_folder pll_early fb0 277e-9] 1.8] rc out err
+    list $rc [pll_fig $out fb_first_ns] [pll_fig $out fb_first_lag_ns]
+} -result {0 16.5000 -3.0000}
+test pll-run-3 {a missing pll.txt fails, printing nothing} -body {
+    lassign [run_post pll_post [rundir pll_missing] 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*no file*pll.txt*" $err]
+} -result {1 {} 1}
+test pll-run-4 {a record without PDN: the first-edge figures fail, the others print} -body {
+    lassign [run_post pll_post [pll_folder pll_nopdn nopdn 1] 1.8] rc out err
+    list [expr {$rc != 0}] [lsort [dict keys [figures $out]]] [string match "*fb_first_ns not measured*no column 'v(xdut.pdn)'*" $err] \
+        [string match "*fb_first_lag_ns not measured*" $err]
+} -result {1 {fout_mhz idd_ua lock_ns phase_offset_ps ripple_mv} 1 1}
+test pll-run-5 {a named file and a prefix, as the starts bench runs it} -body {
+    lassign [run_post pll_post [pll_folder pll_pre file pll_from0.txt] 1.8 pll_from0.txt from0_] rc out err
+    list $rc [pll_fig $out from0_fb_first_ns] [dict exists [figures $out] fb_first_ns]
+} -result {0 22.7000 0}
+test pll-run-6 {a garbled record fails, printing nothing} -body {
+    set d [rundir pll_garbled]
+    file copy [file join $cases wave_garbled.txt] [file join $d pll.txt]
+    lassign [run_post pll_post $d 1.8] rc out err
+    list [expr {$rc != 0}] $out [string match "*not a number*" $err]
+} -result {1 {} 1}
+test pll-fb-1 {the first FB rise after PDN's fall, from it and from the next REF rise} -body {
+    # FB rises before the fall (at 250 ns) do not count; a doubled delay reads double
+    set r {}
+    foreach fb {{250e-9 283.2e-9 303.2e-9} {250e-9 305.9e-9}} {
+        lassign [pll_post::fb_first 260.5e-9 {260e-9 280e-9 300e-9} $fb] a b
+        lappend r [format %.4f $a] [format %.4f $b]
+    }
+    set r
+} -result {22.7000 3.2000 45.4000 25.9000}
+test pll-fb-2 {no FB rise after PDN's fall fails} -body {
+    pll_post::fb_first 260.5e-9 {280e-9} {250e-9}
+} -returnCodes error -match glob -result {no FB rise after PDN's fall*}
+test pll-fb-3 {no REF rise after PDN's fall fails} -body {
+    pll_post::fb_first 260.5e-9 {260e-9} {283e-9}
+} -returnCodes error -match glob -result {no REF rise after PDN's fall*}
+test pll-pdn-1 {PDN's fall is the first after EN's rise; none after it fails} -body {
+    set t {0 100e-9 101e-9 200e-9 201e-9 300e-9 301e-9 400e-9}
+    set en {0 0 0 0 1.8 1.8 1.8 1.8}
+    set pdn1 {1.8 1.8 0 0 1.8 1.8 0 0}
+    set pdn2 {1.8 1.8 0 0 0 0 0 0}
+    list [format %.4e [pll_post::pdn_fall $t $en $pdn1 0.9]] [catch {pll_post::pdn_fall $t $en $pdn2 0.9} m] $m \
+         [catch {pll_post::pdn_fall $t {0 0 0 0 0 0 0 0} $pdn1 0.9} m2] $m2
+} -result {3.0050e-07 1 {PDN never falls after EN's rise} 1 {EN never rises}}
 
 file delete -force $tmp
 cleanupTests
