@@ -22,7 +22,10 @@ citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz w
 *    below the 300 MHz point to 20 mV above the 500 MHz point (the coarse points' error is a
 *    few mV: the curve's bend between two 50 mV points, and the two runs' step control).
 *    Each step is 6 ns of settling plus five and a half periods at the frequency that the
-*    coarse line gives it less 40 MHz (at least 150 MHz). The post script fails if the window
+*    coarse points give it (interpolated between the two around it, or along the first two
+*    below 0.45 V) less 40 MHz, and at least 150 MHz (so too next to a coarse step that did
+*    not count). The curve may be flat near 300 MHz (ss at 1.62 V and 105 C: 300 to 307 MHz
+*    from 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in. The post script fails if the window
 *    does not reach past both ends. 20 ps step: a 5 mV step moves f by only 2 to 3%, and a
 *    freer step control (100 ps) scattered the points by 1-2%, which the 5 mV slopes
 *    multiply 40-fold.
@@ -206,7 +209,6 @@ end
 if v500 - v300 lt 0.01
   let v500 = v300 + 0.01
 end
-let kest = 200e6/(v500 - v300)
 let vlo = 0.005*floor((v300 - 0.02)/0.005 + 1e-6)
 let vhi = 0.005*ceil((v500 + 0.02)/0.005 - 1e-6)
 * at most 101 fine steps (0.5 V); a wider window fails in the post script
@@ -234,7 +236,21 @@ let k = 1
 while k lt nstep
   let ts[k] = t
   let vs[k] = vlo + 0.005*(k - 1)
-  let fsafe = 300e6 + (vs[k] - v300)*kest - 40e6
+  let j = 0
+  while j lt nca - 3
+    if vs[k] gt cvs[j+1]
+      let j = j + 1
+    else
+      break
+    end
+  end
+  let fsafe = cf[j] + (vs[k] - cvs[j])*(cf[j+1] - cf[j])/(cvs[j+1] - cvs[j]) - 40e6
+  if cf[j] eq 0
+    let fsafe = 0
+  end
+  if cf[j+1] eq 0
+    let fsafe = 0
+  end
   if fsafe lt 150e6
     let fsafe = 150e6
   end
