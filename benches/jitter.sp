@@ -23,8 +23,9 @@ citclk jitter bench: RMS period jitter of the VCO at 400 MHz, an ESTIMATE from .
 * flat leaf, whose extracted netlist holds no stage to hold. With the core's schematic,
 * signoff's cells define ring_stage and v2i first and ngspice ignores these copies
 * ("redefinition ... ignored"): the same netlist, the same text. With the extracted core
-* they are the only definitions. So the figure is an estimate on the schematic's stage, at
-* the VCTRL where the simulated core (schematic or extracted) runs at 400 MHz.
+* they are the only definitions. So period_rms_ps (the stretch row vco_jitter, which gates
+* nothing) is an estimate on the schematic's stage and v2i, at the VCTRL where the simulated
+* core (schematic or extracted) runs at 400 MHz.
 *
 * That VCTRL is found in this deck, nothing typed in per corner or inferred from {vdd}:
 * the VCO core (as simulated), loaded as in the PLL (CKDIV by a running div8, CLK by one
