@@ -197,3 +197,79 @@ the schematic unless a line says otherwise.
   symbols existed did not show it. Fix: the symbol's pins come in the schematic's
   port order, and every netlist is checked against the schematic's port order
   (`tools/mksym.py --check`, in the netlist rule).
+
+## VCO core drawn and extracted (review R-1 to R-7)
+
+Figures marked "scratch" are from a sizing deck outside the repository (the core's
+schematic with a capacitor added to each ring node, VCTRL held, frequency from CLK's
+crossings), not from a committed bench.
+
+- **The drawn ring node carries 70% more than the schematic's devices.** One ring_stage
+  tile drawn and extracted alone (layout/vco_core.tcl with VCO_TILE=1, `signoff extract`)
+  gave 3.7 fF of wiring a node (OUT 2.92 + the next stage's IN 0.81) where the schematic's
+  estimate had been 1.5 fF; in the whole core the five nodes read 4.2 to 4.8 fF, on about
+  6.3 fF of device capacitance. Cause: each stage wire is two tile pitches of metal 3 with
+  stubs over the devices (the row's order 1 5 2 4 3 makes every wire equal). With the old
+  V-to-I stage (M1 nfet_01v8 W 20, R_vi 4.7 kohm, mirror 1.25) and 4 fF a node, the
+  scratch deck put f(1.1 V) at ss_cold near 506 MHz, against the 600 MHz target and the
+  500 MHz limit. Fix: below (the V-to-I stage), sized with 4 fF a node before the rest was
+  drawn.
+- **gm R_vi near 1.3 at tt and ff_hot.** The old leg carried 13 uA at tt's lock point
+  (schematic): gm 0.27 mS against R_vi 4.6 kohm (scratch .op), so 1/gm was nearly R_vi and
+  K_VCO grew with current (kvco_dev_pct 14.75% at ff_hot). First tries (scratch, 4 fF a
+  node): an nfet_01v8_lvt M1 of W 40 with a mirror of 0.625 locked tt on M1's exponential
+  tail with no added capacitance (kvco_dev 20%) and left ss_cold at 512 MHz with it;
+  smaller switches (MP2 2, MN2 1) raised the high end but dropped gm R to 2.1 to 2.4 at tt
+  and ff_hot; wider starvers raised the charge-sharing boost at tt and ff and moved their
+  lock points down the exponential tail (gm R 1.4). The spread of the ring's lock current
+  between corners (ss_cold needs 1.45 x tt's) is what sets the trade: gm R at ff_hot
+  wants a high leg current, the high end at ss_cold a low one. Fix: M1 nfet_01v8_lvt
+  W 160 (lower V_GS and more gm a uA for both), R_vi four W 1.41 strips of L 3.0
+  (4.0 kohm), mirror 25/35 = 0.71: scratch figures gm R 3.7 / 6.4 / 3.1 and f(1.1 V)
+  at ss_cold 600 MHz.
+- **The vstart replica no longer matched the leg.** A copy of the old leg aims at the old
+  lock voltage. Fix: one replica at 2/3 scale of the new leg (M1 at 2/3 width, six
+  strips), 32.5 uA, aimed at 48.8 uA of leg current (between tt's and ss_cold's lock
+  currents).
+- **An NB mirror on two finger widths.** M5 (one 4 um finger) fed MN1 (two 5 um fingers);
+  a ratio across widths rides on the narrow-width effect. Fix: M5 2 x 2 and MN1 5 x 2.
+- **The vco bench's window was typed per corner.** With the wire loads out of the
+  schematic it read "no fine step at or below 300 MHz" at tt. Cause: the fine window was
+  chosen from {vdd}. Fix: a coarse pass in the same deck places the window (review R-4).
+- **The first fine step was unsettled.** With a 50 ns lead-in the step at 0.46 V read
+  241 against 292 MHz at tt: at low current the ring's first edge comes about 45 ns after
+  PDN falls. Fix: 100 ns lead-in.
+- **A fine step was too short at ss, 105 C.** Step lengths came from a straight line
+  between the 300 and 500 MHz points, which overestimates on a flat curve. Fix: the length
+  is interpolated from the coarse points.
+- **`meas` in .control printed figures and errors.** Each result printed "name = value",
+  which signoff took as figures, and a failed meas printed "Error:", which voids a run.
+  Fix: crossings found on whole waveforms by the post scripts.
+- **ngspice plots after transients.** A vector made in one transient's plot is not seen
+  from the next, and the noise plots were not named noise1/noise3 after transients whose
+  `save v(clk)` also emptied op and noise. Fix: the step table in the const plot, single
+  values in `set` variables; `delete all` before the noise part and `setplot previous`
+  after each noise run.
+- **meas::ripple_mv's last window ended one rounding step past the record** and failed.
+  Fix: clamped to the end of the span; tcltest case ripple-4.
+
+## Layout (layout/vco_core.tcl)
+
+- **A MOS generator centres its outline, not its gate.** With contacts on one side only,
+  the gate moved by 0.155 to 0.18 um and MN1 came too close to the tap. Fix: each device
+  is placed offset by half the difference of its two ends.
+- **MP2's n-well covered its own gate contact** and came within 0.34 um of MN2. Fix: MP2
+  drawn with no gate contact, its gate poly run down to MN2's contact.
+- **MN2's gate poly touched MN1's NB contact poly:** no DRC rule flags touching poly, so it
+  would have shorted IN to NB (LVS would). Fix: 0.52 um from the contact's centre to the
+  next device, from the poly spacing rule.
+- **Stretched finger pitch** (the generator's default for nf > 1 with L < 0.185) put gates
+  off the 5 nm grid and made diffusion strips 0.325 um against the schematic's 0.29. Fix:
+  `min_effl 0`.
+- **Contacts 5 nm off the grid poked out of 0.23 um metal-1 bars** (notches). Fix: bars
+  0.25 um tall.
+- **The VDD rail touched the VSS guard ring.** Fix: the rail ends 0.5 um inside the ring.
+- **Magic filled the gap between R_vi and R2 with the resistor implant**, narrower than its
+  1.27 um minimum. Fix: 1.6 um between the two resistors.
+- **IFLOOR's label sat on the resistor cell's own metal**, not the top cell's. Fix: a piece
+  of metal 1 painted under the label in the top cell.
