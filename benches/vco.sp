@@ -292,10 +292,14 @@ tran 20p $&tstop
 wrdata vco.txt v(clk) v(ckdiv) i(vcore) v(vctrl)
 * ================= run C: the schematic v2i's operating point over VCTRL (core in power-down)
 save v(vvs) v(pbs) v(xv2s.src) @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vvs 0.3 1.2 0.005
 let vgs = v(vvs) - v(xv2s.src)
 let vds = v(pbs) - v(xv2s.src)
 let vdsat = @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-wrdata v2i_dc.txt vgs vds vdsat
+* gm of M1 and the resistance below its source (R_vi and the foot switch), for gm R_vi
+let gm = @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let rvi = v(xv2s.src)/@m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata v2i_dc.txt vgs vds vdsat gm rvi
 .endc
 .end

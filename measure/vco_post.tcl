@@ -11,8 +11,9 @@
 #   i_core_ua       mean VDD current of the VCO core over the 5 mV step nearest 400 MHz
 #   clk_rise_ps, ckdiv_rise_ps   10-90% rise time of CLK and CKDIV on that step
 #   kvco_slopes     the number of 5 mV slopes that kvco_dev_pct judges
-#   vgs_lock_v      V_GS of the v2i NMOS at lock_v (for vstart's replica), and
-#   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS at VCTRL = 1.1 V: both from the schematic
+#   vgs_lock_v      V_GS of the v2i NMOS at lock_v (for vstart's replica),
+#   gm_rvi_lock     gm R_vi of the v2i NMOS at lock_v (R_vi with its foot switch), and
+#   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS at VCTRL = 1.1 V: all three from the schematic
 #                   v2i held beside the core (run C, .dc), interpolated in VCTRL; the drawn
 #                   core's inner nets and devices are not in its extracted netlist
 # Every other figure is the core's as simulated (schematic or extracted).
@@ -185,8 +186,8 @@ proc vco_post::curve {coarse fine} {
     return [lsort -real -index 0 $pts]
 }
 
-# The schematic v2i's figures from its .dc table (v2i_dc.txt: v-sweep, vgs, vds, vdsat):
-# {V_GS at lockv (V), V_DS - V_DSsat at 1.1 V (mV)}; no value outside the sweep.
+# The schematic v2i's figures from its .dc table (v2i_dc.txt: v-sweep, vgs, vds, vdsat, gm, rvi):
+# {V_GS at lockv (V), V_DS - V_DSsat at 1.1 V (mV), gm R_vi at lockv}; no value outside the sweep.
 proc vco_post::v2i_figures {path lockv} {
     set w [meas::read_wave $path v-sweep]
     set vc [meas::column $w v-sweep]
@@ -194,7 +195,10 @@ proc vco_post::v2i_figures {path lockv} {
     set vds [meas::value_at $vc [meas::column $w vds] 1.1]
     set vdsat [meas::value_at $vc [meas::column $w vdsat] 1.1]
     if {!($vdsat > 0)} { error "v2i_dc.txt: V_DSsat at 1.1 V is $vdsat" }
-    return [list $vgs [expr {1000.0 * ($vds - $vdsat)}]]
+    set gm [meas::value_at $vc [meas::column $w gm] $lockv]
+    set rvi [meas::value_at $vc [meas::column $w rvi] $lockv]
+    if {!($gm > 0) || !($rvi > 0)} { error "v2i_dc.txt: gm $gm and R $rvi at $lockv V" }
+    return [list $vgs [expr {1000.0 * ($vds - $vdsat)}] [expr {$gm * $rvi}]]
 }
 
 proc vco_post::main {dir vdd} {
@@ -240,7 +244,7 @@ proc vco_post::main {dir vdd} {
     set ckdr [rise_ps $t [meas::column $w v(ckdiv)] $vdd [expr {$l0 + $ls}] $l1]
 
     # run C: the schematic v2i at the lock voltage and at 1.1 V
-    lassign [v2i_figures [file join $dir v2i_dc.txt] $lockv] vgsl margin
+    lassign [v2i_figures [file join $dir v2i_dc.txt] $lockv] vgsl margin gmr
 
     # the curve, for the datasheet and the model
     set fh [open [file join $dir vco_curve.txt] w]
@@ -257,6 +261,7 @@ proc vco_post::main {dir vdd} {
         [format "vds_margin_mv = %.1f" $margin] \
         [format "lock_v = %.4f" $lockv] \
         [format "vgs_lock_v = %.4f" $vgsl] \
+        [format "gm_rvi_lock = %.2f" $gmr] \
         [format "i_core_ua = %.1f" $icore] \
         [format "clk_rise_ps = %.1f" $clkr] \
         [format "ckdiv_rise_ps = %.1f" $ckdr] \

@@ -267,7 +267,8 @@ test vco-steps-3 {a missing steps.txt fails} -body {
 # 0.705 V (295 .. 515 MHz: 21 slopes from 295 to 505 MHz) with the same line; CLK and CKDIV
 # with 62.5 ps ramps (50 ps 10-90%); I(VCORE) -186 uA.
 # Run C (v2i_dc.txt): VCTRL 0.3 .. 1.2 V, V_GS = 0.5 + 0.2 (VCTRL - 0.3), V_DS = 1.5 - 0.5 VCTRL,
-# V_DSsat = 0.05 + 0.1 VCTRL: 0.5695 V at 0.6475 V, and 950 - 160 = 790 mV at 1.1 V.
+# V_DSsat = 0.05 + 0.1 VCTRL: 0.5695 V at 0.6475 V, and 950 - 160 = 790 mV at 1.1 V;
+# gm = 0.5 + (VCTRL - 0.3) mS and R 4 kohm: gm R = 3.39 at 0.6475 V.
 # scale multiplies every frequency of runs A and B but the floor's.
 proc vco_folder {name {scale 1.0}} {
     set d [rundir $name]
@@ -302,10 +303,10 @@ proc vco_folder {name {scale 1.0}} {
         [list i(vcore) [list 0 -186e-6]] [list v(vctrl) [list 0 0.6]]]
     # run C
     set fh [open [file join $d v2i_dc.txt] w]
-    puts $fh " v-sweep vgs vds vdsat"
+    puts $fh " v-sweep vgs vds vdsat gm rvi"
     for {set i 0} {$i <= 18} {incr i} {
         set v [expr {0.3 + 0.05 * $i}]
-        puts $fh [format " %.8e %.8e %.8e %.8e" $v [expr {0.5 + 0.2 * ($v - 0.3)}] [expr {1.5 - 0.5 * $v}] [expr {0.05 + 0.1 * $v}]]
+        puts $fh [format " %.8e %.8e %.8e %.8e %.8e %.8e" $v [expr {0.5 + 0.2 * ($v - 0.3)}] [expr {1.5 - 0.5 * $v}] [expr {0.05 + 0.1 * $v}] [expr {0.5e-3 + 1e-3 * ($v - 0.3)}] 4000.0]
     }
     close $fh
     return $d
@@ -335,7 +336,7 @@ proc vco_f {scale t} {
 }
 
 set vco_expect {f_at_0v4_mhz 100.00 f_at_1v1_mhz 1300.00 kvco_mhz_per_v 2000.0 kvco_dev_pct 0.00
-    fmax_mhz 1500.0 vds_margin_mv 790.0 lock_v 0.6475 vgs_lock_v 0.5695 i_core_ua 186.0
+    fmax_mhz 1500.0 vds_margin_mv 790.0 lock_v 0.6475 vgs_lock_v 0.5695 gm_rvi_lock 3.39 i_core_ua 186.0
     clk_rise_ps 50.0 ckdiv_rise_ps 50.0 kvco_slopes 21}
 test vco-run-1 {a whole run prints every figure with its known value} -body {
     set d [vco_folder vco_ok]
@@ -346,7 +347,7 @@ test vco-run-1 {a whole run prints every figure with its known value} -body {
         if {![dict exists $got $n] || [dict get $got $n] ne $v} { lappend bad $n [expr {[dict exists $got $n] ? [dict get $got $n] : "missing"}] }
     }
     list $rc [dict size $got] $bad
-} -result {0 12 {}}
+} -result {0 13 {}}
 test vco-run-2 {the curve: the floor, the coarse points outside the fine window, the fine points, by VCTRL} -body {
     set fh [open [file join $tmp vco_ok vco_curve.txt]]; set c [split [string trim [read $fh]] "\n"]; close $fh
     list [lindex $c 0] [lindex $c 1] [lindex $c 2] [lindex $c 24] [lindex $c 25] [llength $c] [lindex $c end]
@@ -403,9 +404,9 @@ test vco-curve-2 {the points come out by VCTRL whatever their order in} -body {
 } -result {{0.4 100.0} {0.60 300.5} {0.70 499.0} {0.8 700.0}}
 test vco-v2i-1 {V_GS at the lock voltage and the V_DS margin at 1.1 V, interpolated} -body {
     set d [vco_folder vco_v2i]
-    lassign [vco_post::v2i_figures [file join $d v2i_dc.txt] 0.6475] vgs m
-    list [format %.4f $vgs] [format %.1f $m]
-} -result {0.5695 790.0}
+    lassign [vco_post::v2i_figures [file join $d v2i_dc.txt] 0.6475] vgs m gmr
+    list [format %.4f $vgs] [format %.1f $m] [format %.2f $gmr]
+} -result {0.5695 790.0 3.39}
 test vco-v2i-2 {a lock voltage outside the sweep fails (no extrapolation)} -body {
     vco_post::v2i_figures [file join $tmp vco_v2i v2i_dc.txt] 1.25
 } -returnCodes error -match glob -result {*outside the record*}
