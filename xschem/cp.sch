@@ -5,15 +5,18 @@ V {}
 S {}
 E {}
 T {cp: current-steering charge pump, I_CP = 10 uA.
-The UP source MP9 and the DN sink MN4 conduct all the time; transmission gates steer each current either into OUT or into a
-dummy node VD that the unity-gain buffer (MN40-MN43, MP40-MP41) holds at V(OUT). The sources' drains pu and nu therefore sit
-at V(OUT) in both states: no node collapses while a switch is off (design review DR-4), and the charge into OUT per pulse is
-I_CP times the time the OUT gates are on. While both pulses are off, UP's 10 uA flows through VD into the DN sink, so the buffer
+The UP source MP9 and the DN sink MN4 conduct all the time; a source-coupled pair steers each current either into OUT or into a
+dummy node VD that the unity-gain buffer (MN40-MN43, MP40-MP41) holds at V(OUT): a low-threshold PMOS pair (MP20, MP21) for the
+source, an NMOS pair (MN22, MN23) for the sink. Each pair is driven make-before-break by a cross-coupled NAND latch, so its common
+node (pu, nu) never floats and sits at the same voltage in both states (design review DR-4): the charge into OUT per pulse is I_CP
+times the pulse, the same for UP and DN. While both pulses are off, UP's 10 uA flows through VD into the DN sink, so the buffer
 carries only their difference. Bias: NBCP (ibias sinks 10 uA) feeds the PMOS diode MP3; MP9 copies it 1:1; MP6 (half of MP3)
 feeds 5 uA into the NMOS diode MN1, which MN4 (two units of MN1) copies 2:1 to 10 uA, and MN42 (one unit) to the buffer's 5 uA.
-UPB = NAND(UP, PDNB) and UPD = UP through a transmission gate of equal delay (DN likewise), so each pair crosses at one instant.
-PDN high: the NANDs hold UPB and DNB high, MN33 and MN37 hold UPD and DND low (OUT gates off), MP7 and MN6 stop the source and the
-sink and MN43 the buffer; the diodes MP3 and MN1 stay biased. Static current 30 uA (10 + 5 in the diodes, 10 steered, 5 buffer).} -400 -800 0 0 0.25 0.25 {}
+UPB = NAND(UP, PDNB) and UPD = UP through a transmission gate of equal delay (DN likewise); the two latches are the same circuit
+on the same inputs, and UP's adds one inverter to each output for its PMOS pair.
+PDN high: the NANDs hold UPB and DNB high, MN33 and MN37 hold UPD and DND low, so both latches turn their OUT side off and their
+VD side on; MP7 and MN6 stop the source and the sink and MN43 the buffer; the diodes MP3 and MN1 stay biased.
+Static current 30 uA (10 + 5 in the diodes, 10 steered, 5 buffer).} -400 -800 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=UP}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=DN}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=NBCP}
@@ -83,51 +86,35 @@ C {devices/lab_pin.sym} 980 700 0 0 {name=l38 lab=PDNB}
 C {devices/lab_pin.sym} 1020 730 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1020 700 0 0 {name=l40 lab=VSS}
 T {MN6: enable, off while PDN is high} 1000 760 0 0 0.2 0.2 {}
-T {Steering gates: one transmission gate to OUT, one to VD, for each of the source and the sink} 0 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MN20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l41 lab=pu}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l42 lab=UPD}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l43 lab=OUT}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l44 lab=VSS}
+T {Steering pairs: PMOS pair for the source, NMOS pair for the sink, each to OUT or to VD} 0 950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=MP20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l45 lab=pu}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l46 lab=UPB}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l46 lab=UPO}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l47 lab=OUT}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l48 lab=VDD}
-T {MN20, MP20: UP to OUT while UP is high. Low-threshold devices (N 0.42/0.15, P 0.42/0.35, the P bin's shortest L) so that a gate conducts 10 uA at any OUT from 0.45 to 1.1 V at 1.62 V ss_cold, where a standard P (|V_T| near 1 V) and N both starve; the smallest sizes, since wider gates inject more channel charge (q_net grew from 0.3 to 1 to 2 fC as the gates went from 0.42 to 1 to 2 um)} 0 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1100 0 0 {name=MN21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 1070 0 0 {name=l49 lab=pu}
-C {devices/lab_pin.sym} 480 1100 0 0 {name=l50 lab=UPB}
-C {devices/lab_pin.sym} 520 1130 0 0 {name=l51 lab=VD}
-C {devices/lab_pin.sym} 520 1100 0 0 {name=l52 lab=VSS}
+T {MP20: UP to OUT while UPO is low. Low-threshold PMOS 0.42/0.35 (the smallest pfet_01v8_lvt): its common node pu sits at
+max(V(OUT) + 50 mV, V_SG at 10 uA), 1.0 to 1.25 V, and MP9 keeps 0.45 V at 1.62 V. A pair whose two sides share the source node
+hands the current over smoothly; the former transmission gates (N and P in each gate) left pu floating while both gates crossed
+mid-rail, and the UP charge lost 12 to 26% against DN's 1 to 7% (q_net -0.35 to +0.60 fC over the corners, cp bench)} 0 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1100 0 0 {name=MP21 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=l53 lab=pu}
-C {devices/lab_pin.sym} 680 1100 0 0 {name=l54 lab=UPD}
+C {devices/lab_pin.sym} 680 1100 0 0 {name=l54 lab=UPV}
 C {devices/lab_pin.sym} 720 1130 0 0 {name=l55 lab=VD}
 C {devices/lab_pin.sym} 720 1100 0 0 {name=l56 lab=VDD}
-T {MN21, MP21: UP to VD while UP is low (the same sizes, opposite phases, so the gate kicks on pu cancel)} 500 1190 0 0 0.2 0.2 {}
+T {MP21: UP to VD while UPV is low; the same size as MP20, so pu does not move between the states} 500 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MN22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l58 lab=DND}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l58 lab=DNO}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l59 lab=nu}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1300 0 0 {name=MP22 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l61 lab=OUT}
-C {devices/lab_pin.sym} 180 1300 0 0 {name=l62 lab=DNB}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=l63 lab=nu}
-C {devices/lab_pin.sym} 220 1300 0 0 {name=l64 lab=VDD}
-T {MN22, MP22: DN from OUT while DN is high (the same gates as UP's)} 0 1360 0 0 0.2 0.2 {}
+T {MN22: DN from OUT while DNO is high; low-threshold NMOS 0.42/0.15 (the smallest); nu sits at
+min(V(OUT) - 50 mV, VDD - V_GS at 10 uA), so MN4 keeps 0.4 V at OUT = 0.45 V} 0 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l65 lab=VD}
-C {devices/lab_pin.sym} 480 1300 0 0 {name=l66 lab=DNB}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l66 lab=DNV}
 C {devices/lab_pin.sym} 520 1330 0 0 {name=l67 lab=nu}
 C {devices/lab_pin.sym} 520 1300 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1300 0 0 {name=MP23 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1270 0 0 {name=l69 lab=VD}
-C {devices/lab_pin.sym} 680 1300 0 0 {name=l70 lab=DND}
-C {devices/lab_pin.sym} 720 1330 0 0 {name=l71 lab=nu}
-C {devices/lab_pin.sym} 720 1300 0 0 {name=l72 lab=VDD}
-T {MN23, MP23: DN from VD while DN is low} 500 1390 0 0 0.2 0.2 {}
+T {MN23: DN from VD while DNV is high; the same size as MN22} 500 1390 0 0 0.2 0.2 {}
 T {Gate drivers: UP and DN paths alike, each gives a complementary pair that crosses at one instant} 0 1550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MP30 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l73 lab=VDD}
@@ -277,4 +264,132 @@ C {devices/lab_pin.sym} 1200 2730 0 0 {name=l176 lab=VSS}
 C {devices/capa.sym} 1400 2700 0 0 {name=Cw_dnd value=1f m=1}
 C {devices/lab_pin.sym} 1400 2670 0 0 {name=l177 lab=DND}
 C {devices/lab_pin.sym} 1400 2730 0 0 {name=l178 lab=VSS}
-T {OUT runs to the filter and the v2i (5 fF); NBCP and NB run along the mirrors (3 and 2 fF); VD links the four steering gates and the buffer (3 fF); the gate lines are local (1 fF)} 0 2760 0 0 0.2 0.2 {}
+T {OUT runs to the filter and the v2i (5 fF); NBCP and NB run along the mirrors (3 and 2 fF); VD links the two VD-side switches and the buffer (3 fF); the gate lines and the latches' nodes are local (1 fF)} 0 2760 0 0 0.2 0.2 {}
+T {Make-before-break latches: the same cross-coupled NAND latch for UP and DN} 1800 1550 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1700 0 0 {name=MP50 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1670 0 0 {name=l301 lab=VDD}
+C {devices/lab_pin.sym} 1780 1700 0 0 {name=l302 lab=UPB}
+C {devices/lab_pin.sym} 1820 1730 0 0 {name=l303 lab=upx}
+C {devices/lab_pin.sym} 1820 1700 0 0 {name=l304 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1700 0 0 {name=MP51 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1670 0 0 {name=l305 lab=VDD}
+C {devices/lab_pin.sym} 1980 1700 0 0 {name=l306 lab=upy}
+C {devices/lab_pin.sym} 2020 1730 0 0 {name=l307 lab=upx}
+C {devices/lab_pin.sym} 2020 1700 0 0 {name=l308 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1700 0 0 {name=MN50 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1670 0 0 {name=l309 lab=upx}
+C {devices/lab_pin.sym} 2180 1700 0 0 {name=l310 lab=UPB}
+C {devices/lab_pin.sym} 2220 1730 0 0 {name=l311 lab=ux1}
+C {devices/lab_pin.sym} 2220 1700 0 0 {name=l312 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=MN51 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1670 0 0 {name=l313 lab=ux1}
+C {devices/lab_pin.sym} 2380 1700 0 0 {name=l314 lab=upy}
+C {devices/lab_pin.sym} 2420 1730 0 0 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 2420 1700 0 0 {name=l316 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1700 0 0 {name=MP52 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1670 0 0 {name=l317 lab=VDD}
+C {devices/lab_pin.sym} 2580 1700 0 0 {name=l318 lab=UPD}
+C {devices/lab_pin.sym} 2620 1730 0 0 {name=l319 lab=upy}
+C {devices/lab_pin.sym} 2620 1700 0 0 {name=l320 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1700 0 0 {name=MP53 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1670 0 0 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} 2780 1700 0 0 {name=l322 lab=upx}
+C {devices/lab_pin.sym} 2820 1730 0 0 {name=l323 lab=upy}
+C {devices/lab_pin.sym} 2820 1700 0 0 {name=l324 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=MN52 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1670 0 0 {name=l325 lab=upy}
+C {devices/lab_pin.sym} 2980 1700 0 0 {name=l326 lab=UPD}
+C {devices/lab_pin.sym} 3020 1730 0 0 {name=l327 lab=uy1}
+C {devices/lab_pin.sym} 3020 1700 0 0 {name=l328 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1700 0 0 {name=MN53 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1670 0 0 {name=l329 lab=uy1}
+C {devices/lab_pin.sym} 3180 1700 0 0 {name=l330 lab=upx}
+C {devices/lab_pin.sym} 3220 1730 0 0 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 3220 1700 0 0 {name=l332 lab=VSS}
+T {MP50-MP53, MN50-MN53: UP's latch, upx = NAND(UPB, upy), upy = NAND(UPD, upx): upx and upy are never low together, so
+after the inverters UPO and UPV are never high together and one of MP20, MP21 always conducts. UP rising: UPB falls, upx rises
+(MP20 on), then upy falls (MP21 off); UP falling: UPD falls, upy rises (MP21 on), then upx falls (MP20 off). Gates of 0.84/0.15,
+N and P alike, as DN's latch} 1800 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1700 0 0 {name=MP54 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1670 0 0 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 3380 1700 0 0 {name=l334 lab=upx}
+C {devices/lab_pin.sym} 3420 1730 0 0 {name=l335 lab=UPO}
+C {devices/lab_pin.sym} 3420 1700 0 0 {name=l336 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1700 0 0 {name=MN54 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1670 0 0 {name=l337 lab=UPO}
+C {devices/lab_pin.sym} 3580 1700 0 0 {name=l338 lab=upx}
+C {devices/lab_pin.sym} 3620 1730 0 0 {name=l339 lab=VSS}
+C {devices/lab_pin.sym} 3620 1700 0 0 {name=l340 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 1700 0 0 {name=MP55 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 1670 0 0 {name=l341 lab=VDD}
+C {devices/lab_pin.sym} 3780 1700 0 0 {name=l342 lab=upy}
+C {devices/lab_pin.sym} 3820 1730 0 0 {name=l343 lab=UPV}
+C {devices/lab_pin.sym} 3820 1700 0 0 {name=l344 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1700 0 0 {name=MN55 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1670 0 0 {name=l345 lab=UPV}
+C {devices/lab_pin.sym} 3980 1700 0 0 {name=l346 lab=upy}
+C {devices/lab_pin.sym} 4020 1730 0 0 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 4020 1700 0 0 {name=l348 lab=VSS}
+T {MP54-MN55: UPO = NOT upx, UPV = NOT upy for the PMOS pair; 0.84/0.42 (switching near VDD/2). The extra stage delays both
+of UP's hand-overs alike, so it leaves the charge unchanged (q_net moved under 0.02 fC with 0.84/0.84 or 1.26/0.42 here)} 3400 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1950 0 0 {name=MP56 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1920 0 0 {name=l349 lab=VDD}
+C {devices/lab_pin.sym} 1780 1950 0 0 {name=l350 lab=DNB}
+C {devices/lab_pin.sym} 1820 1980 0 0 {name=l351 lab=DNO}
+C {devices/lab_pin.sym} 1820 1950 0 0 {name=l352 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1950 0 0 {name=MP57 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1920 0 0 {name=l353 lab=VDD}
+C {devices/lab_pin.sym} 1980 1950 0 0 {name=l354 lab=DNV}
+C {devices/lab_pin.sym} 2020 1980 0 0 {name=l355 lab=DNO}
+C {devices/lab_pin.sym} 2020 1950 0 0 {name=l356 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1950 0 0 {name=MN56 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1920 0 0 {name=l357 lab=DNO}
+C {devices/lab_pin.sym} 2180 1950 0 0 {name=l358 lab=DNB}
+C {devices/lab_pin.sym} 2220 1980 0 0 {name=l359 lab=dx1}
+C {devices/lab_pin.sym} 2220 1950 0 0 {name=l360 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1950 0 0 {name=MN57 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1920 0 0 {name=l361 lab=dx1}
+C {devices/lab_pin.sym} 2380 1950 0 0 {name=l362 lab=DNV}
+C {devices/lab_pin.sym} 2420 1980 0 0 {name=l363 lab=VSS}
+C {devices/lab_pin.sym} 2420 1950 0 0 {name=l364 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1950 0 0 {name=MP58 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1920 0 0 {name=l365 lab=VDD}
+C {devices/lab_pin.sym} 2580 1950 0 0 {name=l366 lab=DND}
+C {devices/lab_pin.sym} 2620 1980 0 0 {name=l367 lab=DNV}
+C {devices/lab_pin.sym} 2620 1950 0 0 {name=l368 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1950 0 0 {name=MP59 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1920 0 0 {name=l369 lab=VDD}
+C {devices/lab_pin.sym} 2780 1950 0 0 {name=l370 lab=DNO}
+C {devices/lab_pin.sym} 2820 1980 0 0 {name=l371 lab=DNV}
+C {devices/lab_pin.sym} 2820 1950 0 0 {name=l372 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1950 0 0 {name=MN58 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1920 0 0 {name=l373 lab=DNV}
+C {devices/lab_pin.sym} 2980 1950 0 0 {name=l374 lab=DND}
+C {devices/lab_pin.sym} 3020 1980 0 0 {name=l375 lab=dy1}
+C {devices/lab_pin.sym} 3020 1950 0 0 {name=l376 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1950 0 0 {name=MN59 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1920 0 0 {name=l377 lab=dy1}
+C {devices/lab_pin.sym} 3180 1950 0 0 {name=l378 lab=DNO}
+C {devices/lab_pin.sym} 3220 1980 0 0 {name=l379 lab=VSS}
+C {devices/lab_pin.sym} 3220 1950 0 0 {name=l380 lab=VSS}
+T {MP56-MP59, MN56-MN59: DN's latch, DNO = NAND(DNB, DNV), DNV = NAND(DND, DNO), the same devices on the same kind of inputs
+as UP's: DNO and DNV are never low together, so one of MN22, MN23 always conducts. Each side's charge window is then the
+pulse plus the NAND's delay minus the transmission gate's, for UP and DN alike} 1800 2010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 2700 0 0 {name=Cw_upo value=1f m=1}
+C {devices/lab_pin.sym} 1600 2670 0 0 {name=l381 lab=UPO}
+C {devices/lab_pin.sym} 1600 2730 0 0 {name=l382 lab=VSS}
+C {devices/capa.sym} 1800 2700 0 0 {name=Cw_upv value=1f m=1}
+C {devices/lab_pin.sym} 1800 2670 0 0 {name=l383 lab=UPV}
+C {devices/lab_pin.sym} 1800 2730 0 0 {name=l384 lab=VSS}
+C {devices/capa.sym} 2000 2700 0 0 {name=Cw_dno value=1f m=1}
+C {devices/lab_pin.sym} 2000 2670 0 0 {name=l385 lab=DNO}
+C {devices/lab_pin.sym} 2000 2730 0 0 {name=l386 lab=VSS}
+C {devices/capa.sym} 2200 2700 0 0 {name=Cw_dnv value=1f m=1}
+C {devices/lab_pin.sym} 2200 2670 0 0 {name=l387 lab=DNV}
+C {devices/lab_pin.sym} 2200 2730 0 0 {name=l388 lab=VSS}
+C {devices/capa.sym} 2400 2700 0 0 {name=Cw_upx value=1f m=1}
+C {devices/lab_pin.sym} 2400 2670 0 0 {name=l389 lab=upx}
+C {devices/lab_pin.sym} 2400 2730 0 0 {name=l390 lab=VSS}
+C {devices/capa.sym} 2600 2700 0 0 {name=Cw_upy value=1f m=1}
+C {devices/lab_pin.sym} 2600 2670 0 0 {name=l391 lab=upy}
+C {devices/lab_pin.sym} 2600 2730 0 0 {name=l392 lab=VSS}
