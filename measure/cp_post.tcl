@@ -1,11 +1,14 @@
-# cp bench figures from the run's cp.txt (wrdata of REF, FB, UP, DN, the
-# current into the held OUT node, the drain currents of the steering gates
-# to OUT (iun, iup: UP's N and P; idn, idp: DN's N and P), and VD, pu, nu).
-# The time windows follow the sequence in benches/cp.sp.
-# Prints i_up_ua, i_dn_ua, t_rst_ps, spo_ps, spo_abs_ps, q_up_fc, q_dn_fc,
-# q_net_fc, q_up_rel_pct, q_dn_rel_pct, i_mismatch_max_pct, i_tail_pdn_na
-# as "name = number"; a figure that can't be measured is reported on stderr
-# and the script exits non-zero.
+# cp bench figures from the run's cp.txt (wrdata of UP, DN, the current into
+# the held OUT node, and the currents into OUT through the steering switches
+# of UP (iup, MP20) and of DN (idn, MN22, positive out of OUT)).
+# The time windows and OUT voltages follow the sequence in benches/cp.sp.
+# Every figure is the worst over a fixed list of OUT voltages that covers the
+# lock voltages of every corner (0.55 to 1.05 V); none depends on the corner.
+# Prints i_up_ua, i_dn_ua, spo_out_v, t_rst_ps, spo_ps, spo_abs_ps, q_up_fc,
+# q_dn_fc, q_net_fc, q_net_out_v, spo_net_ps, spo_net_abs_ps, q_up_rel_pct,
+# q_dn_rel_pct, i_mismatch_max_pct, i_tail_pdn_na as "name = number"; a
+# figure that can't be measured is reported on stderr and the script exits
+# non-zero.
 # The computations are procedures in cp_post:: (tests/posts.test calls them);
 # the main part runs only when the script is run itself (tclsh measure/cp_post.tcl).
 source [file join [file dirname [info script]] measure.tcl]
@@ -13,6 +16,20 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval cp_post {
     namespace export figure
     variable ns 1e-9
+    # DC steps while a switch is held on: OUT voltage and the end of its step
+    # (ns) with UP held; DN's steps end dn_later ns later. Each is read from
+    # 2.5 to 0.5 ns before its end.
+    variable steps {0.45 142 0.55 148 0.675 154 0.8 160 0.925 166 1.05 172 1.1 178}
+    variable dn_later 88
+    # the lock range: the OUT voltages at which the offsets are judged
+    variable lock {0.55 0.675 0.8 0.925 1.05}
+    # coincident pulses: OUT voltage and the REF edges (ns) of the measured
+    # pulses (the last two of each group of three, 10 ns apart); each pulse's
+    # charge is integrated over window ns from its REF edge
+    variable groups {0.55 {20 30} 0.8 {60 70} 1.05 {100 110}}
+    variable window 9.5
+    # PDN high with a switch held on: the windows (ns) read for the tail
+    variable tails {185 187.5 273 275.5}
 }
 
 # Mean current into OUT over [a, b] ns (positive: into OUT).
@@ -21,36 +38,63 @@ proc cp_post::iwin {t iout a b} {
     meas::mean $t $iout [expr {$a * $ns}] [expr {$b * $ns}]
 }
 
-# DC currents at the lock voltage (uA): UP held from 10 ns, DN held from 110 ns,
-# each read over the last 5 ns of a 20 ns settle.
-proc cp_post::i_up_ua {t iout} {
-    set i [iwin $t $iout 24 29]
-    if {!($i > 0)} { error "no current into OUT with UP held ($i A)" }
-    expr {$i * 1e6}
-}
-proc cp_post::i_dn_ua {t iout} {
-    set i [expr {-[iwin $t $iout 124 129]}]
-    if {!($i > 0)} { error "no current out of OUT with DN held ($i A)" }
-    expr {$i * 1e6}
+# Held currents (A) at each DC step: a dict OUT voltage -> {I_UP I_DN}, both
+# positive (UP's into OUT, DN's out of it) or an error.
+proc cp_post::dc_currents {t iout {sched {}}} {
+    variable dn_later
+    if {$sched eq {}} { variable steps; set sched $steps }
+    set out [dict create]
+    foreach {v e} $sched {
+        set a [iwin $t $iout [expr {$e - 2.5}] [expr {$e - 0.5}]]
+        set b [expr {-[iwin $t $iout [expr {$e + $dn_later - 2.5}] [expr {$e + $dn_later - 0.5}]]}]
+        if {!($a > 0)} { error "no current into OUT with UP held at OUT = $v V ($a A)" }
+        if {!($b > 0)} { error "no current out of OUT with DN held at OUT = $v V ($b A)" }
+        dict set out $v [list $a $b]
+    }
+    return $out
 }
 
-# Coincident pulses: REF and FB rise together at 210, 230, .. 290 ns; the
-# last three (250, 270, 290 ns) are measured.
-# Each of UP and DN must show exactly three pulses there; t_rst is the mean
-# width at VDD/2 of all six (ps). waves: {name values} for UP and DN.
-proc cp_post::t_rst_ps {t waves half {from 245e-9}} {
+# |I_UP - I_DN| relative to their mean (per cent), the worst of all the steps.
+proc cp_post::i_mismatch_max_pct {dc} {
+    set pct {}
+    dict for {v ud} $dc {
+        lassign $ud a b
+        lappend pct [expr {100.0 * ($a - $b) / (0.5 * ($a + $b))}]
+    }
+    expr {abs([meas::worst_abs $pct])}
+}
+
+# The static phase offset t_rst (I_DN - I_UP) / I_UP (ps) at each voltage of
+# vlist, worst by magnitude: returns {spo_ps volts I_UP I_DN}.
+proc cp_post::spo_worst {t_rst_ps dc vlist} {
+    set best {}
+    foreach v $vlist {
+        if {![dict exists $dc $v]} { error "no held currents at OUT = $v V" }
+        lassign [dict get $dc $v] a b
+        set s [meas::spo_ps $t_rst_ps $a $b]
+        if {$best eq {} || abs($s) > abs([lindex $best 0])} { set best [list $s $v $a $b] }
+    }
+    return $best
+}
+
+# Coincident pulses: the mean width (ps) at VDD/2 of UP's and DN's pulses that
+# start after each REF edge in starts (ns): each node must show exactly one
+# pulse, rising and falling, within 2 ns of each edge. waves: {name values}.
+proc cp_post::t_rst_ps {t waves half starts} {
     variable ns
     set widths {}
     foreach {node v} $waves {
-        set r {}; set f {}
-        foreach x [meas::crossings $t $v $half rise] { if {$x > $from} { lappend r $x } }
-        foreach x [meas::crossings $t $v $half fall] { if {$x > $from} { lappend f $x } }
-        if {[llength $r] != 3 || [llength $f] != 3} {
-            error "$node: [llength $r] rises and [llength $f] falls after [format %g [expr {$from / $ns}]] ns; need three pulses"
-        }
-        foreach a $r b $f {
-            if {!($b > $a) || $b - $a > 2 * $ns} { error "$node: pulse from $a to $b is not one reset pulse" }
-            lappend widths [expr {$b - $a}]
+        set rs [meas::crossings $t $v $half rise]
+        set fs [meas::crossings $t $v $half fall]
+        foreach tk $starts {
+            set a [expr {$tk * $ns}]; set b [expr {($tk + 2) * $ns}]
+            set r {}; set f {}
+            foreach x $rs { if {$x > $a && $x < $b} { lappend r $x } }
+            foreach x $fs { if {$x > $a && $x < $b} { lappend f $x } }
+            if {[llength $r] != 1 || [llength $f] != 1 || !([lindex $f 0] > [lindex $r 0])} {
+                error "$node: [llength $r] rises and [llength $f] falls within 2 ns of $tk ns; need one reset pulse"
+            }
+            lappend widths [expr {[lindex $f 0] - [lindex $r 0]}]
         }
     }
     set s 0.0
@@ -58,29 +102,40 @@ proc cp_post::t_rst_ps {t waves half {from 245e-9}} {
     expr {$s / [llength $widths] * 1e12}
 }
 
-# Charge per coincident pulse (C): the current through each steering gate to
-# OUT (UP: MN20 + MP20 into OUT; DN: MN22 + MP22 out of OUT) integrated from
-# the REF edge over 19.5 ns (the whole cycle, so every gate kick and its
-# return are counted), mean of the fourth and fifth pulses (the first ones
-# follow the held states, from which the cp's buffer recovers). q_net is the charge into
-# the held OUT node over the same windows. currents: the columns to add.
-proc cp_post::qwin {t currents {starts {270 290}}} {
+# Charge (C) per coincident pulse: the sum of the given current columns
+# integrated from each REF edge in starts (ns) over the window (every gate
+# kick and its return are counted), mean over starts.
+proc cp_post::qwin {t currents starts} {
     variable ns
+    variable window
     set qs {}
     foreach tk $starts {
         set q 0.0
         foreach i $currents {
-            set q [expr {$q + [meas::mean $t $i [expr {$tk * $ns}] [expr {($tk + 19.5) * $ns}]] * 19.5 * $ns}]
+            set q [expr {$q + [meas::mean $t $i [expr {$tk * $ns}] [expr {($tk + $window) * $ns}]] * $window * $ns}]
         }
         lappend qs $q
     }
-    expr {([lindex $qs 0] + [lindex $qs 1]) / 2.0}
+    set s 0.0
+    foreach q $qs { set s [expr {$s + $q}] }
+    expr {$s / [llength $qs]}
 }
-# A side's charge (fC) that must be positive
-proc cp_post::q_fc {t currents what} {
-    set q [qwin $t $currents]
-    if {!($q > 0)} { error "$what ($q C)" }
-    expr {$q * 1e15}
+
+# Per group: a dict OUT voltage -> {q_up q_dn q_net t_rst} (fC, fC, fC, ps);
+# q_up and q_dn must be positive (UP's into OUT, DN's out of it).
+proc cp_post::pulses {t up dn iout iup idn half {sched {}}} {
+    if {$sched eq {}} { variable groups; set sched $groups }
+    set out [dict create]
+    foreach {v starts} $sched {
+        set tr [t_rst_ps $t [list v(up) $up v(dn) $dn] $half $starts]
+        set qu [expr {[qwin $t [list $iup] $starts] * 1e15}]
+        set qd [expr {[qwin $t [list $idn] $starts] * 1e15}]
+        set qn [expr {[qwin $t [list $iout] $starts] * 1e15}]
+        if {!($qu > 0)} { error "UP delivered no charge at OUT = $v V ($qu fC)" }
+        if {!($qd > 0)} { error "DN took no charge at OUT = $v V ($qd fC)" }
+        dict set out $v [list $qu $qd $qn $tr]
+    }
+    return $out
 }
 
 # A side's charge (fC) against its own DC current (uA) times the coincident
@@ -89,27 +144,48 @@ proc cp_post::q_rel_pct {q_fc i_ua t_rst_ps} {
     expr {100.0 * ($q_fc / ($i_ua * $t_rst_ps * 1e-3) - 1.0)}
 }
 
-# |I_UP - I_DN| relative to their mean (per cent), the worst of OUT stepped
-# 0.45 .. 1.1 V; each step read over its last 2.5 ns. Steps end at these times
-# (UP held; DN 100 ns later).
-proc cp_post::i_mismatch_max_pct {t iout {ends {38 46 54 62 70 78}}} {
-    set pct {}
-    foreach e $ends {
-        set a [iwin $t $iout [expr {$e - 3}] [expr {$e - 0.5}]]
-        set b [expr {-[iwin $t $iout [expr {$e + 97}] [expr {$e + 99.5}]]}]
-        if {!($a > 0) || !($b > 0)} { error "step ending at $e ns: I_UP $a, I_DN $b" }
-        lappend pct [expr {100.0 * ($a - $b) / (0.5 * ($a + $b))}]
+# The loop's phase offset with the net charge: at lock UP leads DN by the
+# time that makes the cycle's net charge zero, I_UP dt + q_net = 0, so
+# dt = -q_net / I_UP (ps; positive: REF leads FB). q_net is the whole charge
+# into OUT per coincident pulse, which already holds (I_UP - I_DN) t_rst, so
+# this equals t_rst (I_DN - I_UP) / I_UP - q_x / I_UP with q_x the charge
+# beyond the DC currents' difference.
+proc cp_post::spo_net_ps {q_net_fc i_up} {
+    if {![meas::is_number $q_net_fc] || ![meas::is_number $i_up]} { error "spo_net_ps: '$q_net_fc $i_up' is not a pair of numbers" }
+    if {!($i_up > 0)} { error "spo_net_ps: I_UP must be positive ($i_up)" }
+    expr {-$q_net_fc * 1e-15 / $i_up * 1e12}
+}
+
+# The charge figures, each the worst over the groups: returns a dict of
+# q_up_fc q_dn_fc q_net_fc q_net_out_v (at the group of the largest |q_net|),
+# spo_net_ps (largest magnitude), q_up_rel_pct and q_dn_rel_pct (each the
+# largest magnitude), t_rst_ps (the widest group's, the worst for spo).
+proc cp_post::charge_figures {pulses dc} {
+    set wq {}; set ws {}; set ru {}; set rd {}; set tmax {}
+    dict for {v p} $pulses {
+        lassign $p qu qd qn tr
+        if {![dict exists $dc $v]} { error "no held currents at OUT = $v V" }
+        lassign [dict get $dc $v] a b
+        if {$wq eq {} || abs($qn) > abs([lindex $wq 2])} { set wq [list $qu $qd $qn $v] }
+        set s [spo_net_ps $qn $a]
+        if {$ws eq {} || abs($s) > abs($ws)} { set ws $s }
+        lappend ru [q_rel_pct $qu [expr {$a * 1e6}] $tr]
+        lappend rd [q_rel_pct $qd [expr {$b * 1e6}] $tr]
+        if {$tmax eq {} || $tr > $tmax} { set tmax $tr }
     }
-    expr {abs([meas::worst_abs $pct])}
+    dict create q_up_fc [lindex $wq 0] q_dn_fc [lindex $wq 1] q_net_fc [lindex $wq 2] \
+        q_net_out_v [lindex $wq 3] spo_net_ps $ws \
+        q_up_rel_pct [meas::worst_abs $ru] q_dn_rel_pct [meas::worst_abs $rd] t_rst_ps $tmax
 }
 
 # PDN high with each switch's input held on, read 5 to 7.5 ns after PDN
-# rises (nA, the worse of UP's and DN's): the gates to OUT are held off, and what still reaches OUT is a
-# decaying transient (about 0.1 uA at 5 ns, falling as 1/t) while the
-# stopped source's and sink's nodes settle through the off gates, not a
-# steady leak.
+# rises (nA, the worse of UP's and DN's): the switches to OUT are held off,
+# and what still reaches OUT is a decaying transient while the stopped
+# source's and sink's nodes settle, not a steady leak.
 proc cp_post::i_tail_pdn_na {t iout} {
-    expr {abs([meas::worst_abs [list [iwin $t $iout 85 87.5] [iwin $t $iout 185 187.5]]]) * 1e9}
+    variable tails
+    lassign $tails a b c d
+    expr {abs([meas::worst_abs [list [iwin $t $iout $a $b] [iwin $t $iout $c $d]]]) * 1e9}
 }
 
 # Prints one figure, or reports it on stderr and counts it in the caller's bad.
@@ -135,34 +211,45 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set iout [meas::column $w iout]
 
     set bad 0
-    set i_up [figure i_up_ua { cp_post::i_up_ua $t $iout }]
-    set i_dn [figure i_dn_ua { cp_post::i_dn_ua $t $iout }]
-    set t_rst [figure t_rst_ps {
-        cp_post::t_rst_ps $t [list v(up) [meas::column $w v(up)] v(dn) [meas::column $w v(dn)]] $half
-    }]
-    if {$t_rst ne {} && $i_up ne {} && $i_dn ne {}} {
-        set spo [figure spo_ps { meas::spo_ps $t_rst $i_up $i_dn }]
-        if {$spo ne {}} { figure spo_abs_ps { expr {abs($spo)} } }
+    set dc {}
+    if {[catch {cp_post::dc_currents $t $iout} dc]} {
+        puts stderr "cp_post: i_up_ua, i_dn_ua, spo_out_v, spo_ps, spo_abs_ps, i_mismatch_max_pct not measured: $dc"
+        incr bad 6
+        set dc {}
     } else {
-        puts stderr "cp_post: spo_ps and spo_abs_ps not measured: t_rst or a current is missing"
+        figure i_mismatch_max_pct { cp_post::i_mismatch_max_pct $dc }
+    }
+    set cf {}
+    if {[catch {
+        cp_post::pulses $t [meas::column $w v(up)] [meas::column $w v(dn)] $iout \
+            [meas::column $w iup] [meas::column $w idn] $half
+    } p]} {
+        puts stderr "cp_post: t_rst_ps and the charge figures not measured: $p"
+        incr bad 10
+    } elseif {$dc eq {}} {
+        puts stderr "cp_post: the charge figures not measured: no held currents"
+        incr bad 10
+    } elseif {[catch {cp_post::charge_figures $p $dc} cf]} {
+        puts stderr "cp_post: the charge figures not measured: $cf"
+        incr bad 10
+        set cf {}
+    }
+    if {$cf ne {}} {
+        set t_rst [figure t_rst_ps { dict get $cf t_rst_ps }]
+        if {$dc ne {}} {
+            set sw [figure spo_ps { lindex [set s [cp_post::spo_worst $t_rst $dc $cp_post::lock]] 0 }]
+            figure spo_abs_ps { expr {abs($sw)} }
+            figure spo_out_v { lindex $s 1 }
+            figure i_up_ua { expr {[lindex $s 2] * 1e6} }
+            figure i_dn_ua { expr {[lindex $s 3] * 1e6} }
+        }
+        foreach n {q_up_fc q_dn_fc q_net_fc q_net_out_v spo_net_ps} { figure $n { dict get $cf $n } }
+        figure spo_net_abs_ps { expr {abs([dict get $cf spo_net_ps])} }
+        foreach n {q_up_rel_pct q_dn_rel_pct} { figure $n { dict get $cf $n } }
+    } elseif {$dc ne {}} {
+        puts stderr "cp_post: spo_ps and spo_abs_ps not measured: t_rst is missing"
         incr bad 2
     }
-
-    set q_up [figure q_up_fc {
-        cp_post::q_fc $t [list [meas::column $w iun] [meas::column $w iup]] "UP delivered no charge"
-    }]
-    set q_dn [figure q_dn_fc {
-        cp_post::q_fc $t [list [meas::column $w idn] [meas::column $w idp]] "DN took no charge"
-    }]
-    figure q_net_fc { expr {[cp_post::qwin $t [list $iout]] * 1e15} }
-    if {$q_up ne {} && $q_dn ne {} && $t_rst ne {} && $i_up ne {} && $i_dn ne {}} {
-        figure q_up_rel_pct { cp_post::q_rel_pct $q_up $i_up $t_rst }
-        figure q_dn_rel_pct { cp_post::q_rel_pct $q_dn $i_dn $t_rst }
-    } else {
-        puts stderr "cp_post: q_up_rel_pct and q_dn_rel_pct not measured: a charge, t_rst or a current is missing"
-        incr bad 2
-    }
-    figure i_mismatch_max_pct { cp_post::i_mismatch_max_pct $t $iout }
     figure i_tail_pdn_na { cp_post::i_tail_pdn_na $t $iout }
 
     exit [expr {$bad ? 1 : 0}]

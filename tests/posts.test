@@ -352,153 +352,199 @@ test vco-run-6 {a garbled vco_unst.txt fails, printing nothing} -body {
 } -result {1 {} 1}
 
 # ============================================================ cp_post
-# A cp run: UP held 10-92 ns and DN 110-192 ns, as benches/cp.sp; the held
-# currents iu (UP) and id (DN) in A, each a list of six values for the OUT
-# steps 0.45 .. 1.1 V, and one at the lock voltage; the PDN tails (A);
-# coincident pulses at 210 .. 290 ns, UP 200 ps and DN 220 ps wide from
-# 250 ns on (400 ps before); steering-gate currents during the pulses.
+# A cp run as benches/cp.sp: coincident pulses at REF edges 10, 20, 30 (OUT
+# 0.55 V), 50, 60, 70 (0.80 V) and 90, 100, 110 (1.05 V), the first of each
+# group 400 ps wide and the others wup/wdn (one width a group); UP held
+# 122-192 ns and DN 210-280 ns with OUT stepped 0.45 .. 1.1 V (steps ending
+# 142, 148, .. 178 and 88 ns later), the held currents iu (UP) and id (DN) in
+# A, seven values each; the PDN tails (A). The measured pulses carry qup and
+# qdn (fC, one a group) through the steering switches and q_net (fC) into OUT.
 proc cp_folder {name args} {
-    array set o {iu_lock 10e-6 id_lock 10.5e-6 iu {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6}
-        id {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6} tail_up 50e-9 tail_dn -80e-9 wup 200e-12 wdn 220e-12
-        npulse 5}
+    array set o {iu {10e-6 10.2e-6 10e-6 9.9e-6 10e-6 9.8e-6 10.1e-6}
+        id {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 9.6e-6} tail_up 50e-9 tail_dn -80e-9
+        wup {200e-12 200e-12 200e-12} wdn {220e-12 240e-12 220e-12}
+        qup {2.0 2.1 2.0} qdn {2.2 2.0 2.1} qnet {-0.2 0.1 -0.15} drop {}}
     array set o $args
     set d [rundir $name]
     set e 1e-12   ;# 1 ps transitions
-    # iout: UP held
-    set p [list 0 0 [expr {10.5e-9}] 0 [expr {10.5e-9 + $e}] $o(iu_lock)]
-    set k 0
-    foreach tstep {30.1 38.1 46.1 54.1 62.1 70.1} {
-        set a [expr {$tstep * 1e-9}]
-        lappend p $a [lindex $p end] [expr {$a + $e}] [lindex $o(iu) $k]
-        incr k
-    }
-    lappend p 80.5e-9 [lindex $p end] [expr {80.5e-9 + $e}] $o(tail_up) 88.5e-9 $o(tail_up) [expr {88.5e-9 + $e}] 0 110.5e-9 0 [expr {110.5e-9 + $e}] [expr {-$o(id_lock)}]
-    set k 0
-    foreach tstep {130.1 138.1 146.1 154.1 162.1 170.1} {
-        set a [expr {$tstep * 1e-9}]
-        lappend p $a [lindex $p end] [expr {$a + $e}] [expr {-[lindex $o(id) $k]}]
-        incr k
-    }
-    lappend p 180.5e-9 [lindex $p end] [expr {180.5e-9 + $e}] $o(tail_dn) 188.5e-9 $o(tail_dn) [expr {188.5e-9 + $e}] 0
-    # net charge into OUT per coincident pulse: -1 uA for 300 ps at 270 ns, 500 ps at 290 ns
-    lappend p 272e-9 0 [expr {272e-9 + $e}] -1e-6 272.3e-9 -1e-6 [expr {272.3e-9 + $e}] 0 \
-              292e-9 0 [expr {292e-9 + $e}] -1e-6 292.5e-9 -1e-6 [expr {292.5e-9 + $e}] 0 312e-9 0
-    # UP and DN: held, then coincident pulses (VDD/2 crossings)
-    set uptog {10.1e-9 92.1e-9}
-    set dntog {110.1e-9 192.1e-9}
-    foreach tk [lrange {210 230 250 270 290} 0 [expr {$o(npulse) - 1}]] {
-        set a [expr {$tk * 1e-9 + 0.15e-9}]
-        if {$tk < 250} { set wu 400e-12; set wd 400e-12 } else { set wu $o(wup); set wd $o(wdn) }
-        lappend uptog $a [expr {$a + $wu}]
-        lappend dntog $a [expr {$a + $wd}]
-    }
-    # steering-gate currents during the pulses at 270 and 290 ns: UP 8 + 2 uA for 200 ps,
-    # DN 9 + 1.5 uA for 220 ps
-    set iun {0 0}; set iup {0 0}; set idn {0 0}; set idp {0 0}
-    foreach tk {270 290} {
-        set a [expr {$tk * 1e-9 + 0.15e-9}]
-        foreach {var amp w} {iun 8e-6 200e-12 iup 2e-6 200e-12 idn 9e-6 220e-12 idp 1.5e-6 220e-12} {
-            lappend $var $a 0 [expr {$a + $e}] $amp [expr {$a + $w}] $amp [expr {$a + $w + $e}] 0
+    set ends {142 148 154 160 166 172 178}
+    # iout: the held currents and tails, then the net charges of the pulses
+    set p [list 0 0]
+    foreach {sign iv t0 tail pdn} [list 1 $o(iu) 122.5 $o(tail_up) 180.5 -1 $o(id) 210.5 $o(tail_dn) 268.5] {
+        set off [expr {$sign > 0 ? 0 : 88}]
+        set a [expr {$t0 * 1e-9}]
+        lappend p $a 0
+        foreach end $ends i $iv {
+            lappend p [expr {$a + $e}] [expr {$sign * $i}]
+            set a [expr {($end + $off + 0.1) * 1e-9}]
+            lappend p $a [expr {$sign * $i}]
         }
+        lappend p [expr {$pdn * 1e-9}] [expr {$sign * [lindex $iv end]}] [expr {$pdn * 1e-9 + $e}] $tail \
+            [expr {($pdn + 8) * 1e-9}] $tail [expr {($pdn + 8) * 1e-9 + $e}] 0
     }
-    foreach var {iun iup idn idp} { lappend $var 312e-9 0 }
-    write_pwl [file join $d cp.txt] [list [list v(ref) {0 0}] [list v(fb) {0 0}] \
-        [list v(up) [logic_pwl 0 $uptog 20e-12 1.8 312e-9]] [list v(dn) [logic_pwl 0 $dntog 20e-12 1.8 312e-9]] \
-        [list iout $p] [list iun $iun] [list iup $iup] [list idn $idn] [list idp $idp]]
+    # the pulses, in time order, ahead of the held phases
+    set iup {0 0}; set idn {0 0}; set qn {0 0}
+    set uptog {}; set dntog {}
+    set g 0
+    foreach grp {{10 20 30} {50 60 70} {90 100 110}} {
+        set k 0
+        foreach tk $grp {
+            if {$tk in $o(drop)} { incr k; continue }
+            set a [expr {$tk * 1e-9 + 0.15e-9}]
+            set wu [expr {$k == 0 ? 400e-12 : [lindex $o(wup) $g]}]
+            set wd [expr {$k == 0 ? 400e-12 : [lindex $o(wdn) $g]}]
+            lappend uptog $a [expr {$a + $wu}]
+            lappend dntog $a [expr {$a + $wd}]
+            if {$k > 0} {
+                foreach {var q w} [list iup [lindex $o(qup) $g] $wu idn [lindex $o(qdn) $g] $wd] {
+                    set amp [expr {$q * 1e-15 / $w}]
+                    lappend $var $a 0 [expr {$a + $e}] $amp [expr {$a + $w}] $amp [expr {$a + $w + $e}] 0
+                }
+                set b [expr {$tk * 1e-9 + 2e-9}]
+                set amp [expr {[lindex $o(qnet) $g] * 1e-15 / 0.5e-9}]
+                lappend qn $b 0 [expr {$b + $e}] $amp [expr {$b + 0.5e-9}] $amp [expr {$b + 0.5e-9 + $e}] 0
+            }
+            incr k
+        }
+        incr g
+    }
+    lappend uptog 122.15e-9 192.15e-9
+    lappend dntog 210.15e-9 280.15e-9
+    foreach var {iup idn} { lappend $var 286e-9 0 }
+    # the pulses' net charge and the held currents never overlap in time
+    set iout [concat $qn [lrange $p 2 end] 286e-9 0]
+    write_pwl [file join $d cp.txt] [list \
+        [list v(up) [logic_pwl 0 $uptog 20e-12 1.8 286e-9]] [list v(dn) [logic_pwl 0 $dntog 20e-12 1.8 286e-9]] \
+        [list iout $iout] [list iup $iup] [list idn $idn]]
     return $d
 }
 
 test cp-run-1 {a whole run prints every figure with its known value} -body {
-    set d [cp_folder cp_ok iu {10e-6 10.2e-6 10e-6 10e-6 10e-6 9.6e-6}]
+    set d [cp_folder cp_ok]
     lassign [run_post cp_post $d 1.8] rc out err
     set g [figures $out]
-    list $rc [dict size $g] \
-        [format %.4f [dict get $g i_up_ua]] [format %.4f [dict get $g i_dn_ua]] \
-        [format %.3f [dict get $g t_rst_ps]] [format %.4f [dict get $g spo_ps]] [format %.4f [dict get $g spo_abs_ps]] \
-        [format %.4f [dict get $g q_up_fc]] [format %.4f [dict get $g q_dn_fc]] [format %.4f [dict get $g q_net_fc]] \
-        [format %.3f [dict get $g q_up_rel_pct]] [format %.3f [dict get $g q_dn_rel_pct]] \
-        [format %.3f [dict get $g i_mismatch_max_pct]] [format %.3f [dict get $g i_tail_pdn_na]]
-} -result {0 12 10.0000 10.5000 210.000 10.5000 10.5000 2.0000 2.3100 -0.4000 -4.762 4.762 4.082 80.000}
-test cp-run-2 {swapped UP and DN currents flip the offset's sign} -body {
-    set d [cp_folder cp_swap iu_lock 10.5e-6 id_lock 10e-6]
+    set r [list $rc [dict size $g]]
+    foreach {n f} {i_mismatch_max_pct %.4f t_rst_ps %.3f spo_ps %.4f spo_abs_ps %.4f spo_out_v %.3f
+            i_up_ua %.4f i_dn_ua %.4f q_up_fc %.4f q_dn_fc %.4f q_net_fc %.4f q_net_out_v %.3f
+            spo_net_ps %.4f spo_net_abs_ps %.4f q_up_rel_pct %.4f q_dn_rel_pct %.4f i_tail_pdn_na %.3f} {
+        lappend r $n [format $f [dict get $g $n]]
+    }
+    set r
+} -result {0 16 i_mismatch_max_pct 5.0761 t_rst_ps 220.000 spo_ps 4.4898 spo_abs_ps 4.4898 spo_out_v 1.050 i_up_ua 9.8000 i_dn_ua 10.0000 q_up_fc 2.0000 q_dn_fc 2.2000 q_net_fc -0.2000 q_net_out_v 0.550 spo_net_ps 19.6078 spo_net_abs_ps 19.6078 q_up_rel_pct -6.6293 q_dn_rel_pct -9.0909 i_tail_pdn_na 80.000}
+test cp-run-2 {the worst offsets, the other way round: a larger negative spo, a larger positive q_net} -body {
+    set d [cp_folder cp_order iu {10e-6 10.25e-6 10e-6 9.9e-6 10e-6 9.8e-6 10.1e-6} qnet {-0.2 0.3 -0.15}]
     lassign [run_post cp_post $d 1.8] rc out err
     set g [figures $out]
-    list $rc [format %.4f [dict get $g spo_ps]] [format %.4f [dict get $g spo_abs_ps]]
-} -result {0 -10.0000 10.0000}
-test cp-run-3 {a missing pulse leaves t_rst, spo and the relative charges unmeasured, and fails} -body {
-    set d [cp_folder cp_short npulse 4]
+    list $rc [format %.4f [dict get $g spo_ps]] [format %.3f [dict get $g spo_out_v]] [format %.4f [dict get $g i_up_ua]] \
+        [format %.4f [dict get $g q_net_fc]] [format %.3f [dict get $g q_net_out_v]] [format %.4f [dict get $g q_up_fc]] \
+        [format %.4f [dict get $g spo_net_ps]]
+} -result {0 -5.3659 0.550 10.2500 0.3000 0.800 2.1000 -30.3030}
+test cp-run-3 {swapped UP and DN currents flip the offset's sign} -body {
+    set d1 [cp_folder cp_a iu {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6} id {10e-6 10e-6 10e-6 10e-6 10e-6 10.5e-6 10e-6}]
+    set d2 [cp_folder cp_b id {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6} iu {10e-6 10e-6 10e-6 10e-6 10e-6 10.5e-6 10e-6}]
+    set r {}
+    foreach d [list $d1 $d2] {
+        lassign [run_post cp_post $d 1.8] rc out err
+        set g [figures $out]
+        lappend r $rc [format %.4f [dict get $g spo_ps]] [format %.4f [dict get $g spo_abs_ps]]
+    }
+    set r
+} -result {0 11.0000 11.0000 0 -10.4762 10.4762}
+test cp-run-4 {a missing measured pulse leaves t_rst, the offsets and the charges unmeasured, and fails} -body {
+    set d [cp_folder cp_short drop 70]
     lassign [run_post cp_post $d 1.8] rc out err
     set g [figures $out]
-    list $rc [lsort [dict keys $g]] [string match "*t_rst_ps not measured*" $err]
-} -result {1 {i_dn_ua i_mismatch_max_pct i_tail_pdn_na i_up_ua q_dn_fc q_net_fc q_up_fc} 1}
-test cp-run-4 {a missing cp.txt fails, printing nothing} -body {
+    list $rc [lsort [dict keys $g]] [string match "*t_rst_ps and the charge figures not measured*0 rises and 0 falls within 2 ns of 70 ns*" $err]
+} -result {1 {i_mismatch_max_pct i_tail_pdn_na} 1}
+test cp-run-5 {a missing cp.txt fails, printing nothing} -body {
     lassign [run_post cp_post [rundir cp_missing] 1.8] rc out err
     list [expr {$rc != 0}] $out
 } -result {1 {}}
-test cp-run-5 {a garbled cp.txt fails, printing nothing} -body {
+test cp-run-6 {a garbled cp.txt fails, printing nothing} -body {
     set d [rundir cp_garbled]
     file copy [file join $cases cp_garbled.txt] [file join $d cp.txt]
     lassign [run_post cp_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out [string match "*not a number*" $err]
 } -result {1 {} 1}
-test cp-run-6 {a cp.txt without the gate currents fails on the charges} -body {
+test cp-run-7 {a cp.txt without the switch currents fails on the charges} -body {
     set d [rundir cp_nocol]
     file copy [file join $cases cp_no_gates.txt] [file join $d cp.txt]
     lassign [run_post cp_post $d 1.8] rc out err
-    list [expr {$rc != 0}] [string match "*q_up_fc not measured*no column 'iun'*" $err]
+    list [expr {$rc != 0}] [string match "*charge figures not measured*no column 'iup'*" $err]
 } -result {1 1}
 
 # the procedures alone, on a held-current record
 proc cp_rec {pairs} {
-    # pairs: {a_ns b_ns amps ...} flat segments; zero elsewhere, 0 .. 312 ns
+    # pairs: {a_ns b_ns amps ...} flat segments; zero elsewhere, 0 .. 286 ns
     set t {0}; set i {0}
     foreach {a b amp} $pairs {
         lappend t [expr {$a * 1e-9}] [expr {$a * 1e-9 + 1e-12}] [expr {$b * 1e-9}] [expr {$b * 1e-9 + 1e-12}]
         lappend i 0 $amp $amp 0
     }
-    lappend t 312e-9; lappend i 0
+    lappend t 286e-9; lappend i 0
     return [list $t $i]
 }
 test cp-i-1 {UP's current must flow into OUT, DN's out of it} -body {
-    lassign [cp_rec {20 30 -10e-6 120 130 10e-6}] t i
-    list [catch {cp_post::i_up_ua $t $i} m1] [string match {no current into OUT with UP held (-1*e-*5 A)} $m1] \
-         [catch {cp_post::i_dn_ua $t $i} m2] [string match {no current out of OUT with DN held (-1*e-*5 A)} $m2]
+    lassign [cp_rec {139 143 -10e-6 227 231 -10e-6}] t i
+    list [catch {cp_post::dc_currents $t $i {0.45 142}} m1] [string match {no current into OUT with UP held at OUT = 0.45 V (-1*e-*5 A)} $m1] \
+         [catch {cp_post::dc_currents $t [lmap x $i {expr {-$x}}] {0.45 142}} m2] [string match {no current out of OUT with DN held at OUT = 0.45 V (-1*e-*5 A)} $m2]
 } -result {1 1 1 1}
-test cp-i-2 {held currents in uA} -body {
-    lassign [cp_rec {20 30 9.5e-6 120 130 -10.25e-6}] t i
-    list [format %.4f [cp_post::i_up_ua $t $i]] [format %.4f [cp_post::i_dn_ua $t $i]]
-} -result {9.5000 10.2500}
+test cp-i-2 {held currents in A, read at the end of each step} -body {
+    lassign [cp_rec {139 142 9.5e-6 142.1 148 1e-6 227 230 -10.25e-6}] t i
+    set dc [cp_post::dc_currents $t $i {0.45 142}]
+    lmap x [dict get $dc 0.45] { format %.4g $x }
+} -result {9.5e-06 1.025e-05}
 test cp-mis-1 {mismatch worst: a larger DN (-) beats a smaller UP excess (+), both orders} -body {
-    # steps end at 38 .. 78 ns; UP read over [e-3, e-0.5], DN 100 ns later
-    proc mis {ups dns} {
-        set segs {}
-        foreach e {38 46 54 62 70 78} u $ups { lappend segs [expr {$e - 3.5}] $e $u }
-        foreach e {38 46 54 62 70 78} dn $dns { lappend segs [expr {$e + 96.5}] [expr {$e + 100}] [expr {-$dn}] }
-        lassign [cp_rec $segs] t i
-        format %.4f [cp_post::i_mismatch_max_pct $t $i]
+    list [format %.4f [cp_post::i_mismatch_max_pct {0.45 {10.2e-6 10e-6} 1.1 {10e-6 10.4e-6}}]] \
+         [format %.4f [cp_post::i_mismatch_max_pct {0.45 {10e-6 10.4e-6} 1.1 {10.2e-6 10e-6}}]]
+} -result {3.9216 3.9216}
+test cp-spo-1 {the worst spo over the lock list, by magnitude, both orders; steps outside the list are ignored} -body {
+    set dc1 {0.45 {10e-6 20e-6} 0.55 {10e-6 10.2e-6} 1.05 {10e-6 9.7e-6}}
+    set dc2 {0.45 {10e-6 20e-6} 0.55 {10e-6 9.7e-6} 1.05 {10e-6 10.2e-6}}
+    list [lmap x [cp_post::spo_worst 200 $dc1 {0.55 1.05}] { format %.4g $x }] \
+         [lmap x [cp_post::spo_worst 200 $dc2 {0.55 1.05}] { format %.4g $x }]
+} -result {{-6 1.05 1e-05 9.7e-06} {-6 0.55 1e-05 9.7e-06}}
+test cp-spo-2 {a lock voltage with no held currents fails} -body {
+    cp_post::spo_worst 200 {0.55 {10e-6 10e-6}} {0.55 0.8}
+} -returnCodes error -result {no held currents at OUT = 0.8 V}
+test cp-net-1 {spo_net: net charge into OUT makes FB lead (negative), out of it REF lead} -body {
+    list [format %.4f [cp_post::spo_net_ps 0.2 10e-6]] [format %.4f [cp_post::spo_net_ps -0.1 5e-6]]
+} -result {-20.0000 20.0000}
+test cp-net-2 {spo_net needs a positive I_UP and numbers} -body {
+    list [catch {cp_post::spo_net_ps 0.2 0} m1] $m1 [catch {cp_post::spo_net_ps x 1e-5} m2]
+} -result {1 {spo_net_ps: I_UP must be positive (0)} 1}
+test cp-chg-1 {charge figures: the group of largest |q_net| gives q_up, q_dn; rel and spo_net by magnitude, both orders} -body {
+    set dc {0.55 {10e-6 10e-6} 1.05 {10e-6 10e-6}}
+    set p1 {0.55 {2.0 2.1 -0.1 200} 1.05 {2.3 2.0 0.3 210}}
+    set p2 {0.55 {2.3 2.0 0.3 210} 1.05 {2.0 2.1 -0.1 200}}
+    set r {}
+    foreach p [list $p1 $p2] {
+        set f [cp_post::charge_figures $p $dc]
+        lappend r [lmap n {q_up_fc q_dn_fc q_net_fc q_net_out_v spo_net_ps q_up_rel_pct q_dn_rel_pct t_rst_ps} { format %.4g [dict get $f $n] }]
     }
-    list [mis {10.2e-6 10e-6 10e-6 10e-6 10e-6 10e-6} {10e-6 10e-6 10e-6 10e-6 10e-6 10.4e-6}] \
-         [mis {10e-6 10e-6 10e-6 10e-6 10e-6 10.2e-6} {10.4e-6 10e-6 10e-6 10e-6 10e-6 10e-6}] \
-         [mis {10.4e-6 10e-6 10e-6 10e-6 10e-6 10e-6} {10e-6 10e-6 10e-6 10e-6 10e-6 10.2e-6}]
-} -result {3.9216 3.9216 3.9216}
-test cp-mis-2 {no DN current on a step fails} -body {
-    lassign [cp_rec {35 38 10e-6}] t i
-    cp_post::i_mismatch_max_pct $t $i
-} -returnCodes error -match glob -result {*step ending at 38 ns*}
+    set r
+} -result {{2.3 2 0.3 1.05 -30 9.524 5 210} {2.3 2 0.3 0.55 -30 9.524 5 210}}
 test cp-tail-1 {the PDN tail is the larger magnitude, both orders} -body {
-    lassign [cp_rec {84 88 -120e-9 184 188 90e-9}] t1 i1
-    lassign [cp_rec {84 88 90e-9 184 188 -120e-9}] t2 i2
+    lassign [cp_rec {184 188 -120e-9 272 276 90e-9}] t1 i1
+    lassign [cp_rec {184 188 90e-9 272 276 -120e-9}] t2 i2
     list [format %.3f [cp_post::i_tail_pdn_na $t1 $i1]] [format %.3f [cp_post::i_tail_pdn_na $t2 $i2]]
 } -result {120.000 120.000}
-test cp-trst-1 {a pulse that starts before the window (a fall first) is no reset pulse} -body {
-    set t {0 246e-9 246.01e-9 250e-9 250.01e-9 250.2e-9 250.21e-9 270e-9 270.01e-9 270.2e-9 270.21e-9 290e-9 290.01e-9 290.2e-9 290.21e-9 300e-9}
-    set v {1.8 1.8 0 0 1.8 1.8 0 0 1.8 1.8 0 0 1.8 1.8 0 0}
-    cp_post::t_rst_ps $t [list v(up) $v] 0.9
-} -returnCodes error -match glob -result {*v(up): 3 rises and 4 falls*}
+test cp-trst-1 {a pulse that starts before the edge's window (a fall first) is no reset pulse} -body {
+    set t {0 20.05e-9 20.1e-9 20.2e-9 20.21e-9 30e-9 30.01e-9 30.2e-9 30.21e-9 40e-9}
+    set v {1.8 1.8 0 0 0 0 1.8 1.8 0 0}
+    cp_post::t_rst_ps $t [list v(up) $v] 0.9 {20 30}
+} -returnCodes error -match glob -result {*v(up): 0 rises and 1 falls within 2 ns of 20 ns*}
+test cp-trst-2 {t_rst: the mean width of the pulses after the given edges} -body {
+    set t {0 20e-9 20.01e-9 20.21e-9 20.22e-9 30e-9 30.01e-9 30.31e-9 30.32e-9 40e-9}
+    set v {0 0 1.8 1.8 0 0 1.8 1.8 0 0}
+    # widths 210 and 310 ps
+    format %.2f [cp_post::t_rst_ps $t [list v(up) $v] 0.9 {20 30}]
+} -result {260.00}
 test cp-q-1 {a side with no charge fails} -body {
-    lassign [cp_rec {} ] t i
-    cp_post::q_fc $t [list $i] "UP delivered no charge"
-} -returnCodes error -match glob -result {UP delivered no charge*}
+    set t {0 20e-9 20.01e-9 20.21e-9 20.22e-9 40e-9}
+    set v {0 0 1.8 1.8 0 0}; set z {0 0 0 0 0 0}
+    cp_post::pulses $t $v $v $z $z $z 0.9 {0.55 {20}}
+} -returnCodes error -match glob -result {UP delivered no charge at OUT = 0.55 V*}
 test cp-qrel-1 {relative charge: 2.1 fC against 10 uA x 200 ps is +5%} -body {
     list [format %.3f [cp_post::q_rel_pct 2.1 10 200]] [format %.3f [cp_post::q_rel_pct 1.9 10 200]]
 } -result {5.000 -5.000}
