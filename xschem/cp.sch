@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 720 270 0 0 {name=l17 lab=NB}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l19 lab=nc1}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l20 lab=VSS}
-T {MN1: NMOS diode 1.52/1 at 5 uA: MN4 (2 x 1.5/1) copies it 1.3% low, which centres |I_UP - I_DN| / I_CP over OUT = 0.45 to 1.1 V (I_DN rises and I_UP falls with OUT); 4.6% worst (ff_hot, cp bench i_mismatch_max_pct)} 700 360 0 0 0.2 0.2 {}
+T {MN1: NMOS diode 1.52/1 at 5 uA: MN4 (2 x 1.5/1) copies it 1.3% low, which centres |I_UP - I_DN| / I_CP over OUT = 0.45 to 1.1 V (I_DN rises and I_UP falls with OUT); 4.0% worst (ff_hot; 3.4% tt, 2.7% ss_cold; cp bench i_mismatch_max_pct, schematic)} 700 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l21 lab=nc1}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l22 lab=VDD}
@@ -95,7 +95,8 @@ C {devices/lab_pin.sym} 220 1100 0 0 {name=l48 lab=VDD}
 T {MP20: UP to OUT while UPO is low. Low-threshold PMOS 0.42/0.35 (the smallest pfet_01v8_lvt): its common node pu sits at
 max(V(OUT) + 50 mV, V_SG at 10 uA), 1.0 to 1.25 V, and MP9 keeps 0.45 V at 1.62 V. A pair whose two sides share the source node
 hands the current over smoothly; the former transmission gates (N and P in each gate) left pu floating while both gates crossed
-mid-rail, and the UP charge lost 12 to 26% against DN's 1 to 7% (q_net -0.35 to +0.60 fC over the corners, cp bench)} 0 1160 0 0 0.2 0.2 {}
+mid-rail, and the UP charge fell 12 to 26% short of I_UP t_rst against DN's 1 to 11% (q_net -0.75 to +0.60 fC at OUT = 0.55 to
+1.05 V over tt, ss_cold and ff_hot, schematic); with the pairs and latches q_net is -0.04 to +0.17 fC there (cp bench q_net_fc, schematic)} 0 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1100 0 0 {name=MP21 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=l53 lab=pu}
 C {devices/lab_pin.sym} 680 1100 0 0 {name=l54 lab=UPV}
@@ -212,7 +213,7 @@ C {devices/lab_pin.sym} 220 2270 0 0 {name=l141 lab=VD}
 C {devices/lab_pin.sym} 180 2300 0 0 {name=l142 lab=VD}
 C {devices/lab_pin.sym} 220 2330 0 0 {name=l143 lab=ot}
 C {devices/lab_pin.sym} 220 2300 0 0 {name=l144 lab=VSS}
-T {MN40, MN41: low-threshold NMOS pair, 4/1: low V_GS (0.42 V ff_hot, 0.65 V ss_cold) keeps the tail MN42 saturated at the 0.5 V lock voltage of ff_hot and the pair saturated at 1.0 V, 1.62 V; MN41's gate is the output (unity gain). VD stays within 30 mV of OUT at every corner} 0 2360 0 0 0.2 0.2 {}
+T {MN40, MN41: low-threshold NMOS pair, 4/1: low V_GS (0.42 V ff_hot, 0.65 V ss_cold) keeps the tail MN42 near saturation down to OUT = 0.55 V (loop gain at least 19 dB over OUT = 0.55 to 1.05 V at tt, ss_cold and ff_hot, cp bench buf_dc_gain_db, schematic) and the pair saturated at 1.05 V, 1.62 V; MN41's gate is the output (unity gain). VD sits 20 mV above OUT at OUT = 0.55 V, tt: an offset that the switch pairs see while both sides conduct} 0 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2300 0 0 {name=MP40 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 2270 0 0 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 480 2300 0 0 {name=l146 lab=oa}
@@ -238,7 +239,7 @@ T {MN42: tail, one unit of MN1 (5 uA); MN43 stops it in power-down} 900 2360 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2270 0 0 {name=l161 lab=VD}
 C {devices/lab_pin.sym} 1400 2330 0 0 {name=l162 lab=VSS}
-T {C1: MIM 10 x 10 um (0.2 pF) on VD: the loop's dominant pole (crossover 17 to 27 MHz, phase margin 85 to 89 deg at tt, ss_cold, ff_hot, cp bench buf_pm_deg) and a reservoir for the steering edges (a 10 uA one-sided 50 ps overlap moves VD by 2.5 mV)} 1440 2300 0 0 0.2 0.2 {}
+T {C1: MIM 10 x 10 um (0.2 pF) on VD: the loop's dominant pole (crossover 10 to 31 MHz and phase margin at least 83 deg over OUT = 0.55 to 1.05 V at tt, ss_cold, ff_hot, cp bench buf_ugf_hz and buf_pm_deg, schematic) and a reservoir for the steering edges (a 10 uA one-sided 50 ps overlap moves VD by 2.5 mV)} 1440 2300 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 2550 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 2700 0 0 {name=Cw_out value=5f m=1}
 C {devices/lab_pin.sym} 0 2670 0 0 {name=l163 lab=OUT}
