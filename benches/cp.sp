@@ -5,12 +5,13 @@ citclk cp bench: pfd and cp, coincident pulses and DC currents over the lock vol
 * OUT is the settled current of one switch (design review DR-4). The corner is
 * never inferred from {vdd}: every figure is judged at a fixed list of OUT
 * voltages that covers every lock voltage the VCO core can show at any corner
-* (0.55 to 1.05 V), and the current match over 0.45 to 1.1 V.
+* (0.45 to 1.05 V: the drawn core locks at 0.49 V with fast silicon hot at
+* 1.62 V and at 0.84 V at ss_cold), and the current match over 0.45 to 1.1 V.
 * The lpf is not the cp's load here (OUT is held); it gets an AC check of its
 * own, the filter values that the model needs.
 * Sequence (ns):
 *     4  RSTN rises (the operating point has both switches steered into VD)
-*    10, 20, 30     REF and FB rise together: coincident pulses, OUT = 0.55 V
+*    10, 20, 30     REF and FB rise together: coincident pulses, OUT = 0.45 V
 *    40  OUT 0.80 V; 50, 60, 70 coincident pulses
 *    80  OUT 1.05 V; 90, 100, 110 coincident pulses
 *        (the last two pulses of each group are measured: t_rst, and the
@@ -31,7 +32,7 @@ citclk cp bench: pfd and cp, coincident pulses and DC currents over the lock vol
 * spo_net_abs_ps, q_up_rel_pct, q_dn_rel_pct, i_mismatch_max_pct,
 * i_tail_pdn_na; from ngspice: lpf_rp_kohm, lpf_cp_pf, lpf_c2_pf, and the
 * stability of the cp's unity-gain buffer (a feedback amplifier), worst of
-* .ac runs at OUT = 0.55, 0.675, 0.80, 0.925 and 1.05 V in the idle state:
+* .ac runs at OUT = 0.45, 0.675, 0.80, 0.925 and 1.05 V in the idle state:
 * buf_pm_deg (least), buf_dc_gain_db (least), buf_ugf_hz (highest).
 * Integration is gear: with the trapezoidal rule the current of the source
 * that holds OUT rings from step to step.
@@ -69,9 +70,9 @@ xbias ibias nbcp istart ifloor vdd 0 ibias
 xpfd ref fb rstn up dn vdd 0 pfd
 xcp up dn nbcp pdn out vdd 0 cp
 
-* OUT held: 0.55 / 0.80 / 1.05 V for the coincident pulses, then stepped over
+* OUT held: 0.45 / 0.80 / 1.05 V for the coincident pulses, then stepped over
 * 0.45 .. 1.1 V while a switch is held on (the .ac runs alter its dc value)
-vout out 0 dc 0.8 ac 1 pwl(0 0.55 40n 0.55 40.1n 0.8 80n 0.8 80.1n 1.05 120n 1.05 120.1n 0.45
+vout out 0 dc 0.8 ac 1 pwl(0 0.45 40n 0.45 40.1n 0.8 80n 0.8 80.1n 1.05 120n 1.05 120.1n 0.45
 + 142n 0.45 142.1n 0.55 148n 0.55 148.1n 0.675 154n 0.675 154.1n 0.8 160n 0.8 160.1n 0.925 166n 0.925 166.1n 1.05 172n 1.05 172.1n 1.1
 + 208n 1.1 208.1n 0.45 230n 0.45 230.1n 0.55 236n 0.55 236.1n 0.675 242n 0.675 242.1n 0.8 248n 0.8 248.1n 0.925 254n 0.925 254.1n 1.05 260n 1.05 260.1n 1.1)
 
@@ -101,7 +102,7 @@ print lpf_rp_kohm lpf_cp_pf lpf_c2_pf
 * unity-gain follower the loop gain is H/(1 - H). Each point's results have
 * their own names (kept in shell variables across the plots), so a failed meas
 * leaves a name undefined and voids the run.
-alter vout dc = 0.55
+alter vout dc = 0.45
 ac dec 40 10k 10g
 let t1 = v(xcp.vd)/v(out)/(1 - v(xcp.vd)/v(out))
 let t1db = db(t1)

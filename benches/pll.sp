@@ -32,8 +32,10 @@ cload clk 0 50f
 .control
 set num_threads=1
 save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
-* 50 ps print step; the step control still refines every edge
-tran 50p 2.8u
+* 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
+* offset read about 20 ps off the 20 ps run's (-25.4 against -7.4 ps at tt), and the
+* loop_phase_offset row holds it to +-50 ps
+tran 20p 2.8u
 set wr_singlescale
 set wr_vecnames
 wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)

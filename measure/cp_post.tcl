@@ -3,7 +3,7 @@
 # of UP (iup, MP20) and of DN (idn, MN22, positive out of OUT)).
 # The time windows and OUT voltages follow the sequence in benches/cp.sp.
 # Every figure is the worst over a fixed list of OUT voltages that covers the
-# lock voltages of every corner (0.55 to 1.05 V); none depends on the corner.
+# lock voltages of every corner and crossing (0.45 to 1.05 V); none depends on the corner.
 # Prints i_up_ua, i_dn_ua, spo_out_v, t_rst_ps, spo_ps, spo_abs_ps, q_up_fc,
 # q_dn_fc, q_net_fc, q_net_out_v, spo_net_ps, spo_net_abs_ps, q_up_rel_pct,
 # q_dn_rel_pct, i_mismatch_max_pct, i_tail_pdn_na as "name = number"; a
@@ -22,11 +22,11 @@ namespace eval cp_post {
     variable steps {0.45 142 0.55 148 0.675 154 0.8 160 0.925 166 1.05 172 1.1 178}
     variable dn_later 88
     # the lock range: the OUT voltages at which the offsets are judged
-    variable lock {0.55 0.675 0.8 0.925 1.05}
+    variable lock {0.45 0.55 0.675 0.8 0.925 1.05}
     # coincident pulses: OUT voltage and the REF edges (ns) of the measured
     # pulses (the last two of each group of three, 10 ns apart); each pulse's
     # charge is integrated over window ns from its REF edge
-    variable groups {0.55 {20 30} 0.8 {60 70} 1.05 {100 110}}
+    variable groups {0.45 {20 30} 0.8 {60 70} 1.05 {100 110}}
     variable window 9.5
     # PDN high with a switch held on: the windows (ns) read for the tail
     variable tails {185 187.5 273 275.5}

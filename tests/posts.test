@@ -416,7 +416,7 @@ test vco-steps-4 {a step kind that the file may not hold fails} -body {
 
 # ============================================================ cp_post
 # A cp run as benches/cp.sp: coincident pulses at REF edges 10, 20, 30 (OUT
-# 0.55 V), 50, 60, 70 (0.80 V) and 90, 100, 110 (1.05 V), the first of each
+# 0.45 V), 50, 60, 70 (0.80 V) and 90, 100, 110 (1.05 V), the first of each
 # group 400 ps wide and the others wup/wdn (one width a group); UP held
 # 122-192 ns and DN 210-280 ns with OUT stepped 0.45 .. 1.1 V (steps ending
 # 142, 148, .. 178 and 88 ns later), the held currents iu (UP) and id (DN) in
@@ -493,7 +493,7 @@ test cp-run-1 {a whole run prints every figure with its known value} -body {
         lappend r $n [format $f [dict get $g $n]]
     }
     set r
-} -result {0 16 i_mismatch_max_pct 5.0761 t_rst_ps 220.000 spo_ps 4.4898 spo_abs_ps 4.4898 spo_out_v 1.050 i_up_ua 9.8000 i_dn_ua 10.0000 q_up_fc 2.0000 q_dn_fc 2.2000 q_net_fc -0.2000 q_net_out_v 0.550 spo_net_ps 19.6078 spo_net_abs_ps 19.6078 q_up_rel_pct -6.6293 q_dn_rel_pct -9.0909 i_tail_pdn_na 80.000}
+} -result {0 16 i_mismatch_max_pct 5.0761 t_rst_ps 220.000 spo_ps 4.4898 spo_abs_ps 4.4898 spo_out_v 1.050 i_up_ua 9.8000 i_dn_ua 10.0000 q_up_fc 2.0000 q_dn_fc 2.2000 q_net_fc -0.2000 q_net_out_v 0.450 spo_net_ps 20.0000 spo_net_abs_ps 20.0000 q_up_rel_pct -4.7619 q_dn_rel_pct -9.0909 i_tail_pdn_na 80.000}
 test cp-run-2 {the worst offsets, the other way round: a larger negative spo, a larger positive q_net} -body {
     set d [cp_folder cp_order iu {10e-6 10.25e-6 10e-6 9.9e-6 10e-6 9.8e-6 10.1e-6} qnet {-0.2 0.3 -0.15}]
     lassign [run_post cp_post $d 1.8] rc out err
