@@ -46,7 +46,7 @@ def main(root):
     ax.axvline(1.1, color="0.6", lw=0.8)
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("f (MHz)")
-    ax.set_title("VCO core, schematic (vco bench)")
+    ax.set_title("VCO core, drawn and extracted (vco bench)")
     ax.legend()
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -62,7 +62,7 @@ def main(root):
             f = 8 / (e[8:] - e[:-8]) / 1e6
             a2.plot(e[8:] * 1e6, f, lw=0.8, label=c)
     a1.set_ylabel("VCTRL (V)")
-    a1.set_title("Whole PLL, schematic (pll bench; EN rises at 0.21 us)")
+    a1.set_title("Whole PLL, VCO core extracted (pll bench; EN rises at 0.21 us)")
     a1.legend()
     a1.grid(alpha=0.3)
     a2.axhspan(396, 404, color="0.85", zorder=0)
