@@ -27,34 +27,34 @@ plus 50 fF). The datasheet is [docs/datasheet.md](docs/datasheet.md).
 
 ## Results
 
-Every figure below is from the **schematic** (transistors, with junction areas
-and estimated wire loads), simulated by ngspice through `signoff`, on the runs
-named under the table; `signoff run signoff/citclk.toml` in CI makes them all
-again and writes them to build/signoff/citclk/spec/table.md. No figure here is
-from an extracted layout or from the model: the VCO core's layout and the model
-are not built yet (see signoff/pending).
+The VCO core (v2i, ring, vcobuf) is drawn (layout/vco_core.tcl) and every
+figure below simulates its **extracted** netlist (Magic, capacitance only),
+with every other block as its **schematic**; `signoff run` in CI makes them all
+again (build/signoff/*/spec/table.md). Runs: `signoff sim signoff/citclk.toml
+BENCH --corner tt,ss_cold,ff_hot --samples 0` (vco also on
+signoff/vco_core.toml); the mismatch rows come from the CI run's 30 fixed-seed
+samples at tt. No figure is from the model (not built yet).
 
-| row (locked) | figure | tt | ss_cold | ff_hot | limit | status |
+| row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 399.99 | 400.00 | 400.00 | 396 to 404 MHz | met (schematic) |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 499.9 | 745.7 | 239.5 | at most 2000 ns | met on the schematic; the row asks for the extracted VCO core (pending) |
-| vco_low_end | vco.f_at_0v4_mhz | 101.4 | 81.9 | 80.7 | at most 300 MHz | met on the schematic; extracted pending |
-| vco_high_end | vco.f_at_1v1_mhz | 1160 | 755 | 1579 | at least 500 MHz | met on the schematic; extracted pending |
-| kvco_flatness | vco.kvco_dev_pct | 6.5 | 2.8 | 14.75 | at most 20% | met on the schematic; extracted pending |
-| ripple | pll.ripple_mv | 0.14 | 0.11 | 0.29 | at most 10 mV | met (schematic) |
-| static_phase_offset | cp.spo_abs_ps | 29.5 (worst of 30 samples) | | | at most 50 ps | met (schematic) |
-| *_mismatch (vco, 30 samples at tt) | vco.* | f(0.4) 77 to 159, f(1.1) 1109 to 1209, dev 4.9 to 16.1% | | | as above | met (schematic) |
-| supply_current | pll.idd_ua | 256.8 | | | at most 650 uA | met (schematic) |
-| vco_jitter (stretch) | jitter.period_rms_ps | 4.84 | 4.36 | 4.31 | under 5 ps | an estimate from .noise; gates nothing |
+| function_typical, function | pll.fout_mhz | 400.00 | 399.99 | 400.00 | 396 to 404 MHz | extracted core |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 751 | 1174 | 614 | at most 2000 ns | extracted core |
+| vco_low_end | vco.f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | at most 300 MHz | extracted |
+| vco_high_end (both configurations) | vco.f_at_1v1_mhz | 914.7 | 589.2 | 1251.4 | at least 500 MHz | extracted |
+| kvco_flatness | vco.kvco_dev_pct | 5.76 | 9.34 | 7.26 | at most 20% | extracted |
+| ripple | pll.ripple_mv | 0.13 | 0.25 | 0.19 | at most 10 mV | extracted core |
+| static_phase_offset | cp.spo_abs_ps | 7.6 nominal (CI: worst of 30 samples) | | | at most 50 ps | schematic |
+| supply_current | pll.idd_ua | 303 | | | at most 650 uA | extracted core |
+| vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise (schematic stage) |
+| loop_phase_offset (own) | pll.phase_offset_ps | -0.5 | +20.1 | -16.0 | -50 to 50 ps | extracted core |
+| start_error (own) | vstart.start_error_abs_mhz | 85.6 | 72.1 | 87.9 | at most 100 MHz | extracted core |
 | phase_margin, lock_every_start, model_lock_* | model.* | | | | | model not built: pending |
 | logic_* | ctl_bench.*, ctl_flow.* | | | | | not built: pending |
 
-Runs: `signoff sim signoff/citclk.toml BENCH --corner C` for pll, vco, cp and
-jitter at each corner (schematic), and the fixed-seed mismatch runs of the cp
-and vco benches at tt (`--samples 30`). The project's own rows (start error,
-the cp buffer's phase margin, the divider's speed) and every other figure are
-in the [datasheet](docs/datasheet.md).
-
+Schematic against extracted (vco bench; the schematic has no wire loads on the
+drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
+385 against 127 MHz at tt; the extraction adds 4.2 to 4.8 fF to each ring node.
+The review findings and the crossings are in [docs/review.md](docs/review.md).
 Rows still open, each with its reason and best figure, are in
 [signoff/pending](signoff/pending), which CI prints.
 
@@ -63,7 +63,7 @@ Rows still open, each with its reason and best figure, are in
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is
   the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all
   that failed is on the pending list.
-- ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, tclsh 8.6,
+- ngspice 45, xschem, Magic and Netgen (layout, LVS), KLayout (DRC), Yosys (with read_slang), Icarus Verilog, tclsh 8.6,
   GNU make, Python 3, and the sky130A kit under `$PDK_ROOT` (sky130_fd_pr,
   sky130_fd_sc_hd).
 
@@ -88,6 +88,7 @@ outside CI).
 
 ```
 xschem/      leaf cells (.sch, hand-written; .sym generated by tools/mksym.py)
+layout/      vco_core.tcl: the drawn VCO core (Magic Tcl, the kit's device generators)
 spice/       levels above the leaves: ring, vco_core, div8, citclk (top);
              citclk_ctl.spice is generated from rtl/ by flow/
 benches/     ngspice decks, one per bench

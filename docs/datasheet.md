@@ -3,12 +3,13 @@
 400 MHz integer-N charge-pump PLL for SKY130 (sky130A, 1.8 V devices):
 REF 50 MHz in, CLK = 8 x REF out.
 
-**Status.** Every figure on this sheet is from the **schematic** (transistors,
-with junction areas and estimated wire loads), simulated by ngspice 45 through
-`signoff sim` on the runs named at each table. None is from an extracted layout
-(the VCO core's layout is not drawn yet) or from the model (not built yet); the
-specification judges the VCO rows and the lock rows on the extracted VCO core,
-so these figures are the schematic's only. Open items: signoff/pending.
+**Status.** The tables below are still the first landing's **schematic**
+figures (estimated wire loads, the old V-to-I stage and charge pump), from the
+runs named at each table. Since then the VCO core is drawn and extracted and
+the v2i, vstart and cp were resized: the current figures, with the extracted
+core, are in the README's results table and in docs/review.md (the runs named
+there); the plots (docs/plots.py) are from those extracted-core runs. The
+datasheet is finished with the model (signoff/pending).
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and
 capacitors high); ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low).
