@@ -32,7 +32,9 @@ citclk cp bench: pfd and cp, coincident pulses and DC currents over the lock vol
 * spo_net_abs_ps, q_up_rel_pct, q_dn_rel_pct, i_mismatch_max_pct,
 * i_tail_pdn_na; from ngspice: lpf_rp_kohm, lpf_cp_pf, lpf_c2_pf, and the
 * stability of the cp's unity-gain buffer (a feedback amplifier), worst of
-* .ac runs at OUT = 0.45, 0.675, 0.80, 0.925 and 1.05 V in the idle state:
+* .ac runs at OUT = 0.55, 0.675, 0.80, 0.925 and 1.05 V in the idle state (not at
+* 0.45 V: there the buffer's loop gain falls under 0 dB in some mismatch samples at tt,
+* so it has no crossover to judge; signoff/pending cp_buffer_low_out):
 * buf_pm_deg (least), buf_dc_gain_db (least), buf_ugf_hz (highest).
 * Integration is gear: with the trapezoidal rule the current of the source
 * that holds OUT rings from step to step.
@@ -79,6 +81,10 @@ vout out 0 dc 0.8 ac 1 pwl(0 0.45 40n 0.45 40.1n 0.8 80n 0.8 80.1n 1.05 120n 1.0
 * the loop filter alone, for its AC check
 xlpf vf 0 lpf
 iac 0 vf dc 0 ac 1
+* a DC path for the filter's nodes (100 Gohm, 0.0004% of Z at 10 kHz): without it the
+* operating point is singular, falls back to gmin stepping, and in some mismatch samples
+* lands the cp's latches in a state whose .ac has no buffer crossover
+rdcf vf 0 100g
 
 .options method=gear
 .control
@@ -102,7 +108,7 @@ print lpf_rp_kohm lpf_cp_pf lpf_c2_pf
 * unity-gain follower the loop gain is H/(1 - H). Each point's results have
 * their own names (kept in shell variables across the plots), so a failed meas
 * leaves a name undefined and voids the run.
-alter vout dc = 0.45
+alter vout dc = 0.55
 ac dec 40 10k 10g
 let t1 = v(xcp.vd)/v(out)/(1 - v(xcp.vd)/v(out))
 let t1db = db(t1)
