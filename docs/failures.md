@@ -273,3 +273,31 @@ crossings), not from a committed bench.
   1.27 um minimum. Fix: 1.6 um between the two resistors.
 - **IFLOOR's label sat on the resistor cell's own metal**, not the top cell's. Fix: a piece
   of metal 1 painted under the label in the top cell.
+
+## cp, third pass (balanced steering, review R-3 and R-4)
+
+- **UP lost charge per coincident pulse** (q_up 12-26% under I_UP t_rst, q_dn 1-11%; q_net
+  -0.75 to +0.60 fC over the corners and OUT). Cause: transmission-gate steering; the N half
+  of UP's gates and the P half of DN's are not source-coupled, so pu and nu floated while the
+  gate pairs crossed mid-rail. Fix: a PMOS pair for the source and an NMOS pair for the sink.
+- **Pair-only drive left a flat +0.5 fC** (UP +17%). Cause: the transmission-gate output
+  moves before the NAND's, so UP had a gap at its rising edge and DN at its falling edge. Fix:
+  each pair driven make-before-break through a cross-coupled latch.
+- **A NOR latch for UP left -0.33 fC at ss_cold and +0.23 fC at ff_hot.** Cause: the NOR's
+  series-PMOS rise took 150 ps at ss_cold against the NAND's 70 ps. Fix: the same NAND latch
+  on both sides, an inverter on UP's outputs.
+- **Scratch decks read currents up to 8% off** (I_DN 9.8 against 9.07 uA). Cause: they ran
+  without signoff's .spiceinit (ngbehavior=hsa). Fix: that file in every scratch run.
+- **buf_pm_deg read -291 deg.** Cause: `compose ... values` read negative phases as a
+  subtraction. Fix: a vector filled by index; each meas result copied into a `set` variable.
+- **Scratch mismatch samples did not reproduce the bench's.** Cause: the draws follow instance
+  order. Fix: keep the bench's instance order.
+- **Three of 30 tt mismatch samples voided the whole cp run in CI** ("ugf1v equals what?"),
+  so static_phase_offset was not measured and the cp fault could catch nothing. Causes: the
+  filter's test node had no DC path, so the operating point was singular and fell back to gmin
+  stepping (one sample then had no buffer crossover at any OUT); and at OUT = 0.45 V the
+  buffer's loop gain stays under 0 dB in three samples. Fix: 100 Gohm from the filter's node
+  to ground; the buffer's .ac starts at 0.55 V; the low-OUT gain stays listed
+  (signoff/pending cp_buffer_low_out). 30 of 30 samples then measured: spo_abs_ps 31.4 worst.
+- **The pll deck read the loop's phase offset about 20 ps off** at a 50 ps step (-25.4 against
+  -7.4 ps at tt with 20 ps). Fix: 20 ps step in pll.sp and pll_starts.sp.
