@@ -77,9 +77,9 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 14.6 minutes on 8 cores here
-(108 CPU-minutes: the whole PLL about 4.5 minutes a corner on one thread, the
-vco bench about 2 minutes a run with 30 mismatch samples at tt). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 21 minutes on 8 cores here (a fresh clone with an empty
+HOME; the whole PLL about 8 minutes a corner on one thread at its 20 ps step,
+the vco bench about 2 to 3 minutes a run). While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make starts CORNER=tt` runs the whole PLL from
 VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (a recorded run,
 outside CI).
