@@ -8,6 +8,7 @@
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
 #   make plots      the datasheet's PNG plots from the pll and vco runs (needs matplotlib)
 #   make layout     the VCO core's layout (Magic): build/layout/vco_core.gds and its .mag cells
+#   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
 SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
@@ -23,7 +24,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout ctl test check main sim starts crossings plots clean
+.PHONY: all netlists symbols logic layout ctl flow test check main sim starts crossings plots clean
 
 all: netlists symbols logic layout
 
@@ -78,6 +79,11 @@ build/logic/citclk_ctl.spice: build/ctl/citclk_ctl.json flow/ctl_to_spice.py
 
 ctl: build/logic/citclk_ctl.spice
 	cp $< spice/citclk_ctl.spice
+
+# The control logic through ORFS (sky130hd, slow and fast corners) into build/ctl_flow;
+# prints setup_slack_ns, hold_slack_ns and violations (signoff's ctl_flow bench runs the same).
+flow:
+	bash flow/ctl_flow.sh
 
 CTL_CELLS_V = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 

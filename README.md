@@ -51,6 +51,20 @@ samples at tt. No figure is from the model (not built yet).
 | phase_margin, lock_every_start, model_lock_* | model.* | | | | | model not built: pending |
 | logic_* | ctl_bench.*, ctl_flow.* | | | | | not built: pending |
 
+The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
+the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv to the routed,
+OpenRCX-extracted design on a 50 um square die, repairing and timing it at the
+slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5%
+early and late derate (flow/ctl.sdc); flow/ctl_slack.tcl then times 6_final.odb
+with its SPEF at both corners and counts the router's DRC and the antenna
+violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
+is Magic and Netgen. Run `signoff sim signoff/citclk.toml ctl_flow --corner tt
+--samples 0` (extracted, the flow about 1 minute on 2 threads): setup_slack_ns 7.473
+(slow; 9.121 fast), hold_slack_ns 0.213 (fast; 0.701 slow), violations 0. The
+stock synthesis merges the equal PDN and PRE flops into one (3 flops, each output
+through its own port buffer), where flow/synth.tcl keeps them apart for the SPICE
+netlist.
+
 Schematic against extracted (vco bench; the schematic has no wire loads on the
 drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
 385 against 127 MHz at tt; the extraction adds 4.2 to 4.8 fF to each ring node.
