@@ -21,9 +21,13 @@ module citclk_ctl (
     if (!EN) en_s1 <= 1'b0;
     else     en_s1 <= 1'b1;
 
-  // Second synchroniser stage, one flop per output (flow/synth.tcl keeps them apart).
+  // Second synchroniser stage, one flop per output. PDN and PRE hold equal values, and
+  // synthesis would merge their flops into one (the stock flow's did): keep stops it, so
+  // the project's netlist (flow/synth.tcl) and the routed one (flow/ctl_flow.sh) both
+  // have the four flops, and no output drives another's load.
   logic pdn_q, pre_q, rstn_q;
 
+  (* keep *)
   always_ff @(posedge REF or negedge EN)
     if (!EN) begin
       pdn_q  <= 1'b1;

@@ -1,0 +1,46 @@
+citclk model bench, start deck: the precharge voltage and the first feedback edge after EN's release
+* The whole PLL's start path with its loop open: ctl as kit cells (spice/citclk_ctl.spice),
+* REF (50 MHz) and EN from ideal sources through kit buffers, ibias fed 10 uA through
+* 1 Mohm || 1 pF, vstart, the loop filter, the cp with its UP and DN inputs held low (so
+* nothing but the release itself moves VCTRL), the VCO core, div8 and the CLK load
+* (one clkbuf_4 input plus 50 fF), as in the pll bench. EN is low from the operating
+* point (VCTRL precharged by vstart) and rises at 50 ns, mid REF period: the ctl releases
+* PDN, PRE and RSTN together at the second REF rise after it (80 ns).
+* Writes start_char.txt (REF, EN, PDN, CLK, FB, VCTRL) for model/run.tcl, which takes:
+*   v_start   VCTRL at 49 ns (EN still low): the precharge voltage the loop starts from
+*   t_ref     the REF rise (VDD/2, at the ctl's input) just before PDN's fall
+*   t_fb1     the first FB rise after PDN's fall, and the CLK rises before it (n_fb1)
+*   dv_rel    VCTRL at t_fb1 less v_start: what the release itself puts on VCTRL
+* 20 ps step, as in the pll bench.
+.include spice/div8.spice
+.include spice/citclk_ctl.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+vensrc ensrc 0 pwl(0 0 50n 0 50.1n {vdd})
+xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+iib 0 ibias 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+
+xctl ref en pdn pre rstn vdd 0 citclk_ctl
+xib ibias nbcp istart ifloor vdd 0 ibias
+xcp 0 0 nbcp pdn vctrl vdd 0 cp
+xlpf vctrl 0 lpf
+xvs pre istart vctrl vdd 0 vstart
+xvco vctrl pdn ifloor clk ckdiv vdd 0 vco_core
+xdiv ckdiv rstn fb vdd 0 div8
+xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
+cload clk 0 50f
+
+.control
+set num_threads=1
+save v(ref) v(en) v(pdn) v(clk) v(fb) v(vctrl)
+tran 20p 150n
+set wr_singlescale
+set wr_vecnames
+wrdata start_char.txt v(ref) v(en) v(pdn) v(clk) v(fb) v(vctrl)
+.endc
+.end
