@@ -108,6 +108,12 @@ module citclk_pll (
     real x, a, b, c;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "citclk_pll: no parameter file %s", path);
+    // comment lines (# ...) at the top
+    while (1) begin
+      n = $fgetc(fd);
+      if (n != "#") begin n = $ungetc(n, fd); break; end
+      n = $fgets(key, fd);
+    end
     expect_key(fd, "vdd", vdd);
     expect_key(fd, "t_rst", t_rst);
     expect_key(fd, "r_p", r_p);

@@ -242,20 +242,18 @@ module model_tb;
         #(200.0);
         fmin = mean_freq();
         // REF returns: its first rise is the start of the lock time
-        wait (REF == 1'b0);
-        @(negedge REF);     // half a period before the first rise after the return
         ref_on = 1'b1;
         $display("refloss_fmin_mhz = %.4f", fmin);
         @(posedge REF);
         fd_clk = $fopen("clk_refloss.txt", "w");
         $fdisplay(fd_clk, "# REF returns at %.6e", $realtime * 1e-9);
         watch_from($realtime);
-        #(10000.0);
+        #(9500.0);
+        mean_freq_window($realtime, $realtime + 500.0);
+        #(500.0);
         lk = lock_result();
         if (lk < 0.0) $display("refloss_lock_ns = unlocked");
         else $display("refloss_lock_ns = %.4f", lk);
-        mean_freq_window($realtime - 500.0, $realtime);
-        #1;
         $display("refloss_fout_mhz = %.4f", mean_freq());
         $fclose(fd_clk);
         $finish;

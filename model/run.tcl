@@ -180,9 +180,10 @@ if {[catch {
 } err]} { die "lock run: $err" }
 file copy -force clk.txt clk_lock.txt
 
-# every start state
+# every start state: FB edges only, and a 10 ns step (the sweep judges lock or no lock; at tt its
+# slowest start's lock time moved by 0.08 ns from the 2.5 ns step's, model bench's own check)
 set t0 [clock seconds]
-set out [vvp +mode=starts +fb_only +hmax_ps=$hmax_ps]
+set out [vvp +mode=starts +fb_only +hmax_ps=10000]
 set r [model_post::figures $out]
 foreach k {starts unlocked_starts worst_start_lock_ns} {
     if {![dict exists $r $k]} { die "the starts run printed no $k" }
