@@ -69,10 +69,10 @@ proc model_post::floor_points {t clk half} {
     set out {}
     foreach {v win} $floor {
         lassign $win a b
-        set f [meas::freq_mhz $edges [expr {$a * $ns}] [expr {$b * $ns}]]
         set n 0
         foreach e $edges { if {$e >= $a * $ns && $e <= $b * $ns} { incr n } }
         if {$n < 4} { error "VCO floor at $v V: $n CLK rises in its window; need at least 4" }
+        set f [meas::freq_mhz $edges [expr {$a * $ns}] [expr {$b * $ns}]]
         lappend out $v [expr {$f * 1e6}]
     }
     return $out

@@ -301,3 +301,26 @@ crossings), not from a committed bench.
   (signoff/pending cp_buffer_low_out). 30 of 30 samples then measured: spo_abs_ps 31.4 worst.
 - **The pll deck read the loop's phase offset about 20 ps off** at a 50 ps step (-25.4 against
   -7.4 ps at tt with 20 ps). Fix: 20 ps step in pll.sp and pll_starts.sp.
+
+## Model, its bench, and the control logic's flow
+
+- **The model stepped at every VCO cycle took 1.2 s of Icarus per 20 us start**, 10 minutes for
+  the 504 start states a corner. Cause: vvp spends about a microsecond a statement, and each
+  CLK rise cost a prediction of Simpson panels. Fix: the filter's path is exact between events
+  (v2 = A + B t + C exp(-t / tau)), the phase is integrated along f's chord over each step in
+  closed form, the start sweep counts FB rises only (+fb_only) with a 10 ns step, and a start
+  ends once it has held the band for 2 us: 171 s at a 2.5 ns step, 85 s at 10 ns (tt).
+- **Icarus rejected the first model:** array arguments to functions and `case` on a string
+  are not supported, and `$fscanf` into an element of a 2-D real array indexed by a
+  localparam failed at run time. Fix: tables in module-level arrays read through scalars;
+  `if` chains on the mode string.
+- **The kit-cell extraction took the whole library as one cell.** Cause: in Tcl's regular
+  expressions the first quantifier sets the whole match's greediness, so `.*?` up to `.ends`
+  ran to the file's last `.ends`. Fix: the kit netlist split into cells line by line.
+- **The REF-loss run never ended.** Cause: it waited for a falling REF edge while REF was
+  stopped. Fix: REF restarted first, then its first rise awaited.
+- **The stock flow merged the equal PDN and PRE flops** into one (yosys's opt_merge), so the
+  routed netlist differed from the one the PLL simulates. Fix: `(* keep *)` on the output
+  flops' always_ff in rtl/citclk_ctl.sv; both syntheses give four flops.
+- **OpenSTA refused `set_timing_derate -early 0.95 -late 1.05`** in one command (STA-0110),
+  stopping the flow at its first step. Fix: one command each.
