@@ -6,7 +6,8 @@
 #   make sim BENCH=vco CORNER=ss_cold   one bench at one corner, while designing
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
-#   make plots      the datasheet's PNG plots from the pll and vco runs (needs matplotlib)
+#   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
+#                   schematic vco run (needs matplotlib)
 #   make layout     the VCO core's layout (Magic): build/layout/vco_core.gds and its .mag cells
 #   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
@@ -114,13 +115,14 @@ crossings: all
 	@for c in ss_hot ff_cold ff_hot_lowv tt_rchigh tt_rclow ss_rclow ff_rchigh; do for b in cp vstart div vco; do \
 	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 | head -1; done; done
 
-# The plots read the pll and vco runs of every corner; matplotlib goes into a
-# private virtual environment under build/.
+# The plots read the run folders of `make check` (signoff run: pll, vco and model at every
+# corner) and of a schematic vco run made here; matplotlib goes into a private virtual
+# environment under build/.
 plots: all
-	signoff sim signoff/citclk.toml pll --samples 0 -j 3
-	signoff sim signoff/citclk.toml vco --samples 0 -j 3
+	test -d build/signoff/citclk/spec/model || { echo "plots: run make check first"; exit 1; }
+	signoff sim signoff/citclk.toml vco --samples 0 -j 3 --schematic
 	$(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
-	build/venv/bin/python docs/plots.py build/signoff
+	build/venv/bin/python docs/plots.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots from signoff's run folders (make plots).
 
-Generator of docs/vco_curve.png and docs/lock.png. It reads, for each corner,
-the vco bench's vco_curve.txt and the pll bench's pll.txt from the run folders
-that `signoff sim signoff/citclk.toml vco|pll --corner C` leaves under
-build/signoff/citclk.sim.vco|pll/spec/..., and fails if one is missing.
-Usage: docs/plots.py [BUILD_SIGNOFF_DIR]   (default build/signoff)
+Generator of docs/vco_curve.png, docs/lock.png and docs/loop_gain.png. For each corner it
+reads, from the spec folders of signoff runs (each holding BENCH/CORNER/...):
+  --vco DIR      the vco bench on the extracted core: vco/C/vco_curve.txt
+  --vco-sch DIR  the vco bench with --schematic (the core's schematic): vco/C/vco_curve.txt
+  --pll DIR      the pll bench: pll/C/pll.txt (CLK, VCTRL)
+  --model DIR    the model bench: model/C/clk_lock.txt (the model's CLK rises from the same
+                 EN start) and model/C/loop_gain.txt
+and fails if a file is missing. Every DIR defaults to build/signoff/citclk/spec (a whole
+`signoff run signoff/citclk.toml`), --vco-sch to build/signoff/citclk.sim.vco/spec.
 """
+import argparse
 import os
 import sys
 
@@ -18,12 +23,17 @@ import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+COLOR = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
+
+
+def need(path):
+    if not os.path.exists(path):
+        sys.exit(f"plots: no file {path}")
+    return path
 
 
 def read(path):
-    if not os.path.exists(path):
-        sys.exit(f"plots: no file {path}")
-    with open(path) as f:
+    with open(need(path)) as f:
         names = f.readline().split()
         data = np.loadtxt(f, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(names):
@@ -31,48 +41,105 @@ def read(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
+def read_edges(path):
+    with open(need(path)) as f:
+        e = np.array([float(x) for x in f if x.strip() and not x.startswith("#")])
+    if len(e) < 10:
+        sys.exit(f"plots: {path} holds {len(e)} edges")
+    return e
+
+
 def rising(t, v, level):
     i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def main(root):
+def vco_curve(a):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for c in CORNERS:
-        d = read(os.path.join(root, "citclk.sim.vco", "spec", "vco", c, "vco_curve.txt"))
-        ax.plot(d["vctrl_v"], d["f_mhz"], ".-", ms=3, label=c)
+        d = read(os.path.join(a.vco, "vco", c, "vco_curve.txt"))
+        ax.plot(d["vctrl_v"], d["f_mhz"], ".-", ms=3, color=COLOR[c], label=f"{c} extracted")
+        s = read(os.path.join(a.vco_sch, "vco", c, "vco_curve.txt"))
+        ax.plot(s["vctrl_v"], s["f_mhz"], "--", lw=1, color=COLOR[c], label=f"{c} schematic")
     ax.axhspan(300, 500, color="0.9", zorder=0)
     ax.axvline(0.4, color="0.6", lw=0.8)
     ax.axvline(1.1, color="0.6", lw=0.8)
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("f (MHz)")
-    ax.set_title("VCO core, drawn and extracted (vco bench)")
-    ax.legend()
+    ax.set_title("VCO core: extracted and schematic (vco bench)")
+    ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig("docs/vco_curve.png")
 
+
+def lock(a):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100, sharex=True)
     for c in CORNERS:
-        d = read(os.path.join(root, "citclk.sim.pll", "spec", "pll", c, "pll.txt"))
+        d = read(os.path.join(a.pll, "pll", c, "pll.txt"))
         t = d["time"]
-        a1.plot(t * 1e6, d["v(xdut.vctrl)"], lw=0.8, label=c)
+        a1.plot(t * 1e6, d["v(xdut.vctrl)"], lw=0.8, color=COLOR[c], label=c)
         e = rising(t, d["v(clk)"], VDD[c] / 2)
-        if len(e) > 9:
-            f = 8 / (e[8:] - e[:-8]) / 1e6
-            a2.plot(e[8:] * 1e6, f, lw=0.8, label=c)
+        f = 8 / (e[8:] - e[:-8]) / 1e6
+        a2.plot(e[8:] * 1e6, f, lw=0.8, color=COLOR[c], label=f"{c} transistors")
+        m = read_edges(os.path.join(a.model, "model", c, "clk_lock.txt"))
+        fm = 8 / (m[8:] - m[:-8]) / 1e6
+        a2.plot(m[8:] * 1e6, fm, "--", lw=0.8, color="k" if c == "tt" else COLOR[c], alpha=0.8,
+                label=f"{c} model")
     a1.set_ylabel("VCTRL (V)")
-    a1.set_title("Whole PLL, VCO core extracted (pll bench; EN rises at 0.21 us)")
-    a1.legend()
+    a1.set_title("Lock from EN (rises at 0.21 us): transistors, extracted core; model dashed")
+    a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
     a2.axhspan(396, 404, color="0.85", zorder=0)
     a2.set_ylim(250, 550)
     a2.set_xlabel("time (us)")
     a2.set_ylabel("f over 8 CLK periods (MHz)")
+    a2.legend(fontsize=6, ncol=2)
     a2.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig("docs/lock.png")
 
 
+def loop_gain(a):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for c in CORNERS:
+        d = read(os.path.join(a.model, "model", c, "loop_gain.txt"))
+        f, g, p = d["f_hz"], d["mag_db"], d["phase_deg"]
+        i = np.nonzero((g[:-1] >= 0) & (g[1:] < 0))[0]
+        if len(i) != 1:
+            sys.exit(f"plots: loop gain at {c} crosses 0 dB {len(i)} times")
+        k = i[0]
+        fc = f[k] * (f[k + 1] / f[k]) ** (g[k] / (g[k] - g[k + 1]))
+        pc = np.interp(np.log(fc), np.log(f), p)
+        a1.semilogx(f, g, color=COLOR[c], label=f"{c}: f_c {fc / 1e6:.2f} MHz")
+        a2.semilogx(f, p, color=COLOR[c], label=f"{c}: PM {180 + pc:.1f} deg")
+        a2.plot([fc], [pc], "o", color=COLOR[c], ms=4)
+    a1.axhline(0, color="0.5", lw=0.8)
+    a1.set_ylabel("|L| (dB)")
+    a1.set_title("Loop gain, I_CP and K_VCO at the lock point (model bench)")
+    a1.legend(fontsize=7)
+    a1.grid(alpha=0.3, which="both")
+    a2.axhline(-180, color="0.5", lw=0.8)
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("f (Hz)")
+    a2.legend(fontsize=7)
+    a2.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig("docs/loop_gain.png")
+
+
+def main():
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    run = "build/signoff/citclk/spec"
+    p.add_argument("--vco", default=run)
+    p.add_argument("--vco-sch", default="build/signoff/citclk.sim.vco/spec")
+    p.add_argument("--pll", default=run)
+    p.add_argument("--model", default=run)
+    a = p.parse_args()
+    vco_curve(a)
+    lock(a)
+    loop_gain(a)
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    main()
