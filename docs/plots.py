@@ -4,7 +4,10 @@
 Generator of docs/vco_curve.png, docs/lock.png and docs/loop_gain.png. For each corner it
 reads, from the spec folders of signoff runs (each holding BENCH/CORNER/...):
   --vco DIR      the vco bench on the extracted core: vco/C/vco_curve.txt
-  --vco-sch DIR  the vco bench with --schematic (the core's schematic): vco/C/vco_curve.txt
+  --vco-sch DIR  the vco bench with --schematic (the core's schematic): its coarse pass,
+                 vco/C/steps_coarse.txt and vco_coarse.txt, each 50 mV step's frequency from
+                 the CLK rises after its settling (the bench's fine window needs a 300 MHz
+                 point above 0.4 V, which the schematic core at tt does not have)
   --pll DIR      the pll bench: pll/C/pll.txt (CLK, VCTRL)
   --model DIR    the model bench: model/C/clk_lock.txt (the model's CLK rises from the same
                  EN start) and model/C/loop_gain.txt
@@ -54,13 +57,28 @@ def rising(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def coarse_curve(folder, vdd):
+    steps = read(os.path.join(folder, "steps_coarse.txt"))
+    d = read(os.path.join(folder, "vco_coarse.txt"))
+    e = rising(d["time"], d["v(clk)"], vdd / 2)
+    v, f = [], []
+    for t0, t1, ts, vc in zip(steps["tstart_ns"], steps["tend_ns"], steps["tsettle_ns"], steps["vctrl"]):
+        k = e[(e >= (t0 + ts) * 1e-9) & (e <= t1 * 1e-9)]
+        if len(k) >= 3:
+            v.append(vc)
+            f.append((len(k) - 1) / (k[-1] - k[0]) / 1e6)
+    if len(v) < 5:
+        sys.exit(f"plots: {folder}: {len(v)} coarse steps with a frequency")
+    return np.array(v), np.array(f)
+
+
 def vco_curve(a):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for c in CORNERS:
         d = read(os.path.join(a.vco, "vco", c, "vco_curve.txt"))
         ax.plot(d["vctrl_v"], d["f_mhz"], ".-", ms=3, color=COLOR[c], label=f"{c} extracted")
-        s = read(os.path.join(a.vco_sch, "vco", c, "vco_curve.txt"))
-        ax.plot(s["vctrl_v"], s["f_mhz"], "--", lw=1, color=COLOR[c], label=f"{c} schematic")
+        v, f = coarse_curve(os.path.join(a.vco_sch, "vco", c), VDD[c])
+        ax.plot(v, f, "--", lw=1, color=COLOR[c], label=f"{c} schematic")
     ax.axhspan(300, 500, color="0.9", zorder=0)
     ax.axvline(0.4, color="0.6", lw=0.8)
     ax.axvline(1.1, color="0.6", lw=0.8)
@@ -87,7 +105,7 @@ def lock(a):
         a2.plot(m[8:] * 1e6, fm, "--", lw=0.8, color="k" if c == "tt" else COLOR[c], alpha=0.8,
                 label=f"{c} model")
     a1.set_ylabel("VCTRL (V)")
-    a1.set_title("Lock from EN (rises at 0.21 us): transistors, extracted core; model dashed")
+    a1.set_title("Lock from EN (rising at 0.21 us): transistors with the extracted core;\nthe model dashed (below)", fontsize=9)
     a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
     a2.axhspan(396, 404, color="0.85", zorder=0)

@@ -72,7 +72,7 @@ module model_tb;
   end
 
   always @(posedge CLK) if (!fb_only) begin
-    if (fd_clk != 0) $fdisplay(fd_clk, "%.6e", $realtime * 1e-9);
+    if (fd_clk != 0) $fdisplay(fd_clk, "%.15e", $realtime * 1e-9);
     if (watch && $realtime >= t_en_ns) begin
       ring[nrise % 9] = $realtime;
       if (nrise >= 8) begin
@@ -101,8 +101,8 @@ module model_tb;
   endfunction
 
   int fd_ref = 0, fd_fb = 0;
-  always @(posedge REF) if (fd_ref != 0) $fdisplay(fd_ref, "%.6e", $realtime * 1e-9);
-  always @(posedge FB)  if (fd_fb != 0)  $fdisplay(fd_fb, "%.6e", $realtime * 1e-9);
+  always @(posedge REF) if (fd_ref != 0) $fdisplay(fd_ref, "%.15e", $realtime * 1e-9);
+  always @(posedge FB)  if (fd_fb != 0)  $fdisplay(fd_fb, "%.15e", $realtime * 1e-9);
 
   // mean CLK frequency (MHz) over [a, b] ns from the CLK rises inside it
   real m_first, m_last;
