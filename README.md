@@ -27,29 +27,43 @@ plus 50 fF). The datasheet is [docs/datasheet.md](docs/datasheet.md).
 
 ## Results
 
-The VCO core (v2i, ring, vcobuf) is drawn (layout/vco_core.tcl) and every
-figure below simulates its **extracted** netlist (Magic, capacitance only),
-with every other block as its **schematic**; `signoff run` in CI makes them all
-again (build/signoff/*/spec/table.md). Runs: `signoff sim signoff/citclk.toml
-BENCH --corner tt,ss_cold,ff_hot --samples 0` (vco also on
-signoff/vco_core.toml); the mismatch rows come from the CI run's 30 fixed-seed
-samples at tt. No figure is from the model (not built yet).
+The VCO core (v2i, ring, vcobuf) is drawn (layout/vco_core.tcl); every transistor figure
+below simulates its **extracted** netlist (Magic, capacitance only) with the other blocks as
+their **schematics**; the **model** figures come from model/citclk_pll.sv with block figures
+simulated at the same corner in the model bench's own run. `signoff run` in CI makes them all
+again (build/signoff/*/spec/table.md). The table follows the datasheet
+([docs/datasheet.md](docs/datasheet.md)), which names each figure's run: the transistor rows
+were read from the CI run of commit 3410aa7 (the circuits unchanged since), the model's from
+`signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, the logic's from the
+ctl_bench and ctl_flow benches.
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
 | function_typical, function | pll.fout_mhz | 400.00 | 399.99 | 400.00 | 396 to 404 MHz | extracted core |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 751 | 1174 | 614 | at most 2000 ns | extracted core |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 751.1 | 1174.2 | 614.1 | at most 2000 ns | extracted core |
 | vco_low_end | vco.f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | at most 300 MHz | extracted |
-| vco_high_end (both configurations) | vco.f_at_1v1_mhz | 914.7 | 589.2 | 1251.4 | at least 500 MHz | extracted |
-| kvco_flatness | vco.kvco_dev_pct | 5.76 | 9.34 | 7.26 | at most 20% | extracted |
+| vco_high_end | vco.f_at_1v1_mhz | 916.9 | 589.3 | 1238.5 | at least 500 MHz | extracted |
+| kvco_flatness | vco.kvco_dev_pct | 5.69 | 9.68 | 7.24 | at most 20% | extracted |
 | ripple | pll.ripple_mv | 0.13 | 0.25 | 0.19 | at most 10 mV | extracted core |
-| static_phase_offset | cp.spo_abs_ps | 7.6 nominal (CI: worst of 30 samples) | | | at most 50 ps | schematic |
-| supply_current | pll.idd_ua | 303 | | | at most 650 uA | extracted core |
-| vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise (schematic stage) |
+| static_phase_offset | cp.spo_abs_ps | 31.4 worst of 30 at tt | | | at most 50 ps | schematic |
+| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 83-163 / 858-938 / 4.0-7.9 | | | as above | extracted |
+| supply_current | pll.idd_ua | 303.0 | | | at most 650 uA | extracted core |
+| phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
+| lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
+| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 736.6 | 1173.0 | 599.4 | at most 2000 ns | model |
+| goals model_lock_error_* | model against transistors | 1.9% | 0.1% | 2.4% | at most 20% | model, extracted core |
+| vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise |
+| logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 7.473, 0.213 | | | at least 0 ns | routed (stock flow) |
+| logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 | loop_phase_offset (own) | pll.phase_offset_ps | -0.5 | +20.1 | -16.0 | -50 to 50 ps | extracted core |
-| start_error (own) | vstart.start_error_abs_mhz | 85.6 | 72.1 | 87.9 | at most 100 MHz | extracted core |
-| phase_margin, lock_every_start, model_lock_* | model.* | | | | | model not built: pending |
-| logic_* | ctl_bench.*, ctl_flow.* | | | | | not built: pending |
+| start_error (own) | vstart.start_error_abs_mhz | 86.4 | 76.0 | 85.0 | at most 100 MHz | extracted core |
+
+The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp's currents
+and charge per pulse with the pfd's reset width, the filter by .ac, the precharge and the
+first FB rise after the release, then runs the model: phase margin, lock from EN, 504 start
+states a corner, the reference spur (-99.5 / -107.2 / -92.1 dBc) and REF lost for 5 us
+(relock 3.6 / 5.5 / 2.8 us). Halving its step moves its lock time by under 0.001%.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv to the routed,
@@ -58,12 +72,7 @@ slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5%
 early and late derate (flow/ctl.sdc); flow/ctl_slack.tcl then times 6_final.odb
 with its SPEF at both corners and counts the router's DRC and the antenna
 violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
-is Magic and Netgen. Run `signoff sim signoff/citclk.toml ctl_flow --corner tt
---samples 0` (extracted, the flow about 1 minute on 2 threads): setup_slack_ns 7.473
-(slow; 9.121 fast), hold_slack_ns 0.213 (fast; 0.701 slow), violations 0. The
-stock synthesis merges the equal PDN and PRE flops into one (3 flops, each output
-through its own port buffer), where flow/synth.tcl keeps them apart for the SPICE
-netlist.
+is Magic and Netgen.
 
 Schematic against extracted (vco bench; the schematic has no wire loads on the
 drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
@@ -78,6 +87,7 @@ Rows still open, each with its reason and best figure, are in
   the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all
   that failed is on the pending list.
 - ngspice 45, xschem, Magic and Netgen (layout, LVS), KLayout (DRC), Yosys (with read_slang), Icarus Verilog, tclsh 8.6,
+  OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the control logic's stock flow),
   GNU make, Python 3, and the sky130A kit under `$PDK_ROOT` (sky130_fd_pr,
   sky130_fd_sc_hd).
 
@@ -107,7 +117,8 @@ spice/       levels above the leaves: ring, vco_core, div8, citclk (top);
              citclk_ctl.spice is generated from rtl/ by flow/
 benches/     ngspice decks, one per bench
 measure/     Tcl measurement procedures and each bench's post script
-rtl/ flow/   control logic (SystemVerilog) and its synthesis to kit cells
+model/       the real-number model (SystemVerilog, Icarus), its bench and its decks
+rtl/ flow/   control logic (SystemVerilog), its synthesis to kit cells, its stock OpenROAD flow
 signoff/     citclk.limits.toml (locked copy), citclk.toml, starts.toml, pending
 tests/       tcltest cases; cases/ (own inputs), faults/ (planted test bugs)
 docs/        datasheet, failures.md, review.md, plots
