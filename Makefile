@@ -95,6 +95,7 @@ test: build/ctl/citclk_ctl.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/ctl/ctl_reset_gl.vvp \
 	  tests/ctl_reset_tb.sv build/ctl/citclk_ctl.v $(CTL_CELLS_V)/primitives.v $(CTL_CELLS_V)/sky130_fd_sc_hd.v
 	vvp -n build/ctl/ctl_reset_gl.vvp
+	bash tests/ctl_bench.sh
 
 check: all test
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -1,0 +1,44 @@
+#!/bin/bash
+# ctl_bench: the control logic's self-checking bench (tests/ctl_bench.sv) around the PLL's
+# real-number model (model/citclk_pll.sv, holding rtl/citclk_ctl.sv), in Icarus.
+# Run from the project's root:  bash tests/ctl_bench.sh
+# Builds and runs in $SIGNOFF_DIR (build/ctl_bench when unset), with the model's parameters
+# from tests/cases/model_params_tt.txt (a model bench run at tt). Prints the bench's log,
+# whose figures are "failures = N" and "unknown_outputs = M". Exits non-zero when the
+# compilation or the run fails, or when either figure line is missing.
+set -u
+out=${SIGNOFF_DIR:-build/ctl_bench}
+params=tests/cases/model_params_tt.txt
+mkdir -p "$out" || exit 1
+
+if [ ! -f "$params" ]; then
+  echo "ctl_bench: no parameter file $params" >&2
+  exit 1
+fi
+
+iverilog -g2012 -o "$out/ctl_bench.vvp" tests/ctl_bench.sv model/citclk_pll.sv rtl/citclk_ctl.sv \
+  >"$out/ctl_bench_compile.log" 2>&1
+rc=$?
+if [ $rc -ne 0 ]; then
+  cat "$out/ctl_bench_compile.log" >&2
+  echo "ctl_bench: compilation failed (exit $rc)" >&2
+  exit 1
+fi
+
+vvp -n "$out/ctl_bench.vvp" +params="$params" >"$out/ctl_bench.log" 2>&1
+rc=$?
+grep -v '\$finish called' "$out/ctl_bench.log"
+if [ $rc -ne 0 ]; then
+  echo "ctl_bench: the run failed (exit $rc)" >&2
+  exit 1
+fi
+
+# each figure exactly once, as the bench's last lines print it
+for fig in failures unknown_outputs; do
+  n=$(grep -cE "^$fig = [0-9]+\$" "$out/ctl_bench.log")
+  if [ "$n" -ne 1 ]; then
+    echo "ctl_bench: '$fig = N' printed $n times, not once" >&2
+    exit 1
+  fi
+done
+exit 0

@@ -1,0 +1,475 @@
+// ctl_bench: self-checking bench of the control logic (rtl/citclk_ctl.sv) inside the PLL's
+// real-number model (model/citclk_pll.sv), Icarus (iverilog -g2012). tests/ctl_bench.sh runs it
+// with +params=tests/cases/model_params_tt.txt. It always ends by printing
+//   failures = N          (each failed check, with its own FAIL line)
+//   unknown_outputs = M   (samples with an X or Z on PDN, PRE, RSTN, CLK, FB, UP or DN)
+// and stops with $fatal only when it cannot run (no parameter file).
+//
+// Timeline (REF 50 MHz, rising every 20 ns while it runs; each EN rise after the datasheet's
+// least 5 us of EN low, except the power-up start, where the model holds VCTRL precharged from
+// time zero as the pll bench's operating point does):
+//   S1  power-up: EN unknown, driven low at 1 ns; rises at 210 ns (as the pll bench): release, lock
+//   F1  EN falls mid-lock, REF running;            S2: release, EN falls 300 ns later (F2)
+//   F2  EN falls mid-acquisition in a pump pulse, REF running;  S3: release, lock
+//   F3  EN falls mid-lock, REF held still;         S4: release, EN falls 300 ns later (F4)
+//   F4  EN falls mid-acquisition, REF held still;  then the short EN pulses (P)
+//   S5  REF stops while EN is low, EN rises with REF stopped: release after two REF rises, lock
+//   R   REF stops with EN high for 5 us and returns: no reset, relock
+//   F5  EN falls mid-lock, REF held still through the whole EN low and EN's rise;
+//   S6  REF returns: release after two REF rises, lock
+// Every check is a task below; the monitors (agreement, unknowns, VCTRL at the precharge) run
+// throughout.
+`timescale 1ns / 1fs
+
+module ctl_bench;
+  // ------------------------------------------------------------------ bounds (ns)
+  localparam real T_REF = 20.0;      // REF period (50 MHz)
+  // A release or return within D_OUT of its cause: the RTL has no clock-to-Q (the model counts
+  // its release delays from the REF rise), and 1 ns would also hold a kit flop's clock-to-Q.
+  localparam real D_OUT = 1.0;
+  // The three outputs' change times may differ by no more than this: one edge moves all three.
+  localparam real D_SKEW = 0.1;
+  localparam real T_LOCK = 2500.0;   // lock within 2.5 us of EN's rise: the 2 us row plus margin
+  localparam real T_HOLD = 1000.0;   // and the 8-period mean inside the band for 1 us after it
+  localparam real F_LO = 396.0, F_HI = 404.0;   // MHz, the lock band (400 MHz within 1%)
+  localparam real T_LOW = 5000.0;    // the datasheet's least EN low before a rise
+  localparam real T_REFLOSS = 5000.0;// REF stopped with EN high
+  localparam real V_TOL = 1e-6;      // V: VCTRL "at the precharge" (the model sets it exactly)
+  localparam real T_END = 200000.0;  // watchdog: the timeline takes about 58 us
+
+  // ------------------------------------------------------------------ the model
+  logic REF = 1'b0;
+  logic EN;                          // unknown until power-up drives it low at 1 ns
+  bit   ref_on = 1'b1;               // REF runs; cleared, REF stays at its level (held still)
+  wire  CLK, FB, UP, DN, PDN, PRE, RSTN;
+  real  VCTRL;
+
+  citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .VCTRL(VCTRL));
+
+  // REF falls at 10 ns and rises at 20 ns in every period of the 20 ns grid while ref_on
+  always begin
+    #(T_REF / 2) if (ref_on) REF = 1'b0;
+    #(T_REF / 2) if (ref_on) REF = 1'b1;
+  end
+
+  real v_pre;                        // the precharge voltage, the model's v_start
+
+  // ------------------------------------------------------------------ counting
+  int failures = 0;
+  int unknown_outputs = 0;
+  bit check_x = 1'b0;                // set once the first reset has been checked
+
+  task automatic fail(input string check, input string what);
+    failures++;
+    $display("FAIL %s at %0.3f ns: %s (PDN %b PRE %b RSTN %b CLK %b UP %b DN %b VCTRL %0.4f V)",
+             check, $realtime, what, PDN, PRE, RSTN, CLK, UP, DN, VCTRL);
+  endtask
+
+  function automatic bit held();     // EN low: power-down, precharge, reset
+    return PDN === 1'b1 && PRE === 1'b1 && RSTN === 1'b0;
+  endfunction
+  function automatic bit running();  // released
+    return PDN === 1'b0 && PRE === 1'b0 && RSTN === 1'b1;
+  endfunction
+  function automatic bit at_pre();
+    return VCTRL - v_pre <= V_TOL && v_pre - VCTRL <= V_TOL;
+  endfunction
+
+  // ------------------------------------------------------------------ monitors
+  // every change of each ctl output: count and time of the latest
+  int  n_pdn = 0, n_pre = 0, n_rstn = 0;
+  real t_pdn = -1.0, t_pre = -1.0, t_rstn = -1.0;
+  always @(PDN)  begin n_pdn++;  t_pdn  = $realtime; end
+  always @(PRE)  begin n_pre++;  t_pre  = $realtime; end
+  always @(RSTN) begin n_rstn++; t_rstn = $realtime; end
+  function automatic int n_ctl(); return n_pdn + n_pre + n_rstn; endfunction
+
+  // REF's edges, and rises of CLK, UP, DN and FB
+  real t_ref_edge = -1.0;
+  int  n_ref_rise = 0, n_clk = 0, n_up = 0, n_dn = 0, n_fb = 0;
+  real t_clk = -1.0;
+  always @(REF) if (REF !== 1'bx) begin t_ref_edge = $realtime; if (REF === 1'b1) n_ref_rise++; end
+  always @(posedge UP) n_up++;
+  always @(posedge DN) n_dn++;
+  always @(posedge FB) n_fb++;
+
+  // The three outputs agree (PDN = PRE = !RSTN) D_OUT after any change of any of them.
+  task automatic agree_later();
+    fork
+      begin
+        #(D_OUT);
+        if (check_x && !(held() || running())) fail("agreement", "PDN, PRE, RSTN disagree 1 ns after a change");
+      end
+    join_none
+  endtask
+  always @(PDN or PRE or RSTN) agree_later();
+
+  // Unknowns on the logic outputs, at every change and every ns once the first reset is in.
+  task automatic sample_x();
+    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(CLK) ||
+                    $isunknown(FB) || $isunknown(UP) || $isunknown(DN))) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 20)
+        $display("UNKNOWN at %0.3f ns: PDN %b PRE %b RSTN %b CLK %b FB %b UP %b DN %b",
+                 $realtime, PDN, PRE, RSTN, CLK, FB, UP, DN);
+    end
+  endtask
+  always @(PDN or PRE or RSTN or CLK or FB or UP or DN) sample_x();
+  always #1 sample_x();
+
+  // VCTRL at the precharge while pre_watch is set: at every change of VCTRL and every ns
+  bit  pre_watch = 1'b0;
+  int  n_pre_dev = 0;
+  real v_dev = 0.0;
+  task automatic sample_pre();
+    if (pre_watch && !at_pre()) begin n_pre_dev++; v_dev = VCTRL; end
+  endtask
+  always @(VCTRL) sample_pre();
+  always #1 sample_pre();
+  task automatic pre_watch_on(); pre_watch = 1'b1; n_pre_dev = 0; endtask
+  task automatic pre_watch_off(input string check, input string when);
+    pre_watch = 1'b0;
+    if (n_pre_dev != 0) fail(check, $sformatf("VCTRL left the precharge %0.4f V %s (read %0.4f V)", v_pre, when, v_dev));
+  endtask
+
+  // The lock procedure (measure/ lock_ns, as model_tb writes it): at each CLK rise from t0 on, the
+  // mean frequency over the last 8 periods; a rise with fewer than 8 periods behind it, or with
+  // the mean outside 396-404 MHz, is "outside"; the lock time is the last rise outside.
+  bit  lk_on = 1'b0;
+  int  lk_n;
+  real lk_t0, lk_out, lk_f;
+  real lk_ring [0:8];
+  always @(posedge CLK) begin
+    n_clk++;
+    t_clk = $realtime;
+    if (lk_on) begin
+      lk_ring[lk_n % 9] = $realtime;
+      if (lk_n >= 8) begin
+        lk_f = 8.0 / ($realtime - lk_ring[(lk_n - 8) % 9]) * 1e3;   // MHz
+        if (lk_f < F_LO || lk_f > F_HI) lk_out = $realtime;
+      end else lk_out = $realtime;
+      lk_n++;
+    end
+  end
+
+  // ------------------------------------------------------------------ the checks
+  // Lock from t0: lock_arm(t0) at t0 (before any CLK rise that counts), lock_judge after it.
+  // The last rise outside the band must come at most bound after t0, the mean stay inside the
+  // band from then to bound + T_HOLD, and CLK still run there (its last rise within one period
+  // at 396 MHz, 2.53 ns, of the end).
+  task automatic lock_arm(input real t0);
+    if (t_clk > t0) fail("lock watch", "CLK rose between the lock's start and its watch");
+    lk_on = 1'b1; lk_n = 0; lk_t0 = t0; lk_out = t0; lk_f = 0.0;
+  endtask
+
+  task automatic lock_judge(input string check, input real bound);
+    real lock_ns;
+    #(lk_t0 + bound + T_HOLD - $realtime);
+    lk_on = 1'b0;
+    lock_ns = lk_out - lk_t0;
+    $display("# %s: lock %0.1f ns (bound %0.1f ns), 8-period mean %0.3f MHz at %0.1f ns",
+             check, lock_ns, bound, lk_f, $realtime);
+    if (lk_n < 9) fail(check, $sformatf("CLK rose %0d times in %0.0f ns", lk_n, bound + T_HOLD));
+    else if (lock_ns > bound)
+      fail(check, $sformatf("not locked %0.0f ns after its start (last outside the band %0.1f ns after it)", bound, lock_ns));
+    else if ($realtime - t_clk > 1e3 / F_LO)
+      fail(check, $sformatf("CLK stopped (last rise %0.3f ns ago)", $realtime - t_clk));
+    if (!running()) fail(check, "not released while locking");
+  endtask
+
+  // Release after EN's rise (EN has just risen): nothing moves at the first REF rise; all three
+  // outputs move together within D_OUT of the second, none before it; VCTRL at the precharge
+  // and no CLK rise until then. With ref_still_ns > 0, REF is stopped at the call and stays so
+  // that long first (nothing may move while it is still). The lock watch starts at EN's rise
+  // (arm = ARM_EN) or at the first REF rise (ARM_REF), or not (ARM_NONE). Returns the first and
+  // second REF rises' times.
+  localparam int ARM_NONE = 0, ARM_EN = 1, ARM_REF = 2;
+  task automatic check_release(input string check, input real ref_still_ns, input int arm,
+                               output real t1, output real t2);
+    int  n0, c0, r0;
+    real t_en;
+    t_en = $realtime;
+    n0 = n_ctl();
+    c0 = n_clk;
+    if (arm == ARM_EN) lock_arm(t_en);
+    pre_watch_on();
+    if (ref_still_ns > 0.0) begin
+      r0 = n_ref_rise;
+      #(ref_still_ns);
+      if (n_ref_rise != r0) fail(check, "REF rose while it was to be stopped");
+      if (n_ctl() != n0 || !held()) fail(check, "an output moved with EN high and REF stopped");
+      ref_on = 1'b1;
+    end
+    @(posedge REF);
+    t1 = $realtime;
+    if (arm == ARM_REF) lock_arm(t1);
+    #(D_OUT);
+    if (n_ctl() != n0 || !held()) fail(check, "an output moved at the first REF rise after EN rose");
+    @(posedge REF);
+    t2 = $realtime;
+    if (n_clk != c0) fail(check, "CLK ran before the release");
+    if (t_pdn > t_en && t_pdn < t2 || t_pre > t_en && t_pre < t2 || t_rstn > t_en && t_rstn < t2)
+      fail(check, "an output moved before the second REF rise after EN rose");
+    pre_watch_off(check, "before the release");
+    #(D_OUT);
+    if (!running()) fail(check, "not released 1 ns after the second REF rise after EN rose");
+    // every change time is at most now (t2 + D_OUT); one before t2 is an output not released here
+    if (t_pdn < t2 || t_pre < t2 || t_rstn < t2)
+      fail(check, "an output was not released at the second REF rise");
+    else begin
+      real hi, lo;
+      hi = t_pdn; lo = t_pdn;
+      if (t_pre > hi) hi = t_pre;   if (t_pre < lo) lo = t_pre;
+      if (t_rstn > hi) hi = t_rstn; if (t_rstn < lo) lo = t_rstn;
+      if (hi - lo > D_SKEW) fail(check, $sformatf("PDN, PRE, RSTN released %0.3f ns apart", hi - lo));
+    end
+    if (n_ctl() != n0 + 3) fail(check, $sformatf("%0d output changes at the release, not 3", n_ctl() - n0));
+    $display("# %s: EN rose at %0.1f ns, REF rises at %0.1f and %0.1f ns, released at %0.3f ns",
+             check, t_en, t1, t2, t_pdn);
+  endtask
+
+  // EN falls: PDN, PRE, RSTN return at once with no REF edge; CLK, FB, UP and DN low; VCTRL back
+  // at the precharge. How EN falls (how):
+  //   FALL_RUN    REF running, EN falling 5 ns after a REF rise (5 ns from each edge);
+  //   FALL_STILL  REF held still (high) since 3 ns before, and for 200 ns after (checked with EN
+  //               low); it stays still until the caller sets ref_on again;
+  //   FALL_PUMP   REF running, EN falling 0.1 ns into the next UP or DN pulse (both are at least
+  //               t_rst, 0.2 ns, wide), so that a pump pulse is cut; the next REF edge is at
+  //               least D_OUT away (a pulse started by an FB rise 1 ns or less before a REF
+  //               edge is passed over for the next).
+  localparam int FALL_RUN = 0, FALL_STILL = 1, FALL_PUMP = 2;
+  task automatic check_fall(input string check, input int how);
+    int  p0, q0, s0;
+    real t_fall;
+    bit  pulse;
+    if (how == FALL_PUMP) begin
+      // the first pump pulse whose first 0.1 ns + D_OUT holds no REF edge (REF edges 10 ns apart)
+      bit got;
+      pulse = 1'b0;
+      got = 1'b1;
+      for (int k = 0; k < 100 && got && !pulse; k++) begin
+        got = 1'b0;
+        fork : wait_pulse
+          begin @(posedge UP or posedge DN); got = 1'b1; disable wait_pulse; end
+          begin #(2000.0); disable wait_pulse; end
+        join
+        #0.1;
+        pulse = got && $realtime - t_ref_edge <= T_REF / 2 - D_OUT;
+      end
+      if (!pulse) fail(check, "no UP or DN pulse clear of REF's edges (bench)");
+    end else begin
+      @(posedge REF);
+      #(T_REF / 4);
+      if (how == FALL_STILL) begin ref_on = 1'b0; #3; end
+    end
+    p0 = n_pdn; q0 = n_pre; s0 = n_rstn;
+    t_fall = $realtime;
+    $display("# %s: EN falls at %0.1f ns (UP %b DN %b, VCTRL %0.4f V)", check, t_fall, UP, DN, VCTRL);
+    if (how == FALL_PUMP && UP !== 1'b1 && DN !== 1'b1) fail(check, "no pump pulse when EN fell (bench)");
+    EN = 1'b0;
+    #(D_OUT);
+    if (t_ref_edge >= t_fall) fail(check, "a REF edge came inside the window (bench)");
+    if (!held()) fail(check, "not held 1 ns after EN fell");
+    if (n_pdn != p0 + 1 || n_pre != q0 + 1 || n_rstn != s0 + 1 ||
+        t_pdn != t_fall || t_pre != t_fall || t_rstn != t_fall)
+      fail(check, "PDN, PRE, RSTN did not return once each, at EN's fall");
+    if (CLK !== 1'b0) fail(check, "CLK not low 1 ns after EN fell");
+    if (FB !== 1'b0) fail(check, "FB not low 1 ns after EN fell");
+    if (UP !== 1'b0 || DN !== 1'b0) fail(check, "UP or DN not low 1 ns after EN fell");
+    if (!at_pre()) fail(check, $sformatf("VCTRL %0.4f V, not the precharge, 1 ns after EN fell", VCTRL));
+    if (how == FALL_STILL) check_low(check, 200.0);
+  endtask
+
+  // EN stays low for t: nothing moves; no CLK, FB, UP or DN rise; VCTRL stays at the precharge.
+  task automatic check_low(input string check, input real t);
+    int n0, c0, u0, d0, f0;
+    n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb;
+    pre_watch_on();
+    #(t);
+    if (n_ctl() != n0 || !held()) fail(check, $sformatf("an output moved with EN low (%0.0f ns)", t));
+    if (n_clk != c0 || n_fb != f0) fail(check, $sformatf("CLK or FB ran with EN low (%0d CLK rises)", n_clk - c0));
+    if (n_up != u0 || n_dn != d0 || UP !== 1'b0 || DN !== 1'b0) fail(check, "UP or DN pulsed with EN low");
+    pre_watch_off(check, "with EN low");
+  endtask
+
+  // EN pulses shorter than a REF period release nothing: widths 0.5 to 19.5 ns, each starting
+  // 2, 8, 13 or 16.5 ns after a REF rise (no EN edge coincides with a REF edge); a pulse with
+  // start + width past 20 ns spans the next REF rise (its first synchroniser stage sets).
+  task automatic check_pulses(input string check);
+    real w [0:4];
+    real p [0:3];
+    int  i, j, n0, c0, spans, r0;
+    w[0] = 0.5; w[1] = 3.0; w[2] = 9.0; w[3] = 14.0; w[4] = 19.5;
+    p[0] = 2.0; p[1] = 8.0; p[2] = 13.0; p[3] = 16.5;
+    spans = 0;
+    for (i = 0; i < 5; i++)
+      for (j = 0; j < 4; j++) begin
+        @(posedge REF);
+        #(p[j]);
+        n0 = n_ctl(); c0 = n_clk; r0 = n_ref_rise;
+        pre_watch_on();
+        EN = 1'b1;
+        #(w[i]);
+        EN = 1'b0;
+        if (n_ref_rise != r0) spans++;
+        repeat (3) @(posedge REF);
+        #(D_OUT);
+        if (n_ctl() != n0 || !held() || n_clk != c0)
+          fail(check, $sformatf("EN pulse of %0.1f ns, %0.1f ns after a REF rise, released an output", w[i], p[j]));
+        pre_watch_off(check, $sformatf("after an EN pulse of %0.1f ns", w[i]));
+      end
+    $display("# %s: 20 EN pulses, %0d of them over a REF rise", check, spans);
+    if (spans == 0) fail(check, "no pulse spanned a REF rise (bench)");
+  endtask
+
+  // The model's VCTRL for f (Hz) on its VCO table, by bisection (the table rises with VCTRL)
+  function automatic real v_at_f(input real f);
+    real lo, hi, m;
+    lo = 0.0; hi = dut.vdd;
+    if (dut.f_vco(lo) > f || dut.f_vco(hi) < f) return -1.0;
+    repeat (60) begin
+      m = 0.5 * (lo + hi);
+      if (dut.f_vco(m) < f) lo = m; else hi = m;
+    end
+    return 0.5 * (lo + hi);
+  endfunction
+
+  // REF stops (low) with EN high for T_REFLOSS and returns: no output moves from the stop to the
+  // end of the relock, and the loop relocks from REF's first rise within
+  //   bound = 2 C (v_lock - v_ret) / I_UP,min + 2 us,
+  // from the model's own figures: C = C_P + C2, v_ret the VCTRL that DN has left at REF's return,
+  // v_lock the VCO table's VCTRL at 400 MHz, I_UP,min the least UP current between the two;
+  // the factor 2 takes the PFD's UP duty, which is at least one half on the mean while FB runs
+  // slower than REF (its phase error sweeps 0 to 2 pi a slip), and the 2 us the lock row's time
+  // from a start within the start error of 400 MHz.
+  task automatic check_refloss(input string check);
+    int  n0, k;
+    real t_ret, v_ret, v_lock, i_min, i, c, bound;
+    @(negedge REF);
+    #(T_REF / 4);
+    ref_on = 1'b0;
+    n0 = n_ctl();
+    $display("# %s: REF stops at %0.1f ns (VCTRL %0.4f V)", check, $realtime, VCTRL);
+    #(T_REFLOSS);
+    ref_on = 1'b1;
+    @(posedge REF);
+    t_ret = $realtime;
+    lock_arm(t_ret);
+    #0.001;
+    v_ret = VCTRL;
+    if (n_ctl() != n0 || !running()) fail(check, "an output moved while REF was stopped");
+    v_lock = v_at_f(400e6);
+    if (v_lock < 0.0) begin
+      fail(check, "the model's VCO table does not reach 400 MHz: no relock bound");
+      bound = 0.0;
+    end else begin
+      c = dut.c_p + dut.c2;
+      i_min = 1.0;
+      for (k = 0; k <= 100; k++) begin
+        i = dut.i_up(v_ret + (v_lock - v_ret) * k / 100.0);
+        if (i < i_min) i_min = i;
+      end
+      if (i_min <= 0.0) begin
+        fail(check, "no UP current between VCTRL at REF's return and the lock point: no relock bound");
+        bound = 0.0;
+      end else begin
+        bound = (2.0 * c * (v_lock - v_ret) / i_min) * 1e9;
+        if (bound < 0.0) bound = 0.0;
+        bound = bound + 2000.0;
+      end
+    end
+    $display("# %s: REF returns at %0.1f ns; VCTRL %0.4f V (lock point %0.4f V, least UP current %0.3f uA)",
+             check, t_ret, v_ret, v_lock, i_min * 1e6);
+    lock_judge(check, bound);
+    if (n_ctl() != n0) fail(check, "an output moved while the loop relocked");
+  endtask
+
+  // A start: EN rises 7 ns after a REF rise (mid period, clear of both edges), the release is
+  // checked, then the lock within T_LOCK of EN's rise (with lock set).
+  task automatic start(input string check, input bit lock, output real t_rel);
+    real t_en, t1;
+    @(posedge REF);
+    #7;
+    t_en = $realtime;
+    EN = 1'b1;
+    check_release(check, 0.0, lock ? ARM_EN : ARM_NONE, t1, t_rel);
+    if (lock) lock_judge(check, T_LOCK);
+  endtask
+
+  // ------------------------------------------------------------------ the run
+  task automatic report();
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+  endtask
+
+  initial begin
+    real t_rel, t1, t2;
+    if (!$test$plusargs("params=")) $fatal(1, "ctl_bench: +params=FILE is not given");
+    // S1: power-up. EN is driven low at 1 ns; the outputs hold with no REF edge (REF's first
+    // rise comes at 20 ns).
+    #1 EN = 1'b0;
+    #(D_OUT);
+    v_pre = dut.v_start;
+    $display("# precharge %0.4f V, VDD %0.3f V (model parameters)", v_pre, dut.vdd);
+    if (!held()) fail("power-up", "outputs not held 1 ns after EN went low, before any REF edge");
+    if (!at_pre()) fail("power-up", "VCTRL not at the precharge");
+    check_x = 1'b1;
+    check_low("power-up", 200.0);
+    #(210.0 - $realtime);
+    EN = 1'b1;
+    check_release("S1 release", 0.0, ARM_EN, t1, t_rel);
+    lock_judge("S1 lock", T_LOCK);
+
+    check_fall("F1 mid-lock, REF running", FALL_RUN);
+    check_low("F1 low", T_LOW);
+    start("S2 release", 1'b0, t_rel);
+    #(t_rel + 295.0 - $realtime);
+    check_fall("F2 mid-acquisition, REF running, in a pump pulse", FALL_PUMP);
+    check_low("F2 low", T_LOW);
+    start("S3 after F2", 1'b1, t_rel);
+
+    check_fall("F3 mid-lock, REF still", FALL_STILL);
+    ref_on = 1'b1;
+    check_low("F3 low", T_LOW);
+    start("S4 release", 1'b0, t_rel);
+    #(t_rel + 295.0 - $realtime);
+    check_fall("F4 mid-acquisition, REF still", FALL_STILL);
+    ref_on = 1'b1;
+    check_low("F4 low", 1000.0);
+    check_pulses("short EN pulses");
+    check_low("pulses low", T_LOW);
+
+    // S5: REF stops while EN is low (held low after a fall), EN rises 200 ns later with REF
+    // still stopped; nothing moves for 300 ns, nor at REF's first rise; release at its second.
+    @(negedge REF);
+    #(T_REF / 4);
+    ref_on = 1'b0;
+    check_low("S5 REF stopped, EN low", 200.0);
+    EN = 1'b1;
+    check_release("S5 EN rises with REF stopped", 300.0, ARM_REF, t1, t2);
+    lock_judge("S5 lock from REF's first rise", T_LOCK);
+
+    check_refloss("R REF lost with EN high");
+
+    // F5: EN falls with REF held still, which stays still through the 5 us of EN low and EN's
+    // rise; REF returns 300 ns later: release at its second rise (no flop kept EN's old high).
+    check_fall("F5 mid-lock after the relock, REF still", FALL_STILL);
+    check_low("F5 low, REF still", T_LOW);
+    EN = 1'b1;
+    check_release("S6 after F5, EN rises with REF still", 300.0, ARM_REF, t1, t2);
+    lock_judge("S6 lock from REF's first rise", T_LOCK);
+
+    #100;
+    report();
+    $finish;
+  end
+
+  // the timeline must end; if it does not, the figures are still printed
+  initial begin
+    #(T_END);
+    fail("watchdog", "the bench's timeline did not end");
+    report();
+    $finish;
+  end
+endmodule
