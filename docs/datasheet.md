@@ -228,7 +228,18 @@ STARTS_TABLE
 
 rtl/citclk_ctl.sv (four flops of the kit's sky130_fd_sc_hd, one per output after the
 synchroniser's first stage). ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the
-tt block figures of tests/cases/model_params_tt.txt): CTL_BENCH_SUMMARY
+tt block figures of tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0
+(ctl run). It checks the release after EN rises (nothing at the first REF rise; PDN, PRE and
+RSTN together within 1 ns of the second; VCTRL held at the precharge and CLK still until then;
+lock within 2.5 us, held 1 us), EN falling mid-acquisition, mid-lock and 0.1 ns into a pump
+pulse, with REF running and held still (all three outputs back at once, CLK, FB, UP and DN low,
+VCTRL at the precharge, then a new lock), 20 EN pulses shorter than a REF period (nothing
+released), REF stopped with EN low and with EN high for 5 us (no spurious release or reset;
+relock 3.59 us against a bound of 7.35 us from the model's own figures), and no X or Z on
+PDN, PRE, RSTN, CLK, FB, UP or DN after the first reset. The planted logic fault (RSTN
+released one REF period before PDN and PRE, tests/faults/ctl_rstn_early.patch) gives 42
+failures. The reset test tests/ctl_reset_tb.sv runs in `make test` on the RTL and on the
+synthesised netlist.
 
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
 design, timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners

@@ -324,3 +324,11 @@ crossings), not from a committed bench.
   flops' always_ff in rtl/citclk_ctl.sv; both syntheses give four flops.
 - **OpenSTA refused `set_timing_derate -early 0.95 -late 1.05`** in one command (STA-0110),
   stopping the flow at its first step. Fix: one command each.
+- **The ctl bench counted every sample as unknown** (75034 in a clean run). Cause: Icarus 13's
+  `$isunknown` on a concatenation returns 1 even when every bit is known. Fix: each output
+  tested on its own.
+- **A first flop without its asynchronous clear went unseen by the ctl bench.** Cause: EN fell
+  and rose only while REF ran, so a REF rise cleared that flop anyway. Fix: a start where EN
+  falls and rises with REF held still throughout.
+- **The EN-fall check never cut a pump pulse.** Cause: falling 5 ns after a REF rise always
+  found UP = DN = 0 once locked. Fix: one fall 0.1 ns into a pump pulse.
