@@ -61,6 +61,25 @@ proc meas::read_wave {path {scale time}} {
     return $out
 }
 
+# Read a table file: one header line, then rows of ncol numbers each; at least least rows.
+# Returns the rows, each a list of numbers.
+proc meas::read_rows {path ncol least} {
+    if {![file exists $path]} { fail read_rows "no file $path" }
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] "\n"]
+    close $fh
+    set name [file tail $path]
+    if {[llength $lines] < $least + 1} { fail read_rows "$name holds [llength $lines] lines" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -inline -all {\S+} $line]
+        if {[llength $row] != $ncol} { fail read_rows "$name: '$line'" }
+        foreach x $row { if {![is_number $x]} { fail read_rows "$name: '$x' is not a number" } }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # One column of a wave read by read_wave, by name; fails when it is absent.
 proc meas::column {wave name} {
     if {![dict exists $wave $name]} {

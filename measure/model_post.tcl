@@ -82,17 +82,9 @@ proc model_post::floor_points {t clk half} {
 # VCTRL and MHz) and the floor points, a floor point giving way to the curve's own point
 # within 1 mV of it. f must rise with VCTRL.
 proc model_post::vco_table {curve_path floor_pts} {
-    if {![file exists $curve_path]} { error "no file $curve_path" }
-    set fh [open $curve_path r]
-    set lines [split [string trim [read $fh]] "\n"]
-    close $fh
-    if {[llength $lines] < 10} { error "[file tail $curve_path] holds [llength $lines] lines" }
     set pts {}
-    foreach line [lrange $lines 1 end] {
-        set row [regexp -inline -all {\S+} $line]
-        if {[llength $row] != 2} { error "[file tail $curve_path]: '$line'" }
+    foreach row [meas::read_rows $curve_path 2 9] {
         lassign $row v f
-        if {![meas::is_number $v] || ![meas::is_number $f]} { error "[file tail $curve_path]: '$line'" }
         lappend pts [list $v [expr {$f * 1e6}]]
     }
     foreach {v f} $floor_pts {

@@ -35,16 +35,8 @@ namespace eval vco_post {}
 # VCTRL, kind (1 fine, 2 coarse, 3 VDD, 4 lead-in, 5 floor); kinds lists the kinds that the
 # file may hold. Returns {t0 t1 tsettle vctrl kind} a step, in seconds.
 proc vco_post::read_steps {path {kinds {1 2 3 4 5}}} {
-    if {![file exists $path]} { error "no file $path" }
-    set fh [open $path r]
-    set lines [split [string trim [read $fh]] "\n"]
-    close $fh
-    if {[llength $lines] < 10} { error "steps.txt holds [llength $lines] lines" }
     set steps {}
-    foreach line [lrange $lines 1 end] {
-        set row [regexp -inline -all {\S+} $line]
-        if {[llength $row] != 5} { error "steps.txt: '$line'" }
-        foreach x $row { if {![meas::is_number $x]} { error "steps.txt: '$x' is not a number" } }
+    foreach row [meas::read_rows $path 5 9] {
         lassign $row a b c v k
         set k [expr {int(round($k))}]
         if {$k ni $kinds} { error "[file tail $path]: step kind $k (this file holds kinds $kinds)" }
