@@ -54,7 +54,7 @@ ctl_bench and ctl_flow benches.
 | goals model_lock_error_* | model against transistors | 1.9% | 0.1% | 2.4% | at most 20% | model, extracted core |
 | vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 7.473, 0.213 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 7.510, 0.218 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 | loop_phase_offset (own) | pll.phase_offset_ps | -0.5 | +20.1 | -16.0 | -50 to 50 ps | extracted core |
 | start_error (own) | vstart.start_error_abs_mhz | 86.4 | 76.0 | 85.0 | at most 100 MHz | extracted core |

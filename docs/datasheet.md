@@ -14,7 +14,7 @@ with block figures simulated at the same corner). The runs:
   transistor figures were read from the CI run of commit 3410aa7; the circuits have not changed
   since, and every CI run repeats them (build/signoff/citclk/spec/table.md).
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read at
-  commit 8aeb713; CI runs it too.
+  commit e4e3d63; CI runs it too.
 - **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
   schematic, no wiring), run for this datasheet at 8aeb713.
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI).
@@ -77,8 +77,8 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 7.473 (slow) | | | at least 0 ns | routed, ctl |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.213 (fast) | | | at least 0 ns | routed, ctl |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 7.510 (slow) | | | at least 0 ns | routed, ctl |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.218 (fast) | | | at least 0 ns | routed, ctl |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
 The project's own rows: div_counts_above_ring (div8 counts at 1.1 x the core's fastest: 1 at
@@ -101,7 +101,7 @@ within 50). All CI, extracted core where the core is in the bench.
 | ripple_mv | 0.13 | 0.25 | 0.19 | extracted, CI |
 | idd_ua (VDD + IBIAS, locked) | 303.0 | 303.4 | 384.6 | extracted, CI |
 | phase_offset_ps (REF to FB, mean of the last 20) | -0.5 | +20.1 | -16.0 | extracted, CI |
-| model phase_offset_ps | -15.0 | +8.2 | -27.0 | model |
+| model phase_offset_ps | -15.1 | +8.2 | -27.3 | model |
 | fb_first_ns (PDN's fall to the first FB rise) | 27.8 | 38.0 | 25.0 | extracted, CI |
 | model fb_first_ns | 27.9 | 38.2 | 25.1 | model |
 
@@ -133,7 +133,7 @@ same corner, in the same run (nothing is cached).
 | icp_ua (mean of I_UP and I_DN at the lock point) | 9.03 | 8.65 | 9.39 |
 | vlock_v | 0.618 | 0.840 | 0.540 |
 | lock_ns | 736.6 | 1173.0 | 599.4 |
-| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.000 | 0.000 | 0.000 |
+| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.00001 | 0.00001 | 0.00003 |
 | unlocked_starts / starts | 0 / 504 | 0 / 504 | 0 / 504 |
 | worst_start_lock_ns (slowest start state) | 7129 | 6349 | 6869 |
 | spur_dbc (reference spur, 2 us locked record) | -99.5 | -107.2 | -92.1 |
@@ -243,7 +243,7 @@ synthesised netlist.
 
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
 design, timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners
-with a 5% derate, REF at 50 MHz: setup slack 7.473 ns (slow), hold slack 0.213 ns (fast),
+with a 5% derate, REF at 50 MHz: setup slack 7.510 ns (slow), hold slack 0.218 ns (fast),
 violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out: it fails as
 installed.
 
