@@ -110,8 +110,7 @@ within 50). All CI, extracted core where the core is in the bench.
 docs/lock.png (docs/plots.py): VCTRL and the 8-period frequency of the transistors (pll bench,
 CI) with the model's frequency dashed (model bench), EN rising at 0.21 us.
 
-Starts from the rails, EN low 5 us first, VCTRL starting at 0 or at VDD (starts run; benches/
-pll_starts.sp, extracted core): see the table "Starts from the rails" below.
+Starts from the rails after 5 us of EN low: the table "Starts from the rails" below.
 
 ## The model (model bench)
 
@@ -222,7 +221,15 @@ every corner and crossing); the current match over 0.45 to 1.1 V.
 
 ### Starts from the rails
 
-STARTS_TABLE
+The whole PLL after 5 us of EN low, VCTRL starting at 0 (power-on, or REF lost) and at VDD
+(starts run, `make starts`, at e4e3d63: benches/pll_starts.sp, 7.6 us each, 20 ps step,
+extracted core):
+
+| start | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| from 0: lock_ns / fout_mhz | 751.2 / 400.00 | 1159.0 / 400.00 | 614.1 / 400.00 |
+| from VDD: lock_ns / fout_mhz | 753.6 / 400.00 | 907.9 / 400.00 | 616.6 / 400.00 |
+| from 0 / from VDD: phase_offset_ps | -0.5 / -0.5 | +22.2 / +4.4 | -16.0 / -16.0 |
 
 ## Control logic
 
