@@ -110,6 +110,7 @@ def lock(a):
     a1.grid(alpha=0.3)
     a2.axhspan(396, 404, color="0.85", zorder=0)
     a2.set_ylim(250, 550)
+    a2.set_xlim(0, 2.8)
     a2.set_xlabel("time (us)")
     a2.set_ylabel("f over 8 CLK periods (MHz)")
     a2.legend(fontsize=6, ncol=2)

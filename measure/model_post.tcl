@@ -6,11 +6,10 @@
 
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 if {![namespace exists ::cp_post]} { source [file join [file dirname [info script]] cp_post.tcl] }
+if {![namespace exists ::vco_post]} { source [file join [file dirname [info script]] vco_post.tcl] }
 
 namespace eval model_post {
     variable ns 1e-9
-    # model/vco_floor.sp: VCTRL level, and the window (ns) its frequency is read over
-    variable floor {0.0 {200 500} 0.15 {700 1000} 0.3 {1200 1400} 0.45 {1450 1550} 0.5 {1600 1700}}
     # model/cp_char.sp: the settled currents' OUT voltages (VDD-relative ones as offsets from
     # VDD, negative) and the ends (ns) of their steps with UP held; DN's come dn_later later
     variable dc_steps {0.05 142 0.15 148 0.3 154 0.45 160 0.6 166 0.75 172 0.9 178 1.05 184
@@ -61,46 +60,45 @@ proc model_post::kit_cells {texts kit_spice} {
     return $out
 }
 
-# The frequency (Hz) at each floor level of model/vco_floor.sp: {vctrl f ...}.
-proc model_post::floor_points {t clk half} {
-    variable floor
-    variable ns
-    set edges [meas::crossings $t $clk $half rise]
-    set out {}
-    foreach {v win} $floor {
-        lassign $win a b
-        set n 0
-        foreach e $edges { if {$e >= $a * $ns && $e <= $b * $ns} { incr n } }
-        if {$n < 4} { error "VCO floor at $v V: $n CLK rises in its window; need at least 4" }
-        set f [meas::freq_mhz $edges [expr {$a * $ns}] [expr {$b * $ns}]]
-        lappend out $v [expr {$f * 1e6}]
+# The VCO's points from model/vco_char.sp's two runs in dir: {{vctrl MHz} ...} in increasing
+# VCTRL, each step's frequency as the vco bench's post script takes it (vco_post::step_freq:
+# at least five periods in its window), the coarse points outside the fine span and the fine
+# points (vco_post::curve). The 0 V floor level must give a point, and five fine steps.
+proc model_post::vco_points {dir half} {
+    lassign [vco_post::clk_edges [file join $dir vco_coarse.txt] $half] - - ec
+    set coarse {}
+    set floor0 {}
+    foreach st [vco_post::read_steps [file join $dir steps_coarse.txt] {2 3 5}] {
+        set f [vco_post::step_freq $ec $st]
+        lappend coarse [list [lindex $st 3] $f]
+        if {[lindex $st 4] == 5 && abs([lindex $st 3]) < 1e-9} { set floor0 $f }
     }
-    return $out
+    if {$floor0 eq {}} { error "no frequency at VCTRL = 0 V (the floor level holds under five periods)" }
+    lassign [vco_post::clk_edges [file join $dir vco.txt] $half] - - ef
+    set fine {}
+    foreach st [vco_post::read_steps [file join $dir steps.txt] {1 4}] {
+        if {[lindex $st 4] == 1} { lappend fine [list [lindex $st 3] [vco_post::step_freq $ef $st]] }
+    }
+    set n 0
+    foreach p $fine { if {[lindex $p 1] ne {}} { incr n } }
+    if {$n < 5} { error "$n fine steps with a frequency; need at least 5" }
+    return [vco_post::curve $coarse $fine]
 }
 
-# The VCO table {vctrl f_hz ...}, increasing in VCTRL: the vco bench's curve (vco_curve.txt,
-# VCTRL and MHz) and the floor points, a floor point giving way to the curve's own point
-# within 1 mV of it. f must rise with VCTRL.
-proc model_post::vco_table {curve_path floor_pts} {
-    set pts {}
-    foreach row [meas::read_rows $curve_path 2 9] {
-        lassign $row v f
-        lappend pts [list $v [expr {$f * 1e6}]]
-    }
-    foreach {v f} $floor_pts {
-        set near 0
-        foreach p $pts { if {abs([lindex $p 0] - $v) < 1e-3} { set near 1 } }
-        if {!$near} { lappend pts [list $v $f] }
-    }
-    set pts [lsort -real -index 0 $pts]
+# The VCO table {vctrl f_hz ...} from points {{vctrl MHz} ...} in increasing VCTRL; f must rise
+# with VCTRL.
+proc model_post::vco_table {pts} {
+    if {[llength $pts] < 5} { error "VCO table of [llength $pts] points" }
     set out {}
     set last {}
     foreach p $pts {
         lassign $p v f
+        if {![meas::is_number $v] || ![meas::is_number $f]} { error "VCO point '$p'" }
+        if {$last ne {} && !($v > [lindex $last 0])} { error "VCO table: VCTRL does not rise at $v V" }
         if {$last ne {} && !($f > [lindex $last 1])} {
-            error "VCO table: f does not rise from [lindex $last 0] V to $v V ([lindex $last 1] to $f Hz)"
+            error "VCO table: f does not rise from [lindex $last 0] V to $v V ([lindex $last 1] to $f MHz)"
         }
-        lappend out $v $f
+        lappend out $v [expr {$f * 1e6}]
         set last $p
     }
     return $out

@@ -285,7 +285,7 @@ module citclk_pll (
           for (k = 0; k < 8; k++) begin
             step_to(x, 1'b1);
             fx = s_ph - rest;
-            if (fx < 1e-9 && fx > -1e-9) break;
+            if (fx < 1e-7 && fx > -1e-7) break;
             x = x - fx / s_f;
             if (x < 0.0) x = 0.0;
             if (x > h_max) x = h_max;
@@ -311,7 +311,7 @@ module citclk_pll (
   // a counted edge came due (or the look-ahead ran out: then only re-predict)
   always @(edge_due) begin
     advance();
-    if (ring_on && !PRE && now_s() >= t_run && !(fb_only && !RSTN) && phase >= target() - 1e-7) begin
+    if (ring_on && !PRE && now_s() >= t_run && !(fb_only && !RSTN) && phase >= target() - 1e-6) begin
       phase = phase - target();
       if (phase < 0.0) phase = 0.0;
       if (fb_only) begin

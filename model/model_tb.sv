@@ -1,18 +1,20 @@
 // model_tb: the model bench's runs of citclk_pll (Icarus), one run a +mode=:
 //
 //   lock    EN low from time zero (VCTRL precharged), rising at 210 ns (mid REF period), as in
-//           the pll bench; 2.8 us. Writes every CLK rise (s) to clk.txt and every REF and FB
+//           the pll bench; 10 us (the pll bench's 2.8 us, and room for a loop that locks late,
+//           such as the C2 = C_P fault's, to be measured rather than void the bench). Writes every CLK rise (s) to clk.txt and every REF and FB
 //           rise to ref.txt and fb.txt; prints the lock time by this bench's transcription of
 //           the lock procedure (sv_lock_ns; model/run.tcl checks it against measure/'s own
 //           procedure on clk.txt).
 //   starts  every start state: VCTRL from 0 to VDD in nv steps (+nv=, default 21), every
 //           divider count (8) and each PFD state (both clear, UP set, DN set), each placed
 //           mid REF period with EN high and given 20 us. A start has locked once the 8-CLK
-//           mean frequency of the lock procedure has stayed inside 396-404 MHz for 2 us (100
-//           REF periods), and ends there; one that has not by 20 us is unlocked. Prints
+//           mean frequency of the lock procedure has stayed inside 396-404 MHz for 1 us (50
+//           REF periods, 5 or more of the closed loop's time constants), and ends there; one
+//           that has not by 20 us is unlocked. Prints
 //           starts, unlocked_starts, and the slowest start's lock time (worst_start_lock_ns,
 //           the procedure's last exit from the band).
-//   spur    the lock run, held to 6 us; VCTRL sampled every 5 ps over REF rises 4 to 6 us
+//   spur    the lock run, held to 6 us; VCTRL sampled every 20 ps over REF rises 4 to 6 us
 //           (100 periods), its REF-rate Fourier amplitude A, and
 //           spur_dbc = 20 log10(K_VCO A / (2 f_ref)) (architecture: Model).
 //   refloss the lock run; REF stops at 3 us for 5 us and returns at 8 us; 10 us more. Writes
@@ -84,12 +86,12 @@ module model_tb;
     end
   end
 
-  // the mean has lain inside the band at every rise of the last 2 us
-  function automatic bit held_2us();
+  // the mean has lain inside the band at every rise of the last 1 us
+  function automatic bit held_1us();
     real since;
     if (nrise < 9 || f_last < 396.0 || f_last > 404.0) return 1'b0;
     since = (last_out_ns < 0.0) ? ring_first_end : last_out_ns;
-    return $realtime - since >= 2000.0;
+    return $realtime - since >= 1000.0;
   endfunction
 
   // lock time (ns) after t_en, or -1 when the record ends outside the band
@@ -203,7 +205,7 @@ module model_tb;
         fd_ref = $fopen("ref.txt", "w");
         fd_fb = $fopen("fb.txt", "w");
         en_start();
-        #(2800.0 - 210.0);
+        #(10000.0 - 210.0);
         lk = lock_result();
         if (lk < 0.0) $display("sv_lock_ns = unlocked");
         else $display("sv_lock_ns = %.4f", lk);
@@ -217,13 +219,13 @@ module model_tb;
         #(4000.0 - 210.0);
         ar = 0.0; ai = 0.0; n = 0;
         w = 2.0 * 3.14159265358979 / TREF;        // rad/ns
-        repeat (400000) begin                      // 2 us in 5 ps samples
+        repeat (100000) begin                      // 2 us in 20 ps samples
           dut.advance();
           t = $realtime;
           v = vctrl;
           ar += v * $cos(w * t); ai += v * $sin(w * t);
           n++;
-          #0.005;
+          #0.02;
         end
         a = 2.0 * $sqrt(ar * ar + ai * ai) / n;   // amplitude of the REF-rate component, V
         k_lock = dut.k_vco(v_at_f(400e6));
@@ -272,11 +274,11 @@ module model_tb;
               @(posedge REF); #(TREF / 2);
               dut.set_state(v0, kd, ks);
               watch_from($realtime);
-              // the start ends once the mean has stayed inside the band for 2 us, else at 20 us
-              for (tw = 0; tw < 200 && !held_2us(); tw++) #(100.0);
+              // the start ends once the mean has stayed inside the band for 1 us, else at 20 us
+              for (tw = 0; tw < 200 && !held_1us(); tw++) #(100.0);
               lk = lock_result();
               total++;
-              if (!held_2us()) begin
+              if (!held_1us()) begin
                 unlocked++;
                 $display("# unlocked start: VCTRL %.3f V, divider %0d, pfd %0d (lock %.1f ns, last %.2f MHz)",
                          v0, kd, ks, lk, f_last);

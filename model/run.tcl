@@ -5,18 +5,18 @@
 #
 # 1. ngspice, each deck with this corner's header and cells (the extracted VCO core, the other
 #    blocks' schematics) and the kit's standard cells that it uses, one run at a time:
-#      benches/vco.sp     the VCO core's curve, 0.4 V to VDD (measure/vco_post.tcl: vco_curve.txt)
-#      model/vco_floor.sp the curve below that (0, 0.15, 0.3 V) and at 0.45 and 0.5 V
+#      model/vco_char.sp  the VCO core's curve from 0 V to VDD, finely from 300 to 520 MHz
 #      model/cp_char.sp   t_rst, the charge per coincident pulse, the settled I_UP and I_DN
 #                         from rail to rail, and the loop filter's R_P, C_P, C2 by .ac
 #      model/start_char.sp the precharge voltage and the first FB rise after the release
 # 2. params.txt from those (measure/model_post.tcl), and the model's runs (model/model_tb.sv):
 #      pm, lock (at the step h and at h / 2), starts, spur, refloss.
 # 3. Prints, each as "name = number": pm_deg, pm_sampled_deg, fc_mhz, lock_ns (measure/'s lock
-#    procedure on the model's CLK rises, EN rising at 210 ns as on the pll bench), step_check_pct
-#    (the lock time's change when the step is halved), unlocked_starts and starts, spur_dbc,
-#    refloss_lock_ns and refloss_fout_mhz, fout_mhz and phase_offset_ps (the model's locked CLK
-#    and REF to FB), fb_first_ns, and the block figures the model took (par_*).
+#    procedure on the model's CLK rises, EN rising at 210 ns as on the pll bench, a 10 us
+#    record), step_check_pct (the lock time's change when the step is halved), unlocked_starts
+#    and starts, spur_dbc, refloss_lock_ns and refloss_fout_mhz, fout_mhz (the model's CLK over
+#    the record's last 0.5 us) and phase_offset_ps (REF to FB), fb_first_ns, and the block
+#    figures the model took (par_*).
 # Exits non-zero when a simulation fails or a figure cannot be measured. Nothing is cached:
 # every figure comes from this run's own simulations.
 
@@ -24,6 +24,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root measure measure.tcl]
 source [file join $root measure cp_post.tcl]
+source [file join $root measure vco_post.tcl]
 source [file join $root measure model_post.tcl]
 
 proc say {msg} { puts stderr "model: $msg" }
@@ -96,18 +97,13 @@ proc vvp {args} {
 cd $dir
 
 # ---------------------------------------------------------------- 1. block simulations
-spice benches/vco.sp
-if {[catch {exec tclsh [file join $root measure vco_post.tcl] 2>@1} out]} { die "vco_post: $out" }
-set vcofig [model_post::figures $out]
-spice model/vco_floor.sp
+spice model/vco_char.sp
 spice model/cp_char.sp
 spice model/start_char.sp
 
 # ---------------------------------------------------------------- 2. the parameters
 if {[catch {
-    set w [meas::read_wave vco_floor.txt]
-    set floor [model_post::floor_points [meas::column $w time] [meas::column $w v(clk)] $half]
-    set vco [model_post::vco_table vco_curve.txt $floor]
+    set vco [model_post::vco_table [model_post::vco_points $dir $half]]
 
     set w [meas::read_wave cp_char.txt]
     set t [meas::column $w time]
@@ -170,7 +166,7 @@ fig step_check_pct [expr {100.0 * abs($lk - $lk_half) / $lk_half}]
 if {[catch {
     set ref [model_post::read_edges ref.txt]
     set fb [model_post::read_edges fb.txt]
-    fig fout_mhz [meas::freq_mhz $clk 2.3e-6 2.8e-6]
+    fig fout_mhz [meas::freq_mhz $clk 9.5e-6 10e-6]
     fig phase_offset_ps [meas::phase_offset_ps $ref $fb 20]
     # the first FB rise after the release: PDN falls at the second REF rise after EN (240 ns)
     set f1 {}

@@ -51,35 +51,18 @@ test kit-3 {a missing kit netlist fails} -body {
     model_post::kit_cells [list "x1 a sky130_fd_sc_hd__buf_2"] /nonexistent/kit.spice
 } -returnCodes error -match glob -result {no kit cell netlist*}
 
-# ---------------------------------------------------------------- floor_points
-test floor-1 {each level's frequency from its own window} -body {
-    # 50 MHz until 1000 ns, then 100 MHz until 1400 ns, then 200 MHz
-    lassign [square 50e6 0 1000e-9 0.1e-9 1.8] t1 v1
-    lassign [square 100e6 1000.1e-9 1400e-9 0.1e-9 1.8] t2 v2
-    lassign [square 200e6 1400.1e-9 1700e-9 0.1e-9 1.8] t3 v3
-    set p [model_post::floor_points [concat $t1 $t2 $t3] [concat $v1 $v2 $v3] 0.9]
-    list [lindex $p 0] [close_to [lindex $p 1] 50e6 1e4] [lindex $p 2] [close_to [lindex $p 3] 50e6 1e4] \
-        [close_to [lindex $p 5] 100e6 2e4] [close_to [lindex $p 7] 200e6 4e4] [close_to [lindex $p 9] 200e6 4e4]
-} -result {0.0 1 0.15 1 1 1 1}
-test floor-2 {a level with fewer than four rises fails} -body {
-    lassign [square 5e6 0 1700e-9 0.1e-9 1.8] t v
-    model_post::floor_points $t $v 0.9
-} -returnCodes error -match glob -result {*CLK rises in its window*}
-
 # ---------------------------------------------------------------- vco_table
-test vco-1 {the curve and the floor, sorted, a floor point near a curve point dropped} -body {
-    set c [write curve.txt "vctrl_v f_mhz\n0.4000 126.7\n0.5000 240.0\n0.6000 376.0\n0.7000 505.0\n0.8000 619.0\n0.9000 725.0\n1.0000 823.0\n1.1000 917.0\n1.2000 998.0\n1.8000 1301.5\n"]
-    set t [model_post::vco_table $c {0.0 67e6 0.15 68e6 0.3 75e6 0.45 178e6 0.5 241e6}]
-    list [llength $t] [lrange $t 0 1] [lrange $t 6 7] [lrange $t 10 11] [lrange $t end-1 end]
-} -result {28 {0.0 67e6} {0.4000 126700000.0} {0.5000 240000000.0} {1.8000 1301500000.0}}
+test vco-1 {points in MHz become a table in Hz} -body {
+    model_post::vco_table {{0.0 67.5} {0.15 68.0} {0.3 75.0} {0.4 126.7} {0.5 240.0} {1.8 1301.5}}
+} -result {0.0 67500000.0 0.15 68000000.0 0.3 75000000.0 0.4 126700000.0 0.5 240000000.0 1.8 1301500000.0}
 test vco-2 {f that does not rise with VCTRL fails} -body {
-    set c [write curve2.txt "vctrl_v f_mhz\n0.4000 126.7\n0.5000 240.0\n0.6000 230.0\n0.7000 505.0\n0.8000 619.0\n0.9000 725.0\n1.0000 823.0\n1.1000 917.0\n1.2000 998.0\n1.8000 1301.5\n"]
-    model_post::vco_table $c {0.0 67e6}
+    model_post::vco_table {{0.0 67.5} {0.15 68.0} {0.3 66.0} {0.4 126.7} {0.5 240.0}}
 } -returnCodes error -match glob -result {*does not rise*}
-test vco-3 {a garbled or missing curve fails} -body {
-    set c [write curve3.txt "vctrl_v f_mhz\n0.4000 x\n0.5 1\n0.6 2\n0.7 3\n0.8 4\n0.9 5\n1.0 6\n1.1 7\n1.2 8\n"]
-    list [catch {model_post::vco_table $c {}}] [catch {model_post::vco_table /nonexistent {}}]
-} -result {1 1}
+test vco-3 {VCTRL out of order, too few points, or a garbled value fail} -body {
+    list [catch {model_post::vco_table {{0.0 67.5} {0.3 68.0} {0.15 69.0} {0.4 126.7} {0.5 240.0}}}] \
+        [catch {model_post::vco_table {{0.0 67.5} {0.3 68.0}}}] \
+        [catch {model_post::vco_table {{0.0 67.5} {0.15 x} {0.3 69.0} {0.4 126.7} {0.5 240.0}}}]
+} -result {1 1 1}
 test vco-4 {f_at: linear between points, flat outside} -body {
     set t {0.0 100e6 1.0 300e6 2.0 400e6}
     list [model_post::f_at $t -1] [model_post::f_at $t 0.5] [model_post::f_at $t 1.5] [model_post::f_at $t 3]
