@@ -21,7 +21,7 @@ citclk model bench, VCO deck: the VCO core's f(VCTRL) from 0 V to VDD for the mo
 
 .csparam vddc = {vdd}
 
-* core supply alone on vcore; ibias, divider, bench cells and the v2i copy on vddb
+* core supply alone on vcore; ibias, divider and bench cells on vddb
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -50,27 +50,6 @@ xdiv ckdiv rstn fb vddb 0 div8
 xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
-
-.control) through 1 kohm
-vcs vcs 0 pwl(0 0.4 1u 0.4)
-rcs vcs vctrl 1k
-
-xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
-
-* loads
-xdiv ckdiv rstn fb vddb 0 div8
-xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
-xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
-cclk clk 0 50f
-
-* run C: the schematic v2i, its floor from a second ibias (as the core's), PDN low
-iib2 0 ibias2 10u
-rib2 ibias2 0 1meg
-xib2 ibias2 nbcp2 istart2 ifloor2 vddb 0 ibias
-rnbcp2 vddb nbcp2 20k
-ristart2 istart2 0 10k
-vvs vvs 0 0.7
-xv2s vvs 0 ifloor2 pbs nbs vddb 0 v2i
 
 .control
 set num_threads=1
