@@ -50,8 +50,8 @@ ctl_bench and ctl_flow benches.
 | supply_current | pll.idd_ua | 303.0 | | | at most 650 uA | extracted core |
 | phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 736.6 | 1173.0 | 599.4 | at most 2000 ns | model |
-| goals model_lock_error_* | model against transistors | 1.9% | 0.1% | 2.4% | at most 20% | model, extracted core |
+| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 736.6 | 1173.0 | 601.9 | at most 2000 ns | model |
+| goals model_lock_error_* | model against transistors | 1.9% | 0.1% | 2.0% | at most 20% | model, extracted core |
 | vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
 | logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 7.510, 0.218 | | | at least 0 ns | routed (stock flow) |
@@ -62,8 +62,8 @@ ctl_bench and ctl_flow benches.
 The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp's currents
 and charge per pulse with the pfd's reset width, the filter by .ac, the precharge and the
 first FB rise after the release, then runs the model: phase margin, lock from EN, 504 start
-states a corner, the reference spur (-99.5 / -107.2 / -92.1 dBc) and REF lost for 5 us
-(relock 3.6 / 5.5 / 2.8 us). Halving its step moves its lock time by under 0.001%.
+states a corner, the reference spur (-99.3 / -107.1 / -91.7 dBc) and REF lost for 5 us
+(relock 3.6 / 5.6 / 2.8 us). Halving its step moves its lock time by under 0.001%.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv to the routed,

@@ -14,7 +14,7 @@ with block figures simulated at the same corner). The runs:
   transistor figures were read from the CI run of commit 3410aa7; the circuits have not changed
   since, and every CI run repeats them (build/signoff/citclk/spec/table.md).
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read at
-  commit e4e3d63; CI runs it too.
+  commit 1a400f3; CI runs it too.
 - **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
   schematic, no wiring), run for this datasheet at 8aeb713.
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI).
@@ -46,8 +46,8 @@ tt on the cp and vco benches.
   rise comes 27.8 / 38.0 / 25.0 ns after PDN falls (pll bench, CI, extracted), 8.1 / 18.5 /
   5.2 ns after the next REF rise. Lock follows within 751 / 1174 / 614 ns of EN.
 - **REF lost with EN high.** DN stays on and pulls VCTRL towards 0; the ring runs on its
-  floor (67.6 / 41.1 / 36.0 MHz after 5 us without REF, model). When REF returns the loop
-  acquires from there in 3.59 / 5.53 / 2.81 us (model refloss_lock_ns), longer than from EN's
+  floor (66.5 / 40.3 / 36.0 MHz after 5 us without REF, model). When REF returns the loop
+  acquires from there in 3.57 / 5.59 / 2.81 us (model refloss_lock_ns), longer than from EN's
   precharge: after a loss of REF, take EN low for at least 5 us and raise it again for a
   start within the specification's 2 us.
 - **EN shorter than a REF period** releases nothing (ctl bench).
@@ -72,8 +72,8 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | supply_current (tt) | pll.idd_ua | 303.0 | (303.4) | (384.6) | at most 650 uA at tt | extracted, CI |
 | phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 736.6 | 1173.0 | 599.4 | at most 2000 ns | model |
-| goals model_lock_error_* | abs(model / transistors - 1) | 0.019 | 0.001 | 0.024 | at most 0.2 | model and extracted |
+| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 736.6 | 1173.0 | 601.9 | at most 2000 ns | model |
+| goals model_lock_error_* | abs(model / transistors - 1) | 0.019 | 0.001 | 0.020 | at most 0.2 | model and extracted |
 | vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
@@ -96,12 +96,12 @@ within 50). All CI, extracted core where the core is in the bench.
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
 | lock_ns | 751.1 | 1174.2 | 614.1 | extracted, CI |
-| model lock_ns (same EN start, same procedure) | 736.6 | 1173.0 | 599.4 | model |
+| model lock_ns (same EN start, same procedure) | 736.6 | 1173.0 | 601.9 | model |
 | fout_mhz (last 0.5 us) | 400.00 | 399.99 | 400.00 | extracted, CI |
 | ripple_mv | 0.13 | 0.25 | 0.19 | extracted, CI |
 | idd_ua (VDD + IBIAS, locked) | 303.0 | 303.4 | 384.6 | extracted, CI |
 | phase_offset_ps (REF to FB, mean of the last 20) | -0.5 | +20.1 | -16.0 | extracted, CI |
-| model phase_offset_ps | -15.1 | +8.2 | -27.3 | model |
+| model phase_offset_ps | -15.0 | -5.9 | -27.3 | model |
 | fb_first_ns (PDN's fall to the first FB rise) | 27.8 | 38.0 | 25.0 | extracted, CI |
 | model fb_first_ns | 27.9 | 38.2 | 25.1 | model |
 
@@ -127,26 +127,26 @@ same corner, in the same run (nothing is cached).
 |---|---|---|---|
 | pm_deg (continuous-time loop gain at the lock point) | 56.0 | 54.6 | 55.9 |
 | pm_sampled_deg (less w_c T_ref / 2) | 50.1 | 50.7 | 48.6 |
-| fc_mhz (unity-gain frequency) | 1.65 | 1.10 | 2.05 |
-| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1324 | 802 | 1746 |
+| fc_mhz (unity-gain frequency) | 1.66 | 1.10 | 2.04 |
+| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1327 | 801 | 1744 |
 | icp_ua (mean of I_UP and I_DN at the lock point) | 9.03 | 8.65 | 9.39 |
 | vlock_v | 0.618 | 0.840 | 0.540 |
-| lock_ns | 736.6 | 1173.0 | 599.4 |
-| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.00001 | 0.00001 | 0.00003 |
+| lock_ns | 736.6 | 1173.0 | 601.9 |
+| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.00001 | 0.00001 | 0.00002 |
 | unlocked_starts / starts | 0 / 504 | 0 / 504 | 0 / 504 |
-| worst_start_lock_ns (slowest start state) | 7129 | 6349 | 6869 |
-| spur_dbc (reference spur, 2 us locked record) | -99.5 | -107.2 | -92.1 |
-| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 67.6 / 3591 | 41.1 / 5526 | 36.0 / 2811 |
+| worst_start_lock_ns (slowest start state) | 7089 | 6430 | 6829 |
+| spur_dbc (reference spur, 2 us locked record) | -99.3 | -107.1 | -91.7 |
+| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 66.5 / 3573 | 40.3 / 5586 | 36.0 / 2811 |
 | block figures taken: t_rst_ps, R_P kohm, C_P pF, C2 pF | 227.4, 7.41, 36.0, 3.60 | 334.2, 8.21, 40.4, 4.04 | 181.9, 6.67, 31.8, 3.19 |
 | v_start V, release step mV, ring hold d_rel ns | 0.684, -10.7, 11.2 | 0.750, -8.8, 13.8 | 0.595, -10.3, 8.5 |
 
 - The start states are VCTRL from 0 to VDD in 21 steps, each of the 8 divider counts and each
   pfd state (both clear, UP set, DN set), placed mid REF period with EN high, each given 20 us;
   a start has locked once the lock procedure's 8-period mean has stayed in 396 to 404 MHz for
-  2 us. The slowest are the starts at VDD, where the ring runs near 1.3 GHz (tt) and the loop
+  1 us (50 REF periods). The slowest are the starts at VDD, where the ring runs near 1.3 GHz (tt) and the loop
   pulls VCTRL down by 1.2 V.
 - The spur is 20 log10(K_VCO A / (2 f_ref)), A the REF-rate amplitude of the model's VCTRL
-  (0.80 / 0.54 / 1.42 uV). The model carries the net charge of each coincident pulse but not
+  (0.81 / 0.55 / 1.48 uV). The model carries the net charge of each coincident pulse but not
   its shape within the pulse, so its ripple is far below the transistors' 0.13 to 0.25 mV
   peak-to-peak (pll bench): the spur here is the loop's, not a bound on the circuit's.
 - The lock procedure on the model's CLK rises is measure/'s meas::lock_ns (the pll bench's);

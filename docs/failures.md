@@ -332,3 +332,11 @@ crossings), not from a committed bench.
   falls and rises with REF held still throughout.
 - **The EN-fall check never cut a pump pulse.** Cause: falling 5 ns after a REF rise always
   found UP = DN = 0 once locked. Fix: one fall 0.1 ns into a pump pulse.
+- **The C2 = C_P fault went uncaught at ss_cold, and CI took 31 minutes.** Cause: with C2 = C_P
+  the model had not locked by the end of its 2.8 us record, so its lock time could not be
+  measured and the bench voided the corner, phase margin included; and the model bench took
+  5.7 minutes a corner (the vco bench's 5 mV window, a separate floor deck, starts held 2 us),
+  run after the mismatch samples and again for the fault. Fix: a 10 us lock record; the model's
+  own VCO deck (model/vco_char.sp: the range coarse, 300 to 520 MHz in 10 mV steps); a start
+  ends after 1 us in band; the spur sampled every 20 ps: 3.5 minutes a corner, lock times
+  within 2.5 ns of before.
