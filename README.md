@@ -101,9 +101,12 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 21 minutes on 8 cores here (a fresh clone with an empty
-HOME; the whole PLL about 8 minutes a corner on one thread at its 20 ps step,
-the vco bench about 2 to 3 minutes a run). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 34 minutes on 8 cores here (a fresh clone of
+d7d8cd9 with an empty HOME: signoff run on citclk 21 minutes for the rows, whose 30 vco
+mismatch samples hold most of the machine, then 10 minutes for the three planted faults, the
+C2 = C_P fault running the model bench at each corner; the whole PLL about 11 minutes a corner
+on one thread at its 20 ps step, the vco bench about 2.5 minutes a run, the model bench about
+4). The project's aim is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make starts CORNER=tt` runs the whole PLL from
 VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (a recorded run,
 outside CI).
