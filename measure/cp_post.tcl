@@ -39,10 +39,11 @@ proc cp_post::iwin {t iout a b} {
 }
 
 # Held currents (A) at each DC step: a dict OUT voltage -> {I_UP I_DN}, both
-# positive (UP's into OUT, DN's out of it) or an error.
-proc cp_post::dc_currents {t iout {sched {}}} {
-    variable dn_later
+# positive (UP's into OUT, DN's out of it) or an error. sched and dn_later default
+# to the cp bench's schedule.
+proc cp_post::dc_currents {t iout {sched {}} {dn_later {}}} {
     if {$sched eq {}} { variable steps; set sched $steps }
+    if {$dn_later eq {}} { set dn_later $cp_post::dn_later }
     set out [dict create]
     foreach {v e} $sched {
         set a [iwin $t $iout [expr {$e - 2.5}] [expr {$e - 0.5}]]

@@ -1,6 +1,6 @@
 # model bench procedures: the block figures that the model takes, from the model bench's own
-# ngspice runs (model/*.sp, and benches/vco.sp for the VCO curve), and the parameter file that
-# model/citclk_pll.sv reads. model/run.tcl calls them; tests/posts.test tests them.
+# ngspice runs (model/*.sp), and the parameter file that
+# model/citclk_pll.sv reads. model/run.tcl calls them; tests/model.test tests them.
 # Each procedure raises an error on a missing, garbled or unmeasurable input; none returns a
 # default.
 
@@ -114,11 +114,7 @@ proc model_post::cp_table {t iout vdd} {
         if {$v < 0} { set v [expr {$vdd + $v}] }
         lappend sched [format %.4f $v] $e
     }
-    set saved $cp_post::dn_later
-    set cp_post::dn_later $dn_later
-    set err [catch {cp_post::dc_currents $t $iout $sched} dc]
-    set cp_post::dn_later $saved
-    if {$err} { error $dc }
+    set dc [cp_post::dc_currents $t $iout $sched $dn_later]
     set rows {}
     dict for {v ud} $dc { lappend rows [list $v {*}$ud] }
     set rows [lsort -real -index 0 $rows]

@@ -26,10 +26,11 @@
 //   div8    counts CLK rises; RSTN low holds it; FB's first rise comes on the n_fb1-th CLK
 //           rise after RSTN's release (measured), then on every 8th.
 //
-// Between events the state is advanced exactly (filter) or by Simpson's rule on the exact
-// VCTRL path (phase); no interval is longer than the step h_max (+hmax_ps=, default 250 ps),
-// and the next CLK rise is predicted from f and its slope and checked on arrival. Halving
-// h_max moves the lock time by under 1% (model/run.tcl, step check).
+// Between events the state is advanced in steps of at most h_max (+hmax_ps=, default 250 ps;
+// the model bench gives 2.5 ns): the filter exactly, the phase exactly along f's chord over
+// each step. The next counted edge is solved for by Newton's method on that same path and
+// checked on arrival; every event solves again. Halving h_max moves the lock time by under 1%
+// (model/run.tcl prints step_check_pct every run).
 //
 // Ports: REF and EN in; CLK, FB, UP, DN and the ctl's PDN, PRE, RSTN out; VCTRL as a real.
 // set_state() places the loop in a start state (VCTRL, divider count, PFD state) with EN high.
