@@ -16,19 +16,22 @@ citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz w
 *    (5 ns of settling) from 0.45 to 1.2 V (1.1 V among them), then VCTRL = VDD (fmax).
 *    After the run, each step's frequency is taken from CLK's crossings inside it, and the
 *    300 and 500 MHz points are interpolated between the coarse steps around them.
-* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 5 mV below the
+* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 10 mV below the
 *    window (the start from power-down, not measured: near 300 MHz at tt the ring's first
-*    edge comes about 45 ns after PDN falls, as PB and NB slew, and it settles by 80 ns), then 5 mV steps from 20 mV
-*    below the 300 MHz point to 20 mV above the 500 MHz point (the coarse points' error is a
-*    few mV: the curve's bend between two 50 mV points, and the two runs' step control).
+*    edge comes about 45 ns after PDN falls, as PB and NB slew, and it settles by 80 ns), then
+*    10 mV steps from 20 mV below the 300 MHz point to 20 mV above the 500 MHz point (the
+*    coarse points' error is a few mV: the curve's bend between two 50 mV points, and the two
+*    runs' step control).
 *    Each step is 6 ns of settling plus five and a half periods at the frequency that the
 *    coarse points give it (interpolated between the two around it, or along the first two
 *    below 0.45 V) less 40 MHz, and at least 150 MHz (so too next to a coarse step that did
 *    not count). The curve may be flat near 300 MHz (ss at 1.62 V and 105 C: 300 to 307 MHz
-*    from 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in. The post script fails if the window
-*    does not reach past both ends. 20 ps step: a 5 mV step moves f by only 2 to 3%, and a
-*    freer step control (100 ps) scattered the points by 1-2%, which the 5 mV slopes
-*    multiply 40-fold.
+*    from 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in. The
+*    post script fails if the window does not reach past both ends. 20 ps step: a 10 mV step
+*    moves f by 4 to 6%, and a freer step control (100 ps) scattered the points by 1-2%. 10 mV
+*    in place of 5 mV halves this run (CI's time); at tt both gave the same K_VCO at 400 MHz
+*    within 0.1% and kvco_dev_pct 5.3 against 5.7% (the 5 mV slopes carry twice the points'
+*    scatter).
 * C. vgs_lock_v and vds_margin_mv need the v2i NMOS's source node and its V_DSsat, which the
 *    extracted core does not hold. They come from a schematic v2i held beside the core
 *    (xv2s, its own ibias floor, PDN low), swept by .dc over VCTRL (v2i_dc.txt): the v2i is
@@ -90,6 +93,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
+* the fine window's step (measure/vco_post.tcl checks the same spacing)
+let dvf = 0.01
 * ================= run A: the floor, then the coarse 50 mV steps and VDD
 * step table: start, end, settling (s), VCTRL, kind (5 floor, 2 coarse, 3 VDD)
 let nca = 18
@@ -209,9 +214,9 @@ end
 if v500 - v300 lt 0.01
   let v500 = v300 + 0.01
 end
-let vlo = 0.005*floor((v300 - 0.02)/0.005 + 1e-6)
-let vhi = 0.005*ceil((v500 + 0.02)/0.005 - 1e-6)
-* at most 101 fine steps (0.5 V); a wider window fails in the post script
+let vlo = dvf*floor((v300 - 0.02)/dvf + 1e-6)
+let vhi = dvf*ceil((v500 + 0.02)/dvf - 1e-6)
+* at most 51 fine steps (0.5 V); a wider window fails in the post script
 if vhi - vlo gt 0.5
   let vhi = vlo + 0.5
 end
@@ -219,7 +224,7 @@ let v300mv = v300*1e3
 let v500mv = v500*1e3
 echo "vco bench: coarse 300 MHz at $&v300mv mV, 500 MHz at $&v500mv mV"
 * ================= run B: the fine window
-let nfine = floor((vhi - vlo)/0.005 + 0.5) + 1
+let nfine = floor((vhi - vlo)/dvf + 0.5) + 1
 let nstep = 1 + nfine
 let ts = vector(nstep)
 let te = vector(nstep)
@@ -227,7 +232,7 @@ let vs = vector(nstep)
 let tsettle = vector(nstep)
 let kind = vector(nstep)
 let ts[0] = 0
-let vs[0] = vlo - 0.005
+let vs[0] = vlo - dvf
 let te[0] = 100e-9
 let tsettle[0] = 100e-9
 let kind[0] = 4
@@ -235,7 +240,7 @@ let t = 100e-9
 let k = 1
 while k lt nstep
   let ts[k] = t
-  let vs[k] = vlo + 0.005*(k - 1)
+  let vs[k] = vlo + dvf*(k - 1)
   let j = 0
   while j lt nca - 3
     if vs[k] gt cvs[j+1]

@@ -2,15 +2,15 @@
 # v2i_dc.txt (written by benches/vco.sp in $SIGNOFF_DIR) and prints, each as "name = number":
 #   f_at_0v4_mhz    frequency at VCTRL = 0.4 V (run A's floor step, from 150 ns to its end)
 #   f_at_1v1_mhz    frequency at VCTRL = 1.1 V (run A's coarse step)
-#   kvco_mhz_per_v  K_VCO at 400 MHz: least-squares slope of the 5 mV points within 370-430 MHz
-#   kvco_dev_pct    largest |K_i - K_mean| / K_mean over the 5 mV slopes that span 300-500 MHz,
+#   kvco_mhz_per_v  K_VCO at 400 MHz: least-squares slope of the fine points within 370-430 MHz
+#   kvco_dev_pct    largest |K_i - K_mean| / K_mean over the fine slopes that span 300-500 MHz,
 #                   both end slopes included (each uses the point just outside the range);
 #                   K_mean = the chord from that first point to that last point
 #   fmax_mhz        frequency at VCTRL = VDD (run A's last step)
-#   lock_v          VCTRL at 400 MHz, interpolated between the two 5 mV points around it
-#   i_core_ua       mean VDD current of the VCO core over the 5 mV step nearest 400 MHz
+#   lock_v          VCTRL at 400 MHz, interpolated between the two fine points around it
+#   i_core_ua       mean VDD current of the VCO core over the fine step nearest 400 MHz
 #   clk_rise_ps, ckdiv_rise_ps   10-90% rise time of CLK and CKDIV on that step
-#   kvco_slopes     the number of 5 mV slopes that kvco_dev_pct judges
+#   kvco_slopes     the number of fine slopes that kvco_dev_pct judges
 #   vgs_lock_v      V_GS of the v2i NMOS at lock_v (for vstart's replica),
 #   gm_rvi_lock     gm R_vi of the v2i NMOS at lock_v (R_vi with its foot switch), and
 #   vds_margin_mv   V_DS - V_DSsat of the v2i NMOS at VCTRL = 1.1 V: all three from the schematic
@@ -29,7 +29,10 @@
 
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
-namespace eval vco_post {}
+namespace eval vco_post {
+    # the fine window's step, as benches/vco.sp sets it (dvf): 10 mV
+    variable fine_dv 0.010
+}
 
 # steps.txt and steps_coarse.txt: a header, then one row a step: start, end, settling (ns),
 # VCTRL, kind (1 fine, 2 coarse, 3 VDD, 4 lead-in, 5 floor); kinds lists the kinds that the
@@ -56,13 +59,16 @@ proc vco_post::step_freq {edges st} {
     return $f
 }
 
-# The fine points {VCTRL MHz step} (MHz {} where a step does not count), checked: 5 mV apart,
+# The fine points {VCTRL MHz step} (MHz {} where a step does not count), checked: fine_dv apart,
 # one at or below 300 MHz, every one measured from the last such on, the last at or above
 # 500 MHz. Returns the points from the last one at or below 300 MHz on.
 proc vco_post::fine_span {fine} {
+    variable fine_dv
     for {set i 1} {$i < [llength $fine]} {incr i} {
         set dv [expr {[lindex $fine $i 0] - [lindex $fine $i-1 0]}]
-        if {abs($dv - 0.005) > 1e-6} { error "fine steps not 5 mV apart near [lindex $fine $i 0] V" }
+        if {abs($dv - $fine_dv) > 1e-6} {
+            error "fine steps not [format %g [expr {1000 * $fine_dv}]] mV apart near [lindex $fine $i 0] V"
+        }
     }
     # from the last fine step at or below 300 MHz on, every step must be measured
     set lo -1
@@ -79,7 +85,7 @@ proc vco_post::fine_span {fine} {
     return $fine
 }
 
-# K_VCO flatness over the points from fine_span: the 5 mV slopes from the last point at or
+# K_VCO flatness over the points from fine_span: the fine slopes from the last point at or
 # below 300 MHz to the first at or above 500 MHz, each against the chord over that span.
 # Returns {largest |K_i - K_mean| / K_mean in per cent, number of slopes}.
 proc vco_post::kvco_dev {fine} {

@@ -131,28 +131,33 @@ proc clock_toggles {fcmd t0 t1} {
 proc const_f {f t} { return $f }
 
 # ============================================================ vco_post
-# Fine points {VCTRL MHz step} 5 mV apart from v0, one a frequency given.
+# Fine points {VCTRL MHz step} fine_dv (10 mV) apart from v0, one a frequency given.
 proc fine_pts {v0 fs} {
     set out {}; set i 0
     foreach f $fs {
-        lappend out [list [expr {$v0 + 0.005 * $i}] $f {}]
+        lappend out [list [expr {$v0 + $vco_post::fine_dv * $i}] $f {}]
         incr i
     }
     return $out
 }
-# Frequencies from f0 with the given steps (MHz a 5 mV step).
+# Frequencies from f0 with the given steps (MHz a 10 mV step).
 proc f_from_steps {f0 steps} {
     set fs [list $f0]
     foreach s $steps { lappend fs [expr {[lindex $fs end] + $s}] }
     return $fs
 }
 
-test vco-dev-1 {a straight 2 GHz/V line deviates by nothing, over 20 slopes} -body {
+test vco-fine-dv {the fine step is benches/vco.sp's} -body {
+    set fh [open [file join [file dirname [info script]] .. benches vco.sp]]; set deck [read $fh]; close $fh
+    regexp -line {^let dvf = (\S+)$} $deck -> dvf
+    expr {abs($dvf - $vco_post::fine_dv) < 1e-9}
+} -result 1
+test vco-dev-1 {a straight 1 GHz/V line deviates by nothing, over 20 slopes} -body {
     lassign [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 [lrepeat 20 10]]]] d n
     list [format %.4f $d] $n
 } -result {0.0000 20}
 test vco-dev-2 {the largest deviation is a low slope (-30%), larger than a high one (+20%)} -body {
-    # 20 slopes of 10 MHz a step but one of 7, one of 12, one of 11: chord 2000 MHz/V
+    # 20 slopes of 10 MHz a step but one of 7, one of 12, one of 11: chord 1000 MHz/V
     set s [lrepeat 20 10]; lset s 4 7; lset s 9 12; lset s 14 11
     format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $s]]] 0]
 } -result 30.000
@@ -167,7 +172,7 @@ test vco-dev-4 {the largest deviation a high slope (+30%), in both orders} -body
          [format %.3f [lindex [vco_post::kvco_dev [fine_pts 0.6 [f_from_steps 300 $b]]] 0]]
 } -result {30.000 30.000}
 test vco-dev-5 {both end slopes count, each from the point just outside 300-500 MHz} -body {
-    # 290, then 310 .. 500 by 10: the first slope is 4000 MHz/V, the chord 2100 MHz/V;
+    # 290, then 310 .. 500 by 10: the first slope is 2000 MHz/V, the chord 1050 MHz/V;
     # a point past 500 MHz (600) is no slope of the span
     set fs [concat 290 [f_from_steps 310 [lrepeat 19 10]] 600]
     lassign [vco_post::kvco_dev [fine_pts 0.6 $fs]] d n
@@ -178,13 +183,13 @@ test vco-dev-6 {a falling curve fails} -body {
 } -returnCodes error -match glob -result {*not spanned*}
 
 test vco-ls-1 {K at 400 MHz is the slope inside 370-430 MHz only} -body {
-    # 1000 MHz/V below 370 and above 430 MHz, 2000 MHz/V between
+    # 500 MHz/V below 370 and above 430 MHz, 1000 MHz/V between
     set fs [concat [f_from_steps 300 [lrepeat 14 5]] [f_from_steps 380 [lrepeat 5 10]] [f_from_steps 435 [lrepeat 6 5]]]
     format %.1f [vco_post::kvco_ls [fine_pts 0.6 $fs]]
-} -result 2000.0
+} -result 1000.0
 test vco-ls-2 {a doubled slope reads double} -body {
     format %.1f [vco_post::kvco_ls [fine_pts 0.6 [f_from_steps 300 [lrepeat 20 20]]]]
-} -result 4000.0
+} -result 2000.0
 test vco-ls-3 {fewer than three points in the band fail} -body {
     vco_post::kvco_ls [fine_pts 0.6 {300 350 400 450 500}]
 } -returnCodes error -match glob -result {*only 1 points*}
@@ -192,11 +197,11 @@ test vco-ls-3 {fewer than three points in the band fail} -body {
 test vco-lock-1 {lock voltage interpolated; the nearer point is the lower one} -body {
     lassign [vco_post::lock_point [fine_pts 0.69 {390 398 410}]] v i
     list [format %.6f $v] $i
-} -result {0.695833 1}
+} -result {0.701667 1}
 test vco-lock-2 {the nearer point is the upper one} -body {
     lassign [vco_post::lock_point [fine_pts 0.69 {390 394 401}]] v i
     list [format %.6f $v] $i
-} -result {0.699286 2}
+} -result {0.708571 2}
 test vco-lock-3 {no crossing of 400 MHz fails} -body {
     vco_post::lock_point [fine_pts 0.6 {300 350 399}]
 } -returnCodes error -match glob -result {*no 400 MHz crossing*}
@@ -207,10 +212,10 @@ test vco-span-1 {unmeasured slow steps before the last one at or below 300 MHz a
 } -result 3
 test vco-span-2 {an unmeasured step inside the span fails} -body {
     vco_post::fine_span [fine_pts 0.6 {290 {} 400 510}]
-} -returnCodes error -match glob -result {*at 0.605 V not measured*}
-test vco-span-3 {steps not 5 mV apart fail} -body {
+} -returnCodes error -match glob -result {*at 0.61 V not measured*}
+test vco-span-3 {steps not 10 mV apart fail} -body {
     vco_post::fine_span {{0.6 290 {}} {0.61 400 {}} {0.615 510 {}}}
-} -returnCodes error -match glob -result {*not 5 mV apart*}
+} -returnCodes error -match glob -result {*not 10 mV apart near 0.615 V*}
 test vco-span-4 {a window that starts above 300 MHz fails} -body {
     vco_post::fine_span [fine_pts 0.6 {310 400 510}]
 } -returnCodes error -match glob -result {*starts too high*}
@@ -264,7 +269,7 @@ test vco-steps-3 {a missing steps.txt fails} -body {
 # f = 305 MHz + 2 GHz/V (VCTRL - 0.6 V), but at least 150 MHz (0.45 .. 0.55 V: under five
 # periods, so they do not count) and 1300 MHz at 1.1 V; VDD (1.8 V) at 1500 MHz.
 # Run B (steps.txt, vco.txt): a lead-in at 0.58 V (200 MHz), then the fine steps 0.595 ..
-# 0.705 V (295 .. 515 MHz: 21 slopes from 295 to 505 MHz) with the same line; CLK and CKDIV
+# 0.705 V, 10 mV apart (295 .. 515 MHz: 11 slopes from 295 to 515 MHz) with the same line; CLK and CKDIV
 # with 62.5 ps ramps (50 ps 10-90%); I(VCORE) -186 uA.
 # Run C (v2i_dc.txt): VCTRL 0.3 .. 1.2 V, V_GS = 0.5 + 0.2 (VCTRL - 0.3), V_DS = 1.5 - 0.5 VCTRL,
 # V_DSsat = 0.05 + 0.1 VCTRL: 0.5695 V at 0.6475 V, and 950 - 160 = 790 mV at 1.1 V;
@@ -289,8 +294,8 @@ proc vco_folder {name {scale 1.0}} {
     # run B
     set steps {{0 20 20 0.58 4}}
     set t 20.0
-    for {set i 0} {$i < 23} {incr i} {
-        set v [expr {0.595 + 0.005 * $i}]
+    for {set i 0} {$i < 12} {incr i} {
+        set v [expr {0.595 + 0.01 * $i}]
         lappend steps [list $t [expr {$t + 30}] 6 $v 1]
         set t [expr {$t + 30}]
     }
@@ -337,7 +342,7 @@ proc vco_f {scale t} {
 
 set vco_expect {f_at_0v4_mhz 100.00 f_at_1v1_mhz 1300.00 kvco_mhz_per_v 2000.0 kvco_dev_pct 0.00
     fmax_mhz 1500.0 vds_margin_mv 790.0 lock_v 0.6475 vgs_lock_v 0.5695 gm_rvi_lock 3.39 i_core_ua 186.0
-    clk_rise_ps 50.0 ckdiv_rise_ps 50.0 kvco_slopes 21}
+    clk_rise_ps 50.0 ckdiv_rise_ps 50.0 kvco_slopes 11}
 test vco-run-1 {a whole run prints every figure with its known value} -body {
     set d [vco_folder vco_ok]
     lassign [run_post vco_post $d 1.8] rc out err
@@ -350,8 +355,8 @@ test vco-run-1 {a whole run prints every figure with its known value} -body {
 } -result {0 13 {}}
 test vco-run-2 {the curve: the floor, the coarse points outside the fine window, the fine points, by VCTRL} -body {
     set fh [open [file join $tmp vco_ok vco_curve.txt]]; set c [split [string trim [read $fh]] "\n"]; close $fh
-    list [lindex $c 0] [lindex $c 1] [lindex $c 2] [lindex $c 24] [lindex $c 25] [llength $c] [lindex $c end]
-} -result {{vctrl_v f_mhz} {0.4000 100.000} {0.5950 295.000} {0.7050 515.000} {0.7500 605.000} 36 {1.8000 1500.000}}
+    list [lindex $c 0] [lindex $c 1] [lindex $c 2] [lindex $c 13] [lindex $c 14] [llength $c] [lindex $c end]
+} -result {{vctrl_v f_mhz} {0.4000 100.000} {0.5950 295.000} {0.7050 515.000} {0.7500 605.000} 25 {1.8000 1500.000}}
 test vco-run-3 {every frequency doubled: the 300-500 MHz window is lost, and the script fails} -body {
     set d [vco_folder vco_x2 2.0]
     lassign [run_post vco_post $d 1.8] rc out err
