@@ -17,8 +17,8 @@ namespace eval model_post {
     variable dn_later 108
     # coincident pulses: OUT voltage and the REF edges (ns) measured, as on the cp bench
     variable groups {0.45 {20 30} 0.8 {60 70} 1.05 {100 110}}
-    # model/start_char.sp: EN is low until 50 ns; v_start is read at 49 ns
-    variable t_pre 49e-9
+    # model/start_char.sp: EN is low until 10 ns; v_start is read at 9 ns
+    variable t_pre 9e-9
 }
 
 # Subcircuits of the kit's standard-cell netlist that a deck instantiates (names

@@ -83,7 +83,8 @@ module citclk_pll (
     u = x / DV;
     if (u <= 0.0) return g[id][0];
     if (u >= NG - 1) return g[id][NG-1];
-    j = $rtoi(u);
+    j = int'(u);            // a cast rounds to nearest; take it down to the floor
+    if (j > u) j = j - 1;
     return g[id][j] + (u - j) * (g[id][j+1] - g[id][j]);
   endfunction
 
@@ -91,7 +92,7 @@ module citclk_pll (
   function real i_up(input real v);    return tab(T_IUP, v); endfunction
   function real i_dn(input real v);    return tab(T_IDN, v); endfunction
   // K_VCO (Hz/V): the table's slope at v
-  function automatic real k_vco(input real v);
+  function real k_vco(input real v);
     return (f_vco(v + 5e-3) - f_vco(v - 5e-3)) / 10e-3;
   endfunction
 
@@ -195,12 +196,11 @@ module citclk_pll (
   // Over one step the VCO's f(VCTRL) is taken along its chord from VCTRL's start to its end
   // (the table's curvature over a step's few mV is negligible), so the phase is exact on it:
   //   phase(t) = f(a) t + K_s (int v2 - a t),  K_s = (f(v2(t)) - f(a)) / (v2(t) - a).
-  real s_a, s_b, s_A, s_B, s_C, s_i, s_fa, s_ka;   // the current step's start and constants
+  real s_a, s_b, s_A, s_B, s_C, s_i, s_fa;   // the current step's start and constants
   task step_start(input real a, input real b);
     real dinf;
     s_a = a; s_b = b;
     s_fa = f_vco(a);
-    s_ka = k_vco(a);
     s_i = i_cp(a);
     dinf = s_i * k_dinf;
     s_A = (c2 * a + c_p * b + c_p * dinf) / c_tot;
@@ -220,7 +220,7 @@ module citclk_pll (
       iv = s_A * t + 0.5 * s_B * t * t + s_C * tau_f * (1.0 - e);
       s_f = f_vco(s_v2);
       if (s_v2 - s_a > 1e-9 || s_a - s_v2 > 1e-9) ks = (s_f - s_fa) / (s_v2 - s_a);
-      else ks = s_ka;
+      else ks = k_vco(s_a);
       s_ph = s_fa * t + ks * (iv - s_a * t);
     end else s_ph = 0.0;
   endtask

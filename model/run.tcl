@@ -176,10 +176,11 @@ if {[catch {
 } err]} { die "lock run: $err" }
 file copy -force clk.txt clk_lock.txt
 
-# every start state: FB edges only, and a 10 ns step (the sweep judges lock or no lock; at tt its
-# slowest start's lock time moved by 0.08 ns from the 2.5 ns step's, model bench's own check)
+# every start state: FB edges only, and a 20 ns step (the sweep judges lock or no lock; at tt,
+# on CI's parameters of d7d8cd9, its slowest start's lock time moved by 0.003 ns from the 2.5 ns
+# step's, and the sweep ran in 45 s against 96 s)
 set t0 [clock seconds]
-set out [vvp +mode=starts +fb_only +hmax_ps=10000]
+set out [vvp +mode=starts +fb_only +hmax_ps=20000]
 set r [model_post::figures $out]
 foreach k {starts unlocked_starts worst_start_lock_ns} {
     if {![dict exists $r $k]} { die "the starts run printed no $k" }

@@ -4,10 +4,11 @@ citclk model bench, start deck: the precharge voltage and the first feedback edg
 * 1 Mohm || 1 pF, vstart, the loop filter, the cp with its UP and DN inputs held low (so
 * nothing but the release itself moves VCTRL), the VCO core, div8 and the CLK load
 * (one clkbuf_4 input plus 50 fF), as in the pll bench. EN is low from the operating
-* point (VCTRL precharged by vstart) and rises at 50 ns, mid REF period: the ctl releases
-* PDN, PRE and RSTN together at the second REF rise after it (80 ns).
+* point (VCTRL precharged by vstart) and rises at 10 ns, mid REF period: the ctl releases
+* PDN, PRE and RSTN together at the second REF rise after it (40 ns). The first FB rise
+* comes 25 to 38 ns after that (the pll bench, three corners), so the run ends at 110 ns.
 * Writes start_char.txt (REF, EN, PDN, CLK, FB, VCTRL) for model/run.tcl, which takes:
-*   v_start   VCTRL at 49 ns (EN still low): the precharge voltage the loop starts from
+*   v_start   VCTRL at 9 ns (EN still low): the precharge voltage the loop starts from
 *   t_ref     the REF rise (VDD/2, at the ctl's input) just before PDN's fall
 *   t_fb1     the first FB rise after PDN's fall, and the CLK rises before it (n_fb1)
 *   dv_rel    VCTRL at t_fb1 less v_start: what the release itself puts on VCTRL
@@ -19,7 +20,7 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
-vensrc ensrc 0 pwl(0 0 50n 0 50.1n {vdd})
+vensrc ensrc 0 pwl(0 0 10n 0 10.1n {vdd})
 xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 iib 0 ibias 10u
 rib ibias 0 1meg
@@ -38,7 +39,7 @@ cload clk 0 50f
 .control
 set num_threads=1
 save v(ref) v(en) v(pdn) v(clk) v(fb) v(vctrl)
-tran 20p 150n
+tran 20p 110n
 set wr_singlescale
 set wr_vecnames
 wrdata start_char.txt v(ref) v(en) v(pdn) v(clk) v(fb) v(vctrl)

@@ -10,11 +10,13 @@ citclk model bench, VCO deck: the VCO core's f(VCTRL) from 0 V to VDD for the mo
 *    0.3 V (480-640 ns), 0.4 V (640-780 ns), 0.45 V (780-830 ns), then 50 mV steps of 25 ns
 *    (5 ns of settling) from 0.5 to 1.2 V, then VCTRL = VDD. A step whose window holds fewer
 *    than five periods gives no point; the 0 V level must give one.
-* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 10 mV below the
-*    window, then 10 mV steps from 20 mV below the coarse 300 MHz point to 20 mV above the
+* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 20 mV below the
+*    window, then 20 mV steps from 20 mV below the coarse 300 MHz point to 20 mV above the
 *    520 MHz point (every lock point and start point of the three corners lies in 300 to
 *    520 MHz), each 6 ns of settling plus five and a half periods at the coarse points'
-*    frequency less 40 MHz (at least 150 MHz).
+*    frequency less 40 MHz (at least 150 MHz). 20 mV: the model's table is linear between its
+*    points, and at tt (CI's parameters of d7d8cd9) every other 10 mV point left out moved the
+*    model's lock time by 0.001 ns and its phase margin by 0.003 deg; 20 mV halves this run.
 * model/run.tcl takes each step's frequency as the vco bench's post script does
 * (vco_post::step_freq) and the curve as it does (vco_post::curve).
 .include spice/div8.spice
@@ -56,6 +58,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
+* the fine window's step
+let dvf = 0.02
 * ================= run A: the floor, then the coarse 50 mV steps and VDD
 * step table: start, end, settling (s), VCTRL, kind (5 floor, 2 coarse, 3 VDD)
 * floor levels (kind 5): VCTRL, start, end, settling (ns); then 50 mV coarse steps of 25 ns
@@ -184,9 +188,9 @@ end
 if v500 - v300 lt 0.01
   let v500 = v300 + 0.01
 end
-let vlo = 0.01*floor((v300 - 0.02)/0.01 + 1e-6)
-let vhi = 0.01*ceil((v500 + 0.02)/0.01 - 1e-6)
-* at most 51 fine steps (0.5 V)
+let vlo = dvf*floor((v300 - 0.02)/dvf + 1e-6)
+let vhi = dvf*ceil((v500 + 0.02)/dvf - 1e-6)
+* at most 26 fine steps (0.5 V)
 if vhi - vlo gt 0.5
   let vhi = vlo + 0.5
 end
@@ -194,7 +198,7 @@ let v300mv = v300*1e3
 let v500mv = v500*1e3
 echo "vco char: coarse 300 MHz at $&v300mv mV, 520 MHz at $&v500mv mV"
 * ================= run B: the fine window
-let nfine = floor((vhi - vlo)/0.01 + 0.5) + 1
+let nfine = floor((vhi - vlo)/dvf + 0.5) + 1
 let nstep = 1 + nfine
 let ts = vector(nstep)
 let te = vector(nstep)
@@ -202,7 +206,7 @@ let vs = vector(nstep)
 let tsettle = vector(nstep)
 let kind = vector(nstep)
 let ts[0] = 0
-let vs[0] = vlo - 0.01
+let vs[0] = vlo - dvf
 let te[0] = 100e-9
 let tsettle[0] = 100e-9
 let kind[0] = 4
@@ -210,7 +214,7 @@ let t = 100e-9
 let k = 1
 while k lt nstep
   let ts[k] = t
-  let vs[k] = vlo + 0.01*(k - 1)
+  let vs[k] = vlo + dvf*(k - 1)
   let j = 0
   while j lt nca - 3
     if vs[k] gt cvs[j+1]
