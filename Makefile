@@ -98,8 +98,18 @@ test: build/ctl/citclk_ctl.v
 	vvp -n build/ctl/ctl_reset_gl.vvp
 	bash tests/ctl_bench.sh
 
+# The configurations run side by side, each into its own log, printed whole when both have
+# ended; fails when either run fails. vco_core's run (three vco benches, about two minutes)
+# shares the 8 cores with citclk's for its length: citclk's run, bound by the cores, grows by
+# about an eighth of vco_core's work, and CI saves most of vco_core's two minutes.
 check: all test
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/check; pids=(); \
+	for c in $(CONFIGS); do \
+	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	st=0; for p in "$${pids[@]}"; do wait $$p || st=1; done; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/check/$$(basename $$c .toml).log; done; \
+	exit $$st
 
 main: all
 	signoff sim signoff/citclk.toml pll --corner tt --samples 0
