@@ -340,3 +340,13 @@ crossings), not from a committed bench.
   own VCO deck (model/vco_char.sp: the range coarse, 300 to 520 MHz in 10 mV steps); a start
   ends after 1 us in band; the spur sampled every 20 ps: 3.5 minutes a corner, lock times
   within 2.5 ns of before.
+- **CI took 34 minutes here and 37 on CI's own machine** (the aim is 30). Cause: the rows'
+  phase was bound by the cores, and the 30 vco mismatch samples took half of them at about
+  170 s a run, most of it the fine window's 5 mV steps at a 20 ps step; the faults' phase gave
+  each fault two cores, so the C2 = C_P fault ran the model bench's three corners in two
+  rounds of 4 to 6 minutes, its start sweep slower than normal (the faulty loop locks late);
+  and vco_core's run came after citclk's. Fix: the vco bench's fine window in 10 mV steps
+  (about 100 s a run; K_VCO at 400 MHz within 0.1%); the model bench's VCO deck in 20 mV
+  steps, its start deck 40 ns shorter, its start sweep at a 20 ns step, and the model reading
+  K_VCO only where the chord needs it (a quarter less time, the same figures); the two
+  configurations run side by side (`make check`).
