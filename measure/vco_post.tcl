@@ -8,7 +8,9 @@
 #                   K_mean = the chord from that first point to that last point
 #   fmax_mhz        frequency at VCTRL = VDD (run A's last step)
 #   lock_v          VCTRL at 400 MHz, interpolated between the two fine points around it
-#   i_core_ua       mean VDD current of the VCO core over the fine step nearest 400 MHz
+#   i_core_ua       mean VDD current of the VCO core over the fine step nearest 400 MHz, taken
+#                   from its first to its last CLK rise in the window (whole periods: a window
+#                   that ends mid-period moves the mean by several per cent)
 #   clk_rise_ps, ckdiv_rise_ps   10-90% rise time of CLK and CKDIV on that step
 #   kvco_slopes     the number of fine slopes that kvco_dev_pct judges
 #   vgs_lock_v      V_GS of the v2i NMOS at lock_v (for vstart's replica),
@@ -154,6 +156,15 @@ proc vco_post::rise_ps {t v vdd a b} {
     return [expr {1e12 * $sum / $n}]
 }
 
+# Mean of values over whole CLK periods inside [a, b]: from the first to the last of edges
+# within the window; fails with fewer than two edges there.
+proc vco_post::period_mean {times values edges a b} {
+    set in {}
+    foreach e $edges { if {$e >= $a && $e <= $b} { lappend in $e } }
+    if {[llength $in] < 2} { error "fewer than two CLK rises in \[$a, $b\] to average over" }
+    return [meas::mean $times $values [lindex $in 0] [lindex $in end]]
+}
+
 # The rising VDD/2 crossings of CLK in a wave file
 proc vco_post::clk_edges {path half} {
     set w [meas::read_wave $path]
@@ -237,7 +248,7 @@ proc vco_post::main {dir vdd} {
     # lock voltage and the step nearest 400 MHz
     lassign [lock_point $fine] lockv best
     lassign [lindex $fine $best 2] l0 l1 ls
-    set icore [expr {-1e6 * [meas::mean $t [meas::column $w i(vcore)] [expr {$l0 + $ls}] $l1]}]
+    set icore [expr {-1e6 * [period_mean $t [meas::column $w i(vcore)] $edges [expr {$l0 + $ls}] $l1]}]
     set clkr [rise_ps $t [meas::column $w v(clk)] $vdd [expr {$l0 + $ls}] $l1]
     set ckdr [rise_ps $t [meas::column $w v(ckdiv)] $vdd [expr {$l0 + $ls}] $l1]
 

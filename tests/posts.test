@@ -415,6 +415,24 @@ test vco-v2i-1 {V_GS at the lock voltage and the V_DS margin at 1.1 V, interpola
 test vco-v2i-2 {a lock voltage outside the sweep fails (no extrapolation)} -body {
     vco_post::v2i_figures [file join $tmp vco_v2i v2i_dc.txt] 1.25
 } -returnCodes error -match glob -result {*outside the record*}
+test vco-icore-1 {the core current is averaged over whole CLK periods, not to the window's end} -body {
+    # 100 uA for the first 0.5 ns of each 2.5 ns period (10 ps ramps), 0 after: 20.4 uA over
+    # whole periods; the window 1.2 to 9.7 ns starts and ends mid-period, where a plain mean
+    # reads 18.0 uA
+    set t {}; set y {}
+    for {set k 0} {$k < 5} {incr k} {
+        set p [expr {2.5e-9 * $k}]
+        lappend t $p 100e-6 [expr {$p + 0.5e-9}] 100e-6 [expr {$p + 0.51e-9}] 0.0 [expr {$p + 2.49e-9}] 0.0
+    }
+    set times {}; set vals {}
+    foreach {a b} $t { lappend times $a; lappend vals $b }
+    set edges {2.49e-9 4.99e-9 7.49e-9 9.99e-9}
+    list [format %.2f [expr {1e6 * [vco_post::period_mean $times $vals $edges 1.2e-9 9.7e-9]}]] \
+        [format %.2f [expr {1e6 * [meas::mean $times $vals 1.2e-9 9.7e-9]}]]
+} -result {20.40 18.00}
+test vco-icore-2 {fewer than two CLK rises in the window fails} -body {
+    vco_post::period_mean {0 1e-9 2e-9} {1 1 1} {0.5e-9 5e-9} 0.2e-9 1.8e-9
+} -returnCodes error -match glob -result {*fewer than two CLK rises*}
 test vco-steps-4 {a step kind that the file may not hold fails} -body {
     vco_post::read_steps [file join $tmp vco_v2i steps.txt] {2 3 5}
 } -returnCodes error -match glob -result {*step kind 4*}

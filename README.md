@@ -33,8 +33,8 @@ their **schematics**; the **model** figures come from model/citclk_pll.sv with b
 simulated at the same corner in the model bench's own run. `signoff run` in CI makes them all
 again (build/signoff/*/spec/table.md). The table follows the datasheet
 ([docs/datasheet.md](docs/datasheet.md)), which names each figure's run: the transistor rows
-were read from the CI run of commit 3410aa7 (the circuits unchanged since), the model's from
-`signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, the logic's from the
+and the model's were read from the CI run of commit a02918e (the model bench runs in CI's
+spec phase; alone: `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`), the logic's from the
 ctl_bench and ctl_flow benches.
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
@@ -43,10 +43,10 @@ ctl_bench and ctl_flow benches.
 | lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 751.1 | 1174.2 | 614.1 | at most 2000 ns | extracted core |
 | vco_low_end | vco.f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | at most 300 MHz | extracted |
 | vco_high_end | vco.f_at_1v1_mhz | 916.9 | 589.3 | 1238.5 | at least 500 MHz | extracted |
-| kvco_flatness | vco.kvco_dev_pct | 5.69 | 9.68 | 7.24 | at most 20% | extracted |
+| kvco_flatness | vco.kvco_dev_pct | 5.49 | 9.89 | 6.95 | at most 20% | extracted |
 | ripple | pll.ripple_mv | 0.13 | 0.25 | 0.19 | at most 10 mV | extracted core |
 | static_phase_offset | cp.spo_abs_ps | 31.4 worst of 30 at tt | | | at most 50 ps | schematic |
-| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 83-163 / 858-938 / 4.0-7.9 | | | as above | extracted |
+| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 83-163 / 858-938 / 3.7-6.8 | | | as above | extracted |
 | supply_current | pll.idd_ua | 303.0 | | | at most 650 uA | extracted core |
 | phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
@@ -63,7 +63,7 @@ The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp'
 and charge per pulse with the pfd's reset width, the filter by .ac, the precharge and the
 first FB rise after the release, then runs the model: phase margin, lock from EN, 504 start
 states a corner, the reference spur (-99.3 / -107.1 / -91.7 dBc) and REF lost for 5 us
-(relock 3.6 / 5.6 / 2.8 us). Halving its step moves its lock time by under 0.001%.
+(relock 3.6 / 5.6 / 2.7 us). Halving its step moves its lock time by under 0.001%.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv to the routed,
@@ -101,12 +101,13 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 34 minutes on 8 cores here (a fresh clone of
-d7d8cd9 with an empty HOME: signoff run on citclk 21 minutes for the rows, whose 30 vco
-mismatch samples hold most of the machine, then 10 minutes for the three planted faults, the
-C2 = C_P fault running the model bench at each corner; the whole PLL about 11 minutes a corner
-on one thread at its 20 ps step, the vco bench about 2.5 minutes a run, the model bench about
-4). The project's aim is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 24 minutes on 8 cores here (a fresh clone of
+a02918e with an empty HOME, 1450 s: `make check` runs the citclk and vco_core configurations
+side by side; on citclk, 17 minutes for the rows, whose 30 vco mismatch samples and the whole
+PLL's three corners hold most of the machine, then 7 minutes for the three planted faults, the
+C2 = C_P fault running the model bench at each corner; the whole PLL about 11 to 12 minutes a
+corner on one thread at its 20 ps step, the vco bench about 2 to 2.7 minutes a run, the model
+bench about 3.4). The project's aim is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make starts CORNER=tt` runs the whole PLL from
 VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (a recorded run,
 outside CI).

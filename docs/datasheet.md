@@ -11,10 +11,10 @@ are schematics), *schematic* (no drawn block in the bench), or *model* (model/ci
 with block figures simulated at the same corner). The runs:
 
 - **CI**: `signoff run signoff/citclk.toml` in `make check` (CI's `bash .ci/run`). The
-  transistor figures were read from the CI run of commit 3410aa7; the circuits have not changed
-  since, and every CI run repeats them (build/signoff/citclk/spec/table.md).
-- **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read at
-  commit 1a400f3; CI runs it too.
+  transistor figures were read from the CI run of commit a02918e (a fresh clone, empty HOME);
+  every CI run repeats them (build/signoff/citclk/spec/table.md).
+- **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read from
+  the same CI run of a02918e (its spec phase runs the model bench at each corner).
 - **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
   schematic, no wiring), run for this datasheet at 8aeb713.
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI).
@@ -47,7 +47,7 @@ tt on the cp and vco benches.
   5.2 ns after the next REF rise. Lock follows within 751 / 1174 / 614 ns of EN.
 - **REF lost with EN high.** DN stays on and pulls VCTRL towards 0; the ring runs on its
   floor (66.5 / 40.3 / 36.0 MHz after 5 us without REF, model). When REF returns the loop
-  acquires from there in 3.57 / 5.59 / 2.81 us (model refloss_lock_ns), longer than from EN's
+  acquires from there in 3.57 / 5.61 / 2.71 us (model refloss_lock_ns), longer than from EN's
   precharge: after a loss of REF, take EN low for at least 5 us and raise it again for a
   start within the specification's 2 us.
 - **EN shorter than a REF period** releases nothing (ctl bench).
@@ -63,12 +63,12 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 751.1 | 1174.2 | 614.1 | at most 2000 ns | extracted, CI |
 | vco_low_end | vco.f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | at most 300 MHz | extracted, CI |
 | vco_high_end | vco.f_at_1v1_mhz | 916.9 | 589.3 | 1238.5 | at least 500 MHz | extracted, CI |
-| kvco_flatness | vco.kvco_dev_pct | 5.69 | 9.68 | 7.24 | at most 20% | extracted, CI |
+| kvco_flatness | vco.kvco_dev_pct | 5.49 | 9.89 | 6.95 | at most 20% | extracted, CI |
 | ripple | pll.ripple_mv | 0.13 | 0.25 | 0.19 | at most 10 mV | extracted, CI |
 | static_phase_offset (30 samples, tt) | cp.spo_abs_ps | 31.4 worst of 30 (7.6 nominal) | | | at most 50 ps | schematic, CI |
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 83.4 to 162.9 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 857.6 to 938.5 | | | at least 500 MHz | extracted, CI |
-| kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 4.00 to 7.86 | | | at most 20% | extracted, CI |
+| kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 3.66 to 6.79 | | | at most 20% | extracted, CI |
 | supply_current (tt) | pll.idd_ua | 303.0 | (303.4) | (384.6) | at most 650 uA at tt | extracted, CI |
 | phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
@@ -128,7 +128,7 @@ same corner, in the same run (nothing is cached).
 | pm_deg (continuous-time loop gain at the lock point) | 56.0 | 54.6 | 55.9 |
 | pm_sampled_deg (less w_c T_ref / 2) | 50.1 | 50.7 | 48.6 |
 | fc_mhz (unity-gain frequency) | 1.66 | 1.10 | 2.04 |
-| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1327 | 801 | 1744 |
+| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1329 | 802 | 1747 |
 | icp_ua (mean of I_UP and I_DN at the lock point) | 9.03 | 8.65 | 9.39 |
 | vlock_v | 0.618 | 0.840 | 0.540 |
 | lock_ns | 736.6 | 1173.0 | 601.9 |
@@ -136,7 +136,7 @@ same corner, in the same run (nothing is cached).
 | unlocked_starts / starts | 0 / 504 | 0 / 504 | 0 / 504 |
 | worst_start_lock_ns (slowest start state) | 7089 | 6430 | 6829 |
 | spur_dbc (reference spur, 2 us locked record) | -99.3 | -107.1 | -91.7 |
-| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 66.5 / 3573 | 40.3 / 5586 | 36.0 / 2811 |
+| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 66.5 / 3573 | 40.3 / 5606 | 36.0 / 2711 |
 | block figures taken: t_rst_ps, R_P kohm, C_P pF, C2 pF | 227.4, 7.41, 36.0, 3.60 | 334.2, 8.21, 40.4, 4.04 | 181.9, 6.67, 31.8, 3.19 |
 | v_start V, release step mV, ring hold d_rel ns | 0.684, -10.7, 11.2 | 0.750, -8.8, 13.8 | 0.595, -10.3, 8.5 |
 
@@ -160,18 +160,18 @@ docs/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock
 
 ## VCO core (v2i, ring, vcobuf)
 
-`benches/vco.sp`: the VCO core loaded by div8 and the CLK load; VCTRL in 5 mV steps across
+`benches/vco.sp`: the VCO core loaded by div8 and the CLK load; VCTRL in 10 mV steps across
 300 to 500 MHz, found by a coarse pass in the same deck.
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
 | f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | extracted, CI |
 | f_at_1v1_mhz | 916.9 | 589.3 | 1238.5 | extracted, CI |
-| kvco_mhz_per_v (at 400 MHz) | 1323 | 801 | 1748 | extracted, CI |
-| kvco_dev_pct (300 to 500 MHz) | 5.69 | 9.68 | 7.24 | extracted, CI |
+| kvco_mhz_per_v (at 400 MHz) | 1323 | 801 | 1752 | extracted, CI |
+| kvco_dev_pct (300 to 500 MHz) | 5.49 | 9.89 | 6.95 | extracted, CI |
 | fmax_mhz (VCTRL = VDD) | 1302 | 790 | 1808 | extracted, CI |
 | lock_v (VCTRL at 400 MHz) | 0.618 | 0.840 | 0.540 | extracted, CI |
-| i_core_ua (core at 400 MHz) | 224 | 230 | 309 | extracted, CI |
+| i_core_ua (core at 400 MHz, whole CLK periods) | 227 | 231 | 298 | extracted, CI |
 | vds_margin_mv (v2i NMOS at 1.1 V) | 568 | 319 | 827 | the schematic v2i at the extracted lock point, CI |
 | gm_rvi_lock (v2i NMOS at lock) | 3.22 | 6.42 | 2.67 | the schematic v2i at the extracted lock point, CI |
 
@@ -257,7 +257,7 @@ installed.
 ## Power
 
 Locked, VDD plus IBIAS: 303.0 / 303.4 / 384.6 uA (pll bench, CI; the limit is 650 uA at tt).
-The VCO core alone at 400 MHz: 224 / 230 / 309 uA. In power-down only the ibias legs and
+The VCO core alone at 400 MHz: 227 / 231 / 298 uA (vco bench, CI). In power-down only the ibias legs and
 vstart's replica draw current.
 
 ## Layout

@@ -349,4 +349,14 @@ crossings), not from a committed bench.
   (about 100 s a run; K_VCO at 400 MHz within 0.1%); the model bench's VCO deck in 20 mV
   steps, its start deck 40 ns shorter, its start sweep at a 20 ns step, and the model reading
   K_VCO only where the chord needs it (a quarter less time, the same figures); the two
-  configurations run side by side (`make check`).
+  configurations run side by side (`make check`); CI then took 24 minutes here (a fresh clone of a02918e, empty
+  HOME, 1450 s; the vco bench 2 to 2.7 minutes a run while the machine is full). The coarser
+  window moved kvco_dev_pct from 5.69 / 9.68 / 7.24 to 5.49 / 9.89 / 6.95 (CI, extracted).
+- **The core's current moved by 4 to 5% when the vco bench's steps changed** (i_core_ua 224 /
+  230 / 309 to 224 / 240 / 294 uA at tt / ss_cold / ff_hot, CI run of a02918e). Cause: the
+  mean ran over the step's window after its settling time, about 15 ns, which ends mid-period;
+  at ss_cold the step nearest 400 MHz read 235 to 240 uA as the window's start moved by 4 to
+  8 ns. Fix:
+  vco_post takes the mean from the first to the last CLK rise in the window (whole periods;
+  tests/posts.test vco-icore-1): 226.6 / 231.2 / 298.1 uA, the new post script on the same CI
+  run's records, and 218.5 to 234.1 uA over its 30 mismatch samples.
