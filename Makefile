@@ -131,7 +131,10 @@ crossings: all
 # environment under build/.
 plots: all
 	test -d build/signoff/citclk/spec/model || { echo "plots: run make check first"; exit 1; }
-	signoff sim signoff/citclk.toml vco --samples 0 -j 3 --schematic
+	# the schematic core's post fails at tt (its fine window would start above 300 MHz, so the
+	# rows are not measured there); plots.py reads only the coarse pass and fails if it is missing
+	signoff sim signoff/citclk.toml vco --samples 0 -j 3 --schematic || \
+	  echo "plots: the schematic vco run printed no rows at some corner; its coarse pass is read"
 	$(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
 	build/venv/bin/python docs/plots.py
 

@@ -33,7 +33,7 @@ their **schematics**; the **model** figures come from model/citclk_pll.sv with b
 simulated at the same corner in the model bench's own run. `signoff run` in CI makes them all
 again (build/signoff/*/spec/table.md). The table follows the datasheet
 ([docs/datasheet.md](docs/datasheet.md)), which names each figure's run: the transistor rows
-and the model's were read from the CI run of commit a02918e (the model bench runs in CI's
+and the model's were read from the CI run of commit 51fff4f (the model bench runs in CI's
 spec phase; alone: `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`), the logic's from the
 ctl_bench and ctl_flow benches.
 
@@ -102,9 +102,9 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
 then prints signoff/pending. A whole CI run took 24 minutes on 8 cores here (a fresh clone of
-a02918e with an empty HOME, 1450 s: `make check` runs the citclk and vco_core configurations
-side by side; on citclk, 17 minutes for the rows, whose 30 vco mismatch samples and the whole
-PLL's three corners hold most of the machine, then 7 minutes for the three planted faults, the
+51fff4f with an empty HOME, 1422 s: `make check` runs the citclk and vco_core configurations
+side by side; on citclk, 16 minutes for the rows, whose 30 vco mismatch samples and the whole
+PLL's three corners hold most of the machine, then 8 minutes for the three planted faults, the
 C2 = C_P fault running the model bench at each corner; the whole PLL about 11 to 12 minutes a
 corner on one thread at its 20 ps step, the vco bench about 2 to 2.7 minutes a run, the model
 bench about 3.4). The project's aim is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`

@@ -11,12 +11,14 @@ are schematics), *schematic* (no drawn block in the bench), or *model* (model/ci
 with block figures simulated at the same corner). The runs:
 
 - **CI**: `signoff run signoff/citclk.toml` in `make check` (CI's `bash .ci/run`). The
-  transistor figures were read from the CI run of commit a02918e (a fresh clone, empty HOME);
+  transistor figures were read from the CI run of commit 51fff4f (a fresh clone, empty HOME);
   every CI run repeats them (build/signoff/citclk/spec/table.md).
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read from
-  the same CI run of a02918e (its spec phase runs the model bench at each corner).
+  the same CI run of 51fff4f (its spec phase runs the model bench at each corner).
 - **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
-  schematic, no wiring), run for this datasheet at 8aeb713.
+  schematic, no wiring), run for this datasheet at 8aeb713 and again by `make plots` at
+  51fff4f (the same coarse-pass figures).
+- **plots**: `make plots` (docs/plots.py) on the CI run of 51fff4f and the sch run beside it.
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI).
 
@@ -108,7 +110,8 @@ within 50). All CI, extracted core where the core is in the bench.
 ![lock](lock.png)
 
 docs/lock.png (docs/plots.py): VCTRL and the 8-period frequency of the transistors (pll bench,
-CI) with the model's frequency dashed (model bench), EN rising at 0.21 us.
+CI run of 51fff4f, extracted core) with the model's frequency dashed (model bench, same run),
+EN rising at 0.21 us.
 
 Starts from the rails after 5 us of EN low: the table "Starts from the rails" below.
 
@@ -156,7 +159,7 @@ same corner, in the same run (nothing is cached).
 ![loop gain](loop_gain.png)
 
 docs/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock point
-(model bench's loop_gain.txt).
+(model bench's loop_gain.txt, CI run of 51fff4f).
 
 ## VCO core (v2i, ring, vcobuf)
 
@@ -189,8 +192,8 @@ The extraction adds 4.2 to 4.8 fF of wiring to each ring node (docs/review.md, R
 
 ![VCO curve](vco_curve.png)
 
-docs/vco_curve.png: the core's curve, extracted (CI's vco bench) and schematic (sch run,
-coarse steps).
+docs/vco_curve.png: the core's curve, extracted (vco bench, CI run of 51fff4f) and schematic
+(sch run at 51fff4f, coarse steps).
 
 Jitter (an **estimate** from .noise, not a transient measurement; benches/jitter.sp):
 period_rms_ps 4.43 / 3.72 / 4.13 (CI); the stretch row asks under 5 ps.

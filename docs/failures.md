@@ -359,4 +359,10 @@ crossings), not from a committed bench.
   8 ns. Fix:
   vco_post takes the mean from the first to the last CLK rise in the window (whole periods;
   tests/posts.test vco-icore-1): 226.6 / 231.2 / 298.1 uA, the new post script on the same CI
-  run's records, and 218.5 to 234.1 uA over its 30 mismatch samples.
+  run's records, and 218.5 to 234.1 uA over its 30 mismatch samples; the CI run of 51fff4f
+  (which took 1422 s here) printed the same three.
+- **`make plots` stopped at its schematic vco run.** The schematic core at tt runs above
+  300 MHz at 0.4 V, so the vco bench's post finds no fine step at or below 300 MHz there and
+  `signoff sim ... --schematic` exits non-zero; the target ended before docs/plots.py, which
+  reads only that run's coarse pass. Fix: the target goes on past the schematic run's missing
+  rows and says so; plots.py still fails if a coarse-pass file is missing (run at 51fff4f).

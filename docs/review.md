@@ -23,7 +23,7 @@ model, which is not built yet. Runs are `signoff sim CONFIG BENCH --corner C
 | DR-3 precharge neither aims right nor drives, shares IBIAS | vstart bench (starts from 0 and VDD after 5 us of EN low), own row start_error; `make starts` | extracted core: start_error_mhz +85.6 / -72.1 / +87.9 (own row, at most 100); whole-PLL starts from the rails below (R-2) |
 | DR-4 charge sharing swamps the wanted charge | cp bench: q_up_fc, q_dn_fc, q_net_fc, spo_net_ps over OUT 0.45 to 1.05 V; pll bench: phase_offset_ps, ripple_mv | balanced steering (R-3): worst q_net 0.22 / 0.13 / 0.32 fC (at OUT 0.45 V); pll phase_offset_ps -0.5 / +20.1 / -16.0 ps and ripple_mv 0.13 / 0.25 / 0.19 (extracted core) |
 | DR-5 VCO low end unmeasurable below threshold | vco bench at ss_cold: f_at_0v4_mhz from real crossings | f_at_0v4_mhz 51.1 at ss_cold from real crossings (126.7 tt, 182.6 ff_hot), extracted |
-| DR-6 model and transistor lock times can differ by over 20% | goals model_lock_error_tt, _ss_cold, _ff_hot: the model bench (model/run.tcl) takes VSTART, the release step, the first FB rise's delay, t_rst, the charge per coincident pulse, the cp currents and the filter from its own block runs at each corner, and reads its CLK rises with the pll bench's lock procedure, EN rising at 210 ns in both | answered: model lock_ns 736.6 / 1173.0 / 601.9 against the transistors' 751.1 / 1174.2 / 614.1 (extracted core), errors 1.9% / 0.1% / 2.0% (goal at most 20%); model bench `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot` and pll bench both from the CI run of a02918e |
+| DR-6 model and transistor lock times can differ by over 20% | goals model_lock_error_tt, _ss_cold, _ff_hot: the model bench (model/run.tcl) takes VSTART, the release step, the first FB rise's delay, t_rst, the charge per coincident pulse, the cp currents and the filter from its own block runs at each corner, and reads its CLK rises with the pll bench's lock procedure, EN rising at 210 ns in both | answered: model lock_ns 736.6 / 1173.0 / 601.9 against the transistors' 751.1 / 1174.2 / 614.1 (extracted core), errors 1.9% / 0.1% / 2.0% (goal at most 20%); model bench `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot` and pll bench both from the CI run of 51fff4f |
 
 ## Review of the first landing (R-1 to R-7)
 
@@ -35,7 +35,7 @@ model, which is not built yet. Runs are `signoff sim CONFIG BENCH --corner C
 | R-4 the cp bench judges the wrong operating point; benches tell the corner from {vdd} | cp, vco, div and jitter decks: no corner from {vdd} | cp: every figure the worst over OUT 0.45 to 1.05 V (the extracted core locks at 0.49 V with ff at 1.62 V 105 C, and at 0.84 V at ss_cold), the buffer's .ac at five points from 0.55 to 1.05 V (buf_pm_deg 84.8 / 86.0 / 83.1); at 0.45 V its loop gain is 1.9 dB with slow silicon cold and under 0 dB in 3 of 30 tt mismatch samples, so the .ac does not judge it there (pending cp_buffer_low_out). vco: a coarse pass in the same deck places the 10 mV window. div: the core at VCTRL = VDD, then div8 alone at 1.1 x that. jitter: coarse and fine passes find the 400 MHz VCTRL |
 | R-5 the V-to-I stage's degeneration is light | vco bench prints gm_rvi_lock (the schematic v2i beside the core, at the core's extracted lock voltage); 30 mismatch samples at ff_hot (`signoff sim signoff/citclk.toml vco --corner ff_hot --samples 30`, outside CI) | M1 nfet_01v8_lvt W 160, R_vi four W 1.41 strips (4.0 kohm), mirror ratio 0.71 (the leg at 2.5 x its old current for the same ring current): gm R_vi at lock above 3 at tt and ss_cold, about 2.7 at ff_hot (2.48 to 2.97 over the 30 samples; pending plan_gm_rvi_ff_hot). Flatness: kvco_dev_pct 5.76 / 9.34 / 7.26 (was 6.5 / 2.8 / 14.75), worst ff_hot mismatch sample 8.14% (f_at_0v4 157 to 201, f_at_1v1 1196 to 1274 MHz) |
 | R-6 two of the specification's crossings were not run | signoff/crossings.toml: ff_hot_lowv (ff, 1.62 V, 105 C), ss_rclow (ss, passives low), ff_rchigh (ff, passives high); each block's bench and the whole PLL | table below: the PLL locks at all three new crossings (892 / 864 / 694 ns); two start errors over 100 MHz (pending) |
-| R-7 the release costs a wrong-way pump | pll bench: fb_first_ns (PDN's fall to FB's first rise) and fb_first_lag_ns (that rise less the first REF rise after PDN's fall) | extracted core: fb_first_ns 27.8 / 38.0 / 25.0, fb_first_lag_ns 8.1 / 18.5 / 5.2. Not mended: PB and NB slew through the starvers' gates (PB about 56 fF of wiring and 440 fF of gates, charged by the leg's 40 uA) and the ring's first edges are slow; the model must reproduce these delays. Answered in the model: model/start_char.sp (the start path with the loop open) measures the first FB rise after the release and the model holds its ring for d_rel = 11.2 / 13.8 / 8.5 ns after PDN falls, so that its first FB rise comes where the transistors put it: the model's fb_first_ns 27.9 / 38.2 / 25.1 against the pll bench's 27.8 / 38.0 / 25.0 (model and pll benches, CI run of a02918e) |
+| R-7 the release costs a wrong-way pump | pll bench: fb_first_ns (PDN's fall to FB's first rise) and fb_first_lag_ns (that rise less the first REF rise after PDN's fall) | extracted core: fb_first_ns 27.8 / 38.0 / 25.0, fb_first_lag_ns 8.1 / 18.5 / 5.2. Not mended: PB and NB slew through the starvers' gates (PB about 56 fF of wiring and 440 fF of gates, charged by the leg's 40 uA) and the ring's first edges are slow; the model must reproduce these delays. Answered in the model: model/start_char.sp (the start path with the loop open) measures the first FB rise after the release and the model holds its ring for d_rel = 11.2 / 13.8 / 8.5 ns after PDN falls, so that its first FB rise comes where the transistors put it: the model's fb_first_ns 27.9 / 38.2 / 25.1 against the pll bench's 27.8 / 38.0 / 25.0 (model and pll benches, CI run of 51fff4f) |
 
 ## Blocks against their current lines
 
@@ -44,7 +44,7 @@ line is reported here. From the first landing (schematic, not rerun): ibias 15 u
 div8 24 uA (50), ctl about 3 uA (10), cp about 30 uA (25: 120%; the first landing's cp, before its steering latches). VCO core,
 extracted, at 400 MHz: i_core_ua 227 at tt (v2i 60 + ring 45 + vcobuf 110 = 215
 planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
-298 at ff_hot (vco bench, CI run of a02918e). Whole PLL 303 uA at tt (IBIAS counted) of the
+298 at ff_hot (vco bench, CI run of 51fff4f). Whole PLL 303 uA at tt (IBIAS counted) of the
 650 uA limit (pll bench, extracted core).
 
 ## Crossings (outside CI)
