@@ -29,9 +29,9 @@ citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz w
 *    from 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in. The
 *    post script fails if the window does not reach past both ends. 20 ps step: a 10 mV step
 *    moves f by 4 to 6%, and a freer step control (100 ps) scattered the points by 1-2%. 10 mV
-*    in place of 5 mV halves this run (CI's time); at tt both gave the same K_VCO at 400 MHz
-*    within 0.1% and kvco_dev_pct 5.3 against 5.7% (the 5 mV slopes carry twice the points'
-*    scatter).
+*    in place of 5 mV halves this run (CI's time); at tt K_VCO at 400 MHz read 1322.8 against
+*    1323 MHz/V and kvco_dev_pct 5.49 against 5.69% (CI runs of 51fff4f and 3410aa7; the 5 mV
+*    slopes carry twice the points' scatter).
 * C. vgs_lock_v and vds_margin_mv need the v2i NMOS's source node and its V_DSsat, which the
 *    extracted core does not hold. They come from a schematic v2i held beside the core
 *    (xv2s, its own ibias floor, PDN low), swept by .dc over VCTRL (v2i_dc.txt): the v2i is
