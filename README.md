@@ -107,7 +107,9 @@ side by side; on citclk, 16 minutes for the rows, whose 30 vco mismatch samples 
 PLL's three corners hold most of the machine, then 8 minutes for the three planted faults, the
 C2 = C_P fault running the model bench at each corner; the whole PLL about 11 to 12 minutes a
 corner on one thread at its 20 ps step, the vco bench about 2 to 2.7 minutes a run, the model
-bench about 3.4). The project's aim is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
+bench about 3.4); three such runs, of a02918e, 51fff4f and 0ef8771, took 1450, 1422 and
+1556 s (the same benches; this machine's timings vary by about a tenth). The project's aim
+is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make starts CORNER=tt` runs the whole PLL from
 VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (a recorded run,
 outside CI).
