@@ -148,13 +148,17 @@ proc meas::periods {edges} {
 
 # Mean frequency in MHz of the edges inside [t0, t1]: (n - 1) periods over
 # the time from the first to the last of them.
+# The edges that lie inside [t0, t1], ends included, in their order.
+proc meas::edges_in {edges t0 t1} {
+    set in {}
+    foreach e $edges { if {$e >= $t0 && $e <= $t1} { lappend in $e } }
+    return $in
+}
+
 proc meas::freq_mhz {edges t0 t1} {
     check_edges freq_mhz $edges
     if {!($t1 > $t0)} { fail freq_mhz "window \[$t0, $t1\] is empty" }
-    set in {}
-    foreach e $edges {
-        if {$e >= $t0 && $e <= $t1} { lappend in $e }
-    }
+    set in [edges_in $edges $t0 $t1]
     if {[llength $in] < 2} {
         fail freq_mhz "[llength $in] edges inside \[$t0, $t1\]; need at least two"
     }

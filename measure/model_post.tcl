@@ -1,6 +1,6 @@
 # model bench procedures: the block figures that the model takes, from the model bench's own
-# ngspice runs (model/*.sp), and the parameter file that
-# model/citclk_pll.sv reads. model/run.tcl calls them; tests/model.test tests them.
+# ngspice runs (model/*.sp), and the parameter file that model/citclk_pll.sv reads.
+# model/run.tcl calls them; tests/model.test tests them.
 # Each procedure raises an error on a missing, garbled or unmeasurable input; none returns a
 # default.
 

@@ -53,9 +53,7 @@ proc vco_post::read_steps {path {kinds {1 2 3 4 5}}} {
 # frequency of one step, or {} when its window holds fewer than five whole periods
 proc vco_post::step_freq {edges st} {
     lassign $st t0 t1 ts
-    set n 0
-    foreach e $edges { if {$e >= $t0 + $ts && $e <= $t1} { incr n } }
-    if {$n < 5} { return {} }
+    if {[llength [meas::edges_in $edges [expr {$t0 + $ts}] $t1]] < 5} { return {} }
     set f [meas::freq_mhz $edges [expr {$t0 + $ts}] $t1]
     if {($t1 - $t0 - $ts) * $f * 1e6 < 5.0} { return {} }
     return $f
@@ -159,8 +157,7 @@ proc vco_post::rise_ps {t v vdd a b} {
 # Mean of values over whole CLK periods inside [a, b]: from the first to the last of edges
 # within the window; fails with fewer than two edges there.
 proc vco_post::period_mean {times values edges a b} {
-    set in {}
-    foreach e $edges { if {$e >= $a && $e <= $b} { lappend in $e } }
+    set in [meas::edges_in $edges $a $b]
     if {[llength $in] < 2} { error "fewer than two CLK rises in \[$a, $b\] to average over" }
     return [meas::mean $times $values [lindex $in 0] [lindex $in end]]
 }

@@ -419,13 +419,12 @@ test vco-icore-1 {the core current is averaged over whole CLK periods, not to th
     # 100 uA for the first 0.5 ns of each 2.5 ns period (10 ps ramps), 0 after: 20.4 uA over
     # whole periods; the window 1.2 to 9.7 ns starts and ends mid-period, where a plain mean
     # reads 18.0 uA
-    set t {}; set y {}
+    set times {}; set vals {}
     for {set k 0} {$k < 5} {incr k} {
         set p [expr {2.5e-9 * $k}]
-        lappend t $p 100e-6 [expr {$p + 0.5e-9}] 100e-6 [expr {$p + 0.51e-9}] 0.0 [expr {$p + 2.49e-9}] 0.0
+        lappend times $p [expr {$p + 0.5e-9}] [expr {$p + 0.51e-9}] [expr {$p + 2.49e-9}]
+        lappend vals 100e-6 100e-6 0.0 0.0
     }
-    set times {}; set vals {}
-    foreach {a b} $t { lappend times $a; lappend vals $b }
     set edges {2.49e-9 4.99e-9 7.49e-9 9.99e-9}
     list [format %.2f [expr {1e6 * [vco_post::period_mean $times $vals $edges 1.2e-9 9.7e-9]}]] \
         [format %.2f [expr {1e6 * [meas::mean $times $vals 1.2e-9 9.7e-9]}]]
