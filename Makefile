@@ -66,20 +66,23 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	@grep -q "^vco_core: " build/layout/vco_core.log && test -s $@ || { cat build/layout/vco_core.log; exit 1; }
 	@grep "^vco_core: " build/layout/vco_core.log
 
-# The control logic, synthesised to kit cells and written as SPICE; the
-# committed spice/citclk_ctl.spice must equal this rebuilt one (signoff's
-# rebuilt check). `make ctl` copies a new one into place after an RTL change.
-logic: build/logic/citclk_ctl.spice
+# The control logic's two modules (rtl/citclk_seq.sv, rtl/citclk_ssc.sv; rtl/citclk_ctl.sv is
+# their wrapper), each synthesised to kit cells and written as a SPICE subcircuit; the
+# committed spice/citclk_seq.spice and spice/citclk_ssc.spice must equal these rebuilt ones
+# (signoff's rebuilt check). `make ctl` copies new ones into place after an RTL change.
+CTL_MODS := citclk_seq citclk_ssc
+CTL_SPICE := $(CTL_MODS:%=build/logic/%.spice)
+logic: $(CTL_SPICE)
 
-build/ctl/citclk_ctl.json build/ctl/citclk_ctl.v: rtl/citclk_ctl.sv flow/synth.tcl
+$(foreach m,$(CTL_MODS),build/ctl/$(m).json build/ctl/$(m).v) &: $(CTL_MODS:%=rtl/%.sv) flow/synth.tcl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
-build/logic/citclk_ctl.spice: build/ctl/citclk_ctl.json flow/ctl_to_spice.py
+build/logic/%.spice: build/ctl/%.json flow/ctl_to_spice.py
 	@mkdir -p build/logic
-	$(PYTHON) flow/ctl_to_spice.py build/ctl/citclk_ctl.json $@
+	$(PYTHON) flow/ctl_to_spice.py $* build/ctl/$*.json $@
 
-ctl: build/logic/citclk_ctl.spice
-	cp $< spice/citclk_ctl.spice
+ctl: $(CTL_SPICE)
+	cp $^ spice/
 
 # The control logic through ORFS (sky130hd, slow and fast corners) into build/ctl_flow;
 # prints setup_slack_ns, hold_slack_ns and violations (signoff's ctl_flow bench runs the same).
@@ -88,13 +91,16 @@ flow:
 
 CTL_CELLS_V = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-test: build/ctl/citclk_ctl.v
+# The reset test runs on the RTL, then on the two synthesised netlists under the RTL wrapper.
+CTL_RTL := rtl/citclk_ctl.sv $(CTL_MODS:%=rtl/%.sv)
+test: $(CTL_MODS:%=build/ctl/%.v)
 	tclsh tests/all.tcl
 	@mkdir -p build/ctl
-	iverilog -g2012 -o build/ctl/ctl_reset_rtl.vvp tests/ctl_reset_tb.sv rtl/citclk_ctl.sv
+	iverilog -g2012 -o build/ctl/ctl_reset_rtl.vvp tests/ctl_reset_tb.sv $(CTL_RTL)
 	vvp -n build/ctl/ctl_reset_rtl.vvp
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/ctl/ctl_reset_gl.vvp \
-	  tests/ctl_reset_tb.sv build/ctl/citclk_ctl.v $(CTL_CELLS_V)/primitives.v $(CTL_CELLS_V)/sky130_fd_sc_hd.v
+	  tests/ctl_reset_tb.sv rtl/citclk_ctl.sv $(CTL_MODS:%=build/ctl/%.v) \
+	  $(CTL_CELLS_V)/primitives.v $(CTL_CELLS_V)/sky130_fd_sc_hd.v
 	vvp -n build/ctl/ctl_reset_gl.vvp
 	bash tests/ctl_bench.sh
 

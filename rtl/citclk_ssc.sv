@@ -9,10 +9,15 @@ module citclk_ssc (
 
   localparam int N_HIT  = 32;  // consecutive REF rises inside the window that raise LOCK
   localparam int N_MISS = 4;   // consecutive REF rises outside it that lower LOCK
-  // FB rises with no new REF rise seen, after which the watchdog lowers LOCK. The last REF
-  // rise reaches the FB domain two FB rises later (t1, t2), so the flag rises on the
-  // (N_WD + 1)-th FB rise after it: within 8 FB periods of REF's last rise.
-  localparam int N_WD   = 6;
+  // FB rises with no new REF rise seen, after which the watchdog lowers LOCK. A REF rise is seen
+  // at the third FB rise after it (t1, t2, then t2 != t3), the fourth if t1 resolves late, so
+  // the flag rises on the 7th (8th) FB rise after REF's last rise: within 8 FB periods of it.
+  // It fires falsely only while FB runs over 4 x REF (CLK above 1.6 GHz), far from lock.
+  localparam int N_WD   = 4;
+  // REF rises seen after a loss before the watchdog's flag falls: the REF domain clears lock_r
+  // at the third REF rise after REF's return (lost_r1, lost_r2, then the clear), and the third
+  // rise is seen in the FB domain at least two FB rises after it, so LOCK cannot pulse.
+  localparam int N_BACK = 3;
 
   // ---- REF domain
   // WIN sampled at each REF rise, then once more: WIN moves freely against REF while the loop
@@ -52,23 +57,28 @@ module citclk_ssc (
   // ring's floor, so FB clocks the count of periods since the last REF rise.
   logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB rise before
   logic [2:0] wd;                // FB rises since a REF rise was last seen, held at N_WD
+  logic [1:0] back;              // REF rises seen since the flag rose
 
   always_ff @(posedge FB or negedge EN)
     if (!EN) begin
-      t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0; wd <= '0; lost_f <= 1'b0;
+      t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0; wd <= '0; back <= '0; lost_f <= 1'b0;
     end else begin
       t1 <= ref_tog; t2 <= t1; t3 <= t2;
       if (t2 != t3) begin
-        wd <= '0; lost_f <= 1'b0;
+        wd <= '0;
+        if (lost_f) begin
+          if (back == N_BACK - 1) begin lost_f <= 1'b0; back <= '0; end
+          else back <= back + 1'b1;
+        end
       end else begin
         if (wd != N_WD) wd <= wd + 1'b1;
-        if (wd == N_WD - 1) lost_f <= 1'b1;
+        if (wd == N_WD - 1) begin lost_f <= 1'b1; back <= '0; end
       end
     end
 
   // The REF domain cannot lower LOCK once REF has stopped, so the watchdog's own flop gates it.
-  // When REF returns, lock_r is cleared at its first rise (lost_r2 is still high), before the
-  // watchdog's flag falls two FB rises later: LOCK does not pulse.
+  // When REF returns, lost_r1 and lost_r2 still hold the low they had before the stop: lock_r
+  // is cleared only at REF's third rise, and the flag (N_BACK) stays high until after it.
   assign LOCK = lock_r & ~lost_f;
 
 endmodule
