@@ -1,31 +1,39 @@
 // Reset and sequence test of citclk_ctl in Icarus (iverilog -g2012).
-// Runs on the RTL (rtl/citclk_ctl.sv) or on the synthesised netlist with the kit's cell models;
-// see the Makefile (make test). Prints "failures = N" and "unknown_outputs = N" and exits non-zero
+// Runs on the RTL (rtl/citclk_ctl.sv, citclk_seq.sv, citclk_ssc.sv) or on the two synthesised
+// netlists under the RTL wrapper, with the kit's cell models; see the Makefile (make test). Prints "failures = N" and "unknown_outputs = N" and exits non-zero
 // (through $fatal) when either is not zero.
 //
 // Checks:
-//  - EN, unknown at time zero, driven low at 1 ns: the outputs settle to PDN = 1, PRE = 1,
-//    RSTN = 0 with no REF edge;
-//  - from then on no output is ever X or Z (sampled at every REF edge, every EN change and
-//    every nanosecond);
+//  - EN, FB and WIN unknown at time zero, EN driven low at 1 ns: the outputs settle to PDN = 1,
+//    PRE = 1, RSTN = 0, LOCK = 0 within 4 ns with no REF edge, FB and WIN unknown until 6 ns;
+//  - from then on no output (LOCK too) is ever X or Z (sampled at every REF edge, every EN
+//    change and every nanosecond);
+//  - LOCK is low whenever EN has been low for 2 ns;
 //  - EN rising at mid REF period: no output moves at the first REF rise; all three are
 //    released (PDN 0, PRE 0, RSTN 1) within 2 ns after the second REF rise;
 //  - the three outputs always agree (PDN = PRE = !RSTN) 1 ns after any of them changes;
 //  - EN falling returns all three within 2 ns with REF held still, and again with REF running;
 //  - EN high for a single REF rise releases nothing;
-//  - EN rising while REF is stopped releases nothing until two REF rises have come.
+//  - EN rising while REF is stopped releases nothing until two REF rises have come;
+//  - LOCK, with FB and WIN as a locked divider gives them (FB rising 0.5 ns after each REF rise,
+//    WIN one 2.5 ns CK period either side of it): low until the 34th REF rise after EN's rise
+//    (WIN twice synchronised, then 32 hits), high 2 ns after it; low within 8 FB periods of
+//    REF's last rise when REF stops with EN high, and until 32 REF rises after its return, high
+//    again by the 40th; low 2 ns after EN falls.
 `timescale 1ns / 1ps
 
 module ctl_reset_tb;
   logic REF = 1'b0;
   logic EN;                 // unknown until power-up drives it low at 1 ns
+  logic FB, WIN;            // unknown until 6 ns, then a locked divider's
   logic ref_run = 1'b1;
-  wire PDN, PRE, RSTN;
+  wire PDN, PRE, RSTN, LOCK;
   int failures = 0;
   int unknown_outputs = 0;
   bit check_x = 1'b0;
 
-  citclk_ctl dut (.REF(REF), .EN(EN), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
+  citclk_ctl dut (.REF(REF), .FB(FB), .EN(EN), .WIN(WIN), .LOCK(LOCK),
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
 
   // REF: 50 MHz, rising at every multiple of 20 ns while ref_run is set.
   always begin
@@ -33,9 +41,24 @@ module ctl_reset_tb;
     #10 if (ref_run) REF = 1'b1;
   end
 
+  // FB and WIN as div8 gives them in lock: FB rises 0.5 ns after each 20 ns mark (REF's rises)
+  // and falls 10 ns later; WIN is high from 2.0 ns before the mark to 3.0 ns after (one 2.5 ns
+  // CK period either side of FB's rise). They run on whether REF runs or not, as FB does on the
+  // ring's floor when REF stops.
+  initial begin
+    #6 FB = 1'b0; WIN = 1'b0;
+    #12 WIN = 1'b1;           // 18 ns
+    forever begin
+      #2.5 FB = 1'b1;         // 20.5 ns
+      #2.5 WIN = 1'b0;        // 23 ns
+      #7.5 FB = 1'b0;         // 30.5 ns
+      #7.5 WIN = 1'b1;        // 38 ns
+    end
+  end
+
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %t: %s (PDN=%b PRE=%b RSTN=%b)", $time, what, PDN, PRE, RSTN);
+    $display("FAIL at %t: %s (PDN=%b PRE=%b RSTN=%b LOCK=%b)", $time, what, PDN, PRE, RSTN, LOCK);
   endtask
 
   // Held state: PDN = 1, PRE = 1, RSTN = 0.  Running state: PDN = 0, PRE = 0, RSTN = 1.
@@ -48,13 +71,21 @@ module ctl_reset_tb;
 
   // Unknown outputs, once the first reset has been checked.
   task automatic sample_x();
-    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN))) begin
+    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(LOCK))) begin
       unknown_outputs++;
-      $display("UNKNOWN at %t: PDN=%b PRE=%b RSTN=%b", $time, PDN, PRE, RSTN);
+      $display("UNKNOWN at %t: PDN=%b PRE=%b RSTN=%b LOCK=%b", $time, PDN, PRE, RSTN, LOCK);
     end
   endtask
-  always @(REF or EN) sample_x();
+  always @(REF or EN or LOCK) sample_x();
   always #1 sample_x();
+
+  // LOCK low whenever EN has been low 2 ns: checked every ns, once EN was low at three
+  // samples in a row.
+  int en_low = 0;
+  always #1 begin
+    en_low = EN === 1'b0 ? en_low + 1 : 0;
+    if (check_x && en_low >= 3 && LOCK !== 1'b0) fail("LOCK not low with EN low");
+  end
 
   // The three outputs move together.
   always @(PDN or PRE or RSTN) begin
@@ -74,6 +105,8 @@ module ctl_reset_tb;
     ref_run = 1'b0;
     #1 EN = 1'b0;
     #4;
+    if (!$isunknown(FB) || !$isunknown(WIN)) fail("FB and WIN not unknown at 5 ns (bench)");
+    if (LOCK !== 1'b0) fail("LOCK not low 4 ns after EN went low, FB and WIN unknown");
     if (!held()) fail("outputs not held 4 ns after EN went low, no REF edge");
     check_x = 1'b1;
     ref_run = 1'b1;
@@ -134,13 +167,40 @@ module ctl_reset_tb;
     repeat (4) after_ref_rise(1.0);
     if (!held()) fail("released while EN is low");
 
-    // A second start from a long hold, as in use.
+    // A second start from a long hold, as in use; LOCK rises at the 34th REF rise after EN's.
     @(negedge REF);
     EN = 1'b1;
     after_ref_rise(2.0);
     if (!held()) fail("second start: released at the first REF rise");
     after_ref_rise(2.0);
     if (!running()) fail("second start: not released at the second REF rise");
+    repeat (31) after_ref_rise(2.0);
+    if (LOCK !== 1'b0) fail("LOCK high before the 34th REF rise after EN rose");
+    after_ref_rise(2.0);
+    if (LOCK !== 1'b1) fail("LOCK not high 2 ns after the 34th REF rise after EN rose");
+
+    // REF stops with EN high: LOCK low within 8 FB periods of REF's last rise. That rise was
+    // 10 ns before this REF fall, FB's 8th rise after it comes 130.5 ns after the fall.
+    @(negedge REF);
+    ref_run = 1'b0;
+    #(134);
+    if (LOCK !== 1'b0) fail("LOCK not low 2 ns after FB's 8th rise after REF's last rise");
+    if (!running()) fail("an output of the sequencer moved with REF stopped");
+    #(500);
+    // REF returns: LOCK low through 32 REF rises, then high again by the 40th (the watchdog's
+    // flag falls after the third REF rise is seen, and the count starts once it has crossed).
+    ref_run = 1'b1;
+    repeat (32) after_ref_rise(2.0);
+    if (LOCK !== 1'b0) fail("LOCK high within 32 REF rises of REF's return");
+    repeat (8) after_ref_rise(2.0);
+    if (LOCK !== 1'b1) fail("LOCK not high again 40 REF rises after REF's return");
+
+    // EN falls with REF running, LOCK high: LOCK low within 2 ns.
+    @(negedge REF);
+    #(3);
+    EN = 1'b0;
+    #(2);
+    if (!held() || LOCK !== 1'b0) fail("not held, LOCK low, 2 ns after EN fell with LOCK high");
     #(50);
 
     $display("failures = %0d", failures);
