@@ -1,7 +1,8 @@
 #!/bin/bash
-# ctl_flow: the control logic (rtl/citclk_ctl.sv) through the kit's stock OpenROAD flow
-# (ORFS at $FLOW_HOME, sky130hd, flow/config.mk) to the routed and extracted design, then
-# flow/ctl_slack.tcl on its result prints setup_slack_ns, hold_slack_ns and violations.
+# ctl_flow: the control logic (rtl/citclk_ctl.sv, citclk_seq.sv, citclk_ssc.sv) through the
+# kit's stock OpenROAD flow (ORFS at $FLOW_HOME, sky130hd, flow/config.mk) to the routed and
+# extracted design, then flow/ctl_slack.tcl on its result prints setup_slack_ns, hold_slack_ns
+# and violations.
 # Run from anywhere; every product goes to build/ctl_flow, emptied first (no cache).
 # The flow's `make lvs` is left out: it fails as installed (LVS here is Magic and Netgen).
 set -euo pipefail

@@ -2,7 +2,8 @@
 # Run by flow/ctl_flow.sh (openroad -exit -no_init flow/ctl_slack.tcl), which sets
 # CTL_RESULTS and CTL_REPORTS (the flow's folders) and CTL_SLOW_LIB and CTL_FAST_LIB
 # (flow/config.mk's Liberty). Prints, each as "name = number":
-#   setup_slack_ns  worse of the slow and fast corners' worst setup-type slack
+#   setup_slack_ns  worse of the slow and fast corners' worst setup-type slack (both clocks,
+#                   REF and FB, and the bounded input paths)
 #   hold_slack_ns   worse of the two corners' worst hold-type slack
 #   violations      the detailed router's DRC violations plus check_antennas' nets
 # A missing file, an unread report or a figure with no path behind it is an error
@@ -43,6 +44,27 @@ foreach corner {slow fast} {
   puts [format "ctl_slack: %s corner: setup %.3f ns, hold %.3f ns" $corner $s $h]
   lappend setup $s
   lappend hold $h
+}
+
+# Each clock (REF, the sequencer and the detector's judging side; FB, the watchdog) must
+# capture timed paths at each corner, setup and hold: a clock with none is an error. Its worst
+# slack is printed beside the figures, which the two corners' worst slack above sets.
+foreach corner {slow fast} {
+  foreach clk {REF FB} {
+    set line "ctl_slack: $corner corner, paths captured by $clk:"
+    foreach md {max min} {
+      set ends [find_timing_paths -path_delay $md -corner $corner -to [get_clocks $clk] \
+                  -group_path_count 1000 -endpoint_path_count 1]
+      if {[llength $ends] == 0} {
+        error "ctl_slack: no $md path captured by $clk at the $corner corner"
+      }
+      set w 1e30
+      foreach pe $ends { set w [expr {min($w, [$pe slack])}] }
+      append line [format " %s %s ns (%d ends)" [expr {$md eq "max" ? "setup" : "hold"}] \
+                     [sta::format_time $w 3] [llength $ends]]
+    }
+    puts $line
+  }
 }
 
 # The detailed router's DRC report: one "violation type:" line a violation; empty when
