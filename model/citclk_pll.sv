@@ -1,39 +1,4 @@
-// citclk_pll: real-number model of citclk for Icarus (iverilog -g2012), event-driven.
-//
-// The loop as architecture.md writes it, with every figure from block simulations at one
-// corner (model/run.tcl writes them into the parameter file named by +params=FILE):
-//
-//   ctl     rtl/citclk_ctl.sv itself: EN synchronised by two REF flops, then PDN, PRE and
-//           RSTN released together at a REF rise (zero clock-to-Q here: the release deck's
-//           delays are counted from that REF rise).
-//   pfd     two D = 1 flops, set by REF and FB rises; once both are set, both clear t_rst
-//           later (t_rst: the measured coincident UP/DN width).
-//   cp      I_UP(VCTRL) while UP, I_DN(VCTRL) while DN (the measured settled currents), and
-//           at each reset the rest of the measured charge into VCTRL per coincident pulse:
-//             q_x = q_net - (I_UP - I_DN) t_rst, placed on VCTRL at the reset.
-//   lpf     VCTRL on C2, and R_P in series with C_P. With I into VCTRL, over dt:
-//             Q = C2 v2 + C_P vp grows by I dt;
-//             d = v2 - vp relaxes to d_inf = I R_P C_P / C with tau = R_P C_P C2 / C
-//             (C = C_P + C2), d(dt) = d_inf + (d(0) - d_inf) exp(-dt / tau);
-//             v2 = (Q + C_P d) / C, vp = (Q - C2 d) / C   (exact for constant I).
-//   vstart  while PRE, v2 = vp = V_START (the measured precharge; the model takes EN low for
-//           at least the datasheet's 5 us, so VCTRL has reached it); at PRE's release VCTRL
-//           moves by the measured release step dv_rel.
-//   vco     phase integrated on the measured f(VCTRL) table (linear between points, flat
-//           outside); a CLK rise at each whole cycle. After PDN's release the ring is held
-//           for d_rel, so that the first FB rise falls where the transistors put it (the
-//           release deck's first FB rise, review R-7).
-//   div8    counts CLK rises; RSTN low holds it; FB's first rise comes on the n_fb1-th CLK
-//           rise after RSTN's release (measured), then on every 8th.
-//
-// Between events the state is advanced in steps of at most h_max (+hmax_ps=, default 250 ps;
-// the model bench gives 2.5 ns): the filter exactly, the phase exactly along f's chord over
-// each step. The next counted edge is solved for by Newton's method on that same path and
-// checked on arrival; every event solves again. Halving h_max moves the lock time by under 1%
-// (model/run.tcl prints step_check_pct every run).
-//
-// Ports: REF and EN in; CLK, FB, UP, DN and the ctl's PDN, PRE, RSTN out; VCTRL as a real.
-// set_state() places the loop in a start state (VCTRL, divider count, PFD state) with EN high.
+// citclk_pll: real-number, event-driven model of citclk, every figure from block simulations at one corner.
 `timescale 1ns / 1fs
 
 module citclk_pll (
@@ -46,6 +11,8 @@ module citclk_pll (
     output logic PDN,
     output logic PRE,
     output logic RSTN,
+    output logic WIN,
+    output logic LOCK,
     output real  VCTRL
 );
 
@@ -162,13 +129,18 @@ module citclk_pll (
     k_dinf = r_p * c_p / c_tot;
   endtask
 
-  // extra charge of one coincident pulse beyond the settled currents' share, at VCTRL v
+  // cp: I_UP(VCTRL) while UP, I_DN(VCTRL) while DN (the measured settled currents), and at each
+  // reset the rest of the measured charge per coincident pulse, placed on VCTRL:
+  //   q_x = q_net - (I_UP - I_DN) t_rst
   function automatic real q_extra(input real v);
     return tab(T_Q, v) - (i_up(v) - i_dn(v)) * t_rst;
   endfunction
 
   // ---------------------------------------------------------------- the control logic
-  citclk_ctl u_ctl (.REF(REF), .EN(EN), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
+  // rtl/citclk_ctl.sv itself, with no clock-to-Q: the release deck's delays are counted from
+  // the REF rise that releases PDN, PRE and RSTN
+  citclk_ctl u_ctl (.REF(REF), .FB(FB), .EN(EN), .WIN(WIN), .LOCK(LOCK),
+                    .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
 
   // ---------------------------------------------------------------- analog state
   real t_last;          // time the state below belongs to, s
@@ -176,8 +148,9 @@ module citclk_pll (
   real phase;           // VCO cycles since the last counted edge (CLK rise, or FB rise with +fb_only)
   real t_run;           // the ring runs from this time on (PDN's release plus d_rel)
   bit  ring_on;         // PDN low
-  bit  fb_only;         // +fb_only: no CLK edges, the phase runs to the next FB rise (model bench's starts)
-  int  cnt;             // div8's count of CLK rises; FB rises when it wraps to 0, falls at 4
+  bit  fb_only;         // +fb_only: no CLK edges, the phase runs to div8's next mark (model bench's starts)
+  int  cnt;             // div8's count of CLK rises; FB rises when it wraps to 0, falls at 4;
+                        // WIN is high over counts 7 and 0, one CK period either side of FB's rise
   int  gen;             // generation of the latest prediction; an older timer is ignored
   event edge_due;
 
@@ -190,6 +163,10 @@ module citclk_pll (
     if (!PDN && DN) i_cp = i_cp - i_dn(v);
   endfunction
 
+  // lpf: VCTRL on C2, and R_P in series with C_P. With I into VCTRL, over dt:
+  //   Q = C2 v2 + C_P vp grows by I dt;
+  //   d = v2 - vp relaxes to d_inf = I R_P C_P / C with tau = R_P C_P C2 / C (C = C_P + C2):
+  //   d(dt) = d_inf + (d(0) - d_inf) exp(-dt / tau);  v2 = (Q + C_P d) / C,  vp = (Q - C2 d) / C.
   // The exact filter path over one interval with constant current i, from VCTRL a and C_P's b:
   //   v2(t) = A + B t + C exp(-t / tau),  A = (Q + C_P d_inf) / C,  B = i / C,
   //   C = C_P (d - d_inf) / C,  so that  int v2 = A t + B t^2 / 2 + C tau (1 - exp(-t / tau)).
@@ -225,7 +202,9 @@ module citclk_pll (
     end else s_ph = 0.0;
   endtask
 
-  // bring the state to now, in steps of at most h_max
+  // bring the state to now, in steps of at most h_max (+hmax_ps=; halving it moves the lock time
+  // by under 1%, which model/run.tcl prints as step_check_pct). vstart: while PRE, v2 = vp =
+  // V_START, the measured precharge (EN low at least the datasheet's 5 us has reached it)
   task advance();
     real t, dt;
     bit run;
@@ -251,10 +230,18 @@ module citclk_pll (
     VCTRL = v2;
   endtask
 
-  // cycles from now to the next counted edge: a CLK rise, or with +fb_only the next FB rise
+  // With +fb_only the counted edges are div8's marks alone: WIN's fall at count 1, its rise at
+  // count 7, FB's rise at count 8 = 0.
+  function int next_mark();
+    if (cnt < 1) return 1;
+    if (cnt < 7) return 7;
+    return 8;
+  endfunction
+
+  // cycles from now to the next counted edge: a CLK rise, or with +fb_only the next mark
   function real target();
     if (!fb_only) return 1.0;
-    return (8 - cnt);
+    return next_mark() - cnt;
   endfunction
 
   // Predict the next counted edge: from the state as it is (no other event meanwhile), step
@@ -316,15 +303,19 @@ module citclk_pll (
       phase = phase - target();
       if (phase < 0.0) phase = 0.0;
       if (fb_only) begin
-        cnt = 0;
-        FB = 1'b1;
-        FB <= #(2.0e9 / f_vco(v2)) 1'b0;   // FB is high over counts 0 to 3
-        pfd_fb();
+        cnt = next_mark() % 8;
+        WIN = (cnt != 1);
+        if (cnt == 0) begin
+          FB = 1'b1;
+          FB <= #(4.0e9 / f_vco(v2)) 1'b0;   // FB is high over counts 0 to 3
+          pfd_fb();
+        end
       end else begin
         CLK = 1'b1;
         CLK <= #(0.5e9 / f_vco(v2)) 1'b0;
         if (RSTN) begin
           cnt = (cnt + 1) % 8;
+          WIN = (cnt == 7 || cnt == 0);
           if (cnt == 0) begin FB = 1'b1; pfd_fb(); end
           if (cnt == 4) FB = 1'b0;
         end
@@ -333,7 +324,8 @@ module citclk_pll (
     predict();
   end
 
-  // pfd: each flop is set by its edge while RSTN is high; both set clears both t_rst later
+  // pfd: two D = 1 flops, each set by its edge while RSTN is high; once both are set, both clear
+  // t_rst later (the measured coincident UP/DN width)
   bit reset_due;
   task pfd_fb();
     if (RSTN && !DN && !reset_due) begin DN = 1'b1; pfd_check(); end
@@ -365,6 +357,8 @@ module citclk_pll (
   end
 
   // the ctl's outputs
+  // vco: the ring is held for d_rel after PDN's release, so that the first FB rise falls where
+  // the transistors put it (the release deck's first FB rise, review R-7)
   always @(PDN) begin
     advance();
     ring_on = (PDN === 1'b0);
@@ -373,16 +367,19 @@ module citclk_pll (
     predict();
   end
 
+  // at PRE's release VCTRL moves by the measured release step dv_rel
   always @(PRE) begin
     advance();
     if (PRE === 1'b0) begin v2 = v_start + dv_rel; vp = v_start + dv_rel; VCTRL = v2; end
     predict();
   end
 
+  // div8: RSTN low holds it; FB's first rise comes on the n_fb1-th CLK rise after RSTN's release
+  // (measured), then on every 8th
   always @(RSTN) begin
     advance();
     if (RSTN !== 1'b1) begin
-      UP = 1'b0; DN = 1'b0; FB = 1'b0;
+      UP = 1'b0; DN = 1'b0; FB = 1'b0; WIN = 1'b0;
       cnt = 8 - n_fb1;      // the n_fb1-th CLK rise after release wraps the count to 0
     end
     predict();
@@ -396,6 +393,7 @@ module citclk_pll (
     v2 = v; vp = v; VCTRL = v;
     cnt = k;
     FB = (k < 4);           // FB is high over counts 0 to 3
+    WIN = (k == 7 || k == 0);
     UP = (s == 1); DN = (s == 2);
     phase = 0.0;
     t_run = now_s();
@@ -413,7 +411,7 @@ module citclk_pll (
     t_last = 0.0;
     v2 = v_start; vp = v_start; VCTRL = v_start;
     phase = 0.0; t_run = 0.0; ring_on = 1'b0; cnt = 8 - n_fb1; gen = 0; reset_due = 1'b0;
-    CLK = 1'b0; FB = 1'b0; UP = 1'b0; DN = 1'b0;
+    CLK = 1'b0; FB = 1'b0; UP = 1'b0; DN = 1'b0; WIN = 1'b0;
   end
 
 endmodule

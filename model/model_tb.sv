@@ -1,53 +1,30 @@
-// model_tb: the model bench's runs of citclk_pll (Icarus), one run a +mode=:
-//
-//   lock    EN low from time zero (VCTRL precharged), rising at 210 ns (mid REF period), as in
-//           the pll bench; 10 us (the pll bench's 2.8 us, and room for a loop that locks late,
-//           such as the C2 = C_P fault's, to be measured rather than void the bench). Writes every CLK rise (s) to clk.txt and every REF and FB
-//           rise to ref.txt and fb.txt; prints the lock time by this bench's transcription of
-//           the lock procedure (sv_lock_ns; model/run.tcl checks it against measure/'s own
-//           procedure on clk.txt).
-//   starts  every start state: VCTRL from 0 to VDD in nv steps (+nv=, default 21), every
-//           divider count (8) and each PFD state (both clear, UP set, DN set), each placed
-//           mid REF period with EN high and given 20 us. A start has locked once the 8-CLK
-//           mean frequency of the lock procedure has stayed inside 396-404 MHz for 1 us (50
-//           REF periods, 5 or more of the closed loop's time constants), and ends there; one
-//           that has not by 20 us is unlocked. Prints
-//           starts, unlocked_starts, and the slowest start's lock time (worst_start_lock_ns,
-//           the procedure's last exit from the band).
-//   spur    the lock run, held to 6 us; VCTRL sampled every 20 ps over REF rises 4 to 6 us
-//           (100 periods), its REF-rate Fourier amplitude A, and
-//           spur_dbc = 20 log10(K_VCO A / (2 f_ref)) (architecture: Model).
-//   refloss the lock run; REF stops at 3 us for 5 us and returns at 8 us; 10 us more. Writes
-//           CLK rises after REF's return to clk_refloss.txt; prints the frequency at REF's
-//           return (refloss_fmin_mhz, VCTRL having run down) and the lock time and frequency
-//           after it (refloss_lock_ns, refloss_fout_mhz).
-//   pm      the continuous-time loop gain at the lock point (f = 400 MHz on the table):
-//           L(s) = I_CP K_VCO Z(s) / (N s), I_CP the mean of I_UP and I_DN there, K_VCO the
-//           table's slope; prints pm_deg, pm_sampled_deg (less w_c T_ref / 2), fc_mhz,
-//           kvco_mhz_per_v, icp_ua, vlock_v, and writes loop_gain.txt (Hz, dB, deg).
+// model_tb: the model bench's runs of citclk_pll, one run a +mode= (pm, lock, starts, spur, refloss).
 `timescale 1ns / 1fs
 
 module model_tb;
-  localparam real TREF = 20.0;       // ns
   localparam int  N = 8;
+  // REF's period (ns): 20 (50 MHz), or +fref_khz= for the reference range's runs; the lock band
+  // is 8 x REF within 1% (MHz)
+  real  tref = 0.0, f_lo, f_hi;
 
   logic REF = 1'b0, EN = 1'b0;
   bit   ref_on = 1'b1;
-  wire  CLK, FB, UP, DN, PDN, PRE, RSTN;
+  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK;
   real  vctrl;
 
   citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .VCTRL(vctrl));
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .VCTRL(vctrl));
 
-  // REF: rises at every multiple of 20 ns while ref_on
+  // REF: rises at every multiple of tref while ref_on
   always begin
-    #(TREF / 2) REF = 1'b0;
-    #(TREF / 2) if (ref_on) REF = 1'b1;
+    wait (tref > 0.0);
+    #(tref / 2) REF = 1'b0;
+    #(tref / 2) if (ref_on) REF = 1'b1;
   end
 
   // ------------------------------------------------ the lock procedure (measure/measure.tcl
   // meas::lock_ns): at each CLK rise from t_en on, the mean frequency over the last 8 periods;
-  // the lock time is the last rise at which it lay outside 396-404 MHz (or the 8th rise).
+  // the lock time is the last rise at which it lay outside the band (or the 8th rise).
   real ring [0:8];
   real ring_first_end;
   int  nrise;
@@ -66,7 +43,7 @@ module model_tb;
   always @(posedge FB) if (fb_only && watch && $realtime >= t_en_ns) begin
     if (nrise >= 8) begin
       f_last = 8.0 / ($realtime - fb_prev) * 1e3;
-      if (f_last < 396.0 || f_last > 404.0) last_out_ns = $realtime;
+      if (f_last < f_lo || f_last > f_hi) last_out_ns = $realtime;
       if (nrise == 8) ring_first_end = $realtime;
     end
     fb_prev = $realtime;
@@ -79,7 +56,7 @@ module model_tb;
       ring[nrise % 9] = $realtime;
       if (nrise >= 8) begin
         f_last = 8.0 / ($realtime - ring[(nrise - 8) % 9]) * 1e3;   // MHz
-        if (f_last < 396.0 || f_last > 404.0) last_out_ns = $realtime;
+        if (f_last < f_lo || f_last > f_hi) last_out_ns = $realtime;
       end
       if (nrise == 8) ring_first_end = $realtime;
       nrise++;
@@ -89,7 +66,7 @@ module model_tb;
   // the mean has lain inside the band at every rise of the last 1 us
   function automatic bit held_1us();
     real since;
-    if (nrise < 9 || f_last < 396.0 || f_last > 404.0) return 1'b0;
+    if (nrise < 9 || f_last < f_lo || f_last > f_hi) return 1'b0;
     since = (last_out_ns < 0.0) ? ring_first_end : last_out_ns;
     return $realtime - since >= 1000.0;
   endfunction
@@ -97,7 +74,7 @@ module model_tb;
   // lock time (ns) after t_en, or -1 when the record ends outside the band
   function automatic real lock_result();
     if (nrise < 9) return -1.0;
-    if (f_last < 396.0 || f_last > 404.0) return -1.0;
+    if (f_last < f_lo || f_last > f_hi) return -1.0;
     if (last_out_ns < 0.0) return ring_first_end - t_en_ns;
     return last_out_ns - t_en_ns;
   endfunction
@@ -124,12 +101,40 @@ module model_tb;
     return (m_n - 1) / (m_last - m_first) * 1e3;
   endfunction
 
-  // EN rise at 210 ns, as the pll bench
+  // EN low from time zero (VCTRL precharged), rising mid REF period: at 210 ns at 50 MHz, as
+  // the pll bench
+  real t_en;
   task automatic en_start();
+    t_en = 10.5 * tref;
     EN = 1'b0;
-    #(210.0);
+    #(t_en);
     EN = 1'b1;
-    watch_from(210.0);
+    watch_from(t_en);
+  endtask
+
+  // ------------------------------------------------ LOCK
+  // its first rise after t_lk0 (ns, -1 while none), and the times it fell after rising
+  real t_lk0 = 1e30, lock_rise = -1.0;
+  int  lock_falls = 0;
+  always @(posedge LOCK) if ($realtime >= t_lk0 && lock_rise < 0.0) lock_rise = $realtime;
+  always @(negedge LOCK) if ($realtime >= t_lk0 && lock_rise >= 0.0) lock_falls++;
+  task automatic lock_watch_from(input real t);
+    t_lk0 = t; lock_rise = -1.0; lock_falls = 0;
+  endtask
+
+  // A LOCK rise is false when the 8-period mean frequency at the last counted rise lies outside
+  // the band (review DR-10: its rise is judged, with the detector cleared at each start).
+  int  false_locks = 0;
+  always @(posedge LOCK) if (watch && (nrise < 9 || f_last < f_lo || f_last > f_hi)) begin
+    false_locks++;
+    $display("# false LOCK at %.1f ns: %.3f MHz over the last 8 periods", $realtime, f_last);
+  end
+
+  // the lock detector alone back to its cleared state, the sequencer untouched
+  task automatic clear_detector();
+    force dut.u_ctl.u_ssc.EN = 1'b0;
+    #0.001;
+    release dut.u_ctl.u_ssc.EN;
   endtask
 
   // ------------------------------------------------ the loop gain
@@ -171,7 +176,7 @@ module model_tb;
     loop_gain(w, mag, ph);
     fc_hz = w / (2.0 * 3.14159265358979);
     pm_deg = 180.0 + ph;
-    pm_s_deg = pm_deg - w * TREF * 1e-9 / 2.0 * 180.0 / 3.14159265358979;
+    pm_s_deg = pm_deg - w * tref * 1e-9 / 2.0 * 180.0 / 3.14159265358979;   // the pfd's sampling, w_c T_ref / 2
     fd = $fopen("loop_gain.txt", "w");
     $fdisplay(fd, "f_hz mag_db phase_deg");
     for (k = 0; k <= 160; k++) begin
@@ -192,6 +197,11 @@ module model_tb;
   string mode;
   initial begin
     real lk;
+    int fk;
+    tref = 20.0;
+    if ($value$plusargs("fref_khz=%d", fk)) tref = 1e6 / fk;
+    f_hi = 8e3 / tref * 1.01;
+    f_lo = 8e3 / tref * 0.99;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: +mode= is not given");
     fb_only = $test$plusargs("fb_only");
     if (fb_only && mode != "starts") $fatal(1, "model_tb: +fb_only serves the starts alone");
@@ -205,10 +215,15 @@ module model_tb;
         fd_ref = $fopen("ref.txt", "w");
         fd_fb = $fopen("fb.txt", "w");
         en_start();
-        #(10000.0 - 210.0);
+        lock_watch_from(t_en);
+        #(10000.0 - t_en);
         lk = lock_result();
         if (lk < 0.0) $display("sv_lock_ns = unlocked");
         else $display("sv_lock_ns = %.4f", lk);
+        // LOCK: its first rise after EN's, and how often it fell after that in the record
+        if (lock_rise < 0.0) $display("lock_flag_ns = none");
+        else $display("lock_flag_ns = %.4f", lock_rise - t_en);
+        $display("lock_flag_falls = %0d", lock_falls);
         $fclose(fd_clk); $fclose(fd_ref); $fclose(fd_fb);
         $finish;
       end
@@ -216,9 +231,9 @@ module model_tb;
         real ar, ai, v, t, w, a, k_lock;
         int n;
         en_start();
-        #(4000.0 - 210.0);
+        #(4000.0 - t_en);
         ar = 0.0; ai = 0.0; n = 0;
-        w = 2.0 * 3.14159265358979 / TREF;        // rad/ns
+        w = 2.0 * 3.14159265358979 / tref;        // rad/ns
         repeat (100000) begin                      // 2 us in 20 ps samples
           dut.advance();
           t = $realtime;
@@ -230,16 +245,37 @@ module model_tb;
         a = 2.0 * $sqrt(ar * ar + ai * ai) / n;   // amplitude of the REF-rate component, V
         k_lock = dut.k_vco(v_at_f(400e6));
         $display("spur_vctrl_uv = %.6f", a * 1e6);
-        $display("spur_dbc = %.4f", 20.0 * $log10(k_lock * a / (2.0 * 50e6)));
+        // the filter's REF-rate ripple A through K_VCO: sidebands 20 log10(K_VCO A / (2 f_ref))
+        $display("spur_dbc = %.4f", 20.0 * $log10(k_lock * a / (2.0 * 1e9 / tref)));
         $finish;
       end
       else if (mode == "refloss") begin
-        real fmin;
+        real fmin, t_stop;
+        int nfb;
         en_start();
-        #(3000.0 - 210.0);
-        @(posedge REF); #1;
+        lock_watch_from(t_en);
+        #(4000.0 - t_en);
+        @(posedge REF);
+        t_stop = $realtime;
+        #1;
         ref_on = 1'b0;
-        #(4800.0);
+        if (!LOCK) $display("refloss_lock_at_stop = 0");
+        else begin
+          // the FB period after REF's last rise in which LOCK falls: 1 + the FB rises between
+          nfb = 1;
+          fork
+            begin : count_fb
+              forever @(posedge FB) nfb++;
+            end
+            begin
+              @(negedge LOCK);
+              disable count_fb;
+            end
+          join
+          $display("refloss_lock_fall_fb = %0d", nfb);
+          $display("refloss_lock_fall_ns = %.4f", $realtime - t_stop);
+          #(t_stop + 1.0 + 4800.0 - $realtime);
+        end
         mean_freq_window($realtime, $realtime + 200.0);
         #(200.0);
         fmin = mean_freq();
@@ -250,6 +286,7 @@ module model_tb;
         fd_clk = $fopen("clk_refloss.txt", "w");
         $fdisplay(fd_clk, "# REF returns at %.6e", $realtime * 1e-9);
         watch_from($realtime);
+        lock_watch_from($realtime);
         #(9500.0);
         mean_freq_window($realtime, $realtime + 500.0);
         #(500.0);
@@ -257,27 +294,36 @@ module model_tb;
         if (lk < 0.0) $display("refloss_lock_ns = unlocked");
         else $display("refloss_lock_ns = %.4f", lk);
         $display("refloss_fout_mhz = %.4f", mean_freq());
+        if (lock_rise < 0.0) $display("refloss_lock_flag_ns = none");
+        else $display("refloss_lock_flag_ns = %.4f", lock_rise - t_lk0);
         $fclose(fd_clk);
         $finish;
       end
       else if (mode == "starts") begin
-        int nv, kv, kd, ks, unlocked, total, tw;
+        int nv, kv, kd, ks, unlocked, total, tw, no_flag, false_starts, fl0;
         real v0, worst;
         if (!$value$plusargs("nv=%d", nv)) nv = 21;
         EN = 1'b1;
         #(100.0);
-        unlocked = 0; total = 0; worst = 0.0;
+        unlocked = 0; total = 0; worst = 0.0; no_flag = 0; false_starts = 0;
         for (kv = 0; kv < nv; kv++)
           for (kd = 0; kd < 8; kd++)
             for (ks = 0; ks < 3; ks++) begin
               v0 = dut.vdd * kv / (nv - 1);
-              @(posedge REF); #(TREF / 2);
+              @(posedge REF); #(tref / 2);
+              watch = 1'b0;
+              clear_detector();
               dut.set_state(v0, kd, ks);
               watch_from($realtime);
-              // the start ends once the mean has stayed inside the band for 1 us, else at 20 us
-              for (tw = 0; tw < 200 && !held_1us(); tw++) #(100.0);
+              lock_watch_from($realtime);
+              fl0 = false_locks;
+              // the start ends once the mean has stayed inside the band for 1 us and LOCK is
+              // high, else at 20 us
+              for (tw = 0; tw < 200 && !(held_1us() && LOCK); tw++) #(100.0);
               lk = lock_result();
               total++;
+              if (lock_rise < 0.0) no_flag++;
+              if (false_locks != fl0) false_starts++;
               if (!held_1us()) begin
                 unlocked++;
                 $display("# unlocked start: VCTRL %.3f V, divider %0d, pfd %0d (lock %.1f ns, last %.2f MHz)",
@@ -287,6 +333,8 @@ module model_tb;
         $display("starts = %0d", total);
         $display("unlocked_starts = %0d", unlocked);
         $display("worst_start_lock_ns = %.4f", worst);
+        $display("false_lock_starts = %0d", false_starts);
+        $display("starts_without_lock_flag = %0d", no_flag);
         $finish;
       end
       else $fatal(1, "model_tb: unknown mode %s", mode);

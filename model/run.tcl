@@ -1,25 +1,3 @@
-# citclk model bench (signoff command bench "model"): block simulations at this corner, then
-# the real-number model in Icarus. Run by signoff from the project's root:
-#   tclsh model/run.tcl
-# with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
-#
-# 1. ngspice, each deck with this corner's header and cells (the extracted VCO core, the other
-#    blocks' schematics) and the kit's standard cells that it uses, one run at a time:
-#      model/vco_char.sp  the VCO core's curve from 0 V to VDD, finely from 300 to 520 MHz
-#      model/cp_char.sp   t_rst, the charge per coincident pulse, the settled I_UP and I_DN
-#                         from rail to rail, and the loop filter's R_P, C_P, C2 by .ac
-#      model/start_char.sp the precharge voltage and the first FB rise after the release
-# 2. params.txt from those (measure/model_post.tcl), and the model's runs (model/model_tb.sv):
-#      pm, lock (at the step h and at h / 2), starts, spur, refloss.
-# 3. Prints, each as "name = number": pm_deg, pm_sampled_deg, fc_mhz, lock_ns (measure/'s lock
-#    procedure on the model's CLK rises, EN rising at 210 ns as on the pll bench, a 10 us
-#    record), step_check_pct (the lock time's change when the step is halved), unlocked_starts
-#    and starts, spur_dbc, refloss_lock_ns and refloss_fout_mhz, fout_mhz (the model's CLK over
-#    the record's last 0.5 us) and phase_offset_ps (REF to FB), fb_first_ns, and the block
-#    figures the model took (par_*).
-# Exits non-zero when a simulation fails or a figure cannot be measured. Nothing is cached:
-# every figure comes from this run's own simulations.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root measure measure.tcl]
@@ -136,7 +114,8 @@ fig par_f_start_mhz [expr {[model_post::f_at $vco [dict get $start v_start]] / 1
 fig par_fb1_ns [expr {([dict get $start t_fb1] - [dict get $start t_pdn]) * 1e9}]
 
 # ---------------------------------------------------------------- 3. the model's runs
-set src [list [file join $here model_tb.sv] [file join $here citclk_pll.sv] [file join $root rtl citclk_ctl.sv]]
+set src [list [file join $here model_tb.sv] [file join $here citclk_pll.sv] \
+             {*}[lmap m {citclk_ctl citclk_seq citclk_ssc} { file join $root rtl $m.sv }]]
 if {[catch {exec iverilog -g2012 -o model.vvp {*}$src 2>@1} out]} { die "iverilog: $out" }
 
 # the loop gain at the lock point
@@ -146,23 +125,32 @@ foreach k {pm_deg pm_sampled_deg fc_mhz kvco_mhz_per_v icp_ua vlock_v} {
     fig $k [dict get $r $k]
 }
 
-# the lock from EN, at the step and at half of it; the lock time from measure/'s procedure
-proc lock_run {h} {
-    global half
-    set out [vvp +mode=lock +hmax_ps=$h]
+# The lock from EN (mid REF period: 210 ns at 50 MHz, as the pll bench), with REF at fref_khz;
+# the lock time by measure/'s procedure on the CLK rises, inside 8 x REF within 1%. Returns the
+# lock time, the CLK rises and LOCK's first rise after EN (ns).
+proc lock_run {h {fref_khz 50000}} {
+    set out [vvp +mode=lock +hmax_ps=$h +fref_khz=$fref_khz]
     set clk [model_post::read_edges clk.txt]
-    set lk [meas::lock_ns $clk 210e-9 396 404 8]
+    set f8 [expr {8e-3 * $fref_khz}]
+    set lk [meas::lock_ns $clk [expr {10.5e-3 / $fref_khz}] [expr {0.99 * $f8}] [expr {1.01 * $f8}] 8]
     if {![regexp -line {^sv_lock_ns = (\S+)$} $out - sv] || ![meas::is_number $sv]} {
         die "the model's lock run printed no sv_lock_ns: $out"
     }
     # the bench's own transcription of the procedure must agree with measure/'s
     if {abs($sv - $lk) > 1e-3} { die "lock time: the model bench's procedure gives $sv ns, measure/'s $lk ns" }
-    return [list $lk $clk]
+    if {![regexp -line {^lock_flag_ns = (\S+)$} $out - flag] || ![meas::is_number $flag]} {
+        die "LOCK did not rise in the lock run at $fref_khz kHz"
+    }
+    if {![regexp -line {^lock_flag_falls = 0$} $out]} { die "LOCK fell after rising in the lock run at $fref_khz kHz" }
+    return [list $lk $clk $flag]
 }
 lassign [lock_run [expr {$hmax_ps / 2}]] lk_half
-lassign [lock_run $hmax_ps] lk clk
+lassign [lock_run $hmax_ps] lk clk flag
 fig lock_ns $lk
 fig step_check_pct [expr {100.0 * abs($lk - $lk_half) / $lk_half}]
+# LOCK: EN's rise to LOCK's rise, and its delay after the lock time
+fig lock_flag_ns $flag
+fig lock_flag_delay_ns [expr {$flag - $lk}]
 if {[catch {
     set ref [model_post::read_edges ref.txt]
     set fb [model_post::read_edges fb.txt]
@@ -182,12 +170,14 @@ file copy -force clk.txt clk_lock.txt
 set t0 [clock seconds]
 set out [vvp +mode=starts +fb_only +hmax_ps=20000]
 set r [model_post::figures $out]
-foreach k {starts unlocked_starts worst_start_lock_ns} {
+# with the lock detector cleared at each start: LOCK rises judged against the 8-period mean
+set keys {starts unlocked_starts worst_start_lock_ns false_lock_starts starts_without_lock_flag}
+foreach k $keys {
     if {![dict exists $r $k]} { die "the starts run printed no $k" }
 }
 if {[dict get $r starts] < 500} { die "[dict get $r starts] start states; need at least 500" }
-foreach k {starts unlocked_starts worst_start_lock_ns} { fig $k [dict get $r $k] }
-foreach l [split $out "\n"] { if {[string match "# unlocked*" $l]} { say $l } }
+foreach k $keys { fig $k [dict get $r $k] }
+foreach l [split $out "\n"] { if {[string match "# unlocked*" $l] || [string match "# false*" $l]} { say $l } }
 say "starts ran in [expr {[clock seconds] - $t0}] s"
 
 # the reference spur, and REF lost for 5 us
@@ -198,10 +188,20 @@ foreach k {spur_dbc spur_vctrl_uv} {
 }
 set out [vvp +mode=refloss +hmax_ps=$hmax_ps]
 if {[regexp -line {^refloss_lock_ns = unlocked} $out]} { die "no lock after REF's return" }
+if {[regexp -line {^refloss_lock_at_stop = 0} $out]} { die "LOCK was low when REF stopped" }
+if {[regexp -line {^refloss_lock_flag_ns = none} $out]} { die "LOCK did not rise again after REF's return" }
 set r [model_post::figures $out]
-foreach k {refloss_fmin_mhz refloss_lock_ns refloss_fout_mhz} {
+foreach k {refloss_fmin_mhz refloss_lock_ns refloss_fout_mhz refloss_lock_fall_fb refloss_lock_fall_ns refloss_lock_flag_ns} {
     if {![dict exists $r $k]} { die "the refloss run printed no $k" }
     fig $k [dict get $r $k]
+}
+
+# The reference range, 8 x REF over 300 to 500 MHz: lock within 1% of 8 x REF from EN at
+# REF 37.5 to 62.5 MHz in 2.5 MHz steps; the rows judge the two ends
+foreach khz {37500 40000 42500 45000 47500 50000 52500 55000 57500 60000 62500} {
+    lassign [lock_run $hmax_ps $khz] lk_r - flag_r
+    fig range_lock_ns_$khz $lk_r
+    fig range_lock_flag_ns_$khz $flag_r
 }
 
 foreach l $figs { puts $l }

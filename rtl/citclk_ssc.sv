@@ -9,10 +9,11 @@ module citclk_ssc (
 
   localparam int N_HIT  = 32;  // consecutive REF rises inside the window that raise LOCK
   localparam int N_MISS = 4;   // consecutive REF rises outside it that lower LOCK
-  // FB rises with no new REF rise seen, after which the watchdog lowers LOCK. The last REF
-  // rise reaches the FB domain two FB rises later (t1, t2), so the flag rises on the
-  // (N_WD + 1)-th FB rise after it: within 8 FB periods of REF's last rise.
-  localparam int N_WD   = 6;
+  // FB periods with no new REF rise seen, after which the watchdog lowers LOCK. The last REF
+  // rise is seen at the third FB fall after it (t1, t2, then t2 against t3), so the flag rises
+  // at the (N_WD + 3)-th FB fall: inside the 7th FB period after REF's last rise, one short of
+  // the 8 allowed.
+  localparam int N_WD   = 4;
 
   // ---- REF domain
   // WIN sampled at each REF rise, then once more: WIN moves freely against REF while the loop
@@ -49,11 +50,13 @@ module citclk_ssc (
     end
 
   // ---- FB domain: the watchdog. When REF stops the pfd holds DN and FB runs on at the
-  // ring's floor, so FB clocks the count of periods since the last REF rise.
-  logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB rise before
-  logic [2:0] wd;                // FB rises since a REF rise was last seen, held at N_WD
+  // ring's floor, so FB clocks the count of periods since the last REF rise. It runs on FB's
+  // fall, half a period from REF's rise once locked, so ref_tog is never sampled as it changes
+  // and no toggle is lost while FB and REF rise together.
+  logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB fall before
+  logic [2:0] wd;                // FB periods since a REF rise was last seen, held at N_WD
 
-  always_ff @(posedge FB or negedge EN)
+  always_ff @(negedge FB or negedge EN)
     if (!EN) begin
       t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0; wd <= '0; lost_f <= 1'b0;
     end else begin
@@ -68,7 +71,7 @@ module citclk_ssc (
 
   // The REF domain cannot lower LOCK once REF has stopped, so the watchdog's own flop gates it.
   // When REF returns, lock_r is cleared at its first rise (lost_r2 is still high), before the
-  // watchdog's flag falls two FB rises later: LOCK does not pulse.
+  // watchdog's flag falls two FB falls later: LOCK does not pulse.
   assign LOCK = lock_r & ~lost_f;
 
 endmodule
