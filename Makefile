@@ -25,9 +25,18 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout ctl flow test check main sim starts crossings plots clean
+.PHONY: all netlists symbols logic layout cosim ctl flow test check main sim starts crossings plots clean
 
-all: netlists symbols logic layout
+all: netlists symbols logic layout cosim
+
+# The lock detector's RTL compiled for ngspice's d_cosim (the whole-PLL decks carry it so:
+# spice/citclk_ssc_cosim.spice); Icarus needs a timescale, given on its command file.
+cosim: build/cosim/citclk_ssc.vvp
+
+build/cosim/citclk_ssc.vvp: rtl/citclk_ssc.sv
+	@mkdir -p build/cosim
+	echo '+timescale+1ns/1ps' >build/cosim/timescale.cf
+	iverilog -g2012 -c build/cosim/timescale.cf -o $@ $<
 
 netlists: $(NETLISTS) build/vco_core/vco_core.spice
 
@@ -120,7 +129,7 @@ sim: all
 	signoff sim signoff/citclk.toml $(BENCH) --corner $(CORNER) --samples 0
 
 starts: all
-	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0
+	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0 --at vcfrac=0,1
 
 crossings: all
 	@for c in ss_hot ff_cold ff_hot_lowv tt_rchigh tt_rclow ss_rclow ff_rchigh; do for b in cp vstart div vco; do \
@@ -136,7 +145,7 @@ plots: all
 	signoff sim signoff/citclk.toml vco --samples 0 -j 3 --schematic || \
 	  echo "plots: the schematic vco run printed no rows at some corner; its coarse pass is read"
 	$(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy
-	build/venv/bin/python docs/plots.py
+	build/venv/bin/python doc/plots.py
 
 clean:
 	rm -rf build

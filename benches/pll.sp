@@ -11,7 +11,8 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * the first feedback edge after release, which the model must reproduce.
 * PDN (xdut.pdn) is saved for those two.
 .include spice/div8.spice
-.include spice/citclk_ctl.spice
+.include spice/citclk_seq.spice
+.include spice/citclk_ssc_cosim.spice
 .include spice/citclk.spice
 
 vdd vdd 0 {vdd}
@@ -24,20 +25,23 @@ iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 
-xdut vdd 0 ref en ibias clk citclk
+xdut vdd 0 ref en ibias clk lock citclk
+* LOCK's load: one kit flop's D input (its clock held low) plus 20 fF
+xlockld 0 lock 0 0 vddb vddb lockq sky130_fd_sc_hd__dfxtp_1
+clock lock 0 20f
 
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
+save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
 * 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
 * offset read about 20 ps off the 20 ps run's (-25.4 against -7.4 ps at tt), and the
 * loop_phase_offset row holds it to +-50 ps
 tran 20p 2.8u
 set wr_singlescale
 set wr_vecnames
-wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn)
+wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
 .endc
 .end

@@ -4,7 +4,7 @@ citclk: cases from the second review of the plan
 The second review read the plan and the specification and raised three cases.
 Each is entered here in brief, with the simulation that showed whether it held
 and what answers it now. Figures are from the schematic, simulated by ngspice
-through ``signoff sim`` (bench and corner named); docs/review.md carries the
+through ``signoff sim`` (bench and corner named); doc/review.md carries the
 first review's findings (DR-1 to DR-6) in the same way.
 
 Case 1: five microseconds of EN low could not precharge VCTRL at ss_cold

@@ -1,19 +1,3 @@
-# pll bench figures from a run's wrdata file of CLK, REF, EN, FB, VCTRL,
-# VDD's current and PDN (default pll.txt). Prints, as "name = number", each
-# name after an optional prefix:
-#   fout_mhz         mean CLK frequency over the last 0.5 us
-#   lock_ns          EN's rise to the end of the last 8-CLK-period average outside 396-404 MHz
-#   ripple_mv        largest VCTRL peak-to-peak within one REF period, last 0.5 us
-#   idd_ua           mean VDD current plus IBIAS, last 0.5 us
-#   phase_offset_ps  REF rise to FB rise, mean of the last 20
-#   fb_first_ns      PDN's first fall after EN's rise to the first FB rise after it
-#   fb_first_lag_ns  that FB rise less the first REF rise after PDN's fall (positive: FB late)
-# Every level is VDD/2. A figure that can't be measured is reported on stderr
-# and makes the script exit non-zero; a missing or garbled file prints nothing.
-#   tclsh measure/pll_post.tcl ?FILE? ?PREFIX?
-# The computations are procedures in pll_post:: (tests/posts.test calls them);
-# the main part runs only when the script is run itself.
-
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
 namespace eval pll_post {
@@ -38,6 +22,21 @@ proc pll_post::fb_first {tpdn ref fb} {
     set tr [first_after $ref $tpdn]
     if {$tr eq {}} { error "no REF rise after PDN's fall at $tpdn s" }
     return [list [expr {($tfb - $tpdn) * 1e9}] [expr {($tfb - $tr) * 1e9}]]
+}
+
+# LOCK against EN (VDD/2 crossings): returns {lock_flag_ns falls}, EN's first rise to LOCK's
+# first rise after it, and LOCK's falls after that rise. LOCK high before EN's rise, or never
+# rising, fails.
+proc pll_post::lock_flag {t en lock half} {
+    set ten [lindex [meas::crossings $t $en $half rise] 0]
+    if {$ten eq {}} { error "EN never rises" }
+    if {[lindex $lock 0] > $half} { error "LOCK is high at the record's start" }
+    set rises [meas::crossings $t $lock $half rise]
+    if {[llength $rises] && [lindex $rises 0] < $ten} { error "LOCK rises before EN's rise" }
+    if {![llength $rises]} { error "LOCK never rises" }
+    set falls 0
+    foreach x [meas::crossings $t $lock $half fall] { if {$x > [lindex $rises 0]} { incr falls } }
+    return [list [expr {([lindex $rises 0] - $ten) * 1e9}] $falls]
 }
 
 # PDN's first fall (VDD/2) after EN's first rise.
@@ -95,6 +94,17 @@ proc pll_post::main {path prefix vdd} {
         fb_first_lag_ns {
             lindex $first 1
         }
+        lock_flag_ns {
+            set flag [lock_flag $t [meas::column $w v(en)] [meas::column $w v(lock)] $half]
+            lindex $flag 0
+        }
+        lock_flag_falls {
+            lindex $flag 1
+        }
+        lock_flag_delay_ns {
+            # LOCK's rise after the lock time
+            expr {[lindex $flag 0] - $lock_ns}
+        }
     }
     foreach {name script} $figs {
         if {[catch $script v]} {
@@ -102,11 +112,14 @@ proc pll_post::main {path prefix vdd} {
             incr bad
             # a figure that follows from this one is not measured either
             if {$name eq "fb_first_ns"} { set first {} }
+            if {$name eq "lock_flag_ns"} { set flag {} }
+            if {$name eq "lock_ns"} { set lock_ns {} }
         } elseif {$v eq {}} {
             puts stderr "pll_post: $prefix$name not measured"
             incr bad
         } else {
             lappend lines [format "%s%s = %.6g" $prefix $name $v]
+            if {$name eq "lock_ns"} { set lock_ns $v }
         }
     }
     return [list $lines $bad]

@@ -843,9 +843,10 @@ test vstart-err-2 {precharge error: end of precharge minus the final value, in m
 # 260.5 ns; CLK at 400 MHz from 262 ns (in the band from its first average: locked at its
 # 9th rise after EN, 282 ns, so lock_ns 72); FB rises every 20 ns from fb0 (283.2 ns: 3.2 ns
 # after REF's rise at 280 ns, 22.7 ns after PDN's fall); VCTRL 0.7 V with one 3 mV bump at
-# 1000-1010 ns; I(VDD) -250 uA (idd_ua 260 with the 10 uA of IBIAS). nopdn leaves out PDN.
+# 1000-1010 ns; I(VDD) -250 uA (idd_ua 260 with the 10 uA of IBIAS); LOCK rises at lock0
+# (900 ns: lock_flag_ns 690, lock_flag_delay_ns 618). nopdn leaves out PDN, nolock LOCK.
 proc pll_folder {name args} {
-    array set o {fb0 283.2e-9 nopdn 0 file pll.txt}
+    array set o {fb0 283.2e-9 nopdn 0 nolock 0 lock0 900e-9 file pll.txt}
     array set o $args
     set d [rundir $name]
     set tend 1.2e-6
@@ -859,6 +860,7 @@ proc pll_folder {name args} {
         [list v(xdut.vctrl) [list 0 0.7 1000e-9 0.7 1005e-9 0.703 1010e-9 0.7 $tend 0.7]] \
         [list i(vdd) [list 0 -250e-6]]]
     if {!$o(nopdn)} { lappend cols [list v(xdut.pdn) [logic_pwl 1 {260.5e-9} 50e-12 1.8 $tend]] }
+    if {!$o(nolock)} { lappend cols [list v(lock) [logic_pwl 0 $o(lock0) 50e-12 1.8 $tend]] }
     write_pwl [file join $d $o(file)] $cols
     return $d
 }
@@ -867,9 +869,9 @@ proc pll_fig {out name} { format %.4f [dict get [figures $out] $name] }
 test pll-run-1 {a whole run prints every figure with its known value} -body {
     lassign [run_post pll_post [pll_folder pll_ok] 1.8] rc out err
     set r [list $rc [dict size [figures $out]]]
-    foreach n {fout_mhz lock_ns ripple_mv idd_ua phase_offset_ps fb_first_ns fb_first_lag_ns} { lappend r [pll_fig $out $n] }
+    foreach n {fout_mhz lock_ns ripple_mv idd_ua phase_offset_ps fb_first_ns fb_first_lag_ns lock_flag_ns lock_flag_delay_ns lock_flag_falls} { lappend r [pll_fig $out $n] }
     set r
-} -result {0 7 400.0000 72.0000 3.0000 260.0000 3200.0000 22.7000 3.2000}
+} -result {0 10 400.0000 72.0000 3.0000 260.0000 3200.0000 22.7000 3.2000 690.0000 618.0000 0.0000}
 test pll-run-2 {FB's first rise before REF's: the lag turns negative} -body {
     lassign [run_post pll_post [pll_folder pll_early fb0 277e-9] 1.8] rc out err
     list $rc [pll_fig $out fb_first_ns] [pll_fig $out fb_first_lag_ns]
@@ -882,7 +884,7 @@ test pll-run-4 {a record without PDN: the first-edge figures fail, the others pr
     lassign [run_post pll_post [pll_folder pll_nopdn nopdn 1] 1.8] rc out err
     list [expr {$rc != 0}] [lsort [dict keys [figures $out]]] [string match "*fb_first_ns not measured*no column 'v(xdut.pdn)'*" $err] \
         [string match "*fb_first_lag_ns not measured*" $err]
-} -result {1 {fout_mhz idd_ua lock_ns phase_offset_ps ripple_mv} 1 1}
+} -result {1 {fout_mhz idd_ua lock_flag_delay_ns lock_flag_falls lock_flag_ns lock_ns phase_offset_ps ripple_mv} 1 1}
 test pll-run-5 {a named file and a prefix, as the starts bench runs it} -body {
     lassign [run_post pll_post [pll_folder pll_pre file pll_from0.txt] 1.8 pll_from0.txt from0_] rc out err
     list $rc [pll_fig $out from0_fb_first_ns] [dict exists [figures $out] fb_first_ns]
@@ -893,6 +895,29 @@ test pll-run-6 {a garbled record fails, printing nothing} -body {
     lassign [run_post pll_post $d 1.8] rc out err
     list [expr {$rc != 0}] $out [string match "*not a number*" $err]
 } -result {1 {} 1}
+test pll-run-7 {a record without LOCK: the three LOCK figures fail, the others print} -body {
+    lassign [run_post pll_post [pll_folder pll_nolock nolock 1] 1.8] rc out err
+    list [expr {$rc != 0}] [dict size [figures $out]] [string match "*lock_flag_ns not measured*no column 'v(lock)'*" $err] \
+        [string match "*lock_flag_delay_ns not measured*" $err]
+} -result {1 7 1 1}
+test pll-lock-1 {LOCK's first rise after EN's, and its falls after it; a later rise reads later} -body {
+    set t {0 100e-9 101e-9 500e-9 501e-9 700e-9 701e-9 900e-9 901e-9 1000e-9}
+    set en {0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8}
+    set lk1 {0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8}
+    set lk2 {0 0 0 0 0 0 0 0 1.8 1.8}
+    set lk3 {0 0 0 0 1.8 1.8 0 0 1.8 1.8}
+    lmap lk [list $lk1 $lk2 $lk3] { lmap x [pll_post::lock_flag $t $en $lk 0.9] { format %.1f $x } }
+} -result {{400.0 0.0} {800.0 0.0} {400.0 1.0}}
+test pll-lock-2 {LOCK that never rises, is high at the start or rises before EN fails} -body {
+    set t {0 100e-9 101e-9 500e-9 501e-9 1000e-9}
+    set en {0 0 0 0 1.8 1.8}
+    set r {}
+    foreach lk {{0 0 0 0 0 0} {1.8 1.8 1.8 1.8 1.8 1.8} {0 0 1.8 1.8 1.8 1.8}} {
+        catch {pll_post::lock_flag $t $en $lk 0.9} m
+        lappend r $m
+    }
+    set r
+} -result {{LOCK never rises} {LOCK is high at the record's start} {LOCK rises before EN's rise}}
 test pll-fb-1 {the first FB rise after PDN's fall, from it and from the next REF rise} -body {
     # FB rises before the fall (at 250 ns) do not count; a doubled delay reads double
     set r {}

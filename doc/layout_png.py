@@ -1,7 +1,7 @@
-"""Draws docs/vco_core_layout.png, the VCO core's layout, from the GDS that `make layout` writes.
+"""Draws doc/vco_core_layout.png, the VCO core's layout, from the GDS that `make layout` writes.
 
 Run with the Python that has KLayout's module ($PYTHON_EXE on this machine):
-    $PYTHON_EXE docs/layout_png.py build/layout/vco_core.gds docs/vco_core_layout.png
+    $PYTHON_EXE doc/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png
 Layers and colours are the kit's own KLayout layer properties (sky130A.lyp under $PDK_ROOT).
 """
 import os

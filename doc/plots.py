@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots from signoff's run folders (make plots).
 
-Generator of docs/vco_curve.png, docs/lock.png and docs/loop_gain.png. For each corner it
+Generator of doc/vco_curve.png, doc/lock.png and doc/loop_gain.png. For each corner it
 reads, from the spec folders of signoff runs (each holding BENCH/CORNER/...):
   --vco DIR      the vco bench on the extracted core: vco/C/vco_curve.txt
   --vco-sch DIR  the vco bench with --schematic (the core's schematic): its coarse pass,
@@ -88,7 +88,7 @@ def vco_curve(a):
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig("docs/vco_curve.png")
+    fig.savefig("doc/vco_curve.png")
 
 
 def lock(a):
@@ -116,7 +116,7 @@ def lock(a):
     a2.legend(fontsize=6, ncol=2)
     a2.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig("docs/lock.png")
+    fig.savefig("doc/lock.png")
 
 
 def loop_gain(a):
@@ -144,7 +144,7 @@ def loop_gain(a):
     a2.legend(fontsize=7)
     a2.grid(alpha=0.3, which="both")
     fig.tight_layout()
-    fig.savefig("docs/loop_gain.png")
+    fig.savefig("doc/loop_gain.png")
 
 
 def main():

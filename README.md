@@ -23,7 +23,7 @@ so that the ring's frequency follows the control voltage linearly.
 Ports: VDD, VSS (1.62 to 1.98 V); REF (50 MHz CMOS); EN (high runs; low powers
 down with VCTRL precharged; hold it low at least 5 us before a rise); IBIAS
 (10 uA into the pin); CLK (400 MHz, drives one sky130_fd_sc_hd__clkbuf_4 input
-plus 50 fF). The datasheet is [docs/datasheet.md](docs/datasheet.md).
+plus 50 fF). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
@@ -32,7 +32,7 @@ below simulates its **extracted** netlist (Magic, capacitance only) with the oth
 their **schematics**; the **model** figures come from model/citclk_pll.sv with block figures
 simulated at the same corner in the model bench's own run. `signoff run` in CI makes them all
 again (build/signoff/*/spec/table.md). The table follows the datasheet
-([docs/datasheet.md](docs/datasheet.md)), which names each figure's run: the transistor rows
+([doc/datasheet.md](doc/datasheet.md)), which names each figure's run: the transistor rows
 and the model's were read from the CI run of commit 51fff4f (the model bench runs in CI's
 spec phase; alone: `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`), the logic's from the
 ctl_bench and ctl_flow benches.
@@ -77,7 +77,7 @@ is Magic and Netgen.
 Schematic against extracted (vco bench; the schematic has no wire loads on the
 drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
 385 against 127 MHz at tt; the extraction adds 4.2 to 4.8 fF to each ring node.
-The review findings and the crossings are in [docs/review.md](docs/review.md).
+The review findings and the crossings are in [doc/review.md](doc/review.md).
 Rows still open, each with its reason and best figure, are in
 [signoff/pending](signoff/pending), which CI prints.
 
@@ -127,6 +127,6 @@ model/       the real-number model (SystemVerilog, Icarus), its bench and its de
 rtl/ flow/   control logic (SystemVerilog), its synthesis to kit cells, its stock OpenROAD flow
 signoff/     citclk.limits.toml (locked copy), citclk.toml, starts.toml, pending
 tests/       tcltest cases; cases/ (own inputs), faults/ (planted test bugs)
-docs/        datasheet, failures.md, review.md, plots
+doc/        datasheet, failures.md, review.md, plots
 doc/         design_review.rst (the second review's cases)
 ```

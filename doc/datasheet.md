@@ -18,7 +18,7 @@ with block figures simulated at the same corner). The runs:
 - **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
   schematic, no wiring), run for this datasheet at 8aeb713 and again by `make plots` at
   51fff4f (the same coarse-pass figures).
-- **plots**: `make plots` (docs/plots.py) on the CI run of 51fff4f and the sch run beside it.
+- **plots**: `make plots` (doc/plots.py) on the CI run of 51fff4f and the sch run beside it.
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI).
 
@@ -109,7 +109,7 @@ within 50). All CI, extracted core where the core is in the bench.
 
 ![lock](lock.png)
 
-docs/lock.png (docs/plots.py): VCTRL and the 8-period frequency of the transistors (pll bench,
+doc/lock.png (doc/plots.py): VCTRL and the 8-period frequency of the transistors (pll bench,
 CI run of 51fff4f, extracted core) with the model's frequency dashed (model bench, same run),
 EN rising at 0.21 us.
 
@@ -158,7 +158,7 @@ same corner, in the same run (nothing is cached).
 
 ![loop gain](loop_gain.png)
 
-docs/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock point
+doc/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock point
 (model bench's loop_gain.txt, CI run of 51fff4f).
 
 ## VCO core (v2i, ring, vcobuf)
@@ -188,11 +188,11 @@ Schematic against extracted (the schematic core has no wiring; its tt curve star
 | f at VDD (MHz) | 1997.8 / 1301.5 | 1231.2 / 789.6 | 2809.4 / 1808.0 |
 | loss at 1.1 V | 37% | 37% | 40% |
 
-The extraction adds 4.2 to 4.8 fF of wiring to each ring node (docs/review.md, R-1).
+The extraction adds 4.2 to 4.8 fF of wiring to each ring node (doc/review.md, R-1).
 
 ![VCO curve](vco_curve.png)
 
-docs/vco_curve.png: the core's curve, extracted (vco bench, CI run of 51fff4f) and schematic
+doc/vco_curve.png: the core's curve, extracted (vco bench, CI run of 51fff4f) and schematic
 (sch run at 51fff4f, coarse steps).
 
 Jitter (an **estimate** from .noise, not a transient measurement; benches/jitter.sp):
@@ -267,7 +267,7 @@ vstart's replica draw current.
 
 ![VCO core layout](vco_core_layout.png)
 
-docs/vco_core_layout.png (docs/layout_png.py): the VCO core drawn by layout/vco_core.tcl,
+doc/vco_core_layout.png (doc/layout_png.py): the VCO core drawn by layout/vco_core.tcl,
 85 x 16.6 um; the five ring stages as identical tiles, the v2i's mirrors interdigitated with
 dummies, R_vi as four unit strips with end dummies. DRC (KLayout and Magic), LVS (netgen)
 and extraction pass in signoff/vco_core.toml.

@@ -363,6 +363,6 @@ crossings), not from a committed bench.
   (which took 1422 s here) printed the same three.
 - **`make plots` stopped at its schematic vco run.** The schematic core at tt runs above
   300 MHz at 0.4 V, so the vco bench's post finds no fine step at or below 300 MHz there and
-  `signoff sim ... --schematic` exits non-zero; the target ended before docs/plots.py, which
+  `signoff sim ... --schematic` exits non-zero; the target ended before doc/plots.py, which
   reads only that run's coarse pass. Fix: the target goes on past the schematic run's missing
   rows and says so; plots.py still fails if a coarse-pass file is missing (run at 51fff4f).
