@@ -9,14 +9,15 @@ module citclk_ssc (
 
   localparam int N_HIT  = 32;  // consecutive REF rises inside the window that raise LOCK
   localparam int N_MISS = 4;   // consecutive REF rises outside it that lower LOCK
-  // FB rises with no new REF rise seen, after which the watchdog lowers LOCK. A REF rise is seen
-  // at the third FB rise after it (t1, t2, then t2 != t3), the fourth if t1 resolves late, so
-  // the flag rises on the 7th (8th) FB rise after REF's last rise: within 8 FB periods of it.
-  // It fires falsely only while FB runs over 4 x REF (CLK above 1.6 GHz), far from lock.
+  // FB periods with no new REF rise seen, after which the watchdog lowers LOCK. The last REF
+  // rise is seen at the third FB fall after it (t1, t2, then t2 against t3), so the flag rises
+  // at the (N_WD + 3)-th FB fall: inside the 7th FB period after REF's last rise, one short of
+  // the 8 allowed.
   localparam int N_WD   = 4;
   // REF rises seen after a loss before the watchdog's flag falls: the REF domain clears lock_r
-  // at the third REF rise after REF's return (lost_r1, lost_r2, then the clear), and the third
-  // rise is seen in the FB domain at least two FB rises after it, so LOCK cannot pulse.
+  // only at the third REF rise after REF's return (lost_r1 and lost_r2 kept the low they had
+  // before the stop), and the third rise is seen in the FB domain at least two FB falls after
+  // it, so LOCK cannot pulse however fast FB runs.
   localparam int N_BACK = 3;
 
   // ---- REF domain
@@ -54,12 +55,14 @@ module citclk_ssc (
     end
 
   // ---- FB domain: the watchdog. When REF stops the pfd holds DN and FB runs on at the
-  // ring's floor, so FB clocks the count of periods since the last REF rise.
-  logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB rise before
-  logic [2:0] wd;                // FB rises since a REF rise was last seen, held at N_WD
+  // ring's floor, so FB clocks the count of periods since the last REF rise. It runs on FB's
+  // fall, half a period from REF's rise once locked, so ref_tog is never sampled as it changes
+  // and no toggle is lost while FB and REF rise together.
+  logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB fall before
+  logic [2:0] wd;                // FB periods since a REF rise was last seen, held at N_WD
   logic [1:0] back;              // REF rises seen since the flag rose
 
-  always_ff @(posedge FB or negedge EN)
+  always_ff @(negedge FB or negedge EN)
     if (!EN) begin
       t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0; wd <= '0; back <= '0; lost_f <= 1'b0;
     end else begin
@@ -77,8 +80,8 @@ module citclk_ssc (
     end
 
   // The REF domain cannot lower LOCK once REF has stopped, so the watchdog's own flop gates it.
-  // When REF returns, lost_r1 and lost_r2 still hold the low they had before the stop: lock_r
-  // is cleared only at REF's third rise, and the flag (N_BACK) stays high until after it.
+  // When REF returns, lock_r is cleared at its third rise, and the flag stays high until after
+  // it (N_BACK): LOCK does not pulse.
   assign LOCK = lock_r & ~lost_f;
 
 endmodule
