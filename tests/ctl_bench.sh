@@ -1,6 +1,7 @@
 #!/bin/bash
 # ctl_bench: the control logic's self-checking bench (tests/ctl_bench.sv) around the PLL's
-# real-number model (model/citclk_pll.sv, holding rtl/citclk_ctl.sv), in Icarus.
+# real-number model (model/citclk_pll.sv, holding rtl/citclk_ctl.sv: citclk_seq.sv and
+# citclk_ssc.sv) and on a synthetic divider, in Icarus.
 # Run from the project's root:  bash tests/ctl_bench.sh
 # Builds and runs in $SIGNOFF_DIR (build/ctl_bench when unset), with the model's parameters
 # from tests/cases/model_params_tt.txt (a model bench run at tt). Prints the bench's log,
@@ -16,7 +17,8 @@ if [ ! -f "$params" ]; then
   exit 1
 fi
 
-iverilog -g2012 -o "$out/ctl_bench.vvp" tests/ctl_bench.sv model/citclk_pll.sv rtl/citclk_ctl.sv \
+iverilog -g2012 -o "$out/ctl_bench.vvp" tests/ctl_bench.sv model/citclk_pll.sv \
+  rtl/citclk_ctl.sv rtl/citclk_seq.sv rtl/citclk_ssc.sv \
   >"$out/ctl_bench_compile.log" 2>&1
 rc=$?
 if [ $rc -ne 0 ]; then

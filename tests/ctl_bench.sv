@@ -1,8 +1,10 @@
-// ctl_bench: self-checking bench of the control logic (rtl/citclk_ctl.sv) inside the PLL's
-// real-number model (model/citclk_pll.sv), Icarus (iverilog -g2012). tests/ctl_bench.sh runs it
-// with +params=tests/cases/model_params_tt.txt. It always ends by printing
+// ctl_bench: self-checking bench of the control logic (rtl/citclk_ctl.sv: citclk_seq, citclk_ssc)
+// inside the PLL's real-number model (model/citclk_pll.sv), and of the lock detector alone on a
+// synthetic divider, Icarus (iverilog -g2012). tests/ctl_bench.sh runs it with
+// +params=tests/cases/model_params_tt.txt. It always ends by printing
 //   failures = N          (each failed check, with its own FAIL line)
-//   unknown_outputs = M   (samples with an X or Z on PDN, PRE, RSTN, CLK, FB, UP or DN)
+//   unknown_outputs = M   (samples with an X or Z on PDN, PRE, RSTN, LOCK, CLK, FB, UP or DN,
+//                          or on a synthetic run's LOCK)
 // and stops with $fatal only when it cannot run (no parameter file).
 //
 // Timeline (REF 50 MHz, rising every 20 ns while it runs; each EN rise after the datasheet's
@@ -17,8 +19,19 @@
 //   R   REF stops with EN high for 5 us and returns: no reset, relock
 //   F5  EN falls mid-lock, REF held still through the whole EN low and EN's rise;
 //   S6  REF returns: release after two REF rises, lock
-// Every check is a task below; the monitors (agreement, unknowns, VCTRL at the precharge) run
-// throughout.
+// Every check is a task below; the monitors (agreement, unknowns, VCTRL at the precharge, LOCK's
+// rises against the 8-period mean) run throughout.
+// LOCK in the model: it rises at most 1 us after each lock time and stays high to the lock
+// watch's end; it never rises while the 8-period mean CLK frequency is outside 396-404 MHz; it
+// is low 1 ns after each EN fall and stays low with EN low; in R it falls by FB's 8th rise after
+// REF's last rise, and rises again after REF's return.
+// LOCK alone (syn below, in parallel with the timeline): citclk_ctl fed FB and WIN from a
+// synthetic divider whose clock runs at 8 x REF x (1 + e). With a window of T_REF / 4 and 32
+// samples in a row, LOCK can rise only while 31 x e x T_REF < T_REF / 4, |e| < 1/124 = 0.806%:
+// at e = +-0.77% it rises at each pass of the phase through the window and falls after it, at
+// +-0.85% it never rises; at e = +0.05% it holds, falls by FB's 8th rise after REF stops, stays
+// low through REF's return (REF's first rise put 5 ps before an FB fall, the case where the
+// watchdog's flag would fall before the REF side had cleared) and rises again.
 `timescale 1ns / 1fs
 
 module ctl_bench;
@@ -36,16 +49,18 @@ module ctl_bench;
   localparam real T_REFLOSS = 5000.0;// REF stopped with EN high
   localparam real V_TOL = 1e-6;      // V: VCTRL "at the precharge" (the model sets it exactly)
   localparam real T_END = 200000.0;  // watchdog: the timeline takes about 58 us
+  localparam real T_LOCK_FLAG = 1000.0;  // LOCK rises at most this long after the lock time
+  localparam int  N_FB_LOSS = 8;     // LOCK falls by this FB rise after REF's last rise
 
   // ------------------------------------------------------------------ the model
   logic REF = 1'b0;
   logic EN;                          // unknown until power-up drives it low at 1 ns
   bit   ref_on = 1'b1;               // REF runs; cleared, REF stays at its level (held still)
-  wire  CLK, FB, UP, DN, PDN, PRE, RSTN;
+  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK;
   real  VCTRL;
 
   citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .VCTRL(VCTRL));
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .VCTRL(VCTRL));
 
   // REF falls at 10 ns and rises at 20 ns in every period of the 20 ns grid while ref_on
   always begin
@@ -62,8 +77,8 @@ module ctl_bench;
 
   task automatic fail(input string check, input string what);
     failures++;
-    $display("FAIL %s at %0.3f ns: %s (PDN %b PRE %b RSTN %b CLK %b UP %b DN %b VCTRL %0.4f V)",
-             check, $realtime, what, PDN, PRE, RSTN, CLK, UP, DN, VCTRL);
+    $display("FAIL %s at %0.3f ns: %s (PDN %b PRE %b RSTN %b LOCK %b CLK %b UP %b DN %b VCTRL %0.4f V)",
+             check, $realtime, what, PDN, PRE, RSTN, LOCK, CLK, UP, DN, VCTRL);
   endtask
 
   function automatic bit held();     // EN low: power-down, precharge, reset
@@ -89,10 +104,47 @@ module ctl_bench;
   real t_ref_edge = -1.0;
   int  n_ref_rise = 0, n_clk = 0, n_up = 0, n_dn = 0, n_fb = 0;
   real t_clk = -1.0;
-  always @(REF) if (REF !== 1'bx) begin t_ref_edge = $realtime; if (REF === 1'b1) n_ref_rise++; end
+  int  n_fb_at_ref = 0;               // n_fb at REF's latest rise
+  real t_ref_rise = -1.0;
+  always @(REF) if (REF !== 1'bx) begin
+    t_ref_edge = $realtime;
+    if (REF === 1'b1) begin n_ref_rise++; n_fb_at_ref = n_fb; t_ref_rise = $realtime; end
+  end
   always @(posedge UP) n_up++;
   always @(posedge DN) n_dn++;
   always @(posedge FB) n_fb++;
+
+  // LOCK: its rises and falls, the latest of each, and FB's rises since REF's latest rise at
+  // its latest fall
+  int  n_lock_rise = 0, n_lock_fall = 0, lock_fall_fb = -1;
+  real t_lock_rise = -1.0, t_lock_fall = -1.0;
+  // (from 0 to 1 and back only: the first clear from X is neither)
+  logic lock_was = 1'bx;
+  always @(LOCK) begin
+    if (lock_was === 1'b0 && LOCK === 1'b1) begin n_lock_rise++; t_lock_rise = $realtime; end
+    if (lock_was === 1'b1 && LOCK === 1'b0) begin
+      n_lock_fall++; t_lock_fall = $realtime; lock_fall_fb = n_fb - n_fb_at_ref;
+    end
+    lock_was = LOCK;
+  end
+
+  // The 8-period mean CLK frequency at each CLK rise (from the 9th rise after CLK starts); at
+  // each LOCK rise it must lie inside the lock band (no false LOCK).
+  real f8_ring [0:8];
+  int  f8_n = 0;
+  real f8 = 0.0;
+  always @(PDN) f8_n = 0;
+  always @(posedge CLK) begin
+    f8_ring[f8_n % 9] = $realtime;
+    if (f8_n >= 8) f8 = 8.0 / ($realtime - f8_ring[(f8_n - 8) % 9]) * 1e3;   // MHz
+    f8_n++;
+  end
+  always @(posedge LOCK) if (LOCK === 1'b1 && check_x) begin
+    #0;
+    if (f8_n < 9) fail("no false LOCK", $sformatf("LOCK rose %0d CLK rises after CLK started", f8_n));
+    else if (f8 < F_LO || f8 > F_HI)
+      fail("no false LOCK", $sformatf("LOCK rose with the 8-period mean at %0.3f MHz", f8));
+  end
 
   // The three outputs agree (PDN = PRE = !RSTN) D_OUT after any change of any of them.
   task automatic agree_later();
@@ -107,15 +159,15 @@ module ctl_bench;
 
   // Unknowns on the logic outputs, at every change and every ns once the first reset is in.
   task automatic sample_x();
-    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(CLK) ||
-                    $isunknown(FB) || $isunknown(UP) || $isunknown(DN))) begin
+    if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(LOCK) ||
+                    $isunknown(CLK) || $isunknown(FB) || $isunknown(UP) || $isunknown(DN))) begin
       unknown_outputs++;
       if (unknown_outputs <= 20)
-        $display("UNKNOWN at %0.3f ns: PDN %b PRE %b RSTN %b CLK %b FB %b UP %b DN %b",
-                 $realtime, PDN, PRE, RSTN, CLK, FB, UP, DN);
+        $display("UNKNOWN at %0.3f ns: PDN %b PRE %b RSTN %b LOCK %b CLK %b FB %b UP %b DN %b",
+                 $realtime, PDN, PRE, RSTN, LOCK, CLK, FB, UP, DN);
     end
   endtask
-  always @(PDN or PRE or RSTN or CLK or FB or UP or DN) sample_x();
+  always @(PDN or PRE or RSTN or LOCK or CLK or FB or UP or DN) sample_x();
   always #1 sample_x();
 
   // VCTRL at the precharge while pre_watch is set: at every change of VCTRL and every ns
@@ -163,13 +215,22 @@ module ctl_bench;
     lk_on = 1'b1; lk_n = 0; lk_t0 = t0; lk_out = t0; lk_f = 0.0;
   endtask
 
+  // LOCK: high at the watch's end, its latest rise at most T_LOCK_FLAG after the lock time
+  // (the last rise outside the band) and after the watch's start, no fall since that rise.
   task automatic lock_judge(input string check, input real bound);
     real lock_ns;
     #(lk_t0 + bound + T_HOLD - $realtime);
     lk_on = 1'b0;
     lock_ns = lk_out - lk_t0;
-    $display("# %s: lock %0.1f ns (bound %0.1f ns), 8-period mean %0.3f MHz at %0.1f ns",
-             check, lock_ns, bound, lk_f, $realtime);
+    $display("# %s: lock %0.1f ns (bound %0.1f ns), 8-period mean %0.3f MHz at %0.1f ns; LOCK rose %0.1f ns after the lock time",
+             check, lock_ns, bound, lk_f, $realtime, t_lock_rise - lk_out);
+    if (LOCK !== 1'b1 || t_lock_rise < lk_t0)
+      fail(check, "LOCK did not rise for the locked loop");
+    else begin
+      if (t_lock_rise - lk_out > T_LOCK_FLAG)
+        fail(check, $sformatf("LOCK rose %0.1f ns after the lock time (at most %0.0f)", t_lock_rise - lk_out, T_LOCK_FLAG));
+      if (t_lock_fall > t_lock_rise) fail(check, "LOCK fell while the loop was locked");
+    end
     if (lk_n < 9) fail(check, $sformatf("CLK rose %0d times in %0.0f ns", lk_n, bound + T_HOLD));
     else if (lock_ns > bound)
       fail(check, $sformatf("not locked %0.0f ns after its start (last outside the band %0.1f ns after it)", bound, lock_ns));
@@ -265,12 +326,13 @@ module ctl_bench;
     end
     p0 = n_pdn; q0 = n_pre; s0 = n_rstn;
     t_fall = $realtime;
-    $display("# %s: EN falls at %0.1f ns (UP %b DN %b, VCTRL %0.4f V)", check, t_fall, UP, DN, VCTRL);
+    $display("# %s: EN falls at %0.1f ns (UP %b DN %b LOCK %b, VCTRL %0.4f V)", check, t_fall, UP, DN, LOCK, VCTRL);
     if (how == FALL_PUMP && UP !== 1'b1 && DN !== 1'b1) fail(check, "no pump pulse when EN fell (bench)");
     EN = 1'b0;
     #(D_OUT);
     if (t_ref_edge >= t_fall) fail(check, "a REF edge came inside the window (bench)");
     if (!held()) fail(check, "not held 1 ns after EN fell");
+    if (LOCK !== 1'b0) fail(check, "LOCK not low 1 ns after EN fell");
     if (n_pdn != p0 + 1 || n_pre != q0 + 1 || n_rstn != s0 + 1 ||
         t_pdn != t_fall || t_pre != t_fall || t_rstn != t_fall)
       fail(check, "PDN, PRE, RSTN did not return once each, at EN's fall");
@@ -283,11 +345,12 @@ module ctl_bench;
 
   // EN stays low for t: nothing moves; no CLK, FB, UP or DN rise; VCTRL stays at the precharge.
   task automatic check_low(input string check, input real t);
-    int n0, c0, u0, d0, f0;
-    n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb;
+    int n0, c0, u0, d0, f0, l0;
+    n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb; l0 = n_lock_rise;
     pre_watch_on();
     #(t);
     if (n_ctl() != n0 || !held()) fail(check, $sformatf("an output moved with EN low (%0.0f ns)", t));
+    if (n_lock_rise != l0 || LOCK !== 1'b0) fail(check, "LOCK rose with EN low");
     if (n_clk != c0 || n_fb != f0) fail(check, $sformatf("CLK or FB ran with EN low (%0d CLK rises)", n_clk - c0));
     if (n_up != u0 || n_dn != d0 || UP !== 1'b0 || DN !== 1'b0) fail(check, "UP or DN pulsed with EN low");
     pre_watch_off(check, "with EN low");
@@ -299,7 +362,7 @@ module ctl_bench;
   task automatic check_pulses(input string check);
     real w [0:4];
     real p [0:3];
-    int  i, j, n0, c0, spans, r0;
+    int  i, j, n0, c0, spans, r0, l0;
     w[0] = 0.5; w[1] = 3.0; w[2] = 9.0; w[3] = 14.0; w[4] = 19.5;
     p[0] = 2.0; p[1] = 8.0; p[2] = 13.0; p[3] = 16.5;
     spans = 0;
@@ -307,7 +370,7 @@ module ctl_bench;
       for (j = 0; j < 4; j++) begin
         @(posedge REF);
         #(p[j]);
-        n0 = n_ctl(); c0 = n_clk; r0 = n_ref_rise;
+        n0 = n_ctl(); c0 = n_clk; r0 = n_ref_rise; l0 = n_lock_rise;
         pre_watch_on();
         EN = 1'b1;
         #(w[i]);
@@ -315,7 +378,7 @@ module ctl_bench;
         if (n_ref_rise != r0) spans++;
         repeat (3) @(posedge REF);
         #(D_OUT);
-        if (n_ctl() != n0 || !held() || n_clk != c0)
+        if (n_ctl() != n0 || !held() || n_clk != c0 || n_lock_rise != l0 || LOCK !== 1'b0)
           fail(check, $sformatf("EN pulse of %0.1f ns, %0.1f ns after a REF rise, released an output", w[i], p[j]));
         pre_watch_off(check, $sformatf("after an EN pulse of %0.1f ns", w[i]));
       end
@@ -346,12 +409,22 @@ module ctl_bench;
   task automatic check_refloss(input string check);
     int  n0, k;
     real t_ret, v_ret, v_lock, i_min, i, c, bound;
+    int  f0;
     @(negedge REF);
     #(T_REF / 4);
     ref_on = 1'b0;
     n0 = n_ctl();
+    f0 = n_lock_fall;
     $display("# %s: REF stops at %0.1f ns (VCTRL %0.4f V)", check, $realtime, VCTRL);
+    if (LOCK !== 1'b1) fail(check, "LOCK not high when REF stopped");
     #(T_REFLOSS);
+    // LOCK fell once, by FB's N_FB_LOSS-th rise after REF's last rise, and stayed low
+    $display("# %s: LOCK fell %0.1f ns after REF's last rise, %0d FB rises after it",
+             check, t_lock_fall - t_ref_rise, lock_fall_fb);
+    if (n_lock_fall != f0 + 1 || LOCK !== 1'b0)
+      fail(check, $sformatf("LOCK fell %0d times while REF was stopped, and is %b", n_lock_fall - f0, LOCK));
+    else if (lock_fall_fb > N_FB_LOSS)
+      fail(check, $sformatf("LOCK fell %0d FB rises after REF's last rise (at most %0d)", lock_fall_fb, N_FB_LOSS));
     ref_on = 1'b1;
     @(posedge REF);
     t_ret = $realtime;
@@ -396,6 +469,115 @@ module ctl_bench;
     check_release(check, 0.0, lock ? ARM_EN : ARM_NONE, t1, t_rel);
     if (lock) lock_judge(check, T_LOCK);
   endtask
+
+  // ------------------------------------------------------------------ LOCK alone
+  // Five citclk_ctl instances (syn[g]), each with its own REF (20 ns, rising on the 20 ns grid
+  // from 100 ns) and EN (low at 1 ns, high at 90 ns), and FB and WIN from a synthetic divider:
+  // a clock at 8 x 50 MHz x (1 + e) whose count c = k mod 8 at its k-th rise sets WIN high at
+  // c = 7 and 0 and FB high over c = 0 to 3, as div8; c = 0 first at 101.5 ns (REF inside the
+  // window, FB 1.5 ns after REF). Runs alongside the timeline above.
+  localparam int  N_SYN = 5;
+  localparam int  N_SYN_RUN = 520;    // REF periods a run: 4 passes of the phase at 0.77% (130)
+  function automatic real e_syn(input int g);   // each run's frequency error
+    case (g)
+      0: return 0.0077;  1: return -0.0077;  2: return 0.0085;  3: return -0.0085;
+      default: return 0.0005;
+    endcase
+  endfunction
+  localparam real T_SYN0 = 101.5;     // the divider's first count 0 (FB rise), ns
+  bit syn_x = 1'b0;                   // set once every syn EN is low
+  int syn_done = 0;
+
+  for (genvar g = 0; g < N_SYN; g++) begin : syn
+    logic sref = 1'b0, sfb = 1'b0, swin = 1'b0, sen, slock;
+    real  t_ck;
+    int   n_rise = 0, n_fall = 0, n_fb = 0, fb_at_ref = 0, fall_fb = -1, n_ref = 0;
+    real  t_ref_rise = -1.0, t_fall = -1.0, t_rise = -1.0;
+    citclk_ctl u (.REF(sref), .FB(sfb), .EN(sen), .WIN(swin), .LOCK(slock), .PDN(), .PRE(), .RSTN());
+
+    always @(posedge sref) begin n_ref++; fb_at_ref = n_fb; t_ref_rise = $realtime; end
+    always @(posedge sfb) n_fb++;
+    logic was = 1'bx;                 // rises and falls from 0 to 1 and back only
+    always @(slock) begin
+      if (was === 1'b0 && slock === 1'b1) begin n_rise++; t_rise = $realtime; end
+      if (was === 1'b1 && slock === 1'b0) begin n_fall++; t_fall = $realtime; fall_fb = n_fb - fb_at_ref; end
+      was = slock;
+    end
+    always #1 if (syn_x && $isunknown(slock)) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 20) $display("UNKNOWN at %0.3f ns: syn e = %0.2f%% LOCK %b", $realtime, e_syn(g) * 100, slock);
+    end
+
+    // the divider: its k-th clock rise at T_SYN0 + k t_ck, computed from k each time
+    initial begin
+      int k;
+      t_ck = T_REF / 8.0 / (1.0 + e_syn(g));
+      k = 0;
+      forever begin
+        #(T_SYN0 + k * t_ck - $realtime);
+        swin = (k % 8 == 7 || k % 8 == 0);
+        if (k % 8 == 0) sfb = 1'b1;
+        if (k % 8 == 4) sfb = 1'b0;
+        k++;
+      end
+    end
+
+    task automatic ref_cycles(input int n);   // n REF periods, each rising then falling
+      repeat (n) begin sref = 1'b1; #(T_REF / 2); sref = 1'b0; #(T_REF / 2); end
+    endtask
+
+    initial begin
+      string name;
+      real   t_next, t_ret;
+      int    r0;
+      name = $sformatf("syn e = %+0.2f%%", e_syn(g) * 100);
+      #1 sen = 1'b0;
+      #89 sen = 1'b1;
+      #10;                              // 100 ns: REF's first rise
+      if (e_syn(g) > 0.008 || e_syn(g) < -0.008) begin
+        ref_cycles(N_SYN_RUN);
+        $display("# %s: LOCK rose %0d times in %0d REF periods", name, n_rise, N_SYN_RUN);
+        if (n_rise != 0) fail(name, $sformatf("LOCK rose %0d times above the detector's limit (first at %0.1f ns)", n_rise, t_rise));
+      end else if (e_syn(g) > 0.005 || e_syn(g) < -0.005) begin
+        ref_cycles(N_SYN_RUN);
+        $display("# %s: LOCK rose %0d times and fell %0d times in %0d REF periods", name, n_rise, n_fall, N_SYN_RUN);
+        // at least two whole passes of the phase through the window in 520 periods
+        if (n_rise < 2 || n_fall < 2)
+          fail(name, $sformatf("LOCK rose %0d and fell %0d times below the detector's limit (2 each at least)", n_rise, n_fall));
+      end else begin
+        // held: REF stops after 75 periods (LOCK high from about the 34th), for 1 us
+        ref_cycles(75);
+        if (slock !== 1'b1 || n_fall != 0) fail(name, "LOCK not held high with REF running");
+        #(1000.0);
+        $display("# %s: REF stopped; LOCK fell %0.1f ns after REF's last rise, %0d FB rises after it",
+                 name, t_fall - t_ref_rise, fall_fb);
+        if (slock !== 1'b0 || n_fall != 1) fail(name, "LOCK not low once after REF stopped");
+        else if (fall_fb > N_FB_LOSS)
+          fail(name, $sformatf("LOCK fell %0d FB rises after REF's last rise (at most %0d)", fall_fb, N_FB_LOSS));
+        // REF returns with its first rise 5 ps before an FB fall (count 4): the watchdog sees
+        // that rise at its third FB fall, 2 FB periods later, before REF's third rise
+        t_next = T_SYN0 + 4 * t_ck;
+        while (t_next < $realtime + T_REF) t_next = t_next + 8 * t_ck;
+        #(t_next - 0.005 - $realtime);
+        t_ret = $realtime;
+        r0 = n_rise;
+        ref_cycles(40);
+        $display("# %s: REF returned at %0.3f ns; LOCK rose %0d times in 40 REF periods", name, t_ret, n_rise - r0);
+        if (n_rise != r0 || slock !== 1'b0)
+          fail(name, $sformatf("LOCK rose within 40 REF periods of REF's return (at %0.3f ns)", t_rise));
+      end
+      // EN falls: LOCK low 1 ns later, and stays low with REF running
+      #(T_REF / 4);
+      r0 = n_rise;
+      sen = 1'b0;
+      #(D_OUT);
+      if (slock !== 1'b0) fail(name, "LOCK not low 1 ns after EN fell");
+      ref_cycles(40);
+      if (slock !== 1'b0 || n_rise != r0) fail(name, "LOCK rose with EN low");
+      syn_done++;
+    end
+  end
+  initial #2 syn_x = 1'b1;
 
   // ------------------------------------------------------------------ the run
   task automatic report();
@@ -461,6 +643,7 @@ module ctl_bench;
     lock_judge("S6 lock from REF's first rise", T_LOCK);
 
     #100;
+    if (syn_done != N_SYN) fail("syn", $sformatf("%0d of the %0d synthetic runs ended", syn_done, N_SYN));
     report();
     $finish;
   end
