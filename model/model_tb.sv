@@ -130,11 +130,14 @@ module model_tb;
     $display("# false LOCK at %.1f ns: %.3f MHz over the last 8 periods", $realtime, f_last);
   end
 
-  // the lock detector alone back to its cleared state, the sequencer untouched
+  // the lock detector alone back to the state EN low leaves it in, the sequencer untouched
+  // (forcing the detector's EN port would force EN itself: Icarus joins a port to its net)
   task automatic clear_detector();
-    force dut.u_ctl.u_ssc.EN = 1'b0;
-    #0.001;
-    release dut.u_ctl.u_ssc.EN;
+    dut.u_ctl.u_ssc.win_s1 = 1'b0; dut.u_ctl.u_ssc.win_s2 = 1'b0;
+    dut.u_ctl.u_ssc.ref_tog = 1'b0; dut.u_ctl.u_ssc.lost_r1 = 1'b0; dut.u_ctl.u_ssc.lost_r2 = 1'b0;
+    dut.u_ctl.u_ssc.hits = '0; dut.u_ctl.u_ssc.misses = '0; dut.u_ctl.u_ssc.lock_r = 1'b0;
+    dut.u_ctl.u_ssc.t1 = 1'b0; dut.u_ctl.u_ssc.t2 = 1'b0; dut.u_ctl.u_ssc.t3 = 1'b0;
+    dut.u_ctl.u_ssc.wd = '0; dut.u_ctl.u_ssc.lost_f = 1'b0;
   endtask
 
   // ------------------------------------------------ the loop gain
