@@ -366,3 +366,11 @@ crossings), not from a committed bench.
   `signoff sim ... --schematic` exits non-zero; the target ended before doc/plots.py, which
   reads only that run's coarse pass. Fix: the target goes on past the schematic run's missing
   rows and says so; plots.py still fails if a coarse-pass file is missing (run at 51fff4f).
+
+## The model's starts restarted from the precharge (model bench, starts run)
+
+Clearing the lock detector before each start state by forcing its EN port low forced EN
+itself: Icarus joins a port to the net it connects, so the sequencer saw EN fall, precharged
+VCTRL and released again, and every start began from the precharge (worst start 669 ns at tt
+against 7129 ns). Found by comparing each start's lock time with the model before the lock
+detector. Fix: the bench writes the detector's flops to the values EN low leaves them in.
