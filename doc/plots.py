@@ -1,19 +1,3 @@
-#!/usr/bin/env python3
-"""Draw the datasheet's plots from signoff's run folders (make plots).
-
-Generator of doc/vco_curve.png, doc/lock.png and doc/loop_gain.png. For each corner it
-reads, from the spec folders of signoff runs (each holding BENCH/CORNER/...):
-  --vco DIR      the vco bench on the extracted core: vco/C/vco_curve.txt
-  --vco-sch DIR  the vco bench with --schematic (the core's schematic): its coarse pass,
-                 vco/C/steps_coarse.txt and vco_coarse.txt, each 50 mV step's frequency from
-                 the CLK rises after its settling (the bench's fine window needs a 300 MHz
-                 point above 0.4 V, which the schematic core at tt does not have)
-  --pll DIR      the pll bench: pll/C/pll.txt (CLK, VCTRL)
-  --model DIR    the model bench: model/C/clk_lock.txt (the model's CLK rises from the same
-                 EN start) and model/C/loop_gain.txt
-and fails if a file is missing. Every DIR defaults to build/signoff/citclk/spec (a whole
-`signoff run signoff/citclk.toml`), --vco-sch to build/signoff/citclk.sim.vco/spec.
-"""
 import argparse
 import os
 import sys
@@ -147,8 +131,29 @@ def loop_gain(a):
     fig.savefig("doc/loop_gain.png")
 
 
+def ref_range(a):
+    # the model's lock time from EN across the reference range (model/run.tcl's range_lock.txt)
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for c in CORNERS:
+        d = read(os.path.join(a.model, "model", c, "range_lock.txt"))
+        ax.plot(d["fref_mhz"], d["lock_ns"], "o-", ms=3, color=COLOR[c], label=f"{c}: lock (1% of 8 x REF)")
+        ax.plot(d["fref_mhz"], d["lock_flag_ns"], "^--", ms=3, lw=0.8, color=COLOR[c], label=f"{c}: LOCK rises")
+    ax.axhline(2000, color="0.5", lw=0.8)
+    ax.set_xlabel("REF (MHz); CLK = 8 x REF")
+    ax.set_ylabel("from EN's rise (ns)")
+    ax.set_title("Reference range: lock time and LOCK (model bench)")
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig("doc/ref_range.png")
+
+
+# The datasheet's plots from signoff's run folders (make plots): the vco bench's curves, extracted
+# (--vco) and from its schematic's coarse pass (--vco-sch: the schematic core at tt has no 300 MHz
+# point above 0.4 V for the bench's fine window), the pll bench's record (--pll), and the model
+# bench's CLK rises, loop gain and reference range (--model); a missing file fails.
 def main():
-    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(description="citclk datasheet plots")
     run = "build/signoff/citclk/spec"
     p.add_argument("--vco", default=run)
     p.add_argument("--vco-sch", default="build/signoff/citclk.sim.vco/spec")
@@ -158,6 +163,7 @@ def main():
     vco_curve(a)
     lock(a)
     loop_gain(a)
+    ref_range(a)
 
 
 if __name__ == "__main__":

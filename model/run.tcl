@@ -198,11 +198,15 @@ foreach k {refloss_fmin_mhz refloss_lock_ns refloss_fout_mhz refloss_lock_fall_f
 
 # The reference range, 8 x REF over 300 to 500 MHz: lock within 1% of 8 x REF from EN at
 # REF 37.5 to 62.5 MHz in 2.5 MHz steps; the rows judge the two ends
+# (range_lock.txt: the table that doc/plots.py draws)
+set range "fref_mhz lock_ns lock_flag_ns\n"
 foreach khz {37500 40000 42500 45000 47500 50000 52500 55000 57500 60000 62500} {
     lassign [lock_run $hmax_ps $khz] lk_r - flag_r
     fig range_lock_ns_$khz $lk_r
     fig range_lock_flag_ns_$khz $flag_r
+    append range [format "%.4f %.4f %.4f\n" [expr {$khz / 1e3}] $lk_r $flag_r]
 }
+spit range_lock.txt $range
 
 foreach l $figs { puts $l }
 exit 0
