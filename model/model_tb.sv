@@ -137,7 +137,7 @@ module model_tb;
     dut.u_ctl.u_ssc.ref_tog = 1'b0; dut.u_ctl.u_ssc.lost_r1 = 1'b0; dut.u_ctl.u_ssc.lost_r2 = 1'b0;
     dut.u_ctl.u_ssc.hits = '0; dut.u_ctl.u_ssc.misses = '0; dut.u_ctl.u_ssc.lock_r = 1'b0;
     dut.u_ctl.u_ssc.t1 = 1'b0; dut.u_ctl.u_ssc.t2 = 1'b0; dut.u_ctl.u_ssc.t3 = 1'b0;
-    dut.u_ctl.u_ssc.wd = '0; dut.u_ctl.u_ssc.lost_f = 1'b0;
+    dut.u_ctl.u_ssc.wd = '0; dut.u_ctl.u_ssc.back = '0; dut.u_ctl.u_ssc.lost_f = 1'b0;
   endtask
 
   // ------------------------------------------------ the loop gain

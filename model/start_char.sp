@@ -1,5 +1,5 @@
 citclk model bench, start deck: the precharge voltage and the first feedback edge after EN's release
-* The whole PLL's start path with its loop open: ctl as kit cells (spice/citclk_ctl.spice),
+* The whole PLL's start path with its loop open: the EN sequencer as kit cells (spice/citclk_seq.spice),
 * REF (50 MHz) and EN from ideal sources through kit buffers, ibias fed 10 uA through
 * 1 Mohm || 1 pF, vstart, the loop filter, the cp with its UP and DN inputs held low (so
 * nothing but the release itself moves VCTRL), the VCO core, div8 and the CLK load
@@ -14,7 +14,7 @@ citclk model bench, start deck: the precharge voltage and the first feedback edg
 *   dv_rel    VCTRL at t_fb1 less v_start: what the release itself puts on VCTRL
 * 20 ps step, as in the pll bench.
 .include spice/div8.spice
-.include spice/citclk_ctl.spice
+.include spice/citclk_seq.spice
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -26,7 +26,7 @@ iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 
-xctl ref en pdn pre rstn vdd 0 citclk_ctl
+xctl ref en pdn pre rstn vdd 0 citclk_seq
 xib ibias nbcp istart ifloor vdd 0 ibias
 xcp 0 0 nbcp pdn vctrl vdd 0 cp
 xlpf vctrl 0 lpf

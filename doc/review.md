@@ -4,7 +4,7 @@ The project's own table of the review findings: the plan's (design review
 DR-1 to DR-6, "citclk design review of the plan") and the review of the first
 landing (R-1 to R-7), each with the test or run that answers it and its result
 now. The second review's three cases are in
-[../doc/design_review.rst](../doc/design_review.rst).
+[design_review.rst](design_review.rst).
 
 Source of each figure: **extracted** means the drawn VCO core
 (layout/vco_core.tcl, Magic's capacitance-only extraction through `signoff`)
