@@ -4,7 +4,12 @@ citclk div bench: div8 alone, clocked 10% above the fastest that the VCO core ma
 * div_first_fb_periods (CK rises from the release to the one that launches FB's first
 * rise), f_core_max_mhz (the VCO core's CLK with VCTRL at VDD, run 1), f_test_mhz (CK
 * frequency measured at the divider's input, run 2), div_latency_ps (from the launching
-* CK rise to FB's rise).
+* CK rise to FB's rise); win_fast_ok (1 when WIN still marks each FB rise at the test clock,
+* one WIN pulse around each, run 2); from run 3, div8's lock window WIN at a 400 MHz CK:
+* win_lead_ck, win_lag_ck, win_width_ck (WIN's rise before and fall after FB's rise, and its
+* width, in CK periods, means over the FB periods), win_ok (1 when every FB rise lies in one
+* WIN pulse that starts 0.75 to 1.25 CK periods before it and ends 0.75 to 1.25 after it, and
+* WIN makes no other pulse), f_win_mhz (run 3's CK).
 *
 * Nothing is typed in per corner and nothing is inferred from {vdd}: the test clock comes
 * from this deck's own first run.
@@ -18,7 +23,12 @@ citclk div bench: div8 alone, clocked 10% above the fastest that the VCO core ma
 *   a kit buffer, 8 FB periods after the release and a few CK periods of tail.
 *   RSTN's source rises with a falling CK source edge about 3 ns in, so the release reaches
 *   the divider about half a CK period away from any CK rise. 5 ps step: the crossings of a
-*   300 ps clock are interpolated from points at most 5 ps apart.
+*   300 ps clock are interpolated from points at most 5 ps apart. The run ends 6 CK periods
+*   after the 8th FB rise, so no window is cut.
+* Run 3 (div_win.txt): as run 2 at 400 MHz, the PLL's locked CK: RSTN released mid-period,
+*   five FB rises and about 3 CK periods of tail after the last window (118 ns); 10 ps
+*   step, 0.4% of a CK period. Schematic divwin: win_lead_ck / win_lag_ck 1.006 / 1.012 tt,
+*   1.006 / 1.033 ss_cold, 1.008 / 0.999 ff_hot (win_ok 1 at each).
 .include spice/div8.spice
 .csparam vddc = {vdd}
 
@@ -39,8 +49,10 @@ vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vdd vdd rstnl sky130_fd_sc_hd__buf_2
 rcs vdd vctrl 1k
 xvco vctrl pdn ifloor clk ckdiv vcore 0 vco_core
-xdivl ckdiv rstnl fbl vdd 0 div8
+xdivl ckdiv rstnl fbl winl vdd 0 div8
 xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
+xwinl winl 0 0 vdd vdd winll sky130_fd_sc_hd__inv_1
+cwinl winl 0 5f
 xclkl clk 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
@@ -52,10 +64,13 @@ Xck ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 Vrst rstn_src 0 pwl(0 0 1 0)
 Xrst rstn_src 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
 
-Xdut ck rstn fb vdd_div 0 div8
+Xdut ck rstn fb win vdd_div 0 div8
 
 * FB's load: the PFD's FB input, modelled as one kit inverter (about 4.5 fF of gates).
 Xld fb 0 0 vdd vdd fb_ld sky130_fd_sc_hd__inv_2
+* WIN's load: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire, as in the PLL
+Xwld win 0 0 vdd vdd win_ld sky130_fd_sc_hd__inv_1
+Cwld win 0 5f
 
 .control
 set num_threads=1
@@ -100,8 +115,19 @@ let tstop = trel + 70*tck
 alter @vpdns[pwl] = [ 0 $&vddc 1 $&vddc ]
 alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr $&tr $&pw $&tck ]
 alter @vrst[pwl] = [ 0 0 $&trel 0 $&trel2 $&vddc ]
-save v(ck) v(rstn) v(fb) v(xdut.x1.s) v(xdut.q1) v(xdut.q2)
+save v(ck) v(rstn) v(fb) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(win)
 tran 5p $&tstop
-wrdata div.txt v(ck) v(rstn) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(fb)
+wrdata div.txt v(ck) v(rstn) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(fb) v(win)
+* ---- run 3: div8 at 400 MHz for its window WIN (run 2's vectors are left in its own plot)
+let tr3 = 30e-12
+let tck3 = 2.5e-9
+let pw3 = tck3/2 - tr3
+let trel3 = 0.2e-9 + 3*tck3 + tck3/2
+let trel3b = trel3 + tr3
+let tstop3 = trel3 + 44*tck3
+alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr3 $&tr3 $&pw3 $&tck3 ]
+alter @vrst[pwl] = [ 0 0 $&trel3 0 $&trel3b $&vddc ]
+tran 10p $&tstop3
+wrdata div_win.txt v(ck) v(rstn) v(fb) v(win)
 .endc
 .end

@@ -1,5 +1,5 @@
-# div bench, post script: reads div_core.txt and div.txt (written by benches/div.sp in
-# $SIGNOFF_DIR) and prints
+# div bench, post script: reads div_core.txt, div.txt and div_win.txt (written by
+# benches/div.sp in $SIGNOFF_DIR) and prints
 #   fmax_ok              1 when FB is exactly CK/8 over the whole run and its first rise is
 #                        launched by the 8th CK rise after RSTN's release, else 0
 #   div_first_fb_periods CK rises from RSTN's release up to the one that launches FB's first rise
@@ -7,6 +7,16 @@
 #                        crossings from 20 ns to the run's end (at least eight periods)
 #   f_test_mhz           CK frequency at the divider's input (run 2), from its rising crossings
 #   div_latency_ps       from the launching CK rise to FB's rise (the ripple chain's delay)
+#   win_fast_ok          1 when, at the test clock (run 2), every FB rise after the release lies
+#                        inside one WIN pulse and every WIN pulse holds one FB rise, else 0
+#   f_win_mhz            run 3's CK, which must be 400 MHz within 1%
+#   win_lead_ck, win_lag_ck, win_width_ck
+#                        run 3: WIN's rise before FB's rise, its fall after it, and its width, in
+#                        CK periods (the mean CK period of run 3), means over the FB rises
+#   win_ok               1 when, in run 3, every FB rise lies inside one WIN pulse that rises
+#                        0.75 to 1.25 CK periods before it and falls 0.75 to 1.25 after it, and
+#                        WIN makes no other pulse (none without an FB rise, none cut by the run's
+#                        end, none at the release), else 0
 # The test clock must be at least 1.1 x f_core_max_mhz (within 0.5%, the deck's own timing
 # of the core against this one), else the run tested the wrong speed and the script fails.
 # Every level is VDD/2. The first stage's state node s (xdut.x1.s) makes one transition for
@@ -20,7 +30,10 @@
 # Exits non-zero, printing nothing it could not measure, when a wave is missing or garbled,
 # when the core's CLK or the test clock cannot be timed or the test clock is too slow, when
 # RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than
-# two rises after the release.
+# two rises after the release; likewise for run 3's file, its CK (rail to rail, 400 MHz within
+# 1%) and its RSTN, or when a file lacks its WIN column. When run 3's WIN marks no FB rise at
+# all, the window's means cannot be formed: it prints the divider's figures and win_ok = 0 and
+# exits non-zero.
 # The computations are procedures in div_post:: (tests/posts.test calls them); the main part
 # runs only when the script is run itself (tclsh measure/div_post.tcl).
 
@@ -112,6 +125,79 @@ proc div_post::fmax_ok {ck fb trel tend first lat} {
     return [list $ok $why]
 }
 
+# WIN's pulses after the release and the FB rises they hold. ck, fb: rises after the release;
+# wr, wf: WIN's rising and falling crossings (all); lo, hi: the bounds, in CK periods, on WIN's
+# rise before and fall after each FB rise. WIN must be low at the release (reset holds it), so
+# its crossings after it alternate from a rise. Returns a dict: ok (0 or 1), why (reasons),
+# lead, lag, width (lists, in CK periods, one for each pulse that holds exactly one FB rise).
+proc div_post::win_check {ck fb wr wf trel lo hi} {
+    if {[llength $ck] < 2} { error "fewer than two CK rises after the release" }
+    set tck [expr {([lindex $ck end] - [lindex $ck 0]) / double([llength $ck] - 1)}]
+    set ev {}
+    foreach x [after_t $wr $trel] { lappend ev [list $x 1] }
+    foreach x [after_t $wf $trel] { lappend ev [list $x 0] }
+    set ev [lsort -real -index 0 $ev]
+    set ok 1
+    set why {}
+    if {[llength $ev] && [lindex $ev 0 1] == 0} {
+        set ok 0
+        lappend why [format "WIN high at the release (falls at %.3f ns)" [expr {[lindex $ev 0 0] * 1e9}]]
+        set ev [lrange $ev 1 end]
+    }
+    set pulses {}
+    for {set i 0} {$i < [llength $ev]} {incr i 2} {
+        set r [lindex $ev $i 0]
+        if {$i + 1 < [llength $ev]} {
+            lappend pulses [list $r [lindex $ev [expr {$i + 1}] 0]]
+        } else {
+            set ok 0
+            lappend why [format "WIN pulse at %.3f ns does not end before the run's end" [expr {$r * 1e9}]]
+            lappend pulses [list $r Inf]
+        }
+    }
+    set lead {}; set lag {}; set width {}
+    foreach f $fb {
+        set in 0
+        foreach p $pulses { if {[lindex $p 0] < $f && $f < [lindex $p 1]} { incr in } }
+        if {!$in} { set ok 0; lappend why [format "FB rise at %.3f ns lies outside WIN" [expr {$f * 1e9}]] }
+    }
+    foreach p $pulses {
+        lassign $p r e
+        set held {}
+        foreach f $fb { if {$r < $f && $f < $e} { lappend held $f } }
+        if {[llength $held] != 1} {
+            set ok 0
+            lappend why [format "WIN pulse at %.3f ns holds %d FB rises" [expr {$r * 1e9}] [llength $held]]
+            continue
+        }
+        if {$e == Inf} continue
+        set f [lindex $held 0]
+        set a [expr {($f - $r) / $tck}]
+        set b [expr {($e - $f) / $tck}]
+        lappend lead $a; lappend lag $b; lappend width [expr {($e - $r) / $tck}]
+        if {$a < $lo || $a > $hi} {
+            set ok 0; lappend why [format "FB rise at %.3f ns: WIN rises %.3f CK periods before it" [expr {$f * 1e9}] $a]
+        }
+        if {$b < $lo || $b > $hi} {
+            set ok 0; lappend why [format "FB rise at %.3f ns: WIN falls %.3f CK periods after it" [expr {$f * 1e9}] $b]
+        }
+    }
+    if {[llength $fb] < 2} { set ok 0; lappend why "run too short: [llength $fb] FB rises" }
+    return [dict create ok $ok why $why lead $lead lag $lag width $width]
+}
+
+proc div_post::avg {list} {
+    set s 0.0
+    foreach x $list { set s [expr {$s + $x}] }
+    return [expr {$s / [llength $list]}]
+}
+
+# Run 3's clock must be 400 MHz within 1% (the PLL's locked CK), or the window was judged at
+# the wrong speed.
+proc div_post::check_win_clock {f_mhz} {
+    if {abs($f_mhz - 400.0) > 4.0} { error [format "run 3's CK is %.1f MHz, not 400 MHz" $f_mhz] }
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     namespace eval div_post {
         set vdd  $::env(SIGNOFF_VDD)
@@ -120,10 +206,27 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set w    [meas::read_wave [file join $::env(SIGNOFF_DIR) div.txt]]
         set t    [meas::column $w time]
         set tend [lindex $t end]
-        foreach {key col} {ck v(ck) rstn v(rstn) s v(xdut.x1.s) q1 v(xdut.q1) q2 v(xdut.q2) fb v(fb)} {
+        foreach {key col} {ck v(ck) rstn v(rstn) s v(xdut.x1.s) q1 v(xdut.q1) q2 v(xdut.q2) fb v(fb) win v(win)} {
             set r($key) [meas::crossings $t [meas::column $w $col] $half rise]
         }
         set sfall [meas::crossings $t [meas::column $w v(xdut.x1.s)] $half fall]
+        set winfall [meas::crossings $t [meas::column $w v(win)] $half fall]
+
+        # run 3: div8 at 400 MHz for its window
+        set w3   [meas::read_wave [file join $::env(SIGNOFF_DIR) div_win.txt]]
+        set t3   [meas::column $w3 time]
+        foreach {key col} {ck v(ck) rstn v(rstn) fb v(fb) win v(win)} {
+            set r3($key) [meas::crossings $t3 [meas::column $w3 $col] $half rise]
+        }
+        set win3fall [meas::crossings $t3 [meas::column $w3 v(win)] $half fall]
+        if {[llength $r3(rstn)] < 1} { error "run 3: RSTN never rises" }
+        set trel3 [lindex $r3(rstn) 0]
+        set ck3   [after_t $r3(ck) $trel3]
+        if {[llength $ck3] < 16} { error "run 3: fewer than 16 CK rises after the release" }
+        set f3_mhz [meas::freq_mhz $ck3 $trel3 [lindex $t3 end]]
+        check_swing $t3 [meas::column $w3 v(ck)] $trel3 $vdd
+        check_win_clock $f3_mhz
+        set win3 [win_check $ck3 [after_t $r3(fb) $trel3] $r3(win) $win3fall $trel3 0.75 1.25]
 
         if {[llength $r(rstn)] < 1} { error "RSTN never rises" }
         set trel [lindex $r(rstn) 0]
@@ -146,11 +249,25 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         lassign [first_fb $ck $r(s) $stran $r(q1) $r(q2) $fb $trel] first lat
         lassign [fmax_ok $ck $fb $trel $tend $first $lat] ok why
         foreach line $why { puts stderr $line }
+        set fast [win_check $ck $fb $r(win) $winfall $trel 0 1e9]
+        foreach line [dict get $fast why] { puts stderr "test clock: $line" }
+        foreach line [dict get $win3 why] { puts stderr "400 MHz: $line" }
 
         puts "fmax_ok = $ok"
         puts "div_first_fb_periods = $first"
         puts [format "f_core_max_mhz = %.1f" $fcore]
         puts [format "f_test_mhz = %.1f" $f_mhz]
         puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]
+        puts "win_fast_ok = [dict get $fast ok]"
+        puts [format "f_win_mhz = %.1f" $f3_mhz]
+        if {![llength [dict get $win3 lead]]} {
+            puts "win_ok = 0"
+            puts stderr "run 3: WIN marks no FB rise; its window cannot be measured"
+            exit 1
+        }
+        puts [format "win_lead_ck = %.3f" [avg [dict get $win3 lead]]]
+        puts [format "win_lag_ck = %.3f" [avg [dict get $win3 lag]]]
+        puts [format "win_width_ck = %.3f" [avg [dict get $win3 width]]]
+        puts "win_ok = [dict get $win3 ok]"
     }
 }

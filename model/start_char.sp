@@ -32,7 +32,10 @@ xcp 0 0 nbcp pdn vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 xvs pre istart vctrl vdd 0 vstart
 xvco vctrl pdn ifloor clk ckdiv vdd 0 vco_core
-xdiv ckdiv rstn fb vdd 0 div8
+xdiv ckdiv rstn fb win vdd 0 div8
+* WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
+xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
+cwin win 0 5f
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
 

@@ -48,7 +48,10 @@ rcs vcs vctrl 1k
 xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
 
 * loads
-xdiv ckdiv rstn fb vddb 0 div8
+xdiv ckdiv rstn fb win vddb 0 div8
+* WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
+xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
+cwin win 0 5f
 xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f

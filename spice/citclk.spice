@@ -16,6 +16,6 @@ xlpf VCTRL VSS lpf
 xvs PRE ISTART VCTRL VDD VSS vstart
 * V-to-I stage, five-stage current-starved ring and output buffer
 xvco VCTRL PDN IFLOOR CLK CKDIV VDD VSS vco_core
-* TSPC divide-by-8 back to the PFD
-xdiv CKDIV RSTN FB VDD VSS div8
+* TSPC divide-by-8 back to the PFD; WIN, its lock window, for the ctl's lock detector
+xdiv CKDIV RSTN FB WIN VDD VSS div8
 .ends citclk
