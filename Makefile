@@ -8,7 +8,7 @@
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
 #                   schematic vco run (needs matplotlib)
-#   make layout     the VCO core's layout (Magic): build/layout/vco_core.gds and its .mag cells
+#   make layout     the drawn leaves (Magic): build/layout/BLOCK.gds, each block's .mag cells in build/layout/BLOCK
 #   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
 SHELL := /bin/bash
@@ -53,18 +53,20 @@ build/sym/%.sym: xschem/%.sch tools/mksym.py
 	$(PYTHON) tools/mksym.py build/sym/$*.sch
 	rm build/sym/$*.sch
 
-# The VCO core's layout: layout/vco_core.tcl draws it with the kit's device generators
-# (Magic, batch) and writes every cell's .mag and the GDS into build/layout.
+# The drawn leaves: layout/BLOCK.tcl draws BLOCK with the kit's device generators and the
+# primitives of layout/draw.tcl (Magic, batch, in build/layout/BLOCK, where every cell's .mag
+# stays); its GDS is build/layout/BLOCK.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/vco_core.gds
+LAYOUTS := vco_core
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/vco_core.gds: layout/vco_core.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl \
-	  </dev/null >vco_core.log 2>&1 || { cat vco_core.log; exit 1; }
-	@grep -q "^vco_core: " build/layout/vco_core.log && test -s $@ || { cat build/layout/vco_core.log; exit 1; }
-	@grep "^vco_core: " build/layout/vco_core.log
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
+	  </dev/null >../$*.log 2>&1 || { cat ../$*.log; exit 1; }
+	@grep -q "^$*: " build/layout/$*.log && test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	@grep "^$*: " build/layout/$*.log
 
 # The control logic, synthesised to kit cells and written as SPICE; the
 # committed spice/citclk_ctl.spice must equal this rebuilt one (signoff's

@@ -1,6 +1,6 @@
 # vco_core layout: citclk's VCO core (v2i, five-stage ring, vcobuf) drawn with the kit's
 # own device generators, placement and wiring by hand-written coordinates (um) and small
-# loops over the tiles. Run from build/layout (make layout):
+# loops over the tiles. Run from build/layout/vco_core (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc vco_core.tcl
 # VCO_TILE=1 in the environment draws one ring tile alone as cell ring_stage, with its
 # ports labelled, to measure its extracted node capacitance.
@@ -47,89 +47,10 @@ foreach {n model w l nf why} $sizes { set dev($n) [list $model $w $l $nf] }
 set dev(DPL) [lreplace $dev(MP1) 3 3 1]; set dev(DPR) $dev(DPL)
 set dev(DNL) [lreplace $dev(MN1) 3 3 1]; set dev(DNR) $dev(DNL)
 
-# ---- Drawing helpers. Coordinates in um, snapped to the 5 nm grid.
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc R {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# via1 (m1-m2) and via2 (m2-m3) centred at x y, with their metals' enclosures
-proc V1 {x y} {
-    R m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    R m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-# the same, flat (m1 wider than tall) for a gate contact row
-proc V1h {x y} {
-    R m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    R m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc V2 {x y} {
-    R m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    R m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-# a tap strip under a rail: p (VSS, in the substrate) or n (VDD, in the nwell), x1..x2, bottom y
-proc tap {kind x1 x2 y} {
-    set d [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
-    R $d $x1 [expr {$y+0.05}] $x2 [expr {$y+0.47}]
-    R li $x1 [expr {$y+0.095}] $x2 [expr {$y+0.425}]
-    R $c [expr {$x1+0.2}] [expr {$y+0.175}] [expr {$x2-0.2}] [expr {$y+0.345}]
-    R mcon [expr {$x1+0.2}] [expr {$y+0.175}] [expr {$x2-0.2}] [expr {$y+0.345}]
-    R m1 $x1 $y $x2 [expr {$y+0.52}]
-}
+# ---- The shared primitives (box, vias, taps, kit devices, poly contact, links, resistor strips,
+# labels); the script finds them beside itself.
+source [file join [file dirname [info script]] draw.tcl]
 
-# A MOS from the kit's generator, centred at x y, without its own guard ring (the tile's
-# tap strips and the core's guard rings serve). Fingers are side by side in x, gates
-# vertical; strip j (0..nf) of source/drain lies at x + (j - nf/2) * pitch.
-array set gcell {}
-proc mos {name x y {opts {}}} {
-    global dev gcell geo
-    lassign $dev([regsub {_.*} $name {}]) model w l nf
-    set key "$model $w $l $nf $opts"
-    if {![info exists gcell($key)]} {
-        set gcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $nf guard 0 min_effl 0 {*}$opts]
-    }
-    # the generator centres the cell's extent, not the gate: a contact row on one side
-    # only (topc/botc) shifts the gate away from it
-    set gp [expr {[string match p* $model] ? 0.32 : 0.275}]
-    set o [dict merge {topc 1 botc 1} $opts]
-    set et [expr {[dict get $o topc] ? $gp + 0.165 : 0.13}]
-    set eb [expr {[dict get $o botc] ? $gp + 0.165 : 0.13}]
-    load $::cur
-    box values 0 0 0 0
-    getcell $gcell($key) child 0 0 parent [g $x]um [g [expr {$y + ($et - $eb) / 2.0}]]um
-    identify $name
-    select clear
-    set he [expr {$l / 2.0}]
-    set x [g $x]
-    set geo($name) [dict create x $x y $y w $w l $l nf $nf pitch [expr {2*$he + 0.29}] \
-        top [expr {$y + $w/2.0}] bot [expr {$y - $w/2.0}] \
-        padt [expr {$y + $w/2.0 + $gp}] padb [expr {$y - $w/2.0 - $gp}] \
-        half [expr {$nf * ($he + 0.145) + 0.145}]]
-}
-proc G {name key} { return [dict get $::geo($name) $key] }
-proc strip {name j} {
-    return [expr {[G $name x] + ($j - [G $name nf] / 2.0) * [G $name pitch]}]
-}
-
-# a poly contact with li, mcon and its m1 pad, centred at x y
-proc pcon {x y} {
-    R poly [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    R pc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    R li [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
-    R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    R m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
-}
-# m1 from a strip of a device to y (a rail, a bar)
-proc link {name j y} {
-    set x [strip $name $j]
-    if {$y > [G $name y]} { set y1 [expr {[G $name top]-0.1}] } else { set y1 [expr {[G $name bot]+0.1}] }
-    R m1 [expr {$x-0.115}] [expr {min($y,$y1)}] [expr {$x+0.115}] [expr {max($y,$y1)}]
-}
 # an inverter column on the tile's grid: PMOS above the gate row yin, NMOS below, no
 # contacts of their own; a poly bar at yin joins the gates, with the input contact east of
 # the fingers at xpad. Drains (odd strips) join through yin on m1; sources go to the rails.
@@ -158,27 +79,6 @@ proc inv {pn nn xpad} {
     }
     R m1 [expr {[strip $pn 1]-0.115}] [expr {$T(yin)-0.115}] [expr {[strip $pn [expr {$nf - 1 + ($nf % 2)}]]+0.115}] [expr {$T(yin)+0.115}]
 }
-# res_high_po unit strips side by side from the kit's generator, centred at x y; geometry
-# recorded like a MOS's: strip i at x + (i - (n-1)/2) * pitch, heads at y +- hc
-proc res {name x y n} {
-    global dev gcell geo
-    lassign $dev([regsub {_.*} $name {}]) model w l
-    set key "$model $w $l $n"
-    if {![info exists gcell($key)]} {
-        set gcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nx $n guard 0]
-    }
-    load $::cur
-    box values 0 0 0 0
-    getcell $gcell($key) child 0 0 parent [g $x]um [g $y]um
-    identify $name
-    select clear
-    set geo($name) [dict create x $x y $y n $n pitch [expr {$w + 0.48}] \
-        hc [expr {($l - 0.16) / 2.0 + 1.08}] half [expr {$n * ($w + 0.48) / 2.0}]]
-}
-proc rstrip {name i} { return [expr {[G $name x] + ($i - ([G $name n] - 1) / 2.0) * [G $name pitch]}] }
-proc rhead {name i end} { return [expr {[G $name y] + ($end eq "top" ? 1 : -1) * [G $name hc]}] }
-
 # ---- The ring tile: one current-starved stage (ring_stage.sch) as it sits in the row.
 # Bottom to top: VSS rail on a p-tap strip; MN1 (NMOS starver, gates up to the NB bar);
 # MN3 (preset) and MN2; the inverter's shared gate contact IN; MP2 and MP3 (preset);
@@ -297,18 +197,11 @@ if {[info exists env(VCO_TILE)]} {
     R m2 [expr {$T(in)-0.13}] $T(yin) [expr {$T(in)+0.13}] $t0
     V2 $T(in) $t0
     R m3 [expr {$T(in)-0.6}] [expr {$t0-0.165}] [expr {$T(in)+0.165}] [expr {$t0+0.165}]
-    foreach {p x y l} [list IN [expr {$T(xi)+0.3}] $T(yin) m1 OUT $T(out) [expr {$T(yin)+0.4}] m1 \
+    ports [list IN [expr {$T(xi)+0.3}] $T(yin) m1 OUT $T(out) [expr {$T(yin)+0.4}] m1 \
             PB 0.1 $T(ypb) m1 NB [expr {$T(xnb)+0.1}] $T(ynb) m1 SETLO [expr {$T(x3)+0.145}] $T(setlo) m2 \
-            SETHIB [expr {$T(x3)+0.145}] $T(sethib) m2 VDD [expr {$T(wt)-0.1}] [expr {$T(ht)-0.26}] m1 VSS [expr {$T(xnb)+0.1}] 0.05 m1] {
-        box values [g $x]um [g $y]um [g $x]um [g $y]um
-        label $p c $l
-        port make
-    }
+            SETHIB [expr {$T(x3)+0.145}] $T(sethib) m2 VDD [expr {$T(wt)-0.1}] [expr {$T(ht)-0.26}] m1 VSS [expr {$T(xnb)+0.1}] 0.05 m1]
     puts "tile: pitch $T(wt) um, height $T(ht) um"
-    select top cell
-    writeall force
-    gds write ring_stage.gds
-    quit -noprompt
+    finish ring_stage
 }
 
 # ---- The core. The ring tile is one cell, placed five times in a row at one pitch W in the
@@ -371,12 +264,6 @@ set spP [expr {$W - 2*[G MP1 half]}]
 set spN [expr {$W - 2*[G MN1 half]}]
 set eP [expr {[G MP1 x] - [G MP1 half]}]               ;# MP1's west edge in a tile
 set eN [expr {[G MN1 x] - [G MN1 half]}]
-proc place {name west y opts} {
-    lassign [lrange $::dev($name) 1 end] w l nf
-    set he [expr {$l / 2.0}]
-    mos $name [expr {$west + $nf*($he+0.145) + 0.145}] $y $opts
-    return [expr {$west + 2*($nf*($he+0.145) + 0.145)}]  ;# east edge
-}
 proc dummy {name side} {
     # all strips to the rail; the gate tied to one strip, the one away from the bias bar
     global T
@@ -387,11 +274,6 @@ proc dummy {name side} {
     link $name 0 $rail; link $name 1 $rail; link $name $j $yb
     set xs [strip $name $j]; set xg [G $name x]
     R m1 [expr {min($xs,$xg)-0.25}] [expr {$yb-0.125}] [expr {max($xs,$xg)+0.25}] [expr {$yb+0.125}]
-}
-proc width {name} {
-    lassign [lrange $::dev($name) 1 end] w l nf
-    set he [expr {$l / 2.0}]
-    return [expr {2*($nf*($he+0.145) + 0.145)}]
 }
 place DPL [expr {$eP - $spP - [width DPL]}] $T(yp1) {topc 0 botc 1}
 dummy DPL w
@@ -579,24 +461,13 @@ R nwell $xnw2 $T(ynw) [expr {$xR - 0.4}] [expr {$ht + 0.2}]
 set yt [expr {$ht + 0.7}]
 foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] 0 $xL [expr {$yt+0.52}] \
         $xR 0 [expr {$xR+0.52}] [expr {$yt+0.52}] [expr {$xL-0.52}] $yt [expr {$xR+0.52}] [expr {$yt+0.52}]] {
-    R psubdiff [expr {$x1+0.05}] [expr {$y1+0.05}] [expr {$x2-0.05}] [expr {$y2-0.05}]
-    R li [expr {$x1+0.095}] [expr {$y1+0.095}] [expr {$x2-0.095}] [expr {$y2-0.095}]
-    R psc [expr {$x1+0.175}] [expr {$y1+0.175}] [expr {$x2-0.175}] [expr {$y2-0.175}]
-    R mcon [expr {$x1+0.175}] [expr {$y1+0.175}] [expr {$x2-0.175}] [expr {$y2-0.175}]
-    R m1 $x1 $y1 $x2 $y2
+    ptapbox $x1 $y1 $x2 $y2
 }
 
 # ports, labelled on metal
-foreach {p x y l} [list VCTRL [G VM1 x] [G VM1 padt] m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
+ports [list VCTRL [G VM1 x] [G VM1 padt] m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
         IFLOOR $xr2 $yfl m1 CLK [expr {[strip BM7 1]+0.2}] $yin m1 \
         CKDIV [expr {[strip BM11 1]}] [expr {$yin+0.3}] m1 VDD [expr {$xL+0.7}] [expr {$ht-0.05}] m1 \
-        VSS [expr {$xL+0.3}] 0.05 m1] {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    label $p c $l
-    port make
-}
+        VSS [expr {$xL+0.3}] 0.05 m1]
 puts "vco_core: [g [expr {$xR - $xL + 1.04}]] x [g [expr {$yt + 0.52}]] um; tile pitch [g $W] um"
-select top cell
-writeall force
-gds write vco_core.gds
-quit -noprompt
+finish vco_core
