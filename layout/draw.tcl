@@ -91,6 +91,28 @@ proc width {name} {
     return [expr {2*($nf*($he+0.145) + 0.145)}]
 }
 
+# One unit of a row of unit devices on a shared gate line: the kit's one-finger MOS turned a
+# quarter, centred at x y, so that its width runs along the row (x) and its gate along it too
+# (poly y +- l/2); no gate contact (the row's poly line and end contacts serve). Its two
+# strips' m1 pads (w wide, 0.23 tall) are centred at y +- sd; the row's units stand w + 0.27
+# apart (diffusion spacing).
+proc unit {name x y} {
+    global dev gcell geo
+    lassign $dev([regsub {_.*} $name {}]) model w l
+    set key "$model $w $l 1 unit"
+    if {![info exists gcell($key)]} {
+        set gcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nf 1 guard 0 min_effl 0 topc 0 botc 0]
+    }
+    load $::cur
+    box values 0 0 0 0
+    getcell $gcell($key) 90 child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    select clear
+    set geo($name) [dict create x [g $x] y $y w $w l $l sd [expr {$l / 2.0 + 0.145}] \
+        half [expr {$l / 2.0 + 0.29}]]
+}
+
 # a poly contact with li, mcon and its m1 pad, centred at x y
 proc pcon {x y} {
     R poly [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
