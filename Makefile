@@ -57,7 +57,7 @@ build/sym/%.sym: xschem/%.sch tools/mksym.py
 # primitives of layout/draw.tcl (Magic, batch, in build/layout/BLOCK, where every cell's .mag
 # stays); its GDS is build/layout/BLOCK.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := vco_core ibias
+LAYOUTS := vco_core ibias div2
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

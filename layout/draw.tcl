@@ -121,6 +121,15 @@ proc pcon {x y} {
     R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
     R m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
 }
+# the same, narrow (poly 0.27 wide, its 0.08 overlap above and below the contact only), for a
+# gate 0.44 from its neighbours' gates
+proc pconv {x y} {
+    R poly [expr {$x-0.135}] [expr {$y-0.165}] [expr {$x+0.135}] [expr {$y+0.165}]
+    R pc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R li [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
 # m1 from a strip of a device to y (a rail, a bar)
 proc link {name j y} {
     set x [strip $name $j]

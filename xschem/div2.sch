@@ -167,16 +167,3 @@ C {devices/lab_pin.sym} 1220 820 0 0 {name=l109 lab=k5}
 C {devices/lab_pin.sym} 1180 850 0 0 {name=l110 lab=sb}
 C {devices/lab_pin.sym} 1220 880 0 0 {name=l111 lab=s}
 C {devices/lab_pin.sym} 1220 850 0 0 {name=l112 lab=VDD}
-C {devices/capa.sym} 0 500 0 0 {name=Cw_a m=1 value=0.5f}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l65 lab=a}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l66 lab=VSS}
-C {devices/capa.sym} 150 500 0 0 {name=Cw_b m=1 value=0.5f}
-C {devices/lab_pin.sym} 150 470 0 0 {name=l67 lab=b}
-C {devices/lab_pin.sym} 150 530 0 0 {name=l68 lab=VSS}
-C {devices/capa.sym} 300 500 0 0 {name=Cw_s m=1 value=0.7f}
-C {devices/lab_pin.sym} 300 470 0 0 {name=l69 lab=s}
-C {devices/lab_pin.sym} 300 530 0 0 {name=l70 lab=VSS}
-C {devices/capa.sym} 450 500 0 0 {name=Cw_q m=1 value=1f}
-C {devices/lab_pin.sym} 450 470 0 0 {name=l71 lab=Q}
-C {devices/lab_pin.sym} 450 530 0 0 {name=l72 lab=VSS}
-T {Estimated wire loads: a, b 0.5 fF (short local runs), s 0.7 fF (feedback to M1, M3 and the inverter), Q 1 fF (run to the next stage)} 0 560 0 0 0.2 0.2 {}
