@@ -57,7 +57,7 @@ set yT [expr {$yV + 0.52 + 0.7}]                     ;# guard ring's top side
 array set t [list 0 $row(A) 1 $row(B) 4 $row(D) 5 $row(C)]
 # the gate nets' tracks: b and sb low (NMOS gates mostly), CK and RSTN high (PMOS gates and
 # the tile's edges: CK in west, Q out east at CK's height, RSTN edge to edge)
-array set trk [list b $t(0) sb $t(1) a $t(2) s $t(3) CK $t(4) RSTN $t(5)]
+array set trk [list b $t(0) sb $t(1) a $t(2) s $t(3) RSTN $t(4) CK $t(5)]
 
 # ---- Placement: west edges. The PMOS devices stand over the NMOS ones that share a gate
 # net, so that CK (M6/M11), b (M9/M10), sb (M26/M23) and the output inverters' gates are
