@@ -14,7 +14,7 @@
 SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS := signoff/citclk.toml signoff/vco_core.toml signoff/ibias.toml signoff/div2.toml
+CONFIGS := signoff/citclk.toml signoff/vco_core.toml signoff/ibias.toml signoff/div2.toml signoff/divwin.toml
 CELLS := ibias pfd cp lpf vstart v2i ring_stage vcobuf div2 divwin
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # The drawn VCO core is one leaf in signoff: its schematic is the three xschem leaves and
@@ -57,7 +57,7 @@ build/sym/%.sym: xschem/%.sch tools/mksym.py
 # primitives of layout/draw.tcl (Magic, batch, in build/layout/BLOCK, where every cell's .mag
 # stays); its GDS is build/layout/BLOCK.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := vco_core ibias div2
+LAYOUTS := vco_core ibias div2 divwin
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

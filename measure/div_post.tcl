@@ -192,10 +192,10 @@ proc div_post::avg {list} {
     return [expr {$s / [llength $list]}]
 }
 
-# Run 3's clock must be 400 MHz within 1% (the PLL's locked CK), or the window was judged at
+# The window's clock must be 400 MHz within 1% (the PLL's locked CK), or it was judged at
 # the wrong speed.
 proc div_post::check_win_clock {f_mhz} {
-    if {abs($f_mhz - 400.0) > 4.0} { error [format "run 3's CK is %.1f MHz, not 400 MHz" $f_mhz] }
+    if {abs($f_mhz - 400.0) > 4.0} { error [format "the window's CK is %.1f MHz, not 400 MHz" $f_mhz] }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l66 lab=s7b}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l67 lab=a}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -30 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l70 lab=b}
 C {devices/lab_pin.sym} 1940 30 0 0 {name=l71 lab=a}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1820 230 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l80 lab=VSS}
 T {M17-M20: a = NAND(s7b, b), the latch's set side. M19 W 0.84 raises a
 on the set; M17, M18 W 0.84 in series lower it after a clear;
-M20 W 0.42 holds a high while b is low} 1800 260 0 0 0.2 0.2 {}
+M20 holds a high while b is low, W 0.84 to share M19's diffusion} 1800 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -30 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l82 lab=c1b}
@@ -205,31 +205,3 @@ C {devices/lab_pin.sym} 3320 130 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 3320 100 0 0 {name=l128 lab=VSS}
 T {M31, M32 0.84/0.42: WIN's driver, as div2's Q inverter:
 the ctl's flop D input plus about 5 fF of wire, edges of about 0.1 ns} 3360 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 600 0 0 {name=Cw_q1b m=1 value=0.5f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l129 lab=q1b}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} 150 600 0 0 {name=Cw_q2b m=1 value=0.5f}
-C {devices/lab_pin.sym} 150 570 0 0 {name=l131 lab=q2b}
-C {devices/lab_pin.sym} 150 630 0 0 {name=l132 lab=VSS}
-C {devices/capa.sym} 300 600 0 0 {name=Cw_fbb m=1 value=0.5f}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l133 lab=fbb}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 450 600 0 0 {name=Cw_s7b m=1 value=0.5f}
-C {devices/lab_pin.sym} 450 570 0 0 {name=l135 lab=s7b}
-C {devices/lab_pin.sym} 450 630 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 600 600 0 0 {name=Cw_c1b m=1 value=0.5f}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l137 lab=c1b}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 750 600 0 0 {name=Cw_a m=1 value=0.5f}
-C {devices/lab_pin.sym} 750 570 0 0 {name=l139 lab=a}
-C {devices/lab_pin.sym} 750 630 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 900 600 0 0 {name=Cw_b m=1 value=0.5f}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l141 lab=b}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 1050 600 0 0 {name=Cw_d1 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1050 570 0 0 {name=l143 lab=d1}
-C {devices/lab_pin.sym} 1050 630 0 0 {name=l144 lab=VSS}
-C {devices/capa.sym} 1200 600 0 0 {name=Cw_d2 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l145 lab=d2}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l146 lab=VSS}
-T {Estimated wire loads: 0.5 fF on each inner node (short local runs in a tile beside the div2 tiles); WIN's wire to the ctl is outside the cell} 0 670 0 0 0.2 0.2 {}
