@@ -27,8 +27,8 @@ citclk div bench: div8 alone, clocked 10% above the fastest that the VCO core ma
 *   after the 8th FB rise, so no window is cut.
 * Run 3 (div_win.txt): as run 2 at 400 MHz, the PLL's locked CK: RSTN released mid-period,
 *   five FB rises and about 3 CK periods of tail after the last window (118 ns); 10 ps
-*   step, 0.4% of a CK period. Schematic divwin: win_lead_ck / win_lag_ck 1.006 / 1.012 tt,
-*   1.006 / 1.033 ss_cold, 1.008 / 0.999 ff_hot (win_ok 1 at each).
+*   step, 0.4% of a CK period. Drawn div2 and divwin: win_lead_ck / win_lag_ck 1.002 / 1.033
+*   tt, 1.005 / 1.073 ss_cold, 1.007 / 1.007 ff_hot (win_ok 1 at each).
 .include spice/div8.spice
 .csparam vddc = {vdd}
 

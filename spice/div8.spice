@@ -7,7 +7,7 @@
 * Above its highest frequency it stalls (FB stops): it must count above the ring's
 * unstarved speed plus 10% at every corner. Schematic: 2.75 GHz ss_cold (2.72 with divwin's
 * inverter on Q1; CK through 100 ohm), 4.0 GHz tt, 5.0 GHz ff_hot; about 30 uA at 400 MHz
-* (tt), 5.5 of them divwin's.
+* (tt), 5.5 of them divwin's (10.8 drawn: its inner nodes carry 2 to 5 fF of wire).
 * CK input: about 10 fF of gates (stage 1); RSTN: about 8 fF; FB: a static inverter
 * output (0.84/0.42) for the PFD's 3 to 5 fF; CK rise to FB rise 0.6 to 1.2 ns.
 * WIN, the lock detector's window: high from one CK period before FB's rise to one after

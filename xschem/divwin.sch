@@ -13,7 +13,8 @@ only by Q1 falling, and Q2 and FB change only after Q1 rises (q1b has fallen by 
 A NAND latch (M17-M26) sets on s7b and clears on c1b or while RSTN is low: WIN is high from one Q1-fall delay after the 7th CK rise
 to one after the 9th, two CK periods whatever the gate delays. FB rises later than its CK rise by the ripple of stages 2 and 3;
 the slow inverters M27-M30 delay both WIN edges alike by about as much, so the window is centred on FB's rise, one CK period
-either side (schematic, 400 MHz, div bench: 1.006 / 1.012 CK periods before / after at tt, 1.006 / 1.033 ss_cold, 1.008 / 0.999 ff_hot).} -400 -560 0 0 0.25 0.25 {}
+either side (400 MHz, div bench: 1.006 / 1.012 CK periods before / after at tt, 1.006 / 1.033 ss_cold, 1.008 / 0.999 ff_hot as schematic;
+1.002 / 1.033, 1.005 / 1.073, 1.007 / 1.007 drawn, with div2 drawn).} -400 -560 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=Q1}
 C {devices/ipin.sym} -400 50 0 0 {name=p2 lab=Q2}
 C {devices/ipin.sym} -400 100 0 0 {name=p3 lab=FB}
