@@ -9,6 +9,7 @@
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
 #                   schematic vco run (needs matplotlib)
 #   make layout     the drawn leaves (Magic): build/layout/BLOCK.gds, each block's .mag cells in build/layout/BLOCK
+#   make layout_png doc/ibias_layout.png and doc/div2_layout.png from their GDS (docs/layout_png.py)
 #   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
 SHELL := /bin/bash
@@ -25,7 +26,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout ctl flow test check main sim starts crossings plots clean
+.PHONY: all netlists symbols logic layout layout_png ctl flow test check main sim starts crossings plots clean
 
 all: netlists symbols logic layout
 
@@ -67,6 +68,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q "^$*: " build/layout/$*.log && test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; exit 1; }
 	mv build/layout/$*/$*.gds $@
 	@grep "^$*: " build/layout/$*.log
+
+# The drawn leaves' PNGs, 700 pixels wide, by docs/layout_png.py (KLayout's Python, $$PYTHON_EXE).
+layout_png: build/layout/ibias.gds build/layout/div2.gds
+	for b in ibias div2; do $$PYTHON_EXE -c "import sys; sys.path.insert(0, 'docs'); import layout_png; \
+	  layout_png.main('build/layout/$$b.gds', 'doc/$${b}_layout.png', 700)" || exit 1; done
 
 # The control logic, synthesised to kit cells and written as SPICE; the
 # committed spice/citclk_ctl.spice must equal this rebuilt one (signoff's
