@@ -7,8 +7,9 @@ citclk ibias bench: each leg's current against the diode's, its output held wher
 *     holds NBCP at 0.29 / 0.54 / 0.84 V at ss_cold / tt / ff_hot, schematic: the leg's least V_DS)
 *   IFLOOR, into the v2i's floor resistor from PB, a PMOS diode: VDD - 0.80 to VDD - 0.30 V
 *     (VDD - 0.61 to 0.77 / 0.48 to 0.64 / 0.31 to 0.49 V over VCTRL 0.5 to 1.0 V)
-*   ISTART, out into vstart's replica at the precharge's aim, inside the VCTRL lock window:
-*     1.05 V to 0.45 V (the PMOS leg's least and largest V_SD)
+*   ISTART, out into vstart's input (its switch and replica, about 0.45 V above the VSTART
+*     that it settles to): VDD - 0.38 to VDD - 1.05 V (the vstart bench holds it at VDD - 0.40 /
+*     0.68 / 1.02 V at ss_cold / tt / ff_hot once settled: the PMOS leg's least V_SD at ss_cold)
 * Run lo holds every leg at the low-headroom end of its span, run hi at the other.
 * Figures: i_diode_ua, i_nbcp_ua, i_ifloor_ua, i_istart_ua (run lo, the worse for each leg's
 * V_DS), ratio_err_max_pct: the largest |I_leg / (ratio x I_diode) - 1| over the three legs and
@@ -23,7 +24,7 @@ cib ibias 0 1p
 xdut ibias nbcp istart ifloor vdd 0 ibias
 vnb nbcp 0 {vdd - 1.35 + 0.25*hr}
 vfl ifloor 0 {vdd - 0.80 + 0.50*hr}
-vst istart 0 {1.05 - 0.60*hr}
+vst istart 0 {vdd - 0.38 - 0.67*hr}
 
 .control
 set num_threads=1
