@@ -1,34 +1,6 @@
 citclk div bench: div8 alone, clocked 10% above the fastest that the VCO core makes
-* Figures (from measure/div_post.tcl): fmax_ok (1 when FB is exactly CK/8 over the
-* whole run and FB's first rise comes from the 8th CK rise after RSTN's release),
-* div_first_fb_periods (CK rises from the release to the one that launches FB's first
-* rise), f_core_max_mhz (the VCO core's CLK with VCTRL at VDD, run 1), f_test_mhz (CK
-* frequency measured at the divider's input, run 2), div_latency_ps (from the launching
-* CK rise to FB's rise); win_fast_ok (1 when WIN still marks each FB rise at the test clock,
-* one WIN pulse around each, run 2); from run 3, div8's lock window WIN at a 400 MHz CK:
-* win_lead_ck, win_lag_ck, win_width_ck (WIN's rise before and fall after FB's rise, and its
-* width, in CK periods, means over the FB periods), win_ok (1 when every FB rise lies in one
-* WIN pulse that starts 0.75 to 1.25 CK periods before it and ends 0.75 to 1.25 after it, and
-* WIN makes no other pulse), f_win_mhz (run 3's CK).
-*
-* Nothing is typed in per corner and nothing is inferred from {vdd}: the test clock comes
-* from this deck's own first run.
-* Run 1 (div_core.txt): the VCO core (as simulated: schematic or extracted) at its fastest,
-*   VCTRL at VDD through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the
-*   PLL (CKDIV by a running div8, CLK by one clkbuf_4 input plus 50 fF), 40 ns. Its
-*   frequency is timed over CLK's rises from 20 ns on (the start from power-down has settled
-*   by then at this current: 10 ns at tt, schematic), and the test clock is set 10% above it.
-* Run 2 (div.txt): the core in power-down; div8 alone on that clock (a pulse source through
-*   a clkbuf_4, which gives the edges and the source impedance), RSTN released once through
-*   a kit buffer, 8 FB periods after the release and a few CK periods of tail.
-*   RSTN's source rises with a falling CK source edge about 3 ns in, so the release reaches
-*   the divider about half a CK period away from any CK rise. 5 ps step: the crossings of a
-*   300 ps clock are interpolated from points at most 5 ps apart. The run ends 6 CK periods
-*   after the 8th FB rise, so no window is cut.
-* Run 3 (div_win.txt): as run 2 at 400 MHz, the PLL's locked CK: RSTN released mid-period,
-*   five FB rises and about 3 CK periods of tail after the last window (118 ns); 10 ps
-*   step, 0.4% of a CK period. Drawn div2 and divwin: win_lead_ck / win_lag_ck 1.002 / 1.033
-*   tt, 1.005 / 1.073 ss_cold, 1.007 / 1.007 ff_hot (win_ok 1 at each).
+* Feeds measure/div_post.tcl (div_core.txt, div.txt, div_win.txt), which prints div8's counting
+* at 1.1 x the core's fastest and its lock window WIN at 400 MHz.
 .include spice/div8.spice
 .csparam vddc = {vdd}
 
@@ -36,19 +8,24 @@ Vdd vdd 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 vcore vcore 0 {vdd}
 
-* ---- run 1: the VCO core at VCTRL = VDD, with the loads it has in the PLL
+* ---- run 1: the VCO core (as simulated: schematic or extracted) at its fastest, with the loads
+* it has in the PLL; nothing is typed in per corner and nothing is inferred from {vdd}: the test
+* clock comes from this run
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 xib ibias nbcp istart ifloor vdd 0 ibias
 rnbcp vdd nbcp 20k
 ristart istart 0 10k
+* PDN (and the load divider's RSTN) released at 2 ns through a kit buffer
 vpdns pdns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 xbpdn pdns 0 0 vdd vdd pdn sky130_fd_sc_hd__buf_2
 vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vdd vdd rstnl sky130_fd_sc_hd__buf_2
+* VCTRL at VDD through 1 kohm
 rcs vdd vctrl 1k
 xvco vctrl pdn ifloor clk ckdiv vcore 0 vco_core
+* CKDIV drives a running div8; CLK one clkbuf_4 input plus 50 fF
 xdivl ckdiv rstnl fbl winl vdd 0 div8
 xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
 xwinl winl 0 0 vdd vdd winll sky130_fd_sc_hd__inv_1
@@ -56,7 +33,8 @@ cwinl winl 0 5f
 xclkl clk 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
-* ---- run 2: div8 alone. CK: pulse -> clkbuf_4 (held low in run 1; set in .control)
+* ---- run 2: div8 alone. CK: pulse -> clkbuf_4, which gives the edges and the source impedance
+* (held low in run 1; set in .control)
 Vck ck_src 0 pulse(0 {vdd} 1 30p 30p 1n 2n)
 Xck ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
@@ -77,12 +55,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-* ---- run 1
+* ---- run 1, 40 ns
 save v(clk)
 tran 10p 40n
 wrdata div_core.txt v(clk)
-* the rising VDD/2 crossings of CLK from 20 ns on, interpolated, found on whole vectors
-* (tc: every crossing time, up: 1 where CLK rises), so that no meas can fail
+* the rising VDD/2 crossings of CLK from 20 ns on (the start from power-down has settled by then
+* at this current: 10 ns at tt, schematic), interpolated, found on whole vectors (tc: every
+* crossing time, up: 1 where CLK rises), so that no meas can fail; the test clock is set 10%
+* above their frequency
 let x = v(clk) - half
 let np2 = length(x) - 2
 let np1 = length(x) - 1
@@ -105,20 +85,27 @@ let tck = 1/fck
 let fcoremhz = fcore/1e6
 let fckmhz = fck/1e6
 echo "div bench: core at VDD $&fcoremhz MHz, test clock $&fckmhz MHz"
-* ---- run 2: the core powered down, div8 on the test clock
+* ---- run 2: the core powered down, div8 on the test clock, RSTN released once through a kit
+* buffer
 let tr = 30e-12
 let pw = tck/2 - tr
+* RSTN's source rises with a falling CK source edge about 3 ns in, so the release reaches the
+* divider about half a CK period away from any CK rise
 let ncyc = floor(3e-9*fck)
 let trel = 0.2e-9 + ncyc*tck + tck/2
 let trel2 = trel + tr
+* 8 FB periods after the release, and 6 CK periods after the 8th FB rise, so no window is cut
 let tstop = trel + 70*tck
 alter @vpdns[pwl] = [ 0 $&vddc 1 $&vddc ]
 alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr $&tr $&pw $&tck ]
 alter @vrst[pwl] = [ 0 0 $&trel 0 $&trel2 $&vddc ]
 save v(ck) v(rstn) v(fb) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(win)
+* 5 ps step: the crossings of a 300 ps clock are interpolated from points at most 5 ps apart
 tran 5p $&tstop
 wrdata div.txt v(ck) v(rstn) v(xdut.x1.s) v(xdut.q1) v(xdut.q2) v(fb) v(win)
-* ---- run 3: div8 at 400 MHz for its window WIN (run 2's vectors are left in its own plot)
+* ---- run 3: div8 at 400 MHz, the PLL's locked CK, for its window WIN (run 2's vectors are left
+* in its own plot); RSTN released mid-period, five FB rises and about 3 CK periods of tail after
+* the last window (118 ns)
 let tr3 = 30e-12
 let tck3 = 2.5e-9
 let pw3 = tck3/2 - tr3
@@ -127,6 +114,8 @@ let trel3b = trel3 + tr3
 let tstop3 = trel3 + 44*tck3
 alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr3 $&tr3 $&pw3 $&tck3 ]
 alter @vrst[pwl] = [ 0 0 $&trel3 0 $&trel3b $&vddc ]
+* 10 ps step, 0.4% of a CK period. Drawn div2 and divwin: win_lead_ck / win_lag_ck 1.002 / 1.033
+* tt, 1.005 / 1.073 ss_cold, 1.007 / 1.007 ff_hot (win_ok 1 at each).
 tran 10p $&tstop3
 wrdata div_win.txt v(ck) v(rstn) v(fb) v(win)
 .endc

@@ -1,26 +1,5 @@
 citclk div2 bench: one TSPC stage clocked 10% above the fastest that the VCO core makes
-* div8 must count above the ring's unstarved speed plus 10% at every corner (architecture:
-* div8), and its first stage is the one that sees that clock. As in the div bench, nothing is
-* typed in per corner and nothing is inferred from {vdd}: the test clock comes from this
-* deck's own first run.
-* Run 1: the VCO core (as simulated: schematic or extracted) at its fastest, VCTRL at VDD
-*   through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the PLL (CKDIV by a
-*   running div8, CLK by one clkbuf_4 input plus 50 fF), 40 ns; its frequency is timed over
-*   CLK's rises from 20 ns on, and the test clock is set 10% above it.
-* Run 2: the core in power-down; one div2 (the DUT, on its own supply) clocked by a pulse
-*   source through a clkbuf_4 (real edges, real source impedance), its Q driving the CK input
-*   of a second div2, as in div8. RSTN (through a kit buffer) holds Q at 1, and rises with a
-*   falling edge of the CK source, half a period from any CK rise; then Q must toggle on every
-*   CK rise: its k-th transition after the release comes from the k-th CK rise (odd k: Q
-*   falls). 5 ps step: crossings interpolated from points at most 5 ps apart.
-* Figures: div_ok (1 when, from the 3rd CK rise after the release to the run's end, Q swings
-* rail to rail (10% / 90% of VDD) and makes one rise for every two CK rises: the mean periods
-* of Q and CK 2.00 apart within 1%, over at least 10 Q periods), f_core_max_mhz, f_ck_mhz (CK
-* at the DUT's input, run 2; at least 1.1 x f_core_max_mhz within 0.5%, or the run fails),
-* t_toggle_ps (the CK rise, at the DUT's pin, to Q's VDD/2 crossing: the slower of Q's 11th
-* (fall) and 12th (rise) transitions after the release), i_dut_ua (the DUT's mean supply
-* current over the last 20 CK periods). The crossings are found on whole vectors, so that no
-* measure fails when the stage stalls: then div_ok = 0 and t_toggle_ps is not printed.
+* Prints div_ok, f_core_max_mhz, f_ck_mhz, t_toggle_ps and i_dut_ua.
 .include spice/div8.spice
 .csparam vddc = {vdd}
 
@@ -28,7 +7,10 @@ vdd vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 vcore vcore 0 {vdd}
 
-* ---- run 1: the VCO core at VCTRL = VDD, with the loads it has in the PLL
+* ---- run 1: the VCO core (as simulated: schematic or extracted) at its fastest, VCTRL at VDD
+* through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the PLL (CKDIV by a
+* running div8, CLK by one clkbuf_4 input plus 50 fF); nothing is typed in per corner and
+* nothing is inferred from {vdd}: the test clock comes from this run
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
@@ -46,18 +28,22 @@ xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
-* ---- run 2: the DUT. CK: pulse -> clkbuf_4 (held low in run 1; set in .control)
+* ---- run 2: the DUT. CK: pulse -> clkbuf_4, real edges and real source impedance (held low in
+* run 1; set in .control)
 vck ck_src 0 pulse(0 {vdd} 1 30p 30p 1n 2n)
 xck ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+* RSTN, through a kit buffer, holds Q at 1 until its release (set in .control)
 vrst rstn_src 0 pwl(0 0 1 0)
 xrst rstn_src 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
+* div8's first stage, the one that sees the fastest clock, on its own supply; its Q drives the
+* CK input of a second div2, as in div8
 xdut ck rstn q vdd_dut 0 div2
 xnext q rstn q2 vdd 0 div2
 
 .control
 set num_threads=1
 let half = vddc/2
-* ---- run 1
+* ---- run 1, 40 ns
 save v(clk)
 tran 10p 40n
 * the rising VDD/2 crossings of CLK from 20 ns on, interpolated, on whole vectors
@@ -77,13 +63,16 @@ if cnt lt 9
   quit 1
 end
 let fcore = (cnt - 1)/(vecmax(tc*m) - vecmin(tc*m + (1 - m)))
+* the VCO core's CLK with VCTRL at VDD
 let f_core_max_mhz = fcore/1e6
 print f_core_max_mhz
 set fcorev = $&fcore
-* ---- run 2: the core powered down, the DUT on 1.1 x its speed
+* ---- run 2: the core powered down, the DUT on 1.1 x its speed: div8 must count above the
+* ring's unstarved speed plus 10% at every corner (architecture: div8)
 let tck = 1/(1.1*fcore)
 let tr = 30e-12
 let pw = tck/2 - tr
+* RSTN rises with a falling edge of the CK source, half a period from any CK rise
 let trel = 0.2e-9 + 4*tck + tck/2
 let trel2 = trel + tr
 let tstop = trel + 30*tck
@@ -92,11 +81,14 @@ alter @vpdns[pwl] = [ 0 $&vddc 1 $&vddc ]
 alter @vck[pulse] = [ 0 $&vddc 0.2e-9 $&tr $&tr $&pw $&tck ]
 alter @vrst[pwl] = [ 0 0 $&trel 0 $&trel2 $&vddc ]
 save v(ck) v(q) v(rstn) i(vdut)
+* 5 ps step: crossings interpolated from points at most 5 ps apart
 tran 5p $&tstop
 * the release: RSTN's rise at the DUT
 meas tran trel when v(rstn)=$&half rise=1
 let ta = trel + 3*$tckv
-* rising crossings of CK and Q after ta (tc: crossing times, m: 1 at a rise)
+* rising crossings of CK and Q after ta (tc: crossing times, m: 1 at a rise), found on whole
+* vectors, so that no measure fails when the stage stalls: then div_ok = 0 and t_toggle_ps is
+* not printed
 let tv = time
 let np2 = length(tv) - 2
 let np1 = length(tv) - 1
@@ -121,6 +113,7 @@ end
 let tck1 = vecmin(tc*mck + 1*(1 - mck))
 let tck2 = vecmax(tc*mck)
 let fck = (nck - 1)/(tck2 - tck1)
+* CK at the DUT's input; at least 1.1 x f_core_max_mhz within 0.5%, or the run fails
 let f_ck_mhz = fck/1e6
 print f_ck_mhz
 if fck lt 1.1*$fcorev*0.995
@@ -139,12 +132,19 @@ if nq ge 11
   let div_ok = (abs(period_ratio/2 - 1) lt 0.01)*(qmax gt 0.9*vddc)*(qmin lt 0.1*vddc)
   print period_ratio
 end
+* div_ok: 1 when, from the 3rd CK rise after the release to the run's end, Q swings rail to rail
+* (10% / 90% of VDD) and makes one rise for every two CK rises: the mean periods of Q and CK
+* 2.00 apart within 1%, over at least 10 Q periods
 print div_ok
 if div_ok gt 0
+* Q toggles on every CK rise: its k-th transition after the release comes from the k-th CK rise
+* (odd k: Q falls). t_toggle_ps: the CK rise, at the DUT's pin, to Q's VDD/2 crossing, the slower
+* of Q's 11th (fall) and 12th (rise) transitions
   meas tran tdf trig v(ck) val=$&half td=$&trel rise=11 targ v(q) val=$&half td=$&trel cross=11
   meas tran tdr trig v(ck) val=$&half td=$&trel rise=12 targ v(q) val=$&half td=$&trel cross=12
   let t_toggle_ps = 1e12*max(tdf, tdr)
   print t_toggle_ps
+* i_dut_ua: the DUT's mean supply current over the last 20 CK periods
   let t20 = tck2 - 20*$tckv
   meas tran iavg avg i(vdut) from=$&t20 to=$&tck2
   let i_dut_ua = -1e6*iavg

@@ -1,55 +1,14 @@
 citclk jitter bench: RMS period jitter of the VCO at 400 MHz, an ESTIMATE from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the
-* period jitter is estimated from a .noise run, and the figure is labelled an estimate.
-*
-* How the estimate is formed. At any moment one stage of the starved ring is switching: its
-* output node is charged by the starving current I through the transition, and the current's
-* white noise (one-sided PSD S_i, A^2/Hz) moves the charge delivered in a period T by
-* sqrt(S_i T / 2). With the period set by that charge, sigma_T = sqrt(S_i T / 2) / I, the
-* white-noise formula (each stage's own devices and the V-to-I stage's noise copied through
-* PB and NB into the switching stage alike, since both act only through the charging current).
-* S_i and I are taken with one ring_stage held at its switching point, OUT at VDD/2 by a
-* source whose current is read through a unit transresistance (hout), in each half of the
-* swing: IN at 0 (OUT rising, the PMOS starver charging) and IN at VDD (OUT falling, the NMOS
-* starver discharging). I is the held source's current, S_i the mean of its noise spectrum
-* over 100 MHz to 1 GHz (white; the 1/f part goes to long-term jitter, which the period
-* hardly sees). Each edge of a period sees one half, so
-* sigma_T^2 = (T/2) (S_rise/I_rise^2 + S_fall/I_fall^2) / 2, with T = 2.5 ns (400 MHz).
-* Holding IN at the rail rather than mid-swing puts each input device fully on: slightly
-* more current and less noise than the real edge's, a small optimism of this estimate.
-*
-* The held stage and the V-to-I stage are the SCHEMATIC's ring_stage and v2i (from
-* build/xschem, netlisted by make), whatever core signoff simulates: the drawn core is one
-* flat leaf, whose extracted netlist holds no stage to hold. With the core's schematic,
-* signoff's cells define ring_stage and v2i first and ngspice ignores these copies
-* ("redefinition ... ignored"): the same netlist, the same text. With the extracted core
-* they are the only definitions. So period_rms_ps (the stretch row vco_jitter, which gates
-* nothing) is an estimate on the schematic's stage and v2i, at the VCTRL where the simulated
-* core (schematic or extracted) runs at 400 MHz.
-*
-* That VCTRL is found in this deck, nothing typed in per corner or inferred from {vdd}:
-* the VCO core (as simulated), loaded as in the PLL (CKDIV by a running div8, CLK by one
-* clkbuf_4 input plus 50 fF), its floor from an ibias, PDN released at 2 ns through a kit
-* buffer, runs two transients from power-down with VCTRL from a staircase through 1 kohm:
-* 1. coarse (100 ps step): 100 ns at 0.4 V (the start from power-down, not measured), then
-*    50 mV steps of 25 ns (5 ns of settling) up to 1.2 V; the 400 MHz point is interpolated
-*    between the two steps around it;
-* 2. fine (50 ps step): 100 ns 25 mV below that point, then 5 mV steps of 26 ns (6 ns of
-*    settling) from 20 mV below it to 20 mV above; the 400 MHz VCTRL is interpolated
-*    between the two steps around it (a fine window that does not straddle 400 MHz stops
-*    the run with an error).
-* Each step's frequency comes from CLK's rising VDD/2 crossings inside it, found on whole
-* vectors, so no meas can fail.
-* PB and NB then come from the schematic v2i at that VCTRL, its floor from an ibias. A second
-* run holds PB and NB with noiseless sources at the same voltages, to show the V-to-I stage's
-* share. A lone R_vi-sized res_high_po is run through .noise too, against a plain resistor
-* of the same value (4kTR), to show that the poly resistor makes noise (rvi_noise_ratio: its
-* white noise over 4kTR, near 1).
-* Figures: period_rms_ps (the estimate), period_rms_local_ps (PB and NB noiseless: the stage
-* alone), vctrl_400_v (the VCTRL found), i_rise_ua, i_fall_ua, s_rise_pa2hz, s_fall_pa2hz
-* (S_i in pA^2/Hz, with the v2i), rvi_noise_ratio (white noise over 4kTR), rvi_noise_nv (its
-* noise, nV/rtHz).
+* Prints period_rms_ps, an estimate (the stretch row vco_jitter, which gates nothing), and the
+* figures behind it.
 .include spice/div8.spice
+* The held stage and the V-to-I stage are the SCHEMATIC's ring_stage and v2i (from build/xschem,
+* netlisted by make), whatever core signoff simulates: the drawn core is one flat leaf, whose
+* extracted netlist holds no stage to hold. With the core's schematic, signoff's cells define
+* ring_stage and v2i first and ngspice ignores these copies ("redefinition ... ignored"): the
+* same netlist, the same text. With the extracted core they are the only definitions. So
+* period_rms_ps is an estimate on the schematic's stage and v2i, at the VCTRL where the simulated
+* core (schematic or extracted) runs at 400 MHz.
 .include build/xschem/ring_stage.spice
 .include build/xschem/v2i.spice
 .options sparse
@@ -58,7 +17,9 @@ citclk jitter bench: RMS period jitter of the VCO at 400 MHz, an ESTIMATE from .
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 
-* ---- the VCO core, for the 400 MHz VCTRL (transient); its own supply, bias and loads
+* ---- the VCO core (as simulated), for the 400 MHz VCTRL (transient); its own supply, its floor
+* from an ibias, PDN released at 2 ns through a kit buffer, VCTRL from a staircase through
+* 1 kohm, loaded as in the PLL (CKDIV by a running div8, CLK by one clkbuf_4 input plus 50 fF)
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 iibc 0 ibiasc 10u
@@ -82,7 +43,9 @@ xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
-* ---- the .noise estimate (the schematic's v2i and ring_stage)
+* ---- the .noise estimate (the schematic's v2i and ring_stage): ngspice has no periodic noise
+* analysis and its devices are silent in transient, so the period jitter is estimated from a
+* .noise run, and the figure is labelled an estimate
 * bias: ibias for the floor, v2i at the 400 MHz VCTRL (set in .control) through 1 kohm
 iib 0 ibias 10u
 rib ibias 0 1meg
@@ -99,7 +62,8 @@ xl1 0 l1 pb nb 0 vdd vdd 0 ring_stage
 xl2 0 l2 pb nb 0 vdd vdd 0 ring_stage
 xl3 0 l3 pb nb 0 vdd vdd 0 ring_stage
 xl4 0 l4 pb nb 0 vdd vdd 0 ring_stage
-* PB and NB as seen by the stage: from the v2i (sw = 1) or from noiseless sources (run 2)
+* PB and NB as seen by the stage: from the v2i (sw = 1) or from noiseless sources at the same
+* voltages (run 2), to show the V-to-I stage's share
 * (1 mohm and 1 Tohm are wires and openings here: their own noise is nil at these nodes)
 vpbq pbq 0 1
 vnbq nbq 0 0.5
@@ -108,7 +72,11 @@ rnb1 nb nbs 1m
 rpb2 pbq pbs 1e12
 rnb2 nbq nbs 1e12
 
-* the stage under test: IN at a rail, OUT held at VDD/2 through vhold, its current read by hout
+* The stage under test, held at its switching point: OUT at VDD/2 through vhold, whose current is
+* read through a unit transresistance (hout), in each half of the swing: IN at 0 (OUT rising, the
+* PMOS starver charging) and IN at VDD (OUT falling, the NMOS starver discharging). Holding IN at
+* the rail rather than mid-swing puts each input device fully on: slightly more current and less
+* noise than the real edge's, a small optimism of this estimate.
 vin vin 0 dc 0 ac 1
 xs vin sout pbs nbs 0 vdd vdds 0 ring_stage
 vhold sout hold 0
@@ -116,7 +84,8 @@ vmid hold 0 {vdd/2}
 hout iout 0 vhold 1
 rout iout 0 1meg
 
-* R_vi alone, 10 uA through it, for the resistor's noise
+* R_vi alone, 10 uA through it: a lone R_vi-sized res_high_po, against a plain resistor of the
+* same value (4kTR), to show that the poly resistor makes noise
 irn 0 rn dc 10u ac 1
 xrn rn 0 0 sky130_fd_pr__res_high_po W=1 L=13 mult=1 m=1
 * and a plain resistor of the same value (set in the control part), whose noise is 4kTR exactly
@@ -128,7 +97,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-* ---- pass 1: 100 ns at 0.4 V, then 50 mV steps of 25 ns up to 1.2 V
+* The 400 MHz VCTRL is found here, nothing typed in per corner or inferred from {vdd}, in two
+* transients from power-down.
+* ---- pass 1 (100 ps step): 100 ns at 0.4 V (the start from power-down, not measured), then 50 mV
+* steps of 25 ns (5 ns of settling) up to 1.2 V; the 400 MHz point is interpolated between the
+* two steps around it
 let nc = 17
 let cts = vector(nc)
 let cte = vector(nc)
@@ -159,8 +132,9 @@ let tstopa = cte[nc-1]
 save v(clk)
 alter @vcs[pwl] = pwa
 tran 100p $&tstopa
-* rising VDD/2 crossings of CLK (tc, where up is 1), then each step's frequency from those
-* inside it after 5 ns: (n - 1) periods from the first to the last, 0 for fewer than three
+* rising VDD/2 crossings of CLK (tc, where up is 1), found on whole vectors so that no meas can
+* fail, then each step's frequency from those inside it after 5 ns: (n - 1) periods from the
+* first to the last, 0 for fewer than three
 let x = v(clk) - half
 let np2 = length(x) - 2
 let np1 = length(x) - 1
@@ -195,7 +169,9 @@ if vc4 eq 0
   echo "jitter bench: the core does not reach 400 MHz below 1.2 V"
   quit 1
 end
-* ---- pass 2: 100 ns 25 mV below, then nine 5 mV steps of 26 ns around that point
+* ---- pass 2 (50 ps step): 100 ns 25 mV below, then nine 5 mV steps of 26 ns (6 ns of settling)
+* from 20 mV below that point to 20 mV above; the 400 MHz VCTRL is interpolated between the two
+* steps around it (a fine window that does not straddle 400 MHz stops the run with an error)
 * (its step table in the const plot: a vector made in one transient's plot is not seen
 * from the next one's)
 set vc4v = "$&vc4"
@@ -267,6 +243,7 @@ if vlock eq 0
   echo "jitter bench: the fine steps do not straddle 400 MHz (coarse point $vc4v V)"
   quit 1
 end
+* the VCTRL found, where the simulated core runs at 400 MHz
 echo "vctrl_400_v = $&vlock"
 set vlockv = "$&vlock"
 alter vctl dc = $vlockv
@@ -274,7 +251,10 @@ alter vctl dc = $vlockv
 * the transients' save list is cleared, so that op and noise keep their own outputs)
 delete all
 setplot const
-* one noise run: S_i (mean over 100 MHz - 1 GHz) and I of the held stage, into variables
+* one noise run: S_i (one-sided, A^2/Hz; the mean of the held source's noise spectrum over
+* 100 MHz - 1 GHz: white, the 1/f part goes to long-term jitter, which the period hardly sees)
+* and I (the held source's current) of the held stage, into variables; runs 0 and 1 with PB and
+* NB from the v2i (IN at 0, then VDD), 2 and 3 from the noiseless sources
 * (each noise run makes a spectrum plot and then a totals plot, which is left current:
 * setplot previous reaches the spectrum)
 let sres = vector(4)
@@ -346,7 +326,13 @@ setplot previous
 let sref = mean(onoise_spectrum^2)
 set srefv = "$&sref"
 setplot const
-* ---- the figures, each checked
+* ---- the figures, each checked. At any moment one stage of the starved ring is switching: its
+* output node is charged by the starving current I through the transition, and the current's
+* white noise (S_i) moves the charge delivered in a period T by sqrt(S_i T / 2). With the period
+* set by that charge, sigma_T = sqrt(S_i T / 2) / I, the white-noise formula (each stage's own
+* devices and the V-to-I stage's noise copied through PB and NB into the switching stage alike,
+* since both act only through the charging current). Each edge of a period sees one half, so
+* sigma_T^2 = (T/2) (S_rise/I_rise^2 + S_fall/I_fall^2) / 2, with T = 2.5 ns (400 MHz).
 let tper = 2.5e-9
 let ok = 1
 let j = 0
@@ -366,6 +352,8 @@ if ok eq 1
   let ifa = ires[1]*1e6
   let sr0 = sres[0]*1e24
   let sf0 = sres[1]*1e24
+* the estimate; the same with PB and NB noiseless (the stage alone); I and S_i (pA^2/Hz) of each
+* half, with the v2i
   echo "period_rms_ps = $&jit"
   echo "period_rms_local_ps = $&jitl"
   echo "i_rise_ua = $&ir"
@@ -373,6 +361,7 @@ if ok eq 1
   echo "s_rise_pa2hz = $&sr0"
   echo "s_fall_pa2hz = $&sf0"
 end
+* R_vi's white noise over 4kTR (near 1), and its noise in nV/rtHz
 let ratio = $srv/$srefv
 if ratio gt 0
   let rnv = sqrt($srv)*1e9

@@ -1,50 +1,12 @@
 citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz window, loaded by div8 and the CLK load
-* The VCO core (one drawn leaf: v2i, ring, vcobuf) with its real loads: CKDIV drives div8
-* (running, its FB loaded by one kit inverter standing for the PFD input), CLK drives one
-* clkbuf_4 input plus 50 fF. IFLOOR comes from the ibias block, IBIAS fed 10 uA through
-* 1 Mohm || 1 pF. VCTRL comes from a staircase source through 1 kohm (about 40 ps with the
-* v2i's gate). PDN and RSTN come through kit buffers and release at 2 ns, so every run also
-* shows the ring's start from its power-down preset.
-* The deck probes the core at its ports only (VCTRL, CLK, CKDIV and its supply): the
-* extracted core is flat, and it holds none of the schematic's inner nets or device names.
-* Nothing here is typed in per corner, and nothing is inferred from {vdd}: the deck finds
-* the core's 300 and 500 MHz points itself, in two transient runs from the power-down
-* operating point:
-* A. The coarse pass (100 ps step; written to steps_coarse.txt and vco_coarse.txt):
-*    VCTRL = 0.4 V for 350 ns (the floor, tens to a few hundred MHz: PB settles slowly at
-*    that current, so the floor is measured from 150 ns on), then 50 mV steps of 25 ns
-*    (5 ns of settling) from 0.45 to 1.2 V (1.1 V among them), then VCTRL = VDD (fmax).
-*    After the run, each step's frequency is taken from CLK's crossings inside it, and the
-*    300 and 500 MHz points are interpolated between the coarse steps around them.
-* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 10 mV below the
-*    window (the start from power-down, not measured: near 300 MHz at tt the ring's first
-*    edge comes about 45 ns after PDN falls, as PB and NB slew, and it settles by 80 ns), then
-*    10 mV steps from 20 mV below the 300 MHz point to 20 mV above the 500 MHz point (the
-*    coarse points' error is a few mV: the curve's bend between two 50 mV points, and the two
-*    runs' step control).
-*    Each step is 6 ns of settling plus five and a half periods at the frequency that the
-*    coarse points give it (interpolated between the two around it, or along the first two
-*    below 0.45 V) less 40 MHz, and at least 150 MHz (so too next to a coarse step that did
-*    not count). The curve may be flat near 300 MHz (ss at 1.62 V and 105 C: 300 to 307 MHz
-*    from 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in. The
-*    post script fails if the window does not reach past both ends. 20 ps step: a 10 mV step
-*    moves f by 4 to 6%, and a freer step control (100 ps) scattered the points by 1-2%. 10 mV
-*    in place of 5 mV halves this run (CI's time); at tt K_VCO at 400 MHz read 1322.8 against
-*    1323 MHz/V and kvco_dev_pct 5.49 against 5.69% (CI runs of 51fff4f and 3410aa7; the 5 mV
-*    slopes carry twice the points' scatter).
-* C. vgs_lock_v and vds_margin_mv need the v2i NMOS's source node and its V_DSsat, which the
-*    extracted core does not hold. They come from a schematic v2i held beside the core
-*    (xv2s, its own ibias floor, PDN low), swept by .dc over VCTRL (v2i_dc.txt): the v2i is
-*    a DC stage, so its schematic's operating point at the core's measured lock VCTRL stands
-*    in for the drawn one's. The core itself sits in power-down during the sweep.
-* Figures (measure/vco_post.tcl): f_at_0v4_mhz, f_at_1v1_mhz, kvco_mhz_per_v, kvco_dev_pct,
-* fmax_mhz, lock_v, i_core_ua, clk_rise_ps, ckdiv_rise_ps, kvco_slopes (the core, as
-* simulated: schematic or extracted), vgs_lock_v, vds_margin_mv (schematic v2i), and the
-* curve in vco_curve.txt (VCTRL, MHz).
+* Feeds measure/vco_post.tcl (steps_coarse.txt, vco_coarse.txt, steps.txt, vco.txt, v2i_dc.txt),
+* which prints f_at_0v4_mhz, f_at_1v1_mhz, kvco_mhz_per_v, kvco_dev_pct, fmax_mhz, lock_v,
+* i_core_ua, clk_rise_ps, ckdiv_rise_ps, kvco_slopes, vgs_lock_v and vds_margin_mv, and writes
+* the curve (vco_curve.txt: VCTRL, MHz).
 .include spice/div8.spice
-* The schematic v2i for run C. With the core's schematic, signoff's cells define v2i first
-* and ngspice ignores this copy ("redefinition ... ignored"): the same netlist, the same text.
-* With the extracted core this is the only v2i.
+* The schematic v2i for run C (vgs_lock_v and vds_margin_mv). With the core's schematic,
+* signoff's cells define v2i first and ngspice ignores this copy ("redefinition ... ignored"):
+* the same netlist, the same text. With the extracted core this is the only v2i.
 .include build/xschem/v2i.spice
 
 .csparam vddc = {vdd}
@@ -53,7 +15,8 @@ citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz w
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 
-* IBIAS: 10 uA with 1 Mohm || 1 pF; the other ibias legs end in resistive loads
+* IFLOOR from the ibias block, IBIAS 10 uA with 1 Mohm || 1 pF; the other legs end in resistive
+* loads
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
@@ -61,19 +24,24 @@ xib ibias nbcp istart ifloor vddb 0 ibias
 rnbcp vddb nbcp 20k
 ristart istart 0 10k
 
-* PDN high and RSTN low until 2 ns, through kit buffers
+* PDN high and RSTN low until 2 ns, through kit buffers, so every run also shows the ring's start
+* from its power-down preset
 vpdns pdns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 xbpdn pdns 0 0 vddb vddb pdn sky130_fd_sc_hd__buf_2
 vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vddb vddb rstn sky130_fd_sc_hd__buf_2
 
-* VCTRL: staircase source (replaced in .control) through 1 kohm
+* VCTRL: staircase source (replaced in .control) through 1 kohm (about 40 ps with the v2i's gate)
 vcs vcs 0 pwl(0 0.4 1u 0.4)
 rcs vcs vctrl 1k
 
+* The VCO core, one drawn leaf (v2i, ring, vcobuf), as simulated: schematic or extracted. It is
+* probed at its ports only (VCTRL, CLK, CKDIV and its supply): the extracted core is flat, and
+* holds none of the schematic's inner nets or device names.
 xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
 
-* loads
+* loads: CKDIV drives div8 (running, its FB loaded by one kit inverter standing for the PFD
+* input), CLK one clkbuf_4 input plus 50 fF
 xdiv ckdiv rstn fb win vddb 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
@@ -82,7 +50,9 @@ xfbl fb 0 0 vddb vddb fbl sky130_fd_sc_hd__inv_2
 xclkl clk 0 0 vddb vddb clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
-* run C: the schematic v2i, its floor from a second ibias (as the core's), PDN low
+* run C: vgs_lock_v and vds_margin_mv need the v2i NMOS's source node and its V_DSsat, which the
+* extracted core does not hold: a schematic v2i held beside the core (xv2s), its floor from a
+* second ibias (as the core's), PDN low
 iib2 0 ibias2 10u
 rib2 ibias2 0 1meg
 xib2 ibias2 nbcp2 istart2 ifloor2 vddb 0 ibias
@@ -96,9 +66,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-* the fine window's step (measure/vco_post.tcl checks the same spacing)
+* the fine window's step (measure/vco_post.tcl checks the same spacing). 10 mV in place of 5 mV
+* halves run B (CI's time); at tt K_VCO at 400 MHz read 1322.8 against 1323 MHz/V and
+* kvco_dev_pct 5.49 against 5.69% (CI runs of 51fff4f and 3410aa7; the 5 mV slopes carry twice
+* the points' scatter).
 let dvf = 0.01
-* ================= run A: the floor, then the coarse 50 mV steps and VDD
+* Nothing here is typed in per corner, and nothing is inferred from {vdd}: the deck finds the
+* core's 300 and 500 MHz points itself, in two transient runs from the power-down operating point.
+* ================= run A: the floor, then the coarse 50 mV steps and VDD (100 ps step;
+* steps_coarse.txt and vco_coarse.txt): VCTRL = 0.4 V for 350 ns (the floor, tens to a few
+* hundred MHz: PB settles slowly at that current, so the floor is measured from 150 ns on), then
+* 50 mV steps of 25 ns (5 ns of settling) from 0.45 to 1.2 V (1.1 V among them), then VCTRL = VDD
+* (fmax)
 * step table: start, end, settling (s), VCTRL, kind (5 floor, 2 coarse, 3 VDD)
 let nca = 18
 let cts = vector(nca)
@@ -226,7 +205,14 @@ end
 let v300mv = v300*1e3
 let v500mv = v500*1e3
 echo "vco bench: coarse 300 MHz at $&v300mv mV, 500 MHz at $&v500mv mV"
-* ================= run B: the fine window
+* ================= run B: the fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in
+* 10 mV below the window (the start from power-down, not measured: near 300 MHz at tt the ring's
+* first edge comes about 45 ns after PDN falls, as PB and NB slew, and it settles by 80 ns), then
+* 10 mV steps from 20 mV below the 300 MHz point to 20 mV above the 500 MHz point (the coarse
+* points' error is a few mV: the curve's bend between two 50 mV points, and the two runs' step
+* control). The curve may be flat near 300 MHz (ss at 1.62 V and 105 C: 300 to 307 MHz from
+* 0.4 to 0.5 V), so no straight line between the 300 and 500 MHz points stands in; the post
+* script fails if the window does not reach past both ends.
 let nfine = floor((vhi - vlo)/dvf + 0.5) + 1
 let nstep = 1 + nfine
 let ts = vector(nstep)
@@ -244,6 +230,9 @@ let k = 1
 while k lt nstep
   let ts[k] = t
   let vs[k] = vlo + dvf*(k - 1)
+* each step: 6 ns of settling plus five and a half periods at the frequency that the coarse
+* points give it (interpolated between the two around it, or along the first two below 0.45 V)
+* less 40 MHz, and at least 150 MHz (so too next to a coarse step that did not count)
   let j = 0
   while j lt nca - 3
     if vs[k] gt cvs[j+1]
@@ -296,9 +285,13 @@ let tstopns = tstop*1e9
 echo "vco bench: $&nfine fine steps, $&tstopns ns"
 save v(clk) v(ckdiv) i(vcore) v(vctrl)
 alter @vcs[pwl] = pw
+* 20 ps step: a 10 mV step moves f by 4 to 6%, and a freer step control (100 ps) scattered the
+* points by 1-2%
 tran 20p $&tstop
 wrdata vco.txt v(clk) v(ckdiv) i(vcore) v(vctrl)
-* ================= run C: the schematic v2i's operating point over VCTRL (core in power-down)
+* ================= run C: the schematic v2i's operating point over VCTRL (core in power-down),
+* swept by .dc (v2i_dc.txt): the v2i is a DC stage, so its schematic's operating point at the
+* core's measured lock VCTRL stands in for the drawn one's
 save v(vvs) v(pbs) v(xv2s.src) @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xv2s.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vvs 0.3 1.2 0.005

@@ -1,29 +1,26 @@
 citclk vstart bench: VCTRL precharge from both rails in the 5 us that EN is held low, and the start frequency
-* vstart, ibias and the VCO core (loaded by div8 and the CLK load), with the
-* loop filter on VCTRL. PRE and PDN come from ideal sources through kit
-* buffers; IBIAS is 10 uA from a source with 1 Mohm and 1 pF.
-* Run 1 starts with VCTRL at 0 (power-on, or REF lost), run 2 with VCTRL at
-* VDD. Each holds PRE and PDN high for 5 us, the datasheet's least EN-low
-* time; then PDN falls while PRE stays high, so the ring runs at the
-* precharged voltage, and the start frequency is measured over 5.1-5.3 us.
-* Figures (measure/vstart_post.tcl): vstart_v, precharge_err_lo_mv,
-* precharge_err_hi_mv, start_error_mhz, start_error_abs_mhz.
+* Feeds measure/vstart_post.tcl (vstart_lo.txt, vstart_hi.txt), which prints vstart_v,
+* precharge_err_lo_mv, precharge_err_hi_mv, start_error_mhz and start_error_abs_mhz.
 .include spice/div8.spice
 .param vc0frac=0
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* PRE stays high; PDN falls at 5 us; RSTN (div8) is high throughout
+* PRE and PDN from ideal sources through kit buffers, both high for 5 us, the datasheet's least
+* EN-low time; then PDN falls while PRE stays high, so the ring runs at the precharged voltage.
+* RSTN (div8) is high throughout.
 vpre presrc 0 {vdd}
 xbpre presrc 0 0 vddb vddb pre sky130_fd_sc_hd__buf_2
 vpdn pdnsrc 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0)
 xbpdn pdnsrc 0 0 vddb vddb pdn sky130_fd_sc_hd__buf_2
 vrst rstsrc 0 {vdd}
 xbrst rstsrc 0 0 vddb vddb rstn sky130_fd_sc_hd__buf_2
+* IBIAS: 10 uA from a source with 1 Mohm and 1 pF
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 
+* vstart, ibias and the VCO core (loaded by div8 and the CLK load), with the loop filter on VCTRL
 xib ibias nbcp istart ifloor vdd 0 ibias
 * the charge pump on VCTRL as in the PLL, its switches held off (UP and DN low)
 xcp 0 0 nbcp pdn vctrl vdd 0 cp
@@ -36,6 +33,7 @@ xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
 cwin win 0 5f
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
+* run 1 starts with VCTRL at 0 (power-on, or REF lost), run 2 (vc0frac = 1) with VCTRL at VDD
 .ic v(vctrl)={vc0frac*vdd}
 
 .control
@@ -43,6 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vctrl) v(clk)
+* the start frequency is measured over 5.1-5.3 us
 tran 1n 5.3u
 wrdata vstart_lo.txt v(vctrl) v(clk)
 alterparam vc0frac=1

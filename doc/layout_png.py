@@ -1,17 +1,13 @@
-"""Draws doc/vco_core_layout.png, the VCO core's layout, from the GDS that `make layout` writes.
-
-Run with the Python that has KLayout's module ($PYTHON_EXE on this machine):
-    $PYTHON_EXE doc/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png
-Layers and colours are the kit's own KLayout layer properties (sky130A.lyp under $PDK_ROOT).
-"""
 import os
 import sys
 
-import klayout.db as db
+import klayout.db as db     # KLayout's Python module: run with $PYTHON_EXE on this machine
 import klayout.lay as lay
 
 
+# A PNG of a layout from the GDS that `make layout` writes (build/layout/BLOCK.gds)
 def main(gds, png, width=1400):
+    # layers and colours: the kit's own KLayout layer properties
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if not os.path.isfile(gds):
         sys.exit(f"layout_png: no layout at {gds} (make layout)")
@@ -30,6 +26,8 @@ def main(gds, png, width=1400):
 
 
 if __name__ == "__main__":
+    # $PYTHON_EXE doc/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png draws the
+    # VCO core's; make layout_png draws the other blocks', 700 pixels wide
     if len(sys.argv) != 3:
         sys.exit("usage: layout_png.py LAYOUT.gds OUT.png")
     main(sys.argv[1], sys.argv[2])

@@ -1,6 +1,3 @@
-# citclk_ctl through the kit's stock OpenROAD flow (ORFS, sky130hd).
-# Run by flow/ctl_flow.sh from the project's root:
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
 PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME = citclk_ctl

@@ -1,4 +1,3 @@
-# citclk_ctl constraints (read by the stock flow and by flow/ctl_slack.tcl).
 current_design citclk_ctl
 
 # REF: the 50 MHz reference.

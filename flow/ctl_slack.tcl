@@ -1,14 +1,6 @@
-# ctl_slack: the routed control logic's figures, on the stock flow's results.
-# Run by flow/ctl_flow.sh (openroad -exit -no_init flow/ctl_slack.tcl), which sets
-# CTL_RESULTS and CTL_REPORTS (the flow's folders) and CTL_SLOW_LIB and CTL_FAST_LIB
-# (flow/config.mk's Liberty). Prints, each as "name = number":
-#   setup_slack_ns  worse of the slow and fast corners' worst setup-type slack (both clocks,
-#                   REF and FB, and the bounded input paths)
-#   hold_slack_ns   worse of the two corners' worst hold-type slack
-#   violations      the detailed router's DRC violations plus check_antennas' nets
-# A missing file, an unread report or a figure with no path behind it is an error
-# (exit 1), never a zero.
-
+# The path of a file that is there (and not empty unless may_be_empty), else an error: like
+# every failure below (an unread report, a figure with no path behind it), it exits 1, never
+# printing a zero.
 proc need {path {may_be_empty 0}} {
   if {![file readable $path] || (!$may_be_empty && [file size $path] == 0)} {
     error "ctl_slack: missing or empty $path"
@@ -16,6 +8,8 @@ proc need {path {may_be_empty 0}} {
   return $path
 }
 
+# the stock flow's results and reports folders, and flow/config.mk's Liberty (CTL_SLOW_LIB,
+# CTL_FAST_LIB below), as flow/ctl_flow.sh sets them
 set res $::env(CTL_RESULTS)
 set rep $::env(CTL_REPORTS)
 
@@ -84,6 +78,10 @@ if {![string is integer -strict $ant]} {
 }
 puts "ctl_slack: routing DRC $drc, antenna nets $ant"
 
+# the worse of the two corners' worst setup-type slack (both clocks, REF and FB, and the
+# bounded input paths)
 puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup]]
+# the worse of the two corners' worst hold-type slack
 puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
+# the detailed router's DRC violations plus check_antennas' nets
 puts "violations = [expr {$drc + $ant}]"

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Write one module of the control logic as a SPICE subcircuit from its Yosys netlist.
-
-Usage, from the project's root, after flow/synth.tcl:
-    python3 flow/ctl_to_spice.py citclk_seq build/ctl/citclk_seq.json build/logic/citclk_seq.spice
-    python3 flow/ctl_to_spice.py citclk_ssc build/ctl/citclk_ssc.json build/logic/citclk_ssc.spice
-
-Each kit cell is instantiated by name with the port order of its .subckt in the kit's
-sky130_fd_sc_hd.spice; VPWR and VPB go to VDD, VGND and VNB to VSS. Yosys's own
-write_spice takes the port order from the Liberty view and leaves out the power pins,
-hence this script. It stops on a constant bit, an alias between two ports, a cell the
-kit's netlist lacks or a signal pin the netlist leaves unconnected, since each would
-need an ideal element in SPICE.
-"""
 import json
 import os
 import re
@@ -22,6 +9,9 @@ PORTS = {
     "citclk_seq": ["REF", "EN", "PDN", "PRE", "RSTN"],
     "citclk_ssc": ["REF", "FB", "EN", "WIN", "LOCK"],
 }
+# Each kit cell is instantiated by name with the port order of its .subckt in the kit's
+# netlist (Yosys's own write_spice takes the Liberty view's order and leaves out the power
+# pins), its supply pins tied so:
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -37,6 +27,9 @@ def kit_ports(path):
     return ports
 
 
+# One module of the control logic as a SPICE subcircuit from its Yosys netlist. It stops on a
+# constant bit, an alias between two ports, a cell the kit's netlist lacks or a signal pin
+# left unconnected: each would need an ideal element in SPICE.
 def main(top, json_path, out_path):
     if top not in PORTS:
         sys.exit(f"{top} is not one of {sorted(PORTS)}")
@@ -115,5 +108,6 @@ def main(top, json_path, out_path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        # make logic runs it after flow/synth.tcl, from the project's root
+        sys.exit("usage: python3 flow/ctl_to_spice.py MODULE build/ctl/MODULE.json OUT.spice")
     main(sys.argv[1], sys.argv[2], sys.argv[3])

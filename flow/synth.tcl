@@ -1,12 +1,11 @@
-# Synthesis of the control logic's two modules on the kit's sky130_fd_sc_hd cells (typical
-# Liberty), each on its own: citclk_seq (the EN sequencer, which the transistor decks carry as
-# kit cells) and citclk_ssc (the lock detector, kit cells for its own runs only); citclk_ctl
-# is the RTL wrapper of the two. Run from the project's root:  TMPDIR=/tmp yosys -c flow/synth.tcl
-# Writes, for each module M, build/ctl/M.json (read by flow/ctl_to_spice.py), build/ctl/M.v
-# (the gate-level netlist) and build/ctl/M.stat (cells and area).
+# the kit's sky130_fd_sc_hd cells, typical Liberty
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# paths from the project's root (make logic: TMPDIR=/tmp yosys -c flow/synth.tcl)
 file mkdir build/ctl
 
+# Each module on its own: citclk_seq (the EN sequencer, which the transistor decks carry as kit
+# cells) and citclk_ssc (the lock detector, kit cells for its own runs only); citclk_ctl, the
+# RTL wrapper of the two, is not synthesised here.
 foreach top {citclk_seq citclk_ssc} {
   yosys design -reset
   yosys read_slang rtl/$top.sv
@@ -24,7 +23,7 @@ foreach top {citclk_seq citclk_ssc} {
   yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
   yosys opt_clean -purge
   yosys check -assert
-  yosys tee -o build/ctl/$top.stat stat -liberty $lib
-  yosys write_json build/ctl/$top.json
-  yosys write_verilog -noattr -noexpr build/ctl/$top.v
+  yosys tee -o build/ctl/$top.stat stat -liberty $lib          ;# cells and area
+  yosys write_json build/ctl/$top.json                        ;# read by flow/ctl_to_spice.py
+  yosys write_verilog -noattr -noexpr build/ctl/$top.v        ;# the gate-level netlist
 }

@@ -1,16 +1,8 @@
-# div2 layout (xschem/div2.sch): one TSPC tile, CK in on the west edge and Q out on the east
-# edge at the same height, RSTN across on m2 and the rails edge to edge, so that three tiles
-# abut in a row as div8 places them (Q of one on CK of the next). Bottom to top: VSS rail on its
-# p-tap; m1 jumpers joining neighbouring drain strips of the same net; the NMOS row (series
-# stacks in one diffusion, gate contacts above); the channel: six m2 tracks for the gate nets,
-# fed by the gate contacts' m1 stubs and by m3 drops from the jumpers; the PMOS row (gate
-# contacts below); its jumpers; VDD rail on its n-tap; a p-tap guard ring around it all.
-# make layout runs it in build/layout/div2.
 source [file join [file dirname [info script]] draw.tcl]
 
-# Devices west to east, as the kit generates them (one diffusion each, fingers side by side):
-# strips (source/drain nets, west to east) and gates (one net a finger). Sizes as in the
-# schematic; a stack of equal devices is one diffusion, its inner node uncontacted.
+# One TSPC tile. Devices west to east, as the kit generates them (one diffusion each, fingers
+# side by side): strips (source/drain nets, west to east) and gates (one net a finger). Sizes as
+# in xschem/div2.sch; a stack of equal devices is one diffusion, its inner node uncontacted.
 #       name model      w     l     strips                 gates        schematic devices
 set nrow {
     NA  nfet_01v8   0.84  0.15  {VSS x3 a}          {RSTN s}       {M4 M3: the reset cut, then a's pull-down}
@@ -38,8 +30,12 @@ set cur div2
 cellname rename (UNNAMED) $cur
 load $cur
 
-# ---- Heights (um). NMOS tops and PMOS bottoms aligned, so that every gate contact row and
-# every through-going gate line has the same length. Gate contact rows: A, B above the NMOS
+# ---- Heights (um). Bottom to top: VSS rail on its p-tap; m1 jumpers joining neighbouring drain
+# strips of the same net; the NMOS row (gate contacts above); the channel: six m2 tracks for the
+# gate nets, fed by the gate contacts' m1 stubs and by m3 drops from the jumpers; the PMOS row
+# (gate contacts below); its jumpers; VDD rail on its n-tap; a p-tap guard ring around it all.
+# NMOS tops and PMOS bottoms aligned, so that every gate contact row and every through-going
+# gate line has the same length. Gate contact rows: A, B above the NMOS
 # row, C, D below the PMOS row (their contacts clear the diffusion by licon.14 / licon.9).
 # The six tracks: t0 on row A, t1 on row B, t4 on row D, t5 on row C, t2 and t3 between.
 set yjN 0.82                                         ;# NMOS jumpers
@@ -172,6 +168,8 @@ foreach net {a b s sb} {
     box values [g [lindex [lsort -real $span($net)] 0]]um [g $trk($net)]um [g [lindex [lsort -real $span($net)] 0]]um [g $trk($net)]um
     label $net c m2
 }
+# CK in at the west edge and Q out at the east one at the same height, RSTN and the rails edge
+# to edge: three tiles abut in a row as div8 places them, Q of one on CK of the next
 ports [list CK 0.1 $trk(CK) m2 RSTN 0.1 $trk(RSTN) m2 Q [expr {$xE+0.42}] $trk(CK) m2 \
     VDD 1.3 [expr {$yV+0.26}] m1 VSS 1.3 0.26 m1]
 puts "div2: [g [expr {$xE + 0.52}]] x [g [expr {$yT + 0.52}]] um"

@@ -1,15 +1,6 @@
-# divwin layout (xschem/divwin.sch): one tile that sits east of the third div2 tile of div8, with
-# div2's heights (rails, rows, tracks), so that the rails abut; FB in on the west edge at div2's
-# Q height and RSTN at div2's RSTN height, Q1 and Q2 in on the west edge, WIN out on the east
-# edge. Each gate of the schematic is one group: its NMOS below and PMOS above, finger over
-# finger, so that every gate is one poly line across the channel, contacted at its net's m2
-# track; every output's NMOS and PMOS drains stand over each other at the group's west strip and
-# are joined by one m3 drop (a NAND's second PMOS drain drops to the same track). Bottom to
-# top: VSS rail on its p-tap, the drains' via stacks, the NMOS row, six m2 tracks, the PMOS
-# row, its via stacks, VDD rail on its n-tap, a p-tap guard ring around it all.
-# make layout runs it in build/layout/divwin.
 source [file join [file dirname [info script]] draw.tcl]
 
+# Each gate of xschem/divwin.sch is one group, its NMOS below and PMOS above, finger over finger.
 # Groups west to east: strips (source/drain nets, west to east) and gates (one net a finger);
 # a stack of equal devices is one diffusion, its inner node uncontacted. Sizes as in the
 # schematic.
@@ -44,8 +35,10 @@ set cur divwin
 cellname rename (UNNAMED) $cur
 load $cur
 
-# ---- Heights (um), as div2's: NMOS tops and PMOS bottoms aligned, six m2 tracks between, the
-# outer two 0.36 from the diffusions (a poly contact's clearance).
+# ---- Heights (um), as div2's (rails, rows, tracks), so that the rails abut. Bottom to top: VSS
+# rail on its p-tap, the drains' via stacks, the NMOS row, six m2 tracks, the PMOS row, its via
+# stacks, VDD rail on its n-tap, a p-tap guard ring around it all. NMOS tops and PMOS bottoms
+# aligned, the outer two tracks 0.36 from the diffusions (a poly contact's clearance).
 set yjN 0.82                                         ;# NMOS drains' via stacks
 set ytN [expr {$yjN + 0.2 + 0.84}]                   ;# NMOS tops
 set t(0) [expr {$ytN + 0.36}]
@@ -93,7 +86,8 @@ foreach g {A B C D E F G H} {
 }
 
 # ---- Strips: sources to their rails; drains to the via-stack rows (V1 and V2), where an m3
-# drop joins the NMOS and PMOS drains standing over each other and lands on the net's track.
+# drop joins the NMOS and PMOS drains standing over each other (every output's at its group's
+# west strip; a NAND's second PMOS drain drops to the same track) and lands on the net's track.
 proc stack {x y} { V1 $x $y; V2 $x $y }
 foreach g {A B C D E F G H} {
     for {set j 0} {$j < [llength $sn(N$g)]} {incr j} {
@@ -152,6 +146,8 @@ foreach {x1 y1 x2 y2} [list 0 0 0.52 [expr {$yT+0.52}] $xE 0 [expr {$xE+0.52}] [
     ptapbox $x1 $y1 $x2 $y2
 }
 
+# The tile sits east of div8's third div2 tile: Q1, Q2, FB (at div2's Q height) and RSTN (at
+# div2's RSTN height) in on the west edge, WIN out on the east edge.
 ports [list Q1 0.1 $trk(Q1) m2 Q2 0.1 $trk(Q2) m2 FB 0.1 $trk(FB) m2 RSTN 0.1 $trk(RSTN) m2 \
     WIN [expr {$xE+0.42}] $trk(WIN) m2 VDD 1.3 [expr {$yV+0.26}] m1 VSS 1.3 0.26 m1]
 puts "divwin: [g [expr {$xE + 0.52}]] x [g [expr {$yT + 0.52}]] um"

@@ -1,9 +1,6 @@
-# Primitives that every layout script sources (layout/vco_core.tcl, ibias.tcl, div2.tcl).
-# Coordinates in um, snapped to the 5 nm grid. A script sets the global dev(NAME) to
-# {model w l nf} for each device it places (w is one finger's width, as the kit's generators
-# take it) and cur to the cell being drawn.
-
+# a coordinate in um, snapped to the 5 nm grid
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+# a rectangle of layer, corners in um
 proc R {layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
@@ -46,7 +43,10 @@ proc ptapbox {x1 y1 x2 y2} {
 
 # A MOS from the kit's generator, centred at x y, without its own guard ring (the tile's
 # tap strips and the block's guard ring serve). Fingers are side by side in x, gates
-# vertical; strip j (0..nf) of source/drain lies at x + (j - nf/2) * pitch.
+# vertical; strip j (0..nf) of source/drain lies at x + (j - nf/2) * pitch. The calling
+# script sets dev(NAME) to {model w l nf} for each device it places (w is one finger's width,
+# as the kit's generators take it; NAME_suffix places another of NAME) and cur to the cell
+# being drawn.
 array set gcell {}
 proc mos {name x y {opts {}}} {
     global dev gcell geo
@@ -166,7 +166,8 @@ proc ports {list} {
         port make
     }
 }
-# every cell's .mag and the GDS of the top cell into the working folder, then quit
+# every cell's .mag and the GDS of the top cell into the working folder (build/layout/BLOCK
+# under make layout), then quit
 proc finish {top} {
     load $top
     select top cell

@@ -1,13 +1,6 @@
-# ibias layout (xschem/ibias.sch): every leg a count of one unit device, the kit's one-finger
-# MOS turned so that a row of units shares one gate line; NMOS units in one row, PMOS units in
-# another, the diodes' units among the legs' in common centroid, a dummy at each row's end.
-# Bottom to top: VSS rail on its p-tap; the NMOS row (sources down to VSS, gates on the IBIAS
-# poly line); five m2 tracks that collect the drains; the PMOS row (sources up to VDD, gates on
-# the PST line) in its n-well; VDD rail on its n-tap; a p-tap guard ring around it all.
-# Ports at the edges that face their neighbours: IBIAS west (the pin), IFLOOR east (vco_core),
-# ISTART and NBCP on m3 at the top (vstart and cp above). make layout runs it in build/layout/ibias.
 source [file join [file dirname [info script]] draw.tcl]
 
+# Every leg of xschem/ibias.sch is a count of one unit device, NMOS or PMOS.
 #      name  model             w   l    why
 set sizes {
     N    nfet_01v8          1   4    {NMOS unit 1/4: L 4 keeps the legs within 4.4% of their ratios over their loads' V_DS}
@@ -15,11 +8,12 @@ set sizes {
 }
 foreach {n model w l why} $sizes { set dev($n) [list $model $w $l 1] }
 
-# The rows, west to east, one letter a unit: d dummy; NMOS a M0 (the IBIAS diode), b M1 (NBCP),
-# c M2 (IFLOOR), e M3 (PST); PMOS p M4 (the PST diode), s M5 (ISTART). NMOS: one half, from the
-# centre out, mirrored about the row's centre, with the odd counts' single units (c, e) at the
-# centre (their centroids 0.17 and 0.1 of a pitch off it); PMOS: the diode's two units at
-# +-2 pitches of the centre.
+# The rows, NMOS units in one and PMOS units in the other, west to east, one letter a unit:
+# d dummy (one at each row's end); NMOS a M0 (the IBIAS diode), b M1 (NBCP), c M2 (IFLOOR), e M3
+# (PST); PMOS p M4 (the PST diode), s M5 (ISTART). The diodes' units stand among the legs' in
+# common centroid. NMOS: one half, from the centre out, mirrored about the row's centre, with
+# the odd counts' single units (c, e) at the centre (their centroids 0.17 and 0.1 of a pitch
+# off it); PMOS: the diode's two units at +-2 pitches of the centre.
 set half {a b e a b c a b e a b a b}
 set nrow [concat d [lreverse $half] c e $half d]
 set prow {d s s s s s p s s s p s s s s s d}
@@ -29,9 +23,11 @@ set cur ibias
 cellname rename (UNNAMED) $cur
 load $cur
 
-# ---- Geometry (um). Units stand w + 0.27 apart (p(N), p(P)); both rows centred on xc, the
-# PMOS row (the wider) setting the block's width; no NMOS drain stub comes within 0.6 um of a
-# PMOS one where they pass each other (at the ISTART track).
+# ---- Geometry (um). Bottom to top: VSS rail on its p-tap; the NMOS row; five m2 tracks that
+# collect the drains; the PMOS row in its n-well; VDD rail on its n-tap; a p-tap guard ring
+# around it all. Units stand w + 0.27 apart (p(N), p(P)); both rows centred on xc, the PMOS
+# row (the wider) setting the block's width; no NMOS drain stub comes within 0.6 um of a PMOS
+# one where they pass each other (at the ISTART track).
 foreach k {N P} {
     lassign [lrange $dev($k) 1 2] w l
     set p($k) [expr {$w + 0.27}]
@@ -50,8 +46,9 @@ set yP [expr {$trk(PST) + 0.16 + 0.6 + $hu(P)}]      ;# PMOS row
 set yV [expr {$yP + $hu(P) + 0.35}]                  ;# VDD rail's bottom
 set yT [expr {$yV + 0.52 + 0.7}]                     ;# the guard ring's top side
 
-# ---- The rows: units, gate lines with a contact at each end, sources to the rail, drains
-# up (NMOS) or down (PMOS) to their tracks on m1 stubs. A dummy's strips join its gate line's
+# ---- The rows: units, gate lines with a contact at each end (the NMOS row's on IBIAS, the
+# PMOS row's on PST), sources to the rail, drains up (NMOS) or down (PMOS) to their tracks on
+# m1 stubs. A dummy's strips join its gate line's
 # track (IBIAS, PST): every terminal on one net but the body, so it carries no current and LVS
 # drops it.
 proc row {kind letters y rail} {
@@ -119,6 +116,8 @@ foreach {x1 y1 x2 y2} [list 0 0 0.52 [expr {$yT+0.52}] $xE 0 [expr {$xE+0.52}] [
     ptapbox $x1 $y1 $x2 $y2
 }
 
+# each port at the edge that faces its neighbour: IBIAS west (the pin), IFLOOR east (vco_core),
+# NBCP and ISTART on m3 at the top (cp and vstart above)
 ports [list IBIAS 0.1 $trk(IBIAS) m2 IFLOOR [expr {$xE+0.42}] $trk(IFLOOR) m2 \
     NBCP $xnb [expr {$yT+0.42}] m3 ISTART $xst [expr {$yT+0.42}] m3 \
     VDD 1.3 [expr {$yV+0.26}] m1 VSS 1.3 0.26 m1]

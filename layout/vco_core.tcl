@@ -1,10 +1,3 @@
-# vco_core layout: citclk's VCO core (v2i, five-stage ring, vcobuf) drawn with the kit's
-# own device generators, placement and wiring by hand-written coordinates (um) and small
-# loops over the tiles. Run from build/layout/vco_core (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc vco_core.tcl
-# VCO_TILE=1 in the environment draws one ring tile alone as cell ring_stage, with its
-# ports labelled, to measure its extracted node capacitance.
-
 # ---- Sizes, as in the schematics (xschem/ring_stage.sch, spice/ring.spice, xschem/v2i.sch,
 # xschem/vcobuf.sch): each MOS's w per finger (the generators' w), l, nf; a resistor's strip
 # width, length per unit strip and number of unit strips in series.
@@ -182,8 +175,9 @@ proc ring_tile {} {
     V1h $x3 $T(setlo)
 }
 
-# ---- Tile alone (VCO_TILE=1): the ring_stage cell with its ports, and OUT's stage wire
-# of the row (two pitches of m3 on the middle track) and IN's stub to its own track.
+# ---- Tile alone (VCO_TILE=1 in the environment), to measure its extracted node capacitance:
+# the ring_stage cell with its ports, and OUT's stage wire of the row (two pitches of m3 on the
+# middle track) and IN's stub to its own track.
 if {[info exists env(VCO_TILE)]} {
     set cur ring_stage
     cellname rename (UNNAMED) $cur

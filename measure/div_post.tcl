@@ -1,42 +1,3 @@
-# div bench, post script: reads div_core.txt, div.txt and div_win.txt (written by
-# benches/div.sp in $SIGNOFF_DIR) and prints
-#   fmax_ok              1 when FB is exactly CK/8 over the whole run and its first rise is
-#                        launched by the 8th CK rise after RSTN's release, else 0
-#   div_first_fb_periods CK rises from RSTN's release up to the one that launches FB's first rise
-#   f_core_max_mhz       the VCO core's CLK with VCTRL at VDD (run 1), from its rising
-#                        crossings from 20 ns to the run's end (at least eight periods)
-#   f_test_mhz           CK frequency at the divider's input (run 2), from its rising crossings
-#   div_latency_ps       from the launching CK rise to FB's rise (the ripple chain's delay)
-#   win_fast_ok          1 when, at the test clock (run 2), every FB rise after the release lies
-#                        inside one WIN pulse and every WIN pulse holds one FB rise, else 0
-#   f_win_mhz            run 3's CK, which must be 400 MHz within 1%
-#   win_lead_ck, win_lag_ck, win_width_ck
-#                        run 3: WIN's rise before FB's rise, its fall after it, and its width, in
-#                        CK periods (the mean CK period of run 3), means over the FB rises
-#   win_ok               1 when, in run 3, every FB rise lies inside one WIN pulse that rises
-#                        0.75 to 1.25 CK periods before it and falls 0.75 to 1.25 after it, and
-#                        WIN makes no other pulse (none without an FB rise, none cut by the run's
-#                        end, none at the release), else 0
-# The test clock must be at least 1.1 x f_core_max_mhz (within 0.5%, the deck's own timing
-# of the core against this one), else the run tested the wrong speed and the script fails.
-# Every level is VDD/2. The first stage's state node s (xdut.x1.s) makes one transition for
-# every CK rise it takes, and settles within one CK period whenever the stage divides (its
-# toggle loop needs it), so the CK rise that launches a transition of s is the last one before
-# it. FB's first rise is walked back through the ripple chain (the last Q2 rise before it, the
-# last Q1 rise before that, the last rise of s before that; each is shorter than its input's
-# period), and the transitions of s up to there are counted:
-#   div_first_fb_periods = (CK rises up to the one that launched s's first transition) - 1
-#                          + (transitions of s up to the one behind FB's first rise).
-# Exits non-zero, printing nothing it could not measure, when a wave is missing or garbled,
-# when the core's CLK or the test clock cannot be timed or the test clock is too slow, when
-# RSTN never rises, when CK does not swing rail to rail (10%/90%) or when FB has fewer than
-# two rises after the release; likewise for run 3's file, its CK (rail to rail, 400 MHz within
-# 1%) and its RSTN, or when a file lacks its WIN column. When run 3's WIN marks no FB rise at
-# all, the window's means cannot be formed: it prints the divider's figures and win_ok = 0 and
-# exits non-zero.
-# The computations are procedures in div_post:: (tests/posts.test calls them); the main part
-# runs only when the script is run itself (tclsh measure/div_post.tcl).
-
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 
 namespace eval div_post {}
@@ -83,7 +44,8 @@ proc div_post::core_fmax {path half} {
     return [meas::freq_mhz $e 20e-9 [lindex $t end]]
 }
 
-# The test clock must be at least 1.1 x the core's fastest, within 0.5%.
+# The test clock must be at least 1.1 x the core's fastest, within 0.5% (the deck's own timing of
+# the core against this one), else the run tested the wrong speed.
 proc div_post::check_test_clock {f_test f_core} {
     if {!($f_core > 0)} { error "the core's fastest is $f_core MHz" }
     if {$f_test < 1.1 * $f_core * 0.995} {
@@ -94,6 +56,14 @@ proc div_post::check_test_clock {f_test f_core} {
 # The CK rise that launched FB's first rise, walked back through the chain, and the chain's
 # latency. ck, fb: rises after the release; s_rise, q1_rise, q2_rise: all rises; stran: the
 # transitions of s after the release, in order. Returns {div_first_fb_periods latency (s)}.
+# The first stage's state node s (xdut.x1.s) makes one transition for every CK rise it takes,
+# and settles within one CK period whenever the stage divides (its toggle loop needs it), so the
+# CK rise that launches a transition of s is the last one before it. FB's first rise is walked
+# back through the ripple chain (the last Q2 rise before it, the last Q1 rise before that, the
+# last rise of s before that; each is shorter than its input's period), and the transitions of
+# s up to there are counted:
+#   div_first_fb_periods = (CK rises up to the one that launched s's first transition) - 1
+#                          + (transitions of s up to the one behind FB's first rise).
 proc div_post::first_fb {ck s_rise stran q1_rise q2_rise fb trel} {
     if {[llength $stran] < 8} { error "the first stage's node s makes [llength $stran] transitions after the release" }
     set k1  [count_in $ck $trel [last_before $ck [lindex $stran 0]]]
@@ -198,10 +168,16 @@ proc div_post::check_win_clock {f_mhz} {
     if {abs($f_mhz - 400.0) > 4.0} { error [format "the window's CK is %.1f MHz, not 400 MHz" $f_mhz] }
 }
 
+# Run as a script (tclsh measure/div_post.tcl, the div bench's post script); tests/posts.test
+# calls the procedures above. A missing or garbled wave, a clock that cannot be timed, a test
+# clock too slow, no release, CK not rail to rail or too few edges stop it with an error
+# (exit 1) before it prints a figure it could not measure.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     namespace eval div_post {
         set vdd  $::env(SIGNOFF_VDD)
-        set half [expr {$vdd / 2.0}]
+        set half [expr {$vdd / 2.0}]                ;# every crossing's level
+        # benches/div.sp's three runs, in $SIGNOFF_DIR: the core alone (run 1), div8 on the test
+        # clock (run 2), div8 at 400 MHz for its window (run 3)
         set fcore [core_fmax [file join $::env(SIGNOFF_DIR) div_core.txt] $half]
         set w    [meas::read_wave [file join $::env(SIGNOFF_DIR) div.txt]]
         set t    [meas::column $w time]
@@ -253,21 +229,37 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         foreach line [dict get $fast why] { puts stderr "test clock: $line" }
         foreach line [dict get $win3 why] { puts stderr "400 MHz: $line" }
 
+        # 1 when FB is exactly CK/8 over the whole run and its first rise is launched by the 8th
+        # CK rise after RSTN's release, else 0
         puts "fmax_ok = $ok"
+        # CK rises from RSTN's release up to the one that launches FB's first rise
         puts "div_first_fb_periods = $first"
+        # the VCO core's CLK with VCTRL at VDD (run 1), from its rising crossings from 20 ns to
+        # the run's end (at least eight periods)
         puts [format "f_core_max_mhz = %.1f" $fcore]
+        # CK at the divider's input (run 2), from its rising crossings
         puts [format "f_test_mhz = %.1f" $f_mhz]
+        # from the launching CK rise to FB's rise: the ripple chain's delay
         puts [format "div_latency_ps = %.0f" [expr {$lat * 1e12}]]
+        # 1 when, at the test clock, every FB rise after the release lies inside one WIN pulse
+        # and every WIN pulse holds one FB rise, else 0
         puts "win_fast_ok = [dict get $fast ok]"
+        # run 3's CK, which must be 400 MHz within 1%
         puts [format "f_win_mhz = %.1f" $f3_mhz]
+        # no FB rise marked: the window's means cannot be formed
         if {![llength [dict get $win3 lead]]} {
             puts "win_ok = 0"
             puts stderr "run 3: WIN marks no FB rise; its window cannot be measured"
             exit 1
         }
+        # run 3: WIN's rise before FB's rise, its fall after it, and its width, in CK periods
+        # (run 3's mean CK period), means over the FB rises
         puts [format "win_lead_ck = %.3f" [avg [dict get $win3 lead]]]
         puts [format "win_lag_ck = %.3f" [avg [dict get $win3 lag]]]
         puts [format "win_width_ck = %.3f" [avg [dict get $win3 width]]]
+        # 1 when, in run 3, every FB rise lies inside one WIN pulse that rises 0.75 to 1.25 CK
+        # periods before it and falls 0.75 to 1.25 after it, and WIN makes no other pulse (none
+        # without an FB rise, none cut by the run's end, none at the release), else 0
         puts "win_ok = [dict get $win3 ok]"
     }
 }

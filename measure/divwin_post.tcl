@@ -1,20 +1,3 @@
-# divwin bench, post script: reads divwin.txt (written by benches/divwin.sp in $SIGNOFF_DIR)
-# and prints
-#   f_ck_mhz             CK's frequency after RSTN's release, which must be 400 MHz within 1%
-#   win_lead_ck, win_lag_ck, win_width_ck
-#                        WIN's rise before FB's rise, its fall after it, and its width, in CK
-#                        periods (the mean CK period), means over the FB rises after the release
-#   win_ok               1 when every FB rise lies inside one WIN pulse that rises 0.75 to 1.25
-#                        CK periods before it and falls 0.75 to 1.25 after it, and WIN makes no
-#                        other pulse, else 0 (div_post::win_check, as the div bench's run 3)
-#   i_win_ua             divwin's mean supply current (from vwin) from the first to the last FB
-#                        rise after the release: whole FB periods
-# Every level is VDD/2. Exits non-zero, printing nothing, when the file or a column is missing
-# or garbled, when RSTN never rises, when CK does not swing rail to rail or is not 400 MHz, or
-# when FB has fewer than three rises after the release. When WIN marks no FB rise the window's
-# means cannot be formed: it prints f_ck_mhz and win_ok = 0 and exits non-zero.
-# The main part runs only when the script is run itself (tclsh measure/divwin_post.tcl).
-
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
 if {![namespace exists ::div_post]} { source [file join [file dirname [info script]] div_post.tcl] }
 
@@ -26,10 +9,14 @@ proc divwin_post::supply_ua {t i t0 t1} {
     return [expr {-1e6 * [meas::mean $t $i $t0 $t1]}]
 }
 
+# Run as a script (tclsh measure/divwin_post.tcl, the divwin bench's post script). A missing or
+# garbled file or column, no release, CK not rail to rail or not 400 MHz, or fewer than three FB
+# rises after the release stop it with an error (exit 1) before it prints a figure.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     namespace eval divwin_post {
         set vdd  $::env(SIGNOFF_VDD)
-        set half [expr {$vdd / 2.0}]
+        set half [expr {$vdd / 2.0}]                ;# every crossing's level
+        # written by benches/divwin.sp in $SIGNOFF_DIR
         set w    [meas::read_wave [file join $::env(SIGNOFF_DIR) divwin.txt]]
         set t    [meas::column $w time]
         foreach {key col} {ck v(ck) rstn v(rstn) fb v(fb) win v(win)} {
@@ -50,16 +37,25 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set win [div_post::win_check $ck $fb $r(win) $winfall $trel 0.75 1.25]
         foreach line [dict get $win why] { puts stderr $line }
 
+        # CK's frequency after RSTN's release, which must be 400 MHz within 1%
         puts [format "f_ck_mhz = %.1f" $f_mhz]
+        # no FB rise marked: the window's means cannot be formed
         if {![llength [dict get $win lead]]} {
             puts "win_ok = 0"
             puts stderr "WIN marks no FB rise; its window cannot be measured"
             exit 1
         }
+        # WIN's rise before FB's rise, its fall after it, and its width, in CK periods (the mean
+        # CK period), means over the FB rises after the release
         puts [format "win_lead_ck = %.3f" [div_post::avg [dict get $win lead]]]
         puts [format "win_lag_ck = %.3f" [div_post::avg [dict get $win lag]]]
         puts [format "win_width_ck = %.3f" [div_post::avg [dict get $win width]]]
+        # 1 when every FB rise lies inside one WIN pulse that rises 0.75 to 1.25 CK periods before
+        # it and falls 0.75 to 1.25 after it, and WIN makes no other pulse, else 0 (as the div
+        # bench's run 3)
         puts "win_ok = [dict get $win ok]"
+        # divwin's mean supply current (from vwin) from the first to the last FB rise after the
+        # release: whole FB periods
         puts [format "i_win_ua = %.2f" $i_ua]
     }
 }

@@ -1,24 +1,7 @@
 citclk model bench, VCO deck: the VCO core's f(VCTRL) from 0 V to VDD for the model
-* The vco bench's circuit (benches/vco.sp): the VCO core with its real loads (CKDIV drives
-* div8, its FB loaded by one kit inverter; CLK drives one clkbuf_4 input plus 50 fF), IFLOOR
-* from the ibias block fed 10 uA through 1 Mohm || 1 pF, VCTRL from a staircase source through
-* 1 kohm, PDN and RSTN released at 2 ns through kit buffers. The vco bench's two passes,
-* reshaped for what the model needs, the whole range at little cost and the span from the
-* lock point to the start point finely:
-* A. The coarse pass (100 ps step; steps_coarse.txt and vco_coarse.txt): the floor levels
-*    0 V (0-300 ns, read from 120 ns: the floor's PB settles slowly), 0.15 V (300-480 ns),
-*    0.3 V (480-640 ns), 0.4 V (640-780 ns), 0.45 V (780-830 ns), then 50 mV steps of 25 ns
-*    (5 ns of settling) from 0.5 to 1.2 V, then VCTRL = VDD. A step whose window holds fewer
-*    than five periods gives no point; the 0 V level must give one.
-* B. The fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in 20 mV below the
-*    window, then 20 mV steps from 20 mV below the coarse 300 MHz point to 20 mV above the
-*    520 MHz point (every lock point and start point of the three corners lies in 300 to
-*    520 MHz), each 6 ns of settling plus five and a half periods at the coarse points'
-*    frequency less 40 MHz (at least 150 MHz). 20 mV: the model's table is linear between its
-*    points, and at tt (CI's parameters of d7d8cd9) every other 10 mV point left out moved the
-*    model's lock time by 0.001 ns and its phase margin by 0.003 deg; 20 mV halves this run.
-* model/run.tcl takes each step's frequency as the vco bench's post script does
-* (vco_post::step_freq) and the curve as it does (vco_post::curve).
+* Feeds model/run.tcl (steps_coarse.txt, vco_coarse.txt, steps.txt, vco.txt): the vco bench's
+* circuit (benches/vco.sp) and its two passes, reshaped for what the model needs, the whole
+* range at little cost and the span from the lock point to the start point finely.
 .include spice/div8.spice
 
 .csparam vddc = {vdd}
@@ -27,7 +10,8 @@ citclk model bench, VCO deck: the VCO core's f(VCTRL) from 0 V to VDD for the mo
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 
-* IBIAS: 10 uA with 1 Mohm || 1 pF; the other ibias legs end in resistive loads
+* IFLOOR from the ibias block, IBIAS 10 uA with 1 Mohm || 1 pF; the other legs end in resistive
+* loads
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
@@ -47,7 +31,7 @@ rcs vcs vctrl 1k
 
 xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
 
-* loads
+* loads: CKDIV drives div8 (its FB loaded by one kit inverter), CLK one clkbuf_4 input plus 50 fF
 xdiv ckdiv rstn fb win vddb 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
@@ -61,12 +45,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-* the fine window's step
+* the fine window's step. 20 mV: the model's table is linear between its points, and at tt (CI's
+* parameters of d7d8cd9) every other 10 mV point left out moved the model's lock time by
+* 0.001 ns and its phase margin by 0.003 deg; 20 mV halves run B.
 let dvf = 0.02
-* ================= run A: the floor, then the coarse 50 mV steps and VDD
+* ================= run A: the floor, then the coarse 50 mV steps and VDD (100 ps step;
+* steps_coarse.txt and vco_coarse.txt)
 * step table: start, end, settling (s), VCTRL, kind (5 floor, 2 coarse, 3 VDD)
-* floor levels (kind 5): VCTRL, start, end, settling (ns); then 50 mV coarse steps of 25 ns
-* (kind 2) from 0.5 to 1.2 V, and VDD (kind 3)
+* floor levels (kind 5): VCTRL, start, end, settling (ns): 0 V (0-300 ns, read from 120 ns: the
+* floor's PB settles slowly), 0.15 V (300-480 ns), 0.3 V (480-640 ns), 0.4 V (640-780 ns),
+* 0.45 V (780-830 ns); then 50 mV coarse steps of 25 ns (5 ns of settling, kind 2) from 0.5 to
+* 1.2 V, and VDD (kind 3). In the model's table (measure/model_post.tcl) a step whose window holds
+* fewer than five periods gives no point; the 0 V level must give one.
 let nca = 21
 let cts = vector(nca)
 let cte = vector(nca)
@@ -200,7 +190,10 @@ end
 let v300mv = v300*1e3
 let v500mv = v500*1e3
 echo "vco char: coarse 300 MHz at $&v300mv mV, 520 MHz at $&v500mv mV"
-* ================= run B: the fine window
+* ================= run B: the fine window (20 ps step; steps.txt and vco.txt): a 100 ns lead-in
+* 20 mV below the window, then 20 mV steps from 20 mV below the coarse 300 MHz point to 20 mV
+* above the 520 MHz point (every lock point and start point of the three corners lies in 300 to
+* 520 MHz)
 let nfine = floor((vhi - vlo)/dvf + 0.5) + 1
 let nstep = 1 + nfine
 let ts = vector(nstep)
@@ -218,6 +211,8 @@ let k = 1
 while k lt nstep
   let ts[k] = t
   let vs[k] = vlo + dvf*(k - 1)
+* each step: 6 ns of settling plus five and a half periods at the coarse points' frequency less
+* 40 MHz (at least 150 MHz)
   let j = 0
   while j lt nca - 3
     if vs[k] gt cvs[j+1]
@@ -271,6 +266,8 @@ echo "vco char: $&nfine fine steps, $&tstopns ns"
 save v(clk) v(ckdiv) i(vcore) v(vctrl)
 alter @vcs[pwl] = pw
 tran 20p $&tstop
+* model/run.tcl takes each step's frequency as the vco bench's post script does
+* (vco_post::step_freq) and the curve as it does (vco_post::curve)
 wrdata vco.txt v(clk) v(ckdiv) i(vcore) v(vctrl)
 .endc
 .end

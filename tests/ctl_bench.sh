@@ -1,15 +1,8 @@
 #!/bin/bash
-# ctl_bench: the control logic's self-checking bench (tests/ctl_bench.sv) around the PLL's
-# real-number model (model/citclk_pll.sv, holding rtl/citclk_ctl.sv: citclk_seq.sv and
-# citclk_ssc.sv) and on a synthetic divider, in Icarus.
-# Run from the project's root:  bash tests/ctl_bench.sh
-# Builds and runs in $SIGNOFF_DIR (build/ctl_bench when unset), with the model's parameters
-# from tests/cases/model_params_tt.txt (a model bench run at tt). Prints the bench's log,
-# whose figures are "failures = N" and "unknown_outputs = M". Exits non-zero when the
-# compilation or the run fails, or when either figure line is missing.
 set -u
+# run from the project's root; builds and runs in $SIGNOFF_DIR (build/ctl_bench when unset)
 out=${SIGNOFF_DIR:-build/ctl_bench}
-params=tests/cases/model_params_tt.txt
+params=tests/cases/model_params_tt.txt     # the model's parameters, from a model bench run at tt
 mkdir -p "$out" || exit 1
 
 if [ ! -f "$params" ]; then
@@ -29,6 +22,7 @@ fi
 
 vvp -n "$out/ctl_bench.vvp" +params="$params" >"$out/ctl_bench.log" 2>&1
 rc=$?
+# the bench's log, whose figures are "failures = N" and "unknown_outputs = M"
 grep -v '\$finish called' "$out/ctl_bench.log"
 if [ $rc -ne 0 ]; then
   echo "ctl_bench: the run failed (exit $rc)" >&2

@@ -1,37 +1,3 @@
-// ctl_bench: self-checking bench of the control logic (rtl/citclk_ctl.sv: citclk_seq, citclk_ssc)
-// inside the PLL's real-number model (model/citclk_pll.sv), and of the lock detector alone on a
-// synthetic divider, Icarus (iverilog -g2012). tests/ctl_bench.sh runs it with
-// +params=tests/cases/model_params_tt.txt. It always ends by printing
-//   failures = N          (each failed check, with its own FAIL line)
-//   unknown_outputs = M   (samples with an X or Z on PDN, PRE, RSTN, LOCK, CLK, FB, UP or DN,
-//                          or on a synthetic run's LOCK)
-// and stops with $fatal only when it cannot run (no parameter file).
-//
-// Timeline (REF 50 MHz, rising every 20 ns while it runs; each EN rise after the datasheet's
-// least 5 us of EN low, except the power-up start, where the model holds VCTRL precharged from
-// time zero as the pll bench's operating point does):
-//   S1  power-up: EN unknown, driven low at 1 ns; rises at 210 ns (as the pll bench): release, lock
-//   F1  EN falls mid-lock, REF running;            S2: release, EN falls 300 ns later (F2)
-//   F2  EN falls mid-acquisition in a pump pulse, REF running;  S3: release, lock
-//   F3  EN falls mid-lock, REF held still;         S4: release, EN falls 300 ns later (F4)
-//   F4  EN falls mid-acquisition, REF held still;  then the short EN pulses (P)
-//   S5  REF stops while EN is low, EN rises with REF stopped: release after two REF rises, lock
-//   R   REF stops with EN high for 5 us and returns: no reset, relock
-//   F5  EN falls mid-lock, REF held still through the whole EN low and EN's rise;
-//   S6  REF returns: release after two REF rises, lock
-// Every check is a task below; the monitors (agreement, unknowns, VCTRL at the precharge, LOCK's
-// rises against the 8-period mean) run throughout.
-// LOCK in the model: it rises at most 1 us after each lock time and stays high to the lock
-// watch's end; it never rises while the 8-period mean CLK frequency is outside 396-404 MHz; it
-// is low 1 ns after each EN fall and stays low with EN low; in R it falls by FB's 8th rise after
-// REF's last rise, and rises again after REF's return.
-// LOCK alone (syn below, in parallel with the timeline): citclk_ctl fed FB and WIN from a
-// synthetic divider whose clock runs at 8 x REF x (1 + e). With a window of T_REF / 4 and 32
-// samples in a row, LOCK can rise only while 31 x e x T_REF < T_REF / 4, |e| < 1/124 = 0.806%:
-// at e = +-0.77% it rises at each pass of the phase through the window and falls after it, at
-// +-0.85% it never rises; at e = +0.05% it holds, falls by FB's 8th rise after REF stops, stays
-// low through REF's return (REF's first rise put 5 ps before an FB fall, the case where the
-// watchdog's flag would fall before the REF side had cleared) and rises again.
 `timescale 1ns / 1fs
 
 module ctl_bench;
@@ -53,6 +19,8 @@ module ctl_bench;
   localparam int  N_FB_LOSS = 8;     // LOCK falls by this FB rise after REF's last rise
 
   // ------------------------------------------------------------------ the model
+  // the control logic (rtl/citclk_ctl.sv: citclk_seq, citclk_ssc) inside the PLL's real-number
+  // model (model/citclk_pll.sv)
   logic REF = 1'b0;
   logic EN;                          // unknown until power-up drives it low at 1 ns
   bit   ref_on = 1'b1;               // REF runs; cleared, REF stays at its level (held still)
@@ -91,7 +59,7 @@ module ctl_bench;
     return VCTRL - v_pre <= V_TOL && v_pre - VCTRL <= V_TOL;
   endfunction
 
-  // ------------------------------------------------------------------ monitors
+  // ------------------------------------------------------------------ monitors (run throughout)
   // every change of each ctl output: count and time of the latest
   int  n_pdn = 0, n_pre = 0, n_rstn = 0;
   real t_pdn = -1.0, t_pre = -1.0, t_rstn = -1.0;
@@ -290,8 +258,8 @@ module ctl_bench;
              check, t_en, t1, t2, t_pdn);
   endtask
 
-  // EN falls: PDN, PRE, RSTN return at once with no REF edge; CLK, FB, UP and DN low; VCTRL back
-  // at the precharge. How EN falls (how):
+  // EN falls: PDN, PRE, RSTN return at once with no REF edge; LOCK, CLK, FB, UP and DN low 1 ns
+  // later; VCTRL back at the precharge. How EN falls (how):
   //   FALL_RUN    REF running, EN falling 5 ns after a REF rise (5 ns from each edge);
   //   FALL_STILL  REF held still (high) since 3 ns before, and for 200 ns after (checked with EN
   //               low); it stays still until the caller sets ref_on again;
@@ -343,7 +311,8 @@ module ctl_bench;
     if (how == FALL_STILL) check_low(check, 200.0);
   endtask
 
-  // EN stays low for t: nothing moves; no CLK, FB, UP or DN rise; VCTRL stays at the precharge.
+  // EN stays low for t: nothing moves; LOCK stays low; no CLK, FB, UP or DN rise; VCTRL stays at
+  // the precharge.
   task automatic check_low(input string check, input real t);
     int n0, c0, u0, d0, f0, l0;
     n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb; l0 = n_lock_rise;
@@ -399,7 +368,8 @@ module ctl_bench;
   endfunction
 
   // REF stops (low) with EN high for T_REFLOSS and returns: no output moves from the stop to the
-  // end of the relock, and the loop relocks from REF's first rise within
+  // end of the relock (no reset), LOCK falls once, by FB's N_FB_LOSS-th rise after REF's last
+  // rise, and rises again in the relock, and the loop relocks from REF's first rise within
   //   bound = 2 C (v_lock - v_ret) / I_UP,min + 2 us,
   // from the model's own figures: C = C_P + C2, v_ret the VCTRL that DN has left at REF's return,
   // v_lock the VCO table's VCTRL at 400 MHz, I_UP,min the least UP current between the two;
@@ -476,9 +446,14 @@ module ctl_bench;
   // a clock at 8 x 50 MHz x (1 + e) whose count c = k mod 8 at its k-th rise sets WIN high at
   // c = 7 and 0 and FB high over c = 0 to 3, as div8; c = 0 first at 101.5 ns (REF inside the
   // window, FB 1.5 ns after REF). Runs alongside the timeline above.
+  // With a window of T_REF / 4 and 32 samples in a row, LOCK can rise only while
+  // 31 x e x T_REF < T_REF / 4, |e| < 1/124 = 0.806%.
   localparam int  N_SYN = 5;
   localparam int  N_SYN_RUN = 520;    // REF periods a run: 4 passes of the phase at 0.77% (130)
-  function automatic real e_syn(input int g);   // each run's frequency error
+  // Each run's frequency error: at +-0.77% LOCK must rise at each pass of the phase through the
+  // window and fall after it; at +-0.85% it must never rise; at +0.05% it must hold, fall by FB's
+  // 8th rise after REF stops and stay low through REF's return.
+  function automatic real e_syn(input int g);
     case (g)
       0: return 0.0077;  1: return -0.0077;  2: return 0.0085;  3: return -0.0085;
       default: return 0.0005;
@@ -554,8 +529,9 @@ module ctl_bench;
         if (slock !== 1'b0 || n_fall != 1) fail(name, "LOCK not low once after REF stopped");
         else if (fall_fb > N_FB_LOSS)
           fail(name, $sformatf("LOCK fell %0d FB rises after REF's last rise (at most %0d)", fall_fb, N_FB_LOSS));
-        // REF returns with its first rise 5 ps before an FB fall (count 4): the watchdog sees
-        // that rise at its third FB fall, 2 FB periods later, before REF's third rise
+        // REF returns with its first rise 5 ps before an FB fall (count 4), the case where the
+        // watchdog's flag would fall before the REF side had cleared: the watchdog sees that rise
+        // at its third FB fall, 2 FB periods later, before REF's third rise
         t_next = T_SYN0 + 4 * t_ck;
         while (t_next < $realtime + T_REF) t_next = t_next + 8 * t_ck;
         #(t_next - 0.005 - $realtime);
@@ -580,6 +556,9 @@ module ctl_bench;
   initial #2 syn_x = 1'b1;
 
   // ------------------------------------------------------------------ the run
+  // The figures, always printed last: failures (each failed check has its own FAIL line) and
+  // unknown_outputs (samples with an X or Z on PDN, PRE, RSTN, LOCK, CLK, FB, UP or DN, or on a
+  // synthetic run's LOCK).
   task automatic report();
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -587,7 +566,12 @@ module ctl_bench;
 
   initial begin
     real t_rel, t1, t2;
+    // the model's parameters (tests/ctl_bench.sh gives a model bench run at tt); without them the
+    // bench cannot run: its only $fatal
     if (!$test$plusargs("params=")) $fatal(1, "ctl_bench: +params=FILE is not given");
+    // The timeline: REF rising every 20 ns while it runs; each EN rise after the datasheet's
+    // least 5 us of EN low (T_LOW), except the power-up start, where the model holds VCTRL
+    // precharged from time zero as the pll bench's operating point does.
     // S1: power-up. EN is driven low at 1 ns; the outputs hold with no REF edge (REF's first
     // rise comes at 20 ns).
     #1 EN = 1'b0;
@@ -598,11 +582,13 @@ module ctl_bench;
     if (!at_pre()) fail("power-up", "VCTRL not at the precharge");
     check_x = 1'b1;
     check_low("power-up", 200.0);
-    #(210.0 - $realtime);
+    #(210.0 - $realtime);          // EN rises at 210 ns, as in the pll bench: release, lock
     EN = 1'b1;
     check_release("S1 release", 0.0, ARM_EN, t1, t_rel);
     lock_judge("S1 lock", T_LOCK);
 
+    // F1: EN falls mid-lock, REF running; S2: release, then F2 about 300 ns later, mid-acquisition
+    // in a pump pulse; S3: release and lock
     check_fall("F1 mid-lock, REF running", FALL_RUN);
     check_low("F1 low", T_LOW);
     start("S2 release", 1'b0, t_rel);
@@ -611,6 +597,8 @@ module ctl_bench;
     check_low("F2 low", T_LOW);
     start("S3 after F2", 1'b1, t_rel);
 
+    // F3: EN falls mid-lock, REF held still; S4: release, then F4 about 300 ns later,
+    // mid-acquisition, REF held still; then the short EN pulses
     check_fall("F3 mid-lock, REF still", FALL_STILL);
     ref_on = 1'b1;
     check_low("F3 low", T_LOW);
@@ -632,7 +620,7 @@ module ctl_bench;
     check_release("S5 EN rises with REF stopped", 300.0, ARM_REF, t1, t2);
     lock_judge("S5 lock from REF's first rise", T_LOCK);
 
-    check_refloss("R REF lost with EN high");
+    check_refloss("R REF lost with EN high");     // 5 us, then its return: no reset, relock
 
     // F5: EN falls with REF held still, which stays still through the 5 us of EN low and EN's
     // rise; REF returns 300 ns later: release at its second rise (no flop kept EN's old high).

@@ -1,25 +1,3 @@
-// Reset and sequence test of citclk_ctl in Icarus (iverilog -g2012).
-// Runs on the RTL (rtl/citclk_ctl.sv, citclk_seq.sv, citclk_ssc.sv) or on the two synthesised
-// netlists under the RTL wrapper, with the kit's cell models; see the Makefile (make test). Prints "failures = N" and "unknown_outputs = N" and exits non-zero
-// (through $fatal) when either is not zero.
-//
-// Checks:
-//  - EN, FB and WIN unknown at time zero, EN driven low at 1 ns: the outputs settle to PDN = 1,
-//    PRE = 1, RSTN = 0, LOCK = 0 within 4 ns with no REF edge, FB and WIN unknown until 6 ns;
-//  - from then on no output (LOCK too) is ever X or Z (sampled at every REF edge, every EN
-//    change and every nanosecond);
-//  - LOCK is low whenever EN has been low for 2 ns;
-//  - EN rising at mid REF period: no output moves at the first REF rise; all three are
-//    released (PDN 0, PRE 0, RSTN 1) within 2 ns after the second REF rise;
-//  - the three outputs always agree (PDN = PRE = !RSTN) 1 ns after any of them changes;
-//  - EN falling returns all three within 2 ns with REF held still, and again with REF running;
-//  - EN high for a single REF rise releases nothing;
-//  - EN rising while REF is stopped releases nothing until two REF rises have come;
-//  - LOCK, with FB and WIN as a locked divider gives them (FB rising 0.5 ns after each REF rise,
-//    WIN one 2.5 ns CK period either side of it): low until the 34th REF rise after EN's rise
-//    (WIN twice synchronised, then 32 hits), high 2 ns after it; low within 8 FB periods of
-//    REF's last rise when REF stops with EN high, and until 32 REF rises after its return, high
-//    again by the 40th; low 2 ns after EN falls.
 `timescale 1ns / 1ps
 
 module ctl_reset_tb;
@@ -69,7 +47,8 @@ module ctl_reset_tb;
     return PDN === 1'b0 && PRE === 1'b0 && RSTN === 1'b1;
   endfunction
 
-  // Unknown outputs, once the first reset has been checked.
+  // From the first reset's check on, no output (LOCK too) is ever X or Z: sampled at every REF
+  // edge, every EN or LOCK change and every nanosecond.
   task automatic sample_x();
     if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(LOCK))) begin
       unknown_outputs++;
@@ -87,7 +66,7 @@ module ctl_reset_tb;
     if (check_x && en_low >= 3 && LOCK !== 1'b0) fail("LOCK not low with EN low");
   end
 
-  // The three outputs move together.
+  // The three outputs move together: PDN = PRE = !RSTN 1 ns after any of them changes.
   always @(PDN or PRE or RSTN) begin
     #1;
     if (check_x && !(held() || running())) fail("outputs disagree 1 ns after a change");
@@ -101,7 +80,8 @@ module ctl_reset_tb;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
-    // Power-up: EN driven low at 1 ns; the outputs must be held without any REF edge.
+    // Power-up: EN unknown at time zero, driven low at 1 ns; the outputs must settle to the held
+    // state and LOCK to 0 within 4 ns, without any REF edge and with FB and WIN still unknown.
     ref_run = 1'b0;
     #1 EN = 1'b0;
     #4;
@@ -111,7 +91,8 @@ module ctl_reset_tb;
     check_x = 1'b1;
     ref_run = 1'b1;
 
-    // EN rises at 210 ns, mid REF period (REF rises at 220 and 240 ns).
+    // EN rises at 210 ns, mid REF period (REF rises at 220 and 240 ns): no output moves at the
+    // first REF rise; all three are released within 2 ns after the second.
     #(210 - $time);
     EN = 1'b1;
     after_ref_rise(0.5);           // first REF rise after EN: 220 ns
@@ -124,7 +105,7 @@ module ctl_reset_tb;
     #(100);
     if (!running()) fail("not still released 100 ns later");
 
-    // EN falls at mid period with REF held still: everything returns at once.
+    // EN falls at mid period with REF held still: everything returns at once (within 2 ns).
     ref_run = 1'b0;
     #(7);
     EN = 1'b0;
@@ -167,7 +148,9 @@ module ctl_reset_tb;
     repeat (4) after_ref_rise(1.0);
     if (!held()) fail("released while EN is low");
 
-    // A second start from a long hold, as in use; LOCK rises at the 34th REF rise after EN's.
+    // A second start from a long hold, as in use. LOCK, with FB and WIN as a locked divider gives
+    // them, is low until the 34th REF rise after EN's rise (WIN twice synchronised, then 32 hits),
+    // and high 2 ns after it.
     @(negedge REF);
     EN = 1'b1;
     after_ref_rise(2.0);
@@ -203,6 +186,7 @@ module ctl_reset_tb;
     if (!held() || LOCK !== 1'b0) fail("not held, LOCK low, 2 ns after EN fell with LOCK high");
     #(50);
 
+    // the figures; a non-zero one ends the run through $fatal (exit non-zero)
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     if (failures != 0 || unknown_outputs != 0) $fatal(1, "citclk_ctl reset test failed");
