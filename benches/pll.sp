@@ -1,15 +1,7 @@
-citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
-* REF (50 MHz) and EN come from ideal sources through kit buffers, so the
-* PLL sees real edges and a real source impedance; IBIAS is 10 uA from a
-* source with 1 Mohm and 1 pF. CLK drives one sky130_fd_sc_hd__clkbuf_4
-* input plus 50 fF. Bench-side cells run from their own supply VDDB, so
-* VDD's current is the PLL's alone. EN is low from the operating point
-* (VCTRL precharged by vstart) and rises at 210 ns, mid REF period.
-* Figures (measure/pll_post.tcl): fout_mhz, lock_ns, ripple_mv, idd_ua,
-* phase_offset_ps, fb_first_ns (PDN's fall to the first FB rise) and
-* fb_first_lag_ns (that FB rise less the first REF rise after PDN's fall):
-* the first feedback edge after release, which the model must reproduce.
-* PDN (xdut.pdn) is saved for those two.
+citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.5 us
+* 508 MOSFETs in citclk (554 in the deck with the bench's kit cells), the lock detector's RTL by
+* d_cosim; about 15 minutes a corner on one thread (tt, 2.5 us at the 20 ps step).
+* Figures: measure/pll_post.tcl.
 .include spice/div8.spice
 .include spice/citclk_seq.spice
 .include spice/citclk_ssc_cosim.spice
@@ -17,10 +9,14 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
+* REF and EN from ideal sources through kit buffers (real edges, a real source impedance), from
+* their own supply VDDB, so that VDD's current is the PLL's alone
 vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+* EN low from the operating point (VCTRL precharged by vstart), rising at 210 ns, mid REF period
 vensrc ensrc 0 pwl(0 0 210n 0 210.1n {vdd})
 xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+* IBIAS: 10 uA from a source with 1 Mohm and 1 pF
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
@@ -30,16 +26,19 @@ xdut vdd 0 ref en ibias clk lock citclk
 xlockld 0 lock 0 0 vddb vddb lockq sky130_fd_sc_hd__dfxtp_1
 clock lock 0 20f
 
+* CLK's load: one clkbuf_4 input plus 50 fF
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
 
 .control
 set num_threads=1
+* PDN for the first feedback edge after the release (fb_first_ns), which the model reproduces
 save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
 * 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
 * offset read about 20 ps off the 20 ps run's (-25.4 against -7.4 ps at tt), and the
 * loop_phase_offset row holds it to +-50 ps
-tran 20p 2.8u
+* 2.5 us: LOCK rises by about 1.9 us at ss_cold (model), and the last 0.5 us are locked
+tran 20p 2.5u
 set wr_singlescale
 set wr_vecnames
 wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
