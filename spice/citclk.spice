@@ -21,4 +21,29 @@ xvs PRE ISTART VCTRL VDD VSS vstart
 xvco VCTRL PDN IFLOOR CLK CKDIV VDD VSS vco_core
 * TSPC divide-by-8 back to the PFD, and its window around FB's rise
 xdiv CKDIV RSTN FB WIN VDD VSS div8
+* Wires between blocks, estimated from the floorplan (vstart, cp, pfd, ctl in a row above
+* ibias, vco_core, div8) at about 0.15 fF/um of m2, until the macro is drawn and extracted
+* div8 back to the pfd and the ctl, 60 to 80 um
+cw_fb FB VSS 12f
+* div8 to the ctl, about 60 um
+cw_win WIN VSS 10f
+* vcobuf's tap at the core's west end along the core to div8, about 90 um
+cw_ckdiv CKDIV VSS 14f
+* pfd to its neighbour the cp, about 12 um each, the same length
+cw_up UP VSS 2f
+cw_dn DN VSS 2f
+* cp up to the lpf and along to the v2i, about 100 um
+cw_vctrl VCTRL VSS 15f
+* ibias to the cp, about 30 um
+cw_nbcp NBCP VSS 5f
+* ibias to vstart above it, about 20 um
+cw_istart ISTART VSS 3f
+* ibias along the core to the v2i, about 90 um
+cw_ifloor IFLOOR VSS 14f
+* ctl to the cp, the v2i and the ring, about 100 um
+cw_pdn PDN VSS 15f
+* ctl to vstart, about 50 um
+cw_pre PRE VSS 8f
+* ctl to the pfd and div8, about 80 um
+cw_rstn RSTN VSS 12f
 .ends citclk
