@@ -367,10 +367,53 @@ crossings), not from a committed bench.
   reads only that run's coarse pass. Fix: the target goes on past the schematic run's missing
   rows and says so; plots.py still fails if a coarse-pass file is missing (run at 51fff4f).
 
-## The model's starts restarted from the precharge (model bench, starts run)
+## LOCK, the window, and ibias, div2 and divwin drawn
 
-Clearing the lock detector before each start state by forcing its EN port low forced EN
-itself: Icarus joins a port to the net it connects, so the sequencer saw EN fall, precharged
-VCTRL and released again, and every start began from the precharge (worst start 669 ns at tt
-against 7129 ns). Found by comparing each start's lock time with the model before the lock
-detector. Fix: the bench writes the detector's flops to the values EN low leaves them in.
+- **The model's starts restarted from the precharge** (model bench, starts run). Clearing the
+  lock detector before each start state by forcing its EN port low forced EN itself: Icarus
+  joins a port to the net it connects, so the sequencer saw EN fall, precharged VCTRL and
+  released again, and every start began from the precharge (worst start 669 ns at tt against
+  7129 ns). Found by comparing each start's lock time with the model before the detector.
+  Fix: the bench writes the detector's flops to the values EN low leaves them in.
+- **The watchdog lowered LOCK on FB's 9th rise after REF's last**, not within 8. Cause: the
+  toggle's edge detector is a third flop after the two-flop synchroniser, which the count left
+  out. Fix: N_WD 4, and the watchdog runs on FB's fall, half a period from REF's rise once
+  locked, so a toggle is never sampled as it changes (model bench: LOCK falls in the 7th FB
+  period; ctl_bench and the reset test check it).
+- **LOCK could pulse when REF returned.** The REF-side synchroniser of the watchdog's flag
+  keeps the low it had when REF stopped, so lock_r cleared only at REF's third rise back,
+  while the flag could fall after two FB falls (a 30 ps pulse in ctl_bench's synthetic
+  divider at +0.05%). Fix: the flag falls only after three REF rises are seen (N_BACK).
+- **flow/ctl_to_spice.py gave every bit of a vector one net name**, which would have shorted
+  the detector's counters in the SPICE netlist. Fix: bit i of w is w_i; the committed SPICE
+  read back as Verilog passes the reset test (the old netlist: 2273 unknown samples).
+- **divwin's first decode loaded Q1**, which also clocks div2 stage 2: NOR gates with 0.84 um
+  PMOS stacks on Q1 (about 4 fF) cut its swing at 1.375 GHz at ss_cold from 1.39 to 1.19 V and
+  div8's fastest by 5%. Fix: one minimum inverter a stage output, then a NAND decode.
+- **WIN was not centred on FB's rise** in the first cut: it led by 1.15 CK periods at tt and
+  1.23 at ss_cold (limit 1.25), because FB lags Q1 by the ripple of stages 2 and 3. Fix: two
+  slow inverters (L 0.4) delay both of WIN's edges alike (div bench: lead / lag 1.002 / 1.033
+  CK periods at tt, drawn).
+- **Drawn leaves carry four to eight times the estimated wiring.** div2's inner nodes extract
+  at 4 to 8 fF against 0.5 to 0.7 fF estimated; its fastest at ss_cold fell from 2.75 GHz
+  (schematic) to about 1.45 GHz, still above the 0.87 GHz its job needs; divwin's inner nodes
+  2.1 to 4.7 fF, which doubles its current (10.8 against 5.5 uA at tt).
+- **ibias's ISTART leg judged at the wrong voltage.** Its first bench held ISTART in the VCTRL
+  window, but vstart's input sits about 0.45 V above its output (1.22 V at ss_cold), leaving
+  the leg's PMOS 0.40 V; a low-threshold 1/4 PMOS unit lost 9% of ISTART there (start error
+  -81.5 MHz at ss_cold). Fix: the bench's span comes from the vstart bench, and the PMOS unit
+  is back at 2/2.
+- **ibias's NMOS legs at L = 2 drifted up to 7% from their ratios** at their loads' V_DS (NBCP
+  sees 0.27 V at ss_cold). Fix: L = 4, every leg within 4.4% (ibias bench).
+- **Layout traps.** The kit's MOS generator alternates gate contacts on short multi-finger
+  devices unless given `min_allc 0`; end dummies with the gate on the row's gate line but
+  drain and source on a rail were not dropped by LVS, so every terminal of a dummy is tied to
+  the gate net.
+- **ngspice forgets `let` vectors at a second `tran`** in one .control block: the div bench's
+  third run failed with 'RHS "tck3/2 - tr" invalid' until its values were defined anew.
+- **d_cosim does not restart after `reset`**: a second tran in one deck gave no LOCK. The
+  starts bench therefore runs once a start (`--at vcfrac=0,1`).
+- **The whole-PLL run grew from about 11.5 to about 16 minutes a corner** (tt, one thread):
+  the extracted ibias, div2 and divwin add nodes, and the detector's d_cosim about 16% (a
+  0.5 us run in 128 against 110 s without it). Fix for CI's time: the pll record from 2.8 to
+  2.5 us (LOCK rises by about 1.9 us at ss_cold).
