@@ -1,16 +1,8 @@
-citclk pll_starts bench: the whole PLL from VCTRL = 0 and from VCTRL = VDD, EN low 5 us, then 2.6 us locking
-* REF (50 MHz) and EN come from ideal sources through kit buffers, so the
-* PLL sees real edges and a real source impedance; IBIAS is 10 uA from a
-* source with 1 Mohm and 1 pF. CLK drives one sky130_fd_sc_hd__clkbuf_4
-* input plus 50 fF. Bench-side cells run from their own supply VDDB, so
-* VDD's current is the PLL's alone. Outside CI (make starts): VCTRL starts
-* at vcfrac x VDD, run once at 0 (power-on, or REF lost) and once at 1 (two
-* ngspice runs: the lock detector's d_cosim does not restart after a reset);
-* EN is held low for 5 us, the datasheet's least EN-low time, while vstart
-* precharges VCTRL, and rises at 5010 ns, mid REF period.
-* Figures (measure/pll_post.tcl): fout_mhz, lock_ns (from EN's rise),
-* ripple_mv, idd_ua, phase_offset_ps, fb_first_ns and fb_first_lag_ns (the
-* first FB rise after PDN's fall; PDN is saved for them), lock_flag_ns.
+citclk pll_starts bench: the whole PLL from VCTRL = vcfrac x VDD, EN low 5 us, then 2.6 us locking
+* 508 MOSFETs in citclk (554 in the deck), the lock detector's RTL by d_cosim; 7.6 us at the
+* 20 ps step, about 45 minutes a start on one thread (from the pll bench's 2.5 us in about 15).
+* Outside CI (make starts): run once at vcfrac = 0 (power-on, or REF lost) and once at 1 (two
+* ngspice runs: d_cosim does not restart after a reset). Figures: measure/pll_post.tcl.
 .include spice/div8.spice
 .include spice/citclk_seq.spice
 .include spice/citclk_ssc_cosim.spice
@@ -20,6 +12,7 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 xbref refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+* EN held low the datasheet's least 5 us while vstart precharges VCTRL, rising at 5010 ns
 vensrc ensrc 0 pwl(0 0 5010n 0 5010.1n {vdd})
 xben ensrc 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 iib 0 ibias 10u
