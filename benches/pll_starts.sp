@@ -26,7 +26,7 @@ clock lock 0 20f
 
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
-.param vcfrac=0
+* vcfrac comes from `--at vcfrac=0,1` (make starts): the deck has no default, so a run without it fails
 .ic v(xdut.vctrl)={vcfrac*vdd}
 
 .control
