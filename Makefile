@@ -4,6 +4,7 @@
 #   make check      what CI runs: build, tests, then `signoff run` on each configuration
 #   make test       the measurement tests (tcltest) and the control logic's reset test
 #   make sim BENCH=vco CORNER=ss_cold   one bench at one corner, while designing
+#   make lockflag   the whole PLL at typical with the lock detector's RTL: LOCK's delay (recorded, outside CI)
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
@@ -26,7 +27,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim starts crossings plots clean
+.PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim lockflag starts crossings plots clean
 
 all: netlists symbols logic layout cosim
 
@@ -141,6 +142,15 @@ main: all
 # otherwise run its 30 mismatch samples too
 sim: all
 	signoff sim signoff/citclk.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# LOCK on transistors, recorded: the pll bench's deck with the lock detector's RTL by d_cosim
+# in place of its input loads, at typical
+lockflag: all
+	@mkdir -p build/lockflag
+	sed 's#^\.include spice/citclk_ssc_load\.spice$$#.include spice/citclk_ssc_cosim.spice#' benches/pll.sp >build/lockflag/pll_lock.sp
+	grep -q '^.include spice/citclk_ssc_cosim.spice$$' build/lockflag/pll_lock.sp
+	sed -i '1s/^citclk pll bench:/citclk pll_lock bench (the pll bench with the lock detector):/' build/lockflag/pll_lock.sp
+	signoff sim signoff/starts.toml pll_lock --corner tt --samples 0
 
 starts: all
 	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0 --at vcfrac=0,1

@@ -1,10 +1,11 @@
-citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.5 us
-* 508 MOSFETs in citclk (554 in the deck with the bench's kit cells), the lock detector's RTL by
-* d_cosim; about 15 minutes a corner on one thread (tt, 2.5 us at the 20 ps step).
-* Figures: measure/pll_post.tcl.
+citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
+* 508 MOSFETs in citclk, 554 in the deck with the bench's kit cells; about 16 minutes a corner
+* on one thread at the 20 ps step. The lock detector only observes, so this deck carries its
+* input loads alone (spice/citclk_ssc_load.spice); `make lockflag` builds the same deck with
+* its RTL by d_cosim (spice/citclk_ssc_cosim.spice), a recorded run. Figures: measure/pll_post.tcl.
 .include spice/div8.spice
 .include spice/citclk_seq.spice
-.include spice/citclk_ssc_cosim.spice
+.include spice/citclk_ssc_load.spice
 .include spice/citclk.spice
 
 vdd vdd 0 {vdd}
@@ -37,8 +38,8 @@ save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
 * 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
 * offset read about 20 ps off the 20 ps run's (-25.4 against -7.4 ps at tt), and the
 * loop_phase_offset row holds it to +-50 ps
-* 2.5 us: LOCK rises by about 1.9 us at ss_cold (model), and the last 0.5 us are locked
-tran 20p 2.5u
+* 2.8 us: at ss_cold the phase settles to within a few ps of its offset by about 2.3 us
+tran 20p 2.8u
 set wr_singlescale
 set wr_vecnames
 wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)

@@ -50,7 +50,7 @@ proc pll_post::pdn_fall {t en pdn half} {
 
 # Every figure of one run: returns {lines bad}, lines "name = number" of those
 # measured, bad the count of those that were not (each reported on stderr).
-proc pll_post::main {path prefix vdd} {
+proc pll_post::main {path prefix vdd {lock 0}} {
     variable tref
     variable ibias
     variable window
@@ -94,14 +94,15 @@ proc pll_post::main {path prefix vdd} {
         fb_first_lag_ns {
             lindex $first 1
         }
-        lock_flag_ns {
+    }
+    # with -lock, LOCK from the lock detector (the decks that carry it: make lockflag, make starts)
+    if {$lock} {
+        lappend figs lock_flag_ns {
             set flag [lock_flag $t [meas::column $w v(en)] [meas::column $w v(lock)] $half]
             lindex $flag 0
-        }
-        lock_flag_falls {
+        } lock_flag_falls {
             lindex $flag 1
-        }
-        lock_flag_delay_ns {
+        } lock_flag_delay_ns {
             # LOCK's rise after the lock time
             expr {[lindex $flag 0] - $lock_ns}
         }
@@ -128,11 +129,13 @@ proc pll_post::main {path prefix vdd} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
+    set lock [expr {[lindex $argv 0] eq "-lock"}]
+    set args [lrange $argv $lock end]
     lassign [list pll.txt ""] file prefix
-    if {$argc >= 1} { set file [lindex $argv 0] }
-    if {$argc >= 2} { set prefix [lindex $argv 1] }
-    if {$argc > 2} { puts stderr "usage: pll_post.tcl ?FILE? ?PREFIX?"; exit 2 }
-    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD)} out]} {
+    if {[llength $args] >= 1} { set file [lindex $args 0] }
+    if {[llength $args] >= 2} { set prefix [lindex $args 1] }
+    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-lock? ?FILE? ?PREFIX?"; exit 2 }
+    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock} out]} {
         puts stderr "pll_post: $out"
         exit 1
     }

@@ -413,7 +413,10 @@ crossings), not from a committed bench.
   third run failed with 'RHS "tck3/2 - tr" invalid' until its values were defined anew.
 - **d_cosim does not restart after `reset`**: a second tran in one deck gave no LOCK. The
   starts bench therefore runs once a start (`--at vcfrac=0,1`).
-- **The whole-PLL run grew from about 11.5 to about 16 minutes a corner** (tt, one thread):
-  the extracted ibias, div2 and divwin add nodes, and the detector's d_cosim about 16% (a
-  0.5 us run in 128 against 110 s without it). Fix for CI's time: the pll record from 2.8 to
-  2.5 us (LOCK rises by about 1.9 us at ss_cold).
+- **The whole-PLL run grew from about 11.5 to about 16 minutes a corner** (tt, one thread,
+  2.5 us): the extracted ibias, div2 and divwin add nodes, and the detector's d_cosim about
+  16% (a 0.5 us run in 128 against 110 s without it); at ss_cold it took 21.5 minutes. With
+  it CI's work grew past what 8 cores do in 30 minutes. A record cut to 2.5 us did not serve:
+  at ss_cold the phase was still settling there (-124 ps over the last 20 FB rises, -85 ps at
+  the last). Fix: the CI deck keeps 2.8 us and carries the detector's input loads alone
+  (spice/citclk_ssc_load.spice); LOCK on transistors is the recorded run `make lockflag`.
