@@ -11,14 +11,14 @@ set nrow {
     ND  nfet_01v8   0.42  0.15  {k2 b}              {s}            {M21: b's keeper, node-gated}
     NE  nfet_01v8   0.84  0.15  {b x2 VSS x4 s}     {a CK CK b}    {M7 M8 M11 M10: the two evaluate stacks}
     NF  nfet_01v8   0.42  0.15  {s k4 VSS}          {sb b}         {M23 M24: s's low keeper}
-    NG  nfet_01v8   0.42  0.15  {sb VSS Q}          {s sb}         {M14, M16: the output inverters}
+    NG  nfet_01v8   0.56  0.15  {sb VSS Q VSS Q}    {s sb sb sb}   {M14, M16 (three fingers): the output inverters, FB's driver}
 }
 set prow {
     PA  pfet_01v8   1.26  0.15  {VDD x1 a}          {s CK}         {M1 M2: a's series pull-up}
-    PB  pfet_01v8   0.42  0.15  {a VDD k3 b}        {RSTN a s}     {M5 (reset of a), M19 M20 (b's high keeper)}
+    PB  pfet_01v8   0.84  0.15  {a VDD k3 b}        {RSTN a s}     {M5 (reset of a, 0.84 to beat a's keeper), M19 M20 (b's high keeper)}
     PC  pfet_01v8   1.26  0.15  {b VDD s}           {CK b}         {M6 (b's precharge), M9 (s's pull-up)}
-    PD  pfet_01v8   0.42  0.15  {s k5 VDD s}        {sb CK RSTN}   {M26 M25 (s's high keeper), M12 (reset of s)}
-    PE  pfet_01v8   0.84  0.15  {sb VDD Q}          {s sb}         {M13, M15: the output inverters}
+    PD  pfet_01v8   1.26  0.15  {s k5 VDD s}        {sb CK RSTN}   {M26 M25 (s's high keeper), M12 (reset of s, 1.26 to beat s's keeper)}
+    PE  pfet_01v8   1.26  0.15  {sb VDD Q VDD Q}    {s sb sb sb}   {M13, M15 (three fingers): the output inverters}
 }
 foreach {n model w l strips gates why} [concat $nrow $prow] {
     set dev($n) [list $model $w $l [llength $gates]]
@@ -97,7 +97,11 @@ proc bar {n k1 k2 xc} {
 }
 gate NA 0 A; gate NA 1 B; gate NB 0 A; bar NC 0 1 [gx NC 0]; gate ND 0 A
 gate NE 0 B; bar NE 1 2 [strip NE 2]; line NE 3 A; line NF 0 B; gate NF 1 A
-line NG 0 A; line NG 1 B
+line NG 0 A
+# M15/M16's three gates (sb) joined by a poly bar on row B, one contact in its middle
+foreach k {1 2 3} { R poly [expr {[gx NG $k]-0.075}] $ytN [expr {[gx NG $k]+0.075}] $ybP }
+R poly [expr {[gx NG 1]-0.075}] [expr {$row(B)-0.165}] [expr {[gx NG 3]+0.075}] [expr {$row(B)+0.165}]
+gcon sb [gx NG 2] $row(B)
 R poly [expr {[gx NE 2]-0.075}] $ytN [expr {[gx NE 2]+0.075}] $ybP      ;# CK on to M6
 gate PA 0 C; gate PA 1 D; gate PB 0 C; gate PB 1 D; gate PB 2 C; gate PD 1 D; gate PD 2 C
 
@@ -134,7 +138,7 @@ foreach {n1 j1 n2 j2 net} {PA 2 PB 0 a PB 3 PC 0 b} {
     stack $x $yjP; drop $net $x $yjP $trk($net)
 }
 set xs [jump NE 4 NF 0 $yjN]; jump PC 2 PD 0 $yjP
-foreach {net x} [list s $xs sb [strip NG 0] Q [strip NG 2]] {
+foreach {net x} [list s $xs sb [strip NG 0] Q [strip NG 2] Q [strip NG 4]] {
     stack $x $yjN; stack $x $yjP; drop $net $x $yjN $yjP
 }
 V1 [strip PD 3] $yjP                                 ;# M12's s strip, on m2 to the s stack
@@ -149,7 +153,7 @@ foreach net {b sb a s CK RSTN} {
     set xs [lsort -real $span($net)]
     R m2 [expr {max(0,[lindex $xs 0]-0.13)}] [expr {$trk($net)-0.16}] [expr {min($xE+0.52,[lindex $xs end]+0.13)}] [expr {$trk($net)+0.16}]
 }
-V2 [strip NG 2] $trk(CK)
+V2 [strip NG 2] $trk(CK); V2 [strip NG 4] $trk(CK)                 ;# Q's two drain pairs joined on m2
 R m2 [strip NG 2] [expr {$trk(CK)-0.16}] [expr {$xE + 0.52}] [expr {$trk(CK)+0.16}]
 
 # ---- Rails, taps, the n-well and the p-tap guard ring

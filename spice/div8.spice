@@ -5,11 +5,15 @@
 * if FB had last risen at the release: the PLL's first phase error stays small.
 * Every node of div2 is driven or kept, so the divider is static (checked at 1 MHz, ff_hot).
 * Above its highest frequency it stalls (FB stops): it must count above the ring's
-* unstarved speed plus 10% at every corner. Schematic: 2.75 GHz ss_cold (2.72 with divwin's
-* inverter on Q1; CK through 100 ohm), 4.0 GHz tt, 5.0 GHz ff_hot; about 30 uA at 400 MHz
-* (tt), 5.5 of them divwin's (10.8 drawn: its inner nodes carry 2 to 5 fF of wire).
-* CK input: about 10 fF of gates (stage 1); RSTN: about 8 fF; FB: a static inverter
-* output (0.84/0.42) for the PFD's 3 to 5 fF; CK rise to FB rise 0.6 to 1.2 ns.
+* unstarved speed plus 10% at every corner. Schematic, first sizes: 2.75 GHz ss_cold, 4.0 GHz
+* tt, 5.0 GHz ff_hot. Drawn (extracted div2 and divwin, CK from a clkbuf_4, ss_cold): by 8 up to
+* 1.4 GHz, wrong at 1.5 GHz, as before the output and reset devices grew; the test clock is
+* 872 MHz. 68 uA at 400 MHz (tt, drawn, divwin's 10.8 among them; 57 with the first output
+* and reset sizes). CK input about 15 fF, RSTN about 30 fF (drawn, tt, charge over VDD).
+* FB: a static inverter output (3.78/1.68) for about 20 fF (12 fF of wire; the pfd, divwin and
+* the lock detector's clkbuf_1, 7.5 fF), so that its edge is near REF's at the pfd: 10-90%
+* rise about 170 ps against REF's 130 in the pll bench at ss_cold (about 510 ps with 0.84/0.42,
+* which put the locked loop's phase offset near -100 ps). CK rise to FB rise 0.9 to 1.8 ns.
 * WIN, the lock detector's window: high from one CK period before FB's rise to one after
 * it, decoded by divwin from Q1, Q2 and FB (no CK load; the first stage is as before).
 .subckt div8 CK RSTN FB WIN VDD VSS

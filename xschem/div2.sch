@@ -9,10 +9,12 @@ Stage 1 (M1-M3): a = not s while CK is low.  Stage 2 (M6-M8): b precharged while
 Stage 3 (M9-M11): s = not b while CK is high, held while CK is low; s feeds back as D, so s toggles on every CK rise.
 Q = s through two inverters (M13-M16): Q toggles on every CK rise and drives the next stage's CK.
 RSTN low: M5 forces a = 1 (M4 cuts its pull-down) and M12 forces s = 1, so Q = 1 and b follows a
-consistently (b = 0 while CK is high); no node is left floating with CK stopped at either level.
+consistently (b = 0 while CK is high); no node is left floating with CK stopped at either level. M5 and M12 overpower
+the keepers, so reset has one stable state at every corner (from the wrong one, Q rises within 0.7 ns at ss_cold).
 After release the first CK rise toggles Q to 0; three stages with Q = 1 in reset give FB's first rise on the 8th CK rise.
 Size targets: a div8 divides up to 2.75 GHz at ss, 1.62 V, -20 C (4.0 GHz tt, 5.0 GHz ff, 1.98 V, 105 C) and at 1 MHz at ff, 105 C
-(keepers M17-M26); about 24 uA for a div8 at 400 MHz (tt). CK input: about 10 fF of gates.} -200 -380 0 0 0.25 0.25 {}
+(keepers M17-M26); about 24 uA for a div8 at 400 MHz (tt). CK input: about 10 fF of gates.
+Drawn (extracted tiles): a div8 divides up to 1.4 GHz at ss_cold (CK from a clkbuf_4), 68 uA at 400 MHz (tt), CK input about 15 fF.} -200 -380 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 50 0 0 {name=p2 lab=RSTN}
 C {devices/opin.sym} -300 0 0 0 {name=p3 lab=Q}
@@ -40,12 +42,14 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l13 lab=x3}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 lab=RSTN}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -150 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -150 100 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -130 70 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -170 100 0 0 {name=l18 lab=RSTN}
 C {devices/lab_pin.sym} -130 130 0 0 {name=l19 lab=a}
 C {devices/lab_pin.sym} -130 100 0 0 {name=l20 lab=VDD}
-T {M5 W 0.42: reset pull-up of a, minimum; static, no contention (M4 off)} -360 150 0 0 0.2 0.2 {}
+T {M5 W 0.84: reset pull-up of a (M4 cuts a's stack). With CK and b high it meets a's keeper M17-M18, and unless it wins the
+tile has a second stable reset state (a about 0.5 V, b high, s low, Q low): at ss_cold it needs 0.48 um, so 0.42 lost (FB held low
+in reset); 0.84, as M19-M20 in its diffusion} -360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M6 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l22 lab=CK}
@@ -80,29 +84,36 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l41 lab=x4}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l42 lab=CK}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 450 100 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 450 100 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 70 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 430 100 0 0 {name=l46 lab=RSTN}
 C {devices/lab_pin.sym} 470 130 0 0 {name=l47 lab=s}
 C {devices/lab_pin.sym} 470 100 0 0 {name=l48 lab=VDD}
-T {M12 W 0.42: static reset hold of s = 1, minimum; with a = 1 the stack M10-M11 is off in reset} 380 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M12 W 1.26: reset of s = 1; with a = 1 the stack M10-M11 is off in reset. With CK low (b precharged) it meets s's low keeper
+M23-M24, which holds a second reset state (s about 0.3 V, Q low) unless M12 wins: at ss_cold it needs 0.68 um, so 0.42 lost;
+1.26 (1.85x), as M25-M26 in its diffusion} 380 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=M13 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l50 lab=s}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l51 lab=sb}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l52 lab=VDD}
-T {M13-M16 0.84/0.42: two small inverters isolate the dynamic node s from the next stage's CK (about 7 fF) and FB's load} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M13-M16: two inverters isolate the dynamic node s from Q's load. The third tile's Q is FB, about 20 fF beyond its own drains
+(12 fF of wire, 7.5 fF of inputs: the pfd's FB, divwin's FB inverter and NAND, the lock detector's clkbuf_1). M15/M16 3.78/1.68
+(three fingers of 1.26/0.56) give FB a 10-90% rise of about 170 ps at ss_cold in the pll bench, near REF's 130 from its buf_2, so
+the pfd's two inputs switch alike past VDD/2; 0.84/0.42 gave about 510 ps, and the loop pulled FB's crossing about 100 ps early.
+M13/M14 1.26/0.56 (the first finger of the same diffusion) drive M15/M16 at a fanout of about 3 and add 0.56 um of gate to s.
+The tiles are identical, so Q1 and Q2 drive the next CK (7 to 10 fF) as fast; the cost is about 8 uA for a div8 at 400 MHz (tt)} 940 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M14 L=0.15 W=0.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l53 lab=sb}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l54 lab=s}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M15 L=0.15 W=3.78 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l58 lab=sb}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l59 lab=Q}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M16 L=0.15 W=1.68 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l61 lab=Q}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l62 lab=sb}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l63 lab=VSS}
@@ -123,13 +134,13 @@ C {devices/lab_pin.sym} 20 820 0 0 {name=l77 lab=k1}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l78 lab=CK}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l82 lab=a}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l83 lab=k3}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l84 lab=VDD}
-T {M19, M20 0.42/0.15: hold b high while a and s are low (CK high after s fell); off whenever b must fall (a high) or is held low (s high)} 340 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 850 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M19, M20 0.84/0.15 (M5's diffusion): hold b high while a and s are low (CK high after s fell); off whenever b must fall (a high) or is held low (s high)} 340 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 850 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 820 0 0 {name=l85 lab=k3}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l86 lab=s}
 C {devices/lab_pin.sym} 320 880 0 0 {name=l87 lab=b}
@@ -156,13 +167,13 @@ C {devices/lab_pin.sym} 920 820 0 0 {name=l101 lab=k4}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l102 lab=b}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 920 850 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M25 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l106 lab=CK}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l107 lab=k5}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l108 lab=VDD}
-T {M25, M26 0.42/0.15: hold s high while CK is low; off while CK is high, so never against M10-M11} 1240 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 850 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M25, M26 1.26/0.15 (M12's diffusion): hold s high while CK is low; off while CK is high, so never against M10-M11} 1240 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 850 0 0 {name=M26 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 820 0 0 {name=l109 lab=k5}
 C {devices/lab_pin.sym} 1180 850 0 0 {name=l110 lab=sb}
 C {devices/lab_pin.sym} 1220 880 0 0 {name=l111 lab=s}
