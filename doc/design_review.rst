@@ -55,3 +55,43 @@ just outside (measure/vco_post.tcl; tcltest cases in tests/posts.test check
 that the end slopes count). Results (schematic): 20 / 29 / 19 slopes judged at
 tt / ss_cold / ff_hot, kvco_dev_pct 6.5 / 2.8 / 14.75 (limit 20); the window
 at 1.62 V also covers ss at 105 C (2.4%).
+
+Review of LOCK and the drawing plan (DR-8 to DR-11, R-8, R-9)
+-----------------------------------------------------------------
+
+The review of the plan beyond the specification (design-review DR-8 to DR-11) and two
+findings from reading the landed design (R-8, R-9), each with the run that answers it and its
+result. "CI" is the CI run named in doc/datasheet.md.
+
+- **DR-8 The new logic as kit cells overruns CI.** The control logic is two synthesised
+  modules under rtl/citclk_ctl.sv: citclk_seq (EN sequencing; @@seq@@ MOSFETs as kit cells) acts
+  on the analog blocks and is in every transistor deck; citclk_ssc (the lock detector; @@ssc@@
+  MOSFETs as kit cells) only observes and is in none of CI's. The pll bench holds 508 MOSFETs in
+  citclk (554 in the deck) and took @@pllmin@@ minutes a corner in CI. Its first form carried the
+  detector's RTL by d_cosim (16% more time) and CI's work then exceeded what 8 cores do in 30
+  minutes, so LOCK on transistors is the recorded run ``make lockflag`` (the same deck with
+  spice/citclk_ssc_cosim.spice; row pll_lock_delay in signoff/starts.toml, on
+  signoff/pending). CI took @@ci@@ minutes. The detector's kit cells alone ran 1.1 us in 260 s
+  in a scratch deck (LOCK at the 34th REF rise after EN, as its RTL).
+- **DR-9 The lock window.** div8 gains WIN from a new leaf, divwin (xschem/divwin.sch, drawn in
+  layout/divwin.tcl): a static NAND decode of the divider's states sets a latch in state 7 and
+  clears it in state 1, both entered by Q1's fall alone, so WIN is two CK periods wide with no
+  gate chain in its width and no glitch in the ripple at FB's rise. div bench (every corner,
+  drawn divwin and div2, at 400 MHz): win_ok 1, WIN's rise @@lead@@ CK periods before FB's
+  rise and its fall @@lag@@ after it. ctl_bench, on a synthetic divider: LOCK rises at
+  +-0.77% and never at +-0.85% (the detector's limit is 1/124 = 0.81%).
+- **DR-10 No false LOCK.** The model bench clears the detector at each of the 504 start states
+  and judges each LOCK rise against the 8-period mean: model_no_false_lock @@falselock@@ at
+  tt / ss_cold / ff_hot; LOCK rises in every start (model_lock_flag_every_start 0). REF lost
+  with the loop locked: LOCK falls in FB period @@fallfb@@ after REF's last rise (row
+  model_lock_on_ref_loss, at most 8).
+- **DR-11 Minor.** The phase selector and the lpf's MIM array are not built yet (the spread
+  spectrum and the lpf's drawing stand on signoff/pending and the plan). The nets between
+  blocks carry estimated wire loads in spice/citclk.spice (FB 12 fF, CKDIV 14 fF, WIN 10 fF,
+  and the rest), sized from the floorplan. Drawn with them, FB's first driver (div2's output
+  inverter, sized for the pfd's 3 to 5 fF) slowed FB's edge enough at ss_cold to move the
+  loop's phase offset from +20 to about -100 ps: @@fbfix@@
+- **R-8 One documentation folder.** docs/ moved into doc/; the README's links follow.
+- **R-9 Headers.** Every file this change touched lost its header: RTL files open with one
+  sentence, the model's equations stand beside the lines that compute them, and the
+  measurement scripts' figures are described beside the lines that print them.
