@@ -12,8 +12,9 @@
 * and reset sizes). CK input about 15 fF, RSTN about 30 fF (drawn, tt, charge over VDD).
 * FB: a static inverter output (3.78/1.68) for about 20 fF (12 fF of wire; the pfd, divwin and
 * the lock detector's clkbuf_1, 7.5 fF), so that its edge is near REF's at the pfd: 10-90%
-* rise about 170 ps against REF's 130 in the pll bench at ss_cold (about 510 ps with 0.84/0.42,
-* which put the locked loop's phase offset near -100 ps). CK rise to FB rise 0.9 to 1.8 ns.
+* rise about 180 ps against REF's 135 in the pll bench at ss_cold (0.84/0.42: about 510 ps in a
+* deck of div8 and these loads, and the pll bench's phase offset read -124 ps). CK rise to FB
+* rise 0.9 to 1.8 ns.
 * WIN, the lock detector's window: high from one CK period before FB's rise to one after
 * it, decoded by divwin from Q1, Q2 and FB (no CK load; the first stage is as before).
 .subckt div8 CK RSTN FB WIN VDD VSS

@@ -99,8 +99,9 @@ C {devices/lab_pin.sym} 920 130 0 0 {name=l51 lab=sb}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l52 lab=VDD}
 T {M13-M16: two inverters isolate the dynamic node s from Q's load. The third tile's Q is FB, about 20 fF beyond its own drains
 (12 fF of wire, 7.5 fF of inputs: the pfd's FB, divwin's FB inverter and NAND, the lock detector's clkbuf_1). M15/M16 3.78/1.68
-(three fingers of 1.26/0.56) give FB a 10-90% rise of about 170 ps at ss_cold in the pll bench, near REF's 130 from its buf_2, so
-the pfd's two inputs switch alike past VDD/2; 0.84/0.42 gave about 510 ps, and the loop pulled FB's crossing about 100 ps early.
+(three fingers of 1.26/0.56) give FB a 10-90% rise of about 180 ps at ss_cold in the pll bench, near REF's 135 from its buf_2, so
+the pfd's two inputs switch alike past VDD/2; 0.84/0.42 gave about 510 ps (div8 and these loads alone), and the loop pulled FB's
+crossing early (the pll bench's phase offset read -124 ps).
 M13/M14 1.26/0.56 (the first finger of the same diffusion) drive M15/M16 at a fanout of about 3 and add 0.56 um of gate to s.
 The tiles are identical, so Q1 and Q2 drive the next CK (7 to 10 fF) as fast; the cost is about 8 uA for a div8 at 400 MHz (tt)} 940 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M14 L=0.15 W=0.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
