@@ -23,8 +23,11 @@ vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vdd vdd rstnl sky130_fd_sc_hd__buf_2
 rcs vdd vctrl 1k
 xvco vctrl pdn ifloor clk ckdiv vcore 0 vco_core
-xdivl ckdiv rstnl fbl vdd 0 div8
+xdivl ckdiv rstnl fbl winl vdd 0 div8
 xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
+* WIN's load: the ctl's flop input (one inv_1) plus 5 fF of wire, as in the div bench
+xwinl winl 0 0 vdd vdd winll sky130_fd_sc_hd__inv_1
+cwinl winl 0 5f
 xclkl clk 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 50f
 
