@@ -420,3 +420,23 @@ crossings), not from a committed bench.
   at ss_cold the phase was still settling there (-124 ps over the last 20 FB rises, -85 ps at
   the last). Fix: the CI deck keeps 2.8 us and carries the detector's input loads alone
   (spice/citclk_ssc_load.spice); LOCK on transistors is the recorded run `make lockflag`.
+- **FB's driver was sized for the pfd alone.** With FB's 12 fF of wire (DR-11) and its new
+  inputs (divwin, the lock detector) on div2's 0.84/0.42 output inverter, FB rose in about
+  500 ps at ss_cold against REF's 135 ps; the pfd switched late on it and the loop pulled FB's
+  VDD/2 crossing early: the loop's phase offset read -124 ps at ss_cold (pll bench, settling
+  towards about -80; +20 before) and -42.7 ps at ff_hot. Fix: div2's output inverter M15/M16
+  3.78/1.68 in three fingers (M13/M14 1.26/0.56), FB's edge about 180 ps: -10.5 / -7.3 /
+  -20.4 ps at ss_cold / tt / ff_hot (pll bench at 2.5 us, branch runs at 6f3aabf).
+- **div2 had two stable states in reset at ss_cold.** With CK high, node a stayed near 0.48 V
+  because the reset pull-up M5 (0.42) lost to a's keeper; with CK low, s stayed near 0.26 V
+  because M12 (0.42) lost to s's keeper; either way Q was held at 0 and FB's first rise came
+  after 4 CK rises, not 8 (found when the resized driver moved the operating point). Fix: M5
+  0.84 and M12 1.26 (at least 0.48 and 0.68 needed at ss_cold); FB's first rise on the 8th CK
+  rise at every corner (div bench).
+- **div2's own configuration broke when div8 gained WIN**: its bench instantiated div8 with
+  the old ports and did not list divwin (the helpers' runs of div2.toml came before the merge).
+  Fix: the bench loads WIN as the div bench does, and div2.toml lists divwin; SIGNOFF PASS.
+- **divwin's window moved off centre at ss_cold** when FB's driver grew (FB earlier after CK:
+  the ripple 2139 to 1773 ps): WIN's rise 0.905 and fall 1.174 CK periods from FB's rise
+  (win_ok holds, 0.75 to 1.25). Not mended: shorter slow inverters M27 to M30 would centre it.
+
