@@ -61,36 +61,43 @@ Review of LOCK and the drawing plan (DR-8 to DR-11, R-8, R-9)
 
 The review of the plan beyond the specification (design-review DR-8 to DR-11) and two
 findings from reading the landed design (R-8, R-9), each with the run that answers it and its
-result. "CI" is the CI run named in doc/datasheet.md.
+result. "CI" is the CI run of 17112ab (doc/datasheet.md), with ibias, div2, divwin and the VCO core
+extracted.
 
 - **DR-8 The new logic as kit cells overruns CI.** The control logic is two synthesised
-  modules under rtl/citclk_ctl.sv: citclk_seq (EN sequencing; @@seq@@ MOSFETs as kit cells) acts
-  on the analog blocks and is in every transistor deck; citclk_ssc (the lock detector; @@ssc@@
+  modules under rtl/citclk_ctl.sv: citclk_seq (EN sequencing; 123 MOSFETs as kit cells) acts
+  on the analog blocks and is in every transistor deck; citclk_ssc (the lock detector; 910
   MOSFETs as kit cells) only observes and is in none of CI's. The pll bench holds 508 MOSFETs in
-  citclk (554 in the deck) and took @@pllmin@@ minutes a corner in CI. Its first form carried the
+  citclk (554 in the deck) and takes about 16 (tt) to 22 (ss_cold) minutes a corner on one
+  thread. Its first form carried the
   detector's RTL by d_cosim (16% more time) and CI's work then exceeded what 8 cores do in 30
   minutes, so LOCK on transistors is the recorded run ``make lockflag`` (the same deck with
   spice/citclk_ssc_cosim.spice; row pll_lock_delay in signoff/starts.toml, on
-  signoff/pending). CI took @@ci@@ minutes. The detector's kit cells alone ran 1.1 us in 260 s
-  in a scratch deck (LOCK at the 34th REF rise after EN, as its RTL).
+  signoff/pending). CI took 31.4 minutes (1884 s), over the 30-minute aim even so: the whole
+  PLL at ss_cold holds the rows' phase for 22 minutes, and the faults follow. The detector's
+  kit cells alone ran 1.1 us in 260 s in a scratch deck (LOCK at the 34th REF rise after EN,
+  as its RTL).
 - **DR-9 The lock window.** div8 gains WIN from a new leaf, divwin (xschem/divwin.sch, drawn in
   layout/divwin.tcl): a static NAND decode of the divider's states sets a latch in state 7 and
   clears it in state 1, both entered by Q1's fall alone, so WIN is two CK periods wide with no
   gate chain in its width and no glitch in the ripple at FB's rise. div bench (every corner,
-  drawn divwin and div2, at 400 MHz): win_ok 1, WIN's rise @@lead@@ CK periods before FB's
-  rise and its fall @@lag@@ after it. ctl_bench, on a synthetic divider: LOCK rises at
+  drawn divwin and div2, at 400 MHz): win_ok 1, WIN's rise 0.958 / 0.905 / 0.981 CK periods
+  before FB's rise and its fall 1.077 / 1.174 / 1.034 after it (tt / ss_cold / ff_hot). ctl_bench, on a synthetic divider: LOCK rises at
   +-0.77% and never at +-0.85% (the detector's limit is 1/124 = 0.81%).
 - **DR-10 No false LOCK.** The model bench clears the detector at each of the 504 start states
-  and judges each LOCK rise against the 8-period mean: model_no_false_lock @@falselock@@ at
+  and judges each LOCK rise against the 8-period mean: model_no_false_lock 0 / 0 / 0 starts at
   tt / ss_cold / ff_hot; LOCK rises in every start (model_lock_flag_every_start 0). REF lost
-  with the loop locked: LOCK falls in FB period @@fallfb@@ after REF's last rise (row
-  model_lock_on_ref_loss, at most 8).
-- **DR-11 Minor.** The phase selector and the lpf's MIM array are not built yet (the spread
-  spectrum and the lpf's drawing stand on signoff/pending and the plan). The nets between
-  blocks carry estimated wire loads in spice/citclk.spice (FB 12 fF, CKDIV 14 fF, WIN 10 fF,
-  and the rest), sized from the floorplan. Drawn with them, FB's first driver (div2's output
-  inverter, sized for the pfd's 3 to 5 fF) slowed FB's edge enough at ss_cold to move the
-  loop's phase offset from +20 to about -100 ps: @@fbfix@@
+  with the loop locked: LOCK falls in the 7th FB period after REF's last rise at every corner
+  (row model_lock_on_ref_loss, at most 8).
+- **DR-11 Minor.** The phase selector is not built (the spread spectrum stands on
+  signoff/pending) and the lpf's MIM array is not drawn yet (a later step of the plan). The
+  nets between blocks carry estimated wire loads in spice/citclk.spice (FB 12 fF, CKDIV 14 fF,
+  WIN 10 fF, and the rest), sized from the floorplan. With them, FB's driver (div2's output
+  inverter, sized for the pfd's 3 to 5 fF) slowed FB's edge at ss_cold so that the loop's
+  phase offset read -124 ps over the last 20 FB rises of a 2.5 us pll run (still settling
+  towards about -80; +20 before). div2's output inverter grew to 3.78/1.68 in three fingers:
+  the offset reads -8.7 / +6.4 / -18.0 ps at tt / ss_cold / ff_hot (CI; row
+  loop_phase_offset, within 50).
 - **R-8 One documentation folder.** docs/ moved into doc/; the README's links follow.
 - **R-9 Headers.** Every file this change touched lost its header: RTL files open with one
   sentence, the model's equations stand beside the lines that compute them, and the

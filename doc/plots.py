@@ -89,7 +89,7 @@ def lock(a):
         a2.plot(m[8:] * 1e6, fm, "--", lw=0.8, color="k" if c == "tt" else COLOR[c], alpha=0.8,
                 label=f"{c} model")
     a1.set_ylabel("VCTRL (V)")
-    a1.set_title("Lock from EN (rising at 0.21 us): transistors with the extracted core;\nthe model dashed (below)", fontsize=9)
+    a1.set_title("Lock from EN (rising at 0.21 us): transistors with the extracted leaves;\nthe model dashed (below)", fontsize=9)
     a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
     a2.axhspan(396, 404, color="0.85", zorder=0)

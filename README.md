@@ -23,47 +23,58 @@ so that the ring's frequency follows the control voltage linearly.
 Ports: VDD, VSS (1.62 to 1.98 V); REF (50 MHz CMOS); EN (high runs; low powers
 down with VCTRL precharged; hold it low at least 5 us before a rise); IBIAS
 (10 uA into the pin); CLK (400 MHz, drives one sky130_fd_sc_hd__clkbuf_4 input
-plus 50 fF). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+plus 50 fF); LOCK (high while locked: 32 consecutive REF rises inside div8's
+5 ns window around FB's rise). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The VCO core (v2i, ring, vcobuf) is drawn (layout/vco_core.tcl); every transistor figure
-below simulates its **extracted** netlist (Magic, capacitance only) with the other blocks as
-their **schematics**; the **model** figures come from model/citclk_pll.sv with block figures
-simulated at the same corner in the model bench's own run. `signoff run` in CI makes them all
-again (build/signoff/*/spec/table.md). The table follows the datasheet
-([doc/datasheet.md](doc/datasheet.md)), which names each figure's run: the transistor rows
-and the model's were read from the CI run of commit 51fff4f (the model bench runs in CI's
-spec phase; alone: `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`), the logic's from the
-ctl_bench and ctl_flow benches.
+The VCO core (v2i, ring, vcobuf), ibias, div2 and divwin are drawn (layout/); every
+transistor figure below simulates their **extracted** netlists (Magic, capacitance only) with
+the other blocks (pfd, cp, vstart, lpf) as their **schematics**; the **model** figures come
+from model/citclk_pll.sv with block figures simulated at the same corner in the model bench's
+own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md). The table
+follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
+the transistor rows, the model's and the logic's were read from the CI run of commit 17112ab
+(the model bench runs in CI's spec phase; alone: `signoff sim signoff/citclk.toml model
+--corner tt,ss_cold,ff_hot`); LOCK on transistors from the recorded run `make lockflag`.
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 400.00 | 399.99 | 400.00 | 396 to 404 MHz | extracted core |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 751.1 | 1174.2 | 614.1 | at most 2000 ns | extracted core |
-| vco_low_end | vco.f_at_0v4_mhz | 126.7 | 51.1 | 182.6 | at most 300 MHz | extracted |
-| vco_high_end | vco.f_at_1v1_mhz | 916.9 | 589.3 | 1238.5 | at least 500 MHz | extracted |
-| kvco_flatness | vco.kvco_dev_pct | 5.49 | 9.89 | 6.95 | at most 20% | extracted |
-| ripple | pll.ripple_mv | 0.13 | 0.25 | 0.19 | at most 10 mV | extracted core |
-| static_phase_offset | cp.spo_abs_ps | 31.4 worst of 30 at tt | | | at most 50 ps | schematic |
-| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 83-163 / 858-938 / 3.7-6.8 | | | as above | extracted |
-| supply_current | pll.idd_ua | 303.0 | | | at most 650 uA | extracted core |
-| phase_margin | model.pm_deg | 56.0 | 54.6 | 55.9 | at least 50 deg | model |
+| function_typical, function | pll.fout_mhz | 400.00 | 400.00 | 400.00 | 396 to 404 MHz | extracted leaves |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 753.2 | 1146.0 | 616.3 | at most 2000 ns | extracted leaves |
+| vco_low_end | vco.f_at_0v4_mhz | 125.5 | 50.5 | 181.4 | at most 300 MHz | extracted |
+| vco_high_end | vco.f_at_1v1_mhz | 916.6 | 589.0 | 1244.2 | at least 500 MHz | extracted |
+| kvco_flatness | vco.kvco_dev_pct | 5.84 | 9.47 | 6.09 | at most 20% | extracted |
+| ripple | pll.ripple_mv | 0.14 | 0.22 | 0.17 | at most 10 mV | extracted leaves |
+| static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
+| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 85-166 / 864-939 / 3.7-6.7 | | | as above | extracted |
+| supply_current | pll.idd_ua | 363.6 | | | at most 650 uA | extracted leaves |
+| phase_margin | model.pm_deg | 56.0 | 54.8 | 55.9 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 736.6 | 1173.0 | 601.9 | at most 2000 ns | model |
-| goals model_lock_error_* | model against transistors | 1.9% | 0.1% | 2.0% | at most 20% | model, extracted core |
-| vco_jitter (stretch) | jitter.period_rms_ps | 4.43 | 3.72 | 4.13 | under 5 ps | an estimate from .noise |
+| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 739.1 | 995.3 | 601.9 | at most 2000 ns | model |
+| goals model_lock_error_* | model against transistors | 0.019 | 0.132 | 0.023 | at most 0.2 | model, extracted leaves |
+| vco_jitter (stretch) | jitter.period_rms_ps | 4.42 | 3.72 | 4.12 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 7.510, 0.218 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 1.772, 0.175 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
-| loop_phase_offset (own) | pll.phase_offset_ps | -0.5 | +20.1 | -16.0 | -50 to 50 ps | extracted core |
-| start_error (own) | vstart.start_error_abs_mhz | 86.4 | 76.0 | 85.0 | at most 100 MHz | extracted core |
+
+| row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| loop_phase_offset | pll.phase_offset_ps | -8.7 | +6.4 | -18.0 | -50 to 50 ps | extracted leaves |
+| start_error | vstart.start_error_abs_mhz | 84.1 | 70.8 | 79.6 | at most 100 MHz | extracted leaves |
+| div_lock_window | div.win_ok | 1 | 1 | 1 | 1 | extracted div2, divwin |
+| model_no_false_lock | model.false_lock_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
+| model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 FB periods | model |
+| model_lock_delay | model.lock_flag_delay_ns | 550.9 | 514.7 | 548.1 | at most 1000 ns | model |
+| model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1219, 394 | 892, 2162 | 857, 298 | at most 5000 ns | model |
+| pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 |
+| vco_core, ibias, div2, divwin configurations | drc, lvs, pex and one row each | SIGNOFF PASS each (drc, lvs, pex, row) | | | | extracted |
 
 The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp's currents
 and charge per pulse with the pfd's reset width, the filter by .ac, the precharge and the
 first FB rise after the release, then runs the model: phase margin, lock from EN, 504 start
-states a corner, the reference spur (-99.3 / -107.1 / -91.7 dBc) and REF lost for 5 us
-(relock 3.6 / 5.6 / 2.7 us). Halving its step moves its lock time by under 0.001%.
+states a corner with the lock detector cleared at each, the reference spur and REF lost for
+5 us, LOCK's rise and its fall on REF loss, and the reference range from 37.5 to 62.5 MHz.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv (the wrapper of
@@ -102,18 +113,17 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 24 minutes on 8 cores here (a fresh clone of
-51fff4f with an empty HOME, 1422 s: `make check` runs the citclk and vco_core configurations
-side by side; on citclk, 16 minutes for the rows, whose 30 vco mismatch samples and the whole
-PLL's three corners hold most of the machine, then 8 minutes for the three planted faults, the
-C2 = C_P fault running the model bench at each corner; the whole PLL about 11 to 12 minutes a
-corner on one thread at its 20 ps step, the vco bench about 2 to 2.7 minutes a run, the model
-bench about 3.4); three such runs, of a02918e, 51fff4f and 0ef8771, took 1450, 1422 and
-1556 s (the same benches; this machine's timings vary by about a tenth). The project's aim
-is 30 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
-runs one bench at one corner; `make starts CORNER=tt` runs the whole PLL from
-VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (a recorded run,
-outside CI).
+then prints signoff/pending. A whole CI run took 31.4 minutes on 8 cores here (a fresh clone of
+17112ab with an empty HOME, 1884 s), over the project's 30-minute aim: `make check` runs the
+citclk, vco_core, ibias, div2 and divwin configurations side by side; on citclk, 22 minutes for
+the rows, bound by the whole PLL at ss_cold (about 22 minutes on one thread at its 20 ps step,
+16 at tt, with the drawn leaves' extraction and the wire loads between blocks), then 9 minutes
+for the four planted faults (the C2 = C_P fault runs the model bench at each corner beside the
+cp fault's 30 mismatch samples). The lock detector's RTL stays out of CI's whole-PLL decks for
+that reason (`make lockflag`, recorded). While designing, `make sim BENCH=vco CORNER=ss_cold`
+runs one bench at one corner; `make lockflag` runs the whole PLL at tt with the lock
+detector's RTL (LOCK's delay, a recorded run); `make starts CORNER=tt` runs it from VCTRL = 0
+and from VCTRL = VDD with EN held low 5 us first (recorded runs, outside CI).
 
 ## Repository
 

@@ -37,10 +37,25 @@ model, which is not built yet. Runs are `signoff sim CONFIG BENCH --corner C
 | R-6 two of the specification's crossings were not run | signoff/crossings.toml: ff_hot_lowv (ff, 1.62 V, 105 C), ss_rclow (ss, passives low), ff_rchigh (ff, passives high); each block's bench and the whole PLL | table below: the PLL locks at all three new crossings (892 / 864 / 694 ns); two start errors over 100 MHz (pending) |
 | R-7 the release costs a wrong-way pump | pll bench: fb_first_ns (PDN's fall to FB's first rise) and fb_first_lag_ns (that rise less the first REF rise after PDN's fall) | extracted core: fb_first_ns 27.8 / 38.0 / 25.0, fb_first_lag_ns 8.1 / 18.5 / 5.2. Not mended: PB and NB slew through the starvers' gates (PB about 56 fF of wiring and 440 fF of gates, charged by the leg's 40 uA) and the ring's first edges are slow; the model must reproduce these delays. Answered in the model: model/start_char.sp (the start path with the loop open) measures the first FB rise after the release and the model holds its ring for d_rel = 11.2 / 13.8 / 8.5 ns after PDN falls, so that its first FB rise comes where the transistors put it: the model's fb_first_ns 27.9 / 38.2 / 25.1 against the pll bench's 27.8 / 38.0 / 25.0 (model and pll benches, CI run of 51fff4f) |
 
+## LOCK and the drawing plan (DR-8 to DR-11, R-8, R-9)
+
+Each answered in [design_review.rst](design_review.rst) with its run and result:
+
+| finding | test or run | result now |
+|---|---|---|
+| DR-8 the new logic as kit cells overruns CI | the logic as citclk_seq (kit cells in every deck) and citclk_ssc (observes: input loads in CI's decks, its RTL by d_cosim in the recorded `make lockflag`); CI's time | pll bench 508 MOSFETs in citclk; CI 31.4 minutes; LOCK on transistors recorded, lock_flag_delay_ns 537.9 at tt (pending pll_lock_delay) |
+| DR-9 the lock window | div bench win_ok and WIN's edges at 400 MHz, every corner (drawn divwin); ctl_bench at +-0.77% and +-0.85% | win_ok 1 at every corner; LOCK rises at +-0.77%, never at +-0.85% |
+| DR-10 no false LOCK | model bench: 504 starts a corner with the detector cleared; REF lost | false_lock_starts 0 at every corner; LOCK falls in FB period 7 (at most 8) |
+| DR-11 minor | spice/citclk.spice's wire loads between blocks; psel and the lpf array not built | wire loads in; FB's driver resized for them (loop_phase_offset -8.7 / +6.4 / -18.0 at tt / ss_cold / ff_hot, CI ps) |
+| R-8 one documentation folder | docs/ moved into doc/ | done |
+| R-9 headers | every file this change touched | done |
+
 ## Blocks against their current lines
 
 The architecture's budget a block at typical, locked; a block above 120% of its
-line is reported here. From the first landing (schematic, not rerun): ibias 15 uA (15),
+line is reported here. div8's WIN was planned at no current: divwin draws 10.8 uA at tt
+drawn (divwin bench; 5.5 uA in the schematic), and div2's FB driver about 8 uA more; div8
+with divwin 68 uA at 400 MHz (tt, scratch deck), above its 50 uA line (136%). From the first landing (schematic, not rerun): ibias 15 uA (15),
 div8 24 uA (50), ctl about 3 uA (10), cp about 30 uA (25: 120%; the first landing's cp, before its steering latches). VCO core,
 extracted, at 400 MHz: i_core_ua 227 at tt (v2i 60 + ring 45 + vcobuf 110 = 215
 planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
