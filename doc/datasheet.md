@@ -145,10 +145,12 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
 The model's lock time at ss_cold, 995 ns against the transistors' 1146 ns, is 13% short (it
-agreed within 0.1% before ibias, div2 and divwin were drawn and FB's driver resized): both
-come down to the band from above, and the transistors more slowly (their 8-period mean is
-still up to 407 MHz from 1.25 to 1.5 us, the model's up to 403 MHz; CI's pll and model
-records). The cause is not found yet; the goal (at most 20%) holds.
+agreed within 0.1% before ibias, div2 and divwin were drawn and FB's driver resized). In
+doc/lock.png the transistors' frequency first reaches the band near 0.45 us, falls back to
+about 360 MHz near 0.55 us (VCTRL dips), then overshoots to about 413 MHz and comes down
+more slowly than the model's (still up to 407 MHz from 1.25 to 1.5 us, the model's up to
+403 MHz; CI's pll and model records). The model shows no such dip; its cause is not found
+yet. The goal (at most 20%) holds.
 
 The project's own rows, all CI (extracted leaves where the bench holds them):
 
