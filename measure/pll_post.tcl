@@ -63,28 +63,33 @@ proc pll_post::main {path prefix vdd {lock 0}} {
     set bad 0
     set figs {
         fout_mhz {
+            # mean CLK frequency over the last 0.5 us (rising VDD/2 crossings)
             set clk [meas::crossings $t [meas::column $w v(clk)] $half rise]
             meas::freq_mhz $clk $t0 $tend
         }
         lock_ns {
+            # EN's rise to the end of the last 8-CLK-period mean outside 396-404 MHz
             set ten [lindex [meas::crossings $t [meas::column $w v(en)] $half rise] 0]
             if {$ten eq ""} { error "EN never rises" }
             meas::lock_ns [meas::crossings $t [meas::column $w v(clk)] $half rise] $ten 396 404 8
         }
         ripple_mv {
+            # largest VCTRL peak-to-peak within one REF period, last 0.5 us
             meas::ripple_mv $t [meas::column $w v(xdut.vctrl)] $tref $t0 $tend
         }
         idd_ua {
-            # ngspice gives a source's current flowing into its + node: negate
+            # mean VDD current plus IBIAS, last 0.5 us; ngspice gives a source's current flowing into its + node: negate
             set i [meas::column $w i(vdd)]
             expr {(-[meas::mean $t $i $t0 $tend] + $ibias) * 1e6}
         }
         phase_offset_ps {
+            # REF rise to FB rise, mean of the last 20 (positive: FB late)
             set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
             set fb [meas::crossings $t [meas::column $w v(xdut.fb)] $half rise]
             meas::phase_offset_ps $ref $fb 20
         }
         fb_first_ns {
+            # PDN's first fall after EN's rise to the first FB rise after it
             set tp [pdn_fall $t [meas::column $w v(en)] [meas::column $w v(xdut.pdn)] $half]
             set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
             set fb [meas::crossings $t [meas::column $w v(xdut.fb)] $half rise]
@@ -92,15 +97,18 @@ proc pll_post::main {path prefix vdd {lock 0}} {
             lindex $first 0
         }
         fb_first_lag_ns {
+            # that FB rise less the first REF rise after PDN's fall
             lindex $first 1
         }
     }
     # with -lock, LOCK from the lock detector (the decks that carry it: make lockflag, make starts)
     if {$lock} {
         lappend figs lock_flag_ns {
+            # EN's rise to LOCK's first rise
             set flag [lock_flag $t [meas::column $w v(en)] [meas::column $w v(lock)] $half]
             lindex $flag 0
         } lock_flag_falls {
+            # LOCK's falls after that rise
             lindex $flag 1
         } lock_flag_delay_ns {
             # LOCK's rise after the lock time
