@@ -86,7 +86,7 @@ flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each cl
 paths too, and counts the router's DRC and the antenna violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
 is Magic and Netgen.
 
-Schematic against extracted (vco bench; the schematic has no wire loads on the
+Schematic against extracted (vco bench, sch and CI runs of 51fff4f, the core unchanged since; the schematic has no wire loads on the
 drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
 385 against 127 MHz at tt; the extraction adds 4.2 to 4.8 fF to each ring node.
 The review findings and the crossings are in [doc/review.md](doc/review.md).
