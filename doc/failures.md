@@ -439,4 +439,8 @@ crossings), not from a committed bench.
 - **divwin's window moved off centre at ss_cold** when FB's driver grew (FB earlier after CK:
   the ripple 2139 to 1773 ps): WIN's rise 0.905 and fall 1.174 CK periods from FB's rise
   (win_ok holds, 0.75 to 1.25). Not mended: shorter slow inverters M27 to M30 would centre it.
-
+- **CI took 31.4 minutes**, over the 30-minute aim (a fresh clone of 17112ab, 1884 s): the
+  whole PLL at ss_cold, about 22 minutes on one thread with the drawn leaves extracted, holds
+  citclk's rows for 22.2 minutes, and the four planted faults follow in 9 (the C2 = C_P
+  fault's model bench at each corner beside the cp fault's 30 mismatch samples). Not mended:
+  on signoff/pending (ci_time).
