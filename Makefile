@@ -29,10 +29,11 @@ CORNER ?= tt
 
 .PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim lockflag starts crossings plots clean
 
-all: netlists symbols logic layout cosim
+all: netlists symbols logic layout
 
-# The lock detector's RTL compiled for ngspice's d_cosim (the whole-PLL decks carry it so:
-# spice/citclk_ssc_cosim.spice); Icarus needs a timescale, given on its command file.
+# The lock detector's RTL compiled for ngspice's d_cosim, for the recorded whole-PLL runs that
+# carry it (make lockflag, make starts: spice/citclk_ssc_cosim.spice); CI's decks hold its input
+# loads alone. Icarus needs a timescale, given on its command file.
 cosim: build/cosim/citclk_ssc.vvp
 
 build/cosim/citclk_ssc.vvp: rtl/citclk_ssc.sv
@@ -145,14 +146,14 @@ sim: all
 
 # LOCK on transistors, recorded: the pll bench's deck with the lock detector's RTL by d_cosim
 # in place of its input loads, at typical
-lockflag: all
+lockflag: all cosim
 	@mkdir -p build/lockflag
 	sed 's#^\.include spice/citclk_ssc_load\.spice$$#.include spice/citclk_ssc_cosim.spice#' benches/pll.sp >build/lockflag/pll_lock.sp
 	grep -q '^.include spice/citclk_ssc_cosim.spice$$' build/lockflag/pll_lock.sp
 	sed -i '1s/^citclk pll bench:/citclk pll_lock bench (the pll bench with the lock detector):/' build/lockflag/pll_lock.sp
 	signoff sim signoff/starts.toml pll_lock --corner tt --samples 0
 
-starts: all
+starts: all cosim
 	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0 --at vcfrac=0,1
 
 crossings: all
