@@ -123,13 +123,18 @@ test: $(CTL_MODS:%=build/ctl/%.v)
 	vvp -n build/ctl/ctl_reset_gl.vvp
 	bash tests/ctl_bench.sh
 
-# The configurations run side by side, each into its own log, printed whole when both have
-# ended; fails when either run fails. vco_core's run (three vco benches, about two minutes)
-# shares the 8 cores with citclk's for its length: citclk's run, bound by the cores, grows by
-# about an eighth of vco_core's work, and CI saves most of vco_core's two minutes.
+# citclk's run first; the other configurations start when its row simulations have ended (its
+# log's spec line), or when it has ended, into the cores that its planted faults leave idle:
+# signoff gives each of citclk's four faults two of the eight slots, and the C2 = C_P fault's
+# three model runs hold two slots for about nine minutes while the others have finished. Each
+# run writes its own log, printed whole when all have ended; fails when any run fails.
+FIRST_CONFIG := signoff/citclk.toml
 check: all test
-	@mkdir -p build/check; pids=(); \
-	for c in $(CONFIGS); do \
+	@mkdir -p build/check; log=build/check/citclk.log; \
+	signoff run $(FIRST_CONFIG) > $$log 2>&1 & first=$$!; \
+	until grep -qE '^[A-Z/]+ +spec ' $$log || ! kill -0 $$first 2>/dev/null; do sleep 5; done; \
+	pids=($$first); \
+	for c in $(filter-out $(FIRST_CONFIG),$(CONFIGS)); do \
 	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	st=0; for p in "$${pids[@]}"; do wait $$p || st=1; done; \

@@ -29,6 +29,10 @@ xfbl fb 0 0 vdd vdd fbl sky130_fd_sc_hd__inv_2
 xwinl win 0 0 vdd vdd winl sky130_fd_sc_hd__inv_1
 cwin win 0 5f
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,6 +23,10 @@ vfl ifloor 0 {vdd - 0.80 + 0.50*hr}
 * at ss_cold / tt / ff_hot once settled: the PMOS leg's least V_SD at ss_cold)
 vst istart 0 {vdd - 0.38 - 0.67*hr}
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 * each run's results kept in shell variables across the plots

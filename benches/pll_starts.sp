@@ -29,6 +29,10 @@ cload clk 0 50f
 * vcfrac comes from `--at vcfrac=0,1` (make starts): the deck has no default, so a run without it fails
 .ic v(xdut.vctrl)={vcfrac*vdd}
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)

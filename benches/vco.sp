@@ -61,6 +61,10 @@ ristart2 istart2 0 10k
 vvs vvs 0 0.7
 xv2s vvs 0 ifloor2 pbs nbs vddb 0 v2i
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -36,6 +36,10 @@ cload clk 0 50f
 * run 1 starts with VCTRL at 0 (power-on, or REF lost), run 2 (vc0frac = 1) with VCTRL at VDD
 .ic v(vctrl)={vc0frac*vdd}
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -136,3 +136,60 @@ proc spread::peak_db {edges f0 t0 t1 rbw lo hi {dt 40e-9}} {
     }
     return [list [expr {10.0 * log10($best)}] $fbest $grid]
 }
+
+# Mean frequency (Hz) from ta to tb: (N(tb) - N(ta)) / (tb - ta), N the cycle count, linear
+# between edges; both ends must lie inside the record.
+proc spread::mean_freq {edges ta tb} {
+    if {[catch {meas::check_edges mean_freq $edges 2} err]} { error "spread::$err" }
+    if {!($tb > $ta)} { error "spread::mean_freq: window \[$ta, $tb\] is empty" }
+    if {$ta < [lindex $edges 0] || $tb > [lindex $edges end]} {
+        error "spread::mean_freq: \[$ta, $tb\] is not inside the record"
+    }
+    set na {}; set nb {}
+    set i 0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$na eq {} && $ta >= $a && $ta <= $b} { set na [expr {$i + ($ta - $a) / ($b - $a)}] }
+        if {$nb eq {} && $tb >= $a && $tb <= $b} { set nb [expr {$i + ($tb - $a) / ($b - $a)}]; break }
+        incr i
+    }
+    return [expr {($nb - $na) / ($tb - $ta)}]
+}
+
+# The deepest pattern (an ADV every few REF periods): from the first ADV rise after t_from to
+# the last, whole patterns (ADV rise to ADV rise). Returns {mean_hz ceiling_hz vstep_v n}: CLK's
+# mean frequency over the whole patterns, its largest 8-period mean there, VCTRL's step per ADV
+# (the peak-to-peak of VCTRL sampled at the pattern's REF rises, mean over the patterns), and the
+# count of whole patterns. ref and vref: REF's rises and VCTRL at each; adv: ADV's rises.
+proc spread::deep_figures {ref vref adv clk t_from} {
+    foreach {name l} [list REF $ref ADV $adv CLK $clk] {
+        if {[catch {meas::check_edges deep_figures $l 2} err]} { error "spread::$err ($name)" }
+    }
+    if {[llength $vref] != [llength $ref]} { error "spread::deep_figures: [llength $vref] VCTRL samples for [llength $ref] REF rises" }
+    set a {}
+    foreach t $adv { if {$t >= $t_from} { lappend a $t } }
+    if {[llength $a] < 3} { error "spread::deep_figures: [llength $a] ADV rises after $t_from s; need at least 3" }
+    set n [expr {[llength $a] - 1}]
+    set mean [mean_freq $clk [lindex $a 0] [lindex $a end]]
+    # the largest 8-period mean over the whole patterns: ceiling_pct's procedure, in Hz
+    set ceil [expr {1.0 + [ceiling_pct $clk 1.0 8 [lindex $a 0] [lindex $a end]] / 100.0}]
+    # VCTRL's peak-to-peak at each whole pattern's REF rises
+    set sum 0.0
+    set j 0
+    set nr [llength $ref]
+    for {set k 0} {$k < $n} {incr k} {
+        set t0 [lindex $a $k]
+        set t1 [lindex $a [expr {$k + 1}]]
+        while {$j < $nr && [lindex $ref $j] < $t0} { incr j }
+        set lo Inf; set hi -Inf; set m 0
+        while {$j < $nr && [lindex $ref $j] < $t1} {
+            set v [lindex $vref $j]
+            if {![meas::is_number $v]} { error "spread::deep_figures: VCTRL '$v' is not a number" }
+            if {$v < $lo} { set lo $v }
+            if {$v > $hi} { set hi $v }
+            incr m; incr j
+        }
+        if {$m < 2} { error "spread::deep_figures: a pattern from $t0 s holds $m REF rises" }
+        set sum [expr {$sum + $hi - $lo}]
+    }
+    return [list $mean $ceil [expr {$sum / $n}] $n]
+}

@@ -1,4 +1,4 @@
-// model_tb: the model bench's runs of citclk_pll, one run a +mode= (pm, lock, starts, spur, refloss).
+// model_tb: the model bench's runs of citclk_pll, one run a +mode= (pm, lock, starts, spur, refloss, ssc, deep).
 `timescale 1ns / 1fs
 
 module model_tb;
@@ -7,13 +7,19 @@ module model_tb;
   // is 8 x REF within 1% (MHz)
   real  tref = 0.0, f_lo, f_hi;
 
-  logic REF = 1'b0, EN = 1'b0;
+  logic REF = 1'b0, EN = 1'b0, SSC_EN = 1'b0;
   bit   ref_on = 1'b1;
-  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK;
+  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK, ADV;
   real  vctrl;
 
-  citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .VCTRL(vctrl));
+  citclk_pll dut (.REF(REF), .EN(EN), .SSC_EN(SSC_EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .ADV(ADV), .VCTRL(vctrl));
+
+  // +mode=deep: the ctl's profile frozen at full depth, in this bench's own build alone
+  // (model/run.tcl compiles it apart with -DFULL_DEPTH); the product's default is 0
+`ifdef FULL_DEPTH
+  defparam dut.u_ctl.u_ssc.FULL_DEPTH = 1;
+`endif
 
   // REF: rises at every multiple of tref while ref_on
   always begin
@@ -338,6 +344,82 @@ module model_tb;
         $display("worst_start_lock_ns = %.4f", worst);
         $display("false_lock_starts = %0d", false_starts);
         $display("starts_without_lock_flag = %0d", no_flag);
+        $finish;
+      end
+      else if (mode == "ssc") begin
+        // The spread over three whole profiles: lock from EN, LOCK's rise, 1 us more, then 24 us
+        // unspread (the carrier's reference), then SSC_EN rises mid REF period; three whole
+        // profiles and half of a fourth later (its deepest point) SSC_EN falls mid REF period,
+        // and the profile runs down to d = 0 at its own slope (800 REF periods), then 4 us more.
+        // clk_ssc.txt holds every CLK rise from the unspread window on; the times printed mark
+        // the windows (ns).
+        real t_u, t_on, t_off, t_end;
+        int n_adv;
+        en_start();
+        lock_watch_from(t_en);
+        for (n_adv = 0; n_adv < 200 && LOCK !== 1'b1; n_adv++) #(100.0);
+        if (LOCK !== 1'b1) begin
+          $display("ssc_lock = none");
+          $finish;
+        end
+        #(1000.0);
+        t_u = $realtime;
+        fd_clk = $fopen("clk_ssc.txt", "w");
+        #(24000.0);
+        // SSC_EN rises half a REF period after a REF rise
+        @(posedge REF); #(tref / 2);
+        t_on = $realtime;
+        SSC_EN = 1'b1;
+        n_adv = 0;
+        fork
+          begin : count_adv
+            forever @(posedge ADV) n_adv++;
+          end
+        join_none
+        #(3.5 * 1600 * tref);
+        t_off = $realtime;
+        SSC_EN = 1'b0;
+        #(800 * tref + 4000.0);
+        t_end = $realtime;
+        disable count_adv;
+        $fclose(fd_clk);
+        fd_clk = 0;
+        $display("ssc_t_unspread_ns = %.4f", t_u);
+        $display("ssc_t_on_ns = %.4f", t_on);
+        $display("ssc_t_off_ns = %.4f", t_off);
+        $display("ssc_t_end_ns = %.4f", t_end);
+        $display("ssc_tref_ns = %.6f", tref);
+        $display("ssc_adv = %0d", n_adv);
+        $display("ssc_lock_falls = %0d", lock_falls);
+        $display("ssc_lock_at_end = %0d", LOCK);
+        $finish;
+      end
+      else if (mode == "deep") begin
+        // The deepest pattern (the ctl built with FULL_DEPTH: an ADV every 5 REF periods once
+        // LOCK is high): SSC_EN high from EN on, 8 us; VCTRL at every REF rise and the ADV rises
+        // to deep.txt, CLK's rises to clk_deep.txt.
+        int fd;
+        en_start();
+        SSC_EN = 1'b1;
+        lock_watch_from(t_en);
+        fd_clk = $fopen("clk_deep.txt", "w");
+        fd = $fopen("deep.txt", "w");
+        $fdisplay(fd, "# REF rises: time (s), VCTRL (V); ADV rises: adv time (s)");
+        fork
+          begin : log_deep
+            fork
+              forever @(posedge REF) begin dut.advance(); $fdisplay(fd, "%.15e %.9f", $realtime * 1e-9, vctrl); end
+              forever @(posedge ADV) $fdisplay(fd, "adv %.15e", $realtime * 1e-9);
+            join
+          end
+        join_none
+        #(8000.0 - t_en);
+        disable log_deep;
+        $fclose(fd); $fclose(fd_clk);
+        fd_clk = 0;
+        $display("deep_lock_falls = %0d", lock_falls);
+        if (lock_rise < 0.0) $display("deep_lock_flag_ns = none");
+        else $display("deep_lock_flag_ns = %.4f", lock_rise - t_en);
         $finish;
       end
       else $fatal(1, "model_tb: unknown mode %s", mode);

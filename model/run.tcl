@@ -4,6 +4,12 @@ source [file join $root measure measure.tcl]
 source [file join $root measure cp_post.tcl]
 source [file join $root measure vco_post.tcl]
 source [file join $root measure model_post.tcl]
+source [file join $root measure spread.tcl]
+
+# the part of the bench: loop (the loop, starts, LOCK and the reference range: bench "model") or
+# ssc (the spread and the deepest pattern: bench "ssc"); each simulates the blocks itself
+set part [expr {$argc > 0 ? [lindex $argv 0] : "loop"}]
+if {$part ni {loop ssc}} { puts stderr "model: unknown part '$part' (loop or ssc)"; exit 1 }
 
 proc say {msg} { puts stderr "model: $msg" }
 proc die {msg} { say $msg; exit 1 }
@@ -117,6 +123,12 @@ fig par_fb1_ns [expr {([dict get $start t_fb1] - [dict get $start t_pdn]) * 1e9}
 set src [list [file join $here model_tb.sv] [file join $here citclk_pll.sv] \
              {*}[lmap m {citclk_ctl citclk_seq citclk_ssc} { file join $root rtl $m.sv }]]
 if {[catch {exec iverilog -g2012 -o model.vvp {*}$src 2>@1} out]} { die "iverilog: $out" }
+
+if {$part eq "ssc"} {
+    source [file join $here ssc.tcl]
+    foreach l $figs { puts $l }
+    exit 0
+}
 
 # the loop gain at the lock point
 set r [model_post::figures [vvp +mode=pm]]

@@ -34,6 +34,10 @@ cwin win 0 5f
 xload clk 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
 
+* the KLU solver: this ngspice's default here is Sparse 1.3; KLU solves the same matrices in about
+* 13% less time on the extracted netlists (vco bench at tt 102 s against 119 s, the pll bench's
+* first 0.6 us 107 s against 122 s, one thread each)
+.options klu
 .control
 set num_threads=1
 save v(ref) v(en) v(pdn) v(clk) v(fb) v(vctrl)

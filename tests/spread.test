@@ -101,4 +101,28 @@ test ceil-4 {fewer than nine edges in the window fail} -body {
     spread::ceiling_pct [tone 400e6 2e-6] 400e6 8 0 10e-9
 } -returnCodes error -match glob -result {*need at least 9*}
 
+# ---- the mean over a span
+test mean-1 {a 398 MHz tone between two times off its edges} -body {
+    close_to [spread::mean_freq [tone 398e6 4e-6] 1.0001e-6 3.00037e-6] 398e6 1.0
+} -result 1
+test mean-2 {a span outside the record fails} -body {
+    spread::mean_freq [tone 400e6 2e-6] 1e-6 3e-6
+} -returnCodes error -match glob -result {*not inside the record*}
+
+# ---- the deepest pattern: a 398 MHz tone, ADV every 100 ns, VCTRL a sawtooth of 2 mV at REF
+test deep-1 {mean, ceiling, VCTRL's peak-to-peak and the count of whole patterns} -body {
+    set ref {}; set vref {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend ref [expr {$k * 20e-9}]
+        lappend vref [expr {0.6 + 0.0005 * ($k % 5)}]
+    }
+    set adv {}
+    for {set k 1} {$k < 40} {incr k} { lappend adv [expr {$k * 100e-9 + 1e-9}] }
+    lassign [spread::deep_figures $ref $vref $adv [tone 398e6 4.1e-6] 1e-6] m c v n
+    list [close_to $m 398e6 10.0] [close_to $c 398e6 10.0] [close_to $v 0.002 1e-9] $n
+} -result {1 1 1 29}
+test deep-2 {VCTRL samples fewer than REF rises fail} -body {
+    spread::deep_figures {0 2e-8 4e-8} {0.6 0.6} {1e-9 2e-9 3e-9} [tone 400e6 1e-6] 0
+} -returnCodes error -match glob -result {*2 VCTRL samples for 3 REF rises*}
+
 cleanupTests
