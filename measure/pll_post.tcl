@@ -1,9 +1,11 @@
 if {![namespace exists ::meas]} { source [file join [file dirname [info script]] measure.tcl] }
+if {![namespace exists ::spread]} { source [file join [file dirname [info script]] spread.tcl] }
 
 namespace eval pll_post {
     variable tref 20e-9        ;# reference period
     variable ibias 10e-6       ;# bias current into IBIAS, counted in idd_ua
     variable window 0.5e-6     ;# the last 0.5 us: locked figures
+    variable deep_from 4e-6    ;# -deep: whole patterns from here on (LOCK near 1.3 us at tt, then the 0.5% step)
 }
 
 # The first of a list of increasing times that lies after t, or {} when none does.
@@ -50,10 +52,11 @@ proc pll_post::pdn_fall {t en pdn half} {
 
 # Every figure of one run: returns {lines bad}, lines "name = number" of those
 # measured, bad the count of those that were not (each reported on stderr).
-proc pll_post::main {path prefix vdd {lock 0}} {
+proc pll_post::main {path prefix vdd {lock 0} {deep 0}} {
     variable tref
     variable ibias
     variable window
+    variable deep_from
     set half [expr {$vdd / 2.0}]
     set w [meas::read_wave $path]
     set t [meas::column $w time]
@@ -115,6 +118,28 @@ proc pll_post::main {path prefix vdd {lock 0}} {
             expr {[lindex $flag 0] - $lock_ns}
         }
     }
+    # with -deep, the deepest pattern (make deepest: the ctl's RTL with FULL_DEPTH, SSC_EN high):
+    # measure/spread.tcl's figures over the whole patterns from deep_from on
+    if {$deep} {
+        lappend figs deep_mean_mhz {
+            # CLK's mean frequency over the whole patterns (ADV rise to ADV rise)
+            set ref [meas::crossings $t [meas::column $w v(ref)] $half rise]
+            set vc [meas::column $w v(xdut.vctrl)]
+            set vref [lmap x $ref { meas::value_at $t $vc $x }]
+            set adv [meas::crossings $t [meas::column $w v(xdut.adv)] $half rise]
+            set clk [meas::crossings $t [meas::column $w v(clk)] $half rise]
+            set deepf [spread::deep_figures $ref $vref $adv $clk $deep_from]
+            expr {[lindex $deepf 0] / 1e6}
+        } deep_ceiling_pct {
+            # the largest 8-period mean there, above 400 MHz
+            expr {100.0 * ([lindex $deepf 1] / 400e6 - 1.0)}
+        } deep_vstep_mv {
+            # VCTRL's peak-to-peak over a pattern's REF rises, mean over the patterns
+            expr {[lindex $deepf 2] * 1e3}
+        } deep_patterns {
+            lindex $deepf 3
+        }
+    }
     foreach {name script} $figs {
         if {[catch $script v]} {
             puts stderr "pll_post: $prefix$name not measured: $v"
@@ -123,6 +148,7 @@ proc pll_post::main {path prefix vdd {lock 0}} {
             if {$name eq "fb_first_ns"} { set first {} }
             if {$name eq "lock_flag_ns"} { set flag {} }
             if {$name eq "lock_ns"} { set lock_ns {} }
+            if {$name eq "deep_mean_mhz"} { set deepf {} }
         } elseif {$v eq {}} {
             puts stderr "pll_post: $prefix$name not measured"
             incr bad
@@ -137,13 +163,22 @@ proc pll_post::main {path prefix vdd {lock 0}} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
-    set lock [expr {[lindex $argv 0] eq "-lock"}]
-    set args [lrange $argv $lock end]
+    set lock 0
+    set deep 0
+    while {[string index [lindex $argv 0] 0] eq "-"} {
+        switch -- [lindex $argv 0] {
+            -lock { set lock 1 }
+            -deep { set lock 1; set deep 1 }
+            default { puts stderr "pll_post: unknown option [lindex $argv 0]"; exit 2 }
+        }
+        set argv [lrange $argv 1 end]
+    }
+    set args $argv
     lassign [list pll.txt ""] file prefix
     if {[llength $args] >= 1} { set file [lindex $args 0] }
     if {[llength $args] >= 2} { set prefix [lindex $args 1] }
-    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-lock? ?FILE? ?PREFIX?"; exit 2 }
-    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock} out]} {
+    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-lock|-deep? ?FILE? ?PREFIX?"; exit 2 }
+    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock $deep} out]} {
         puts stderr "pll_post: $out"
         exit 1
     }

@@ -12,14 +12,16 @@ module model_tb;
   wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK, ADV;
   real  vctrl;
 
-  citclk_pll dut (.REF(REF), .EN(EN), .SSC_EN(SSC_EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .ADV(ADV), .VCTRL(vctrl));
-
   // +mode=deep: the ctl's profile frozen at full depth, in this bench's own build alone
   // (model/run.tcl compiles it apart with -DFULL_DEPTH); the product's default is 0
 `ifdef FULL_DEPTH
-  defparam dut.u_ctl.u_ssc.FULL_DEPTH = 1;
+  localparam bit DEEP = 1'b1;
+`else
+  localparam bit DEEP = 1'b0;
 `endif
+  citclk_pll #(.FULL_DEPTH(DEEP)) dut (.REF(REF), .EN(EN), .SSC_EN(SSC_EN), .CLK(CLK), .FB(FB),
+                  .UP(UP), .DN(DN), .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK),
+                  .ADV(ADV), .VCTRL(vctrl));
 
   // REF: rises at every multiple of tref while ref_on
   always begin
