@@ -6,6 +6,8 @@
 #   make sim BENCH=vco CORNER=ss_cold   one bench at one corner, while designing
 #   make lockflag   the whole PLL at typical with the lock detector's RTL: LOCK's delay (recorded, outside CI)
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
+#   make deepest    the whole PLL at typical at the deepest spread pattern, and the model's same run
+#                   (recorded, outside CI)
 #   make crossings  each block's shortest bench at the range's crossings (outside CI)
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
 #                   schematic vco run (needs matplotlib)
@@ -27,7 +29,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim lockflag starts crossings plots clean
+.PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim lockflag starts deepest crossings plots clean
 
 all: netlists symbols logic layout
 
@@ -40,6 +42,13 @@ build/cosim/citclk_ssc.vvp: rtl/citclk_ssc.sv
 	@mkdir -p build/cosim
 	echo '+timescale+1ns/1ps' >build/cosim/timescale.cf
 	iverilog -g2012 -c build/cosim/timescale.cf -o $@ $<
+
+# The deepest pattern's own build: the same RTL with FULL_DEPTH = 1 (an ADV every 5 REF periods
+# while LOCK and SSC_EN are high), for make deepest alone; the product's default is 0.
+build/cosim/citclk_ssc_deep.vvp: rtl/citclk_ssc.sv
+	@mkdir -p build/cosim
+	echo '+timescale+1ns/1ps' >build/cosim/timescale.cf
+	iverilog -g2012 -c build/cosim/timescale.cf -P citclk_ssc.FULL_DEPTH=1 -o $@ $<
 
 netlists: $(NETLISTS) build/vco_core/vco_core.spice
 
@@ -157,6 +166,21 @@ lockflag: all cosim
 	grep -q '^.include spice/citclk_ssc_cosim.spice$$' build/lockflag/pll_lock.sp
 	sed -i '1s/^citclk pll bench:/citclk pll_lock bench (the pll bench with the lock detector):/' build/lockflag/pll_lock.sp
 	signoff sim signoff/starts.toml pll_lock --corner tt --samples 0
+
+# The deepest pattern, recorded: the model's same run (the ssc bench at typical, which prints the
+# model's deep_* figures), then the whole PLL with the FULL_DEPTH build by d_cosim
+# (benches/pll_deep.sp; signoff/starts.toml bench pll_deep); last, VCTRL's step per ADV of the
+# transistors against the model's (the plan asks within 20%).
+deepest: all build/cosim/citclk_ssc_deep.vvp
+	@mkdir -p build/deep
+	sed 's#build/cosim/citclk_ssc\.vvp#build/cosim/citclk_ssc_deep.vvp#' spice/citclk_ssc_cosim.spice >build/deep/citclk_ssc_deep.spice
+	grep -q 'citclk_ssc_deep.vvp' build/deep/citclk_ssc_deep.spice
+	signoff sim signoff/starts.toml ssc --corner tt --samples 0 | tee build/deep/model.log
+	signoff sim signoff/starts.toml pll_deep --corner tt --samples 0 | tee build/deep/pll.log
+	@m=$$(grep -o 'deep_vstep_mv=[0-9.e+-]*' build/deep/model.log | head -1 | cut -d= -f2); \
+	 p=$$(grep -o 'deep_vstep_mv=[0-9.e+-]*' build/deep/pll.log | head -1 | cut -d= -f2); \
+	 test -n "$$m" -a -n "$$p" || { echo "deepest: a deep_vstep_mv is missing (model '$$m', transistors '$$p')"; exit 1; }; \
+	 echo "deepest: VCTRL step per ADV, transistors $$p mV, model $$m mV: $$(echo "puts [format %.1f [expr {100.0 * ($$p / $$m - 1.0)}]]" | tclsh)% (the plan: within 20%)"
 
 starts: all cosim
 	signoff sim signoff/starts.toml pll_starts --corner $(CORNER) --samples 0 --at vcfrac=0,1
