@@ -7,7 +7,7 @@ import sys
 # Each module's subcircuit port order (then VDD VSS): the architecture's order of the ports.
 PORTS = {
     "citclk_seq": ["REF", "EN", "PDN", "PRE", "RSTN"],
-    "citclk_ssc": ["REF", "FB", "EN", "WIN", "LOCK"],
+    "citclk_ssc": ["REF", "FB", "EN", "SSC_EN", "WIN", "LOCK", "ADV"],
 }
 # Each kit cell is instantiated by name with the port order of its .subckt in the kit's
 # netlist (Yosys's own write_spice takes the Liberty view's order and leaves out the power

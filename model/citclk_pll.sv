@@ -1,9 +1,12 @@
 // citclk_pll: real-number, event-driven model of citclk, every figure from block simulations at one corner.
 `timescale 1ns / 1fs
 
-module citclk_pll (
+module citclk_pll #(
+    parameter bit FULL_DEPTH = 1'b0   // the ctl's profile frozen at full depth (deepest-pattern runs only)
+) (
     input  logic REF,
     input  logic EN,
+    input  logic SSC_EN,
     output logic CLK,
     output logic FB,
     output logic UP,
@@ -13,6 +16,7 @@ module citclk_pll (
     output logic RSTN,
     output logic WIN,
     output logic LOCK,
+    output logic ADV,
     output real  VCTRL
 );
 
@@ -139,8 +143,8 @@ module citclk_pll (
   // ---------------------------------------------------------------- the control logic
   // rtl/citclk_ctl.sv itself, with no clock-to-Q: the release deck's delays are counted from
   // the REF rise that releases PDN, PRE and RSTN
-  citclk_ctl u_ctl (.REF(REF), .FB(FB), .EN(EN), .WIN(WIN), .LOCK(LOCK),
-                    .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
+  citclk_ctl #(.FULL_DEPTH(FULL_DEPTH)) u_ctl (.REF(REF), .FB(FB), .EN(EN), .SSC_EN(SSC_EN),
+                    .WIN(WIN), .LOCK(LOCK), .ADV(ADV), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
 
   // ---------------------------------------------------------------- analog state
   real t_last;          // time the state below belongs to, s
@@ -149,8 +153,16 @@ module citclk_pll (
   real t_run;           // the ring runs from this time on (PDN's release plus d_rel)
   bit  ring_on;         // PDN low
   bit  fb_only;         // +fb_only: no CLK edges, the phase runs to div8's next mark (model bench's starts)
-  int  cnt;             // div8's count of CLK rises; FB rises when it wraps to 0, falls at 4;
+  int  cnt;             // div8's count of CK rises; FB rises when it wraps to 0, falls at 4;
                         // WIN is high over counts 7 and 0, one CK period either side of FB's rise
+  // psel: CK, div8's clock, is the ring's phase moved a fifth of a period earlier per step; CLK,
+  // the output, is the ring's own. CK's next rise is due when the phase since CLK's last rise
+  // reaches ck_due5 / 5 (5: with CLK's next rise). At a CK rise ck_due5 grows by 5 (one VCO
+  // period), or by 4 when psel steps (0.8 of a period: CK one fifth earlier from then on); at
+  // a CLK rise it drops by 5 with the phase. RSTN selects P0: ck_due5 = 5.
+  int  ck_due5;
+  bit  step_due;        // an ADV waits for psel: the step comes at the first CK rise at or after
+  real t_step;          // t_step, two CK periods after ADV's rise (psel's synchroniser)
   int  gen;             // generation of the latest prediction; an older timer is ignored
   event edge_due;
 
@@ -238,9 +250,10 @@ module citclk_pll (
     return 8;
   endfunction
 
-  // cycles from now to the next counted edge: a CLK rise, or with +fb_only the next mark
+  // cycles from CLK's last rise (with +fb_only, from the last mark) to the next counted edge:
+  // a CLK rise or a CK rise, whichever is first, or with +fb_only the next mark
   function real target();
-    if (!fb_only) return 1.0;
+    if (!fb_only) return ck_due5 < 5 ? ck_due5 / 5.0 : 1.0;
     return next_mark() - cnt;
   endfunction
 
@@ -300,9 +313,9 @@ module citclk_pll (
   always @(edge_due) begin
     advance();
     if (ring_on && !PRE && now_s() >= t_run && !(fb_only && !RSTN) && phase >= target() - 1e-6) begin
-      phase = phase - target();
-      if (phase < 0.0) phase = 0.0;
       if (fb_only) begin
+        phase = phase - target();
+        if (phase < 0.0) phase = 0.0;
         cnt = next_mark() % 8;
         WIN = (cnt != 1);
         if (cnt == 0) begin
@@ -311,13 +324,26 @@ module citclk_pll (
           pfd_fb();
         end
       end else begin
-        CLK = 1'b1;
-        CLK <= #(0.5e9 / f_vco(v2)) 1'b0;
-        if (RSTN) begin
-          cnt = (cnt + 1) % 8;
-          WIN = (cnt == 7 || cnt == 0);
-          if (cnt == 0) begin FB = 1'b1; pfd_fb(); end
-          if (cnt == 4) FB = 1'b0;
+        // a CLK rise: the ring's phase completes a period
+        if (phase >= 1.0 - 1e-6) begin
+          phase = phase - 1.0;
+          if (phase < 0.0) phase = 0.0;
+          ck_due5 = ck_due5 - 5;
+          CLK = 1'b1;
+          CLK <= #(0.5e9 / f_vco(v2)) 1'b0;
+        end
+        // a CK rise (with CLK's when psel's steps add to whole periods): div8 counts it
+        if (phase >= ck_due5 / 5.0 - 1e-6) begin
+          if (step_due && RSTN && now_s() >= t_step) begin
+            ck_due5 = ck_due5 + 4;      // the next CK rise 0.8 of a VCO period from this one
+            step_due = 1'b0;
+          end else ck_due5 = ck_due5 + 5;
+          if (RSTN) begin
+            cnt = (cnt + 1) % 8;
+            WIN = (cnt == 7 || cnt == 0);
+            if (cnt == 0) begin FB = 1'b1; pfd_fb(); end
+            if (cnt == 4) FB = 1'b0;
+          end
         end
       end
     end
@@ -375,14 +401,34 @@ module citclk_pll (
   end
 
   // div8: RSTN low holds it; FB's first rise comes on the n_fb1-th CLK rise after RSTN's release
-  // (measured), then on every 8th
+  // (measured), then on every 8th. RSTN low also returns psel to P0 (CK with CLK).
   always @(RSTN) begin
     advance();
     if (RSTN !== 1'b1) begin
       UP = 1'b0; DN = 1'b0; FB = 1'b0; WIN = 1'b0;
       cnt = 8 - n_fb1;      // the n_fb1-th CLK rise after release wraps the count to 0
+      ck_due5 = 5; step_due = 1'b0;
     end
     predict();
+  end
+
+  // psel: ADV's rise, synchronised to CK, moves CK a fifth of a period earlier at the first CK
+  // rise at least two CK periods later, 2 / f(VCTRL) from now. With +fb_only (no CK edges, the
+  // starts, where SSC_EN is low) the fifth is added to the phase at that time instead: the
+  // marks after it come 0.2 of a period earlier, as the CK rises after the step would.
+  always @(posedge ADV) begin
+    advance();
+    if (step_due) $fatal(1, "citclk_pll: ADV rose again before psel's last step");
+    t_step = now_s() + 2.0 / f_vco(v2);
+    if (!fb_only) step_due = 1'b1;
+    else fork
+      begin
+        #(2.0e9 / f_vco(v2));
+        advance();
+        phase = phase + 0.2;
+        predict();
+      end
+    join_none
   end
 
   // ---------------------------------------------------------------- start state (model bench)
@@ -392,6 +438,7 @@ module citclk_pll (
     advance();
     v2 = v; vp = v; VCTRL = v;
     cnt = k;
+    ck_due5 = 5; step_due = 1'b0;
     FB = (k < 4);           // FB is high over counts 0 to 3
     WIN = (k == 7 || k == 0);
     UP = (s == 1); DN = (s == 2);
@@ -411,6 +458,7 @@ module citclk_pll (
     t_last = 0.0;
     v2 = v_start; vp = v_start; VCTRL = v_start;
     phase = 0.0; t_run = 0.0; ring_on = 1'b0; cnt = 8 - n_fb1; gen = 0; reset_due = 1'b0;
+    ck_due5 = 5; step_due = 1'b0; t_step = 0.0;
     CLK = 1'b0; FB = 1'b0; UP = 1'b0; DN = 1'b0; WIN = 1'b0;
   end
 

@@ -12,8 +12,8 @@ module model_tb;
   wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK;
   real  vctrl;
 
-  citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .VCTRL(vctrl));
+  citclk_pll dut (.REF(REF), .EN(EN), .SSC_EN(1'b0), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .ADV(), .VCTRL(vctrl));
 
   // REF: rises at every multiple of tref while ref_on
   always begin

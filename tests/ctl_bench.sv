@@ -14,7 +14,7 @@ module ctl_bench;
   localparam real T_LOW = 5000.0;    // the datasheet's least EN low before a rise
   localparam real T_REFLOSS = 5000.0;// REF stopped with EN high
   localparam real V_TOL = 1e-6;      // V: VCTRL "at the precharge" (the model sets it exactly)
-  localparam real T_END = 200000.0;  // watchdog: the timeline takes about 58 us
+  localparam real T_END = 400000.0;  // watchdog: the timeline takes about 140 us
   localparam real T_LOCK_FLAG = 1000.0;  // LOCK rises at most this long after the lock time
   localparam int  N_FB_LOSS = 8;     // LOCK falls by this FB rise after REF's last rise
 
@@ -23,12 +23,15 @@ module ctl_bench;
   // model (model/citclk_pll.sv)
   logic REF = 1'b0;
   logic EN;                          // unknown until power-up drives it low at 1 ns
+  logic SSC_EN = 1'b0;               // spreading: low until the timeline's spread runs
   bit   ref_on = 1'b1;               // REF runs; cleared, REF stays at its level (held still)
-  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK;
+  wire  CLK, FB, UP, DN, PDN, PRE, RSTN, WIN, LOCK, ADV;
   real  VCTRL;
 
-  citclk_pll dut (.REF(REF), .EN(EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
-                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .VCTRL(VCTRL));
+  citclk_pll dut (.REF(REF), .EN(EN), .SSC_EN(SSC_EN), .CLK(CLK), .FB(FB), .UP(UP), .DN(DN),
+                  .PDN(PDN), .PRE(PRE), .RSTN(RSTN), .WIN(WIN), .LOCK(LOCK), .ADV(ADV), .VCTRL(VCTRL));
+  // ADV against the spread profile at every REF rise, and its form (ssc_check, below)
+  ssc_check #(.NAME("model")) chk (.REF(REF), .EN(EN), .SSC_EN(SSC_EN), .LOCK(LOCK), .ADV(ADV));
 
   // REF falls at 10 ns and rises at 20 ns in every period of the 20 ns grid while ref_on
   always begin
@@ -128,14 +131,15 @@ module ctl_bench;
   // Unknowns on the logic outputs, at every change and every ns once the first reset is in.
   task automatic sample_x();
     if (check_x && ($isunknown(PDN) || $isunknown(PRE) || $isunknown(RSTN) || $isunknown(LOCK) ||
-                    $isunknown(CLK) || $isunknown(FB) || $isunknown(UP) || $isunknown(DN))) begin
+                    $isunknown(CLK) || $isunknown(FB) || $isunknown(UP) || $isunknown(DN) ||
+                    $isunknown(ADV))) begin
       unknown_outputs++;
       if (unknown_outputs <= 20)
-        $display("UNKNOWN at %0.3f ns: PDN %b PRE %b RSTN %b LOCK %b CLK %b FB %b UP %b DN %b",
-                 $realtime, PDN, PRE, RSTN, LOCK, CLK, FB, UP, DN);
+        $display("UNKNOWN at %0.3f ns: PDN %b PRE %b RSTN %b LOCK %b CLK %b FB %b UP %b DN %b ADV %b",
+                 $realtime, PDN, PRE, RSTN, LOCK, CLK, FB, UP, DN, ADV);
     end
   endtask
-  always @(PDN or PRE or RSTN or LOCK or CLK or FB or UP or DN) sample_x();
+  always @(PDN or PRE or RSTN or LOCK or CLK or FB or UP or DN or ADV) sample_x();
   always #1 sample_x();
 
   // VCTRL at the precharge while pre_watch is set: at every change of VCTRL and every ns
@@ -267,7 +271,8 @@ module ctl_bench;
   //               t_rst, 0.2 ns, wide), so that a pump pulse is cut; the next REF edge is at
   //               least D_OUT away (a pulse started by an FB rise 1 ns or less before a REF
   //               edge is passed over for the next).
-  localparam int FALL_RUN = 0, FALL_STILL = 1, FALL_PUMP = 2;
+  //   FALL_ADV    REF running, spreading: EN falling 5 ns into an ADV pulse.
+  localparam int FALL_RUN = 0, FALL_STILL = 1, FALL_PUMP = 2, FALL_ADV = 3;
   task automatic check_fall(input string check, input int how);
     int  p0, q0, s0;
     real t_fall;
@@ -288,19 +293,26 @@ module ctl_bench;
       end
       if (!pulse) fail(check, "no UP or DN pulse clear of REF's edges (bench)");
     end else begin
-      @(posedge REF);
+      if (how == FALL_ADV)
+        fork : wait_adv
+          begin @(posedge ADV); disable wait_adv; end
+          begin #(200 * T_REF); disable wait_adv; end
+        join
+      else @(posedge REF);
       #(T_REF / 4);
       if (how == FALL_STILL) begin ref_on = 1'b0; #3; end
     end
     p0 = n_pdn; q0 = n_pre; s0 = n_rstn;
     t_fall = $realtime;
-    $display("# %s: EN falls at %0.1f ns (UP %b DN %b LOCK %b, VCTRL %0.4f V)", check, t_fall, UP, DN, LOCK, VCTRL);
+    $display("# %s: EN falls at %0.1f ns (UP %b DN %b LOCK %b ADV %b, VCTRL %0.4f V)", check, t_fall, UP, DN, LOCK, ADV, VCTRL);
     if (how == FALL_PUMP && UP !== 1'b1 && DN !== 1'b1) fail(check, "no pump pulse when EN fell (bench)");
+    if (how == FALL_ADV && ADV !== 1'b1) fail(check, "ADV not high when EN fell (bench)");
     EN = 1'b0;
     #(D_OUT);
     if (t_ref_edge >= t_fall) fail(check, "a REF edge came inside the window (bench)");
     if (!held()) fail(check, "not held 1 ns after EN fell");
     if (LOCK !== 1'b0) fail(check, "LOCK not low 1 ns after EN fell");
+    if (ADV !== 1'b0) fail(check, "ADV not low 1 ns after EN fell");
     if (n_pdn != p0 + 1 || n_pre != q0 + 1 || n_rstn != s0 + 1 ||
         t_pdn != t_fall || t_pre != t_fall || t_rstn != t_fall)
       fail(check, "PDN, PRE, RSTN did not return once each, at EN's fall");
@@ -311,17 +323,18 @@ module ctl_bench;
     if (how == FALL_STILL) check_low(check, 200.0);
   endtask
 
-  // EN stays low for t: nothing moves; LOCK stays low; no CLK, FB, UP or DN rise; VCTRL stays at
-  // the precharge.
+  // EN stays low for t: nothing moves; LOCK stays low; no CLK, FB, UP, DN or ADV rise; VCTRL
+  // stays at the precharge.
   task automatic check_low(input string check, input real t);
-    int n0, c0, u0, d0, f0, l0;
-    n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb; l0 = n_lock_rise;
+    int n0, c0, u0, d0, f0, l0, a0;
+    n0 = n_ctl(); c0 = n_clk; u0 = n_up; d0 = n_dn; f0 = n_fb; l0 = n_lock_rise; a0 = chk.n_adv;
     pre_watch_on();
     #(t);
     if (n_ctl() != n0 || !held()) fail(check, $sformatf("an output moved with EN low (%0.0f ns)", t));
     if (n_lock_rise != l0 || LOCK !== 1'b0) fail(check, "LOCK rose with EN low");
     if (n_clk != c0 || n_fb != f0) fail(check, $sformatf("CLK or FB ran with EN low (%0d CLK rises)", n_clk - c0));
     if (n_up != u0 || n_dn != d0 || UP !== 1'b0 || DN !== 1'b0) fail(check, "UP or DN pulsed with EN low");
+    if (chk.n_adv != a0 || ADV !== 1'b0) fail(check, "ADV pulsed with EN low");
     pre_watch_off(check, "with EN low");
   endtask
 
@@ -428,6 +441,74 @@ module ctl_bench;
     if (n_ctl() != n0) fail(check, "an output moved while the loop relocked");
   endtask
 
+  // Spreading with the loop locked, LOCK high and SSC_EN low: SSC_EN rises mid REF period; from
+  // the third REF rise after it (SSC_EN synchronised) one whole profile, 1600 REF periods: 160
+  // ADV, and CK has lost 32 CK periods, so CLK rises 8 x 1600 - 32 times (within one: the loop's
+  // phase at the two ends). Then 400 REF periods on (k = 400, rising), SSC_EN falls: the
+  // run-down to d = 0 in at most 403 REF periods, then no ADV for 400. LOCK never falls.
+  task automatic check_spread(input string check);
+    int  l0, a0, c0, r0, k0, i, n_adv, n_clk_p;
+    bit  up0;
+    real fmin, fmax;
+    if (LOCK !== 1'b1 || SSC_EN !== 1'b0) fail(check, "not locked with SSC_EN low at the start (bench)");
+    l0 = n_lock_fall;
+    @(negedge REF);
+    #3;
+    SSC_EN = 1'b1;
+    repeat (3) @(posedge REF);
+    c0 = n_clk; a0 = chk.n_adv;
+    fmin = 1e9; fmax = 0.0;
+    repeat (1600) begin
+      @(posedge REF);
+      if (f8 < fmin) fmin = f8;
+      if (f8 > fmax) fmax = f8;
+    end
+    n_adv = chk.n_adv - a0;
+    n_clk_p = n_clk - c0;
+    $display("# %s: one profile: %0d ADV, %0d CLK periods in 1600 REF periods (8 x 1600 - ADV / 5 = %0d); 8-period mean %0.3f to %0.3f MHz at REF rises",
+             check, n_adv, n_clk_p, 12800 - n_adv / 5, fmin, fmax);
+    if (n_adv != 160) fail(check, $sformatf("%0d ADV in one whole profile, not 160", n_adv));
+    if (n_clk_p - (12800 - n_adv / 5) > 1 || n_clk_p - (12800 - n_adv / 5) < -1)
+      fail(check, $sformatf("CLK rose %0d times in the profile, not 8 x 1600 - %0d", n_clk_p, n_adv / 5));
+    repeat (400) @(posedge REF);
+    #(T_REF / 2);
+    r0 = chk.n_rise_ref;
+    a0 = chk.n_adv;
+    k0 = chk.k;
+    up0 = chk.up;
+    if (k0 < 398 || k0 > 402 || !up0) fail(check, "SSC_EN's fall not at k = 400 rising (bench)");
+    SSC_EN = 1'b0;
+    for (i = 0; i < 500 && chk.spreading; i++) begin
+      @(posedge REF);
+      #(1.0);
+    end
+    $display("# %s: SSC_EN fell at k = %0d rising; stopped %0d REF rises later (k + 5 = %0d), %0d ADV in the run-down",
+             check, k0, chk.n_rise_ref - r0, run_down(k0, up0), chk.n_adv - a0);
+    if (chk.spreading || chk.n_rise_ref - r0 != run_down(k0, up0))
+      fail(check, $sformatf("the run-down took %0d REF periods, not %0d", chk.n_rise_ref - r0, run_down(k0, up0)));
+    a0 = chk.n_adv;
+    repeat (400) @(posedge REF);
+    if (chk.n_adv != a0) fail(check, "ADV after the run-down's stop");
+    if (n_lock_fall != l0 || LOCK !== 1'b1) fail(check, "LOCK fell while spreading or at SSC_EN's edges");
+  endtask
+
+  // SSC_EN high through a start: the profile starts at LOCK's rise (from d = 0, its first ADV
+  // 89 REF periods after it); 400 REF periods on, LOCK has not fallen.
+  task automatic check_spread_start(input string check);
+    int l0, a0;
+    real t_lk;
+    l0 = n_lock_fall;
+    if (LOCK !== 1'b1 || chk.n_adv != 0 && t_lock_rise < 0.0) fail(check, "not locked (bench)");
+    t_lk = t_lock_rise;
+    a0 = chk.n_adv;
+    repeat (400) @(posedge REF);
+    $display("# %s: LOCK rose at %0.1f ns, the first ADV %0.0f REF periods later, %0d ADV in all",
+             check, t_lk, (chk.t_first - t_lk) / T_REF, chk.n_adv - a0);
+    if (chk.t_first - t_lk > 89 * T_REF + 0.01 || chk.t_first - t_lk < 89 * T_REF - 0.01)
+      fail(check, "the first ADV not 89 REF periods after LOCK's rise");
+    if (n_lock_fall != l0 || LOCK !== 1'b1) fail(check, "LOCK fell while spreading");
+  endtask
+
   // A start: EN rises 7 ns after a REF rise (mid period, clear of both edges), the release is
   // checked, then the lock within T_LOCK of EN's rise (with lock set).
   task automatic start(input string check, input bit lock, output real t_rel);
@@ -464,11 +545,14 @@ module ctl_bench;
   int syn_done = 0;
 
   for (genvar g = 0; g < N_SYN; g++) begin : syn
-    logic sref = 1'b0, sfb = 1'b0, swin = 1'b0, sen, slock;
+    logic sref = 1'b0, sfb = 1'b0, swin = 1'b0, sen, slock, sadv;
     real  t_ck;
     int   n_rise = 0, n_fall = 0, n_fb = 0, fb_at_ref = 0, fall_fb = -1, n_ref = 0;
     real  t_ref_rise = -1.0, t_fall = -1.0, t_rise = -1.0;
-    citclk_ctl u (.REF(sref), .FB(sfb), .EN(sen), .WIN(swin), .LOCK(slock), .PDN(), .PRE(), .RSTN());
+    citclk_ctl u (.REF(sref), .FB(sfb), .EN(sen), .SSC_EN(1'b0), .WIN(swin), .LOCK(slock), .ADV(sadv),
+                  .PDN(), .PRE(), .RSTN());
+    // SSC_EN low: no ADV ever
+    always @(posedge sadv) fail($sformatf("syn e = %+0.2f%%", e_syn(g) * 100), "ADV rose with SSC_EN low");
 
     always @(posedge sref) begin n_ref++; fb_at_ref = n_fb; t_ref_rise = $realtime; end
     always @(posedge sfb) n_fb++;
@@ -478,9 +562,9 @@ module ctl_bench;
       if (was === 1'b1 && slock === 1'b0) begin n_fall++; t_fall = $realtime; fall_fb = n_fb - fb_at_ref; end
       was = slock;
     end
-    always #1 if (syn_x && $isunknown(slock)) begin
+    always #1 if (syn_x && ($isunknown(slock) || $isunknown(sadv))) begin
       unknown_outputs++;
-      if (unknown_outputs <= 20) $display("UNKNOWN at %0.3f ns: syn e = %0.2f%% LOCK %b", $realtime, e_syn(g) * 100, slock);
+      if (unknown_outputs <= 20) $display("UNKNOWN at %0.3f ns: syn e = %0.2f%% LOCK %b ADV %b", $realtime, e_syn(g) * 100, slock, sadv);
     end
 
     // the divider: its k-th clock rise at T_SYN0 + k t_ck, computed from k each time
@@ -555,11 +639,207 @@ module ctl_bench;
   end
   initial #2 syn_x = 1'b1;
 
+  // ------------------------------------------------------------------ spreading alone
+  // citclk_ctl (u_sp) on a locked synthetic divider: REF rising every 20 ns from 20 ns, CK at
+  // exactly 400 MHz with its count 0 (FB's rise) 1.5 ns after each REF rise, WIN over counts 7
+  // and 0 (as div8); sp_win_kill holds WIN low (misses, so LOCK falls), sp_ref_on stops REF
+  // (held at its level). The same inputs drive u_spf, built with FULL_DEPTH = 1. chk_sp judges
+  // u_sp's ADV at every REF rise against the profile (ssc_check). The timeline: two whole
+  // profiles (four halves, each count against its sum); SSC_EN falling in a rising half and
+  // rising again in the run-down; SSC_EN falling in a falling half: the run-down to d = 0, then
+  // no ADV; a new profile from its stop; LOCK falling while spreading (WIN held low), and its
+  // return; REF lost in an ADV pulse; EN falling in an ADV pulse. Runs alongside the model's.
+  logic sp_ref = 1'b0, sp_fb = 1'b0, sp_win = 1'b0, sp_en, sp_ssc = 1'b0;
+  wire  sp_lock, sp_adv, spf_lock, spf_adv;
+  bit   sp_ref_on = 1'b1, sp_win_kill = 1'b0, sp_done = 1'b0;
+  citclk_ctl u_sp (.REF(sp_ref), .FB(sp_fb), .EN(sp_en), .SSC_EN(sp_ssc), .WIN(sp_win),
+                   .LOCK(sp_lock), .ADV(sp_adv), .PDN(), .PRE(), .RSTN());
+  citclk_ctl #(.FULL_DEPTH(1'b1)) u_spf (.REF(sp_ref), .FB(sp_fb), .EN(sp_en), .SSC_EN(sp_ssc),
+                   .WIN(sp_win), .LOCK(spf_lock), .ADV(spf_adv), .PDN(), .PRE(), .RSTN());
+  ssc_check #(.NAME("sp")) chk_sp (.REF(sp_ref), .EN(sp_en), .SSC_EN(sp_ssc), .LOCK(sp_lock), .ADV(sp_adv));
+
+  always begin
+    #(T_REF / 2) if (sp_ref_on) sp_ref = 1'b0;
+    #(T_REF / 2) if (sp_ref_on) sp_ref = 1'b1;
+  end
+  initial begin
+    int c;
+    c = 0;
+    forever begin
+      #(21.5 + 2.5 * c - $realtime);
+      sp_win = (c % 8 == 7 || c % 8 == 0) && !sp_win_kill;
+      if (c % 8 == 0) sp_fb = 1'b1;
+      if (c % 8 == 4) sp_fb = 1'b0;
+      c++;
+    end
+  end
+
+  // u_spf (FULL_DEPTH): while spf_watch, each ADV rise 5 REF periods (100 ns) after the last
+  int  spf_n = 0, spf_bad = 0;
+  real spf_t = -1.0;
+  bit  spf_watch = 1'b0;
+  always @(posedge spf_adv) begin
+    if (spf_watch && spf_t >= 0.0 && ($realtime - spf_t > 5 * T_REF + 0.01 || $realtime - spf_t < 5 * T_REF - 0.01)) begin
+      spf_bad++;
+      if (spf_bad <= 5) fail("sp FULL_DEPTH", $sformatf("ADV %0.3f ns after the last, not 5 REF periods", $realtime - spf_t));
+    end
+    if (spf_watch) spf_n++;
+    spf_t = $realtime;
+  end
+  always @(spf_adv or spf_lock) #0.01 if (spf_adv === 1'b1 && spf_lock !== 1'b1) fail("sp FULL_DEPTH", "ADV high while LOCK is low");
+  always #1 if (syn_x && ($isunknown(sp_lock) || $isunknown(spf_lock) || $isunknown(spf_adv))) begin
+    unknown_outputs++;
+    if (unknown_outputs <= 20) $display("UNKNOWN at %0.3f ns: sp LOCK %b, FULL_DEPTH LOCK %b ADV %b",
+                                        $realtime, sp_lock, spf_lock, spf_adv);
+  end
+
+  // the profile's position as the reference has it, to place the timeline's events
+  // (read 1 ns after a REF rise, once the reference has stepped), then mid period
+  task automatic sp_until_k(input string what, input int k, input bit up);
+    int i;
+    for (i = 0; i < 4000 && !(chk_sp.k == k && chk_sp.up == up && chk_sp.spreading); i++) begin
+      @(posedge sp_ref);
+      #(1.0);
+    end
+    #(T_REF / 2 - 1.0);
+    if (!(chk_sp.k == k && chk_sp.up == up)) fail("sp", $sformatf("%s: k = %0d never came", what, k));
+  endtask
+
+  // REF rises from SSC_EN's fall mid period, before the step at k, to the stop (the step at
+  // k = 0 with SSC_EN low): in a rising half the first two rises still see SSC_EN high (its
+  // synchroniser) and step k, k + 1; from k + 2 down to 1 is k + 2 more, and the stop one more:
+  // k + 5. In a falling half: k steps down, then the stop: k + 1.
+  function automatic int run_down(input int k, input bit up);
+    return up ? k + 5 : k + 1;
+  endfunction
+
+  real sp_t_lock = -1.0;             // LOCK's latest rise
+  always @(posedge sp_lock) if (sp_lock === 1'b1) sp_t_lock = $realtime;
+
+  // LOCK's next rise: the first ADV 89 REF rises after it (the profile from d = 0 with its sum
+  // cleared: 16 x 89 x 90 / 2 = 64080 is the first sum to reach 64000)
+  task automatic sp_first_adv(input string what);
+    real t_lk;
+    int i;
+    for (i = 0; i < 200 && sp_lock !== 1'b1; i++) #(T_REF);
+    t_lk = sp_t_lock;
+    for (i = 0; i < 200 && !(sp_adv === 1'b1 && chk_sp.t_adv_rise > t_lk); i++) #(T_REF);
+    if (!(sp_adv === 1'b1 && chk_sp.t_adv_rise > t_lk)) begin
+      fail("sp", $sformatf("%s: no ADV within 200 REF periods of LOCK's rise", what));
+      return;
+    end
+    $display("# sp: %s: LOCK rose at %0.1f ns, the first ADV %0.0f REF periods later", what, t_lk,
+             (chk_sp.t_adv_rise - t_lk) / T_REF);
+    if (chk_sp.t_adv_rise - t_lk > 89 * T_REF + 0.01 || chk_sp.t_adv_rise - t_lk < 89 * T_REF - 0.01)
+      fail("sp", $sformatf("%s: the first ADV %0.3f ns after LOCK's rise, not 89 REF periods", what, chk_sp.t_adv_rise - t_lk));
+  endtask
+
+  // the next rise of ADV, within 200 REF periods; then t into its pulse
+  task automatic sp_in_adv(input string what, input real t);
+    fork : wait_adv
+      begin @(posedge sp_adv); disable wait_adv; end
+      begin #(200 * T_REF); disable wait_adv; end
+    join
+    if (sp_adv !== 1'b1) fail("sp", $sformatf("%s: no ADV within 200 REF periods", what));
+    #(t);
+  endtask
+
+  initial begin
+    int  r0, a0, k0, i;
+    #1 sp_en = 1'b0;
+    #89 sp_en = 1'b1;
+    #5 sp_ssc = 1'b1;                  // SSC_EN high before LOCK: the profile starts at LOCK's rise
+    // two whole profiles from LOCK's rise (FULL_DEPTH: an ADV every 5 REF periods throughout)
+    for (i = 0; i < 100 && sp_lock !== 1'b1; i++) @(posedge sp_ref);
+    spf_watch = 1'b1;
+    for (i = 0; i < 3300 && chk_sp.halves < 4; i++) @(posedge sp_ref);
+    spf_watch = 1'b0;
+    $display("# sp: %0d whole half profiles, %0d ADV (the profile gives %0d); FULL_DEPTH: %0d ADV in %0d REF periods",
+             chk_sp.halves, chk_sp.n_adv, chk_sp.n_exp, spf_n, i);
+    if (chk_sp.halves != 4) fail("sp", $sformatf("%0d whole half profiles in two profiles' time, not 4", chk_sp.halves));
+    if (spf_n < i / 5 - 1) fail("sp FULL_DEPTH", $sformatf("%0d ADV in %0d REF periods", spf_n, i));
+
+    // SSC_EN falls in a rising half (k = 400) and rises again in the run-down (k = 200): the
+    // triangle goes on down to 0 and up again
+    sp_until_k("SSC_EN's fall in a rising half", 400, 1'b1);
+    sp_ssc = 1'b0;
+    sp_until_k("SSC_EN's rise in the run-down", 200, 1'b0);
+    sp_ssc = 1'b1;
+    $display("# sp: SSC_EN fell at k = 400 rising, rose again at k = 200 falling");
+    // SSC_EN falls in a falling half (k = 300): down to d = 0 at the profile's slope, stop, no ADV
+    sp_until_k("the next rising half", 10, 1'b1);
+    sp_until_k("SSC_EN's fall in a falling half", 300, 1'b0);
+    k0 = chk_sp.k;
+    r0 = chk_sp.n_rise_ref;
+    a0 = chk_sp.n_adv;
+    sp_ssc = 1'b0;
+    for (i = 0; i < 400 && chk_sp.spreading; i++) begin
+      @(posedge sp_ref);
+      #(1.0);
+    end
+    $display("# sp: SSC_EN fell at k = %0d falling; stopped %0d REF rises later (k + 1 = %0d), %0d ADV in the run-down",
+             k0, chk_sp.n_rise_ref - r0, run_down(k0, 1'b0), chk_sp.n_adv - a0);
+    if (chk_sp.spreading || chk_sp.n_rise_ref - r0 != run_down(k0, 1'b0))
+      fail("sp", $sformatf("the run-down from k = %0d took %0d REF periods, not %0d", k0, chk_sp.n_rise_ref - r0, run_down(k0, 1'b0)));
+    a0 = chk_sp.n_adv;
+    repeat (400) @(posedge sp_ref);
+    #(1.0);
+    if (chk_sp.n_adv != a0 || sp_adv !== 1'b0) fail("sp", "ADV after the run-down's stop");
+
+    // a new profile from its stop: SSC_EN rises (the reference starts again from d = 0)
+    sp_ssc = 1'b1;
+    sp_until_k("the new profile's k = 500", 500, 1'b1);
+
+    // LOCK falls while spreading (WIN held low: the 4th miss), and comes back: the profile
+    // from d = 0, its first ADV 89 REF periods after LOCK's rise
+    sp_win_kill = 1'b1;
+    for (i = 0; i < 20 && sp_lock === 1'b1; i++) @(posedge sp_ref);
+    #(1.0);
+    if (sp_lock !== 1'b0 || sp_adv !== 1'b0) fail("sp", "LOCK or ADV not low after WIN's misses");
+    a0 = chk_sp.n_adv;
+    repeat (20) @(posedge sp_ref);
+    #(1.0);
+    if (chk_sp.n_adv != a0) fail("sp", "ADV with LOCK low");
+    sp_win_kill = 1'b0;
+    sp_first_adv("after LOCK's fall");
+
+    // REF lost 5 ns into an ADV pulse: ADV falls with LOCK (the watchdog), never after it
+    sp_in_adv("REF's loss", T_REF / 4);
+    sp_ref_on = 1'b0;                  // REF stays high
+    for (i = 0; i < 100 && sp_lock === 1'b1; i++) #(10.0);
+    #(0.1);
+    $display("# sp: REF lost in an ADV pulse; LOCK fell %0.1f ns later, ADV %b", i * 10.0, sp_adv);
+    if (sp_lock !== 1'b0 || sp_adv !== 1'b0) fail("sp", "LOCK or ADV not low with REF lost");
+    #(1000.0);
+    sp_ref_on = 1'b1;
+    sp_first_adv("after REF's return");
+
+    // EN falls 5 ns into an ADV pulse: ADV and LOCK low at once, in both builds; EN back after
+    // 100 ns: the profile from d = 0 again
+    sp_in_adv("EN's fall", T_REF / 4);
+    sp_en = 1'b0;
+    #(D_OUT);
+    if (sp_adv !== 1'b0 || sp_lock !== 1'b0 || spf_adv !== 1'b0 || spf_lock !== 1'b0)
+      fail("sp", "ADV or LOCK not low 1 ns after EN fell while spreading");
+    #(100.0);
+    sp_en = 1'b1;
+    sp_first_adv("after EN's fall");
+    repeat (200) @(posedge sp_ref);
+    sp_en = 1'b0;
+    #(D_OUT);
+    $display("# sp: %0d REF rises judged against the profile, %0d ADV (the profile gives %0d)",
+             chk_sp.n_rise_ref, chk_sp.n_adv, chk_sp.n_exp);
+    sp_done = 1'b1;
+  end
+
   // ------------------------------------------------------------------ the run
   // The figures, always printed last: failures (each failed check has its own FAIL line) and
   // unknown_outputs (samples with an X or Z on PDN, PRE, RSTN, LOCK, CLK, FB, UP or DN, or on a
   // synthetic run's LOCK).
   task automatic report();
+    // the spread checkers' own counts
+    failures = failures + chk.fails + chk_sp.fails;
+    unknown_outputs = unknown_outputs + chk.unknown + chk_sp.unknown;
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
   endtask
@@ -630,7 +910,20 @@ module ctl_bench;
     check_release("S6 after F5, EN rises with REF still", 300.0, ARM_REF, t1, t2);
     lock_judge("S6 lock from REF's first rise", T_LOCK);
 
+    // SS: spreading in the model (chk judges ADV at every REF rise against the profile)
+    check_spread("SS spreading, locked");
+    // F6: EN falls 5 ns into an ADV pulse; S7: EN rises with SSC_EN high: lock, then the profile
+    // from d = 0 at LOCK's rise
+    SSC_EN = 1'b1;
+    repeat (700) @(posedge REF);
+    check_fall("F6 while spreading", FALL_ADV);
+    check_low("F6 low", T_LOW);
+    start("S7 with SSC_EN high", 1'b1, t_rel);
+    check_spread_start("S7 spreading from LOCK's rise");
+    SSC_EN = 1'b0;
+
     #100;
+    wait (sp_done);
     if (syn_done != N_SYN) fail("syn", $sformatf("%0d of the %0d synthetic runs ended", syn_done, N_SYN));
     report();
     $finish;
@@ -643,4 +936,142 @@ module ctl_bench;
     report();
     $finish;
   end
+endmodule
+
+// ssc_check: the spread profile's reference, against which one ctl's ADV is judged at every REF
+// rise (bit-true), and ADV's form. From the architecture: the position k steps by one each REF
+// period, 0 up to 800 and back, while LOCK and SSC_EN (as sampled at the REF rise two before)
+// are high; with SSC_EN low it runs down at the same slope to 0 and stops there; LOCK low (or
+// EN low) returns it to 0. Each REF period loses k / 4000 fifths of a CK period: with S the sum
+// of 16 k over the REF rises since the profile left its stop (or LOCK rose), an ADV follows the
+// rise at which floor(S / 64000) grows. A half profile (k from one end to the other) holds
+// floor(S_end / 64000) - floor(S_start / 64000) ADV pulses, to the pulse.
+module ssc_check #(parameter NAME = "ctl") (
+    input logic REF, EN, SSC_EN, LOCK, ADV
+);
+  localparam longint M = 64000;
+  localparam int     K_TOP = 800;
+  localparam real    T_S = 0.5;     // ns after a REF rise at which ADV and LOCK are read
+
+  int     k = 0;                    // the reference's position
+  bit     up = 1'b1;
+  longint s = 0;                    // the sum of 16 k since the profile left its stop
+  bit     h1 = 1'b0, h2 = 1'b0;     // SSC_EN at the last two REF rises
+  bit     spreading = 1'b0;         // the reference's profile is away from its stop
+
+  int     fails = 0;                // failed checks (each prints a FAIL line, the first 20)
+  int     n_adv = 0;                // ADV's rises
+  int     n_exp = 0;                // ADV pulses the reference expects
+  int     n_rise_ref = 0;           // REF rises
+  real    t_ref_rise = -1.0;
+  int     halves = 0;               // whole half profiles judged
+  int     seg_len = 0, seg_adv0 = 0;
+  longint seg_s0 = 0;
+  int     seg_k0 = 0;
+  bit     quiet = 1'b0;             // no per-half line (the bench's long runs)
+
+  task automatic fail(input string what);
+    fails++;
+    if (fails <= 20) $display("FAIL %s at %0.3f ns: %s (k %0d, LOCK %b, SSC_EN %b, ADV %b)",
+                              NAME, $realtime, what, k, LOCK, SSC_EN, ADV);
+  endtask
+
+  task automatic clear();
+    k = 0; up = 1'b1; s = 0; h1 = 1'b0; h2 = 1'b0; spreading = 1'b0;
+    seg_len = 0; seg_adv0 = n_adv; seg_s0 = 0; seg_k0 = 0;
+  endtask
+
+  always @(negedge EN) clear();
+
+  always @(posedge REF) begin
+    bit sp, lk, exp_adv;
+    int k_now;
+    longint s_prev;
+    n_rise_ref++;
+    t_ref_rise = $realtime;
+    if (EN === 1'b1) begin
+      sp = h2; h2 = h1; h1 = (SSC_EN === 1'b1);
+      #(T_S);
+      if (EN === 1'b1) begin
+        lk = (LOCK === 1'b1);
+        exp_adv = 1'b0;
+        if (!lk) begin
+          // LOCK low (or falling at this rise): no ADV, the profile back at 0; a half cut short
+          // is not judged
+          k = 0; up = 1'b1; s = 0; spreading = 1'b0;
+          seg_len = 0; seg_adv0 = n_adv; seg_s0 = 0; seg_k0 = 0;
+        end else begin
+          k_now = k;
+          s_prev = s;
+          s = s + 16 * k_now;
+          exp_adv = (s / M) != (s_prev / M);
+          seg_len++;
+          // the next position
+          if (k_now == 0) begin
+            if (sp) begin k = 1; spreading = 1'b1; end
+            else spreading = 1'b0;
+            up = 1'b1;
+          end else if (up && sp) begin
+            k = k_now + 1;
+            if (k == K_TOP) up = 1'b0;
+          end else begin
+            k = k_now - 1;
+            up = 1'b0;
+          end
+          // a half ends at a step with k at either end: its ADV count against its sum
+          if (k_now == K_TOP || k_now == 0) begin
+            if (seg_len > 1) begin
+              if (!quiet)
+                $display("# %s: half profile k %0d to %0d, %0d REF periods: %0d ADV, floor(S / M) gives %0d",
+                         NAME, seg_k0, k_now, seg_len, n_adv - seg_adv0, s / M - seg_s0 / M);
+              if (n_adv - seg_adv0 != s / M - seg_s0 / M)
+                fail($sformatf("%0d ADV pulses over the half profile k %0d to %0d, its sum gives %0d",
+                               n_adv - seg_adv0, seg_k0, k_now, s / M - seg_s0 / M));
+              else if (seg_k0 != k_now) halves++;
+            end
+            // stopped: the sum starts again from 0 with the next profile
+            if (k_now == 0 && !sp) s = 0;
+            seg_len = 0; seg_adv0 = n_adv; seg_s0 = s; seg_k0 = k_now;
+          end
+        end
+        if (exp_adv) n_exp++;
+        if (ADV !== exp_adv)
+          fail($sformatf("ADV %b after the REF rise at %0.1f ns, the profile gives %b", ADV, t_ref_rise, exp_adv));
+      end
+    end else if (ADV !== 1'b0) begin
+      #(T_S);
+      if (ADV !== 1'b0) fail("ADV not low at a REF rise with EN low");
+    end
+  end
+
+  // ADV's form: it rises at a REF rise (from a flop) and falls at the next, one REF period
+  // later, unless LOCK's fall cuts it (then with LOCK); it is never high while LOCK is low,
+  // nor unknown once EN has been driven.
+  real t_adv_rise = -1.0;
+  int  r_adv_rise = 0;
+  real t_first = -1.0;              // the first ADV rise since EN's last rise
+  always @(posedge EN) t_first = -1.0;
+  always @(posedge ADV) if (ADV === 1'b1) begin
+    n_adv++;
+    if (t_first < 0.0) t_first = $realtime;
+    t_adv_rise = $realtime;
+    r_adv_rise = n_rise_ref;
+    if ($realtime - t_ref_rise > 0.01 || t_ref_rise < 0.0) fail("ADV rose away from a REF rise");
+  end
+  always @(negedge ADV) if (ADV === 1'b0 && t_adv_rise >= 0.0) begin
+    #0;
+    if (LOCK === 1'b1 || (n_rise_ref == r_adv_rise + 1 && $realtime - t_ref_rise <= 0.01)) begin
+      if (n_rise_ref != r_adv_rise + 1 || $realtime - t_ref_rise > 0.01)
+        fail($sformatf("ADV fell %0.3f ns after its rise, not at the next REF rise", $realtime - t_adv_rise));
+    end
+  end
+  task automatic adv_vs_lock();
+    if (ADV === 1'b1 && LOCK !== 1'b1) fail("ADV high while LOCK is low");
+  endtask
+  always @(ADV or LOCK) #0.01 adv_vs_lock();
+  always #1 adv_vs_lock();
+  int unknown = 0;
+  bit armed = 1'b0;
+  always @(EN) if (EN === 1'b0) armed = 1'b1;
+  always #1 if (armed && $isunknown(ADV)) unknown++;
 endmodule
