@@ -10,14 +10,14 @@ export SDC_FILE      = $(PROJECT)/flow/ctl.sdc
 # Every build product (logs, objects, reports, results) under build/ctl_flow.
 export WORK_HOME = $(PROJECT)/build/ctl_flow
 
-# The sequencer's 4 flops and the lock detector's 24 with their gates, about 85 cells and
-# 1050 um2 from the stock synthesis, 1230 um2 with the port buffers and clock trees: a 50 um
-# die with a 42 um core, 77% used once placed, holds them with room for the pins and one met4
-# and met5 strap pair of the platform's grid (pitch 27.14 and 27.2 um, each strap pair 13.6 um
-# apart). Smaller fails the clock tree's legalisation (DPL-0036): a 48 um die with a 42 um
-# core, a 50 um die with a 40 um core (a 52 um die with a 42 um core runs clean).
-export DIE_AREA  = 0 0 50 50
-export CORE_AREA = 4 4 46 46
+# The sequencer's 4 flops and citclk_ssc's 50 (the lock detector's 24, the spread profile's and
+# accumulator's 26) with their gates: about 2850 um2 from the stock synthesis, 2910 um2 with
+# the tap cells. A 70 um die with a 62 um core (79% used before the clock trees and buffers)
+# fails detailed placement (DPL-0036, with one site of padding a cell); an 80 um die with a
+# 72 um core (56%) holds them, the port buffers and clock trees, with room for the pins and
+# the platform's met4 and met5 strap pairs (pitch 27.14 and 27.2 um).
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 4 4 76 76
 export PLACE_DENSITY = 0.85
 
 # Repair and timing at both of the kit's extremes, not the platform's one typical

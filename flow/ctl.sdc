@@ -14,9 +14,9 @@ set_clock_groups -asynchronous -group [get_clocks REF] -group [get_clocks FB]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# REF and EN reach the block through kit buffers (as in the whole-PLL bench); FB and WIN
-# come from div8, whose output stages a kit buffer stands for.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {REF EN FB WIN}]
+# REF, EN and SSC_EN reach the block through kit buffers (as in the whole-PLL bench); FB and
+# WIN come from div8, whose output stages a kit buffer stands for.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {REF EN SSC_EN FB WIN}]
 
 # EN: asynchronous clear; its rise is taken by the two-flop REF synchroniser (the output
 # flops hold their reset value while en_s1 is 0) and by the detector's counts, which start
@@ -38,6 +38,12 @@ set_input_delay 0.0 -clock REF [get_ports WIN]
 set_max_delay 2.5 -ignore_clock_latency -from [get_ports WIN]
 set_false_path -hold -from [get_ports WIN]
 
+# SSC_EN: asynchronous (it may change at any time), sampled at REF rises by a two-flop
+# synchroniser (ssc_s1, ssc_s2), so only a bound, one REF period, and no hold check.
+set_input_delay 0.0 -clock REF [get_ports SSC_EN]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports SSC_EN]
+set_false_path -hold -from [get_ports SSC_EN]
+
 # PDN, PRE and RSTN go to on-chip analog blocks (cp switches, ring starvers, vstart's
 # gate, pfd and div8 resets): 50 fF bounds the gates each drives.
 set_load 0.05 [get_ports {PDN PRE RSTN}]
@@ -54,3 +60,11 @@ set_output_delay 0.0 -min -clock REF [get_ports {PDN PRE RSTN}]
 set_load 0.0218 [get_ports LOCK]
 set_output_delay 10.0 -max -clock REF [get_ports LOCK]
 set_output_delay 0.0 -min -clock REF [get_ports LOCK]
+
+# ADV goes to psel, at the far end of the block row below (about 100 um of wire, 15 fF, and
+# its synchroniser's first flop): 30 fF bounds it. psel synchronises it to CK, so it is judged
+# in the REF domain like LOCK: settled half a REF period after the REF rise that moves it, and
+# never before it. Its cut by the watchdog (FB domain) crosses the clock groups.
+set_load 0.03 [get_ports ADV]
+set_output_delay 10.0 -max -clock REF [get_ports ADV]
+set_output_delay 0.0 -min -clock REF [get_ports ADV]

@@ -1,9 +1,7 @@
 // citclk_pll: real-number, event-driven model of citclk, every figure from block simulations at one corner.
 `timescale 1ns / 1fs
 
-module citclk_pll #(
-    parameter bit FULL_DEPTH = 1'b0   // the ctl's profile frozen at full depth (deepest-pattern runs only)
-) (
+module citclk_pll (
     input  logic REF,
     input  logic EN,
     input  logic SSC_EN,
@@ -143,8 +141,9 @@ module citclk_pll #(
   // ---------------------------------------------------------------- the control logic
   // rtl/citclk_ctl.sv itself, with no clock-to-Q: the release deck's delays are counted from
   // the REF rise that releases PDN, PRE and RSTN
-  citclk_ctl #(.FULL_DEPTH(FULL_DEPTH)) u_ctl (.REF(REF), .FB(FB), .EN(EN), .SSC_EN(SSC_EN),
-                    .WIN(WIN), .LOCK(LOCK), .ADV(ADV), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
+  // (a full-depth run sets u_ctl.u_ssc.FULL_DEPTH = 1 by defparam from its bench)
+  citclk_ctl u_ctl (.REF(REF), .FB(FB), .EN(EN), .SSC_EN(SSC_EN), .WIN(WIN), .LOCK(LOCK), .ADV(ADV),
+                    .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
 
   // ---------------------------------------------------------------- analog state
   real t_last;          // time the state below belongs to, s

@@ -1,7 +1,5 @@
 // citclk_ctl: citclk's control logic, the EN sequencer beside the lock detector and spread modulator.
-module citclk_ctl #(
-    parameter bit FULL_DEPTH = 1'b0  // citclk_ssc's: 1 only in the deepest-pattern run's own build
-) (
+module citclk_ctl (
     input  logic REF,   // 50 MHz reference
     input  logic FB,    // div8's output
     input  logic EN,    // asynchronous enable, high = run
@@ -15,7 +13,8 @@ module citclk_ctl #(
 );
 
   citclk_seq u_seq (.REF(REF), .EN(EN), .PDN(PDN), .PRE(PRE), .RSTN(RSTN));
-  citclk_ssc #(.FULL_DEPTH(FULL_DEPTH)) u_ssc (.REF(REF), .FB(FB), .EN(EN), .SSC_EN(SSC_EN),
-                                               .WIN(WIN), .LOCK(LOCK), .ADV(ADV));
+  // citclk_ssc's FULL_DEPTH stays the product's here (the gate-level netlist has no parameter);
+  // a deepest-pattern build sets it on citclk_ssc itself
+  citclk_ssc u_ssc (.REF(REF), .FB(FB), .EN(EN), .SSC_EN(SSC_EN), .WIN(WIN), .LOCK(LOCK), .ADV(ADV));
 
 endmodule

@@ -55,7 +55,7 @@ the transistor rows, the model's and the logic's were read from the CI run of co
 | goals model_lock_error_* | model against transistors | 0.019 | 0.132 | 0.023 | at most 0.2 | model, extracted leaves |
 | vco_jitter (stretch) | jitter.period_rms_ps | 4.42 | 3.72 | 4.12 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 1.772, 0.175 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.530, 0.179 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
@@ -78,8 +78,8 @@ states a corner with the lock detector cleared at each, the reference spur and R
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv (the wrapper of
-citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on a 50 um square
-die (42 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
+citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on an 80 um square
+die (72 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% early and late derate, with REF (20 ns) and FB
 (4.42 ns, the ring's fastest over 8) as asynchronous clocks (flow/ctl.sdc);
 flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each clock's
