@@ -643,8 +643,8 @@ module ctl_bench;
   // citclk_ctl (u_sp) on a locked synthetic divider: REF rising every 20 ns from 20 ns, CK at
   // exactly 400 MHz with its count 0 (FB's rise) 1.5 ns after each REF rise, WIN over counts 7
   // and 0 (as div8); sp_win_kill holds WIN low (misses, so LOCK falls), sp_ref_on stops REF
-  // (held at its level). The same inputs drive u_spf, a citclk_ssc built with FULL_DEPTH = 1. chk_sp judges
-  // u_sp's ADV at every REF rise against the profile (ssc_check). The timeline: two whole
+  // (held at its level). The same inputs drive u_spf, a citclk_ssc built with FULL_DEPTH = 1.
+  // chk_sp judges u_sp's ADV at every REF rise against the profile (ssc_check). The timeline: two whole
   // profiles (four halves, each count against its sum); SSC_EN falling in a rising half and
   // rising again in the run-down; SSC_EN falling in a falling half: the run-down to d = 0, then
   // no ADV; a new profile from its stop; LOCK falling while spreading (WIN held low), and its
