@@ -51,11 +51,12 @@ set ybP [expr {$t(5) + 0.36}]                        ;# PMOS bottoms
 set yjP [expr {$ybP + 1.26 + 0.2}]                   ;# PMOS drains' via stacks
 set yV [expr {$yjP + 0.16 + 0.14}]                   ;# VDD rail
 set yT [expr {$yV + 0.52 + 0.7}]                     ;# the guard ring's top side
-# The nets' tracks. FB on t4 and RSTN on t5 meet div2's Q and RSTN across the west edge; a track
-# serves several nets west to east (Q1 then fbb then d1 on t0, and so on); the script checks
-# that no two of them come closer than m2's spacing.
+# The nets' tracks. FB on t5 and RSTN on t4 meet div2's Q (at its CK height, t5) and RSTN (t4)
+# across the west edge; a track serves several nets west to east (Q1 then fbb then d1 on t0, and
+# so on; s7b on t5 between FB and WIN, as RSTN runs on t4 to group F); the script checks that
+# no two of them come closer than m2's spacing.
 array set trk [list Q1 $t(0) fbb $t(0) d1 $t(0) Q2 $t(1) c1b $t(1) q1b $t(2) a $t(2) \
-    q2b $t(3) b $t(3) FB $t(4) s7b $t(4) d2 $t(4) RSTN $t(5) WIN $t(5)]
+    q2b $t(3) b $t(3) FB $t(5) s7b $t(5) WIN $t(5) RSTN $t(4) d2 $t(4)]
 
 # ---- Placement: west edges; each group's NMOS and PMOS share it (same l and fingers), so their
 # strips and gates stand over each other. 0.5 between groups keeps the drops at facing end
