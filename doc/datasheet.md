@@ -372,7 +372,7 @@ power-down only the ibias legs and vstart's replica draw current.
 | vco_core (v2i, ring, vcobuf) | layout/vco_core.tcl | 84.97 x 16.60 | 1427.4 | ring stages as identical tiles, v2i mirrors interdigitated with dummies, R_vi one serpentine body with end dummies | signoff/vco_core.toml, vco_high_end (locked) |
 | ibias | layout/ibias.tcl | 42.66 x 13.75 | 596.6 | every leg a count of one unit (NMOS 1/4, PMOS 2/2), one row a polarity on one gate line, the diodes' units in common centroid, a dummy at each end | signoff/ibias.toml, leg_ratio |
 | div2 | layout/div2.tcl | 13.95 x 8.68 | 125.4 | one TSPC tile; CK in west, Q out east at one height, so three abut | signoff/div2.toml, divides_above_ring |
-| divwin | layout/divwin.tcl | 15.48 x 8.68 | 138.9 | div2's heights; each gate one group, NMOS under PMOS (its two input heights against div2's: signoff/pending) | signoff/divwin.toml, window_at_400m |
+| divwin | layout/divwin.tcl | 15.48 x 8.68 | 138.9 | div2's heights; each gate one group, NMOS under PMOS | signoff/divwin.toml, window_at_400m |
 
 Each is DRC clean (KLayout and Magic), LVS matched (netgen) and extracted (capacitance) in its
 own configuration in CI, and every bench that holds it simulates its extraction. pfd, cp,

@@ -444,3 +444,20 @@ crossings), not from a committed bench.
   citclk's rows for 22.2 minutes, and the four planted faults follow in 9 (the C2 = C_P
   fault's model bench at each corner beside the cp fault's 30 mismatch samples). Not mended:
   on signoff/pending (ci_time).
+
+## Spread spectrum: the modulator, psel and the core's five phases
+
+- **divwin's FB and RSTN inputs were drawn on each other's heights** against div2's Q and
+  RSTN (tracks t4 and t5 assigned the wrong way round; each tile alone passes DRC and LVS, so
+  only abutment shows it). Fix: FB on t5 (y 4.82, div2's Q), RSTN on t4 (4.27), and s7b with
+  FB on t5; read from both GDS files, and the two tiles' metal-2 merged at x 13.95 now joins
+  Q to FB and RSTN to RSTN alone.
+- **The ctl's routed block no longer placed on its 70 um die** (DPL-0036 on 15 flops at 79%
+  utilisation): the modulator grew the cells to about 2850 um^2. Fix: an 80 um die with a
+  72 um core (flow/config.mk).
+- **FULL_DEPTH passed through citclk_ctl broke the gate-level reset test**: the synthesised
+  citclk_ssc has no parameter. Fix: the parameter lives on citclk_ssc alone, and the model's
+  deepest-pattern build sets it by defparam (model/model_tb.sv under FULL_DEPTH).
+- **A garbled edge outside the spectrum's window passed silently**: meas::edges_in compared a
+  non-number as a string and left it out. Fix: spread.tcl checks the whole edge list before it
+  cuts the window (tests/spread.test peak-7).
