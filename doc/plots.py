@@ -148,10 +148,31 @@ def ref_range(a):
     fig.savefig("doc/ref_range.png")
 
 
+def spectrum(a):
+    # CLK's spectrum at 120 kHz resolution bandwidth, without and with spreading, at each corner
+    # (the ssc bench's ssc_spectrum.txt: measure/spread.tcl's peak_db grid, 0 dB = the carrier)
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for c in CORNERS:
+        d = read(os.path.join(a.model, "ssc", c, "ssc_spectrum.txt"))
+        ax.plot(400 + d["offset_mhz"], d["spread_db"], color=COLOR[c], lw=1, label=f"{c}: spread, three profiles")
+        if c == "tt":
+            ax.plot(400 + d["offset_mhz"], d["unspread_db"], color="0.4", lw=0.8, ls="--", label="tt: SSC_EN low (24 us)")
+    ax.axhline(-9, color="0.5", lw=0.8, ls=":")
+    ax.set_ylim(-40, 3)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("power at 120 kHz RBW (dB, carrier = 0)")
+    ax.set_title("CLK spectrum, 0.5% down-spread (ssc bench, model)")
+    ax.legend(fontsize=6)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig("doc/spectrum.png")
+
+
 # The datasheet's plots from signoff's run folders (make plots): the vco bench's curves, extracted
 # (--vco) and from its schematic's coarse pass (--vco-sch: the schematic core at tt has no 300 MHz
 # point above 0.4 V for the bench's fine window), the pll bench's record (--pll), and the model
-# bench's CLK rises, loop gain and reference range (--model); a missing file fails.
+# bench's CLK rises, loop gain and reference range, and the ssc bench's spectra (--model); a
+# missing file fails.
 def main():
     p = argparse.ArgumentParser(description="citclk datasheet plots")
     run = "build/signoff/citclk/spec"
@@ -164,6 +185,7 @@ def main():
     lock(a)
     loop_gain(a)
     ref_range(a)
+    spectrum(a)
 
 
 if __name__ == "__main__":
