@@ -8,7 +8,8 @@ vdut vdd_dut 0 {vdd}
 vcore vcore 0 {vdd}
 
 * ---- run 1: the VCO core (as simulated: schematic or extracted) at its fastest, VCTRL at VDD
-* through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the PLL (CKDIV by a
+* through 1 kohm, PDN released at 2 ns through a kit buffer, loaded as in the PLL (CKDIV, the
+* stand-in CK, by a
 * running div8, CLK by one clkbuf_4 input plus 50 fF); nothing is typed in per corner and
 * nothing is inferred from {vdd}: the test clock comes from this run
 iib 0 ibias 10u
@@ -22,7 +23,16 @@ xbpdn pdns 0 0 vdd vdd pdn sky130_fd_sc_hd__buf_2
 vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vdd vdd rstnl sky130_fd_sc_hd__buf_2
 rcs vdd vctrl 1k
-xvco vctrl pdn ifloor clk ckdiv vcore 0 vco_core
+xvco vctrl pdn ifloor clk ph0 ph1 ph2 ph3 ph4 vcore 0 vco_core
+* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
+* is placed; ckdiv (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
+* driver
+cph0 ph0 0 10f
+cph1 ph1 0 10f
+cph2 ph2 0 10f
+cph3 ph3 0 10f
+cph4 ph4 0 10f
+xpsel ph2 0 0 vdd vdd ckdiv sky130_fd_sc_hd__clkbuf_4
 xdivl ckdiv rstnl fbl winl vdd 0 div8
 xfbl fbl 0 0 vdd vdd fbll sky130_fd_sc_hd__inv_2
 * WIN's load: the ctl's flop input (one inv_1) plus 5 fF of wire, as in the div bench

@@ -19,7 +19,8 @@ vdds vdds 0 {vdd}
 
 * ---- the VCO core (as simulated), for the 400 MHz VCTRL (transient); its own supply, its floor
 * from an ibias, PDN released at 2 ns through a kit buffer, VCTRL from a staircase through
-* 1 kohm, loaded as in the PLL (CKDIV by a running div8, CLK by one clkbuf_4 input plus 50 fF)
+* 1 kohm, loaded as in the PLL (CKDIV, the stand-in CK, by a running div8, CLK by one clkbuf_4
+* input plus 50 fF)
 vcore vcore 0 {vdd}
 vddb vddb 0 {vdd}
 iibc 0 ibiasc 10u
@@ -34,7 +35,16 @@ vrsts rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 xbrst rsts 0 0 vddb vddb rstnc sky130_fd_sc_hd__buf_2
 vcs vcs 0 pwl(0 0.4 1u 0.4)
 rcs vcs vctrlc 1k
-xdut vctrlc pdnc ifloorc clk ckdiv vcore 0 vco_core
+xdut vctrlc pdnc ifloorc clk ph0 ph1 ph2 ph3 ph4 vcore 0 vco_core
+* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
+* is placed; ckdiv (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
+* driver
+cph0 ph0 0 10f
+cph1 ph1 0 10f
+cph2 ph2 0 10f
+cph3 ph3 0 10f
+cph4 ph4 0 10f
+xpsel ph2 0 0 vddb vddb ckdiv sky130_fd_sc_hd__clkbuf_4
 xdiv ckdiv rstnc fb win vddb 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1

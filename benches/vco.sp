@@ -1,7 +1,7 @@
 citclk vco bench: VCO core on a VCTRL staircase that finds its own 300-500 MHz window, loaded by div8 and the CLK load
 * Feeds measure/vco_post.tcl (steps_coarse.txt, vco_coarse.txt, steps.txt, vco.txt, v2i_dc.txt),
 * which prints f_at_0v4_mhz, f_at_1v1_mhz, kvco_mhz_per_v, kvco_dev_pct, fmax_mhz, lock_v,
-* i_core_ua, clk_rise_ps, ckdiv_rise_ps, kvco_slopes, vgs_lock_v and vds_margin_mv, and writes
+* i_core_ua, clk_rise_ps, ckdiv_rise_ps (the stand-in CK's rise), kvco_slopes, vgs_lock_v and vds_margin_mv, and writes
 * the curve (vco_curve.txt: VCTRL, MHz).
 .include spice/div8.spice
 * The schematic v2i for run C (vgs_lock_v and vds_margin_mv). With the core's schematic,
@@ -36,12 +36,21 @@ vcs vcs 0 pwl(0 0.4 1u 0.4)
 rcs vcs vctrl 1k
 
 * The VCO core, one drawn leaf (v2i, ring, vcobuf), as simulated: schematic or extracted. It is
-* probed at its ports only (VCTRL, CLK, CKDIV and its supply): the extracted core is flat, and
+* probed at its ports only (VCTRL, CLK, P0..P4 and its supply): the extracted core is flat, and
 * holds none of the schematic's inner nets or device names.
-xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
+xdut vctrl pdn ifloor clk ph0 ph1 ph2 ph3 ph4 vcore 0 vco_core
+* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
+* is placed; ckdiv (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
+* driver
+cph0 ph0 0 10f
+cph1 ph1 0 10f
+cph2 ph2 0 10f
+cph3 ph3 0 10f
+cph4 ph4 0 10f
+xpsel ph2 0 0 vddb vddb ckdiv sky130_fd_sc_hd__clkbuf_4
 
-* loads: CKDIV drives div8 (running, its FB loaded by one kit inverter standing for the PFD
-* input), CLK one clkbuf_4 input plus 50 fF
+* loads: CKDIV (the stand-in CK) drives div8 (running, its FB loaded by one kit inverter
+* standing for the PFD input), CLK one clkbuf_4 input plus 50 fF
 xdiv ckdiv rstn fb win vddb 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1

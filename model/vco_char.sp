@@ -29,9 +29,19 @@ xbrst rsts 0 0 vddb vddb rstn sky130_fd_sc_hd__buf_2
 vcs vcs 0 pwl(0 0.4 1u 0.4)
 rcs vcs vctrl 1k
 
-xdut vctrl pdn ifloor clk ckdiv vcore 0 vco_core
+xdut vctrl pdn ifloor clk ph0 ph1 ph2 ph3 ph4 vcore 0 vco_core
+* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
+* is placed; ckdiv (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
+* driver
+cph0 ph0 0 10f
+cph1 ph1 0 10f
+cph2 ph2 0 10f
+cph3 ph3 0 10f
+cph4 ph4 0 10f
+xpsel ph2 0 0 vddb vddb ckdiv sky130_fd_sc_hd__clkbuf_4
 
-* loads: CKDIV drives div8 (its FB loaded by one kit inverter), CLK one clkbuf_4 input plus 50 fF
+* loads: CKDIV (the stand-in CK) drives div8 (its FB loaded by one kit inverter), CLK one
+* clkbuf_4 input plus 50 fF
 xdiv ckdiv rstn fb win vddb 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1

@@ -17,8 +17,17 @@ xcp UP DN NBCP PDN VCTRL VDD VSS cp
 xlpf VCTRL VSS lpf
 * VCTRL precharge to the replica's lock-point voltage while PRE
 xvs PRE ISTART VCTRL VDD VSS vstart
-* V-to-I stage, five-stage current-starved ring and output buffer
-xvco VCTRL PDN IFLOOR CLK CKDIV VDD VSS vco_core
+* V-to-I stage, five-stage current-starved ring, its five phases and the CLK driver
+xvco VCTRL PDN IFLOOR CLK P0 P1 P2 P3 P4 VDD VSS vco_core
+* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
+* is placed; CKDIV (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
+* driver
+cph0 P0 VSS 10f
+cph1 P1 VSS 10f
+cph2 P2 VSS 10f
+cph3 P3 VSS 10f
+cph4 P4 VSS 10f
+xpsel P2 VSS VSS VDD VDD CKDIV sky130_fd_sc_hd__clkbuf_4
 * TSPC divide-by-8 back to the PFD, and its window around FB's rise
 xdiv CKDIV RSTN FB WIN VDD VSS div8
 * Wires between blocks, estimated from the floorplan (vstart, cp, pfd, ctl in a row above
@@ -27,8 +36,8 @@ xdiv CKDIV RSTN FB WIN VDD VSS div8
 cw_fb FB VSS 12f
 * div8 to the ctl, about 60 um
 cw_win WIN VSS 10f
-* vcobuf's tap at the core's west end along the core to div8, about 90 um
-cw_ckdiv CKDIV VSS 14f
+* psel's CK to div8 beside it, about 20 um
+cw_ckdiv CKDIV VSS 3f
 * pfd to its neighbour the cp, about 12 um each, the same length
 cw_up UP VSS 2f
 cw_dn DN VSS 2f

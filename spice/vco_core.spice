@@ -1,9 +1,15 @@
-* vco_core: citclk's VCO core (hand-written): V-to-I stage, five-stage ring, output buffer.
+* vco_core: citclk's VCO core (hand-written): V-to-I stage, five-stage ring with a phase tap on
+* every node, CLK driver.
 * VCTRL drives only M1's gate in v2i (about 40 fF, see the datasheet); IFLOOR takes the
-* ibias floor sink (3 uA); CLK drives one clkbuf_4 input plus 50 fF; CKDIV drives div8.
+* ibias floor sink (3 uA); CLK drives one clkbuf_4 input plus 50 fF. P0..P4 are the ring's five
+* phases, full swing, each 72 deg after the one before (ring nodes 1, 3, 5, 2, 4), each sized
+* for one psel phase input (about 3 fF of gate and 8 fF of wire); P2 and CLK are in phase.
 * PDN high stops the ring (starvers off, stage outputs preset) and opens the V-to-I leg.
-.subckt vco_core VCTRL PDN IFLOOR CLK CKDIV VDD VSS
+.subckt vco_core VCTRL PDN IFLOOR CLK P0 P1 P2 P3 P4 VDD VSS
 xv2i VCTRL PDN IFLOOR pb nb VDD VSS v2i
-xring pb nb PDN rout VDD VSS ring
-xbuf rout CLK CKDIV VDD VSS vcobuf
+xring pb nb PDN P0 P1 P2 P3 P4 ct5 VDD VSS ring
+* CLK driver on stage 5's taper, x3 (3 fingers): about 60 fF of load (clkbuf_4 input, 50 fF,
+* wire) gives edges near 50 ps at tt; junction areas as xschem gives a 3-finger device
+xm7 CLK ct5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xm8 CLK ct5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
 .ends vco_core
