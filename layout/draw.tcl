@@ -22,6 +22,12 @@ proc V2 {x y} {
     R m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
+# via3 (m3-m4) centred at x y: m3 over it 0.03 more along x (a horizontal m3 track), m4 round it
+proc V3 {x y} {
+    R m3 [expr {$x-0.19}] [expr {$y-0.165}] [expr {$x+0.19}] [expr {$y+0.165}]
+    R m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
 # a tap strip under a rail: p (VSS, in the substrate) or n (VDD, in the nwell), x1..x2, bottom y
 proc tap {kind x1 x2 y} {
     set d [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]

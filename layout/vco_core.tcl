@@ -1,5 +1,5 @@
 # ---- Sizes, as in the schematics (xschem/ring_stage.sch, spice/ring.spice, xschem/v2i.sch,
-# xschem/vcobuf.sch): each MOS's w per finger (the generators' w), l, nf; a resistor's strip
+# xschem/vcobuf.sch, spice/vco_core.spice): each MOS's w per finger (the generators' w), l, nf; a resistor's strip
 # width, length per unit strip and number of unit strips in series.
 #      name  model             w     l     nf   why
 set sizes {
@@ -13,7 +13,7 @@ set sizes {
     MNI  nfet_01v8          0.42  0.15  1    {ring's preset inverter}
     VM1  nfet_01v8_lvt      10    0.5   16   {v2i V-to-I device, low V_T and wide: near V_T}
     VM2  nfet_01v8          5     0.15  2    {v2i power-down switch at R_vi's foot}
-    VM3  pfet_01v8_lvt      5     0.5   7    {v2i PMOS diode (PB), the starvers' finger}
+    VM3  pfet_01v8_lvt      5     0.5   6    {v2i PMOS diode (PB), the starvers' finger}
     VM4  pfet_01v8_lvt      5     0.5   2    {v2i NB leg, half of M3}
     VM5  nfet_01v8          2     0.5   2    {v2i NB diode, the NMOS starvers' finger}
     VM6  pfet_01v8          1     0.15  1    {v2i PB pull-up in power-down}
@@ -22,18 +22,18 @@ set sizes {
     VM9  nfet_01v8          0.5   0.15  1    {v2i local PDN inverter}
     VR1  res_high_po_1p41   1.41  3.0   4    {R_vi: unit strips in series, a dummy strip at each end}
     VR2  res_high_po_1p41   1.41  1.41  1    {floor resistor, IFLOOR to PB}
-    BM1  pfet_01v8          1     0.15  1    {vcobuf restorer input: small on its ring node}
-    BM2  nfet_01v8          0.5   0.15  1    {vcobuf restorer input}
-    BM3  pfet_01v8          2     0.15  1    {vcobuf restorer output}
-    BM4  nfet_01v8          1     0.15  1    {vcobuf restorer output}
-    BM5  pfet_01v8          5     0.15  1    {vcobuf taper x2.5}
-    BM6  nfet_01v8          2.5   0.15  1    {vcobuf taper}
-    BM7  pfet_01v8          5     0.15  3    {vcobuf CLK driver}
-    BM8  nfet_01v8          2.5   0.15  3    {vcobuf CLK driver}
-    BM9  pfet_01v8          2     0.15  1    {vcobuf divider tap}
-    BM10 nfet_01v8          1     0.15  1    {vcobuf divider tap}
-    BM11 pfet_01v8          4     0.15  1    {vcobuf CKDIV driver}
-    BM12 nfet_01v8          2     0.15  1    {vcobuf CKDIV driver}
+    TM1  pfet_01v8          1     0.15  1    {tap restorer input: small on its ring node}
+    TM2  nfet_01v8          0.5   0.15  1    {tap restorer input}
+    TM3  pfet_01v8          2     0.15  1    {tap restorer output (B)}
+    TM4  nfet_01v8          1     0.15  1    {tap restorer output}
+    TM5  pfet_01v8          2.5   0.15  2    {tap taper to CLK, or B's equal dummy load}
+    TM6  nfet_01v8          1.25  0.15  2    {tap taper}
+    TM9  pfet_01v8          2     0.15  1    {tap phase driver, first inverter}
+    TM10 nfet_01v8          1     0.15  1    {tap phase driver, first inverter}
+    TM11 pfet_01v8          2     0.15  2    {tap phase driver (PH)}
+    TM12 nfet_01v8          1     0.15  2    {tap phase driver (PH)}
+    CM7  pfet_01v8          2.5   0.15  6    {CLK driver, on stage 5's taper}
+    CM8  nfet_01v8          1.25  0.15  6    {CLK driver}
 }
 foreach {n model w l nf why} $sizes { set dev($n) [list $model $w $l $nf] }
 # end dummies: one finger of the starvers' (and the diodes') own
@@ -236,6 +236,7 @@ foreach {k ty ext} [list 1 $t1 - 2 $t2 - 3 $t1 r 4 $t0 r 5 $t0 l] {
     if {$ext eq "r"} { set x2 [expr {$x1 + $L}] }
     R m3 [expr {$x1-0.165}] [expr {$ty-0.165}] [expr {$x2+0.165}] [expr {$ty+0.165}]
     foreach x [list $xo $xn] { R m2 [expr {$x-0.13}] $yin [expr {$x+0.13}] $ty; V2 $x $ty }
+    set ty_($k) $ty
     if {$k == 5} { set xbuf $x1 }
 }
 # presets: stages 1, 3, 5 SETLO = PDN, SETHIB = VDD; stages 2, 4 SETLO = VSS, SETHIB = pdnb
@@ -412,24 +413,9 @@ R m3 [expr {[G VM6 x]-0.165}] [expr {$ypdnb-0.165}] [expr {$xo+0.165}] [expr {$y
 set xR [expr {$xpad + 1.0}]
 set xnw2 [expr {[strip VM8 0] - 0.145 - 0.5}]       ;# M8's own n-well, west edge
 
-# vcobuf west of the row: restorer input on stage 5's wire, then the chain westward;
-# B (restorer output) also feeds the divider branch over the CLK branch on m2
+# the ring's preset inverter west of the row, under the far end of stage 5's wire: PDN in from
+# its track, pdnb out to its track
 set xp $xbuf
-foreach {pn nn} {BM1 BM2 BM3 BM4 BM5 BM6 BM7 BM8 BM9 BM10 BM11 BM12} {
-    inv $pn $nn $xp
-    set pad($pn) $xp
-    set xp [expr {[strip $pn 0] - 0.55}]
-}
-V1 $xbuf $yin
-R m2 [expr {$xbuf-0.13}] $yin [expr {$xbuf+0.13}] $t0
-V2 $xbuf $t0
-foreach {a b} {BM1 BM3 BM3 BM5 BM5 BM7 BM9 BM11} {
-    R m1 $pad($b) [expr {$yin-0.115}] [strip $a 1] [expr {$yin+0.115}]
-}
-V1 [strip BM3 1] $yin
-V1 $pad(BM9) $yin
-R m2 $pad(BM9) [expr {$yin-0.16}] [strip BM3 1] [expr {$yin+0.16}]
-# the ring's preset inverter: PDN in from its track, pdnb out to its track
 inv MPI MNI $xp
 V1 $xp $yin
 R m2 [expr {$xp-0.13}] $T(setlo) [expr {$xp+0.13}] $yin
@@ -443,7 +429,130 @@ R m3 [expr {$xp-0.165}] [expr {$T(setlo)-0.165}] [expr {$xpad+0.165}] [expr {$T(
 R m3 [expr {$xo-0.165}] [expr {$T(sethib)-0.165}] [expr {max($px(2),$px(4)) + $T(x3) + 0.165}] [expr {$T(sethib)+0.165}]
 set xL [expr {[strip MPI 0] - 0.145 - 1.2}]
 
-# rails and taps outside the tiles, n-wells, and the p-tap guard ring around the core
+# ---- The phase taps (vcobuf.sch), one a ring node, each one tap_tile cell: a row of inverters
+# chained westward from the restorer's gate at the cell's east end (x = 0): TM1/TM2, TM3/TM4 (B),
+# the phase driver TM9/TM10 and TM11/TM12 (PH), then B's branch on m2 over the driver to the
+# taper TM5/TM6 (CT) at the west end. Rails and n-well are the row's, drawn by the core.
+proc tap_tile {} {
+    global T TP
+    set sy $T(yin); set sh $T(ht)
+    set T(yin) $TP(yin); set T(ht) $TP(ht)
+    set y $TP(yin)
+    set xp 0
+    foreach {pn nn} {TM1 TM2 TM3 TM4 TM9 TM10 TM11 TM12 TM5 TM6} {
+        inv $pn $nn $xp
+        set TP(pad,$pn) $xp
+        set xp [expr {[strip $pn 0] - 0.55}]
+    }
+    set TP(next) $xp
+    foreach {a b} {TM1 TM3 TM3 TM9 TM9 TM11} {
+        R m1 $TP(pad,$b) [expr {$y-0.115}] [strip $a 1] [expr {$y+0.115}]
+    }
+    V1 [strip TM3 1] $y
+    V1 $TP(pad,TM5) $y
+    R m2 $TP(pad,TM5) [expr {$y-0.16}] [strip TM3 1] [expr {$y+0.16}]
+    # PH: a via on the driver's drain strip over its PMOS, for the core's drop to its track
+    set TP(ph) [strip TM11 1]
+    set TP(phy) [expr {$y + 0.4 + [lindex $::dev(TM11) 1]/2.0}]
+    V1 $TP(ph) $TP(phy)
+    set TP(ct) [strip TM5 1]
+    set TP(west) [expr {[G TM5 x] - [G TM5 half]}]
+    set T(yin) $sy; set T(ht) $sh
+}
+# the CLK driver (vco_core.spice's M7/M8), on the tap row's grid, its gate at x = 0
+proc clk_drv {} {
+    global T TP
+    set sy $T(yin); set sh $T(ht)
+    set T(yin) $TP(yin); set T(ht) $TP(ht)
+    inv CM7 CM8 0
+    set TP(clk) [strip CM7 1]
+    set TP(cwest) [expr {[G CM7 x] - [G CM7 half]}]
+    set T(yin) $sy; set T(ht) $sh
+}
+# tap row grid: the widest NMOS finger (TM6) over the VSS rail, the widest PMOS (TM5) under VDD
+set TP(yin) [expr {0.8 + [lindex $dev(TM6) 1] + 0.275}]
+set TP(ht) [expr {$TP(yin) + 0.4 + [lindex $dev(TM5) 1] + 0.77}]
+foreach c {tap_tile clk_drv} {
+    cellname create $c
+    set cur $c
+    load $c
+    $c
+}
+set cur vco_core
+load vco_core
+
+# Two tap rows, 0.7 um clear of the ring's rails: above it the taps of stages 1, 2 and 3, below
+# it those of stages 5 and 4, each cell with its gate at its own stage's OUT stub (x), so each
+# sits over its own tile. Every ring node reaches its tap by one m4 riser from its stage wire,
+# all cut to the longest one's length (the shorter ones run on past their landing), so the five
+# nodes carry the same wire as well as the same restorer.
+set y0N [expr {$ht + 0.7}]
+set y0S [expr {-0.7 - $TP(ht)}]
+array set rowof {1 N 2 N 3 N 5 S 4 S}
+array set phase {1 P0 3 P1 5 P2 2 P3 4 P4}
+array set trk {1 0 2 1 3 2 5 0 4 1}
+set Lr 0
+foreach k {1 2 3 4 5} {
+    set yr($k) [expr {$rowof($k) eq "N" ? $y0N : $y0S}]
+    set yl($k) [expr {$yr($k) + $TP(yin)}]
+    set xt($k) [expr {$px($k) + $T(out)}]
+    set Lr [expr {max($Lr, abs($yl($k) - $ty_($k)))}]
+}
+set xw 1e9; set xtE -1e9
+foreach k {1 2 3 4 5} {
+    set x $xt($k)
+    box values 0 0 0 0
+    getcell tap_tile child 0 0 parent [g $x]um [g $yr($k)]um
+    identify tap$k
+    select clear
+    set xw [expr {min($xw, $x + $TP(west))}]
+    set xtE [expr {max($xtE, $x)}]
+    # the riser: from the stage wire up (or down) to the restorer's gate, Lr long
+    set ye [expr {$rowof($k) eq "N" ? $ty_($k) + $Lr : $ty_($k) - $Lr}]
+    V3 $x $ty_($k)
+    R m4 [expr {$x-0.165}] [expr {min($ty_($k),$ye)}] [expr {$x+0.165}] [expr {max($ty_($k),$ye)}]
+    V3 $x $yl($k)
+    R m3 [expr {$x-0.19}] [expr {$yl($k)-0.35}] [expr {$x+0.19}] [expr {$yl($k)+0.35}]
+    V2 $x $yl($k)
+    V1 $x $yl($k)
+}
+# the CLK driver west of stage 5's tap, on the chain's grid; its gate on the taper's drain (CT)
+set xcd [expr {$xt(5) + $TP(next)}]
+box values 0 0 0 0
+getcell clk_drv child 0 0 parent [g $xcd]um [g $y0S]um
+identify clkdrv
+select clear
+R m1 $xcd [expr {$yl(5)-0.115}] [expr {$xt(5) + $TP(ct)}] [expr {$yl(5)+0.115}]
+set xw2 [expr {min($xw, $xcd + $TP(cwest))}]
+set xL [expr {min($xL, $xw2 - 1.2)}]
+# P0..P4: each driver's drain down (or up) on m2 to its own m3 track over its row, every track
+# from the rows' west end to the core's east edge, where psel stands: five equal wires
+foreach k {1 2 3 4 5} {
+    set x [expr {$xt($k) + $TP(ph)}]
+    set yp [expr {$yr($k) + $TP(phy)}]
+    set ytr [expr {$yl($k) + 0.9 + $trk($k)}]
+    R m2 [expr {$x-0.13}] [expr {min($yp,$ytr)}] [expr {$x+0.13}] [expr {max($yp,$ytr)}]
+    V2 $x $ytr
+    R m3 $xw [expr {$ytr-0.165}] [expr {$xR+0.52}] [expr {$ytr+0.165}]
+    set yph($phase($k)) $ytr
+}
+# the rows' rails (VSS on to the guard ring's west side), n-wells, and m2 straps from their VDD
+# rails to the ring's: above at the rows' east end, below at the core's west end
+set xs [expr {$xtE + 0.8}]
+set xeR [expr {$xs + 0.4}]
+foreach y0 [list $y0N $y0S] {
+    tap p [expr {$xL-0.52}] $xeR $y0
+    tap n [expr {$xL + 1.0}] $xeR [expr {$y0 + $TP(ht) - 0.52}]
+    R m1 [expr {$xL+0.5}] [expr {$y0+$TP(ht)-0.52}] $xeR [expr {$y0+$TP(ht)}]
+    R nwell [expr {$xL + 0.7}] [expr {$y0 + $TP(yin) + 0.09}] [expr {$xeR + 0.2}] [expr {$y0 + $TP(ht) + 0.2}]
+}
+foreach {x ya yb} [list $xs [expr {$ht-0.26}] [expr {$y0N+$TP(ht)-0.26}] \
+        [expr {$xL+0.75}] [expr {$y0S+$TP(ht)-0.26}] [expr {$ht-0.26}]] {
+    V1 $x $ya; V1 $x $yb
+    R m2 [expr {$x-0.13}] $ya [expr {$x+0.13}] $yb
+}
+
+# the ring's rails and taps outside the tiles, n-wells, and the p-tap guard ring around the core
 tap p [expr {$xL-0.52}] $T(xnb) 0
 tap p [expr {5*$W + $T(xnb)}] [expr {$xR+0.52}] 0
 tap n [expr {$xL + 1.0}] 0 [expr {$ht - 0.52}]
@@ -452,16 +561,21 @@ tap n [expr {$xnw2 + 0.3}] [expr {$xR - 0.7}] [expr {$ht - 0.52}]
 R m1 [expr {$xL+0.5}] [expr {$ht-0.52}] [expr {$xR-0.5}] $ht
 R nwell [expr {$xL + 0.7}] $T(ynw) $xnw1 [expr {$ht + 0.2}]
 R nwell $xnw2 $T(ynw) [expr {$xR - 0.4}] [expr {$ht + 0.2}]
-set yt [expr {$ht + 0.7}]
-foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] 0 $xL [expr {$yt+0.52}] \
-        $xR 0 [expr {$xR+0.52}] [expr {$yt+0.52}] [expr {$xL-0.52}] $yt [expr {$xR+0.52}] [expr {$yt+0.52}]] {
+set yt [expr {$y0N + $TP(ht) + 0.7}]
+set yb [expr {$y0S - 1.22}]
+foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] $yb $xL [expr {$yt+0.52}] \
+        $xR $yb [expr {$xR+0.52}] [expr {$yt+0.52}] [expr {$xL-0.52}] $yt [expr {$xR+0.52}] [expr {$yt+0.52}] \
+        [expr {$xL-0.52}] $yb [expr {$xR+0.52}] [expr {$yb+0.52}]] {
     ptapbox $x1 $y1 $x2 $y2
 }
 
-# ports, labelled on metal
-ports [list VCTRL [G VM1 x] [G VM1 padt] m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
-        IFLOOR $xr2 $yfl m1 CLK [expr {[strip BM7 1]+0.2}] $yin m1 \
-        CKDIV [expr {[strip BM11 1]}] [expr {$yin+0.3}] m1 VDD [expr {$xL+0.7}] [expr {$ht-0.05}] m1 \
-        VSS [expr {$xL+0.3}] 0.05 m1]
-puts "vco_core: [g [expr {$xR - $xL + 1.04}]] x [g [expr {$yt + 0.52}]] um; tile pitch [g $W] um"
+# ports, labelled on metal; P0..P4 on their tracks at the east edge
+set xclk [expr {$xcd + $TP(clk) + 0.2}]
+R m1 [expr {$xclk-0.1}] [expr {$yl(5)-0.115}] [expr {$xclk+0.1}] [expr {$yl(5)+0.115}]   ;# CLK's label shape, on the driver's drain bar
+set pl [list VCTRL [G VM1 x] [G VM1 padt] m1 PDN [expr {$xp+0.5}] $T(setlo) m3 \
+        IFLOOR $xr2 $yfl m1 CLK $xclk $yl(5) m1 \
+        VDD [expr {$xL+0.7}] [expr {$ht-0.05}] m1 VSS [expr {$xL+0.3}] 0.05 m1]
+foreach p {P0 P1 P2 P3 P4} { lappend pl $p [expr {$xR+0.42}] $yph($p) m3 }
+ports $pl
+puts "vco_core: [g [expr {$xR - $xL + 1.04}]] x [g [expr {$yt + 0.52 - $yb}]] um; tile pitch [g $W] um; riser [g $Lr] um"
 finish vco_core
