@@ -1,8 +1,9 @@
 citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
-* 508 MOSFETs in citclk, 554 in the deck with the bench's kit cells; about 16 minutes a corner
-* on one thread at the 20 ps step. The lock detector only observes, so this deck carries its
-* input loads alone (spice/citclk_ssc_load.spice); `make lockflag` builds the same deck with
-* its RTL by d_cosim (spice/citclk_ssc_cosim.spice), a recorded run. Figures: measure/pll_post.tcl.
+* 558 MOSFETs in citclk (with the phase taps and psel's clkbuf_4 stand-in), 604 in the deck with
+* the bench's kit cells; about 16 minutes a corner on one thread at the 20 ps step (timed at 508
+* MOSFETs). The lock detector only observes, so this deck carries its input loads alone
+* (spice/citclk_ssc_load.spice); `make lockflag` builds the same deck with its RTL by d_cosim
+* (spice/citclk_ssc_cosim.spice), a recorded run. Figures: measure/pll_post.tcl.
 .include spice/div8.spice
 .include spice/citclk_seq.spice
 .include spice/citclk_ssc_load.spice

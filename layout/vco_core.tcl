@@ -1,6 +1,6 @@
 # ---- Sizes, as in the schematics (xschem/ring_stage.sch, spice/ring.spice, xschem/v2i.sch,
-# xschem/vcobuf.sch, spice/vco_core.spice): each MOS's w per finger (the generators' w), l, nf; a resistor's strip
-# width, length per unit strip and number of unit strips in series.
+# xschem/vcobuf.sch, spice/vco_core.spice): each MOS's w per finger (the generators' w), l, nf;
+# a resistor's strip width, length per unit strip and number of unit strips in series.
 #      name  model             w     l     nf   why
 set sizes {
     MP1  pfet_01v8_lvt      5     0.5   5    {ring PMOS starver, 1.25 x M3 on M3's finger}
@@ -13,7 +13,7 @@ set sizes {
     MNI  nfet_01v8          0.42  0.15  1    {ring's preset inverter}
     VM1  nfet_01v8_lvt      10    0.5   16   {v2i V-to-I device, low V_T and wide: near V_T}
     VM2  nfet_01v8          5     0.15  2    {v2i power-down switch at R_vi's foot}
-    VM3  pfet_01v8_lvt      5     0.5   6    {v2i PMOS diode (PB), the starvers' finger}
+    VM3  pfet_01v8_lvt      5     0.5   5    {v2i PMOS diode (PB), the starvers' finger}
     VM4  pfet_01v8_lvt      5     0.5   2    {v2i NB leg, half of M3}
     VM5  nfet_01v8          2     0.5   2    {v2i NB diode, the NMOS starvers' finger}
     VM6  pfet_01v8          1     0.15  1    {v2i PB pull-up in power-down}
@@ -22,8 +22,8 @@ set sizes {
     VM9  nfet_01v8          0.5   0.15  1    {v2i local PDN inverter}
     VR1  res_high_po_1p41   1.41  3.0   4    {R_vi: unit strips in series, a dummy strip at each end}
     VR2  res_high_po_1p41   1.41  1.41  1    {floor resistor, IFLOOR to PB}
-    TM1  pfet_01v8          1     0.15  1    {tap restorer input: small on its ring node}
-    TM2  nfet_01v8          0.5   0.15  1    {tap restorer input}
+    TM1  pfet_01v8          0.84  0.15  1    {tap restorer input: small on its ring node}
+    TM2  nfet_01v8          0.42  0.15  1    {tap restorer input}
     TM3  pfet_01v8          2     0.15  1    {tap restorer output (B)}
     TM4  nfet_01v8          1     0.15  1    {tap restorer output}
     TM5  pfet_01v8          2.5   0.15  2    {tap taper to CLK, or B's equal dummy load}
@@ -200,7 +200,7 @@ if {[info exists env(VCO_TILE)]} {
 
 # ---- The core. The ring tile is one cell, placed five times in a row at one pitch W in the
 # order 1 5 2 4 3, so that every stage wire is two pitches of m3 whichever way it runs. West
-# of the row: end dummies, vcobuf (fed by stage 5's wire) and the ring's preset inverter;
+# of the row: end dummies and the ring's preset inverter (under stage 5's wire's far end);
 # east: v2i's mirror devices in the starvers' bands (M3 beside the PMOS starvers, M5 beside
 # the NMOS starvers, same orientation, dummies at the far ends), then the rest of v2i.
 set cur vco_core
@@ -225,7 +225,7 @@ for {set p 0} {$p < 5} {incr p} {
 select clear
 
 # stage wires: stage k's OUT to stage k+1's IN, each 2W + (in - out) long: the short hops
-# run on past their ends (ext l/r) over the row's ends. Stage 5's runs west to vcobuf.
+# run on past their ends (ext l/r) over the row's ends. Stage 5's runs west over the preset inverter.
 set L [expr {2*$W + $T(in) - $T(out)}]
 foreach {k ty ext} [list 1 $t1 - 2 $t2 - 3 $t1 r 4 $t0 r 5 $t0 l] {
     set n [expr {$k % 5 + 1}]

@@ -8,8 +8,9 @@
 .subckt vco_core VCTRL PDN IFLOOR CLK P0 P1 P2 P3 P4 VDD VSS
 xv2i VCTRL PDN IFLOOR pb nb VDD VSS v2i
 xring pb nb PDN P0 P1 P2 P3 P4 ct5 VDD VSS ring
-* CLK driver on stage 5's taper, x3 (3 fingers): about 60 fF of load (clkbuf_4 input, 50 fF,
-* wire) gives edges near 50 ps at tt; junction areas as xschem gives a 3-finger device
-xm7 CLK ct5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xm8 CLK ct5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7.5 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* CLK driver on stage 5's taper, x3: about 60 fF of load (clkbuf_4 input, 50 fF, wire) gives
+* edges near 50 ps at tt; 6 fingers of 2.5/1.25 to fit the tap row; junction areas as xschem
+* gives a 6-finger device
+xm7 CLK ct5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+xm8 CLK ct5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7.5 nf=6 ad=1.0875 as=1.45 pd=9.24 ps=12.32
 .ends vco_core

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ring_stage: one current-starved inverter of the citclk ring (hand-written).
-MP1 and MN1 copy the v2i's leg current (x0.83) from PB and NB and starve the inverter MP2/MN2;
+MP1 and MN1 copy the v2i's leg current (x1.0) from PB and NB and starve the inverter MP2/MN2;
 the stage delay is C_out x VDD/2 over that current. SETLO (high) and SETHIB (low) preset OUT in
 power-down, so the ring restarts from a known pattern with a single edge; every stage carries both
 preset devices, unused ones tied off, so the five tiles load alike.} -600 -460 0 0 0.25 0.25 {}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=P}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-T {MP1 lvt W 25 (5 x 5) L 0.5: PMOS starver, 0.83 x the v2i diode M3 (25/30, same finger), so the ring
+T {MP1 lvt W 25 (5 x 5) L 0.5: PMOS starver, 1.0 x the v2i diode M3 (25/25, same finger), so the ring
 runs about 30 to 45 uA at 400 MHz (drawn); wide so that, fully on, it leaves the ring above 1.5 GHz at ss_cold.} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=P}

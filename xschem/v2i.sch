@@ -8,7 +8,7 @@ T {v2i: linearised V-to-I stage of the citclk VCO (hand-written).
 I = (VCTRL - V_GS)/R_vi + I_floor: M1 is wide and long enough to run near V_T over the whole
 range, so V_GS moves little and R_vi (res_high_po, about 4.0 kohm) sets the slope. M3 (lvt diode)
 turns the leg current into PB for the ring's PMOS starvers; M4/M5 copy it into NB for the NMOS
-starvers; both starvers take 0.83 of the leg. IFLOOR (an ibias sink of 3 uA) pulls the floor current through M3, so the ring
+starvers; both starvers take the leg's current (1:1). IFLOOR (an ibias sink of 3 uA) pulls the floor current through M3, so the ring
 keeps running at 20-40 MHz with M1 off. PDN high: M2 opens the leg, M6 lifts PB to VDD,
 M7 grounds NB; the ring starves to a stop.} -600 -560 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=VCTRL}
@@ -63,30 +63,30 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l11 lab=VSS}
 T {M2 W 10 L 0.15: power-down switch at the foot of R_vi; about 30 ohm on at ss_cold,
 under 1% of R_vi, and it costs M1 no headroom.} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=0.5 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l15 lab=VDD}
-T {M3 lvt W 30 (6 x 5) L 0.5: the PMOS diode; low V_T and wide so that PB sits high and M1 keeps
+T {M3 lvt W 25 (5 x 5) L 0.5: the PMOS diode; low V_T and wide so that PB sits high and M1 keeps
 its V_DS above saturation at ss_cold, 1.62 V, VCTRL 1.1 V. The ring's PMOS starvers (W 25, same finger)
-take 25/30 = 0.83 of its current: a low mirror ratio, so the leg runs at about 2 x the current it ran at
-with a ratio of 1.25, for the same ring current (review R-5). 0.83, not 0.71 (7 fingers): the five phase
-taps' restorers add about a sixth to every ring node's load, and the ring current follows it at the
-same v2i current, so f(VCTRL) and the vstart replica's aim stay put.} 460 -110 0 0 0.2 0.2 {}
+take 25/25 = 1.0 of its current. It was 0.71 (7 fingers) until every ring node carried a phase tap:
+the five restorers and their risers add about 40% to each node's extracted load, and the ring
+current follows at the same v2i current, so f(VCTRL) and the vstart replica's aim stay near
+where they were (6 fingers, 0.83, left f(1.1 V) at 510 MHz at ss_cold, extracted).} 460 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=M4 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l19 lab=VDD}
-T {M4 lvt W 10 L 0.5: 10/30 of M3, so the NB leg costs 0.33 of the leg current.} 860 -110 0 0 0.2 0.2 {}
+T {M4 lvt W 10 L 0.5: 10/25 of M3, so the NB leg costs 0.4 of the leg current.} 860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l20 lab=NB}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l21 lab=NB}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l23 lab=VSS}
 T {M5 W 4 (2 x 2) L 0.5: NB diode, on the ring starvers' 2 um finger; the ring's NMOS starvers (W 10) take 2.5 x its current,
-0.83 x the leg, as the PMOS starvers do.} 860 90 0 0 0.2 0.2 {}
+1.0 x the leg, as the PMOS starvers do.} 860 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l25 lab=PDNB}

@@ -15,18 +15,19 @@ C {devices/opin.sym} -600 -270 0 0 {name=p2 lab=PH}
 C {devices/opin.sym} -600 -240 0 0 {name=p3 lab=CT}
 C {devices/iopin.sym} -600 -210 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -180 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=A}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-T {M1/M2 W 1/0.5: restorer input, small: about 2 fF on its ring node (a stage's own load is about 9 fF);
-every node carries one, so the ring stays equally loaded.} 60 -10 0 0 0.2 0.2 {}
+T {M1/M2 W 0.84/0.42: restorer input, the kit's smallest NMOS and twice it (threshold near VDD/2): under
+2 fF on its ring node (a stage's own load is about 9 fF); every node carries one, so the ring stays
+equally loaded. It drives M3/M4 alone, so its edges stay clean.} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=A}
