@@ -525,16 +525,25 @@ select clear
 R m1 $xcd [expr {$yl(5)-0.115}] [expr {$xt(5) + $TP(ct)}] [expr {$yl(5)+0.115}]
 set xw2 [expr {min($xw, $xcd + $TP(cwest))}]
 set xL [expr {min($xL, $xw2 - 1.2)}]
-# P0..P4: each driver's drain down (or up) on m2 to its own m3 track over its row, every track
-# from the rows' west end to the core's east edge, where psel stands: five equal wires
+# P0..P4: each driver's drain up on m2 to its own m3 track over its row, every track from the
+# rows' west end to the core's east edge, where psel stands: five equal wires, each between two
+# VSS shields (tied to the guard ring at the east edge), so each has the same neighbours
 foreach k {1 2 3 4 5} {
     set x [expr {$xt($k) + $TP(ph)}]
     set yp [expr {$yr($k) + $TP(phy)}]
-    set ytr [expr {$yl($k) + 0.9 + $trk($k)}]
+    set ytr [expr {$yl($k) + 1.75 + 1.8*$trk($k)}]
     R m2 [expr {$x-0.13}] [expr {min($yp,$ytr)}] [expr {$x+0.13}] [expr {max($yp,$ytr)}]
     V2 $x $ytr
-    R m3 $xw [expr {$ytr-0.165}] [expr {$xR+0.52}] [expr {$ytr+0.165}]
+    R m3 $xw [expr {$ytr-0.15}] [expr {$xR+0.52}] [expr {$ytr+0.15}]
     set yph($phase($k)) $ytr
+}
+foreach {y0 n} [list $y0N 3 $y0S 2] {
+    for {set i 0} {$i <= $n} {incr i} {
+        set ysh [expr {$y0 + $TP(yin) + 0.85 + 1.8*$i}]
+        R m3 $xw [expr {$ysh-0.15}] [expr {$xR+0.52}] [expr {$ysh+0.15}]
+        V2 [expr {$xR+0.26}] $ysh
+        V1 [expr {$xR+0.26}] $ysh
+    }
 }
 # the rows' rails (VSS on to the guard ring's west side), n-wells, and m2 straps from their VDD
 # rails to the ring's: above at the rows' east end, below at the core's west end
@@ -561,7 +570,7 @@ tap n [expr {$xnw2 + 0.3}] [expr {$xR - 0.7}] [expr {$ht - 0.52}]
 R m1 [expr {$xL+0.5}] [expr {$ht-0.52}] [expr {$xR-0.5}] $ht
 R nwell [expr {$xL + 0.7}] $T(ynw) $xnw1 [expr {$ht + 0.2}]
 R nwell $xnw2 $T(ynw) [expr {$xR - 0.4}] [expr {$ht + 0.2}]
-set yt [expr {$y0N + $TP(ht) + 0.7}]
+set yt [expr {max($y0N + $TP(ht), $y0N + $TP(yin) + 0.85 + 5.4 + 0.15) + 0.7}]
 set yb [expr {$y0S - 1.22}]
 foreach {x1 y1 x2 y2} [list [expr {$xL-0.52}] $yb $xL [expr {$yt+0.52}] \
         $xR $yb [expr {$xR+0.52}] [expr {$yt+0.52}] [expr {$xL-0.52}] $yt [expr {$xR+0.52}] [expr {$yt+0.52}] \
