@@ -516,6 +516,26 @@ foreach k {1 2 3 4 5} {
     V2 $x $yl($k)
     V1 $x $yl($k)
 }
+# Trims: the ring row's stage wires leave the five nodes unequally loaded (their neighbours on
+# the tracks differ: node 1's wire runs 10.3 um beside others, node 5's 4.6 um), which skews the
+# phase steps by up to 4% of a step. Each fast node gets a dangling m3 trim, tapped off its
+# riser, in the clear 0.7 um gap above the ring (stages 1, 3) or below the lower tap row
+# (stages 5, 4, their risers run on down to it); lengths (um, west and east of the riser) from
+# the extracted phase steps at tt, 400 MHz (about 21 ps a fF a stage, 0.12 fF an um), two passes.
+array set trimw {1 2.3 2 0 3 0 4 0 5 9.4}
+array set trime {1 0 2 0 3 5.1 4 7.4 5 0}
+foreach k {1 2 3 4 5} {
+    if {$trimw($k) + $trime($k) == 0} continue
+    set x $xt($k)
+    if {$rowof($k) eq "N"} {
+        set yg [expr {$ht + 0.35}]
+    } else {
+        set yg [expr {$y0S - 0.35}]
+        R m4 [expr {$x-0.165}] $yg [expr {$x+0.165}] [expr {$ty_($k) - $Lr}]
+    }
+    V3 $x $yg
+    R m3 [expr {$x - $trimw($k)}] [expr {$yg-0.15}] [expr {$x + $trime($k)}] [expr {$yg+0.15}]
+}
 # the CLK driver west of stage 5's tap, on the chain's grid; its gate on the taper's drain (CT)
 set xcd [expr {$xt(5) + $TP(next)}]
 box values 0 0 0 0
