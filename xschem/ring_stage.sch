@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=P}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
 T {MP1 lvt W 25 (5 x 5) L 0.5: PMOS starver, 1.0 x the v2i diode M3 (25/25, same finger), so the ring
-runs about 30 to 45 uA at 400 MHz (drawn); wide so that, fully on, it leaves the ring above 1.5 GHz at ss_cold.} 60 -210 0 0 0.2 0.2 {}
+carries the v2i leg's current; wide so that, fully on, it leaves the ring above 700 MHz at ss_cold (extracted).} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=P}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=IN}

@@ -72,6 +72,7 @@ C {devices/lab_pin.sym} 920 470 0 0 {name=l37 lab=PH}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l38 lab=D}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l40 lab=VSS}
-T {M11/M12 W 4/2 (2 fingers): PH driver for one psel phase input (about 3 fF of gate, 8 fF
-of wire): about 30 ps edges at ss_cold with 1.8 GHz rings at ff_hot in range.} 960 390 0 0 0.2 0.2 {}
+T {M11/M12 W 4/2 (2 fingers): PH driver for one psel phase input (about 3 fF of gate and 8 fF of wire) and
+the core's own shielded track to its east edge (about 11 fF): 73 ps rise (10-90%) at ff_hot with VCTRL = VDD
+(1.57 GHz, extracted, 10 fF per phase), where psel has 0.3 of a period (190 ps) with both phases at one level.} 960 390 0 0 0.2 0.2 {}
 T {No estimated wire loads: the VCO core is drawn (layout/vco_core.tcl), and its extraction brings the real ones.} -600 -700 0 0 0.2 0.2 {}
