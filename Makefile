@@ -17,7 +17,7 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := signoff/citclk.toml signoff/vco_core.toml signoff/ibias.toml signoff/div2.toml signoff/divwin.toml
-CELLS := ibias pfd cp lpf vstart v2i ring_stage vcobuf div2 divwin
+CELLS := ibias pfd cp lpf vstart v2i ring_stage vcobuf div2 divwin psel
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # The drawn VCO core is one leaf in signoff: its schematic is the three xschem leaves and
 # the two SPICE levels above them, put together in one file (generated, never committed).

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Write xschem/psel.sch, the phase selector, from the device table below.
+
+Generator: psel is regular (five equal tiles, three equal synchroniser flops), so its
+schematic is typed out by this script; the table, the sizes and their reasons are here and
+are copied into the schematic as text beside each group. Usage: tools/psel_sch.py
+(writes xschem/psel.sch; then tools/mksym.py xschem/psel.sch).
+"""
+
+PORTS = [("P0", "ipin"), ("P1", "ipin"), ("P2", "ipin"), ("P3", "ipin"), ("P4", "ipin"),
+         ("ADV", "ipin"), ("RSTN", "ipin"), ("CK", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
+
+PROPS = ("L={l} W={w} nf={nf} mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" "
+         "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" as=\"'int((nf+2)/2) * W/nf * 0.29'\" "
+         "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" "
+         "sa=0 sb=0 sd=0 model={model} spiceprefix=X")
+
+
+def flop(p, d, s, ck="mb"):
+    """TSPC positive-edge flop (div2's three stages without its keepers): s = not D after
+    each CK rise. Devices: (name, kind, W, drain, gate, source)."""
+    return [
+        (p + "1", "p", 0.64, p + "x1", d, "VDD"),
+        (p + "2", "p", 0.64, p + "a", ck, p + "x1"),
+        (p + "3", "n", 0.42, p + "a", d, "VSS"),
+        (p + "4", "p", 0.42, p + "b", ck, "VDD"),
+        (p + "5", "n", 0.42, p + "b", p + "a", p + "x2"),
+        (p + "6", "n", 0.42, p + "x2", ck, "VSS"),
+        (p + "7", "p", 0.84, s, p + "b", "VDD"),
+        (p + "8", "n", 0.64, s, p + "b", p + "x3"),
+        (p + "9", "n", 0.64, p + "x3", ck, "VSS"),
+    ]
+
+
+def inv(p, a, y, wp=0.42, wn=0.42):
+    return [(p + "p", "p", wp, y, a, "VDD"), (p + "n", "n", wn, y, a, "VSS")]
+
+
+def nand2(p, a, b, y, wp=0.42, wn=0.42):
+    return [(p + "pa", "p", wp, y, a, "VDD"), (p + "pb", "p", wp, y, b, "VDD"),
+            (p + "na", "n", wn, y, a, p + "i"), (p + "nb", "n", wn, p + "i", b, "VSS")]
+
+
+def nor2(p, a, b, y, wp=0.84, wn=0.42):
+    return [(p + "pa", "p", wp, p + "i", a, "VDD"), (p + "pb", "p", wp, y, b, p + "i"),
+            (p + "na", "n", wn, y, a, "VSS"), (p + "nb", "n", wn, y, b, "VSS")]
+
+
+def aoi22(p, a1, a2, b1, b2, y):
+    """y = not (a1 a2 + b1 b2)"""
+    return [(p + "pa1", "p", 0.84, p + "m", a1, "VDD"), (p + "pa2", "p", 0.84, p + "m", a2, "VDD"),
+            (p + "pb1", "p", 0.84, y, b1, p + "m"), (p + "pb2", "p", 0.84, y, b2, p + "m"),
+            (p + "na1", "n", 0.42, y, a1, p + "i"), (p + "na2", "n", 0.42, p + "i", a2, "VSS"),
+            (p + "nb1", "n", 0.42, y, b1, p + "j"), (p + "nb2", "n", 0.42, p + "j", b2, "VSS")]
+
+
+def tile(j):
+    """Tile j: its pointer flop, the priority chain's stage, the select and the switch."""
+    t = f"T{j}"
+    nxt = (j + 1) % 5
+    s, en, enb = f"s{j}", f"en{j}", f"enb{j}"
+    kin, kinb = f"kin{j}", f"kinb{j}"
+    kout, koutb = f"kin{j + 1}", f"kinb{j + 1}"
+    if j == 0:
+        kin, kinb = "VSS", "VDD"      # nothing ranks above P0
+    devs = []
+    # the next state: the selection moved one tile up the ring on a step, else held
+    devs += aoi22(t + "A", "step", f"en{nxt}", "stepb", en, f"nb{j}")
+    if j == 0:
+        # P0's flop loads 1 in reset
+        devs += nand2(t + "R", f"nb{j}", "RSTN", f"d{j}")
+    else:
+        devs += nor2(t + "R", f"nb{j}", "RSTNb", f"d{j}")
+    # the flop holds the tile's hot bit D; s is its complement (low when the tile is hot)
+    devs += flop(t + "F", f"d{j}", s)
+    if j == 0:
+        devs += [(t + "Z", "n", 0.84, s, "RSTNb", "VSS")]
+    else:
+        devs += [(t + "Z", "p", 0.84, s, "RSTN", "VDD")]
+    # priority chain: kin (some tile below is hot) on to the next tile
+    devs += nand2(t + "K", kinb, s, kout)
+    devs += inv(t + "Kb", kout, koutb)
+    # the select: hot and no tile below hot; P0's also when no tile at all is hot
+    if j == 0:
+        devs += nand2(t + "E", s, "kin5", en)
+    else:
+        devs += nor2(t + "E", s, kin, en)
+    devs += inv(t + "Eb", en, enb)
+    # the switch
+    devs += [(t + "Sn", "n", 0.64, "m", en, f"P{j}"), (t + "Sp", "p", 0.84, "m", enb, f"P{j}")]
+    return devs
+
+
+TILE_TEXT = """Tile {j} (P{j}). Flop T{j}F (TSPC, as div2's three stages), clocked by mb (rising as the selected phase falls): D = d{j}, the tile's next hot bit;
+s{j} = not d{j} (low when the tile is hot). Cold tiles hold D = 0, so their b node precharges and discharges each period (about 1.5 uA each at 400 MHz):
+the price of the polarity in which a newly hot tile's s falls one stage after mb's rise and the old one's rises two stages after it, so the two
+selects overlap and never leave a gap in which the chain could select P0.
+T{j}F1/2 0.64: series pull-up of a within an mb-low half at ss_cold; T{j}F3-6 0.42, minimum (each clock gate loads mb);
+T{j}F7 0.84, T{j}F8/9 0.64: s drives four gates (about 3 fF) and, with the select, settles well inside the 0.3-period window.
+T{j}Z 0.84: {zdesc} (static, so the state holds with the ring stopped in power-down).
+T{j}A (AOI22): nb{j} = not (step en{nxt} + stepb en{j}): on a step the hot bit moves to the tile below (P{j} takes P{nxt}'s), else it is held.
+T{j}R: {rdesc}. Minimum NMOS; PMOS stacks 0.84.
+T{j}K, T{j}Kb: kin{j1} = kin{j} or (s{j} low): some tile up to this one is hot. T{j}E, T{j}Eb: {edesc}.
+T{j}Sn/Sp 0.64/0.84: the switch, P{j} on to m (about 8 fF: five switches, O1, the wire); about 30 ps at ss_cold,
+small against the 0.3-period window; P{j} sees the same diffusion whether on or off, so the five phases are equally loaded."""
+
+
+def tile_text(j):
+    return TILE_TEXT.format(
+        j=j, nxt=(j + 1) % 5, j1=j + 1,
+        zdesc=("RSTNb high pulls s0 low: P0 hot in reset" if j == 0
+               else f"RSTN low pulls s{j} high: P{j} cold in reset"),
+        rdesc=("d0 = nb0 nand RSTN: the next hot bit, 1 in reset" if j == 0
+               else f"d{j} = nb{j} nor RSTNb: the next hot bit, 0 in reset"),
+        edesc=("en0 = s0 nand kin5: P0 selected when hot, and when no tile is hot (kin5 low), so CK runs from any state" if j == 0
+               else f"en{j} = s{j} nor kin{j}: P{j} selected when hot and no tile below is hot"))
+
+
+def sync():
+    devs = []
+    devs += flop("Y1", "ADV", "y1")
+    devs += flop("Y2", "y1", "y2")
+    devs += flop("Y3", "y2", "y3")
+    devs += nand2("YS", "y2", "y3", "stepb")
+    devs += inv("YSi", "stepb", "step")
+    devs += inv("RS", "RSTN", "RSTNb")
+    devs += inv("O1", "m", "mb", 2.0, 1.0)
+    devs += inv("O2", "mb", "CK", 4.0, 2.0)
+    return devs
+
+
+SYNC_TEXT = """Synchroniser Y1-Y3 (three TSPC flops as the tiles', on mb): y1 = not ADV, y2 = ADV two CK rises late, y3 = not y2 one rise later.
+ADV is asynchronous (REF domain); Y1 may be caught mid-swing and has a whole CK period to settle before Y2 samples it.
+YS, YSi: step = y2 and y3, high for exactly one CK period after each ADV rise (ADV is high for at least 6 CK periods at 300 MHz
+and low for at least 3), so each ADV pulse moves the selection once.
+RS: RSTNb for the tiles' reset. O1 2/1 (about 4 fF on m): mb, the eight flops' clock (about 2.5 fF each) and O2's input;
+O2 4/2 (as the core's old CKDIV driver): CK for div8's first div2 alone (about 15 fF and the wire). CK is in phase with the selected phase."""
+
+HEAD = """psel: the phase selector of citclk (generated by tools/psel_sch.py). CK is one of the ring's five phases P0..P4 (each 72 deg after the one before),
+chosen by a one-hot pointer of five flops (one a tile), clocked by CK's complement mb. Each ADV pulse (REF domain, asynchronous) is synchronised (Y1-Y3) into
+one CK-period step; at the next CK fall the hot bit moves from tile k to tile k-1 (P0 to P4), so CK moves one phase earlier. The flops change a few
+hundred ps after CK's fall (the flops' clock is mb, CK's complement), while the old phase and the new one are both low (the new one fell 0.2 period
+before the old and rises 0.3 period after it), so CK keeps its level through the switch: that period is 0.8 of the others and its low time 0.3 of a
+period. The low half is the one shortened because the core's phases are high a little less than half a period (about 0.48 at tt): the shortened
+half is the phase's low time less 0.2 period, about 0.32.
+The selects en0..en4 are the flops' bits through a priority chain (kin): a tile is selected only when no tile below it is hot, and P0 also when none
+is hot, so exactly one switch is on in every state of the flops and CK runs; the flops load the selects (moved on a step), so any illegal state
+(none hot, two or more hot) is legal one CK period later. On a legal step the new tile's s falls one stage after mb's rise and the old one's rises
+two stages after it (TSPC), so the selects overlap rather than leave a gap (only P0 to P4 waits for the chain: four gates, inside the window).
+RSTN low selects P0 (static: T0Z..T4Z hold the flops' outputs with CK stopped; the next states are forced too)."""
+
+
+def main():
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append("T {%s} -600 -900 0 0 0.25 0.25 {}" % HEAD)
+    for i, (name, kind) in enumerate(PORTS):
+        lines.append("C {devices/%s.sym} -600 %d 0 0 {name=p%d lab=%s}" % (kind, -600 + 40 * i, i + 1, name))
+    groups = [(tile(j), tile_text(j)) for j in range(5)] + [(sync(), SYNC_TEXT)]
+    lab = 0
+    for g, (devs, text) in enumerate(groups):
+        x0 = 2400 * g
+        lines.append("T {%s} %d -300 0 0 0.18 0.18 {}" % (text, x0))
+        for k, (name, kind, w, d, gate, src) in enumerate(devs):
+            x = x0 + 300 * (k % 8)
+            y = 200 * (k // 8)
+            sym = "pfet_01v8" if kind == "p" else "nfet_01v8"
+            body = "VDD" if kind == "p" else "VSS"
+            props = PROPS.format(l=0.15, w=w, nf=1, model=sym)
+            lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=M%s %s}" % (sym, x, y, name, props))
+            # pin offsets: nfet drain top, source bottom; pfet source top, drain bottom
+            top, bot = (d, src) if kind == "n" else (src, d)
+            for dx, dy, net in ((20, -30, top), (-20, 0, gate), (20, 30, bot), (20, 0, body)):
+                lab += 1
+                lines.append("C {devices/lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" % (x + dx, y + dy, lab, net))
+    with open("xschem/psel.sch", "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
