@@ -16,7 +16,7 @@
 SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS := signoff/citclk.toml signoff/vco_core.toml signoff/ibias.toml signoff/div2.toml signoff/divwin.toml
+CONFIGS := signoff/citclk.toml signoff/vco_core.toml signoff/ibias.toml signoff/div2.toml signoff/divwin.toml signoff/psel.toml
 CELLS := ibias pfd cp lpf vstart v2i ring_stage vcobuf div2 divwin psel
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # The drawn VCO core is one leaf in signoff: its schematic is the three xschem leaves and
@@ -57,13 +57,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(PYTHON) tools/mksym.py --check $< $@
 
 # The committed symbols are generated; `rebuilt` in signoff compares them with these.
-symbols: $(SYMS)
+symbols: $(SYMS) build/gen/psel.sch
 
 build/sym/%.sym: xschem/%.sch tools/mksym.py
 	@mkdir -p build/sym
 	cp $< build/sym/$*.sch
 	$(PYTHON) tools/mksym.py build/sym/$*.sch
 	rm build/sym/$*.sch
+
+# psel's schematic is typed out by tools/psel_sch.py (regular: five tiles); this copy is what
+# signoff's rebuilt check compares with the committed xschem/psel.sch.
+build/gen/psel.sch: tools/psel_sch.py
+	@mkdir -p build/gen
+	$(PYTHON) $< $@
 
 # The drawn leaves: layout/BLOCK.tcl draws BLOCK with the kit's device generators and the
 # primitives of layout/draw.tcl (Magic, batch, in build/layout/BLOCK, where every cell's .mag

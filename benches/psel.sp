@@ -54,16 +54,18 @@ xwinl win 0 0 vdd vdd winll sky130_fd_sc_hd__inv_1
 cwinl win 0 5f
 
 * ---- illegal pointer states (run D): the five flops' D inputs forced through switches (50 ohm
-* against minimum gates) to frc, all hot (VDD) or none hot (0), while fon is high; off (1 Tohm)
-* in the other runs
-vfrc frc 0 pwl(0 0 1 0)
+* against minimum gates) while fon is high, P0's and P4's to fra and the others' to frb: all hot
+* (both at VDD), none hot (both at 0), P0 and P4 hot (fra at VDD, frb at 0: the one state that
+* selects two phases); off (1 Tohm) in the other runs
+vfra fra 0 pwl(0 0 1 0)
+vfrb frb 0 pwl(0 0 1 0)
 vfon fon 0 pwl(0 0 1 0)
 .model swf sw(vt={vdd/2} vh=0.05 ron=50 roff=1e12)
-sx0 xdut.d0 frc fon 0 swf
-sx1 xdut.d1 frc fon 0 swf
-sx2 xdut.d2 frc fon 0 swf
-sx3 xdut.d3 frc fon 0 swf
-sx4 xdut.d4 frc fon 0 swf
+sx0 xdut.d0 fra fon 0 swf
+sx1 xdut.d1 frb fon 0 swf
+sx2 xdut.d2 frb fon 0 swf
+sx3 xdut.d3 frb fon 0 swf
+sx4 xdut.d4 fra fon 0 swf
 
 * ---- run C, the pass-through above the ring's fastest. The core cannot run faster than its
 * fastest (VCTRL = VDD), so the 1.1 x test clock is made as div.sp makes div8's: five ideal
@@ -220,16 +222,17 @@ alter @vcs[pwl] = [ 0 $vc500 1 $vc500 ]
 tran 20p 175n
 wrdata psel_500.txt v(ck) v(adv) v(rstn) i(vpsel)
 * ================= run D: illegal pointer states at 400 MHz, ADV low. RSTN released at 22 ns;
-* all five flops' D forced hot from 26 to 32 ns, then none hot from 42 to 48 ns: after each
-* release the flops hold the illegal state until the next CK rise, and the post script counts CK
-* periods until exactly one flop is hot
+* all five flops' D forced hot from 26 to 32 ns, none hot from 42 to 48 ns, P0 and P4 hot from 58
+* to 64 ns: after each release the flops hold the illegal state until their next clock edge, and
+* the post script counts CK periods until exactly one flop is hot
 alter @vcs[pwl] = [ 0 $vc400 1 $vc400 ]
 alter @vadvs[pulse] = [ 0 0 1 50e-12 50e-12 1e-9 2e-9 ]
-alter @vfon[pwl] = [ 0 0 26e-9 0 26.05e-9 $&vddc 32e-9 $&vddc 32.05e-9 0 42e-9 0 42.05e-9 $&vddc 48e-9 $&vddc 48.05e-9 0 ]
-alter @vfrc[pwl] = [ 0 $&vddc 37e-9 $&vddc 37.05e-9 0 ]
-save v(ck) v(fon) v(frc) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
-tran 10p 62e-9
-wrdata psel_rec.txt v(ck) v(fon) v(frc) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
+alter @vfon[pwl] = [ 0 0 26e-9 0 26.05e-9 $&vddc 32e-9 $&vddc 32.05e-9 0 42e-9 0 42.05e-9 $&vddc 48e-9 $&vddc 48.05e-9 0 58e-9 0 58.05e-9 $&vddc 64e-9 $&vddc 64.05e-9 0 ]
+alter @vfra[pwl] = [ 0 $&vddc 37e-9 $&vddc 37.05e-9 0 53e-9 0 53.05e-9 $&vddc ]
+alter @vfrb[pwl] = [ 0 $&vddc 37e-9 $&vddc 37.05e-9 0 ]
+save v(ck) v(fon) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
+tran 10p 78e-9
+wrdata psel_rec.txt v(ck) v(fon) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
 alter @vfon[pwl] = [ 0 0 1 0 ]
 * ================= run C: the pass-through at 1.1 x the core's fastest (see the note at
 * vq0): the core powered down, psel switched to the fast phases, the five fast sources 72 deg apart, RSTN released at 5 ns

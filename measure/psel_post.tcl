@@ -26,18 +26,19 @@ proc psel_post::in {list t0 t1} {
     return $out
 }
 
-# The phase step on one run: CK's rises and falls after RSTN's release trel, ADV's rises. T is
-# the median CK period. A period more than dev_tol from T is disturbed; each ADV rise must be
-# followed (before the next) by exactly one, and none may come before the first ADV rise. A
+# The phase step on one run: CK's rises and falls from the first ADV rise after RSTN's release
+# trel (before it the core may still be settling from its start), ADV's rises. T is the median
+# CK period. A period more than dev_tol from T is disturbed; each ADV rise must be
+# followed (before the next) by exactly one. A
 # disturbed period must hold exactly one fall; its shorter half (high or low) is the shortened
 # one. Returns a dict: T, n_adv, err (each step's period - 0.8 T, s), short (each shortened half
 # / T), dev (the largest |p/T - 1| of the other periods), half (their smallest half / T), ok, why.
 proc psel_post::steps {rise fall adv trel} {
     variable dev_tol; variable step_tol; variable short_min; variable half_min
-    set r [after_t $rise $trel]
     set adv [after_t $adv $trel]
-    meas::check_edges steps $r 8
     if {![llength $adv]} { error "no ADV rise after the release" }
+    set r [after_t $rise [lindex $adv 0]]
+    meas::check_edges steps $r 8
     set p [meas::periods $r]
     set T [median $p]
     set why {}
@@ -68,8 +69,6 @@ proc psel_post::steps {rise fall adv trel} {
         }
     }
     if {$hmin < $half_min} { lappend why [format "an undisturbed period has a half of %.4f T" $hmin] }
-    set early [in $disturbed $trel [lindex $adv 0]]
-    if {[llength $early]} { lappend why "[llength $early] disturbed periods before the first ADV rise" }
     set bounds [concat $adv [lindex $r end]]
     foreach a0 [lrange $bounds 0 end-1] a1 [lrange $bounds 1 end] {
         set n [llength [in $disturbed $a0 $a1]]
@@ -113,12 +112,12 @@ proc psel_post::fast {fin ck fb trel} {
 
 # The recovery: after the forcing's release trel, the flops' state after each CK rise is read
 # late in the period (0.1 of a period before the next rise) from s0..s4 (a tile is hot when its
-# s is below half); kind is "all" or "none", the state that the forcing must have made (read
-# just before the release). Returns the count of CK rises after trel until the state is one-hot
+# s is below half); kind is "all", "none" or "pair" (P0 and P4), the state that the forcing
+# must have made (read just before the release). Returns the count of CK rises after trel until the state is one-hot
 # and stays one-hot up to tend.
 proc psel_post::recovery {t svals ck trel tend half kind} {
     set n0 [hot $t $svals [expr {$trel - 50e-12}] $half]
-    set want [expr {$kind eq "all" ? 5 : 0}]
+    set want [dict get {all 5 none 0 pair 2} $kind]
     if {$n0 != $want} { error "the forcing left $n0 flops hot at its release, not $want" }
     set r [in $ck $trel $tend]
     if {[llength $r] < 4} { error "fewer than 4 CK rises after the release at [expr {$trel*1e9}] ns" }
@@ -204,11 +203,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set fon [meas::column $w v(fon)]
         set rel [meas::crossings $t $fon $half fall]
         set on [meas::crossings $t $fon $half rise]
-        if {[llength $rel] != 2 || [llength $on] != 2} { error "psel_rec.txt: the forcing is not two pulses" }
+        if {[llength $rel] != 3 || [llength $on] != 3} { error "psel_rec.txt: the forcing is not three pulses" }
         set cr [meas::crossings $t [meas::column $w v(ck)] $half rise]
         set rec_all [recovery $t $sv $cr [lindex $rel 0] [lindex $on 1] $half all]
-        set rec_none [recovery $t $sv $cr [lindex $rel 1] [lindex $t end] $half none]
-        set rec [expr {max($rec_all, $rec_none)}]
+        set rec_none [recovery $t $sv $cr [lindex $rel 1] [lindex $on 2] $half none]
+        set rec_pair [recovery $t $sv $cr [lindex $rel 2] [lindex $t end] $half pair]
+        set rec [expr {max($rec_all, $rec_none, $rec_pair)}]
 
         foreach line $out { puts $line }
         # the worst step: |the step's period - 0.8 T| over the fifteen steps, in ps
@@ -221,9 +221,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         # and div8 divides by 8
         puts [format "f_fast_mhz = %.1f" [dict get $fs f_mhz]]
         puts "fast_ok = [dict get $fs ok]"
-        # CK periods from the release of an all-hot and a none-hot pointer to a lasting one-hot one
+        # CK periods from the release of an all-hot, a none-hot and a P0-and-P4-hot pointer to a
+        # lasting one-hot one
         puts "recover_all_ck = $rec_all"
         puts "recover_none_ck = $rec_none"
+        puts "recover_pair_ck = $rec_pair"
         # psel's current at 400 MHz (its supply, div8's CK input among it), uA
         puts [format "i_psel_ua = %.2f" $i400]
         set pok [expr {$ok && [dict get $fs ok] && $rec <= $rec_max}]

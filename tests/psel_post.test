@@ -215,18 +215,18 @@ proc folder {name {frac 0.2}} {
         [edges_col $fin [lmap x $fin {expr {$x + $Tin/2}}] $t] \
         [edges_col $ckr [lmap x $ckr {expr {$x + $Tin/2}}] $t] \
         [edges_col $fbr [lmap x $fbr {expr {$x + 4*$Tin}}] $t] [edges_col {5e-9} {} $t]]
-    set t [grid 20e-12 50e-9]
-    set ck [clk 2.5e-9 0.2e-9 50e-9]
+    set t [grid 20e-12 78e-9]
+    set ck [clk 2.5e-9 0.2e-9 78e-9]
     set ckc [edges_col $ck [lmap x $ck {expr {$x + 1.25e-9}}] $t]
-    set fon [edges_col {14e-9 30e-9} {20e-9 36e-9} $t]
-    set frc [edges_col {} {25e-9} $t]
-    # s0: hot except from the none-hot forcing (30.3 to 37.8 ns); s1..s4: hot in the all-hot
-    # forcing (14.3 to 22.8 ns), else cold
+    set fon [edges_col {14e-9 30e-9 50e-9} {20e-9 36e-9 56e-9} $t]
+    # s0: hot except from the none-hot forcing (30.3 to 37.8 ns); s4: hot in the all-hot forcing
+    # (14.3 to 22.8 ns) and the pair forcing (50.3 to 60.3 ns: 3 CK rises after its release at
+    # 56 ns); s1..s3: hot in the all-hot forcing, else cold
     set s0 [edges_col {30.3e-9} {37.8e-9} $t]
-    set s0 [lmap x $s0 {expr {$x}}]
-    set cols [list $ckc $fon $frc $s0]
-    foreach j {1 2 3 4} { lappend cols [lmap x [edges_col {14.3e-9} {22.8e-9} $t] {expr {1.8 - $x}}] }
-    write_cols [file join $d psel_rec.txt] {v(ck) v(fon) v(frc) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)} $t $cols
+    set cols [list $ckc $fon $s0]
+    foreach j {1 2 3} { lappend cols [lmap x [edges_col {14.3e-9} {22.8e-9} $t] {expr {1.8 - $x}}] }
+    lappend cols [lmap x [edges_col {14.3e-9 50.3e-9} {22.8e-9 60.3e-9} $t] {expr {1.8 - $x}}]
+    write_cols [file join $d psel_rec.txt] {v(ck) v(fon) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)} $t $cols
     return $d
 }
 proc run_post {dir} {
@@ -242,13 +242,13 @@ proc figures {out} {
     return $d
 }
 set good [folder good]
-test psel-run-good {a good folder: every figure, steps exact, recovery in 2 and 1 periods} -body {
+test psel-run-good {a good folder: every figure, steps exact, recovery in 2, 1 and 2 periods} -body {
     lassign [run_post $good] rc out
     set f [figures $out]
     list $rc [dict get $f step_ok] [dict get $f step_err_ps] [dict get $f short_half_min] \
-        [dict get $f fast_ok] [dict get $f recover_all_ck] [dict get $f recover_none_ck] \
+        [dict get $f fast_ok] [dict get $f recover_all_ck] [dict get $f recover_none_ck] [dict get $f recover_pair_ck] \
         [dict get $f i_psel_ua] [dict get $f f_ck_300_mhz] [dict get $f steps_500] [dict get $f psel_ok]
-} -result {0 1 0.00 0.3000 1 2 1 20.00 300.00 5 1}
+} -result {0 1 0.00 0.3000 1 2 1 2 20.00 300.00 5 1}
 
 test psel-run-wrong-way {the wrong way's folder: psel_ok 0} -body {
     lassign [run_post [folder wrong -0.2]] rc out
@@ -265,7 +265,7 @@ test psel-run-missing {a missing file: exit 1, no figure} -body {
 
 test psel-run-garbled {a garbled row, or a missing column: exit 1, no figure} -body {
     set d [folder garbled]
-    set fh [open [file join $d psel_rec.txt] a]; puts $fh " 5.1e-08 0.1 x 0 0 0 0 0 0"; close $fh
+    set fh [open [file join $d psel_rec.txt] a]; puts $fh " 7.9e-08 0.1 x 0 0 0 0 0"; close $fh
     lassign [run_post $d] rc1 out1
     set d [folder nocol]
     set fh [open [file join $d psel_fast.txt]]; set txt [read $fh]; close $fh
