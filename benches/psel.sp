@@ -210,17 +210,17 @@ set fmaxv = $&fmx
 * of ADV low), not a whole number of CK periods, so they fall at different CK phases.
 alter @vrsts[pwl] = [ 0 0 22e-9 0 22.05e-9 $&vddc ]
 alter @vadvs[pulse] = [ 0 $&vddc 30e-9 50e-12 50e-12 20e-9 28e-9 5 ]
-save v(ck) v(adv) v(rstn) i(vpsel)
+save v(ck) v(adv) v(rstn) i(vpsel) v(i0) v(i1) v(i2) v(i3) v(i4)
 * 20 ps step: the crossings of 50 to 100 ps edges, interpolated (the step is read to about 1 ps)
 alter @vcs[pwl] = [ 0 $vc300 1 $vc300 ]
 tran 20p 175n
-wrdata psel_300.txt v(ck) v(adv) v(rstn) i(vpsel)
+wrdata psel_300.txt v(ck) v(adv) v(rstn) i(vpsel) v(i0) v(i1) v(i2) v(i3) v(i4)
 alter @vcs[pwl] = [ 0 $vc400 1 $vc400 ]
 tran 20p 175n
-wrdata psel_400.txt v(ck) v(adv) v(rstn) i(vpsel)
+wrdata psel_400.txt v(ck) v(adv) v(rstn) i(vpsel) v(i0) v(i1) v(i2) v(i3) v(i4)
 alter @vcs[pwl] = [ 0 $vc500 1 $vc500 ]
 tran 20p 175n
-wrdata psel_500.txt v(ck) v(adv) v(rstn) i(vpsel)
+wrdata psel_500.txt v(ck) v(adv) v(rstn) i(vpsel) v(i0) v(i1) v(i2) v(i3) v(i4)
 * ================= run D: illegal pointer states at 400 MHz, ADV low. RSTN released at 22 ns;
 * all five flops' D forced hot from 26 to 32 ns, none hot from 42 to 48 ns, P0 and P4 hot from 58
 * to 64 ns: after each release the flops hold the illegal state until their next clock edge, and

@@ -31,9 +31,11 @@ proc psel_post::in {list t0 t1} {
 # CK period. A period more than dev_tol from T is disturbed; each ADV rise must be
 # followed (before the next) by exactly one. A
 # disturbed period must hold exactly one fall; its shorter half (high or low) is the shortened
-# one. Returns a dict: T, n_adv, err (each step's period - 0.8 T, s), short (each shortened half
+# one. expect: each step's period as the phases make it (T less the new phase's lead on the old
+# one), in the order of the steps; empty: 0.8 T each. Returns a dict: T, n_adv, err (each step's
+# period less its expected one, s), short (each shortened half
 # / T), dev (the largest |p/T - 1| of the other periods), half (their smallest half / T), ok, why.
-proc psel_post::steps {rise fall adv trel} {
+proc psel_post::steps {rise fall adv trel {expect {}}} {
     variable dev_tol; variable step_tol; variable short_min; variable half_min
     set adv [after_t $adv $trel]
     if {![llength $adv]} { error "no ADV rise after the release" }
@@ -54,11 +56,16 @@ proc psel_post::steps {rise fall adv trel} {
         set lo [expr {($b - [lindex $f 0]) / $T}]
         set h [expr {min($hi, $lo)}]
         if {abs($pp / $T - 1) > $dev_tol} {
+            set want [expr {0.8 * $T}]
+            if {[llength $expect]} {
+                if {[llength $disturbed] >= [llength $expect]} { error "more steps than expected periods" }
+                set want [lindex $expect [llength $disturbed]]
+            }
             lappend disturbed $a
-            lappend err [expr {$pp - 0.8 * $T}]
+            lappend err [expr {$pp - $want}]
             lappend short $h
-            if {abs($pp - 0.8 * $T) > $step_tol} {
-                lappend why [format "the period from %.3f ns is %.4f T, not 0.8 T within %.0f ps" [expr {$a*1e9}] [expr {$pp/$T}] [expr {$step_tol*1e12}]]
+            if {abs($pp - $want) > $step_tol} {
+                lappend why [format "the period from %.3f ns is %.4f T, not %.4f T within %.0f ps" [expr {$a*1e9}] [expr {$pp/$T}] [expr {$want/$T}] [expr {$step_tol*1e12}]]
             }
             if {$h < $short_min} {
                 lappend why [format "the shortened half from %.3f ns is %.4f T" [expr {$a*1e9}] $h]
@@ -132,6 +139,28 @@ proc psel_post::recovery {t svals ck trel tend half kind} {
     return $first
 }
 
+# The lead of each phase on the one after it, from psel's inputs: rises is a list of five rise
+# lists (P0..P4), read from t0 on. Returns lead(k) = the mean time from P(k-1)'s rise to P(k)'s
+# next rise, k = 0..4 (P4 before P0), in s.
+proc psel_post::leads {rises t0} {
+    set out {}
+    for {set k 0} {$k < 5} {incr k} {
+        set a [after_t [lindex $rises [expr {($k + 4) % 5}]] $t0]
+        set b [lindex $rises $k]
+        set d {}
+        foreach x [lrange $a 0 end-1] {
+            set nb [after_t $b $x]
+            if {[llength $nb]} { lappend d [expr {[lindex $nb 0] - $x}] }
+        }
+        if {[llength $d] < 4} { error "fewer than 4 rises of P$k after [expr {$t0*1e9}] ns" }
+        lappend out [meas_avg $d]
+    }
+    return $out
+}
+proc psel_post::meas_avg {l} {
+    set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return [expr {$s / [llength $l]}]
+}
+
 # the count of hot flops (s below half) at time x
 proc psel_post::hot {t svals x half} {
     set n 0
@@ -157,7 +186,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set dir  $::env(SIGNOFF_DIR)
         set ok 1
         set out {}
-        set errs {}; set shorts {}
+        set errs {}; set shorts {}; set skews {}
         foreach f {300 400 500} {
             set w [meas::read_wave [file join $dir psel_$f.txt]]
             set t [meas::column $w time]
@@ -168,7 +197,17 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             set cr [meas::crossings $t $ck $half rise]
             set cf [meas::crossings $t $ck $half fall]
             set adv [meas::crossings $t [meas::column $w v(adv)] $half rise]
-            set s [steps $cr $cf $adv $trel]
+            # the steps from reset: P0 -> P4 -> P3 -> P2 -> P1 -> P0; when P(k) gives way to
+            # P(k-1), the short period is T less P(k-1)'s lead on P(k)
+            set pr {}
+            foreach j {0 1 2 3 4} { lappend pr [meas::crossings $t [meas::column $w v(i$j)] $half rise] }
+            set a0 [lindex [after_t $adv $trel] 0]
+            set ld [leads $pr $a0]
+            set Tph [median [meas::periods [after_t [lindex $pr 0] $a0]]]
+            set exp {}
+            foreach k {0 4 3 2 1 0 4 3 2 1} { lappend exp [expr {$Tph - [lindex $ld $k]}] }
+            foreach x $ld { lappend skews [expr {$x - $Tph / 5}] }
+            set s [steps $cr $cf $adv $trel $exp]
             foreach line [dict get $s why] { puts stderr "psel_$f: $line" }
             if {![dict get $s ok]} { set ok 0 }
             set errs [concat $errs [dict get $s err]]
@@ -211,8 +250,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set rec [expr {max($rec_all, $rec_none, $rec_pair)}]
 
         foreach line $out { puts $line }
-        # the worst step: |the step's period - 0.8 T| over the fifteen steps, in ps
+        # the worst step: |the step's period less T less the lost phase's lead| over the fifteen
+        # steps, in ps: psel's own error, the core's phase spacing taken out
         puts [format "step_err_ps = %.2f" [expr {abs($werr) * 1e12}]]
+        # the core's worst phase spacing error (a lead less T/5) at psel's inputs, in ps
+        puts [format "phase_skew_ps = %.2f" [expr {abs([meas::worst_abs $skews]) * 1e12}]]
         # the narrowest shortened half over the steps, in periods (0.3 wanted)
         puts [format "short_half_min = %.4f" $smin]
         # 1 when every step check holds at the three frequencies

@@ -95,6 +95,26 @@ test psel-steps-no-adv {no ADV rise after the release is an error} -body {
     psel_post::steps $r $f {5e-9} 10e-9
 } -returnCodes error -match glob -result {no ADV*}
 
+# ---- leads: the phases' spacing, with P2 late by 10 ps
+test psel-leads {P2 10 ps late: P1 leads it by T/5 + 10 ps, it leads P3 by T/5 - 10 ps} -body {
+    set T 2.5e-9
+    set r {}
+    for {set k 0} {$k < 5} {incr k} {
+        set d [expr {$k == 2 ? 10e-12 : 0.0}]
+        set l {}
+        for {set n 0} {$n < 10} {incr n} { lappend l [expr {1e-9 + $k * $T / 5 + $n * $T + $d}] }
+        lappend r $l
+    }
+    lmap x [psel_post::leads $r 2e-9] {format %.1f [expr {$x * 1e12}]}
+} -result {500.0 500.0 510.0 490.0 500.0}
+
+test psel-steps-expect {a step judged against the phases' own spacing: 0.8 T + 12 ps passes when expected} -body {
+    lassign [stepped_clock $T 10.2e-9 160e-9 $advs 3 [expr {0.2 - 12e-12 / $T}]] r f
+    set e [lrepeat 5 [expr {0.8 * $T + 12e-12}]]
+    set s [psel_post::steps $r $f $advs 10e-9 $e]
+    list [dict get $s ok] [format %.1f [expr {1e12 * [meas::worst_abs [dict get $s err]]}]]
+} -result {1 0.0}
+
 # ---- fast: known answers
 proc clk {T t0 t1} { set o {}; for {set t $t0} {$t < $t1} {set t [expr {$t + $T}]} { lappend o $t }; return $o }
 test psel-fast-ok {CK follows the input, FB is CK / 8} -body {
@@ -204,7 +224,13 @@ proc folder {name {frac 0.2}} {
         set adv [edges_col $advs [lmap a $advs {expr {$a + 20e-9}}] $t]
         set rst [edges_col {10e-9} {} $t]
         set i [lrepeat [llength $t] -2.0e-5]
-        write_cols [file join $d psel_$f.txt] {v(ck) v(adv) v(rstn) i(vpsel)} $t [list $ck $adv $rst $i]
+        set cols [list $ck $adv $rst $i]
+        # the five phases at psel's inputs, T/5 apart
+        for {set k 0} {$k < 5} {incr k} {
+            set pr [clk $T [expr {0.3e-9 + $k * $T / 5}] 162e-9]
+            lappend cols [edges_col $pr [lmap x $pr {expr {$x + $T / 2}}] $t]
+        }
+        write_cols [file join $d psel_$f.txt] {v(ck) v(adv) v(rstn) i(vpsel) v(i0) v(i1) v(i2) v(i3) v(i4)} $t $cols
     }
     set t [grid 10e-12 40e-9]
     set Tin 0.6e-9
@@ -247,8 +273,9 @@ test psel-run-good {a good folder: every figure, steps exact, recovery in 2, 1 a
     set f [figures $out]
     list $rc [dict get $f step_ok] [dict get $f step_err_ps] [dict get $f short_half_min] \
         [dict get $f fast_ok] [dict get $f recover_all_ck] [dict get $f recover_none_ck] [dict get $f recover_pair_ck] \
-        [dict get $f i_psel_ua] [dict get $f f_ck_300_mhz] [dict get $f steps_500] [dict get $f psel_ok]
-} -result {0 1 0.00 0.3000 1 2 1 2 20.00 300.00 5 1}
+        [dict get $f i_psel_ua] [dict get $f f_ck_300_mhz] [dict get $f steps_500] [dict get $f psel_ok] \
+        [dict get $f phase_skew_ps]
+} -result {0 1 0.00 0.3000 1 2 1 2 20.00 300.00 5 1 0.00}
 
 test psel-run-wrong-way {the wrong way's folder: psel_ok 0} -body {
     lassign [run_post [folder wrong -0.2]] rc out
