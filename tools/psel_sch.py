@@ -117,7 +117,7 @@ def tile(j):
 
 
 TILE_TEXT = """Tile {j} (P{j}). Flop T{j}F (TSPC, as div2's three stages), clocked by mb (rising as the selected phase falls): D = d{j}, the tile's next hot bit;
-s{j} = not d{j} (low when the tile is hot). Cold tiles hold D = 0, so their b node precharges and discharges each period (about 1.5 uA each at 400 MHz):
+s{j} = not d{j} (low when the tile is hot). Cold tiles hold D = 0, so their b node (about 5 fF, estimated from its gates) precharges and discharges each period, about 3.5 uA a tile at 400 MHz:
 the price of the polarity in which a newly hot tile's s falls one stage after mb's rise and the old one's rises two stages after it, so the two
 selects overlap and never leave a gap in which P0 could be selected by default.
 T{j}F1/2 0.64: series pull-up of a within an mb-low half at ss_cold; T{j}F3, F4 0.42, minimum (a clock gate loads mb);
@@ -128,7 +128,7 @@ T{j}A (AOI22): nb{j} = not (step en{nxt} + stepb en{j}): on a step the hot bit m
 T{j}R: {rdesc}. Minimum NMOS; PMOS stacks 0.84.
 T{j}K: {kdesc}. T{j}E, T{j}Eb: {edesc}.
 T{j}E, T{j}Eb and T{j}K switch only on a step, so their width costs no current at a steady CK: NOR2 PMOS 1.68 in series, NMOS 0.64; Eb 1.26/0.64.
-T{j}Sn/Sp 0.64/0.84: the switch, P{j} on to m (about 8 fF: five switches, O1, the wire); about 30 ps at ss_cold,
+T{j}Sn/Sp 0.64/0.84: the switch, P{j} on to m (about 15 fF estimated: five switches, O1's gates, the wire),
 small against the 0.3-period window; P{j} sees the same diffusion whether on or off, so the five phases are equally loaded."""
 
 
@@ -168,7 +168,8 @@ it had less than half a period, and at 500 MHz ss_cold the pointer caught step l
 ADV is asynchronous (REF domain); Y1 may be caught mid-swing and has a whole CK period to settle before Y2 samples it.
 YS, YSi: step = y2 and y3, high for exactly one CK period after each ADV rise (ADV is high for at least 6 CK periods at 300 MHz
 and low for at least 3), so each ADV pulse moves the selection once.
-RS: RSTNb for the tiles' reset. O1 4/2 (about 8 fF on m): mb, the eight flops' clock (about 3 fF each) and O2's input (about 9 fF);
+RS: RSTNb for the tiles' reset. O1 4/2 (about 10 fF on m): mb, the eight flops' clock (about 4.5 fF each, estimated from the gates) and O2's input (about 10 fF);
+mb is most of psel's current (about 50 fF switched each period: about 36 uA at 400 MHz, tt);
 with 2/1 the steps at 500 MHz ss_cold came up to 15 ps late;
 O2 4/2 (as the core's old CKDIV driver): CK for div8's first div2 alone (about 15 fF and the wire). CK is in phase with the selected phase."""
 
@@ -177,8 +178,8 @@ chosen by a one-hot pointer of five flops (one a tile), clocked by CK's compleme
 one CK-period step; at the next CK fall the hot bit moves from tile k to tile k-1 (P0 to P4), so CK moves one phase earlier. The flops change a few
 hundred ps after CK's fall (the flops' clock is mb, CK's complement), while the old phase and the new one are both low (the new one fell 0.2 period
 before the old and rises 0.3 period after it), so CK keeps its level through the switch: that period is 0.8 of the others and its low time 0.3 of a
-period. The low half is the one shortened because the core's phases are high a little less than half a period (about 0.48 at tt): the shortened
-half is the phase's low time less 0.2 period, about 0.32.
+period. The low half is the one shortened because the core's phases are high a little less than half a period (CK high 0.48 of a period at tt,
+0.46 at ss_cold, psel bench): the shortened half is the low time less 0.2 period, 0.30 to 0.33 (psel bench, schematic).
 The selects en0..en4 are the flops' bits through a priority (kin, one look-ahead NAND a tile): a tile is selected only when no tile below it is hot (P4: none of P1..P3), and P0 also when none
 is hot, so one switch is on in every state of the flops but one (P0 and P4 hot: both) and CK runs; the flops load the selects (moved on a step), so any illegal state
 (none hot, two or more hot) is legal one CK period later (P0 and P4 both hot, the one state with two selects, as well). On a legal step the new tile's s falls one stage after mb's rise and the old one's rises
