@@ -17,9 +17,22 @@ PROPS = ("L={l} W={w} nf={nf} mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" "
          "sa=0 sb=0 sd=0 model={model} spiceprefix=X")
 
 
-def flop(p, d, s, ck="mb"):
+def flop(p, d, s, ck="mb", fast=True):
     """TSPC positive-edge flop (div2's three stages without its keepers): s = not D after
-    each CK rise. Devices: (name, kind, W, drain, gate, source)."""
+    each CK rise. Devices: (name, kind, W, drain, gate, source). fast: the pointer's sizes;
+    else the synchroniser's, minimum where the pointer's are wider."""
+    if not fast:
+        return [
+            (p + "1", "p", 0.64, p + "x1", d, "VDD"),
+            (p + "2", "p", 0.64, p + "a", ck, p + "x1"),
+            (p + "3", "n", 0.42, p + "a", d, "VSS"),
+            (p + "4", "p", 0.42, p + "b", ck, "VDD"),
+            (p + "5", "n", 0.42, p + "b", p + "a", p + "x2"),
+            (p + "6", "n", 0.42, p + "x2", ck, "VSS"),
+            (p + "7", "p", 0.84, s, p + "b", "VDD"),
+            (p + "8", "n", 0.42, s, p + "b", p + "x3"),
+            (p + "9", "n", 0.42, p + "x3", ck, "VSS"),
+        ]
     return [
         (p + "1", "p", 0.64, p + "x1", d, "VDD"),
         (p + "2", "p", 0.64, p + "a", ck, p + "x1"),
@@ -152,9 +165,9 @@ def tile_text(j):
 
 def sync():
     devs = []
-    devs += flop("Y1", "ADV", "y1")
-    devs += flop("Y2", "y1", "y2")
-    devs += flop("Y3", "y2", "y3")
+    devs += flop("Y1", "ADV", "y1", fast=False)
+    devs += flop("Y2", "y1", "y2", fast=False)
+    devs += flop("Y3", "y2", "y3", fast=False)
     devs += nand2("YS", "y2", "y3", "stepb")
     devs += inv("YSi", "stepb", "step")
     devs += inv("RS", "RSTN", "RSTNb")
@@ -163,8 +176,10 @@ def sync():
     return devs
 
 
-SYNC_TEXT = """Synchroniser Y1-Y3 (three TSPC flops as the tiles', on mb: step then has a whole period to reach the pointer's D inputs; clocked by CK,
-it had less than half a period, and at 500 MHz ss_cold the pointer caught step late: CK's edge moved 0.05 period and back, with no step): y1 = not ADV, y2 = ADV two CK rises late, y3 = not y2 one rise later.
+SYNC_TEXT = """Synchroniser Y1-Y3: three TSPC flops as the tiles', minimum but for the a stage's 0.64 PMOS and the s stage's 0.84 PMOS (less clock load
+on mb, and a lighter b in Y1 and Y3, which toggle each period). They are clocked by mb, so step has a whole period to reach the pointer's D inputs;
+clocked by CK, it had less than half a period, and at 500 MHz ss_cold the pointer caught step late (CK's edge moved 0.05 period and back, no step).
+y1 = not ADV, y2 = ADV two mb rises (CK falls) late, y3 = not y2 one rise later.
 ADV is asynchronous (REF domain); Y1 may be caught mid-swing and has a whole CK period to settle before Y2 samples it.
 YS, YSi: step = y2 and y3, high for exactly one CK period after each ADV rise (ADV is high for at least 6 CK periods at 300 MHz
 and low for at least 3), so each ADV pulse moves the selection once.
