@@ -23,7 +23,8 @@ iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
 
-xdut vdd 0 ref en ibias clk lock citclk
+* SSC_EN low: the unspread mode that the locked rows judge (the ctl's ADV is tied low here)
+xdut vdd 0 ref en 0 ibias clk lock citclk
 * LOCK's load: one kit flop's D input (its clock held low) plus 20 fF
 xlockld 0 lock 0 0 vddb vddb lockq sky130_fd_sc_hd__dfxtp_1
 clock lock 0 20f
