@@ -181,8 +181,8 @@ deepest: all build/cosim/citclk_ssc_deep.vvp
 	@mkdir -p build/deep
 	sed 's#build/cosim/citclk_ssc\.vvp#build/cosim/citclk_ssc_deep.vvp#' spice/citclk_ssc_cosim.spice >build/deep/citclk_ssc_deep.spice
 	grep -q 'citclk_ssc_deep.vvp' build/deep/citclk_ssc_deep.spice
-	signoff sim signoff/starts.toml ssc --corner tt --samples 0 | tee build/deep/model.log
-	signoff sim signoff/starts.toml pll_deep --corner tt --samples 0 | tee build/deep/pll.log
+	signoff sim signoff/starts.toml ssc --corner tt --samples 0 >build/deep/model.log 2>&1; st=$$?; cat build/deep/model.log; exit $$st
+	signoff sim signoff/starts.toml pll_deep --corner tt --samples 0 >build/deep/pll.log 2>&1; st=$$?; cat build/deep/pll.log; exit $$st
 	@m=$$(grep -o 'deep_vstep_mv=[0-9.e+-]*' build/deep/model.log | head -1 | cut -d= -f2); \
 	 p=$$(grep -o 'deep_vstep_mv=[0-9.e+-]*' build/deep/pll.log | head -1 | cut -d= -f2); \
 	 test -n "$$m" -a -n "$$p" || { echo "deepest: a deep_vstep_mv is missing (model '$$m', transistors '$$p')"; exit 1; }; \
