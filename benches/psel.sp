@@ -109,16 +109,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-* ================= run A: the core's f(VCTRL). VCTRL 0.4 V for 40 ns (the start from power-down),
-* then 50 mV levels of 20 ns up to 0.95 V, then VDD; each level's frequency from P0's rising VDD/2
+* ================= run A: the core's f(VCTRL). VCTRL 0.3 V for 40 ns (the start from power-down),
+* then 50 mV levels of 20 ns up to 0.95 V, then VDD (the core makes 302 MHz at 0.4 V at ff_hot, so
+* the levels start below it); each level's frequency from P0's rising VDD/2
 * crossings in its last 15 ns (0 below about 130 MHz, or where the ring has not settled). Nothing is typed in per corner: runs B and D take the VCTRL of 300,
 * 400 and 500 MHz from these levels (linear between the two around each), run C the fastest.
-let nl = 13
+let nl = 15
 let lv = vector(nl)
 let le = vector(nl)
 let k = 0
 while k lt nl
-  let lv[k] = 0.4 + 0.05*k
+  let lv[k] = 0.3 + 0.05*k
   let le[k] = 40e-9 + 20e-9*k
   let k = k + 1
 end
@@ -164,7 +165,7 @@ while k lt nl
 end
 let f_core_max_mhz = lf[nl-1]/1e6
 print f_core_max_mhz
-let f_core_0v4_mhz = lf[0]/1e6
+let f_core_0v4_mhz = lf[2]/1e6
 print f_core_0v4_mhz
 let level_mhz = lf/1e6
 print level_mhz
@@ -189,7 +190,7 @@ while j lt 3
     let k = k + 1
   end
   if vt[j] eq 0
-    echo "psel bench: the core's levels do not bracket $&tg[j] Hz"
+    echo "psel bench: the core's levels do not bracket one of 300, 400 and 500 MHz"
     quit 1
   end
   let j = j + 1
