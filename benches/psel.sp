@@ -4,7 +4,7 @@ citclk psel bench: the phase selector on the VCO core's own phases, loaded by a 
 * at 1.1 x the ring's fastest, the recovery from illegal pointer states, psel's current at
 * 400 MHz and psel_ok. The deck itself prints the core's frequencies and the VCTRL it found.
 * About 460 MOSFETs (core 93, psel 221, div8 110, ibias 6, the fast phases' drivers 30) and six
-* kit cells; 5 to 6 minutes a corner on one thread (schematic: signoff sim --schematic, 1657c51).
+* kit cells; 5.8 to 6.5 minutes a corner on one thread (schematic: signoff sim --schematic, bba15f8).
 .include spice/div8.spice
 .csparam vddc = {vdd}
 
