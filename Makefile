@@ -138,18 +138,12 @@ test: $(CTL_MODS:%=build/ctl/%.v)
 	vvp -n build/ctl/ctl_reset_gl.vvp
 	bash tests/ctl_bench.sh
 
-# citclk's run first; the other configurations start when its row simulations have ended (its
-# log's spec line), or when it has ended, into the cores that its planted faults leave idle:
-# signoff gives each of citclk's four faults two of the eight slots, and the C2 = C_P fault's
-# three model runs hold two slots for about nine minutes while the others have finished. Each
-# run writes its own log, printed whole when all have ended; fails when any run fails.
-FIRST_CONFIG := signoff/citclk.toml
+# The configurations run side by side, each into its own log, printed whole when all have
+# ended; fails when any run fails. citclk's run is bound by its whole-PLL decks (about 35 to 45
+# minutes a corner on one thread with psel), so the others fit in the cores that it leaves.
 check: all test
-	@mkdir -p build/check; log=build/check/citclk.log; \
-	signoff run $(FIRST_CONFIG) > $$log 2>&1 & first=$$!; \
-	until grep -qE '^[A-Z/]+ +spec ' $$log || ! kill -0 $$first 2>/dev/null; do sleep 5; done; \
-	pids=($$first); \
-	for c in $(filter-out $(FIRST_CONFIG),$(CONFIGS)); do \
+	@mkdir -p build/check; pids=(); \
+	for c in $(CONFIGS); do \
 	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	st=0; for p in "$${pids[@]}"; do wait $$p || st=1; done; \

@@ -40,6 +40,7 @@ tt on the cp and vco benches.
 | EN | in | asynchronous enable, high = run. Low: power-down, VCTRL precharged, LOCK cleared. **Hold EN low at least 5 us before each rise** (the precharge needs it after power-on, and after REF was lost) |
 | IBIAS | in | 10 uA into the pin (the benches: a source with 1 Mohm and 1 pF); the one reference of every bias |
 | CLK | out | 8 x REF, 400 MHz; drives one sky130_fd_sc_hd__clkbuf_4 input plus 50 fF |
+| SSC_EN | in | high spreads CLK down by 0.5% (a triangle, one period per 1600 REF periods: 31.25 kHz at 50 MHz) while LOCK is high; may change at any time (two REF flops synchronise it); low is the unspread mode that the specification's rows judge |
 | LOCK | out | high while CLK is locked (below); CMOS, drives one kit flop input plus 20 fF; asynchronous to CLK and REF |
 
 ## Modes
@@ -60,6 +61,10 @@ tt on the cp and vco benches.
   rises again 4160 / 5940 / 3320 ns after REF's return: after a loss of REF, take EN low for
   at least 5 us and raise it again for a start within the specification's 2 us.
 - **EN shorter than a REF period** releases nothing (ctl bench).
+- **SSC_EN** (spread spectrum, below) starts the profile at d = 0 once LOCK is high; when it
+  falls the profile runs down to d = 0 at its own slope (at most 800 REF periods, 16 us) and
+  stops, so a mode change is never a frequency step. If LOCK falls the profile stops at once
+  (ADV low) and restarts from d = 0; psel keeps its phase. EN low clears it.
 
 ## LOCK (the lock detector)
 
