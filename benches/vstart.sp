@@ -27,15 +27,17 @@ xcp 0 0 nbcp pdn vctrl vdd 0 cp
 xvs pre istart vctrl vdd 0 vstart
 xlpf vctrl 0 lpf
 xvco vctrl pdn ifloor clk ph0 ph1 ph2 ph3 ph4 vdd 0 vco_core
-* P0..P4 each loaded by 10 fF, a stand-in for one psel phase input (gate and wire) until psel
-* is placed; ckdiv (div8's clock) from P2 through one kit clkbuf_4, a stand-in for psel's CK
-* driver
+* P0..P4 each loaded by 10 fF, standing for one psel phase input with its wire, and ckdiv
+* (div8's clock) from P0, psel's choice after reset, through one kit clkbuf_4 standing for
+* psel's CK driver: this block deck judges the core, and psel (221 MOSFETs, its flops clocked
+* at the ring's rate) would triple its time; psel is judged in its own bench (signoff/psel.toml)
+* and in the whole PLL (spice/citclk.spice)
 cph0 ph0 0 10f
 cph1 ph1 0 10f
 cph2 ph2 0 10f
 cph3 ph3 0 10f
 cph4 ph4 0 10f
-xpsel ph2 0 0 vdd vdd ckdiv sky130_fd_sc_hd__clkbuf_4
+xpsel ph0 0 0 vdd vdd ckdiv sky130_fd_sc_hd__clkbuf_4
 xdiv ckdiv rstn fb win vdd 0 div8
 * WIN's load as in the PLL: the ctl's flop D input (one kit inv_1 input) and 5 fF of wire
 xwinl win 0 0 vddb vddb winl sky130_fd_sc_hd__inv_1
