@@ -84,7 +84,7 @@ build/gen/psel.sch: tools/psel_sch.py
 # primitives of layout/draw.tcl (Magic, batch, in build/layout/BLOCK, where every cell's .mag
 # stays); its GDS is build/layout/BLOCK.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := vco_core ibias div2 divwin
+LAYOUTS := vco_core ibias div2 divwin psel
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
