@@ -239,7 +239,7 @@ for {set j 0} {$j < 5} {incr j} {
 # the synchroniser; ADV and RSTN rise on m3 to the north edge, west of it
 set region sync; set x0 0
 set xADV $x; set xRST [expr {$x + 0.7}]
-set x [region $sync [expr {$x + 1.5}]]
+set x [region $sync [expr {$x + 1.8}]]
 set xE [expr {$x + 0.2}]
 foreach {n xr} [list ADV $xADV RSTN $xRST] {
     R m3 [expr {$xr-0.165}] [ty $n] [expr {$xr+0.165}] [expr {$yT + 0.52}]
