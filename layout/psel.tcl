@@ -78,7 +78,7 @@ set sync [concat [fl Y1 ADV y1 mb 0] [fl Y2 y1 y2 mb 0] [fl Y3 y2 y3 mb 0] \
     [inv O1a m mb 2.0 1.0] [inv O1b m mb 2.0 1.0] [inv O2a mb CK 2.0 1.0] [inv O2b mb CK 2.0 1.0]]
 
 # ---- Tracks, bottom (NMOS side) to top: a region's own nets (a tile's, the synchroniser's:
-# each region draws them over its own span), then the nets that run the whole row. P0..P4 run
+# each region draws them over its own span), then the nets that join regions, each over its own span. P0..P4 run
 # the whole row from the west edge, so that the five phases see equal wires.
 set locals {Ai Aj Ri Ki0 Ki1 Ki2 Ki3 Ei Fx1 Fa Fb Fx2 Fx3 Rm Rk d nb s en enx enb P Am}
 set slocals {Y1x1 Y1a Y1b Y1x2 Y1x3 Y2x1 Y2a Y2b Y2x2 Y2x3 Y3x1 Y3a Y3b Y3x2 Y3x3 YSi y1 y2 y3 ADV CK}
@@ -236,6 +236,7 @@ for {set j 0} {$j < 5} {incr j} {
     }
     set x [expr {$x + 0.6}]
 }
+set xP [expr {$x - 0.6}]                            ;# P0..P4 end past tile 4's last jumper, all equally long
 # the synchroniser; ADV and RSTN rise on m3 to the north edge, west of it
 set region sync; set x0 0
 set xADV $x; set xRST [expr {$x + 0.7}]
@@ -247,7 +248,7 @@ foreach {n xr} [list ADV $xADV RSTN $xRST] {
 }
 lappend pads(sync:CK) [expr {$xE + 0.52}]
 foreach k [array names pads] {
-    if {[string match *:* $k]} { tracks [list $k] {} {} } else { tracks [list $k] 0 [expr {$xE + 0.52}] }
+    if {[string match P? $k]} { tracks [list $k] 0 $xP } else { tracks [list $k] {} {} }
 }
 
 # ---- Rails, taps, the n-well and the p-tap guard ring
