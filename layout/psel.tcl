@@ -53,21 +53,22 @@ proc aoi22 {p a1 a2 b1 b2 y} {
 # the common part of a tile (the schematic's T{j}A, T{j}F, T{j}Eb, T{j}Sn/Sp)
 set tile [concat [aoi22 A step enx stepb en nb] [fl F d s mb 1] [inv Eb en enb 1.26 0.64] \
     [list {Sn n 0.64 m en P} {Sp p 0.84 m enb P}]]
-# the gates that differ (T{j}R, Z, K, E)
+# the gates that differ (T{j}R, E, Z, K: Z between E and K, so that kin{j}, E's input, and
+# kin{j+1}, K's output, can share a track)
 proc part {j} {
     set devs {}
     if {$j == 0} {
         lappend devs {*}[nand2 R nb RSTN d]
+        lappend devs {*}[nand2 E s kin5 en 0.84 0.84]
         lappend devs {Z n 0.84 s RSTNb VSS}
         lappend devs {*}[inv K s kin1]
-        lappend devs {*}[nand2 E s kin5 en 0.84 0.84]
     } else {
         if {$j == 4} { lappend devs {*}[aoi211 R nb RSTNb stepb kin1 d] } else { lappend devs {*}[nor2 R nb RSTNb d] }
+        lappend devs {*}[nor2 E s kin$j en 1.68 0.64]
         lappend devs {Z p 0.84 s RSTN VDD}
         set ins {}
         for {set i [expr {$j == 3 ? 1 : 0}]} {$i <= $j} {incr i} { lappend ins s$i }
         lappend devs {*}[nandn K $ins kin[expr {$j+1}] 0.42 1.26]
-        lappend devs {*}[nor2 E s kin$j en 1.68 0.64]
     }
     return $devs
 }
@@ -77,20 +78,33 @@ set sync [concat [fl Y1 ADV y1 mb 0] [fl Y2 y1 y2 mb 0] [fl Y3 y2 y3 mb 0] \
     [nand2 YS y2 y3 stepb] [inv YSi stepb step] [inv RS RSTN RSTNb] \
     [inv O1a m mb 2.0 1.0] [inv O1b m mb 2.0 1.0] [inv O2a mb CK 2.0 1.0] [inv O2b mb CK 2.0 1.0]]
 
-# ---- Tracks, bottom (NMOS side) to top: a region's own nets (a tile's, the synchroniser's:
-# each region draws them over its own span), then the nets that join regions, each over its own span. P0..P4 run
-# the whole row from the west edge, so that the five phases see equal wires.
-set locals {Ai Aj Ri Ki0 Ki1 Ki2 Ki3 Ei Fx1 Fa Fb Fx2 Fx3 Rm Rk d nb s en enx enb P Am}
-set slocals {Y1x1 Y1a Y1b Y1x2 Y1x3 Y2x1 Y2a Y2b Y2x2 Y2x3 Y3x1 Y3a Y3b Y3x2 Y3x3 YSi y1 y2 y3 ADV CK}
+# ---- Tracks, bottom (NMOS side) to top, and the nets on each. A tile's own nets (drawn over
+# the tile's span): those of the tile cell alone and those of its own gates alone share tracks
+# 0..7, those of both (and enb, two above en for the switch's split gates) have 8..14; an
+# NMOS's own nodes lowest. Then the nets between tiles, each drawn over its own span, some
+# sharing a track where their spans do not meet: en1..en4 (tile j-1's jumper to tile j's), kin2
+# .. kin4 (tile j-1's K to tile j's E, west of its K) and s4 (tile 4's K to its jumper). P0..P4
+# run equally long from the west edge past tile 4, each between two VSS shields (SH0..SH5), so
+# that the five phases see equal loads and none couples into another or into m. The synchroniser's own nets take the tracks
+# that do not reach it.
+set k 0
+foreach n {Ai Aj Fx2 Fx3 Fa Fb Fx1 Am} { set tk($n) $k; incr k }
+set k 0
+foreach n {Ri Ki0 Ki1 Ki2 Ki3 Ei Rm Rk} { set tk($n) $k; incr k }
+foreach n {d nb s en enx P enb} { set tk($n) $k; incr k }
 set globals {RSTNb kin1 kin2 kin3 kin4 kin5 s0 s1 s2 s3 s4 step stepb mb RSTN en0 en1 en2 en3 en4 m P0 P1 P2 P3 P4}
-set k 0
-foreach n $locals { set tk($n) $k; incr k }
-set k 0
-foreach n $slocals { set tk($n) $k; incr k }
-set nl [expr {max([llength $locals], [llength $slocals])}]
-set k $nl
-foreach n $globals { set tk($n) $k; incr k }
+foreach n {RSTNb kin1 {kin2 kin3 kin4 s4} kin5 s0 s1 s2 s3 step stepb mb RSTN en0 {en1 en2 en3 en4} m SH0 P0 SH1 P1 SH2 P2 SH3 P3 SH4 P4 SH5} {
+    foreach m $n { set tk($m) $k }
+    incr k
+}
 set NT $k
+set free {}
+for {set i 0} {$i < $NT} {incr i} {
+    if {[lsearch [list $tk(step) $tk(stepb) $tk(mb) $tk(RSTN) $tk(RSTNb) $tk(m)] $i] < 0} { lappend free $i }
+}
+foreach n {Y1x1 Y1a Y1b Y1x2 Y1x3 Y2x1 Y2a Y2b Y2x2 Y2x3 Y3x1 Y3a Y3b Y3x2 Y3x3 YSi y1 y2 y3 ADV CK} i $free {
+    if {$n ne {}} { set tk($n) $i }
+}
 
 # ---- Heights (um), bottom to top: VSS rail on its p-tap, the NMOS strips' via stacks, the NMOS
 # row (tops aligned), the tracks, the PMOS row (bottoms aligned), its via stacks, VDD rail on
@@ -102,7 +116,7 @@ set ybP [expr {$ytN + 0.36 + 0.5 * ($NT - 1) + 0.36}]
 set yjP [expr {$ybP + 2.0 + 0.2}]
 set yV [expr {$yjP + 0.3}]
 set yT [expr {$yV + 0.52 + 0.7}]
-set PITCH 1.1
+set PITCH 1.0
 
 proc rail {net} { return [expr {$net eq "VSS" || $net eq "VDD"}] }
 # a region's net as drawn: a global net keeps its name, a local one takes the region's key
@@ -149,42 +163,61 @@ proc ok {n p} {
     return 1
 }
 proc orients {d} { lassign $d name kind w dr gt sr; return [list [list $dr $sr] [list $sr $dr]] }
-# draw a region's devices west to east from x: each NMOS paired with a PMOS on the same gate
-# that fits over it, else alone in its column
+# draw a region's devices west to east from x: each NMOS paired with a PMOS that fits over it,
+# on the same gate, else of the same gate group (first letter) and near it in the list with its
+# gate's track two above the NMOS's (two poly lines); else alone in its column
+proc mate {devs i used} {
+    set d [lindex $devs $i]
+    foreach same {1 0} {
+        set k -1
+        foreach e $devs {
+            incr k
+            if {[lsearch $used [lindex $e 0]] >= 0 || [lindex $e 1] eq [lindex $d 1]} continue
+            if {$same && [lindex $e 4] ne [lindex $d 4]} continue
+            if {!$same} {
+                if {abs($k - $i) > 8 || [string index [lindex $e 0] 0] ne [string index [lindex $d 0] 0]} continue
+                if {[lindex $d 1] eq "n"} { lassign [list [lindex $d 4] [lindex $e 4]] gn gp } else { lassign [list [lindex $e 4] [lindex $d 4]] gn gp }
+                if {$::tk($gn) + 2 > $::tk($gp)} continue
+            }
+            foreach od [orients $d] {
+                foreach oe [orients $e] {
+                    if {[lindex $d 1] eq "n"} { set r [ok $od $oe] } else { set r [ok $oe $od] }
+                    if {$r} { return [list $e $od $oe] }
+                }
+            }
+        }
+    }
+    return {}
+}
 proc region {devs x} {
     set used {}
+    set i -1
     foreach d $devs {
+        incr i
         set name [lindex $d 0]
         if {[lsearch $used $name] >= 0} continue
         lappend used $name
-        set mate {}
-        foreach e $devs {
-            set en [lindex $e 0]
-            if {[lsearch $used $en] >= 0 || [lindex $e 1] eq [lindex $d 1] || [lindex $e 4] ne [lindex $d 4]} continue
-            foreach od [orients $d] {
-                foreach oe [orients $e] {
-                    if {$mate eq {}} {
-                        if {[lindex $d 1] eq "n"} { set r [ok $od $oe] } else { set r [ok $oe $od] }
-                        if {$r} { set mate [list $e $od $oe] }
-                    }
-                }
-            }
-            if {$mate ne {}} break
-        }
-        if {$mate ne {}} {
-            lassign $mate e od oe
+        set m [mate $devs $i $used]
+        if {$m ne {}} {
+            lassign $m e od oe
             lappend used [lindex $e 0]
             dev1 $d $x {*}$od; dev1 $e $x {*}$oe
-            gate $x [lindex $d 4] $::ytN $::ybP
+            if {[lindex $e 4] eq [lindex $d 4]} {
+                gate $x [lindex $d 4] $::ytN $::ybP
+            } else {
+                foreach q [list $d $e] { solo $q $x }
+            }
         } else {
-            set od [lindex [orients $d] 0]
-            dev1 $d $x {*}$od
-            set y [ty [lindex $d 4]]
-            if {[lindex $d 1] eq "n"} { gate $x [lindex $d 4] $::ytN [expr {$y+0.165}] } else { gate $x [lindex $d 4] [expr {$y-0.165}] $::ybP }
+            dev1 $d $x {*}[lindex [orients $d] 0]
+            solo $d $x
         }
         set x [expr {$x + $::PITCH}]
     }
     return $x
+}
+proc solo {d x} {
+    set y [ty [lindex $d 4]]
+    if {[lindex $d 1] eq "n"} { gate $x [lindex $d 4] $::ytN [expr {$y+0.165}] } else { gate $x [lindex $d 4] [expr {$y-0.165}] $::ybP }
 }
 # an m3 jumper at x between two tracks of one net
 proc jump {x a b} {
@@ -249,6 +282,12 @@ foreach {n xr} [list ADV $xADV RSTN $xRST] {
 lappend pads(sync:CK) [expr {$xE + 0.52}]
 foreach k [array names pads] {
     if {[string match P? $k]} { tracks [list $k] 0 $xP } else { tracks [list $k] {} {} }
+}
+
+for {set i 0} {$i < 6} {incr i} {
+    set y [ty SH$i]
+    R m2 0 [expr {$y-0.16}] $xP [expr {$y+0.16}]
+    V1 0.26 $y                                       ;# to the guard ring's west side (VSS)
 }
 
 # ---- Rails, taps, the n-well and the p-tap guard ring
