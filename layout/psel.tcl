@@ -53,22 +53,27 @@ proc aoi22 {p a1 a2 b1 b2 y} {
 # the common part of a tile (the schematic's T{j}A, T{j}F, T{j}Eb, T{j}Sn/Sp)
 set tile [concat [aoi22 A step enx stepb en nb] [fl F d s mb 1] [inv Eb en enb 1.26 0.64] \
     [list {Sn n 0.64 m en P} {Sp p 0.84 m enb P}]]
-# the gates that differ (T{j}R, E, Z, K: Z between E and K, so that kin{j}, E's input, and
-# kin{j+1}, K's output, can share a track)
+# the gates that differ (T{j}R, E, Z) and the look-ahead NAND of the tile before (T{j-1}K), west
+# of the E that takes its kin{j}: kin, pulled up by a 0.42 PMOS, stays a short wire, and the s
+# nets, driven by the flops' 1.26/0.84 stage, run the row instead
+proc kgate {j} {
+    if {$j == 0} { return [inv K s0 kin1] }
+    set ins {}
+    for {set i [expr {$j == 3 ? 1 : 0}]} {$i <= $j} {incr i} { lappend ins s$i }
+    return [nandn K $ins kin[expr {$j+1}] 0.42 1.26]
+}
 proc part {j} {
     set devs {}
     if {$j == 0} {
         lappend devs {*}[nand2 R nb RSTN d]
+        lappend devs {*}[kgate 4]
         lappend devs {*}[nand2 E s kin5 en 0.84 0.84]
         lappend devs {Z n 0.84 s RSTNb VSS}
-        lappend devs {*}[inv K s kin1]
     } else {
         if {$j == 4} { lappend devs {*}[aoi211 R nb RSTNb stepb kin1 d] } else { lappend devs {*}[nor2 R nb RSTNb d] }
+        lappend devs {*}[kgate [expr {$j - 1}]]
         lappend devs {*}[nor2 E s kin$j en 1.68 0.64]
         lappend devs {Z p 0.84 s RSTN VDD}
-        set ins {}
-        for {set i [expr {$j == 3 ? 1 : 0}]} {$i <= $j} {incr i} { lappend ins s$i }
-        lappend devs {*}[nandn K $ins kin[expr {$j+1}] 0.42 1.26]
     }
     return $devs
 }
@@ -82,8 +87,8 @@ set sync [concat [fl Y1 ADV y1 mb 0] [fl Y2 y1 y2 mb 0] [fl Y3 y2 y3 mb 0] \
 # the tile's span): those of the tile cell alone and those of its own gates alone share tracks
 # 0..7, those of both (and enb, two above en for the switch's split gates) have 8..14; an
 # NMOS's own nodes lowest. Then the nets between tiles, each drawn over its own span, some
-# sharing a track where their spans do not meet: en1..en4 (tile j-1's jumper to tile j's), kin2
-# .. kin4 (tile j-1's K to tile j's E, west of its K) and s4 (tile 4's K to its jumper). P0..P4
+# sharing a track where their spans do not meet: en1..en4 (tile j-1's jumper to tile j's) and
+# kin2..kin4 (K and E in tile j). P0..P4
 # run equally long from the west edge past tile 4, each between two VSS shields (SH0..SH5), so
 # that the five phases see equal loads and none couples into another or into m. The synchroniser's own nets take the tracks
 # that do not reach it.
@@ -93,7 +98,7 @@ set k 0
 foreach n {Ri Ki0 Ki1 Ki2 Ki3 Ei Rm Rk} { set tk($n) $k; incr k }
 foreach n {d nb s en enx P enb} { set tk($n) $k; incr k }
 set globals {RSTNb kin1 kin2 kin3 kin4 kin5 s0 s1 s2 s3 s4 step stepb mb RSTN en0 en1 en2 en3 en4 m P0 P1 P2 P3 P4}
-foreach n {RSTNb kin1 {kin2 kin3 kin4 s4} kin5 s0 s1 s2 s3 step stepb mb RSTN en0 {en1 en2 en3 en4} m SH0 P0 SH1 P1 SH2 P2 SH3 P3 SH4 P4 SH5} {
+foreach n {RSTNb kin1 {kin2 kin3 kin4} s4 kin5 s0 s1 s2 s3 step stepb mb RSTN en0 {en1 en2 en3 en4} m SH0 P0 SH1 P1 SH2 P2 SH3 P3 SH4 P4 SH5} {
     foreach m $n { set tk($m) $k }
     incr k
 }
