@@ -12,7 +12,7 @@
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
 #                   schematic vco run (needs matplotlib)
 #   make layout     the drawn leaves (Magic): build/layout/BLOCK.gds, each block's .mag cells in build/layout/BLOCK
-#   make layout_png doc/ibias_layout.png, doc/div2_layout.png and doc/divwin_layout.png from their GDS (doc/layout_png.py)
+#   make layout_png doc/BLOCK_layout.png of each drawn leaf from its GDS (doc/layout_png.py)
 #   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
 SHELL := /bin/bash
@@ -96,8 +96,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep "^$*: " build/layout/$*.log
 
 # The drawn leaves' PNGs, 700 pixels wide, by doc/layout_png.py (KLayout's Python, $$PYTHON_EXE).
-layout_png: build/layout/ibias.gds build/layout/div2.gds build/layout/divwin.gds
-	for b in ibias div2 divwin; do $$PYTHON_EXE -c "import sys; sys.path.insert(0, 'doc'); import layout_png; \
+layout_png: $(LAYOUTS:%=build/layout/%.gds)
+	for b in $(LAYOUTS); do $$PYTHON_EXE -c "import sys; sys.path.insert(0, 'doc'); import layout_png; \
 	  layout_png.main('build/layout/$$b.gds', 'doc/$${b}_layout.png', 700)" || exit 1; done
 
 # The control logic's two modules (rtl/citclk_seq.sv, rtl/citclk_ssc.sv; rtl/citclk_ctl.sv is
