@@ -461,3 +461,43 @@ crossings), not from a committed bench.
 - **A garbled edge outside the spectrum's window passed silently**: meas::edges_in compared a
   non-number as a string and left it out. Fix: spread.tcl checks the whole edge list before it
   cuts the window (tests/spread.test peak-7).
+- **The first extraction of the five-phase core skewed the phase steps by up to +-26 ps** at
+  400 MHz (5% of a step): the ring row's stage wires couple the nodes unequally (1.85 fF on
+  node 1 against 1.03 fF on node 5), harmless with one output. Fix: m3 trims on nodes 1, 3, 4
+  and 5 sized from the extracted steps (about 21 ps a fF a stage); the steps now within 3 ps of
+  a fifth at tt (scratch deck) and the psel bench's phase_skew_ps a few ps.
+- **The first trims sat beside P4's track and a shield**: DRC failures, 5 to 6 fF more load and
+  the ring at 310 MHz. Fix: the trims in the clear gap below the lower tap row.
+- **Unshielded phase tracks loaded P3** (the middle of three) 2.3 fF more than the others. Fix:
+  a VSS shield between phase tracks.
+- **With the v2i's diode at 6 fingers f(1.1 V) fell to 510 MHz at ss_cold** with the taps'
+  load: near its unstarved speed the ring turns little extra current into speed. Fix: 5
+  fingers (the starvers 1:1 with the leg): 555.8 MHz extracted.
+- **The taps doubled the core's current** (231 to 477.5 uA at tt; the plan allowed 20 uA): each
+  tap drives a shielded track, psel's input and an equal dummy for CLK's taper. Not mended
+  (signoff/pending plan_core_tap_current).
+- **psel's P0-to-P4 step arrived late**: a NAND2 ripple for the priority made that select wait
+  about eight gates; at 500 MHz CK missed P4's rise. Fix: P4's select leaves P0 out, and P4's
+  flop clears the P0-and-P4 state.
+- **psel's shortened high half was too narrow** (0.28 T): the core's phases are high 0.46 to
+  0.48 of a period. Fix: switch while both phases are low (the pointer flops on mb), 0.30 to
+  0.34 T (0.299 at ff_hot: signoff/pending psel_short_half).
+- **psel's synchroniser on CK left the step under half a period** to reach the pointer; at
+  500 MHz ss_cold an edge moved 0.05 T and back. Fix: the synchroniser on mb.
+- **psel's step error first counted the core's phase skew.** Fix: each step judged against the
+  spacing measured at psel's inputs (step_err_ps psel's, phase_skew_ps the core's).
+- **The psel bench lost its VCTRL values between runs** (ngspice starts a new plot at each
+  tran) and its low staircase levels had not settled. Fix: the values carried as variables,
+  20 ns levels, the staircase from 0.3 V.
+- **psel's first layout coupled the phases** (P0..P4 on neighbouring 130 um m2 tracks: 14.5 fF
+  between neighbours, 13.8 fF from P0 to the mux node). Fix: VSS shields (0.7 fF). The extracted
+  psel still fails phase_step at every corner, cause not found (its internal nets carry 35 to
+  95 fF, sized for a few): the whole PLL keeps psel's schematic (signoff/pending
+  psel:spec:phase_step).
+- **The whole PLL with psel ran past its 30-minute time-out at tt**: psel's 221 MOSFETs, its
+  flops clocked every period, made the deck about 3.3 times slower (its first 0.6 us in 356 s
+  against 107). Fix: the bench's time-out at 90 minutes; CI over its 30-minute aim
+  (signoff/pending ci_time). KLU (`.options klu`, this build's default being Sparse 1.3) had
+  taken about 13% off every transistor deck before; Gear integration was slower (402 s).
+- **A background run started as `( cmd & )` from a tool call was killed** when the call ended,
+  leaving an empty log. Fix: setsid nohup.
