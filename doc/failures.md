@@ -499,5 +499,3 @@ crossings), not from a committed bench.
   against 107). Fix: the bench's time-out at 90 minutes; CI over its 30-minute aim
   (signoff/pending ci_time). KLU (`.options klu`, this build's default being Sparse 1.3) had
   taken about 13% off every transistor deck before; Gear integration was slower (402 s).
-- **A background run started as `( cmd & )` from a tool call was killed** when the call ended,
-  leaving an empty log. Fix: setsid nohup.
