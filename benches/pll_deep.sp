@@ -1,9 +1,9 @@
-citclk pll_deep bench: the whole PLL in transistors at the deepest pattern, SSC_EN high, 7 us
+citclk pll_deep bench: the whole PLL in transistors at the deepest pattern, SSC_EN high, 4.6 us
 * The ctl's citclk_ssc is its RTL built with FULL_DEPTH = 1 (an ADV every 5 REF periods once
 * LOCK is high), by d_cosim (build/deep/citclk_ssc_deep.spice, made by `make deepest`, which runs
 * this deck at typical: a recorded run). About 790 MOSFETs in citclk (psel 221, the VCO
-* core 189) with citclk_ssc as RTL; 7 us at the 20 ps step, TIME on one thread. Figures: measure/pll_post.tcl -deep (the
-* whole patterns from 4 us on: the mean CLK frequency, the largest 8-period mean, VCTRL's step
+* core 189) with citclk_ssc as RTL; 4.6 us at the 20 ps step, about an hour on one thread. Figures: measure/pll_post.tcl -deep (the
+* whole patterns from 3 us on: the mean CLK frequency, the largest 8-period mean, VCTRL's step
 * per ADV, LOCK held).
 .include spice/div8.spice
 .include spice/citclk_seq.spice
@@ -47,9 +47,9 @@ save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock) v(x
 * 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
 * offset read about 20 ps off the 20 ps run's (-25.4 against -7.4 ps at tt), and the
 * loop_phase_offset row holds it to +-50 ps
-* 7 us: LOCK near 1.3 us, the loop follows the 0.5% step within about 2 us, 30 whole patterns
-* from 4 us on
-tran 20p 7u
+* 4.6 us: LOCK near 1.3 us, the loop follows the 0.5% step within about 1.5 us, 16 whole patterns
+* from 3 us on (a 7 us record ran past 90 minutes)
+tran 20p 4.6u
 set wr_singlescale
 set wr_vecnames
 wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock) v(xdut.adv)

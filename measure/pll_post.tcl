@@ -5,7 +5,7 @@ namespace eval pll_post {
     variable tref 20e-9        ;# reference period
     variable ibias 10e-6       ;# bias current into IBIAS, counted in idd_ua
     variable window 0.5e-6     ;# the last 0.5 us: locked figures
-    variable deep_from 4e-6    ;# -deep: whole patterns from here on (LOCK near 1.3 us at tt, then the 0.5% step)
+    variable deep_from 3e-6    ;# -deep: whole patterns from here on (LOCK near 1.3 us at tt, then the 0.5% step)
 }
 
 # The first of a list of increasing times that lies after t, or {} when none does.
