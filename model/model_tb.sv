@@ -263,6 +263,9 @@ module model_tb;
         en_start();
         lock_watch_from(t_en);
         #(4000.0 - t_en);
+        // REF stops once LOCK is high (at 4 us, or up to 20 us later for a loop that locks
+        // slowly, as with a planted filter fault): the run judges LOCK's fall, not its rise
+        for (nfb = 0; nfb < 200 && LOCK !== 1'b1; nfb++) #(100.0);
         @(posedge REF);
         t_stop = $realtime;
         #1;
