@@ -102,3 +102,41 @@ extracted.
 - **R-9 Headers.** Every file this change touched lost its header: RTL files open with one
   sentence, the model's equations stand beside the lines that compute them, and the
   measurement scripts' figures are described beside the lines that print them.
+
+Review of the spread spectrum (DR-7, DR-8, DR-11 again)
+--------------------------------------------------------
+
+The spread (issue: SSC_EN, psel, the modulator) answers three findings of the design review.
+"CI" is the CI run of 9486b78; "deepest" the recorded `make deepest` at 62efa3f.
+
+- **DR-7 Whole-period divider steps are tracked by the loop, not spread.** The divider is
+  clocked through psel on the ring's five phases; each accumulator overflow moves CK a fifth
+  of a period earlier (rtl/citclk_ssc.sv: modulus 64000, 16 k a REF period, k the profile's
+  position 0 to 800). Model (ssc bench, CI, three whole profiles a corner): depth
+  0.501 / 0.500 / 0.502 % (row ssc_depth, 0.45 to 0.55), ceiling 0.040 / 0.031 / 0.050 % (ssc_ceiling, at most 0.1),
+  peak reduction 10.40 / 10.47 / 10.38 dB at 120 kHz (ssc_peak_reduction, at least 9; the plan's linear model
+  10.3 to 10.4 dB with fifths, an ideal triangle 10.3 dB by measure/spread.tcl), LOCK's falls
+  0 / 0 / 0 (ssc_lock_held) at tt / ss_cold / ff_hot. psel bench (every corner, the extracted
+  core's own phases at 300, 400 and 500 MHz, on psel's schematic: `signoff sim
+  signoff/psel.toml psel --schematic` at bba15f8): each step within 2.23 / 5.77 / 2.43 ps of T
+  less the new phase's lead, the shortened half at least 0.321 / 0.336 / 0.299 of a period, CK
+  passed at 1.1 x the ring's fastest with div8 dividing it, every illegal pointer state legal
+  within 2 CK periods, psel_ok 1. The drawn psel fails the row on its extraction
+  (signoff/pending psel:spec:phase_step), so the whole PLL holds psel's schematic
+  (row phase_step). Deepest pattern on transistors (deepest, tt): not measured yet: a 7 us record (the whole PLL of 9486b78) ran past its 90-minute time-out on one thread, and a 4.6 us record (62efa3f) was stopped unfinished to leave the cores to CI (signoff/pending pll_deepest_pattern); the model's same pattern (ssc bench, CI) gives a mean of 398.000 MHz over 39 whole patterns at every corner, no 8-period mean above 8 x REF, and VCTRL's step per ADV 0.508 / 0.402 / 0.633 mV.
+- **DR-8 The new logic as kit cells overruns CI.** citclk_ssc grew with the modulator to 2642
+  MOSFETs as kit cells (230 cells); the CI decks still carry only its input loads, with ADV
+  tied low and SSC_EN low, and the recorded runs its RTL by d_cosim (`make deepest`, `make
+  lockflag`). psel, an analog leaf of 221 MOSFETs, is in every whole-PLL deck: with it the pll
+  bench holds 807 MOSFETs in citclk, and its first 0.6 us at tt ran in 356 s against 107 s
+  before (a whole corner about 30 to 40 minutes on one thread alone, about 60 in CI; its time-out is now
+  90 minutes). CI took 86 minutes, over its 30-minute aim (signoff/pending ci_time), and that run ended red on the C2 = C_P fault (mended since: doc/failures.md);
+  the deepest pattern on transistors is therefore the recorded run (pending
+  pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
+  one thread, and it is not measured yet.
+- **DR-11 Minor.** psel's output drives div8's first stage with real edges: the psel bench
+  clocks psel from the extracted core's own phases and loads CK with a running div8 (the
+  1.1 x pass-through from copies of the core's phase drivers, since the core itself is then at
+  its fastest). The nets between blocks keep estimated loads in spice/citclk.spice (CK 3 fF,
+  ADV 15 fF added; CKDIV's 14 fF gone with CKDIV). The lpf's array is not drawn yet (a later
+  step of the plan).

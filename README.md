@@ -6,68 +6,83 @@ reference by 8 and is specified to lock within 2 us of its enable at every
 corner of 1.62 to 1.98 V and -20 to 105 C. Its distinguishing technique is a
 linearised V-to-I stage: a wide NMOS near threshold with res_high_po source
 degeneration, whose current, mirrored, starves a five-stage ring oscillator,
-so that the ring's frequency follows the control voltage linearly.
+so that the ring's frequency follows the control voltage linearly. The ring's
+five nodes are five phases 72 deg apart; the divider is clocked through a phase
+selector (psel) that can move it a fifth of a period earlier at a time, which
+spreads CLK down by 0.5% when SSC_EN is high.
 
 ```
             +------+  UP   +------+  VCTRL  +------------------------- VCO core --+
- REF ------>|      |------>|      |----+----|  v2i -> ring (5 stages) -> vcobuf  |---> CLK
+ REF ------>|      |------>|      |----+----|  v2i -> ring (5 stages) -> taps    |---> CLK
             | pfd  |  DN   |  cp  |    |    +---^-------------------------+------+
-      FB -->|      |------>|      |  +-+-+      | IFLOOR                  | CKDIV
-            +--^---+       +--^---+  |lpf|    +-+------+   +--------+    |
-               |RSTN          | NBCP +---+    | ibias  |-->| vstart |--> VCTRL (while PRE)
- EN --> [ ctl ] --PDN, PRE, RSTN-->   +--------| IBIAS  |   +--------+    |
-               ^                               +--------+                 |
-               +---------------------- FB <------ div8 (TSPC /2 x3) <----+
+      FB -->|      |------>|      |  +-+-+      | IFLOOR                  | P0..P4
+            +--^---+       +--^---+  |lpf|    +-+------+   +--------+    v
+               |RSTN          | NBCP +---+    | ibias  |-->| vstart |  psel (CK: one phase,
+ EN, SSC_EN --> [ ctl ] --PDN, PRE, RSTN-->    | IBIAS  |   +--------+   |  a fifth earlier
+               ^   | ADV ----------------------+--------+----------------+  per ADV)
+               |   +--> LOCK                                            | CK
+               +---------------------- FB, WIN <---- div8 (TSPC /2 x3) <-+
 ```
 
 Ports: VDD, VSS (1.62 to 1.98 V); REF (50 MHz CMOS); EN (high runs; low powers
 down with VCTRL precharged; hold it low at least 5 us before a rise); IBIAS
 (10 uA into the pin); CLK (400 MHz, drives one sky130_fd_sc_hd__clkbuf_4 input
-plus 50 fF); LOCK (high while locked: 32 consecutive REF rises inside div8's
-5 ns window around FB's rise). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+plus 50 fF); SSC_EN (high spreads CLK down by 0.5%, a triangle at 31.25 kHz,
+while LOCK is high; low is the unspread mode that the specification judges);
+LOCK (high while locked: 32 consecutive REF rises inside div8's 5 ns window
+around FB's rise). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The VCO core (v2i, ring, vcobuf), ibias, div2 and divwin are drawn (layout/); every
-transistor figure below simulates their **extracted** netlists (Magic, capacitance only) with
-the other blocks (pfd, cp, vstart, lpf) as their **schematics**; the **model** figures come
+The VCO core (v2i, ring, its five phase taps, the CLK driver), ibias, div2 and divwin are
+drawn (layout/); every transistor figure below simulates their **extracted** netlists (Magic,
+capacitance only) with the other blocks (pfd, cp, vstart, lpf, psel) as their **schematics**; the **model** figures come
 from model/citclk_pll.sv with block figures simulated at the same corner in the model bench's
 own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md). The table
 follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
-the transistor rows, the model's and the logic's were read from the CI run of commit 17112ab
+the transistor rows, the model's and the logic's were read from the CI run of commit 9486b78
 (the model bench runs in CI's spec phase; alone: `signoff sim signoff/citclk.toml model
---corner tt,ss_cold,ff_hot`); LOCK on transistors from the recorded run `make lockflag`.
+--corner tt,ss_cold,ff_hot`, and the spread's `ssc`); LOCK and the deepest spread pattern on
+transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 400.00 | 400.00 | 400.00 | 396 to 404 MHz | extracted leaves |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 753.2 | 1146.0 | 616.3 | at most 2000 ns | extracted leaves |
-| vco_low_end | vco.f_at_0v4_mhz | 125.5 | 50.5 | 181.4 | at most 300 MHz | extracted |
-| vco_high_end | vco.f_at_1v1_mhz | 916.6 | 589.0 | 1244.2 | at least 500 MHz | extracted |
-| kvco_flatness | vco.kvco_dev_pct | 5.84 | 9.47 | 6.09 | at most 20% | extracted |
-| ripple | pll.ripple_mv | 0.14 | 0.22 | 0.17 | at most 10 mV | extracted leaves |
+| function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted leaves |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 698.7 | 1344.0 | 614.6 | at most 2000 ns | extracted leaves |
+| vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted |
+| vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted |
+| kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted |
+| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.21 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
-| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 85-166 / 864-939 / 3.7-6.7 | | | as above | extracted |
-| supply_current | pll.idd_ua | 363.6 | | | at most 650 uA | extracted leaves |
-| phase_margin | model.pm_deg | 56.0 | 54.8 | 55.9 | at least 50 deg | model |
+| *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
+| supply_current | pll.idd_ua | 631.4 | | | at most 650 uA | extracted leaves |
+| phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 739.1 | 995.3 | 601.9 | at most 2000 ns | model |
-| goals model_lock_error_* | model against transistors | 0.019 | 0.132 | 0.023 | at most 0.2 | model, extracted leaves |
-| vco_jitter (stretch) | jitter.period_rms_ps | 4.42 | 3.72 | 4.12 | under 5 ps | an estimate from .noise |
+| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
+| goals model_lock_error_* | model against transistors | 0.068 | 0.003 | 0.033 | at most 0.2 | model, extracted leaves |
+| vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
 | logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.530, 0.179 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| loop_phase_offset | pll.phase_offset_ps | -8.7 | +6.4 | -18.0 | -50 to 50 ps | extracted leaves |
-| start_error | vstart.start_error_abs_mhz | 84.1 | 70.8 | 79.6 | at most 100 MHz | extracted leaves |
+| loop_phase_offset | pll.phase_offset_ps | -7.0 | +17.4 | -18.8 | -50 to 50 ps | extracted leaves |
+| start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz | extracted leaves |
 | div_lock_window | div.win_ok | 1 | 1 | 1 | 1 | extracted div2, divwin |
 | model_no_false_lock | model.false_lock_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 FB periods | model |
-| model_lock_delay | model.lock_flag_delay_ns | 550.9 | 514.7 | 548.1 | at most 1000 ns | model |
-| model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1219, 394 | 892, 2162 | 857, 298 | at most 5000 ns | model |
-| pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 |
+| model_lock_delay | model.lock_flag_delay_ns | 558.8 | 529.7 | 555.6 | at most 1000 ns | model |
+| model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1039, 648 | 687, 2636 | 907, 444 | at most 5000 ns | model |
+| pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 (before psel) |
+| LOCK's delay on today's circuit | pll_deep.lock_flag_delay_ns | not measured yet (pending) | | | at most 1000 ns | extracted core, psel schematic, `make deepest` |
+| ssc_depth | ssc.depth_pct | 0.501 | 0.500 | 0.502 | 0.45 to 0.55% | model, three profiles |
+| ssc_ceiling | ssc.ceiling_pct | 0.040 | 0.031 | 0.050 | at most 0.1% | model |
+| ssc_peak_reduction | ssc.peak_reduction_db | 10.40 | 10.47 | 10.38 | at least 9 dB (120 kHz RBW) | model |
+| ssc_lock_held | ssc.lock_falls | 0 | 0 | 0 | 0 | model |
+| psel phase_step (signoff/psel.toml), schematic | psel.psel_ok, step_err_ps | 1, 2.23 ps | 1, 5.77 ps | 1, 2.43 ps | 1 | psel schematic (`--schematic` at bba15f8) |
+| psel phase_step, extracted (CI) | psel.psel_ok | no value (time-out in CI) | | | 1 | not met: signoff/pending psel:spec:phase_step |
+| pll_deep_mean, _ceiling, _lock_held (recorded) | pll_deep.* | not measured: the deepest run has not finished (signoff/pending pll_deepest_pattern) | | | 397.801 to 398.199 MHz, 0.1%, 0 | extracted core, psel schematic, `make deepest` |
 | vco_core, ibias, div2, divwin configurations | drc, lvs, pex and one row each | SIGNOFF PASS each (drc, lvs, pex, row) | | | | extracted |
 
 The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp's currents
@@ -75,6 +90,9 @@ and charge per pulse with the pfd's reset width, the filter by .ac, the precharg
 first FB rise after the release, then runs the model: phase margin, lock from EN, 504 start
 states a corner with the lock detector cleared at each, the reference spur and REF lost for
 5 us, LOCK's rise and its fall on REF loss, and the reference range from 37.5 to 62.5 MHz.
+The spread's bench (`ssc`, the same model after its own block simulations) runs three whole
+profiles with SSC_EN's two edges and the deepest pattern; measure/spread.tcl takes the depth,
+the 8-period ceiling and the spectrum's peak at 120 kHz from CLK's edges.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv (the wrapper of
@@ -86,9 +104,10 @@ flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each cl
 paths too, and counts the router's DRC and the antenna violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
 is Magic and Netgen.
 
-Schematic against extracted (vco bench, sch and CI runs of 51fff4f, the core unchanged since; the schematic has no wire loads on the
-drawn core): f(1.1 V) 934 against 589 MHz at ss_cold (a 37% loss), f(0.4 V)
-385 against 127 MHz at tt; the extraction adds 4.2 to 4.8 fF to each ring node.
+Schematic against extracted (vco bench, sch and extracted runs at a8c84ae, the core with its
+five phase taps; the schematic has no wire loads on the drawn core): f(1.1 V) 997.0 against
+555.8 MHz at ss_cold, f(0.4 V) 190.9 against 93.9 MHz at tt, the core's current 321 against
+478 uA at tt (doc/datasheet.md).
 The review findings and the crossings are in [doc/review.md](doc/review.md).
 Rows still open, each with its reason and best figure, are in
 [signoff/pending](signoff/pending), which CI prints.
@@ -113,33 +132,29 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 31.4 minutes on 8 cores here (a fresh clone of
-17112ab with an empty HOME, 1884 s), over the project's 30-minute aim: `make check` runs the
-citclk, vco_core, ibias, div2 and divwin configurations side by side; on citclk, 22 minutes for
-the rows, bound by the whole PLL at ss_cold (about 22 minutes on one thread at its 20 ps step,
-16 at tt, with the drawn leaves' extraction and the wire loads between blocks), then 9 minutes
-for the four planted faults (the C2 = C_P fault runs the model bench at each corner beside the
-cp fault's 30 mismatch samples). The lock detector's RTL stays out of CI's whole-PLL decks for
-that reason (`make lockflag`, recorded). While designing, `make sim BENCH=vco CORNER=ss_cold`
-runs one bench at one corner; `make lockflag` runs the whole PLL at tt with the lock
-detector's RTL (LOCK's delay, a recorded run); `make starts CORNER=tt` runs it from VCTRL = 0
-and from VCTRL = VDD with EN held low 5 us first (recorded runs, outside CI).
+then prints signoff/pending. A whole CI run took 86 minutes on 8 cores here (a fresh clone of 9486b78 with an empty HOME; that run ended red: with C2 = C_P the model bench stopped at ss_cold in its REF-loss run, LOCK still low at 4 us, before it printed the phase margin, so the fault was not caught; the REF-loss run now waits for LOCK, and that fault's bench was run again alone on the mended commit), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk, 72 minutes for the rows, bound by the whole PLL with psel (about 60 minutes a corner on the loaded machine, against 15 before psel) beside the 30 vco mismatch samples, then 12.5 minutes for its four planted faults; psel's configuration spent two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
+pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
+`make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`
+runs it from VCTRL = 0 and from VCTRL = VDD with EN held low 5 us first (recorded runs, outside
+CI).
 
 ## Repository
 
 ```
-xschem/      leaf cells (.sch, hand-written; .sym generated by tools/mksym.py)
-layout/      Magic Tcl, one script a drawn leaf (vco_core, ibias, div2, divwin), primitives in draw.tcl
+xschem/      leaf cells (.sch, hand-written but psel.sch, typed out by tools/psel_sch.py; .sym generated
+             by tools/mksym.py)
+layout/      Magic Tcl, one script a drawn leaf (vco_core, ibias, div2, divwin, psel (drawn; its extracted form fails its row: signoff/pending)), primitives in draw.tcl
 spice/       levels above the leaves: ring, vco_core, div8, citclk (top); citclk_seq.spice and
              citclk_ssc.spice are generated from rtl/ by flow/; the lock detector's input loads
-             (citclk_ssc_load.spice) and its RTL by d_cosim (citclk_ssc_cosim.spice) for the decks
+             with ADV tied low (citclk_ssc_load.spice) and its RTL by d_cosim (citclk_ssc_cosim.spice)
 benches/     ngspice decks, one per bench
-measure/     Tcl measurement procedures and each bench's post script
+measure/     Tcl measurement procedures (spread.tcl: the spread's figures) and each bench's post script
 model/       the real-number model (SystemVerilog, Icarus), its bench and its decks
 rtl/ flow/   control logic (SystemVerilog: citclk_seq, citclk_ssc under citclk_ctl), its synthesis
              to kit cells, its stock OpenROAD flow
 signoff/     citclk.limits.toml and vco_core.limits.toml (locked copies), one configuration a
-             signed-off design (citclk, vco_core, ibias, div2, divwin), starts.toml and
+             signed-off design (citclk, vco_core, ibias, div2, divwin, psel), starts.toml and
              crossings.toml (recorded runs), pending
 tests/       tcltest cases; cases/ (own inputs), faults/ (planted test bugs)
 doc/         datasheet, design_review.rst, review.md, failures.md, plots and layout pictures

@@ -2,29 +2,35 @@
 
 400 MHz integer-N charge-pump PLL for SKY130 (sky130A, 1.8 V devices): REF 50 MHz in,
 CLK = 8 x REF out, lock within 2 us of EN at every corner of 1.62 to 1.98 V and -20 to
-105 C, and a LOCK output. A linearised V-to-I stage (a wide NMOS near threshold with
-res_high_po source degeneration) starves a five-stage ring, so that f follows VCTRL linearly.
+105 C, a LOCK output, and a 0.5% down-spread of CLK (SSC_EN). A linearised V-to-I stage (a
+wide NMOS near threshold with res_high_po source degeneration) starves a five-stage ring, so
+that f follows VCTRL linearly; the ring's five nodes are five phases, and the divider is clocked
+through a phase selector (psel) that moves it a fifth of a period per spreading step.
 
 **Sources and runs.** Every figure names its source: *extracted* (the drawn leaves, Magic's
 capacitance-only extraction: the VCO core, ibias, div2 and divwin, in a circuit whose other
-blocks are schematics), *schematic* (no drawn block in the bench), or *model*
+blocks, psel among them, are schematics), *schematic* (no drawn block in the bench), or *model*
 (model/citclk_pll.sv with block figures simulated at the same corner). The runs:
 
-- **CI**: `signoff run` on signoff/citclk.toml, vco_core.toml, ibias.toml, div2.toml and
-  divwin.toml in `make check` (CI's `bash .ci/run`). Every transistor figure below was read
-  from the CI run of commit 17112ab (a fresh clone, empty HOME); every CI run repeats them
+- **CI**: `signoff run` on signoff/citclk.toml, vco_core.toml, ibias.toml, div2.toml,
+  divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). Every transistor figure below was read
+  from the CI run of commit 9486b78 (a fresh clone, empty HOME); every CI run repeats them
   (build/signoff/NAME/spec/table.md).
-- **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, read from
-  the same CI run (its spec phase runs the model bench at each corner).
+- **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, and the
+  spread's model bench, `signoff sim signoff/citclk.toml ssc --corner C`, read from the same
+  CI run (its spec phase runs both at each corner).
+- **deepest**: `make deepest` (signoff/starts.toml, bench pll_deep: the whole PLL with the
+  ctl's RTL built with FULL_DEPTH by d_cosim, SSC_EN high, 4.6 us, and the ssc bench's model run
+  beside it), at tt, recorded at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
 - **lockflag**: `make lockflag` (signoff/starts.toml, bench pll_lock: the pll bench's deck
-  with the lock detector's RTL by d_cosim), at tt, recorded at 11752b6 (the circuit of 17112ab;
-  later commits changed comments and the div2 bench only).
-- **sch**: `signoff sim signoff/citclk.toml vco --schematic --corner C` (the VCO core's
-  schematic, no wiring), run for this datasheet at 8aeb713, by `make plots` at 51fff4f, and
-  for the plot again on 17112ab's circuit (doc/vco_curve.png; the schematic-against-extracted
-  table below keeps the figures of 51fff4f).
-- **plots**: doc/plots.py on the CI run of 17112ab and that sch run (as `make plots` runs it).
-- **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63.
+  with the lock detector's RTL by d_cosim), at tt, recorded at 11752b6 (the circuit before the
+  five phases and psel; the deepest run above carries LOCK on today's circuit).
+- **sch**: `signoff sim signoff/vco_core.toml vco --schematic --corner C` (the VCO core's
+  schematic, no wiring) against the same bench extracted, run at a8c84ae (the core with its
+  five phases), and for doc/vco_curve.png on 9486b78's circuit (the same core).
+- **plots**: doc/plots.py on the CI run of 9486b78 and that sch run (as `make plots` runs it).
+- **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63 (the circuit
+  before the five phases and psel; not run again).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI).
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
@@ -51,15 +57,17 @@ tt on the cp and vco benches.
 - **EN rising.** Two REF flops synchronise it; PDN, PRE and RSTN are released together just
   after the second REF rise (ctl bench: no output moves at the first rise; all three within
   one clock-to-Q of the second). VCTRL starts from the precharge (model par_v_start_v
-  0.684 / 0.754 / 0.591 V); the first FB rise comes 28.6 / 38.8 / 25.9 ns after PDN falls
-  (pll bench, CI, extracted), 8.9 / 19.3 / 6.1 ns after the next REF rise. Lock follows
-  within 753 / 1146 / 616 ns of EN, LOCK about 0.55 us later (below).
+  0.684 / 0.754 / 0.591 V); the first FB
+  rise comes 28.7 / 37.7 / 25.5 ns after PDN falls (pll bench, CI, extracted),
+  9.1 / 18.2 / 5.8 ns after the next REF rise. Lock follows within 699 / 1344 /
+  615 ns of EN, LOCK about 0.55 us later (below).
 - **REF lost with EN high.** DN stays on and pulls VCTRL towards 0; the ring runs on its
-  floor (63.8 / 39.7 / 34.6 MHz after 5 us without REF, model). LOCK falls in the 7th FB
-  period after REF's last rise (model). When REF returns the loop acquires from there in
-  3613 / 5408 / 2776 ns (model refloss_lock_ns), longer than from EN's precharge, and LOCK
-  rises again 4160 / 5940 / 3320 ns after REF's return: after a loss of REF, take EN low for
-  at least 5 us and raise it again for a start within the specification's 2 us.
+  floor (37.8 / 33.9 / 32.8 MHz after 5 us without REF, model). LOCK falls
+  in the 7th FB period after REF's last rise (model). When REF returns the loop acquires from
+  there in 3758 / 5730 / 2763 ns (model refloss_lock_ns), longer than from EN's
+  precharge, and LOCK rises again 4300 / 6260 / 3300 ns after REF's return: after a
+  loss of REF, take EN low for at least 5 us and raise it again for a start within the
+  specification's 2 us.
 - **EN shorter than a REF period** releases nothing (ctl bench).
 - **SSC_EN** (spread spectrum, below) starts the profile at d = 0 once LOCK is high; when it
   falls the profile runs down to d = 0 at its own slope (at most 800 REF periods, 16 us) and
@@ -87,19 +95,20 @@ against REF while the loop acquires).
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| lock_flag_ns (EN's rise to LOCK's rise) | 1290 | 1510 | 1150 | model |
-| lock_flag_delay_ns (LOCK's rise after lock_ns; row at most 1000) | 550.9 | 514.7 | 548.1 | model |
-| the same on transistors | 537.9 (LOCK at 1291 ns, lock_ns 753.2) | | | extracted, lockflag |
+| lock_flag_ns (EN's rise to LOCK's rise) | 1210 | 1870 | 1150 | model |
+| lock_flag_delay_ns (LOCK's rise after lock_ns; row at most 1000) | 558.8 | 529.7 | 555.6 | model |
+| the same on transistors | not measured on the circuit with psel: the deepest run has not finished (signoff/pending pll_deepest_pattern, pll_lock_delay) | | | extracted core, psel schematic, deepest run |
 | false_lock_starts (of 504, detector cleared at each) | 0 | 0 | 0 | model |
 | starts_without_lock_flag | 0 | 0 | 0 | model |
 | refloss_lock_fall_fb (FB period of LOCK's fall after REF's last rise; row at most 8) | 7 | 7 | 7 | model |
-| refloss_lock_fall_ns | 158 | 145 | 169 | model |
-| WIN's rise before FB's rise / fall after it (CK periods, 400 MHz) | 0.958 / 1.077 | 0.905 / 1.174 | 0.981 / 1.034 | extracted divwin and div2, CI |
+| refloss_lock_fall_ns | 155 | 144 | 165 | model |
+| WIN's rise before FB's rise / fall after it (CK periods, 400 MHz) | 0.959 / 1.077 | 0.906 / 1.175 | 0.981 / 1.035 | extracted divwin and div2, CI |
 
-The transistor run (lockflag) is a recorded run outside CI: the whole-PLL deck with the
-detector's RTL costs about 16% more a corner, and CI's work already exceeds what 8 cores do in
-30 minutes (signoff/pending, pll_lock_delay). In CI the detector is judged by the model
-bench at every corner and by ctl_bench.
+LOCK on transistors is a recorded run outside CI: the deepest run (the whole PLL with the ctl's
+citclk_ssc as RTL by d_cosim; its profile frozen at full depth acts only once LOCK is high, so
+LOCK's rise is the product's). The lockflag run of 11752b6 read 537.9 ns on the circuit before
+the five phases and psel. In CI the detector is judged by the model bench at every corner and
+by ctl_bench.
 
 ## Reference range
 
@@ -109,16 +118,97 @@ project's rows ask lock within 1% of 8 x REF by 5 us at both ends.
 
 | REF | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 37.5 MHz: lock_ns / LOCK ns | 1219 / 1960 | 892 / 1613 | 857 / 1587 |
-| 50 MHz | 739 / 1290 | 995 / 1510 | 602 / 1150 |
-| 62.5 MHz | 394 / 808 | 2162 / 2568 | 298 / 728 |
+| 37.5 MHz: lock_ns / LOCK ns | 1039 / 1773 | 687 / 1507 | 907 / 1640 |
+| 50 MHz | 651 / 1210 | 1340 / 1870 | 594 / 1150 |
+| 62.5 MHz | 648 / 1064 | 2636 / 3048 | 444 / 872 |
 
 ![reference range](ref_range.png)
 
 doc/ref_range.png (doc/plots.py): the model's lock time and LOCK's rise across the range at
-each corner (model bench, CI run of 17112ab). The precharge aims at 400 MHz, so a start at
-either end begins about 100 MHz off; the slowest is the 500 MHz end at ss_cold (2162 ns),
-where the VCO runs near its top. The specification's 2 us is promised at 50 MHz only.
+each corner (model bench, CI run of 9486b78). The precharge aims at 400 MHz, so the ends start
+100 MHz off and lock later; the 2 us of the specification is promised at 50 MHz only.
+
+## Spread spectrum (SSC_EN)
+
+SSC_EN high spreads CLK down by 0.5%: the fraction d(t) rises from 0 to 0.005 and falls back
+over 1600 REF periods (a triangle at 31.25 kHz), so CLK's mean is 0.25% below 8 x REF while
+spreading. The divider loses 8 d of a CK period each REF period: a first-order accumulator in
+the control logic (rtl/citclk_ssc.sv: modulus 64000, stepped by 16 k a REF period with k = 0
+to 800 the profile's position, exact at the peak) sends ADV at each overflow, at most one every
+5 REF periods, and psel then moves div8's clock one ring phase earlier, a fifth of a period
+(about 5 fC on C2 each). Steps of whole periods would not spread this loop (review DR-7: the
+loop, with f_c near 1.7 MHz, follows steps that come at most 2 MHz apart). The profile runs only
+while LOCK and SSC_EN are high, starts at d = 0, and runs down to d = 0 at its own slope when
+SSC_EN falls; LOCK's fall stops it at once (ADV low), and it restarts from d = 0.
+
+Model (ssc bench, CI; each over three whole profiles after a locked start, SSC_EN rising mid
+REF period and falling at the fourth profile's deepest point):
+
+| figure (row) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| depth_pct: lowest 1 us mean below 8 x REF (ssc_depth) | 0.501 | 0.500 | 0.502 | 0.45 to 0.55% |
+| ceiling_pct: largest 8-period mean above 8 x REF, SSC_EN's rise to 4 us after the run-down (ssc_ceiling) | 0.040 | 0.031 | 0.050 | at most 0.1% |
+| peak_reduction_db at 120 kHz RBW (ssc_peak_reduction) | 10.40 | 10.47 | 10.38 | at least 9 dB |
+| lock_falls while spreading and at SSC_EN's edges (ssc_lock_held) | 0 | 0 | 0 | 0 |
+| mean_spread_mhz over the three profiles | 399.002 | 399.002 | 399.002 | (399.0 ideal) |
+| the spread's peak, offset from 400 MHz (MHz) | -1.826 | -1.828 | -1.825 | |
+| adv_count (3.5 profiles and the run-down) | 640 | 640 | 640 | (640 ideal) |
+| fout_after_mhz (the last 2 us, after the run-down) | 400.000 | 400.000 | 400.000 | |
+
+The spectrum is measured in measure/spread.tcl from CLK's rising edges: CLK's fundamental as
+exp(j 2 pi N(t)), N the cycle count, in Hann-windowed segments of 1.44 / RBW, half
+overlapping, power averaged; a pure tone reads 0 dB, an ideal 0.5% triangle 10.3 dB down
+(tests/spread.test). The unspread carrier is the same measurement over 24 us before SSC_EN
+rises (-0.000 dB at tt).
+
+![spectrum](spectrum.png)
+
+doc/spectrum.png (doc/plots.py): CLK's spectrum at 120 kHz RBW with SSC_EN low (tt) and over
+three profiles at each corner (ssc bench, model, CI run of 9486b78).
+
+**The deepest pattern** (the ctl built with FULL_DEPTH = 1, set only in that run's own build:
+an ADV every 5 REF periods once LOCK is high; whole patterns from 4 us on):
+
+| figure | model tt | model ss_cold | model ff_hot | transistors tt (deepest run) |
+|---|---|---|---|---|
+| mean CLK over whole patterns (MHz; 398.0 within 0.05%) | 398.000 | 398.000 | 398.000 | not measured |
+| largest 8-period mean above 8 x REF (%) | -0.371 | -0.428 | -0.319 | not measured |
+| VCTRL's step per ADV (mV, peak-to-peak over a pattern) | 0.508 | 0.402 | 0.633 | not measured |
+| LOCK's falls | 0 | 0 | 0 | not measured |
+
+The transistor column is the recorded run `make deepest`; it has not finished: a 7 us record ran past its 90-minute time-out, and a 4.6 us record was stopped unfinished (signoff/pending pll_deepest_pattern). The model's figures are CI's.
+
+## psel (the phase selector)
+
+xschem/psel.sch (typed out by tools/psel_sch.py, 221 MOSFETs): CK is one of P0 to P4 through
+five identical tiles (a TSPC pointer flop, a NAND look-ahead priority, a select gate and a
+transmission gate onto the mux node); the pointer flops are clocked as the selected phase falls,
+so a step switches while the old and the new phase are both low and shortens CK's low time;
+ADV is synchronised by three flops and a one-shot, one step per pulse; RSTN selects P0; any
+illegal pointer state (none, two, or P0 and P4 hot) is legal again within a few CK periods.
+It is drawn (layout/psel.tcl, 144.5 x 27.7 um: one row, a common tile cell placed five times, P0 to P4 on equal tracks between VSS shields; DRC and LVS clean), but its extracted netlist fails the phase step at every corner (signoff/pending psel:spec:phase_step), so the whole PLL holds psel's schematic.
+
+psel bench (benches/psel.sp, every corner, the extracted VCO core's own phases at 300, 400 and
+500 MHz, a running div8 on CK; row phase_step in signoff/psel.toml), on psel's **schematic**
+(`signoff sim signoff/psel.toml psel --schematic`, at bba15f8, the circuit of 9486b78):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| step_err_ps: each step against T less the new phase's lead (worst of 15) | 2.23 | 5.77 | 2.43 |
+| phase_skew_ps: the core's phase steps at psel's inputs, off a fifth | 4.68 | 6.81 | 2.74 |
+| short_half_min: the shortened half, in periods | 0.321 | 0.336 | 0.299 |
+| f_fast_mhz: CK passed at 1.1 x the ring's fastest, div8 dividing it (fast_ok 1) | 2143 | 1365 | 2873 |
+| recovery from all-hot / none-hot / P0-and-P4 (CK periods) | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 2 |
+| i_psel_ua at 400 MHz (plan 30) | 56.65 | 47.66 | 70.42 |
+| psel_ok | 1 | 1 | 1 |
+
+On the **extracted** psel (CI, signoff/psel.toml): the bench ran past its 30-minute time-out at every corner in CI (no value), and run alone on the same layout it gave no value at tt and ss_cold (more steps than expected periods) and psel_ok 0 at ff_hot: the drawn psel does not step as its schematic does (signoff/pending psel:spec:phase_step; SIGNOFF OPEN psel with its pending rows).
+
+The 1.1 x pass-through cannot come from the core, which is then at its fastest: five ideal
+phases at 1.1 x the measured fastest drive copies of the core's phase-driver chain. The
+shortened half is the old phase's low time less a fifth, so the phases' own duty error sets
+it: the row allows 0.29 (0.3 less 1% of a period). The planted fault
+tests/faults/psel_wrong_way.patch (the pointer stepping the wrong way) fails phase_step.
 
 ## The specification's rows
 
@@ -127,26 +217,26 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 
 | row | figure | tt | ss_cold | ff_hot | limit | source, run |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 400.00 | 400.00 | 400.00 | 396 to 404 MHz | extracted, CI |
-| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 753.2 | 1146.0 | 616.3 | at most 2000 ns | extracted, CI |
-| vco_low_end | vco.f_at_0v4_mhz | 125.5 | 50.5 | 181.4 | at most 300 MHz | extracted, CI |
-| vco_high_end | vco.f_at_1v1_mhz | 916.6 | 589.0 | 1244.2 | at least 500 MHz | extracted, CI |
-| kvco_flatness | vco.kvco_dev_pct | 5.84 | 9.47 | 6.09 | at most 20% | extracted, CI |
-| ripple | pll.ripple_mv | 0.14 | 0.22 | 0.17 | at most 10 mV | extracted, CI |
+| function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted, CI |
+| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 698.7 | 1344.0 | 614.6 | at most 2000 ns | extracted, CI |
+| vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted, CI |
+| vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted, CI |
+| kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted, CI |
+| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.21 | at most 10 mV | extracted, CI |
 | static_phase_offset (30 samples, tt) | cp.spo_abs_ps | 27.7 worst of 30 (7.6 nominal) | | | at most 50 ps | schematic, CI |
-| vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 84.7 to 165.9 | | | at most 300 MHz | extracted, CI |
-| vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 863.8 to 939.2 | | | at least 500 MHz | extracted, CI |
-| kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 3.72 to 6.66 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 363.6 | (357.7) | (454.5) | at most 650 uA at tt | extracted, CI |
-| phase_margin | model.pm_deg | 56.0 | 54.8 | 55.9 | at least 50 deg | model |
+| vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
+| vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
+| kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
+| supply_current (tt) | pll.idd_ua | 631.4 | (588.9) | (793.1) | at most 650 uA at tt | extracted, CI |
+| phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 739.1 | 995.3 | 601.9 | at most 2000 ns | model |
-| goals model_lock_error_* | abs(model / transistors - 1) | 0.019 | 0.132 | 0.023 | at most 0.2 | model and extracted (see below) |
-| vco_jitter (stretch) | jitter.period_rms_ps | 4.42 | 3.72 | 4.12 | under 5 ps | an estimate from .noise (schematic stage), CI |
+| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
+| goals model_lock_error_* | abs(model / transistors - 1) | 0.068 | 0.003 | 0.033 | at most 0.2 | model and extracted (see below) |
+| vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 1.772 | | | at least 0 ns | routed, ctl |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.175 | | | at least 0 ns | routed, ctl |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 0.530 | | | at least 0 ns | routed, ctl |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.179 | | | at least 0 ns | routed, ctl |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
 The model's lock time at ss_cold, 995 ns against the transistors' 1146 ns, is 13% short (it
@@ -161,23 +251,26 @@ The project's own rows, all CI (extracted leaves where the bench holds them):
 
 | row | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| div_counts_above_ring | div.fmax_ok (div8 at 1.1 x the core's fastest) | 1 (1454 MHz) | 1 (872) | 1 (2075) | 1 |
+| div_counts_above_ring | div.fmax_ok (div8 at 1.1 x the core's fastest) | 1 (1260 MHz) | 1 (786) | 1 (1731) | 1 |
 | div_lock_window | div.win_ok (WIN around FB's rise at 400 MHz) | 1 | 1 | 1 | 1 |
 | cp_buffer_stability | cp.buf_pm_deg | 84.8 | 86.0 | 83.1 | at least 60 deg |
-| start_error | vstart.start_error_abs_mhz | 84.1 | 70.8 | 79.6 | at most 100 MHz |
-| loop_phase_offset | pll.phase_offset_ps | -8.7 | +6.4 | -18.0 | -50 to 50 ps |
+| start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz |
+| loop_phase_offset | pll.phase_offset_ps | -7.0 | +17.4 | -18.8 | -50 to 50 ps |
 | model_no_false_lock | model.false_lock_starts | 0 | 0 | 0 | 0 |
 | model_lock_flag_every_start | model.starts_without_lock_flag | 0 | 0 | 0 | 0 |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 |
-| model_lock_delay | model.lock_flag_delay_ns | 550.9 | 514.7 | 548.1 | at most 1000 ns |
-| model_ref_range_low | model.range_lock_ns_37500 | 1219 | 892 | 857 | at most 5000 ns |
-| model_ref_range_high | model.range_lock_ns_62500 | 394 | 2162 | 298 | at most 5000 ns |
-| pll_lock_delay (signoff/starts.toml, recorded) | pll_lock.lock_flag_delay_ns | 537.9 (lockflag) | | | at most 1000 ns |
+| model_lock_delay | model.lock_flag_delay_ns | 558.8 | 529.7 | 555.6 | at most 1000 ns |
+| model_ref_range_low | model.range_lock_ns_37500 | 1039 | 687 | 907 | at most 5000 ns |
+| model_ref_range_high | model.range_lock_ns_62500 | 648 | 2636 | 444 | at most 5000 ns |
+| pll_lock_delay (signoff/starts.toml, recorded) | pll_lock.lock_flag_delay_ns | 537.9 (lockflag, the circuit before psel) | | | at most 1000 ns |
+| ssc_depth, ssc_ceiling, ssc_peak_reduction, ssc_lock_held | ssc.* (spread spectrum, above) | 0.501%, 0.040%, 10.40 dB, 0 | 0.500%, 0.031%, 10.47 dB, 0 | 0.502%, 0.050%, 10.38 dB, 0 | 0.45 to 0.55%, at most 0.1%, at least 9 dB, 0 |
+| pll_deep_mean, _ceiling, _lock_held (signoff/starts.toml, recorded) | pll_deep.* | not measured: the deepest run has not finished (signoff/pending pll_deepest_pattern) | | | 397.801 to 398.199 MHz, at most 0.1%, 0 |
 
 The drawn leaves' own configurations (kind analog, CI): vco_core's locked vco_high_end
-(916.2 / 590.2 / 1236.1 MHz, at least 500), ibias's leg_ratio
+(827.2 / 555.5 / 1116.2 MHz, at least 500), ibias's leg_ratio
 (2.74 / 4.36 / 3.18%, at most 5), div2's divides_above_ring (1 / 1 / 1) and
-divwin's window_at_400m (1 / 1 / 1), each with DRC, LVS and extraction passed.
+divwin's window_at_400m (1 / 1 / 1), each with DRC, LVS and extraction passed; psel's phase_step
+is met on psel's schematic (1 / 1 / 1, `--schematic` at bba15f8) and not on its extraction (CI: no value at any corner, the bench past its 30-minute time-out; SIGNOFF OPEN psel with its pending rows).
 
 ## Whole PLL (pll bench)
 
@@ -190,20 +283,20 @@ on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to 
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| lock_ns | 753.2 | 1146.0 | 616.3 | extracted, CI |
-| model lock_ns (same EN start, same procedure) | 739.1 | 995.3 | 601.9 | model |
-| fout_mhz (last 0.5 us) | 400.00 | 400.00 | 400.00 | extracted, CI |
-| ripple_mv | 0.14 | 0.22 | 0.17 | extracted, CI |
-| idd_ua (VDD + IBIAS, locked) | 363.6 | 357.7 | 454.5 | extracted, CI |
-| phase_offset_ps (REF to FB, mean of the last 20) | -8.7 | +6.4 | -18.0 | extracted, CI |
-| model phase_offset_ps | -15.0 | -5.6 | -27.6 | model |
-| fb_first_ns (PDN's fall to the first FB rise) | 28.6 | 38.8 | 25.9 | extracted, CI |
-| model fb_first_ns | 28.5 | 38.6 | 25.8 | model |
+| lock_ns | 698.7 | 1344.0 | 614.6 | extracted, CI |
+| model lock_ns (same EN start, same procedure) | 651.2 | 1340.3 | 594.4 | model |
+| fout_mhz (last 0.5 us) | 400.00 | 399.92 | 400.00 | extracted, CI |
+| ripple_mv | 0.17 | 0.42 | 0.21 | extracted, CI |
+| idd_ua (VDD + IBIAS, locked) | 631.4 | 588.9 | 793.1 | extracted, CI |
+| phase_offset_ps (REF to FB, mean of the last 20) | -7.0 | +17.4 | -18.8 | extracted, CI |
+| model phase_offset_ps | -12.9 | -4.5 | -26.6 | model |
+| fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.7 | 25.5 | extracted, CI |
+| model fb_first_ns | 28.6 | 37.4 | 25.4 | model |
 
 ![lock](lock.png)
 
 doc/lock.png (doc/plots.py): VCTRL and the 8-period frequency of the transistors (pll bench,
-CI run of 17112ab) with the model's frequency dashed (model bench, same run), EN rising at
+CI run of 9486b78) with the model's frequency dashed (model bench, same run), EN rising at
 0.21 us.
 
 ## The model (model bench)
@@ -220,21 +313,21 @@ corner, in the same run (nothing is cached).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pm_deg (continuous-time loop gain at the lock point) | 56.0 | 54.8 | 55.9 |
-| pm_sampled_deg (less w_c T_ref / 2) | 50.1 | 50.8 | 48.6 |
-| fc_mhz (unity-gain frequency) | 1.66 | 1.11 | 2.02 |
-| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1328 | 801 | 1750 |
-| icp_ua (mean of I_UP and I_DN at the lock point) | 9.03 | 8.79 | 9.24 |
-| vlock_v | 0.619 | 0.840 | 0.541 |
-| lock_ns | 739.1 | 995.3 | 601.9 |
-| lock_flag_ns / lock_flag_delay_ns (LOCK) | 1290 / 550.9 | 1510 / 514.7 | 1150 / 548.1 |
-| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.00001 | 0.00001 | 0.00003 |
+| pm_deg (continuous-time loop gain at the lock point) | 55.6 | 54.2 | 55.3 |
+| pm_sampled_deg (less w_c T_ref / 2) | 50.1 | 50.4 | 48.6 |
+| fc_mhz (unity-gain frequency) | 1.53 | 1.05 | 1.85 |
+| kvco_mhz_per_v (extracted curve, at 400 MHz) | 1206 | 746 | 1581 |
+| icp_ua (mean of I_UP and I_DN at the lock point) | 9.04 | 8.79 | 9.24 |
+| vlock_v | 0.656 | 0.864 | 0.553 |
+| lock_ns | 651.2 | 1340.3 | 594.4 |
+| lock_flag_ns / lock_flag_delay_ns (LOCK) | 1210 / 558.8 | 1870 / 529.7 | 1150 / 555.6 |
+| step_check_pct (lock time, step 2.5 ns against 1.25 ns) | 0.00002 | 0.00001 | 0.00003 |
 | unlocked_starts / false_lock_starts / starts | 0 / 0 / 504 | 0 / 0 / 504 | 0 / 0 / 504 |
-| worst_start_lock_ns (slowest start state) | 7049 | 6249 | 6910 |
-| spur_dbc (reference spur, 2 us locked record) | -99.3 | -107.3 | -91.7 |
-| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 63.8 / 3613 | 39.7 / 5408 | 34.6 / 2776 |
+| worst_start_lock_ns (slowest start state) | 7009 | 6329 | 7070 |
+| spur_dbc (reference spur, 2 us locked record) | -101.4 | -109.2 | -92.9 |
+| refloss_fmin_mhz / refloss_lock_ns (REF lost 5 us) | 37.8 / 3758 | 33.9 / 5730 | 32.8 / 2763 |
 | block figures taken: t_rst_ps, R_P kohm, C_P pF, C2 pF | 227.4, 7.41, 36.0, 3.60 | 334.2, 8.21, 40.4, 4.04 | 181.9, 6.67, 31.8, 3.19 |
-| v_start V, release step mV, ring hold d_rel ns | 0.684, -10.5, 11.8 | 0.754, -8.8, 14.5 | 0.591, -10.0, 9.0 |
+| v_start V, release step mV, ring hold d_rel ns | 0.684, -10.7, 9.8 | 0.754, -9.2, 11.9 | 0.591, -10.4, 7.6 |
 
 - The start states are VCTRL from 0 to VDD in 21 steps, each of the 8 divider counts and each
   pfd state (both clear, UP set, DN set), placed mid REF period with EN high and the lock
@@ -254,7 +347,7 @@ corner, in the same run (nothing is cached).
 ![loop gain](loop_gain.png)
 
 doc/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock point
-(model bench's loop_gain.txt, CI run of 17112ab).
+(model bench's loop_gain.txt, CI run of 9486b78).
 
 ## VCO core (v2i, ring, vcobuf)
 
@@ -263,36 +356,46 @@ doc/loop_gain.png: the loop gain at each corner with I_CP and K_VCO at the lock 
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| f_at_0v4_mhz | 125.5 | 50.5 | 181.4 | extracted, CI |
-| f_at_1v1_mhz | 916.6 | 589.0 | 1244.2 | extracted, CI |
-| kvco_mhz_per_v (at 400 MHz) | 1324 | 802 | 1750 | extracted, CI |
-| kvco_dev_pct (300 to 500 MHz) | 5.84 | 9.47 | 6.09 | extracted, CI |
-| fmax_mhz (VCTRL = VDD) | 1301 | 788 | 1815 | extracted, CI |
-| lock_v (VCTRL at 400 MHz) | 0.619 | 0.840 | 0.541 | extracted, CI |
-| i_core_ua (core at 400 MHz, whole CLK periods) | 231 | 236 | 302 | extracted, CI |
-| vds_margin_mv (v2i NMOS at 1.1 V) | 568 | 319 | 827 | the schematic v2i at the extracted lock point, CI |
-| gm_rvi_lock (v2i NMOS at lock) | 3.22 | 6.42 | 2.68 | the schematic v2i at the extracted lock point, CI |
+| f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | extracted, CI |
+| f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | extracted, CI |
+| kvco_mhz_per_v (at 400 MHz) | 1198 | 748 | 1587 | extracted, CI |
+| kvco_dev_pct (300 to 500 MHz) | 7.39 | 12.70 | 5.13 | extracted, CI |
+| fmax_mhz (VCTRL = VDD) | 1141 | 710 | 1559 | extracted, CI |
+| lock_v (VCTRL at 400 MHz) | 0.656 | 0.864 | 0.553 | extracted, CI |
+| i_core_ua (core at 400 MHz, whole CLK periods) | 476 | 442 | 598 | extracted, CI |
+| vds_margin_mv (v2i NMOS at 1.1 V) | 520 | 279 | 764 | the schematic v2i at the extracted lock point, CI |
+| gm_rvi_lock (v2i NMOS at lock) | 3.78 | 6.83 | 2.82 | the schematic v2i at the extracted lock point, CI |
 
-Schematic against extracted (the schematic core has no wiring; its tt curve starts above
-300 MHz at 0.4 V, so its figures come from the bench's 50 mV coarse pass; sch at 51fff4f
-against the CI run of 51fff4f, the core unchanged since):
+The core gives five phases, P0 to P4 (ring nodes 1, 3, 5, 2 and 4, each 72 deg after the one
+before), each through the same tap: a restorer (0.84/0.42) on the ring node, a 2/1 inverter,
+a 2/1 and a 4/2 driver onto a shielded m3 track to the core's east edge; node 5's tap also
+feeds CLK's driver, and the other four carry an equal dummy load there, so every ring node
+and every phase is loaded alike. The steps between phases are a fifth of a period within
+4.7 / 6.8 / 2.7 ps at psel's inputs (psel bench, phase_skew_ps, extracted core, psel's schematic). The block
+benches (vco, div, jitter, vstart and the model's block decks) load each phase with 10 fF
+and clock div8 from P0 through a kit clkbuf_4, standing for psel's inputs and its CK driver;
+the whole PLL holds psel itself.
+
+Schematic against extracted (vco bench, sch run at a8c84ae, the schematic has no wiring):
 
 | figure | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext |
 |---|---|---|---|
-| f at 0.4 V (MHz) | 385.1 / 126.7 | 94.8 / 51.1 | 264.2 / 182.6 |
-| f at 1.1 V (MHz) | 1463.8 / 916.9 | 934.2 / 589.3 | 2052.3 / 1238.5 |
-| f at VDD (MHz) | 1997.8 / 1301.5 | 1231.2 / 789.6 | 2809.4 / 1808.0 |
-| loss at 1.1 V | 37% | 37% | 40% |
+| f at 0.4 V (MHz) | 190.9 / 93.9 | 88.6 / 42.6 | 301.4 / 178.4 |
+| f at 1.1 V (MHz) | 1507.5 / 826.9 | 997.0 / 555.8 | 2095.7 / 1116.3 |
+| K_VCO at lock (MHz/V) | 2411 / 1197 | 1572 / 748 | 2564 / 1588 |
+| kvco_dev_pct | 6.85 / 7.05 | 3.17 / 12.93 | 14.76 / 4.97 |
+| i_core_ua | 321.1 / 477.5 | 290.0 / 443.1 | 444.9 / 598.8 |
 
-The extraction adds 4.2 to 4.8 fF of wiring to each ring node (doc/review.md, R-1).
+The extraction adds the ring's wiring and the taps' risers and trims to each ring node, and
+about 14 fF of shielded track to each phase.
 
 ![VCO curve](vco_curve.png)
 
-doc/vco_curve.png: the core's curve, extracted (vco bench, CI run of 17112ab) and schematic
+doc/vco_curve.png: the core's curve, extracted (vco bench, CI run of 9486b78) and schematic
 (sch run, coarse steps).
 
 Jitter (an **estimate** from .noise, not a transient measurement; benches/jitter.sp):
-period_rms_ps 4.42 / 3.72 / 4.12 (CI); the stretch row asks under 5 ps.
+period_rms_ps 3.58 / 3.05 / 3.50 (CI); the stretch row asks under 5 ps.
 
 ## Charge pump, PFD and filter (cp bench, schematic cp and pfd, drawn ibias)
 
@@ -313,9 +416,9 @@ every corner and crossing); the current match over 0.45 to 1.1 V.
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
 | vstart_v (VCTRL after 5 us of EN low) | 0.684 | 0.748 | 0.591 | extracted core and ibias, CI |
-| start_error_mhz (worse of the starts from 0 and VDD) | +84.1 | -70.8 | +79.6 | extracted core and ibias, CI |
-| div8 at 1.1 x the core's fastest (MHz tested) | 1 (1454) | 1 (872) | 1 (2075) | drawn div2 and divwin, CI |
-| div8's CK rise to FB rise (ps) | 1186 | 1773 | 908 | drawn div2 and divwin, CI |
+| start_error_mhz (worse of the starts from 0 and VDD) | +29.9 | -93.0 | +58.0 | extracted core and ibias, CI |
+| div8 at 1.1 x the core's fastest (MHz tested) | 1 (1260) | 1 (786) | 1 (1731) | drawn div2 and divwin, CI |
+| div8's CK rise to FB rise (ps) | 1185 | 1774 | 906 | drawn div2 and divwin, CI |
 
 ### Starts from the rails
 
@@ -335,9 +438,10 @@ again with the current circuit):
 rtl/citclk_ctl.sv holds two modules. citclk_seq (rtl/citclk_seq.sv: four flops of the kit's
 sky130_fd_sc_hd, one per output after the synchroniser's first stage) acts on the analog
 blocks and is in every transistor deck as kit cells (spice/citclk_seq.spice, 123 MOSFETs with
-its tie cell). citclk_ssc (rtl/citclk_ssc.sv, the lock detector: 15 dfrtp and 9 dfrtn flops
-and 52 gates, 910 MOSFETs as kit cells in spice/citclk_ssc.spice) only observes; the CI decks
-carry its input loads, the recorded lockflag run its RTL by d_cosim.
+its tie cell). citclk_ssc (rtl/citclk_ssc.sv: the lock detector, and the spread's profile,
+accumulator and ADV; 230 kit cells, 2642 MOSFETs in spice/citclk_ssc.spice) only observes, or
+with SSC_EN low stays idle; the CI decks carry its input loads with ADV tied low, the recorded
+runs (lockflag, deepest) its RTL by d_cosim (review DR-8).
 
 ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the tt block figures of
 tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0 (ctl run). It checks the
@@ -354,41 +458,54 @@ within 8 FB periods when REF stops and rises again after REF returns. On a synth
 period before PDN and PRE (tests/faults/ctl_rstn_early.patch), and a miss that does not clear
 the count of hits (tests/faults/ctl_lock_hits.patch: LOCK then rises at +-0.85%); both fail
 ctl_bench. The reset test tests/ctl_reset_tb.sv runs in `make test` on the RTL and on the two
-synthesised netlists.
+synthesised netlists. For the spread: a reference profile checks ADV after every REF rise, in
+the model's run and on a synthetic locked instance (each half profile's ADV count equal to the
+floor of its accumulated sum over the modulus: 80 a half profile); SSC_EN falling mid-profile,
+from rising and falling positions, runs down at its own slope to d = 0 and then gives no ADV;
+ADV is never high while LOCK is low (after a LOCK fall, a REF loss or an EN fall); a FULL_DEPTH
+instance gives an ADV every 5 REF periods exactly; the reset test covers ADV.
 
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
-design on a 50 um die (42 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
+design on an 80 um die (72 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate, REF at 50 MHz and FB at 4.42 ns (the ring's
-fastest over 8, ff_hot) as asynchronous clocks: setup slack 1.772 ns, hold slack
-0.175 ns, violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out:
+fastest over 8, ff_hot) as asynchronous clocks: setup slack 0.530 ns, hold slack
+0.179 ns, violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out:
 it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS: 363.6 / 357.7 / 454.5 uA (pll bench, CI; the limit is 650 uA at tt).
-The VCO core alone at 400 MHz: 231 / 236 / 302 uA (vco bench, CI). divwin draws about 11 uA
-at tt drawn (divwin bench), and div2's FB driver about 8 uA more than its first size. In
-power-down only the ibias legs and vstart's replica draw current.
+Locked, VDD plus IBIAS, SSC_EN low: 631.4 / 588.9 / 793.1 uA (pll bench, CI; the limit is 650 uA
+at tt; the ctl's citclk_ssc is in this deck as input loads, so its own current is not counted).
+With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and the modulator's kit cells (citclk_ssc) are in no transistor deck.
+The VCO core alone at 400 MHz: 476 / 442 / 598 uA (vco bench, CI), about twice the core's
+before its five phase taps (the plan budgeted 20 uA for them): each tap drives a shielded
+phase track and an equal dummy load. psel draws 57 uA at 400 MHz at tt (psel bench, schematic; plan 30). divwin
+draws about 11 uA at tt drawn (divwin bench). In power-down only the ibias legs and vstart's
+replica draw current.
 
 ## Drawn blocks
 
 | block | script | size (um) | area (um2) | matching | own configuration, its row |
 |---|---|---|---|---|---|
-| vco_core (v2i, ring, vcobuf) | layout/vco_core.tcl | 84.97 x 16.60 | 1427.4 | ring stages as identical tiles, v2i mirrors interdigitated with dummies, R_vi one serpentine body with end dummies | signoff/vco_core.toml, vco_high_end (locked) |
+| vco_core (v2i, ring, five phase taps, CLK driver) | layout/vco_core.tcl | 74.85 x 33.94 | 2560.2 | ring stages as identical tiles; the five phase taps identical tiles in two rows, each ring node reaching its restorer by one riser of the same length, m3 trims evening the nodes' loads; P0 to P4 on equal m3 tracks between VSS shields; v2i mirrors interdigitated with dummies, R_vi one serpentine body with end dummies | signoff/vco_core.toml, vco_high_end (locked) |
 | ibias | layout/ibias.tcl | 42.66 x 13.75 | 596.6 | every leg a count of one unit (NMOS 1/4, PMOS 2/2), one row a polarity on one gate line, the diodes' units in common centroid, a dummy at each end | signoff/ibias.toml, leg_ratio |
 | div2 | layout/div2.tcl | 13.95 x 8.68 | 125.4 | one TSPC tile; CK in west, Q out east at one height, so three abut | signoff/div2.toml, divides_above_ring |
-| divwin | layout/divwin.tcl | 15.48 x 8.68 | 138.9 | div2's heights; each gate one group, NMOS under PMOS | signoff/divwin.toml, window_at_400m |
+| divwin | layout/divwin.tcl | 15.48 x 8.68 | 138.9 | div2's heights (FB at Q's, RSTN at RSTN's, so it abuts the third div2); each gate one group, NMOS under PMOS | signoff/divwin.toml, window_at_400m |
+| psel | layout/psel.tcl | 144.5 x 27.7 | 4040 | one row, a common tile (AOI22, pointer flop, select inverter, switch) placed five times with each tile's own gates beside it; P0 to P4 equally long from the west edge between VSS shields; 1243 fF of wiring. Its extracted form fails phase_step (signoff/pending psel:spec:phase_step, psel_area) | signoff/psel.toml, phase_step (not met extracted) |
 
 Each is DRC clean (KLayout and Magic), LVS matched (netgen) and extracted (capacitance) in its
-own configuration in CI, and every bench that holds it simulates its extraction. pfd, cp,
-vstart and lpf are schematics with estimated wire loads.
+own configuration in CI, and every bench that holds it simulates its extraction, but psel: its
+extracted form fails its own row, so the whole PLL holds its schematic (signoff/pending). pfd,
+cp, vstart and lpf are schematics with estimated wire loads.
 
 ![VCO core layout](vco_core_layout.png)
 
-doc/vco_core_layout.png, doc/ibias_layout.png, doc/div2_layout.png and doc/divwin_layout.png
-(doc/layout_png.py, `make layout_png`, from the GDS of 17112ab).
+doc/vco_core_layout.png, doc/ibias_layout.png, doc/div2_layout.png, doc/divwin_layout.png and
+doc/psel_layout.png (doc/layout_png.py, `make layout_png`, from the GDS of 9486b78).
 
 ![ibias layout](ibias_layout.png) ![div2 layout](div2_layout.png) ![divwin layout](divwin_layout.png)
+
+![psel layout](psel_layout.png)
 
 ## Open items
 

@@ -499,3 +499,10 @@ crossings), not from a committed bench.
   against 107). Fix: the bench's time-out at 90 minutes; CI over its 30-minute aim
   (signoff/pending ci_time). KLU (`.options klu`, this build's default being Sparse 1.3) had
   taken about 13% off every transistor deck before; Gear integration was slower (402 s).
+- **CI's run of 9486b78 ended red on the planted C2 = C_P fault**: with the five-phase core
+  the loop locks later at ss_cold (model 1340 ns, 995 before), and with C2 = C_P (phase margin
+  near 19 deg) LOCK was still low at 4 us when the model bench's REF-loss run stopped REF; the
+  bench ended there, before printing its phase margin, so the fault's row had no value and the
+  fault counted as not caught. Fix: the REF-loss run stops REF once LOCK is high (at 4 us as
+  before, or up to 20 us later), so a slow loop is judged by its phase margin; the normal runs
+  are unchanged (LOCK is high by 1.9 us at every corner).
