@@ -144,7 +144,7 @@ CI).
 ```
 xschem/      leaf cells (.sch, hand-written but psel.sch, typed out by tools/psel_sch.py; .sym generated
              by tools/mksym.py)
-layout/      Magic Tcl, one script a drawn leaf (vco_core, ibias, div2, divwin, psel (drawn; its extracted form fails its row: signoff/pending)), primitives in draw.tcl
+layout/      Magic Tcl, one script a drawn leaf (vco_core, ibias, div2, divwin, psel (drawn; its extracted form fails its row, and with ADV low it also stops passing CK within the VCO's locking range at slow corners, so a whole PLL built with it does not lock at ss_cold: the drawn psel is not usable yet; signoff/pending), primitives in draw.tcl
 spice/       levels above the leaves: ring, vco_core, div8, citclk (top); citclk_seq.spice and
              citclk_ssc.spice are generated from rtl/ by flow/; the lock detector's input loads
              with ADV tied low (citclk_ssc_load.spice) and its RTL by d_cosim (citclk_ssc_cosim.spice)

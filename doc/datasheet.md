@@ -186,7 +186,7 @@ transmission gate onto the mux node); the pointer flops are clocked as the selec
 so a step switches while the old and the new phase are both low and shortens CK's low time;
 ADV is synchronised by three flops and a one-shot, one step per pulse; RSTN selects P0; any
 illegal pointer state (none, two, or P0 and P4 hot) is legal again within a few CK periods.
-It is drawn (layout/psel.tcl, 144.5 x 27.7 um: one row, a common tile cell placed five times, P0 to P4 on equal tracks between VSS shields; DRC and LVS clean), but its extracted netlist fails the phase step at every corner (signoff/pending psel:spec:phase_step), so the whole PLL holds psel's schematic.
+It is drawn (layout/psel.tcl, 144.5 x 27.7 um: one row, a common tile cell placed five times, P0 to P4 on equal tracks between VSS shields; DRC and LVS clean), but its extracted netlist fails the phase step at every corner (signoff/pending psel:spec:phase_step), so the whole PLL holds psel's schematic. With ADV low, its extracted netlist also stops passing CK within the VCO's locking range at slow corners, so a whole PLL built with it does not lock at ss_cold. The drawn psel is not usable yet.
 
 psel bench (benches/psel.sp, every corner, the extracted VCO core's own phases at 300, 400 and
 500 MHz, a running div8 on CK; row phase_step in signoff/psel.toml), on psel's **schematic**
@@ -202,7 +202,7 @@ psel bench (benches/psel.sp, every corner, the extracted VCO core's own phases a
 | i_psel_ua at 400 MHz (plan 30) | 56.65 | 47.66 | 70.42 |
 | psel_ok | 1 | 1 | 1 |
 
-On the **extracted** psel (CI, signoff/psel.toml): the bench ran past its 30-minute time-out at every corner in CI (no value), and run alone on the same layout it gave no value at tt and ss_cold (more steps than expected periods) and psel_ok 0 at ff_hot: the drawn psel does not step as its schematic does (signoff/pending psel:spec:phase_step; SIGNOFF OPEN psel with its pending rows).
+On the **extracted** psel (CI, signoff/psel.toml): the bench ran past its 30-minute time-out at every corner in CI (no value), and run alone on the same layout it gave no value at tt and ss_cold (more steps than expected periods) and psel_ok 0 at ff_hot: the drawn psel does not step as its schematic does (signoff/pending psel:spec:phase_step; SIGNOFF OPEN psel with its pending rows). With ADV low, its extracted netlist also stops passing CK within the VCO's locking range at slow corners, so a whole PLL built with it does not lock at ss_cold. The drawn psel is not usable yet.
 
 The 1.1 x pass-through cannot come from the core, which is then at its fastest: five ideal
 phases at 1.1 x the measured fastest drive copies of the core's phase-driver chain. The
@@ -239,13 +239,11 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | logic_hold_slack | ctl_flow.hold_slack_ns | 0.179 | | | at least 0 ns | routed, ctl |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
-The model's lock time at ss_cold, 995 ns against the transistors' 1146 ns, is 13% short (it
-agreed within 0.1% before ibias, div2 and divwin were drawn and FB's driver resized). In
-doc/lock.png the transistors' frequency first reaches the band near 0.45 us, falls back to
-about 360 MHz near 0.55 us (VCTRL dips), then overshoots to about 413 MHz and comes down
-more slowly than the model's (still up to 407 MHz from 1.25 to 1.5 us, the model's up to
-403 MHz; CI's pll and model records). The model shows no such dip; its cause is not found
-yet. The goal (at most 20%) holds.
+The model's lock time agrees with the transistors' within 7% at every corner: 651.2 / 1340.3 /
+594.4 ns against 698.7 / 1344.0 / 614.6 ns (model_lock_error 0.068 / 0.003 / 0.033; CI run of
+9486b78; the goal is at most 0.2). In doc/lock.png, from the same run, the model's frequency at
+ss_cold follows the transistors' through the first approach, the fall near 0.65 us and the
+overshoot above 400 MHz that follows.
 
 The project's own rows, all CI (extracted leaves where the bench holds them):
 
@@ -491,7 +489,7 @@ replica draw current.
 | ibias | layout/ibias.tcl | 42.66 x 13.75 | 596.6 | every leg a count of one unit (NMOS 1/4, PMOS 2/2), one row a polarity on one gate line, the diodes' units in common centroid, a dummy at each end | signoff/ibias.toml, leg_ratio |
 | div2 | layout/div2.tcl | 13.95 x 8.68 | 125.4 | one TSPC tile; CK in west, Q out east at one height, so three abut | signoff/div2.toml, divides_above_ring |
 | divwin | layout/divwin.tcl | 15.48 x 8.68 | 138.9 | div2's heights (FB at Q's, RSTN at RSTN's, so it abuts the third div2); each gate one group, NMOS under PMOS | signoff/divwin.toml, window_at_400m |
-| psel | layout/psel.tcl | 144.5 x 27.7 | 4040 | one row, a common tile (AOI22, pointer flop, select inverter, switch) placed five times with each tile's own gates beside it; P0 to P4 equally long from the west edge between VSS shields; 1243 fF of wiring. Its extracted form fails phase_step (signoff/pending psel:spec:phase_step, psel_area) | signoff/psel.toml, phase_step (not met extracted) |
+| psel | layout/psel.tcl | 144.5 x 27.7 | 4040 | one row, a common tile (AOI22, pointer flop, select inverter, switch) placed five times with each tile's own gates beside it; P0 to P4 equally long from the west edge between VSS shields; 1243 fF of wiring. Its extracted form fails phase_step (signoff/pending psel:spec:phase_step, psel_area). With ADV low, its extracted netlist also stops passing CK within the VCO's locking range at slow corners, so a whole PLL built with it does not lock at ss_cold. The drawn psel is not usable yet. | signoff/psel.toml, phase_step (not met extracted) |
 
 Each is DRC clean (KLayout and Magic), LVS matched (netgen) and extracted (capacitance) in its
 own configuration in CI, and every bench that holds it simulates its extraction, but psel: its
