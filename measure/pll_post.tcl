@@ -50,9 +50,77 @@ proc pll_post::pdn_fall {t en pdn half} {
     return $tp
 }
 
+# citclk_ssc's own current (make -ssc): the whole-PLL decks carry citclk_ssc as its input loads
+# alone (spice/citclk_ssc_load.spice), yet its kit cells draw from citclk's one VDD, so the
+# pll bench's post runs benches/ssc_idd.sp (those kit cells locked, SSC_EN low) in the run's
+# folder at the run's corner and adds its mean current. The corner's header: the kit's models
+# by process (with _mm for a mismatch sample), its cell netlists, the seed, .temp and vdd. The
+# kit's logic cells are MOSFETs alone, so the corner's resistor and capacitor models do not
+# bear on them.
+proc pll_post::ssc_header {env pdk} {
+    foreach k {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![dict exists $env $k] || [dict get $env $k] eq ""} { error "$k is not set" }
+    }
+    set process [dict get $env SIGNOFF_PROCESS]
+    if {$process ni {tt ss ff sf fs}} { error "process '$process' is not one of the kit's" }
+    foreach k {SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![meas::is_number [dict get $env $k]]} { error "$k '[dict get $env $k]' is not a number" }
+    }
+    set seed [expr {[dict exists $env SIGNOFF_SEED] ? [dict get $env SIGNOFF_SEED] : ""}]
+    if {$seed ne "" && ![string is integer -strict $seed]} { error "SIGNOFF_SEED '$seed' is not a whole number" }
+    set section [expr {$seed eq "" ? $process : "${process}_mm"}]
+    set lines [list ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $section" \
+        ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+        ".option seed=[expr {$seed eq {} ? 1 : $seed}]" \
+        ".temp [dict get $env SIGNOFF_TEMP]" ".param vdd=[dict get $env SIGNOFF_VDD]"]
+    return "[join $lines \n]\n"
+}
+
+# The ssc_idd run's log: returns ssc_idd_ua. LOCK must stay high (above 0.9 VDD) and ADV low
+# (under 0.1 VDD) over the averaged periods; an ngspice error, or a figure missing, garbled or
+# printed twice, fails.
+proc pll_post::ssc_figure {text vdd} {
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|Unable to open|failed!} $line]} {
+            error "ssc_idd: ngspice: [string trim $line]"
+        }
+    }
+    foreach n {lock_min adv_max ssc_idd_ua} {
+        set found [regexp -all -inline -line "^$n\\s*=\\s*(\\S+)" $text]
+        if {[llength $found] != 2} { error "ssc_idd: $n printed [expr {[llength $found] / 2}] times, not once" }
+        set v [lindex $found 1]
+        if {![meas::is_number $v]} { error "ssc_idd: $n '$v' is not a number" }
+        set f($n) $v
+    }
+    if {$f(lock_min) < 0.9 * $vdd} { error "ssc_idd: LOCK fell to $f(lock_min) V in the averaged periods: not the locked state" }
+    if {$f(adv_max) > 0.1 * $vdd} { error "ssc_idd: ADV rose to $f(adv_max) V with SSC_EN low" }
+    if {$f(ssc_idd_ua) <= 0} { error "ssc_idd: the mean current $f(ssc_idd_ua) uA is not positive" }
+    return $f(ssc_idd_ua)
+}
+
+# Runs benches/ssc_idd.sp in dir (from the project's root, where the post starts) and returns
+# ssc_idd_ua.
+proc pll_post::ssc_idd {dir vdd} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set deck [file normalize benches/ssc_idd.sp]
+    if {![file exists $deck]} { error "no deck $deck" }
+    set fh [open [file join $dir ssc_idd_header.spice] w]
+    puts -nonewline $fh [ssc_header [array get env] $env(PDK_ROOT)]
+    close $fh
+    set log [file join $dir ssc_idd.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck >$log 2>@1} msg]
+    cd $here
+    set fh [open $log r]; set text [read $fh]; close $fh
+    if {$rc} { error "ssc_idd: ngspice failed ($msg); see $log" }
+    return [ssc_figure $text $vdd]
+}
+
 # Every figure of one run: returns {lines bad}, lines "name = number" of those
 # measured, bad the count of those that were not (each reported on stderr).
-proc pll_post::main {path prefix vdd {lock 0} {deep 0}} {
+proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ssc 0}} {
     variable tref
     variable ibias
     variable window
@@ -80,10 +148,11 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0}} {
             # largest VCTRL peak-to-peak within one REF period, last 0.5 us
             meas::ripple_mv $t [meas::column $w v(xdut.vctrl)] $tref $t0 $tend
         }
-        idd_ua {
-            # mean VDD current plus IBIAS, last 0.5 us; ngspice gives a source's current flowing into its + node: negate
+        idd_deck_ua {
+            # the deck's mean VDD current plus IBIAS, last 0.5 us; ngspice gives a source's
+            # current flowing into its + node: negate
             set i [meas::column $w i(vdd)]
-            expr {(-[meas::mean $t $i $t0 $tend] + $ibias) * 1e6}
+            set idd_deck [expr {(-[meas::mean $t $i $t0 $tend] + $ibias) * 1e6}]
         }
         phase_offset_ps {
             # REF rise to FB rise, mean of the last 20 (positive: FB late)
@@ -102,6 +171,17 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0}} {
         fb_first_lag_ns {
             # that FB rise less the first REF rise after PDN's fall
             lindex $first 1
+        }
+    }
+    # with -ssc, citclk_ssc's own current (benches/ssc_idd.sp), and the whole of citclk's
+    if {$ssc} {
+        lappend figs ssc_idd_ua {
+            # citclk_ssc's kit cells locked with SSC_EN low: mean VDD current over ten REF periods
+            set ssc_ua [ssc_idd [file dirname $path] $vdd]
+        } idd_ua {
+            # VDD plus IBIAS of the whole of citclk, locked: the deck's and citclk_ssc's
+            if {$idd_deck eq {} || $ssc_ua eq {}} { error "a part of it is not measured" }
+            expr {$idd_deck + $ssc_ua}
         }
     }
     # with -lock, LOCK from the lock detector (the decks that carry it: make lockflag, make starts)
@@ -146,6 +226,8 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0}} {
             incr bad
             # a figure that follows from this one is not measured either
             if {$name eq "fb_first_ns"} { set first {} }
+            if {$name eq "idd_deck_ua"} { set idd_deck {} }
+            if {$name eq "ssc_idd_ua"} { set ssc_ua {} }
             if {$name eq "lock_flag_ns"} { set flag {} }
             if {$name eq "lock_ns"} { set lock_ns {} }
             if {$name eq "deep_mean_mhz"} { set deepf {} }
@@ -165,8 +247,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
     set lock 0
     set deep 0
+    set ssc 0
     while {[string index [lindex $argv 0] 0] eq "-"} {
         switch -- [lindex $argv 0] {
+            -ssc { set ssc 1 }
             -lock { set lock 1 }
             -deep { set lock 1; set deep 1 }
             default { puts stderr "pll_post: unknown option [lindex $argv 0]"; exit 2 }
@@ -177,8 +261,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign [list pll.txt ""] file prefix
     if {[llength $args] >= 1} { set file [lindex $args 0] }
     if {[llength $args] >= 2} { set prefix [lindex $args 1] }
-    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-lock|-deep? ?FILE? ?PREFIX?"; exit 2 }
-    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock $deep} out]} {
+    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-ssc? ?-lock|-deep? ?FILE? ?PREFIX?"; exit 2 }
+    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock $deep $ssc} out]} {
         puts stderr "pll_post: $out"
         exit 1
     }
