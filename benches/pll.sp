@@ -1,11 +1,12 @@
 citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
-* 807 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 123), about 850 in the
+* 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159), about 890 in the
 * deck with the bench's kit cells; about 30 to 40 minutes a corner on one thread at the 20 ps
 * step (its first 0.6 us at tt in 356 s, against 107 s before psel). The lock detector and the
 * spread's modulator only observe, or stay idle with SSC_EN low, so this deck carries their
 * input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make lockflag` and `make
 * deepest` build decks with their RTL by d_cosim (spice/citclk_ssc_cosim.spice), recorded runs.
-* Figures: measure/pll_post.tcl.
+* Their kit cells' own current is measured apart: the pll bench's post (measure/pll_post.tcl
+* -ssc) runs benches/ssc_idd.sp at the same corner, about 5 minutes more, and idd_ua adds it.
 .include spice/div8.spice
 .include spice/citclk_seq.spice
 .include spice/citclk_ssc_load.spice

@@ -1,7 +1,7 @@
 citclk pll_deep bench: the whole PLL in transistors at the deepest pattern, SSC_EN high, 4.6 us
 * The ctl's citclk_ssc is its RTL built with FULL_DEPTH = 1 (an ADV every 5 REF periods once
 * LOCK is high), by d_cosim (build/deep/citclk_ssc_deep.spice, made by `make deepest`, which runs
-* this deck at typical: a recorded run). About 790 MOSFETs in citclk (psel 221, the VCO
+* this deck at typical: a recorded run). About 830 MOSFETs in citclk (psel 221, the VCO
 * core 189) with citclk_ssc as RTL; 4.6 us at the 20 ps step, about an hour on one thread. Figures: measure/pll_post.tcl -deep (the
 * whole patterns from 3 us on: the mean CLK frequency, the largest 8-period mean, VCTRL's step
 * per ADV, LOCK held).

@@ -1,5 +1,5 @@
 citclk pll_starts bench: the whole PLL from VCTRL = vcfrac x VDD, EN low 5 us, then 2.6 us locking
-* about 790 MOSFETs in citclk (psel 221), the ctl's citclk_ssc by its RTL (d_cosim); 7.6 us at
+* about 830 MOSFETs in citclk (psel 221), the ctl's citclk_ssc by its RTL (d_cosim); 7.6 us at
 * the 20 ps step, about 100 minutes a start on one thread (from the pll bench's 2.8 us in 30 to
 * 40).
 * Outside CI (make starts): run once at vcfrac = 0 (power-on, or REF lost) and once at 1 (two

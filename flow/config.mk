@@ -11,13 +11,14 @@ export SDC_FILE      = $(PROJECT)/flow/ctl.sdc
 export WORK_HOME = $(PROJECT)/build/ctl_flow
 
 # The sequencer's 4 flops and citclk_ssc's 50 (the lock detector's 24, the spread profile's and
-# accumulator's 26) with their gates: about 2850 um2 from the stock synthesis, 2910 um2 with
-# the tap cells. A 70 um die with a 62 um core (79% used before the clock trees and buffers)
-# fails detailed placement (DPL-0036, with one site of padding a cell); an 80 um die with a
-# 72 um core (56%) holds them, the port buffers and clock trees, with room for the pins and
-# the platform's met4 and met5 strap pairs (pitch 27.14 and 27.2 um).
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 4 4 76 76
+# accumulator's 26), three clock gates (a latch and an AND each) and their logic. A 70 um die
+# with a 62 um core fails detailed placement (DPL-0036, with one site of padding a cell); an
+# 80 um die with a 72 um core held them before the clock gates, and fails the same way in
+# clock tree synthesis with the gated clocks' trees; a 90 um die with an 82 um core holds them,
+# the port buffers and clock trees, with room for the pins and the platform's met4 and met5
+# strap pairs (pitch 27.14 and 27.2 um).
+export DIE_AREA  = 0 0 90 90
+export CORE_AREA = 4 4 86 86
 export PLACE_DENSITY = 0.85
 
 # Repair and timing at both of the kit's extremes, not the platform's one typical

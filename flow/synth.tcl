@@ -16,8 +16,9 @@ foreach top {citclk_seq citclk_ssc} {
   # into one, which would leave an assign (a zero-volt source in SPICE) between two ports.
   yosys setattr -set keep 1 {t:$adff} {t:$aldff} {t:$dff}
   yosys synth -top $top -flatten
-  yosys dfflibmap -liberty $lib
-  # lpflow cells are for multiple power domains (the stock platform's don't-use list)
+  # lpflow cells are for multiple power domains (the stock platform's don't-use list); without
+  # it a latch maps to lpflow_inputisolatch_1
+  yosys dfflibmap -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
   yosys abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
   # Constants from the kit's tie cell, so the netlist names no supply as a logic value.
   yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

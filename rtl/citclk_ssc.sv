@@ -45,7 +45,16 @@ module citclk_ssc #(
       win_s1 <= WIN; win_s2 <= win_s1; ref_tog <= ~ref_tog; lost_r1 <= lost_f; lost_r2 <= lost_r1;
     end
 
-  always_ff @(posedge REF or negedge EN)
+  // The counts and lock_r hold still once locked (every sample a hit, hits at N_HIT, misses 0),
+  // so their clock is gated then: a latch open while REF is low passes the enable, and REF AND
+  // the latch's output clocks them, so that no REF high is ever cut short. The enable is taken
+  // from the state that the next REF rise would act on.
+  logic det_en, det_en_l, ref_det;
+  assign det_en = lost_r2 | ~win_s2 | (hits != 6'(N_HIT)) | (misses != '0);
+  always_latch if (!REF) det_en_l = det_en;
+  assign ref_det = REF & det_en_l;
+
+  always_ff @(posedge ref_det or negedge EN)
     if (!EN) begin
       hits <= '0; misses <= '0;
     end else if (lost_r2) begin
@@ -66,7 +75,7 @@ module citclk_ssc #(
     else if (win_s2) lock_d = (hits == N_HIT - 1) ? 1'b1 : lock_r;
     else             lock_d = (misses == N_MISS - 1) ? 1'b0 : lock_r;
 
-  always_ff @(posedge REF or negedge EN)
+  always_ff @(posedge ref_det or negedge EN)
     if (!EN) lock_r <= 1'b0;
     else     lock_r <= lock_d;
 
@@ -101,7 +110,15 @@ module citclk_ssc #(
       ssc_s1 <= SSC_EN; ssc_s2 <= ssc_s1;
     end
 
-  always_ff @(posedge REF or negedge EN)
+  // The profile is idle at d = 0 with SSC_EN low (k 0, rising, the accumulator and ADV clear),
+  // and stays so at every REF rise whether LOCK is high or low, so its 24 flops are clocked
+  // only while it runs or SSC_EN is high: a clock gate as the detector's.
+  logic mod_en, mod_en_l, ref_mod;
+  assign mod_en = ssc_s2 | (k != '0) | ~up | (acc != '0) | adv_q;
+  always_latch if (!REF) mod_en_l = mod_en;
+  assign ref_mod = REF & mod_en_l;
+
+  always_ff @(posedge ref_mod or negedge EN)
     if (!EN) begin
       k <= '0; up <= 1'b1; acc <= '0; adv_q <= 1'b0;
     end else if (!lock_d) begin
