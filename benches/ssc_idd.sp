@@ -2,7 +2,10 @@ citclk ssc_idd: citclk_ssc's own supply current in the locked state, its kit cel
 * Run by the pll bench's post (measure/pll_post.tcl) in the pll run's folder at the same corner,
 * which adds the mean current to pll.idd_ua: the whole-PLL deck carries citclk_ssc as input loads
 * alone (spice/citclk_ssc_load.spice), yet its kit cells draw from citclk's one VDD. About 5
-* minutes on one thread.
+* minutes on one thread. The sum is within about 1 uA of the whole: the deck's stand-in gates
+* draw 0.75 uA of their own (this deck with spice/citclk_ssc_load.spice, tt), counted twice,
+* while these cells load FB with about 14 fF more than the stand-in, about 1.3 uA that div8
+* would draw and neither deck counts.
 * ssc_idd_header.spice is written by the post: the kit's models at the corner, .temp, vdd.
 .include ssc_idd_header.spice
 .include spice/citclk_ssc.spice

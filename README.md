@@ -43,7 +43,10 @@ follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each f
 the transistor rows, the model's and the logic's were read from the CI run of commit 9486b78
 (the model bench runs in CI's spec phase; alone: `signoff sim signoff/citclk.toml model
 --corner tt,ss_cold,ff_hot`, and the spread's `ssc`); LOCK and the deepest spread pattern on
-transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
+transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern);
+supply_current from the pll bench at tt alone at be808da (`signoff sim signoff/citclk.toml pll
+--corner tt --samples 0`), and the control logic's slack from `bash flow/ctl_flow.sh` at be808da:
+the control logic's clock gates came after CI's run of 9486b78.
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
@@ -55,14 +58,14 @@ transistors from the recorded run `make deepest` at 62efa3f (not finished: signo
 | ripple | pll.ripple_mv | 0.17 | 0.42 | 0.21 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
 | *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
-| supply_current | pll.idd_ua | 631.4 | | | at most 650 uA | extracted leaves |
+| supply_current | pll.idd_ua | 641.6 (the deck 629.8, citclk_ssc's kit cells 11.8) | | | at most 650 uA | extracted leaves, citclk_ssc's kit cells (ssc_idd) |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
 | goals model_lock_error_* | model against transistors | 0.068 | 0.003 | 0.033 | at most 0.2 | model, extracted leaves |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.530, 0.179 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.312, 0.206 | | | at least 0 ns | routed (stock flow; `bash flow/ctl_flow.sh` at be808da) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
@@ -96,8 +99,8 @@ the 8-period ceiling and the spectrum's peak at 120 kHz from CLK's edges.
 
 The control logic's flow (`make flow`, or the ctl_flow bench: flow/ctl_flow.sh) runs
 the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv (the wrapper of
-citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on an 80 um square
-die (72 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
+citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on a 90 um square
+die (82 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% early and late derate, with REF (20 ns) and FB
 (4.42 ns, the ring's fastest over 8) as asynchronous clocks (flow/ctl.sdc);
 flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each clock's

@@ -31,7 +31,11 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **plots**: doc/plots.py on the CI run of 9486b78 and that sch run (as `make plots` runs it).
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63 (the circuit
   before the five phases and psel; not run again).
-- **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI).
+- **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI); the
+  flow's slack below from `bash flow/ctl_flow.sh` at be808da (the clock gates).
+- **supply**: `signoff sim signoff/citclk.toml pll --corner tt --samples 0` at be808da (the
+  clock gates), the pll bench with its post's run of citclk_ssc's kit cells (benches/ssc_idd.sp),
+  and the same at ef770b6 (before the clock gates).
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
@@ -227,7 +231,7 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
 | kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 631.4 | (588.9) | (793.1) | at most 650 uA at tt | extracted, CI |
+| supply_current (tt) | pll.idd_ua | 641.6 | | | at most 650 uA at tt | extracted, and citclk_ssc's kit cells; supply run at be808da |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
@@ -235,9 +239,9 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 0.530 | | | at least 0 ns | routed, ctl |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.179 | | | at least 0 ns | routed, ctl |
-| logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 0.312 | | | at least 0 ns | routed, flow run at be808da |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.206 | | | at least 0 ns | routed, flow run at be808da |
+| logic_routed | ctl_flow.violations | 0 | | | 0 | routed, flow run at be808da |
 
 The model's lock time agrees with the transistors' within 7% at every corner: 651.2 / 1340.3 /
 594.4 ns against 698.7 / 1344.0 / 614.6 ns (model_lock_error 0.068 / 0.003 / 0.033; CI run of
@@ -435,11 +439,21 @@ again with the current circuit):
 
 rtl/citclk_ctl.sv holds two modules. citclk_seq (rtl/citclk_seq.sv: four flops of the kit's
 sky130_fd_sc_hd, one per output after the synchroniser's first stage) acts on the analog
-blocks and is in every transistor deck as kit cells (spice/citclk_seq.spice, 123 MOSFETs with
-its tie cell). citclk_ssc (rtl/citclk_ssc.sv: the lock detector, and the spread's profile,
-accumulator and ADV; 230 kit cells, 2642 MOSFETs in spice/citclk_ssc.spice) only observes, or
-with SSC_EN low stays idle; the CI decks carry its input loads with ADV tied low, the recorded
-runs (lockflag, deepest) its RTL by d_cosim (review DR-8).
+blocks and is in every transistor deck as kit cells (spice/citclk_seq.spice, 159 MOSFETs with
+its tie cell and clock gate). citclk_ssc (rtl/citclk_ssc.sv: the lock detector, and the
+spread's profile, accumulator and ADV; 262 kit cells, 2790 MOSFETs in spice/citclk_ssc.spice)
+only observes, or with SSC_EN low stays idle; the CI decks carry its input loads with ADV tied
+low, the recorded runs (lockflag, deepest) its RTL by d_cosim (review DR-8), and the pll bench's
+post runs its kit cells apart for their current (Power, below).
+
+Flops that hold still take no clock: a clock gate (a latch open while REF is low, then REF AND
+the latch's output, so no REF high is cut short) stops the sequencer's four flops once
+released, the detector's counts and lock_r once locked (every sample a hit, the count at 32),
+and the spread profile's and accumulator's 24 flops while the profile is idle at d = 0 with
+SSC_EN low. Each gate's enable is taken from the state that the next REF rise acts on, so the
+logic moves exactly as without the gates (ctl_bench and the reset test unchanged). Locked with
+SSC_EN low, 7 REF flops (the WIN, SSC_EN and watchdog synchronisers and REF's toggle), the
+watchdog's 9 FB flops and the three gates' latches are clocked.
 
 ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the tt block figures of
 tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0 (ctl run). It checks the
@@ -464,17 +478,24 @@ ADV is never high while LOCK is low (after a LOCK fall, a REF loss or an EN fall
 instance gives an ADV every 5 REF periods exactly; the reset test covers ADV.
 
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
-design on an 80 um die (72 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
+design on a 90 um die (82 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate, REF at 50 MHz and FB at 4.42 ns (the ring's
-fastest over 8, ff_hot) as asynchronous clocks: setup slack 0.530 ns, hold slack
-0.179 ns, violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out:
+fastest over 8, ff_hot) as asynchronous clocks: setup slack 0.312 ns, hold slack
+0.206 ns, violations 0 (routing DRC and antenna; `bash flow/ctl_flow.sh` at be808da). The flow's own `make lvs` is left out:
 it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS, SSC_EN low: 631.4 / 588.9 / 793.1 uA (pll bench, CI; the limit is 650 uA
-at tt; the ctl's citclk_ssc is in this deck as input loads, so its own current is not counted).
-With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and the modulator's kit cells (citclk_ssc) are in no transistor deck.
+Locked, VDD plus IBIAS, SSC_EN low, at tt (supply run): 641.6 uA of the 650 uA limit, the
+whole-PLL deck's 629.8 uA and citclk_ssc's kit cells' 11.8 uA. The deck carries citclk_ssc as
+its input loads alone, so the pll bench's post runs its kit cells locked at the same corner
+(benches/ssc_idd.sp: REF and FB in phase, WIN around FB's rise, LOCK high) and adds their mean
+VDD current over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua); the sum is
+within about 1 uA of the whole (the deck's stand-in gates draw 0.75 uA of their own, and the
+real cells load FB with about 14 fF more). Before the control logic's clock gates (supply run
+at ef770b6) citclk_ssc drew 26.4 uA and the whole 657.8 uA, over the limit. At ss_cold and ff_hot,
+where no row judges it, the whole is not measured yet on this circuit (CI's run prints
+pll.idd_ua at every corner); the deck alone read 588.9 / 793.1 uA in CI's run of 9486b78. With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and citclk_ssc's profile and accumulator then take their clock every REF period.
 The VCO core alone at 400 MHz: 476 / 442 / 598 uA (vco bench, CI), about twice the core's
 before its five phase taps (the plan budgeted 20 uA for them): each tap drives a shielded
 phase track and an equal dummy load. psel draws 57 uA at 400 MHz at tt (psel bench, schematic; plan 30). divwin

@@ -506,3 +506,14 @@ crossings), not from a committed bench.
   fault counted as not caught. Fix: the REF-loss run stops REF once LOCK is high (at 4 us as
   before, or up to 20 us later), so a slow loop is judged by its phase margin; the normal runs
   are unchanged (LOCK is high by 1.9 us at every corner).
+- **citclk's supply current left out the control logic's own.** The whole-PLL deck carries
+  citclk_ssc as input loads alone, so supply_current never counted its kit cells, which draw
+  from citclk's one VDD: 26.4 uA at tt locked, 657.8 uA in all against 650 (supply run at
+  ef770b6), from 50 flops clocked every REF or FB period though most hold still. Fix: the pll
+  bench's post runs citclk_ssc's kit cells locked at the same corner (benches/ssc_idd.sp) and
+  adds their current; clock gates stop the flops that hold still (the sequencer once released,
+  the detector's counts once locked, the idle spread profile and accumulator): citclk_ssc
+  11.8 uA, 641.6 uA in all (at be808da). A gate on the watchdog's FB flops as well (9.3 uA)
+  failed the routed setup at the slow corner (-0.52 ns: the gated flops' late clock into the
+  gate's latch within FB's 4.42 ns) and is not kept; the flow's 80 um die no longer held the
+  gated clocks' trees (DPL-0036 in CTS), so it is 90 um.

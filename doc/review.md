@@ -70,7 +70,9 @@ div8 24 uA (50), ctl about 3 uA (10), cp about 30 uA (25: 120%; the first landin
 extracted, at 400 MHz: i_core_ua 227 at tt (v2i 60 + ring 45 + vcobuf 110 = 215
 planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
 298 at ff_hot (vco bench, CI run of 51fff4f). Whole PLL 303 uA at tt (IBIAS counted) of the
-650 uA limit (pll bench, extracted core).
+650 uA limit (pll bench, extracted core). Today's circuit: citclk_ssc, which the plan's ctl line
+did not hold, 11.8 uA at tt locked with its clock gates (26.4 before them), and the whole of
+citclk 641.6 uA of the 650 uA limit (pll bench at tt with its ssc_idd run, at be808da).
 
 ## Crossings (outside CI)
 
