@@ -50,7 +50,7 @@ proc pll_post::pdn_fall {t en pdn half} {
     return $tp
 }
 
-# citclk_ssc's own current (make -ssc): the whole-PLL decks carry citclk_ssc as its input loads
+# citclk_ssc's own current (-ssc): the whole-PLL decks carry citclk_ssc as its input loads
 # alone (spice/citclk_ssc_load.spice), yet its kit cells draw from citclk's one VDD, so the
 # pll bench's post runs benches/ssc_idd.sp (those kit cells locked, SSC_EN low) in the run's
 # folder at the run's corner and adds its mean current. The corner's header: the kit's models

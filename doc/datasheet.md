@@ -453,7 +453,10 @@ and the spread profile's and accumulator's 24 flops while the profile is idle at
 SSC_EN low. Each gate's enable is taken from the state that the next REF rise acts on, so the
 logic moves exactly as without the gates (ctl_bench and the reset test unchanged). Locked with
 SSC_EN low, 7 REF flops (the WIN, SSC_EN and watchdog synchronisers and REF's toggle), the
-watchdog's 9 FB flops and the three gates' latches are clocked.
+watchdog's 9 FB flops and the three gates' latches are clocked. The routed netlist's clock
+trees balance the gated clocks against REF and are timed (ctl_flow below); the synthesised
+kit-cell netlists have no clock tree: the sequencer's four flops share one gated clock, and
+citclk_ssc's kit cells serve its locked current alone (SSC_EN low, the gated flops still).
 
 ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the tt block figures of
 tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0 (ctl run). It checks the
