@@ -139,7 +139,7 @@ foreach k {pm_deg pm_sampled_deg fc_mhz kvco_mhz_per_v icp_ua vlock_v} {
 
 # The lock from EN (mid REF period: 210 ns at 50 MHz, as the pll bench), with REF at fref_khz;
 # the lock time by measure/'s procedure on the CLK rises, inside 8 x REF within 1%. Returns the
-# lock time, the CLK rises and LOCK's first rise after EN (ns).
+# lock time, the CLK rises, LOCK's first rise after EN (ns) and LOCK's falls after it.
 proc lock_run {h {fref_khz 50000}} {
     set out [vvp +mode=lock +hmax_ps=$h +fref_khz=$fref_khz]
     set clk [model_post::read_edges clk.txt]
@@ -153,11 +153,17 @@ proc lock_run {h {fref_khz 50000}} {
     if {![regexp -line {^lock_flag_ns = (\S+)$} $out - flag] || ![meas::is_number $flag]} {
         die "LOCK did not rise in the lock run at $fref_khz kHz"
     }
-    if {![regexp -line {^lock_flag_falls = 0$} $out]} { die "LOCK fell after rising in the lock run at $fref_khz kHz" }
-    return [list $lk $clk $flag]
+    # LOCK's falls after its rise are a figure (row model_lock_held), not an end of the bench, so
+    # that a loop that rings (the planted C2 = C_P fault) is still judged by its phase margin
+    if {![regexp -line {^lock_flag_falls = (\d+)$} $out - falls]} {
+        die "the lock run at $fref_khz kHz printed no lock_flag_falls"
+    }
+    if {$falls} { say "LOCK fell $falls times after rising in the lock run at $fref_khz kHz" }
+    return [list $lk $clk $flag $falls]
 }
 lassign [lock_run [expr {$hmax_ps / 2}]] lk_half
-lassign [lock_run $hmax_ps] lk clk flag
+lassign [lock_run $hmax_ps] lk clk flag falls
+set lock_falls $falls
 fig lock_ns $lk
 fig step_check_pct [expr {100.0 * abs($lk - $lk_half) / $lk_half}]
 # LOCK: EN's rise to LOCK's rise, and its delay after the lock time
@@ -213,12 +219,15 @@ foreach k {refloss_fmin_mhz refloss_lock_ns refloss_fout_mhz refloss_lock_fall_f
 # (range_lock.txt: the table that doc/plots.py draws)
 set range "fref_mhz lock_ns lock_flag_ns\n"
 foreach khz {37500 40000 42500 45000 47500 50000 52500 55000 57500 60000 62500} {
-    lassign [lock_run $hmax_ps $khz] lk_r - flag_r
+    lassign [lock_run $hmax_ps $khz] lk_r - flag_r falls_r
+    incr lock_falls $falls_r
     fig range_lock_ns_$khz $lk_r
     fig range_lock_flag_ns_$khz $flag_r
     append range [format "%.4f %.4f %.4f\n" [expr {$khz / 1e3}] $lk_r $flag_r]
 }
 spit range_lock.txt $range
+# LOCK's falls after its first rise in the lock run and the eleven reference-range runs
+fig lock_held_falls $lock_falls
 
 foreach l $figs { puts $l }
 exit 0

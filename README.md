@@ -40,43 +40,41 @@ capacitance only) with the other blocks (pfd, cp, vstart, lpf, psel) as their **
 from model/citclk_pll.sv with block figures simulated at the same corner in the model bench's
 own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md). The table
 follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
-the transistor rows, the model's and the logic's were read from the CI run of commit 9486b78
+the transistor rows, the model's and the logic's were read from the CI run of commit f5b15eb
 (the model bench runs in CI's spec phase; alone: `signoff sim signoff/citclk.toml model
 --corner tt,ss_cold,ff_hot`, and the spread's `ssc`); LOCK and the deepest spread pattern on
-transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern);
-supply_current from the pll bench at tt alone at be808da (`signoff sim signoff/citclk.toml pll
---corner tt --samples 0`), and the control logic's slack from `bash flow/ctl_flow.sh` at be808da:
-the control logic's clock gates came after CI's run of 9486b78.
+transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
 | function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted leaves |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 698.7 | 1344.0 | 614.6 | at most 2000 ns | extracted leaves |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 698.6 | 1343.9 | 614.6 | at most 2000 ns | extracted leaves |
 | vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted |
 | vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted |
 | kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted |
-| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.21 | at most 10 mV | extracted leaves |
+| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.20 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
 | *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
-| supply_current | pll.idd_ua | 641.6 (the deck 629.8, citclk_ssc's kit cells 11.8) | | | at most 650 uA | extracted leaves, citclk_ssc's kit cells (ssc_idd) |
+| supply_current | pll.idd_ua | 641.6 (the deck 629.8, citclk_ssc's kit cells 11.8) | (597.4) | (806.8) | at most 650 uA at tt | extracted leaves, citclk_ssc's kit cells (ssc_idd) |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
-| goals model_lock_error_* | model against transistors | 0.068 | 0.003 | 0.033 | at most 0.2 | model, extracted leaves |
+| model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
+| goals model_lock_error_* | model against transistors | 0.064 | 0.003 | 0.033 | at most 0.2 | model, extracted leaves |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.312, 0.206 | | | at least 0 ns | routed (stock flow; `bash flow/ctl_flow.sh` at be808da) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.312, 0.206 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| loop_phase_offset | pll.phase_offset_ps | -7.0 | +17.4 | -18.8 | -50 to 50 ps | extracted leaves |
+| loop_phase_offset | pll.phase_offset_ps | -16.0 | +3.4 | -23.2 | -50 to 50 ps | extracted leaves |
 | start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz | extracted leaves |
 | div_lock_window | div.win_ok | 1 | 1 | 1 | 1 | extracted div2, divwin |
 | model_no_false_lock | model.false_lock_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 FB periods | model |
-| model_lock_delay | model.lock_flag_delay_ns | 558.8 | 529.7 | 555.6 | at most 1000 ns | model |
-| model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1039, 648 | 687, 2636 | 907, 444 | at most 5000 ns | model |
+| model_lock_held | model.lock_held_falls | 0 | 0 | 0 | 0 (the lock run and eleven reference-range runs) | model, `signoff sim signoff/citclk.toml model` at 4cf4d1b |
+| model_lock_delay | model.lock_flag_delay_ns | 576.2 | 529.7 | 555.6 | at most 1000 ns | model |
+| model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1039, 648 | 708, 2636 | 907, 442 | at most 5000 ns | model |
 | pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 (before psel) |
 | LOCK's delay on today's circuit | pll_deep.lock_flag_delay_ns | not measured yet (pending) | | | at most 1000 ns | extracted core, psel schematic, `make deepest` |
 | ssc_depth | ssc.depth_pct | 0.501 | 0.500 | 0.502 | 0.45 to 0.55% | model, three profiles |

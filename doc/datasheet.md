@@ -13,12 +13,14 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 (model/citclk_pll.sv with block figures simulated at the same corner). The runs:
 
 - **CI**: `signoff run` on signoff/citclk.toml, vco_core.toml, ibias.toml, div2.toml,
-  divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). Every transistor figure below was read
-  from the CI run of commit 9486b78 (a fresh clone, empty HOME); every CI run repeats them
-  (build/signoff/NAME/spec/table.md).
+  divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). The two tables of rows,
+  the whole PLL's, the model's lock figures and Power were read from the CI run of commit
+  f5b15eb (a fresh clone, empty HOME; the control logic's clock gates); the other transistor
+  figures from the CI run of 9486b78, on benches that hold no control logic and read the same
+  in both; every CI run repeats them (build/signoff/NAME/spec/table.md).
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, and the
   spread's model bench, `signoff sim signoff/citclk.toml ssc --corner C`, read from the same
-  CI run (its spec phase runs both at each corner).
+  CI runs (its spec phase runs both at each corner).
 - **deepest**: `make deepest` (signoff/starts.toml, bench pll_deep: the whole PLL with the
   ctl's RTL built with FULL_DEPTH by d_cosim, SSC_EN high, 4.6 us, and the ssc bench's model run
   beside it), at tt, recorded at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
@@ -32,10 +34,10 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63 (the circuit
   before the five phases and psel; not run again).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI); the
-  flow's slack below from `bash flow/ctl_flow.sh` at be808da (the clock gates).
-- **supply**: `signoff sim signoff/citclk.toml pll --corner tt --samples 0` at be808da (the
-  clock gates), the pll bench with its post's run of citclk_ssc's kit cells (benches/ssc_idd.sp),
-  and the same at ef770b6 (before the clock gates).
+  figures below from the CI run of f5b15eb.
+- **supply**: `signoff sim signoff/citclk.toml pll --corner tt --samples 0` at ef770b6 (before
+  the clock gates), the pll bench with its post's run of citclk_ssc's kit cells
+  (benches/ssc_idd.sp).
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
@@ -222,31 +224,31 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | row | figure | tt | ss_cold | ff_hot | limit | source, run |
 |---|---|---|---|---|---|---|
 | function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted, CI |
-| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 698.7 | 1344.0 | 614.6 | at most 2000 ns | extracted, CI |
+| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 698.6 | 1343.9 | 614.6 | at most 2000 ns | extracted, CI |
 | vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted, CI |
 | vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted, CI |
 | kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted, CI |
-| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.21 | at most 10 mV | extracted, CI |
+| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.20 | at most 10 mV | extracted, CI |
 | static_phase_offset (30 samples, tt) | cp.spo_abs_ps | 27.7 worst of 30 (7.6 nominal) | | | at most 50 ps | schematic, CI |
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
 | kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 641.6 | | | at most 650 uA at tt | extracted, and citclk_ssc's kit cells; supply run at be808da |
+| supply_current (tt) | pll.idd_ua | 641.6 | (597.4) | (806.8) | at most 650 uA at tt | extracted, and citclk_ssc's kit cells, CI |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
-| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 651.2 | 1340.3 | 594.4 | at most 2000 ns | model |
-| goals model_lock_error_* | abs(model / transistors - 1) | 0.068 | 0.003 | 0.033 | at most 0.2 | model and extracted (see below) |
+| model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
+| goals model_lock_error_* | abs(model / transistors - 1) | 0.064 | 0.003 | 0.033 | at most 0.2 | model and extracted (see below) |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 0.312 | | | at least 0 ns | routed, flow run at be808da |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.206 | | | at least 0 ns | routed, flow run at be808da |
-| logic_routed | ctl_flow.violations | 0 | | | 0 | routed, flow run at be808da |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 0.312 | | | at least 0 ns | routed, ctl |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.206 | | | at least 0 ns | routed, ctl |
+| logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
-The model's lock time agrees with the transistors' within 7% at every corner: 651.2 / 1340.3 /
-594.4 ns against 698.7 / 1344.0 / 614.6 ns (model_lock_error 0.068 / 0.003 / 0.033; CI run of
-9486b78; the goal is at most 0.2). In doc/lock.png, from the same run, the model's frequency at
-ss_cold follows the transistors' through the first approach, the fall near 0.65 us and the
+The model's lock time agrees with the transistors' within 7% at every corner: 653.8 / 1340.3 /
+594.4 ns against 698.6 / 1343.9 / 614.6 ns (model_lock_error 0.064 / 0.003 / 0.033; CI run of
+f5b15eb; the goal is at most 0.2). In doc/lock.png, from the CI run of 9486b78 (the circuit
+before the clock gates), the model's frequency at ss_cold follows the transistors' through the first approach, the fall near 0.65 us and the
 overshoot above 400 MHz that follows.
 
 The project's own rows, all CI (extracted leaves where the bench holds them):
@@ -257,13 +259,14 @@ The project's own rows, all CI (extracted leaves where the bench holds them):
 | div_lock_window | div.win_ok (WIN around FB's rise at 400 MHz) | 1 | 1 | 1 | 1 |
 | cp_buffer_stability | cp.buf_pm_deg | 84.8 | 86.0 | 83.1 | at least 60 deg |
 | start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz |
-| loop_phase_offset | pll.phase_offset_ps | -7.0 | +17.4 | -18.8 | -50 to 50 ps |
+| loop_phase_offset | pll.phase_offset_ps | -16.0 | +3.4 | -23.2 | -50 to 50 ps |
 | model_no_false_lock | model.false_lock_starts | 0 | 0 | 0 | 0 |
 | model_lock_flag_every_start | model.starts_without_lock_flag | 0 | 0 | 0 | 0 |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 |
-| model_lock_delay | model.lock_flag_delay_ns | 558.8 | 529.7 | 555.6 | at most 1000 ns |
-| model_ref_range_low | model.range_lock_ns_37500 | 1039 | 687 | 907 | at most 5000 ns |
-| model_ref_range_high | model.range_lock_ns_62500 | 648 | 2636 | 444 | at most 5000 ns |
+| model_lock_held | model.lock_held_falls (LOCK's falls after its rise in the lock run and the eleven reference-range runs) | 0 | 0 | 0 | 0 |
+| model_lock_delay | model.lock_flag_delay_ns | 576.2 | 529.7 | 555.6 | at most 1000 ns |
+| model_ref_range_low | model.range_lock_ns_37500 | 1039 | 708 | 907 | at most 5000 ns |
+| model_ref_range_high | model.range_lock_ns_62500 | 648 | 2636 | 442 | at most 5000 ns |
 | pll_lock_delay (signoff/starts.toml, recorded) | pll_lock.lock_flag_delay_ns | 537.9 (lockflag, the circuit before psel) | | | at most 1000 ns |
 | ssc_depth, ssc_ceiling, ssc_peak_reduction, ssc_lock_held | ssc.* (spread spectrum, above) | 0.501%, 0.040%, 10.40 dB, 0 | 0.500%, 0.031%, 10.47 dB, 0 | 0.502%, 0.050%, 10.38 dB, 0 | 0.45 to 0.55%, at most 0.1%, at least 9 dB, 0 |
 | pll_deep_mean, _ceiling, _lock_held (signoff/starts.toml, recorded) | pll_deep.* | not measured: the deepest run has not finished (signoff/pending pll_deepest_pattern) | | | 397.801 to 398.199 MHz, at most 0.1%, 0 |
@@ -285,15 +288,16 @@ on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to 
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| lock_ns | 698.7 | 1344.0 | 614.6 | extracted, CI |
-| model lock_ns (same EN start, same procedure) | 651.2 | 1340.3 | 594.4 | model |
+| lock_ns | 698.6 | 1343.9 | 614.6 | extracted, CI |
+| model lock_ns (same EN start, same procedure) | 653.8 | 1340.3 | 594.4 | model |
 | fout_mhz (last 0.5 us) | 400.00 | 399.92 | 400.00 | extracted, CI |
-| ripple_mv | 0.17 | 0.42 | 0.21 | extracted, CI |
-| idd_ua (VDD + IBIAS, locked) | 631.4 | 588.9 | 793.1 | extracted, CI |
-| phase_offset_ps (REF to FB, mean of the last 20) | -7.0 | +17.4 | -18.8 | extracted, CI |
+| ripple_mv | 0.17 | 0.42 | 0.20 | extracted, CI |
+| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's kit cells') | 641.6 | 597.4 | 806.8 | extracted, CI |
+| idd_deck_ua, ssc_idd_ua (the two parts) | 629.8, 11.8 | 587.5, 9.9 | 791.3, 15.5 | extracted; kit cells, CI |
+| phase_offset_ps (REF to FB, mean of the last 20) | -16.0 | +3.4 | -23.2 | extracted, CI |
 | model phase_offset_ps | -12.9 | -4.5 | -26.6 | model |
-| fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.7 | 25.5 | extracted, CI |
-| model fb_first_ns | 28.6 | 37.4 | 25.4 | model |
+| fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.6 | 25.5 | extracted, CI |
+| model fb_first_ns | 28.7 | 37.6 | 25.5 | model |
 
 ![lock](lock.png)
 
@@ -484,21 +488,20 @@ ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) t
 design on a 90 um die (82 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate, REF at 50 MHz and FB at 4.42 ns (the ring's
 fastest over 8, ff_hot) as asynchronous clocks: setup slack 0.312 ns, hold slack
-0.206 ns, violations 0 (routing DRC and antenna; `bash flow/ctl_flow.sh` at be808da). The flow's own `make lvs` is left out:
+0.206 ns, violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out:
 it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS, SSC_EN low, at tt (supply run): 641.6 uA of the 650 uA limit, the
-whole-PLL deck's 629.8 uA and citclk_ssc's kit cells' 11.8 uA. The deck carries citclk_ssc as
+Locked, VDD plus IBIAS, SSC_EN low: 641.6 / 597.4 / 806.8 uA at tt / ss_cold / ff_hot (pll
+bench, CI; the limit is 650 uA at tt), the whole-PLL deck's 629.8 / 587.5 / 791.3 uA and
+citclk_ssc's kit cells' 11.8 / 9.9 / 15.5 uA. The deck carries citclk_ssc as
 its input loads alone, so the pll bench's post runs its kit cells locked at the same corner
 (benches/ssc_idd.sp: REF and FB in phase, WIN around FB's rise, LOCK high) and adds their mean
 VDD current over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua); the sum is
 within about 1 uA of the whole (the deck's stand-in gates draw 0.75 uA of their own, and the
 real cells load FB with about 14 fF more). Before the control logic's clock gates (supply run
-at ef770b6) citclk_ssc drew 26.4 uA and the whole 657.8 uA, over the limit. At ss_cold and ff_hot,
-where no row judges it, the whole is not measured yet on this circuit (CI's run prints
-pll.idd_ua at every corner); the deck alone read 588.9 / 793.1 uA in CI's run of 9486b78. With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and citclk_ssc's profile and accumulator then take their clock every REF period.
+at ef770b6) citclk_ssc drew 26.4 uA at tt and the whole 657.8 uA, over the limit. With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and citclk_ssc's profile and accumulator then take their clock every REF period.
 The VCO core alone at 400 MHz: 476 / 442 / 598 uA (vco bench, CI), about twice the core's
 before its five phase taps (the plan budgeted 20 uA for them): each tap drives a shielded
 phase track and an equal dummy load. psel draws 57 uA at 400 MHz at tt (psel bench, schematic; plan 30). divwin

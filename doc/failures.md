@@ -517,3 +517,10 @@ crossings), not from a committed bench.
   failed the routed setup at the slow corner (-0.52 ns: the gated flops' late clock into the
   gate's latch within FB's 4.42 ns) and is not kept; the flow's 80 um die no longer held the
   gated clocks' trees (DPL-0036 in CTS), so it is 90 um.
+- **CI's run of f5b15eb ended red on the planted C2 = C_P fault again**: with the clock gates
+  the release comes 0.14 ns later (the sequencer's gate), and at ss_cold the faulty loop (phase
+  margin 19 deg) now rings so that LOCK fell after rising in the 60 MHz reference-range run,
+  where the model bench stopped before printing its phase margin. Fix: LOCK's falls in the lock
+  run and the reference-range runs are a figure judged by a row (model_lock_held, 0 at every
+  corner), not an end of the bench; with the fault at ss_cold the bench prints 19.29 deg and
+  the new row reads 1.
