@@ -72,7 +72,7 @@ transistors from the recorded run `make deepest` at 62efa3f (not finished: signo
 | div_lock_window | div.win_ok | 1 | 1 | 1 | 1 | extracted div2, divwin |
 | model_no_false_lock | model.false_lock_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 FB periods | model |
-| model_lock_held | model.lock_held_falls | 0 | 0 | 0 | 0 (the lock run and eleven reference-range runs) | model, `signoff sim signoff/citclk.toml model` at 4cf4d1b |
+| model_lock_held | model.lock_held_falls | 0 | 0 | 0 | 0 (the lock run and eleven reference-range runs) | model, `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot` on fbe0a34's code |
 | model_lock_delay | model.lock_flag_delay_ns | 576.2 | 529.7 | 555.6 | at most 1000 ns | model |
 | model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1039, 648 | 708, 2636 | 907, 442 | at most 5000 ns | model |
 | pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 (before psel) |
