@@ -133,7 +133,7 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 86 minutes on 8 cores here (a fresh clone of 9486b78 with an empty HOME; that run ended red: with C2 = C_P the model bench stopped at ss_cold in its REF-loss run, LOCK still low at 4 us, before it printed the phase margin, so the fault was not caught; the REF-loss run now waits for LOCK, and that fault's bench was run again alone on the mended commit), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk, 72 minutes for the rows, bound by the whole PLL with psel (about 60 minutes a corner on the loaded machine, against 15 before psel) beside the 30 vco mismatch samples, then 12.5 minutes for its four planted faults; psel's configuration spent two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of f5b15eb with an empty HOME; that run ended red on the planted C2 = C_P fault, whose ringing loop let LOCK fall in the model bench's 60 MHz range run at ss_cold before the phase margin printed: LOCK's falls are now the row model_lock_held, and the fault's bench was run again alone on the mended code), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 6) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
 pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
 `make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`

@@ -57,7 +57,7 @@ Each answered in [design_review.rst](design_review.rst) with its run and result:
 | finding | test or run | result now |
 |---|---|---|
 | DR-7 whole-period steps are tracked, not spread | psel on the ring's five phases; model rows ssc_depth, ssc_ceiling, ssc_peak_reduction, ssc_lock_held (ssc bench, every corner, three profiles); psel bench (phase_step); the deepest pattern on transistors (`make deepest`) | model, every corner (CI of 9486b78): depth 0.501 / 0.500 / 0.502%, ceiling 0.040 / 0.031 / 0.050%, peak reduction 10.40 / 10.47 / 10.38 dB, LOCK held; psel's schematic steps a fifth within 2.2 / 5.8 / 2.4 ps, its drawn layout does not (pending psel:spec:phase_step); the deepest pattern on transistors not measured yet (pending pll_deepest_pattern) |
-| DR-8 the new logic as kit cells overruns CI | citclk_ssc (2642 MOSFETs as kit cells) as input loads with ADV tied low in CI's decks, as RTL by d_cosim in the recorded runs; psel (221 MOSFETs) in every whole-PLL deck; CI's time | pll bench 807 MOSFETs in citclk (psel 221); CI 86 minutes (over the aim: pending ci_time); the deepest pattern on transistors recorded, not measured yet (pending pll_deepest_pattern) |
+| DR-8 the new logic as kit cells overruns CI | citclk_ssc (2642 MOSFETs as kit cells) as input loads with ADV tied low in CI's decks, as RTL by d_cosim in the recorded runs; psel (221 MOSFETs) in every whole-PLL deck; CI's time | pll bench 843 MOSFETs in citclk (psel 221); CI 90 minutes at f5b15eb (over the aim: pending ci_time); the deepest pattern on transistors recorded, not measured yet (pending pll_deepest_pattern) |
 | DR-11 psel's CK into div8 with real edges; wire loads | psel bench clocked from the extracted core's phases, div8 running on CK; CK and ADV wire loads in spice/citclk.spice | psel's schematic passes phase_step at every corner (1.1 x pass-through with div8 dividing); its drawn layout fails it (signoff/pending psel:spec:phase_step) |
 
 ## Blocks against their current lines
