@@ -29,9 +29,9 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic layout layout_png cosim ctl flow test check main sim lockflag starts deepest crossings plots clean
+.PHONY: all netlists symbols logic logic_ext layout layout_png cosim ctl flow test check main sim lockflag starts deepest crossings plots clean
 
-all: netlists symbols logic layout
+all: netlists symbols logic logic_ext layout
 
 # The lock detector's RTL compiled for ngspice's d_cosim, for the recorded whole-PLL runs that
 # carry it (make lockflag, make starts: spice/citclk_ssc_cosim.spice); CI's decks hold its input
@@ -117,6 +117,30 @@ build/logic/%.spice: build/ctl/%.json flow/ctl_to_spice.py
 
 ctl: $(CTL_SPICE)
 	cp $^ spice/
+
+# The control logic as the decks that judge its current hold it (benches/pll.sp, benches/ssc_idd.sp):
+# each kit cell that spice/citclk_seq.spice and spice/citclk_ssc.spice use, extracted by Magic from
+# the kit's layout (`signoff extract`: junction areas, the cell's own wiring) and renamed ext_*,
+# and an estimated wire load on every net (tools/logic_ext.py). citclk_ssc_standin.spice is the
+# pll deck's stand-in for citclk_ssc (spice/citclk_ssc_load.spice) renamed, which ssc_idd.sp
+# runs beside the real one.
+LOGIC_SRC := spice/citclk_seq.spice spice/citclk_ssc.spice
+logic_ext: build/logic/ext/cells.spice $(LOGIC_SRC:spice/%=build/logic/ext/%) build/logic/ext/citclk_ssc_standin.spice
+
+build/logic/ext/cells.spice: $(LOGIC_SRC) tools/logic_ext.py
+	@mkdir -p build/logic/ext
+	signoff extract signoff/citclk.toml $$($(PYTHON) tools/logic_ext.py cells $(LOGIC_SRC)) \
+	  >build/logic/ext/extract.log 2>&1 || { cat build/logic/ext/extract.log; exit 1; }
+	$(PYTHON) tools/logic_ext.py library build/extracted $@ $(LOGIC_SRC)
+
+build/logic/ext/citclk_%.spice: spice/citclk_%.spice tools/logic_ext.py
+	@mkdir -p build/logic/ext
+	$(PYTHON) tools/logic_ext.py netlist $< $@
+
+build/logic/ext/citclk_ssc_standin.spice: spice/citclk_ssc_load.spice
+	@mkdir -p build/logic/ext
+	sed 's/^\.subckt citclk_ssc /.subckt citclk_ssc_standin /; s/^\.ends citclk_ssc$$/.ends citclk_ssc_standin/' $< >$@
+	test $$(grep -c '^\.subckt citclk_ssc_standin \|^\.ends citclk_ssc_standin$$' $@) = 2
 
 # The control logic through ORFS (sky130hd, slow and fast corners) into build/ctl_flow;
 # prints setup_slack_ns, hold_slack_ns and violations (signoff's ctl_flow bench runs the same).

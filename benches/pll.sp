@@ -6,9 +6,11 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make lockflag` and `make
 * deepest` build decks with their RTL by d_cosim (spice/citclk_ssc_cosim.spice), recorded runs.
 * Their kit cells' own current is measured apart: the pll bench's post (measure/pll_post.tcl
-* -ssc) runs benches/ssc_idd.sp at the same corner, about 5 minutes more, and idd_ua adds it.
+* -ssc) runs benches/ssc_idd.sp at the same corner, about 7 minutes more, and idd_ua adds it.
 .include spice/div8.spice
-.include spice/citclk_seq.spice
+* the EN sequencer's kit cells as Magic extracts them, with estimated wire loads (make logic_ext)
+.include build/logic/ext/cells.spice
+.include build/logic/ext/citclk_seq.spice
 .include spice/citclk_ssc_load.spice
 .include spice/citclk.spice
 

@@ -6,7 +6,8 @@ citclk pll_deep bench: the whole PLL in transistors at the deepest pattern, SSC_
 * whole patterns from 3 us on: the mean CLK frequency, the largest 8-period mean, VCTRL's step
 * per ADV, LOCK held).
 .include spice/div8.spice
-.include spice/citclk_seq.spice
+.include build/logic/ext/cells.spice
+.include build/logic/ext/citclk_seq.spice
 .include build/deep/citclk_ssc_deep.spice
 .include spice/citclk.spice
 

@@ -5,7 +5,8 @@ citclk pll_starts bench: the whole PLL from VCTRL = vcfrac x VDD, EN low 5 us, t
 * Outside CI (make starts): run once at vcfrac = 0 (power-on, or REF lost) and once at 1 (two
 * ngspice runs: d_cosim does not restart after a reset). Figures: measure/pll_post.tcl.
 .include spice/div8.spice
-.include spice/citclk_seq.spice
+.include build/logic/ext/cells.spice
+.include build/logic/ext/citclk_seq.spice
 .include spice/citclk_ssc_cosim.spice
 .include spice/citclk.spice
 

@@ -52,11 +52,12 @@ proc pll_post::pdn_fall {t en pdn half} {
 
 # citclk_ssc's own current (-ssc): the whole-PLL decks carry citclk_ssc as its input loads
 # alone (spice/citclk_ssc_load.spice), yet its kit cells draw from citclk's one VDD, so the
-# pll bench's post runs benches/ssc_idd.sp (those kit cells locked, SSC_EN low) in the run's
-# folder at the run's corner and adds its mean current. The corner's header: the kit's models
-# by process (with _mm for a mismatch sample), its cell netlists, the seed, .temp and vdd. The
-# kit's logic cells are MOSFETs alone, so the corner's resistor and capacitor models do not
-# bear on them.
+# pll bench's post runs benches/ssc_idd.sp (those kit cells as Magic extracts them, locked,
+# SSC_EN low, less the deck's stand-in for them) in the run's folder at the run's corner and
+# adds its mean current. The corner's header: the kit's models by process (with _mm for a
+# mismatch sample), its cell netlists (the bench's buffers and the stand-in), the seed, .temp
+# and vdd. The logic is MOSFETs and extracted capacitances alone, so the corner's resistor and
+# capacitor models do not bear on it.
 proc pll_post::ssc_header {env pdk} {
     foreach k {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
         if {![dict exists $env $k] || [dict get $env $k] eq ""} { error "$k is not set" }
@@ -176,7 +177,8 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ssc 0}} {
     # with -ssc, citclk_ssc's own current (benches/ssc_idd.sp), and the whole of citclk's
     if {$ssc} {
         lappend figs ssc_idd_ua {
-            # citclk_ssc's kit cells locked with SSC_EN low: mean VDD current over ten REF periods
+            # citclk_ssc locked with SSC_EN low, less the deck's stand-in: mean current over ten
+            # REF periods
             set ssc_ua [ssc_idd [file dirname $path] $vdd]
         } idd_ua {
             # VDD plus IBIAS of the whole of citclk, locked: the deck's and citclk_ssc's
