@@ -139,10 +139,11 @@ module model_tb;
   // (forcing the detector's EN port would force EN itself: Icarus joins a port to its net)
   task automatic clear_detector();
     dut.u_ctl.u_ssc.win_s1 = 1'b0; dut.u_ctl.u_ssc.win_s2 = 1'b0;
-    dut.u_ctl.u_ssc.ref_tog = 1'b0; dut.u_ctl.u_ssc.lost_r1 = 1'b0; dut.u_ctl.u_ssc.lost_r2 = 1'b0;
+    dut.u_ctl.u_ssc.ref_tog = 1'b0;
     dut.u_ctl.u_ssc.hits = '0; dut.u_ctl.u_ssc.misses = '0; dut.u_ctl.u_ssc.lock_r = 1'b0;
     dut.u_ctl.u_ssc.t1 = 1'b0; dut.u_ctl.u_ssc.t2 = 1'b0; dut.u_ctl.u_ssc.t3 = 1'b0;
     dut.u_ctl.u_ssc.wd = '0; dut.u_ctl.u_ssc.back = '0; dut.u_ctl.u_ssc.lost_f = 1'b0;
+    dut.u_ctl.u_ssc.busy = 1'b0;
   endtask
 
   // ------------------------------------------------ the loop gain
@@ -211,6 +212,11 @@ module model_tb;
     f_hi = 8e3 / tref * 1.01;
     f_lo = 8e3 / tref * 0.99;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: +mode= is not given");
+    // EN falls once at time 0, after every process waits on it (#0), so that every flop's
+    // asynchronous clear takes it: EN's low from its declaration is no event, and a clock gate's
+    // latch is unknown until its flops are cleared
+    EN = 1'b1;
+    #0 EN = 1'b0;
     fb_only = $test$plusargs("fb_only");
     if (fb_only && mode != "starts") $fatal(1, "model_tb: +fb_only serves the starts alone");
     if (mode == "pm") begin

@@ -20,45 +20,49 @@ module citclk_ssc #(
   // at the (N_WD + 3)-th FB fall: inside the 7th FB period after REF's last rise, one short of
   // the 8 allowed.
   localparam int N_WD   = 4;
-  // REF rises seen after a loss before the watchdog's flag falls: the REF domain clears lock_r
-  // only at the third REF rise after REF's return (lost_r1 and lost_r2 kept the low they had
-  // before the stop), and the third rise is seen in the FB domain at least two FB falls after
-  // it, so LOCK cannot pulse however fast FB runs.
-  localparam int N_BACK = 3;
+  // REF rises seen after a loss before the watchdog's flag falls. The flag holds the REF
+  // domain's detector cleared (WIN's second flop, the counts, lock_r) without a clock, so LOCK
+  // cannot pulse when REF returns; the count starts again at the first REF rise after the flag
+  // falls, which is at least two FB falls after the fifth rise back.
+  localparam int N_BACK = 5;
 
   // ---- REF domain
   // WIN sampled at each REF rise, then once more: WIN moves freely against REF while the loop
   // acquires, so the first flop may go metastable and only the second is read.
   logic win_s1, win_s2;
   logic ref_tog;                 // toggles at every REF rise: the watchdog's sign of life
-  logic lost_r1, lost_r2;        // the watchdog's flag, synchronised into REF
   logic [5:0] hits;              // consecutive samples inside the window, held at N_HIT
   logic [2:0] misses;            // consecutive samples outside it, held at N_MISS
   logic lock_r;
   logic lock_d;                  // lock_r's next value, which the modulator reads too
   logic lost_f;                  // the watchdog's flag (FB domain)
+  logic ssc_s1, ssc_s2;          // SSC_EN synchronised to REF (it may change at any time)
 
+  // WIN's and SSC_EN's first flops and the toggle take every REF rise.
   always_ff @(posedge REF or negedge EN)
     if (!EN) begin
-      win_s1 <= 1'b0; win_s2 <= 1'b0; ref_tog <= 1'b0; lost_r1 <= 1'b0; lost_r2 <= 1'b0;
+      win_s1 <= 1'b0; ref_tog <= 1'b0; ssc_s1 <= 1'b0;
     end else begin
-      win_s1 <= WIN; win_s2 <= win_s1; ref_tog <= ~ref_tog; lost_r1 <= lost_f; lost_r2 <= lost_r1;
+      win_s1 <= WIN; ref_tog <= ~ref_tog; ssc_s1 <= SSC_EN;
     end
 
-  // The counts and lock_r hold still once locked (every sample a hit, hits at N_HIT, misses 0),
-  // so their clock is gated then: a latch open while REF is low passes the enable, and REF AND
-  // the latch's output clocks them, so that no REF high is ever cut short. The enable is taken
-  // from the state that the next REF rise would act on.
-  logic det_en, det_en_l, ref_det;
-  assign det_en = lost_r2 | ~win_s2 | (hits != 6'(N_HIT)) | (misses != '0);
-  always_latch if (!REF) det_en_l = det_en;
-  assign ref_det = REF & det_en_l;
+  // WIN's second flop, the counts and lock_r hold still once locked (every sample a hit, hits at
+  // N_HIT, misses 0), so they take REF through the clock gate (ref_g, below) whose enable det_en
+  // is taken from the state that the next REF rise would act on: WIN's second flop moves only
+  // when its first differs from it. EN low or the watchdog's flag clears them (det_rstn): the
+  // flag is an FB flop's output, and a count that leaves the clear at a REF rise or the one
+  // after is at 0 or 1 alike.
+  logic det_en, det_rstn;
+  logic ref_g;                   // REF through the clock gate: the detector's and modulator's clock
+  assign det_en = (win_s1 ^ win_s2) | ~win_s2 | (hits != 6'(N_HIT)) | (misses != '0);
+  assign det_rstn = EN & ~lost_f;
 
-  always_ff @(posedge ref_det or negedge EN)
-    if (!EN) begin
-      hits <= '0; misses <= '0;
-    end else if (lost_r2) begin
-      // REF was lost: start the count again once it is back
+  always_ff @(posedge ref_g or negedge det_rstn)
+    if (!det_rstn) win_s2 <= 1'b0;
+    else           win_s2 <= win_s1;
+
+  always_ff @(posedge ref_g or negedge det_rstn)
+    if (!det_rstn) begin
       hits <= '0; misses <= '0;
     end else if (win_s2) begin
       misses <= '0;
@@ -69,15 +73,14 @@ module citclk_ssc #(
     end
 
   // LOCK rises at the N_HIT-th hit in a row and falls at the N_MISS-th miss in a row, or when
-  // REF was lost
+  // REF is lost (the flag, below)
   always_comb
-    if (lost_r2)     lock_d = 1'b0;
-    else if (win_s2) lock_d = (hits == N_HIT - 1) ? 1'b1 : lock_r;
-    else             lock_d = (misses == N_MISS - 1) ? 1'b0 : lock_r;
+    if (win_s2) lock_d = (hits == N_HIT - 1) ? 1'b1 : lock_r;
+    else        lock_d = (misses == N_MISS - 1) ? 1'b0 : lock_r;
 
-  always_ff @(posedge ref_det or negedge EN)
-    if (!EN) lock_r <= 1'b0;
-    else     lock_r <= lock_d;
+  always_ff @(posedge ref_g or negedge det_rstn)
+    if (!det_rstn) lock_r <= 1'b0;
+    else           lock_r <= lock_d;
 
   // ---- REF domain: the spread profile and its accumulator
   // Down-spread by d, a triangle from 0 to 0.005 and back in 1600 REF periods: the divider must
@@ -92,7 +95,6 @@ module citclk_ssc #(
   // periods in 1600 x 8, the mean d of 0.0025.
   localparam int M_ACC = 64000;
   localparam int K_TOP = 800;    // the profile's peak, d = 0.005
-  logic ssc_s1, ssc_s2;          // SSC_EN synchronised to REF (it may change at any time)
   logic [9:0]  k;                // the profile position, 0 to K_TOP
   logic        up;               // k rises (the profile's first half)
   logic [15:0] acc;              // the accumulator, 0 to M_ACC - 1
@@ -103,22 +105,24 @@ module citclk_ssc #(
   assign sum = {1'b0, acc} + {3'b0, k, 4'b0};
   assign ovf = sum >= 17'(M_ACC);
 
-  always_ff @(posedge REF or negedge EN)
-    if (!EN) begin
-      ssc_s1 <= 1'b0; ssc_s2 <= 1'b0;
-    end else begin
-      ssc_s1 <= SSC_EN; ssc_s2 <= ssc_s1;
-    end
 
   // The profile is idle at d = 0 with SSC_EN low (k 0, rising, the accumulator and ADV clear),
-  // and stays so at every REF rise whether LOCK is high or low, so its 24 flops are clocked
-  // only while it runs or SSC_EN is high: a clock gate as the detector's.
-  logic mod_en, mod_en_l, ref_mod;
-  assign mod_en = ssc_s2 | (k != '0) | ~up | (acc != '0) | adv_q;
-  always_latch if (!REF) mod_en_l = mod_en;
-  assign ref_mod = REF & mod_en_l;
+  // and stays so at every REF rise whether LOCK is high or low, so its 24 flops and SSC_EN's
+  // second flop need a clock only while it runs or SSC_EN's synchroniser holds a high (mod_en).
+  // One gate clocks them and the detector's flops: a latch open while REF is low passes either
+  // enable, and REF AND the latch's output is ref_g, so that no REF high is ever cut short.
+  // Either group holds D equal to Q while its own enable is low (the idle profile is its own
+  // next state, whatever lock_d), so a REF rise that the other's enable passes moves neither.
+  logic mod_en, g_en_l;
+  assign mod_en = ssc_s1 | ssc_s2 | (k != '0) | ~up | (acc != '0) | adv_q;
+  always_latch if (!REF) g_en_l = det_en | mod_en;
+  assign ref_g = REF & g_en_l;
 
-  always_ff @(posedge ref_mod or negedge EN)
+  always_ff @(posedge ref_g or negedge EN)
+    if (!EN) ssc_s2 <= 1'b0;
+    else     ssc_s2 <= ssc_s1;
+
+  always_ff @(posedge ref_g or negedge EN)
     if (!EN) begin
       k <= '0; up <= 1'b1; acc <= '0; adv_q <= 1'b0;
     end else if (!lock_d) begin
@@ -161,29 +165,50 @@ module citclk_ssc #(
   // fall, half a period from REF's rise once locked, so ref_tog is never sampled as it changes
   // and no toggle is lost while FB and REF rise together.
   logic t1, t2, t3;              // ref_tog synchronised into FB (t1, t2) and t2 one FB fall before
-  logic [2:0] wd;                // FB periods since a REF rise was last seen, held at N_WD
-  logic [1:0] back;              // REF rises seen since the flag rose
+  logic [2:0] wd, wd_n;          // FB periods since a REF rise was last seen, held at N_WD
+  logic [2:0] back, back_n;      // REF rises seen since the flag rose
+  logic lost_n;
+  logic busy;                    // wd not 0 or the flag high: the count's flops may move
 
   always_ff @(negedge FB or negedge EN)
     if (!EN) begin
-      t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0; wd <= '0; back <= '0; lost_f <= 1'b0;
+      t1 <= 1'b0; t2 <= 1'b0; t3 <= 1'b0;
     end else begin
       t1 <= ref_tog; t2 <= t1; t3 <= t2;
-      if (t2 != t3) begin
-        wd <= '0;
-        if (lost_f) begin
-          if (back == N_BACK - 1) begin lost_f <= 1'b0; back <= '0; end
-          else back <= back + 1'b1;
-        end
-      end else begin
-        if (wd != N_WD) wd <= wd + 1'b1;
-        if (wd == N_WD - 1) begin lost_f <= 1'b1; back <= '0; end
-      end
     end
 
-  // The REF domain cannot lower LOCK once REF has stopped, so the watchdog's own flop gates it.
-  // When REF returns, lock_r is cleared at its third rise, and the flag stays high until after
-  // it (N_BACK): LOCK does not pulse.
+  always_comb begin
+    wd_n = wd; back_n = back; lost_n = lost_f;
+    if (t2 != t3) begin
+      wd_n = '0;
+      if (lost_f) begin
+        if (back == N_BACK - 1) begin lost_n = 1'b0; back_n = '0; end
+        else back_n = back + 1'b1;
+      end
+    end else begin
+      if (wd != N_WD) wd_n = wd + 1'b1;
+      if (wd == N_WD - 1) begin lost_n = 1'b1; back_n = '0; end
+    end
+  end
+
+  // Once locked every FB fall sees a toggle with wd at 0 and the flag low, so the count's flops
+  // hold still: their clock is gated as the REF domain's, for FB's fall (a latch open while FB
+  // is high, and FB OR the latch's inverse, so that no FB low is cut short). busy is a flop of
+  // its own, so that the enable is one gate from the gated flops within FB's shortest period.
+  logic wd_en, wd_en_l, fb_wd;
+  assign wd_en = (t2 == t3) | busy;
+  always_latch if (FB) wd_en_l = wd_en;
+  assign fb_wd = FB | ~wd_en_l;
+
+  always_ff @(negedge fb_wd or negedge EN)
+    if (!EN) begin
+      wd <= '0; back <= '0; lost_f <= 1'b0; busy <= 1'b0;
+    end else begin
+      wd <= wd_n; back <= back_n; lost_f <= lost_n; busy <= (wd_n != '0) | lost_n;
+    end
+
+  // The REF domain cannot lower LOCK once REF has stopped, so the watchdog's own flop gates it,
+  // and holds lock_r cleared until it falls (N_BACK): LOCK does not pulse.
   assign LOCK = lock_r & ~lost_f;
 
 endmodule
