@@ -1,5 +1,7 @@
 # citclk: build, test and sign-off targets.
 #   make            netlists, symbols and logic (everything built from source)
+#   make logic_ext  the control logic's kit cells as Magic extracts them, with estimated wire loads,
+#                   for the decks that judge its current (build/logic/ext; part of make)
 #   make main       the whole PLL at typical: lock time and output frequency
 #   make check      what CI runs: build, tests, then `signoff run` on each configuration
 #   make test       the measurement tests (tcltest) and the control logic's reset test

@@ -134,9 +134,9 @@ The spread (issue: SSC_EN, psel, the modulator) answers three findings of the de
   the deepest pattern on transistors is therefore the recorded run (pending
   pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
   one thread, and it is not measured yet.
-- **Supply current.** citclk_ssc's kit cells, outside the whole-PLL deck, drew 26.4 uA:
-  657.8 uA against 650 at tt. The pll bench now adds their current (benches/ssc_idd.sp); clock
-  gates on flops that hold still bring it to 641.6 uA.
+- **Supply current.** The control logic's kit cells simulate as Magic extracts them, with
+  estimated wire loads: 660.7 uA at tt, 648.8 once every flop that holds still is gated. The
+  routed clock trees stay outside (pending).
 - **DR-11 Minor.** psel's output drives div8's first stage with real edges: the psel bench
   clocks psel from the extracted core's own phases and loads CK with a running div8 (the
   1.1 x pass-through from copies of the core's phase drivers, since the core itself is then at

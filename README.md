@@ -40,39 +40,42 @@ capacitance only) with the other blocks (pfd, cp, vstart, lpf, psel) as their **
 from model/citclk_pll.sv with block figures simulated at the same corner in the model bench's
 own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md). The table
 follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
-the transistor rows, the model's and the logic's were read from the CI run of commit f5b15eb
-(the model bench runs in CI's spec phase; alone: `signoff sim signoff/citclk.toml model
---corner tt,ss_cold,ff_hot`, and the spread's `ssc`); LOCK and the deepest spread pattern on
-transistors from the recorded run `make deepest` at 62efa3f (not finished: signoff/pending pll_deepest_pattern).
+the whole PLL's rows (function, lock time, ripple, supply current, phase offset) from the
+supply runs (`signoff sim signoff/citclk.toml pll --corner C --samples 0` with the deck of
+647df55, the post's citclk_ssc run on e6ce88f), the model's (`signoff sim signoff/citclk.toml
+model --corner tt,ss_cold,ff_hot`, and the spread's `ssc`) and the logic's (`make test`, `make
+flow`) at e6ce88f, the other transistor rows from the CI run of commit f5b15eb; LOCK and the
+deepest spread pattern on transistors from the recorded run `make deepest` at 62efa3f (not
+finished: signoff/pending pll_deepest_pattern).
 
 | row (locked) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted leaves |
-| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 698.6 | 1343.9 | 614.6 | at most 2000 ns | extracted leaves |
+| function_typical, function | pll.fout_mhz | 400.00 | 399.94 | 400.00 | 396 to 404 MHz | extracted leaves |
+| lock_time_tt, _ss_cold, _ff_hot | pll.lock_ns | 703.6 | 1316.2 | 617.1 | at most 2000 ns | extracted leaves |
 | vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted |
 | vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted |
 | kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted |
-| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.20 | at most 10 mV | extracted leaves |
+| ripple | pll.ripple_mv | 0.17 | 0.36 | 0.20 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
 | *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
-| supply_current | pll.idd_ua | 641.6 (the deck 629.8, citclk_ssc's kit cells 11.8) | (597.4) | (806.8) | at most 650 uA at tt | extracted leaves, citclk_ssc's kit cells (ssc_idd) |
+| supply_current | pll.idd_ua | 648.8 (the deck 630.2, citclk_ssc 18.7) | (604.5) | (814.0) | at most 650 uA at tt | extracted leaves; the logic's kit cells as Magic extracts them, with estimated wire loads; the routed clock trees not in it (pending) |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
-| goals model_lock_error_* | model against transistors | 0.064 | 0.003 | 0.033 | at most 0.2 | model, extracted leaves |
+| goals model_lock_error_* | model against transistors | 0.071 | 0.018 | 0.037 | at most 0.2 | model, extracted leaves |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.312, 0.206 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.683, 0.160 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
-| loop_phase_offset | pll.phase_offset_ps | -16.0 | +3.4 | -23.2 | -50 to 50 ps | extracted leaves |
+| loop_phase_offset | pll.phase_offset_ps | -3.4 | +34.5 | -16.3 | -50 to 50 ps | extracted leaves |
 | start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz | extracted leaves |
 | div_lock_window | div.win_ok | 1 | 1 | 1 | 1 | extracted div2, divwin |
 | model_no_false_lock | model.false_lock_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 FB periods | model |
-| model_lock_held | model.lock_held_falls | 0 | 0 | 0 | 0 (the lock run and eleven reference-range runs) | model, `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot` on fbe0a34's code |
+| model_lock_held | model.lock_held_falls | 0 | 0 | 0 | 0 (the lock run and eleven reference-range runs) | model |
 | model_lock_delay | model.lock_flag_delay_ns | 576.2 | 529.7 | 555.6 | at most 1000 ns | model |
 | model_ref_range_low, _high | model.range_lock_ns_37500, _62500 | 1039, 648 | 708, 2636 | 907, 442 | at most 5000 ns | model |
 | pll_lock_delay (recorded) | pll_lock.lock_flag_delay_ns | 537.9 | | | at most 1000 ns | extracted leaves, `make lockflag` at 11752b6 (before psel) |
@@ -100,7 +103,9 @@ the kit's stock OpenROAD flow (ORFS, sky130hd) from rtl/citclk_ctl.sv (the wrapp
 citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on a 90 um square
 die (82 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% early and late derate, with REF (20 ns) and FB
-(4.42 ns, the ring's fastest over 8) as asynchronous clocks (flow/ctl.sdc);
+(4.42 ns, the ring's fastest over 8) as asynchronous clocks (flow/ctl.sdc), clock trees of
+clkbuf_2 (whose current is outside the simulated netlists: signoff/pending
+supply_current_routed_clock);
 flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each clock's
 paths too, and counts the router's DRC and the antenna violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
 is Magic and Netgen.
@@ -133,7 +138,7 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of f5b15eb with an empty HOME; that run ended red on the planted C2 = C_P fault, whose ringing loop let LOCK fall in the model bench's 60 MHz range run at ss_cold before the phase margin printed: LOCK's falls are now the row model_lock_held, and the fault's bench was run again alone on the mended code), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 6) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of f5b15eb with an empty HOME; that run ended red on the planted C2 = C_P fault, whose ringing loop let LOCK fall in the model bench's 60 MHz range run at ss_cold before the phase margin printed: LOCK's falls are now the row model_lock_held, and the fault's bench was run again alone on the mended code), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 7) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
 pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
 `make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`
@@ -154,6 +159,9 @@ measure/     Tcl measurement procedures (spread.tcl: the spread's figures) and e
 model/       the real-number model (SystemVerilog, Icarus), its bench and its decks
 rtl/ flow/   control logic (SystemVerilog: citclk_seq, citclk_ssc under citclk_ctl), its synthesis
              to kit cells, its stock OpenROAD flow
+tools/       mksym.py (symbols), psel_sch.py (psel's schematic), logic_ext.py (the control logic's
+             kit cells as `signoff extract` gives them, renamed, with estimated wire loads, for the
+             decks that judge its current: make logic_ext)
 signoff/     citclk.limits.toml and vco_core.limits.toml (locked copies), one configuration a
              signed-off design (citclk, vco_core, ibias, div2, divwin, psel), starts.toml and
              crossings.toml (recorded runs), pending

@@ -13,11 +13,11 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 (model/citclk_pll.sv with block figures simulated at the same corner). The runs:
 
 - **CI**: `signoff run` on signoff/citclk.toml, vco_core.toml, ibias.toml, div2.toml,
-  divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). The two tables of rows,
-  the whole PLL's, the model's lock figures and Power were read from the CI run of commit
-  f5b15eb (a fresh clone, empty HOME; the control logic's clock gates); the other transistor
-  figures from the CI run of 9486b78, on benches that hold no control logic and read the same
-  in both; every CI run repeats them (build/signoff/NAME/spec/table.md).
+  divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). The rows' other transistor
+  figures were read from the CI run of commit f5b15eb (a fresh clone, empty HOME) or of 9486b78,
+  on benches that hold no control logic and read the same in both; every CI run repeats them
+  (build/signoff/NAME/spec/table.md). The whole PLL's figures, Power and the model's lock
+  figures come from the supply runs below.
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, and the
   spread's model bench, `signoff sim signoff/citclk.toml ssc --corner C`, read from the same
   CI runs (its spec phase runs both at each corner).
@@ -34,10 +34,13 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63 (the circuit
   before the five phases and psel; not run again).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI); the
-  figures below from the CI run of f5b15eb.
-- **supply**: `signoff sim signoff/citclk.toml pll --corner tt --samples 0` at ef770b6 (before
-  the clock gates), the pll bench with its post's run of citclk_ssc's kit cells
-  (benches/ssc_idd.sp).
+  figures below from `make test` and `make flow` at e6ce88f.
+- **supply**: `signoff sim signoff/citclk.toml pll --corner C --samples 0` with the whole-PLL
+  deck of 647df55 (citclk_seq's kit cells as Magic extracts them, with estimated wire loads),
+  each corner's post (benches/ssc_idd.sp) on citclk_ssc of e6ce88f, which changes nothing in
+  the deck; at tt the post also at 647df55 (citclk_ssc before its mend). The model bench,
+  `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the ssc bench the same
+  way, at e6ce88f.
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
@@ -95,8 +98,8 @@ against REF while the loop acquires).
   504 start states at any corner).
 - **LOCK falls** after 4 consecutive misses, or when REF stops: a watchdog clocked by FB's
   fall (FB runs on at the ring's floor while the pfd holds DN) lowers it in the 7th FB period
-  after REF's last rise. It rises again only after REF has been back for 3 rises and 32 new
-  hits.
+  after REF's last rise, and holds the detector cleared until REF has been back for 5 rises;
+  LOCK rises again after 32 new hits.
 - **EN low** clears it at once, without a clock.
 
 | figure | tt | ss_cold | ff_hot | source, run |
@@ -223,31 +226,31 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 
 | row | figure | tt | ss_cold | ff_hot | limit | source, run |
 |---|---|---|---|---|---|---|
-| function_typical, function | pll.fout_mhz | 400.00 | 399.92 | 400.00 | 396 to 404 MHz | extracted, CI |
-| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 698.6 | 1343.9 | 614.6 | at most 2000 ns | extracted, CI |
+| function_typical, function | pll.fout_mhz | 400.00 | 399.94 | 400.00 | 396 to 404 MHz | extracted, supply |
+| lock_time_tt / _ss_cold / _ff_hot | pll.lock_ns | 703.6 | 1316.2 | 617.1 | at most 2000 ns | extracted, supply |
 | vco_low_end | vco.f_at_0v4_mhz | 93.9 | 42.6 | 178.4 | at most 300 MHz | extracted, CI |
 | vco_high_end | vco.f_at_1v1_mhz | 827.0 | 555.5 | 1116.2 | at least 500 MHz | extracted, CI |
 | kvco_flatness | vco.kvco_dev_pct | 7.39 | 12.70 | 5.13 | at most 20% | extracted, CI |
-| ripple | pll.ripple_mv | 0.17 | 0.42 | 0.20 | at most 10 mV | extracted, CI |
+| ripple | pll.ripple_mv | 0.17 | 0.36 | 0.20 | at most 10 mV | extracted, supply |
 | static_phase_offset (30 samples, tt) | cp.spo_abs_ps | 27.7 worst of 30 (7.6 nominal) | | | at most 50 ps | schematic, CI |
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
 | kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 641.6 | (597.4) | (806.8) | at most 650 uA at tt | extracted, and citclk_ssc's kit cells, CI |
+| supply_current (tt) | pll.idd_ua | 648.8 | (604.5) | (814.0) | at most 650 uA at tt | extracted, the logic's kit cells extracted, supply |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
-| goals model_lock_error_* | abs(model / transistors - 1) | 0.064 | 0.003 | 0.033 | at most 0.2 | model and extracted (see below) |
+| goals model_lock_error_* | abs(model / transistors - 1) | 0.071 | 0.018 | 0.037 | at most 0.2 | model and extracted (see below) |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 0.312 | | | at least 0 ns | routed, ctl |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.206 | | | at least 0 ns | routed, ctl |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 0.683 | | | at least 0 ns | routed, ctl |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.160 | | | at least 0 ns | routed, ctl |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
-The model's lock time agrees with the transistors' within 7% at every corner: 653.8 / 1340.3 /
-594.4 ns against 698.6 / 1343.9 / 614.6 ns (model_lock_error 0.064 / 0.003 / 0.033; CI run of
-f5b15eb; the goal is at most 0.2). In doc/lock.png, from the CI run of 9486b78 (the circuit
+The model's lock time agrees with the transistors' within 8% at every corner: 653.8 / 1340.3 /
+594.4 ns against 703.6 / 1316.2 / 617.1 ns (model_lock_error 0.071 / 0.018 / 0.037; the supply
+runs; the goal is at most 0.2). In doc/lock.png, from the CI run of 9486b78 (the circuit
 before the clock gates), the model's frequency at ss_cold follows the transistors' through the first approach, the fall near 0.65 us and the
 overshoot above 400 MHz that follows.
 
@@ -259,7 +262,7 @@ The project's own rows, all CI (extracted leaves where the bench holds them):
 | div_lock_window | div.win_ok (WIN around FB's rise at 400 MHz) | 1 | 1 | 1 | 1 |
 | cp_buffer_stability | cp.buf_pm_deg | 84.8 | 86.0 | 83.1 | at least 60 deg |
 | start_error | vstart.start_error_abs_mhz | 29.9 | 93.0 | 58.0 | at most 100 MHz |
-| loop_phase_offset | pll.phase_offset_ps | -16.0 | +3.4 | -23.2 | -50 to 50 ps |
+| loop_phase_offset | pll.phase_offset_ps | -3.4 | +34.5 | -16.3 | -50 to 50 ps (supply runs) |
 | model_no_false_lock | model.false_lock_starts | 0 | 0 | 0 | 0 |
 | model_lock_flag_every_start | model.starts_without_lock_flag | 0 | 0 | 0 | 0 |
 | model_lock_on_ref_loss | model.refloss_lock_fall_fb | 7 | 7 | 7 | at most 8 |
@@ -280,23 +283,24 @@ is met on psel's schematic (1 / 1 / 1, `--schematic` at bba15f8) and not on its 
 ## Whole PLL (pll bench)
 
 `benches/pll.sp`: EN low from the operating point, rising at 210 ns (mid REF period); 2.8 us,
-20 ps step; 508 MOSFETs in citclk (554 in the deck), about 16 (tt) to 22 (ss_cold) minutes a
-corner on one thread.
+20 ps step; 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159 as Magic
+extracts its kit cells, with estimated wire loads), about 30 to 40 minutes a corner on one
+thread, and its post's citclk_ssc run about 7 more.
 The lock detector's input loads stand in for it (it only observes); estimated wire loads sit
 on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to the last
 8-CLK-period mean outside 396 to 404 MHz.
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| lock_ns | 698.6 | 1343.9 | 614.6 | extracted, CI |
+| lock_ns | 703.6 | 1316.2 | 617.1 | extracted, supply |
 | model lock_ns (same EN start, same procedure) | 653.8 | 1340.3 | 594.4 | model |
-| fout_mhz (last 0.5 us) | 400.00 | 399.92 | 400.00 | extracted, CI |
-| ripple_mv | 0.17 | 0.42 | 0.20 | extracted, CI |
-| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's kit cells') | 641.6 | 597.4 | 806.8 | extracted, CI |
-| idd_deck_ua, ssc_idd_ua (the two parts) | 629.8, 11.8 | 587.5, 9.9 | 791.3, 15.5 | extracted; kit cells, CI |
-| phase_offset_ps (REF to FB, mean of the last 20) | -16.0 | +3.4 | -23.2 | extracted, CI |
+| fout_mhz (last 0.5 us) | 400.00 | 399.94 | 400.00 | extracted, supply |
+| ripple_mv | 0.17 | 0.36 | 0.20 | extracted, supply |
+| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's) | 648.8 | 604.5 | 814.0 | extracted, supply |
+| idd_deck_ua, ssc_idd_ua (the two parts) | 630.2, 18.7 | 588.0, 16.5 | 791.7, 22.3 | extracted; the logic's kit cells extracted, supply |
+| phase_offset_ps (REF to FB, mean of the last 20) | -3.4 | +34.5 | -16.3 | extracted, supply |
 | model phase_offset_ps | -12.9 | -4.5 | -26.6 | model |
-| fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.6 | 25.5 | extracted, CI |
+| fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.6 | 25.5 | extracted, supply |
 | model fb_first_ns | 28.7 | 37.6 | 25.5 | model |
 
 ![lock](lock.png)
@@ -445,22 +449,31 @@ rtl/citclk_ctl.sv holds two modules. citclk_seq (rtl/citclk_seq.sv: four flops o
 sky130_fd_sc_hd, one per output after the synchroniser's first stage) acts on the analog
 blocks and is in every transistor deck as kit cells (spice/citclk_seq.spice, 159 MOSFETs with
 its tie cell and clock gate). citclk_ssc (rtl/citclk_ssc.sv: the lock detector, and the
-spread's profile, accumulator and ADV; 262 kit cells, 2790 MOSFETs in spice/citclk_ssc.spice)
+spread's profile, accumulator and ADV; 247 kit cells, 2771 MOSFETs in spice/citclk_ssc.spice)
 only observes, or with SSC_EN low stays idle; the CI decks carry its input loads with ADV tied
 low, the recorded runs (lockflag, deepest) its RTL by d_cosim (review DR-8), and the pll bench's
 post runs its kit cells apart for their current (Power, below).
 
-Flops that hold still take no clock: a clock gate (a latch open while REF is low, then REF AND
+Flops that hold still take no clock. A clock gate (a latch open while REF is low, then REF AND
 the latch's output, so no REF high is cut short) stops the sequencer's four flops once
-released, the detector's counts and lock_r once locked (every sample a hit, the count at 32),
-and the spread profile's and accumulator's 24 flops while the profile is idle at d = 0 with
-SSC_EN low. Each gate's enable is taken from the state that the next REF rise acts on, so the
-logic moves exactly as without the gates (ctl_bench and the reset test unchanged). Locked with
-SSC_EN low, 7 REF flops (the WIN, SSC_EN and watchdog synchronisers and REF's toggle), the
-watchdog's 9 FB flops and the three gates' latches are clocked. The routed netlist's clock
-trees balance the gated clocks against REF and are timed (ctl_flow below); the synthesised
-kit-cell netlists have no clock tree: the sequencer's four flops share one gated clock, and
-citclk_ssc's kit cells serve its locked current alone (SSC_EN low, the gated flops still).
+released; a second one stops WIN's second flop, the detector's counts and lock_r once locked
+(every sample a hit, the count at 32), and SSC_EN's second flop with the spread profile's and
+accumulator's 24 flops while the profile is idle at d = 0 with SSC_EN low (either group holds D
+equal to Q while its own enable is low, so one gate serves both). The watchdog's count, flag
+and return count run on FB through a gate for FB's fall (a latch open while FB is high, then
+FB OR its inverse), whose enable is a flop of its own, one gate from the gated flops within
+FB's shortest period. Each enable is taken from the state that the next edge acts on, so the
+logic moves as without the gates. The watchdog's flag clears the REF side's detector without
+a clock (in place of a two-flop REF synchroniser) and falls at the fifth REF rise seen after
+REF returns, so LOCK cannot pulse and the count restarts where it did with the synchroniser
+(ctl_bench: the relock after REF's return 549.2 ns after the lock time, as before). Locked
+with SSC_EN low, 3 REF flops (WIN's and SSC_EN's first flops and REF's toggle), the watchdog's
+3 FB flops (its synchroniser and the toggle's edge) and the three gates' latches are clocked.
+The routed netlist's clock trees (clkbuf_2, flow/config.mk) balance the gated clocks against
+REF and FB and are timed (ctl_flow below); their current is outside the simulated netlists
+(Power). The synthesised kit-cell netlists have no clock tree: the sequencer's four flops
+share one gated clock, and citclk_ssc's kit cells serve its locked current alone (SSC_EN low,
+the gated flops still).
 
 ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the tt block figures of
 tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0 (ctl run). It checks the
@@ -487,21 +500,34 @@ instance gives an ADV every 5 REF periods exactly; the reset test covers ADV.
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
 design on a 90 um die (82 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate, REF at 50 MHz and FB at 4.42 ns (the ring's
-fastest over 8, ff_hot) as asynchronous clocks: setup slack 0.312 ns, hold slack
-0.206 ns, violations 0 (routing DRC and antenna). The flow's own `make lvs` is left out:
+fastest over 8, ff_hot) as asynchronous clocks, clock trees of clkbuf_2: setup slack
+0.683 ns, hold slack 0.160 ns, violations 0 (routing DRC and antenna; `make flow` on the
+mended logic, recorded). The flow's own `make lvs` is left out:
 it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS, SSC_EN low: 641.6 / 597.4 / 806.8 uA at tt / ss_cold / ff_hot (pll
-bench, CI; the limit is 650 uA at tt), the whole-PLL deck's 629.8 / 587.5 / 791.3 uA and
-citclk_ssc's kit cells' 11.8 / 9.9 / 15.5 uA. The deck carries citclk_ssc as
-its input loads alone, so the pll bench's post runs its kit cells locked at the same corner
-(benches/ssc_idd.sp: REF and FB in phase, WIN around FB's rise, LOCK high) and adds their mean
-VDD current over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua); the sum is
-within about 1 uA of the whole (the deck's stand-in gates draw 0.75 uA of their own, and the
-real cells load FB with about 14 fF more). Before the control logic's clock gates (supply run
-at ef770b6) citclk_ssc drew 26.4 uA at tt and the whole 657.8 uA, over the limit. With spreading on: not measured on transistors yet, since the deepest run has not finished (signoff/pending pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once each, and citclk_ssc's profile and accumulator then take their clock every REF period.
+Locked, VDD plus IBIAS, SSC_EN low: 648.8 / 604.5 / 814.0 uA at tt / ss_cold / ff_hot (pll
+bench, supply runs; the limit is 650 uA at tt): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
+and citclk_ssc's 18.7 / 16.5 / 22.3 uA. The control logic's kit cells are simulated as Magic
+extracts them from the kit's layouts (`signoff extract`: junction areas, each cell's own
+wiring; build/logic/ext, made by tools/logic_ext.py), with an estimated wire load on every net
+between cells (3.3 fF and 1.5 fF a pin beyond the first, a fit to the routed flow's wiring);
+the kit's cell netlists, which have neither, draw well under half of that (the circuit before
+the logic's mend read 641.6 uA on them, CI of f5b15eb). The deck holds citclk_seq's extracted
+kit cells and citclk_ssc's input loads alone, so the pll bench's post runs citclk_ssc locked at the same corner (benches/ssc_idd.sp: REF and FB in phase,
+WIN around FB's rise, LOCK high) beside the deck's stand-in for it, and adds the mean current of
+the one less the other over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua): its
+own current and the charge of its FB and WIN inputs, which div8 drives. Before the logic's
+mend (the post at 647df55) citclk_ssc drew 30.6 uA and the whole 660.7 uA, over the limit.
+Not in these figures: the routed block's clock trees. The synthesised netlists have none; the
+routed one (`make flow`, clkbuf_2) drives REF's and FB's ungated clocks through 21 clkbuf_2,
+27.9 uA at tt locked by OpenSTA's report_power (tt Liberty, routed SPEF, REF and FB at 50 MHz,
+gated clocks and data still; recorded at e6ce88f), about 1.7 uA of which the bench counts:
+about 675 uA as routed (signoff/pending supply_current_routed_clock). With spreading on: not
+measured on transistors yet, since the deepest run has not finished (signoff/pending
+pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once
+each, and citclk_ssc's profile and accumulator then take their clock every REF period.
 The VCO core alone at 400 MHz: 476 / 442 / 598 uA (vco bench, CI), about twice the core's
 before its five phase taps (the plan budgeted 20 uA for them): each tap drives a shielded
 phase track and an equal dummy load. psel draws 57 uA at 400 MHz at tt (psel bench, schematic; plan 30). divwin

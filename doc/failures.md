@@ -524,3 +524,32 @@ crossings), not from a committed bench.
   run and the reference-range runs are a figure judged by a row (model_lock_held, 0 at every
   corner), not an end of the bench; with the fault at ss_cold the bench prints 19.29 deg and
   the new row reads 1.
+- **supply_current passed on kit cells without junction or wiring capacitance.** The kit's
+  cell netlists (which signoff's decks take for every sky130_fd_sc_hd cell) carry no drain or
+  source areas and no wiring, so the control logic's flops drew well under half of their
+  current (the kit's tt Liberty gives 3.05 uA for three clocked flops that the cell netlists
+  ran at 1.27). Fix of the bench (647df55): the logic's kit cells as Magic extracts them from
+  the kit's layouts (`signoff extract`, renamed ext_*), an estimated wire load on every net
+  (a fit to the routed flow's SPEF), and ssc_idd.sp counting citclk_ssc's FB and WIN input
+  charge less the pll deck's stand-in: 630.15 + 30.57 = 660.72 uA at tt against 650. Fix of
+  the circuit: every flop that holds still while locked takes its clock through a gate
+  (WIN's second flop, the watchdog's count, flag and back count on a gated FB clock with a
+  flop of its own for the enable, SSC_EN's second flop), one gate serves the detector and the
+  idle profile, and the watchdog's flag clears the REF side's detector without a clock in
+  place of its two-flop REF synchroniser (N_BACK 5: in ctl_bench the relock after REF's
+  return reads as before): 18.68 uA, 648.83 in all. Tried and left out: with the flag's synchroniser kept
+  (650.66 uA); SSC_EN's first flop behind the modulator's gate with SSC_EN in its enable
+  (ctl_bench: every ADV of a later profile one REF period late, 122 failures); the flag in
+  the REF gate's enable (routed setup -1.142 ns: the latch's borrowing against an FB-domain
+  arrival); the cp buffer's tail at 2.5 uA (its loop gain 1.4 dB lower, spo_net_abs_ps 14.3
+  to 28.6 ps at ss_cold and 33.9 to 39.0 at ff_hot, a listed miss worse by over a tenth).
+- **The model bench's flops were cleared by a race.** EN was low from its declaration, which
+  is no event: a flop's asynchronous clear took EN's low only if its process happened to wait
+  before the time-0 update, and the FB clock gate's latch stayed unknown with the flops behind
+  it, so LOCK never rose in the ssc run. Fix: model_tb gives EN one fall at time 0 after every
+  process waits (#0).
+- **The routed control logic's clock trees were of clkbuf_16**: 18 on REF's and FB's ungated
+  trees for 3 to 14 sinks each, about 4.6 uA each at 50 MHz by the tt Liberty, none of it in
+  the simulated netlists. Fix: CTS_BUF_LIST clkbuf_2 (routed setup 0.683 ns, hold 0.160 ns);
+  the trees' current is still outside the simulated figure (signoff/pending
+  supply_current_routed_clock).

@@ -71,8 +71,10 @@ extracted, at 400 MHz: i_core_ua 227 at tt (v2i 60 + ring 45 + vcobuf 110 = 215
 planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
 298 at ff_hot (vco bench, CI run of 51fff4f). Whole PLL 303 uA at tt (IBIAS counted) of the
 650 uA limit (pll bench, extracted core). Today's circuit: citclk_ssc, which the plan's ctl line
-did not hold, 11.8 uA at tt locked with its clock gates (26.4 before them), and the whole of
-citclk 641.6 uA of the 650 uA limit (pll bench at tt with its ssc_idd run, at be808da).
+did not hold, 18.7 uA at tt locked (its kit cells as Magic extracts them, with estimated wire
+loads, less the deck's stand-in), and the whole of citclk 648.8 uA of the 650 uA limit (pll bench
+at tt, the supply run of e6ce88f); the routed control logic's clock trees, about 26 uA more,
+are outside it (signoff/pending supply_current_routed_clock).
 
 ## Crossings (outside CI)
 
