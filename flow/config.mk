@@ -35,7 +35,7 @@ export HOLD_SLACK_MARGIN = 0.05
 # some cells breaks npc.2.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Clock trees of the smallest clock buffer: each tree has 3 to 14 sinks, and the tool's choice
-# for them was clkbuf_16 (18 of them on REF's and FB's ungated trees, about 4.6 uA each at
-# 50 MHz by the tt Liberty, locked).
+# Clock trees of the smallest clock buffer: each tree has 3 to 14 sinks, for which the flow's
+# default picks clkbuf_16 (about 4.6 uA each at 50 MHz by the tt Liberty, on REF's and FB's
+# ungated trees while locked).
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2

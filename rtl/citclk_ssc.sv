@@ -105,7 +105,6 @@ module citclk_ssc #(
   assign sum = {1'b0, acc} + {3'b0, k, 4'b0};
   assign ovf = sum >= 17'(M_ACC);
 
-
   // The profile is idle at d = 0 with SSC_EN low (k 0, rising, the accumulator and ADV clear),
   // and stays so at every REF rise whether LOCK is high or low, so its 24 flops and SSC_EN's
   // second flop need a clock only while it runs or SSC_EN's synchroniser holds a high (mod_en).

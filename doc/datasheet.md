@@ -38,7 +38,7 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **supply**: `signoff sim signoff/citclk.toml pll --corner C --samples 0` with the whole-PLL
   deck of 647df55 (citclk_seq's kit cells as Magic extracts them, with estimated wire loads),
   each corner's post (benches/ssc_idd.sp) on citclk_ssc of e6ce88f, which changes nothing in
-  the deck; at tt the post also at 647df55 (citclk_ssc before its mend). The model bench,
+  the deck. The model bench,
   `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the ssc bench the same
   way, at e6ce88f.
 
@@ -464,9 +464,8 @@ and return count run on FB through a gate for FB's fall (a latch open while FB i
 FB OR its inverse), whose enable is a flop of its own, one gate from the gated flops within
 FB's shortest period. Each enable is taken from the state that the next edge acts on, so the
 logic moves as without the gates. The watchdog's flag clears the REF side's detector without
-a clock (in place of a two-flop REF synchroniser) and falls at the fifth REF rise seen after
-REF returns, so LOCK cannot pulse and the count restarts where it did with the synchroniser
-(ctl_bench: the relock after REF's return 549.2 ns after the lock time, as before). Locked
+a clock and falls at the fifth REF rise seen after REF returns, so LOCK cannot pulse
+(ctl_bench: after REF's return the loop relocks and LOCK rises 549.2 ns after the lock time). Locked
 with SSC_EN low, 3 REF flops (WIN's and SSC_EN's first flops and REF's toggle), the watchdog's
 3 FB flops (its synchroniser and the toggle's edge) and the three gates' latches are clocked.
 The routed netlist's clock trees (clkbuf_2, flow/config.mk) balance the gated clocks against
@@ -513,13 +512,11 @@ and citclk_ssc's 18.7 / 16.5 / 22.3 uA. The control logic's kit cells are simula
 extracts them from the kit's layouts (`signoff extract`: junction areas, each cell's own
 wiring; build/logic/ext, made by tools/logic_ext.py), with an estimated wire load on every net
 between cells (3.3 fF and 1.5 fF a pin beyond the first, a fit to the routed flow's wiring);
-the kit's cell netlists, which have neither, draw well under half of that (the circuit before
-the logic's mend read 641.6 uA on them, CI of f5b15eb). The deck holds citclk_seq's extracted
+the kit's cell netlists, which have neither, draw well under half of that. The deck holds citclk_seq's extracted
 kit cells and citclk_ssc's input loads alone, so the pll bench's post runs citclk_ssc locked at the same corner (benches/ssc_idd.sp: REF and FB in phase,
 WIN around FB's rise, LOCK high) beside the deck's stand-in for it, and adds the mean current of
 the one less the other over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua): its
-own current and the charge of its FB and WIN inputs, which div8 drives. Before the logic's
-mend (the post at 647df55) citclk_ssc drew 30.6 uA and the whole 660.7 uA, over the limit.
+own current and the charge of its FB and WIN inputs, which div8 drives.
 Not in these figures: the routed block's clock trees. The synthesised netlists have none; the
 routed one (`make flow`, clkbuf_2) drives REF's and FB's ungated clocks through 21 clkbuf_2,
 27.9 uA at tt locked by OpenSTA's report_power (tt Liberty, routed SPEF, REF and FB at 50 MHz,
