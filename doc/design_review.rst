@@ -130,7 +130,7 @@ The spread (issue: SSC_EN, psel, the modulator) answers three findings of the de
   lockflag`). psel, an analog leaf of 221 MOSFETs, is in every whole-PLL deck: with it the pll
   bench holds 807 MOSFETs in citclk, and its first 0.6 us at tt ran in 356 s against 107 s
   before (a whole corner about 30 to 40 minutes on one thread alone, about 60 in CI; its time-out is now
-  90 minutes). CI took 90 minutes (a fresh clone of f5b15eb), over its 30-minute aim (signoff/pending ci_time), and that run ended red on the C2 = C_P fault (mended since: doc/failures.md);
+  90 minutes). CI took 90 minutes (a fresh clone of 993ea34, green), over its 30-minute aim (signoff/pending ci_time);
   the deepest pattern on transistors is therefore the recorded run (pending
   pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
   one thread, and it is not measured yet.

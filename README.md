@@ -42,7 +42,7 @@ own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md
 follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
 the whole PLL's rows (function, lock time, ripple, supply current, phase offset) from the
 supply runs (`signoff sim signoff/citclk.toml pll --corner C --samples 0` with the deck of
-647df55, the post's citclk_ssc run on e6ce88f), the model's (`signoff sim signoff/citclk.toml
+647df55, the post's citclk_ssc run on e6ce88f; CI's run of 993ea34 printed the same), the model's (`signoff sim signoff/citclk.toml
 model --corner tt,ss_cold,ff_hot`, and the spread's `ssc`) and the logic's (`make test`, `make
 flow`) at e6ce88f, the other transistor rows from the CI run of commit f5b15eb; LOCK and the
 deepest spread pattern on transistors from the recorded run `make deepest` at 62efa3f (not
@@ -138,7 +138,7 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of f5b15eb with an empty HOME; that run ended red on the planted C2 = C_P fault, whose ringing loop let LOCK fall in the model bench's 60 MHz range run at ss_cold before the phase margin printed: LOCK's falls are now the row model_lock_held, and the fault's bench was run again alone on the mended code), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 7) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of 993ea34 with an empty HOME: SIGNOFF PASS for citclk, vco_core, ibias, div2 and divwin, OPEN for psel), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 7) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
 pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
 `make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`

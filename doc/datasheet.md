@@ -38,7 +38,7 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **supply**: `signoff sim signoff/citclk.toml pll --corner C --samples 0` with the whole-PLL
   deck of 647df55 (citclk_seq's kit cells as Magic extracts them, with estimated wire loads),
   each corner's post (benches/ssc_idd.sp) on citclk_ssc of e6ce88f, which changes nothing in
-  the deck. The model bench,
+  the deck; CI's run of 993ea34 printed the same figures. The model bench,
   `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the ssc bench the same
   way, at e6ce88f.
 
