@@ -22,14 +22,14 @@ C_0_FF = 3.3
 C_PIN_FF = 1.5
 
 
+def kit_instance(words):
+    """Whether a netlist line's words instantiate a kit cell."""
+    return bool(words) and words[0][0] in "xX" and words[-1].startswith(KIT)
+
+
 def instances(text):
     """(name, nodes, cell) of each kit-cell instance in a netlist."""
-    found = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1].startswith(KIT):
-            found.append((words[0], words[1:-1], words[-1]))
-    return found
+    return [(w[0], w[1:-1], w[-1]) for w in map(str.split, text.split("\n")) if kit_instance(w)]
 
 
 def cells(paths):
@@ -66,7 +66,7 @@ def netlist(src, out):
         if line.startswith("*"):
             continue
         words = line.split()
-        if words and words[0][0] in "xX" and words[-1].startswith(KIT):
+        if kit_instance(words):
             line = " ".join(words[:-1] + [PREFIX + words[-1]])
         if words and words[0].lower() == ".ends":
             for net, n in sorted(pins.items()):
