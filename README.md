@@ -58,7 +58,7 @@ finished: signoff/pending pll_deepest_pattern).
 | ripple | pll.ripple_mv | 0.17 | 0.36 | 0.20 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
 | *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
-| supply_current | pll.idd_ua | 648.8 (the deck 630.2, citclk_ssc 18.7) | (604.5) | (814.0) | at most 650 uA at tt | extracted leaves; the logic's kit cells as Magic extracts them, with estimated wire loads; the routed clock trees not in it (pending) |
+| supply_current | pll.idd_ua | 648.8 without the routed clock trees (the deck 630.2, citclk_ssc 18.7); about 675 as routed, failing | (604.5) | (814.0) | at most 650 uA at tt | extracted leaves; the logic's kit cells as Magic extracts them, with estimated wire loads; the routed clock trees not in it (pending) |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |

@@ -236,7 +236,7 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
 | kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 648.8 | (604.5) | (814.0) | at most 650 uA at tt | extracted, the logic's kit cells extracted, supply |
+| supply_current (tt) | pll.idd_ua | 648.8 without the routed clock trees; about 675 as routed, failing | (604.5) | (814.0) | at most 650 uA at tt | extracted, the logic's kit cells extracted, supply; the routed clock trees estimated by report_power |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
@@ -296,7 +296,7 @@ on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to 
 | model lock_ns (same EN start, same procedure) | 653.8 | 1340.3 | 594.4 | model |
 | fout_mhz (last 0.5 us) | 400.00 | 399.94 | 400.00 | extracted, supply |
 | ripple_mv | 0.17 | 0.36 | 0.20 | extracted, supply |
-| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's) | 648.8 | 604.5 | 814.0 | extracted, supply |
+| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's; without the routed clock trees, about 675 at tt as routed, failing) | 648.8 | 604.5 | 814.0 | extracted, supply |
 | idd_deck_ua, ssc_idd_ua (the two parts) | 630.2, 18.7 | 588.0, 16.5 | 791.7, 22.3 | extracted; the logic's kit cells extracted, supply |
 | phase_offset_ps (REF to FB, mean of the last 20) | -3.4 | +34.5 | -16.3 | extracted, supply |
 | model phase_offset_ps | -12.9 | -4.5 | -26.6 | model |
@@ -506,8 +506,8 @@ it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS, SSC_EN low: 648.8 / 604.5 / 814.0 uA at tt / ss_cold / ff_hot (pll
-bench, supply runs; the limit is 650 uA at tt): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
+Locked, VDD plus IBIAS, SSC_EN low, without the routed clock trees: 648.8 / 604.5 / 814.0 uA at tt / ss_cold / ff_hot (pll
+bench, supply runs; the limit is 650 uA at tt, which the routed chip fails at about 675 uA, below): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
 and citclk_ssc's 18.7 / 16.5 / 22.3 uA. The control logic's kit cells are simulated as Magic
 extracts them from the kit's layouts (`signoff extract`: junction areas, each cell's own
 wiring; build/logic/ext, made by tools/logic_ext.py), with an estimated wire load on every net

@@ -72,9 +72,9 @@ planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
 298 at ff_hot (vco bench, CI run of 51fff4f). Whole PLL 303 uA at tt (IBIAS counted) of the
 650 uA limit (pll bench, extracted core). Today's circuit: citclk_ssc, which the plan's ctl line
 did not hold, 18.7 uA at tt locked (its kit cells as Magic extracts them, with estimated wire
-loads, less the deck's stand-in), and the whole of citclk 648.8 uA of the 650 uA limit (pll bench
-at tt, the supply run of e6ce88f); the routed control logic's clock trees, about 26 uA more,
-are outside it (signoff/pending supply_current_routed_clock).
+loads, less the deck's stand-in), and the whole of citclk 648.8 uA without the routed control
+logic's clock trees (pll bench at tt, the supply run of e6ce88f); with them, about 26 uA more,
+about 675 uA as routed, failing the 650 uA limit (signoff/pending supply_current_routed_clock).
 
 ## Crossings (outside CI)
 
