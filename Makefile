@@ -1,7 +1,8 @@
 # citclk: build, test and sign-off targets.
 #   make            netlists, symbols and logic (everything built from source)
 #   make logic_ext  the control logic's kit cells as Magic extracts them, with estimated wire loads,
-#                   for the decks that judge its current (build/logic/ext; part of make)
+#                   and the routed block (runs the flow), for the decks that judge its current
+#                   (build/logic/ext; part of make)
 #   make main       the whole PLL at typical: lock time and output frequency
 #   make check      what CI runs: build, tests, then `signoff run` on each configuration
 #   make test       the measurement tests (tcltest) and the control logic's reset test
@@ -120,20 +121,25 @@ build/logic/%.spice: build/ctl/%.json flow/ctl_to_spice.py
 ctl: $(CTL_SPICE)
 	cp $^ spice/
 
-# The control logic as the decks that judge its current hold it (benches/pll.sp, benches/ssc_idd.sp):
-# each kit cell that spice/citclk_seq.spice and spice/citclk_ssc.spice use, extracted by Magic from
-# the kit's layout (`signoff extract`: junction areas, the cell's own wiring) and renamed ext_*,
-# and an estimated wire load on every net (tools/logic_ext.py). citclk_ssc_standin.spice is the
-# pll deck's stand-in for citclk_ssc (spice/citclk_ssc_load.spice) renamed, which ssc_idd.sp
-# runs beside the real one.
+# The control logic as the decks that judge its current hold it (benches/pll.sp, benches/ctl_idd.sp):
+# each kit cell that spice/citclk_seq.spice, spice/citclk_ssc.spice and the routed block use,
+# extracted by Magic from the kit's layout (`signoff extract`: junction areas, the cell's own
+# wiring) and renamed ext_*, and an estimated wire load on every net of the two synthesised
+# modules (tools/logic_ext.py). citclk_ssc_standin.spice is the pll deck's stand-in for citclk_ssc
+# (spice/citclk_ssc_load.spice) renamed, which ctl_idd.sp runs beside the routed block.
+# citclk_ctl_routed.spice is the whole control logic as the kit's stock OpenROAD flow routes it
+# (clock trees, hold and port buffers): its gate-level netlist with each net's routed wiring
+# from the flow's SPEF, on the same extracted cells.
 LOGIC_SRC := spice/citclk_seq.spice spice/citclk_ssc.spice
-logic_ext: build/logic/ext/cells.spice $(LOGIC_SRC:spice/%=build/logic/ext/%) build/logic/ext/citclk_ssc_standin.spice
+ROUTED := build/logic/routed/6_final.v build/logic/routed/6_final.spef
+logic_ext: build/logic/ext/cells.spice $(LOGIC_SRC:spice/%=build/logic/ext/%) build/logic/ext/citclk_ssc_standin.spice \
+	build/logic/ext/citclk_ctl_routed.spice
 
-build/logic/ext/cells.spice: $(LOGIC_SRC) tools/logic_ext.py
+build/logic/ext/cells.spice: $(LOGIC_SRC) build/logic/routed/6_final.v tools/logic_ext.py
 	@mkdir -p build/logic/ext
-	signoff extract signoff/citclk.toml $$($(PYTHON) tools/logic_ext.py cells $(LOGIC_SRC)) \
+	signoff extract signoff/citclk.toml $$($(PYTHON) tools/logic_ext.py cells $(LOGIC_SRC) build/logic/routed/6_final.v) \
 	  >build/logic/ext/extract.log 2>&1 || { cat build/logic/ext/extract.log; exit 1; }
-	$(PYTHON) tools/logic_ext.py library build/extracted $@ $(LOGIC_SRC)
+	$(PYTHON) tools/logic_ext.py library build/extracted $@ $(LOGIC_SRC) build/logic/routed/6_final.v
 
 build/logic/ext/citclk_%.spice: spice/citclk_%.spice tools/logic_ext.py
 	@mkdir -p build/logic/ext
@@ -143,6 +149,18 @@ build/logic/ext/citclk_ssc_standin.spice: spice/citclk_ssc_load.spice
 	@mkdir -p build/logic/ext
 	sed 's/^\.subckt citclk_ssc /.subckt citclk_ssc_standin /; s/^\.ends citclk_ssc$$/.ends citclk_ssc_standin/' $< >$@
 	test $$(grep -c '^\.subckt citclk_ssc_standin \|^\.ends citclk_ssc_standin$$' $@) = 2
+
+# The routed block: the flow (about 3.5 minutes on two threads), then its netlist and SPEF copied
+# out of build/ctl_flow, which signoff's own ctl_flow bench empties while other benches run.
+$(ROUTED) &: rtl/citclk_ctl.sv rtl/citclk_seq.sv rtl/citclk_ssc.sv flow/config.mk flow/ctl.sdc flow/ctl_flow.sh
+	bash flow/ctl_flow.sh
+	@mkdir -p build/logic/routed
+	res=$$(make -s -f "$$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p'); \
+	  test -s "$$res/6_final.v" -a -s "$$res/6_final.spef" || { echo "logic_ext: no 6_final.v or 6_final.spef in '$$res'"; exit 1; }; \
+	  cp "$$res/6_final.v" "$$res/6_final.spef" build/logic/routed/
+
+build/logic/ext/citclk_ctl_routed.spice: $(ROUTED) build/logic/ext/cells.spice tools/logic_ext.py
+	$(PYTHON) tools/logic_ext.py routed $(ROUTED) $@
 
 # The control logic through ORFS (sky130hd, slow and fast corners) into build/ctl_flow;
 # prints setup_slack_ns, hold_slack_ns and violations (signoff's ctl_flow bench runs the same).

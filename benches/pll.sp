@@ -5,8 +5,10 @@ citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * spread's modulator only observe, or stay idle with SSC_EN low, so this deck carries their
 * input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make lockflag` and `make
 * deepest` build decks with their RTL by d_cosim (spice/citclk_ssc_cosim.spice), recorded runs.
-* Their kit cells' own current is measured apart: the pll bench's post (measure/pll_post.tcl
-* -ssc) runs benches/ssc_idd.sp at the same corner, about 7 minutes more, and idd_ua adds it.
+* Their kit cells' own current, and what the routed block adds to the sequencer's (clock trees,
+* hold and port buffers, routed wiring), is measured apart: the pll bench's post
+* (measure/pll_post.tcl -ctl) runs benches/ctl_idd.sp at the same corner, about 20 minutes more,
+* and idd_ua adds it.
 .include spice/div8.spice
 * the EN sequencer's kit cells as Magic extracts them, with estimated wire loads (make logic_ext)
 .include build/logic/ext/cells.spice

@@ -50,15 +50,16 @@ proc pll_post::pdn_fall {t en pdn half} {
     return $tp
 }
 
-# citclk_ssc's own current (-ssc): the whole-PLL decks carry citclk_ssc as its input loads
-# alone (spice/citclk_ssc_load.spice), yet its kit cells draw from citclk's one VDD, so the
-# pll bench's post runs benches/ssc_idd.sp (those kit cells as Magic extracts them, locked,
-# SSC_EN low, less the deck's stand-in for them) in the run's folder at the run's corner and
-# adds its mean current. The corner's header: the kit's models by process (with _mm for a
-# mismatch sample), its cell netlists (the bench's buffers and the stand-in), the seed, .temp
-# and vdd. The logic is MOSFETs and extracted capacitances alone, so the corner's resistor and
-# capacitor models do not bear on it.
-proc pll_post::ssc_header {env pdk} {
+# The control logic's own current as routed (-ctl): the whole-PLL decks carry citclk_seq as its
+# synthesised kit cells and citclk_ssc as its input loads alone (spice/citclk_ssc_load.spice),
+# yet the routed block's kit cells, clock trees and buffers draw from citclk's one VDD, so the
+# pll bench's post runs benches/ctl_idd.sp (the routed block, its kit cells as Magic extracts
+# them, locked, SSC_EN low, less the deck's citclk_seq and stand-in) in the run's folder at the
+# run's corner and adds its mean current. The corner's header: the kit's models by process (with
+# _mm for a mismatch sample), its cell netlists (the bench's buffers and the stand-in), the seed,
+# .temp and vdd. The logic is MOSFETs and extracted capacitances alone, so the corner's resistor
+# and capacitor models do not bear on it.
+proc pll_post::ctl_header {env pdk} {
     foreach k {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
         if {![dict exists $env $k] || [dict get $env $k] eq ""} { error "$k is not set" }
     }
@@ -77,51 +78,56 @@ proc pll_post::ssc_header {env pdk} {
     return "[join $lines \n]\n"
 }
 
-# The ssc_idd run's log: returns ssc_idd_ua. LOCK must stay high (above 0.9 VDD) and ADV low
-# (under 0.1 VDD) over the averaged periods; an ngspice error, or a figure missing, garbled or
-# printed twice, fails.
-proc pll_post::ssc_figure {text vdd} {
+# The ctl_idd run's log: returns ctl_idd_ua. Over the averaged periods LOCK must stay high
+# (above 0.9 VDD) and ADV low (under 0.1 VDD), and the sequencer released: PDN and PRE low
+# (under 0.1 VDD), RSTN high (above 0.9 VDD), each the worse of the deck's two copies. An ngspice
+# error, or a figure missing, garbled or printed twice, fails.
+proc pll_post::ctl_figure {text vdd} {
     foreach line [split $text "\n"] {
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|Unable to open|failed!} $line]} {
-            error "ssc_idd: ngspice: [string trim $line]"
+            error "ctl_idd: ngspice: [string trim $line]"
         }
     }
-    foreach n {lock_min adv_max ssc_idd_ua} {
-        set found [regexp -all -inline -line "^$n\\s*=\\s*(\\S+)" $text]
-        if {[llength $found] != 2} { error "ssc_idd: $n printed [expr {[llength $found] / 2}] times, not once" }
+    foreach n {lock_min adv_max pdn_max pre_max rstn_min ctl_idd_ua} {
+        # the value on its own line: an empty one reads as empty, not as the next line's name
+        set found [regexp -all -inline -line "^$n\[ \t\]*=\[ \t\]*(\\S*)" $text]
+        if {[llength $found] != 2} { error "ctl_idd: $n printed [expr {[llength $found] / 2}] times, not once" }
         set v [lindex $found 1]
-        if {![meas::is_number $v]} { error "ssc_idd: $n '$v' is not a number" }
+        if {![meas::is_number $v]} { error "ctl_idd: $n '$v' is not a number" }
         set f($n) $v
     }
-    if {$f(lock_min) < 0.9 * $vdd} { error "ssc_idd: LOCK fell to $f(lock_min) V in the averaged periods: not the locked state" }
-    if {$f(adv_max) > 0.1 * $vdd} { error "ssc_idd: ADV rose to $f(adv_max) V with SSC_EN low" }
-    if {$f(ssc_idd_ua) <= 0} { error "ssc_idd: the mean current $f(ssc_idd_ua) uA is not positive" }
-    return $f(ssc_idd_ua)
+    if {$f(lock_min) < 0.9 * $vdd} { error "ctl_idd: LOCK fell to $f(lock_min) V in the averaged periods: not the locked state" }
+    if {$f(adv_max) > 0.1 * $vdd} { error "ctl_idd: ADV rose to $f(adv_max) V with SSC_EN low" }
+    if {$f(pdn_max) > 0.1 * $vdd} { error "ctl_idd: PDN rose to $f(pdn_max) V in the averaged periods: the sequencer did not release" }
+    if {$f(pre_max) > 0.1 * $vdd} { error "ctl_idd: PRE rose to $f(pre_max) V in the averaged periods: the sequencer did not release" }
+    if {$f(rstn_min) < 0.9 * $vdd} { error "ctl_idd: RSTN fell to $f(rstn_min) V in the averaged periods: the sequencer did not release" }
+    if {$f(ctl_idd_ua) <= 0} { error "ctl_idd: the mean current $f(ctl_idd_ua) uA is not positive" }
+    return $f(ctl_idd_ua)
 }
 
-# Runs benches/ssc_idd.sp in dir (from the project's root, where the post starts) and returns
-# ssc_idd_ua.
-proc pll_post::ssc_idd {dir vdd} {
+# Runs benches/ctl_idd.sp in dir (from the project's root, where the post starts) and returns
+# ctl_idd_ua.
+proc pll_post::ctl_idd {dir vdd} {
     global env
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set deck [file normalize benches/ssc_idd.sp]
+    set deck [file normalize benches/ctl_idd.sp]
     if {![file exists $deck]} { error "no deck $deck" }
-    set fh [open [file join $dir ssc_idd_header.spice] w]
-    puts -nonewline $fh [ssc_header [array get env] $env(PDK_ROOT)]
+    set fh [open [file join $dir ctl_idd_header.spice] w]
+    puts -nonewline $fh [ctl_header [array get env] $env(PDK_ROOT)]
     close $fh
-    set log [file join $dir ssc_idd.log]
+    set log [file join $dir ctl_idd.log]
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $deck >$log 2>@1} msg]
     cd $here
     set fh [open $log r]; set text [read $fh]; close $fh
-    if {$rc} { error "ssc_idd: ngspice failed ($msg); see $log" }
-    return [ssc_figure $text $vdd]
+    if {$rc} { error "ctl_idd: ngspice failed ($msg); see $log" }
+    return [ctl_figure $text $vdd]
 }
 
 # Every figure of one run: returns {lines bad}, lines "name = number" of those
 # measured, bad the count of those that were not (each reported on stderr).
-proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ssc 0}} {
+proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ctl 0}} {
     variable tref
     variable ibias
     variable window
@@ -174,16 +180,17 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ssc 0}} {
             lindex $first 1
         }
     }
-    # with -ssc, citclk_ssc's own current (benches/ssc_idd.sp), and the whole of citclk's
-    if {$ssc} {
-        lappend figs ssc_idd_ua {
-            # citclk_ssc locked with SSC_EN low, less the deck's stand-in: mean current over ten
-            # REF periods
-            set ssc_ua [ssc_idd [file dirname $path] $vdd]
+    # with -ctl, the routed control logic's own current (benches/ctl_idd.sp), and the whole of
+    # citclk's
+    if {$ctl} {
+        lappend figs ctl_idd_ua {
+            # the routed control logic locked with SSC_EN low, less what the deck counts of it
+            # (citclk_seq's kit cells, citclk_ssc's stand-in): mean current over ten REF periods
+            set ctl_ua [ctl_idd [file dirname $path] $vdd]
         } idd_ua {
-            # VDD plus IBIAS of the whole of citclk, locked: the deck's and citclk_ssc's
-            if {$idd_deck eq {} || $ssc_ua eq {}} { error "a part of it is not measured" }
-            expr {$idd_deck + $ssc_ua}
+            # VDD plus IBIAS of the whole of citclk, locked: the deck's and the routed logic's part
+            if {$idd_deck eq {} || $ctl_ua eq {}} { error "a part of it is not measured" }
+            expr {$idd_deck + $ctl_ua}
         }
     }
     # with -lock, LOCK from the lock detector (the decks that carry it: make lockflag, make starts)
@@ -229,7 +236,7 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ssc 0}} {
             # a figure that follows from this one is not measured either
             if {$name eq "fb_first_ns"} { set first {} }
             if {$name eq "idd_deck_ua"} { set idd_deck {} }
-            if {$name eq "ssc_idd_ua"} { set ssc_ua {} }
+            if {$name eq "ctl_idd_ua"} { set ctl_ua {} }
             if {$name eq "lock_flag_ns"} { set flag {} }
             if {$name eq "lock_ns"} { set lock_ns {} }
             if {$name eq "deep_mean_mhz"} { set deepf {} }
@@ -249,10 +256,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
     set lock 0
     set deep 0
-    set ssc 0
+    set ctl 0
     while {[string index [lindex $argv 0] 0] eq "-"} {
         switch -- [lindex $argv 0] {
-            -ssc { set ssc 1 }
+            -ctl { set ctl 1 }
             -lock { set lock 1 }
             -deep { set lock 1; set deep 1 }
             default { puts stderr "pll_post: unknown option [lindex $argv 0]"; exit 2 }
@@ -263,8 +270,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign [list pll.txt ""] file prefix
     if {[llength $args] >= 1} { set file [lindex $args 0] }
     if {[llength $args] >= 2} { set prefix [lindex $args 1] }
-    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-ssc? ?-lock|-deep? ?FILE? ?PREFIX?"; exit 2 }
-    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock $deep $ssc} out]} {
+    if {[llength $args] > 2} { puts stderr "usage: pll_post.tcl ?-ctl? ?-lock|-deep? ?FILE? ?PREFIX?"; exit 2 }
+    if {[catch {pll_post::main [file join $dir $file] $prefix $env(SIGNOFF_VDD) $lock $deep $ctl} out]} {
         puts stderr "pll_post: $out"
         exit 1
     }

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 from collections import Counter
@@ -33,8 +34,16 @@ def instances(text):
 
 
 def cells(paths):
-    """The kit cells that the netlists use, sorted."""
-    return sorted({cell for path in paths for _, _, cell in instances(Path(path).read_text())})
+    """The kit cells that the netlists use, sorted: SPICE netlists, and routed Verilog (.v), whose
+    cells with no signal pin are left out as routed() leaves them out."""
+    used = set()
+    for path in paths:
+        if path.endswith(".v"):
+            signal = kit_pins()
+            used |= {cell for cell, _, _ in read_verilog(path)[2] if kit_cell(path, cell, signal)}
+        else:
+            used |= {cell for _, _, cell in instances(Path(path).read_text())}
+    return sorted(used)
 
 
 def library(folder, names, out):
@@ -75,6 +84,407 @@ def netlist(src, out):
     Path(out).write_text("\n".join(lines).rstrip() + "\n")
 
 
+# ---- The routed block: the kit's stock OpenROAD flow's gate-level netlist (6_final.v, flat) and
+# its extraction (6_final.spef), as the subcircuit citclk_ctl_routed. Each kit cell is its
+# extracted copy, joined by pin name against that copy's own port list (Magic's order is its
+# own); each signal net carries one capacitor to VSS of its SPEF total: the routed wire's ground
+# capacitance and its coupling to other nets, each coupling capacitor grounded at both ends
+# (the SPEF counts it in both nets' totals). The SPEF has no pin capacitance (PIN_CAP NONE):
+# the extracted cells carry their own.
+TOP = "citclk_ctl"
+ROUTED = "citclk_ctl_routed"
+PORTS = ["REF", "FB", "EN", "SSC_EN", "WIN", "LOCK", "ADV", "PDN", "PRE", "RSTN"]
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+# each kit cell's signal pins and their directions: an input must be joined, an output may be
+# left open (the tie cell's unused side, a clock tree's dummy loads), and a cell with none (tap,
+# fill, decap) has no part in the logic's current through its signals
+KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v"
+MOSFET = re.compile(r"^sky130_fd_pr__\w*fet\w*$")
+
+
+def kit_pins():
+    """{cell: {pin: direction}} of the kit's signal pins, from its blackbox Verilog."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("PDK_ROOT is not set")
+    text = (Path(pdk) / KIT_VERILOG).read_text()
+    pins = {}
+    for m in re.finditer(r"(?ms)^module\s+(\w+)\s*\(.*?^endmodule\b", text):
+        pins[m.group(1)] = {p: d for d, p in re.findall(r"(?m)^\s*(input|output|inout)\s+(\w+)\s*;", m.group(0))}
+    if not pins:
+        sys.exit(f"{pdk}/{KIT_VERILOG} holds no module")
+    return pins
+
+
+def kit_cell(src, cell, signal):
+    """Whether a routed instance's cell is one of the logic's: a kit cell with a signal pin."""
+    if cell not in signal:
+        sys.exit(f"{src}: {cell} is not a cell of the kit's sky130_fd_sc_hd")
+    return bool(signal[cell])
+
+
+VTOKEN = re.compile(r"(?P<skip>\s+|//[^\n]*|/\*.*?\*/)|\\(?P<esc>\S+)|(?P<id>[A-Za-z_][A-Za-z0-9_$]*)"
+                    r"|(?P<num>\d*'[sS]?[bodhBODH][0-9a-fA-FxXzZ_?]+|\d+)|(?P<punct>[()\[\]{},;.:=])", re.S)
+
+
+def read_verilog(path):
+    """The flat routed netlist: (ports {name: direction}, nets {name}, cells [(cell, instance,
+    {pin: net or None})], aliases [(net, net)]); a bus is its bits, named NAME[i]."""
+    text = Path(path).read_text()
+    tokens, pos, line = [], 0, 1
+    while pos < len(text):
+        m = VTOKEN.match(text, pos)
+        if not m:
+            sys.exit(f"{path}:{line}: unread character {text[pos]!r}")
+        if m.lastgroup != "skip":
+            kind = "id" if m.lastgroup == "esc" else m.lastgroup
+            tokens.append((kind, m.group(m.lastgroup), line))
+        line += m.group(0).count("\n")
+        pos = m.end()
+    tokens.append(("end", "", line))
+    at = 0
+
+    def peek(k=0):
+        return tokens[min(at + k, len(tokens) - 1)]
+
+    def take(kind=None, value=None):
+        nonlocal at
+        tok = tokens[at]
+        if (kind and tok[0] != kind) or (value is not None and tok[1] != value):
+            sys.exit(f"{path}:{tok[2]}: unparsed statement at {tok[1]!r} "
+                     f"(expected {value or kind})")
+        at += 1
+        return tok[1]
+
+    def bits():
+        """An optional [msb:lsb] range: its indices, or [None] for a scalar."""
+        if peek()[1] != "[":
+            return [None]
+        take("punct", "[")
+        msb = int(take("num"))
+        take("punct", ":")
+        lsb = int(take("num"))
+        take("punct", "]")
+        step = 1 if lsb >= msb else -1
+        return list(range(msb, lsb + step, step))
+
+    def names():
+        """A declaration's range and names: ([None], names) for scalars, else every bit of each."""
+        width = bits()
+        out = []
+        while True:
+            name = take("id")
+            out.append(name)
+            if peek()[1] != ",":
+                break
+            take("punct", ",")
+        take("punct", ";")
+        return width, out
+
+    buses = set()
+
+    def net():
+        """A net reference: a name, or a bit of a bus; a constant or a concatenation fails."""
+        kind, value, where = peek()
+        if kind == "num":
+            sys.exit(f"{path}:{where}: constant {value} on a net: the flow should place a tie cell")
+        if value == "{":
+            sys.exit(f"{path}:{where}: a concatenation on a net is not read")
+        name = take("id")
+        if peek()[1] == "[":
+            take("punct", "[")
+            name = f"{name}[{take('num')}]"
+            take("punct", "]")
+        elif name in buses:
+            sys.exit(f"{path}:{where}: the whole bus {name} on one net")
+        return name
+
+    take("id", "module")
+    module = take("id")
+    if module != TOP:
+        sys.exit(f"{path}: module {module}, not {TOP}")
+    header = []
+    take("punct", "(")
+    while peek()[1] != ")":
+        header.append(take("id"))
+        if peek()[1] == ",":
+            take("punct", ",")
+    take("punct", ")")
+    take("punct", ";")
+    ports, nets, found, aliases, seen = {}, set(), [], [], set()
+    while True:
+        kind, value, where = peek()
+        if kind == "id" and value == "endmodule":
+            take()
+            break
+        if kind == "id" and value in ("input", "output", "inout"):
+            take()
+            width, declared = names()
+            if width != [None]:
+                sys.exit(f"{path}:{where}: port bus {declared[0]}: {TOP}'s ports are single bits")
+            for name in declared:
+                ports[name] = value
+                nets.add(name)
+        elif kind == "id" and value == "wire":
+            take()
+            width, declared = names()
+            if width != [None]:
+                buses.update(declared)
+            nets.update(n if i is None else f"{n}[{i}]" for n in declared for i in width)
+        elif kind == "id" and value == "assign":
+            take()
+            a = net()
+            take("punct", "=")
+            b = net()
+            take("punct", ";")
+            aliases.append((a, b))
+        elif kind == "id" and peek(1)[0] == "id" and peek(2)[1] == "(":
+            cell, inst = take("id"), take("id")
+            take("punct", "(")
+            pins = {}
+            while peek()[1] != ")":
+                take("punct", ".")
+                pin = take("id")
+                if pin in pins:
+                    sys.exit(f"{path}:{where}: {inst} names its pin {pin} twice")
+                take("punct", "(")
+                pins[pin] = None if peek()[1] == ")" else net()
+                take("punct", ")")
+                if peek()[1] != ")":
+                    take("punct", ",")
+            take("punct", ")")
+            take("punct", ";")
+            if inst in seen:
+                sys.exit(f"{path}:{where}: a second instance named {inst}")
+            seen.add(inst)
+            found.append((cell, inst, pins))
+        else:
+            sys.exit(f"{path}:{where}: unparsed statement at {value!r}")
+    if peek()[0] != "end":
+        sys.exit(f"{path}:{peek()[2]}: {peek()[1]!r} after endmodule: a flat netlist of one module is read")
+    if sorted(header) != sorted(ports):
+        sys.exit(f"{path}: the module's port list {sorted(header)} differs from its declarations {sorted(ports)}")
+    for cell, inst, pins in found:
+        for pin, n in pins.items():
+            if n is not None and n not in nets:
+                sys.exit(f"{path}: {inst}.{pin} joins {n}, which is not declared")
+    for a, b in aliases:
+        for n in (a, b):
+            if n not in nets:
+                sys.exit(f"{path}: assign names {n}, which is not declared")
+    return ports, nets, found, aliases
+
+
+def spef_unescape(name):
+    """A SPEF name as the Verilog names it: its escapes (\\. \\[ \\]) dropped."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+SPEF_UNIT = {"FF": 1.0, "PF": 1e3, "NF": 1e6, "UF": 1e9}
+
+
+def read_spef(path):
+    """{net: total capacitance in fF} from a SPEF's *D_NET lines, the *C_UNIT header and the name
+    map; each net's *CAP entries must add up to its total."""
+    lines = Path(path).read_text().split("\n")
+    unit, names, totals = None, {}, {}
+    section, current, capsum = None, None, 0.0
+    for n, raw in enumerate(lines, 1):
+        line = raw.strip()
+        if not line or line.startswith("//"):
+            continue
+        words = line.split()
+        key = words[0]
+        if key == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNIT:
+                sys.exit(f"{path}:{n}: unread *C_UNIT {line!r}")
+            unit = float(words[1]) * SPEF_UNIT[words[2].upper()]
+        elif key in ("*NAME_MAP", "*PORTS"):
+            section = key
+        elif key == "*D_NET":
+            if len(words) != 3 or unit is None:
+                sys.exit(f"{path}:{n}: unread *D_NET {line!r} (or no *C_UNIT before it)")
+            name = names.get(words[1], words[1])
+            current = spef_unescape(name)
+            if current in totals:
+                sys.exit(f"{path}:{n}: a second *D_NET for {current}")
+            totals[current] = float(words[2]) * unit
+            section, capsum = "*D_NET", 0.0
+        elif key == "*END" and section in ("*D_NET", "*CAP", "*RES", "*CONN"):
+            if abs(capsum - totals[current]) > 1e-3 * totals[current] + 1e-6:
+                sys.exit(f"{path}:{n}: {current}'s *CAP entries add to {capsum:g} fF, not its total {totals[current]:g} fF")
+            section, current = None, None
+        elif section in ("*D_NET", "*CONN", "*CAP", "*RES") and key in ("*CONN", "*CAP", "*RES"):
+            section = key
+        elif section == "*CONN" and key in ("*I", "*P", "*N"):
+            pass
+        elif section == "*CAP" and key.isdigit() and len(words) in (3, 4):
+            capsum += float(words[-1]) * unit
+        elif section == "*RES" and key.isdigit() and len(words) == 4:
+            pass
+        elif section == "*NAME_MAP" and re.fullmatch(r"\*\d+", key) and len(words) == 2:
+            names[key] = words[1]
+        elif section == "*PORTS" and len(words) >= 2 and (not key.startswith("*") or key[1:].isdigit()):
+            pass
+        elif section is None and key.startswith("*") and key in SPEF_HEADER:
+            pass
+        else:
+            sys.exit(f"{path}:{n}: unparsed statement {line!r}")
+    if unit is None:
+        sys.exit(f"{path}: no *C_UNIT")
+    if section is not None:
+        sys.exit(f"{path}: ends inside {section}")
+    if not totals:
+        sys.exit(f"{path}: no *D_NET")
+    return totals
+
+
+SPEF_HEADER = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
+               "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*R_UNIT", "*L_UNIT"}
+
+
+def library_ports(path):
+    """{cell: [ports]} and {cell: MOSFETs} of the extracted library's subcircuits."""
+    ports, fets, cell = {}, {}, None
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+            ports[cell], fets[cell] = words[2:], 0
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell and words and words[0][0] in "xXmM" and any(MOSFET.match(w) for w in words[1:]):
+            fets[cell] += 1
+    if not ports:
+        sys.exit(f"{path} holds no .subckt")
+    return ports, fets
+
+
+def spice_names(names, taken):
+    """A SPICE name for each Verilog name: characters outside [A-Za-z0-9_] become _, a leading
+    digit gets n before it, and a name that ngspice (case-blind) would take for another gets _2,
+    _3, ... after it."""
+    out = {}
+    for name in names:
+        base = re.sub(r"[^A-Za-z0-9_]", "_", name)
+        if base[0].isdigit():
+            base = "n" + base
+        cand, k = base, 1
+        while cand.lower() in taken:
+            k += 1
+            cand = f"{base}_{k}"
+        taken.add(cand.lower())
+        out[name] = cand
+    return out
+
+
+def routed(vpath, spefpath, out):
+    """The routed block as the subcircuit citclk_ctl_routed, with the extracted library beside
+    OUT (cells.spice)."""
+    ports, nets, found, aliases = read_verilog(vpath)
+    if sorted(ports) != sorted(PORTS):
+        sys.exit(f"{vpath}: ports {sorted(ports)} differ from {TOP}'s {sorted(PORTS)}")
+    libpath = Path(out).parent / "cells.spice"
+    lib, fets = library_ports(libpath)
+    signal = kit_pins()
+    totals = read_spef(spefpath)
+
+    # an assign joins two names into one net (a union of names); two ports cannot be one node
+    root = {n: n for n in nets}
+
+    def find(n):
+        while root[n] != n:
+            root[n] = root[root[n]]
+            n = root[n]
+        return n
+
+    for a, b in aliases:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            if ra in ports and rb in ports:
+                sys.exit(f"{vpath}: assign joins the ports {ra} and {rb}, which a subcircuit cannot")
+            if rb in ports:
+                ra, rb = rb, ra
+            root[rb] = ra
+
+    lines, left_out, open_outputs, used, pins_on = [], Counter(), 0, Counter(), Counter()
+    insts = spice_names([inst for _, inst, _ in found], set())
+    nodes = spice_names([n for n in sorted(nets) if find(n) == n and n not in ports],
+                        {p.lower() for p in PORTS} | {"vdd", "vss", "0"})
+    nodes.update({p: p for p in PORTS})
+    joined = {find(p) for p in ports}
+    fet_count = 0
+    for cell, inst, pins in found:
+        if not kit_cell(vpath, cell, signal):
+            if any(n is not None for n in pins.values()):
+                sys.exit(f"{vpath}: {inst} ({cell}) has no signal pin, yet joins a net")
+            left_out[cell] += 1
+            continue
+        ext = PREFIX + cell
+        if ext not in lib:
+            sys.exit(f"{libpath} lacks {ext} ({inst} in {vpath}): run make logic_ext")
+        for pin in pins:
+            if pin not in lib[ext]:
+                sys.exit(f"{inst} ({cell}): pin {pin} is no port of {ext} {' '.join(lib[ext])}")
+        name = "X" + insts[inst]
+        words = [name]
+        for port in lib[ext]:
+            if port in SUPPLY:
+                words.append(SUPPLY[port])
+            elif pins.get(port) is not None:
+                root_net = find(pins[port])
+                joined.add(root_net)
+                pins_on[root_net] += 1
+                words.append(nodes[root_net])
+            elif signal[cell].get(port) == "output":
+                # an output that drives nothing: a node of its own
+                words.append(f"{insts[inst]}_{port}_nc")
+                open_outputs += 1
+            else:
+                sys.exit(f"{inst} ({cell}): {ext}'s port {port} is left unconnected")
+        used[cell] += 1
+        fet_count += fets[ext]
+        lines.append(" ".join(words + [ext]))
+
+    # one capacitor a signal net: the sum of the SPEF totals of its names. A net on one pin alone
+    # (an output that drives nothing, as the half adder's unused SUM) has no wire and, in OpenROAD's
+    # SPEF, no *D_NET: it gets no capacitor. Any other net without one fails.
+    for p in ports:
+        pins_on[find(p)] += 1
+    caps, spef_left, bare = [], set(totals), 0
+    for n in sorted(joined, key=lambda n: nodes[n]):
+        names = [m for m in nets if find(m) == n]
+        have = [m for m in names if m in totals]
+        if not have and pins_on[n] == 1:
+            bare += 1
+            continue
+        if not have:
+            sys.exit(f"{spefpath}: no *D_NET for the net {n}, which joins {pins_on[n]} pins")
+        spef_left -= set(have)
+        caps.append((nodes[n], sum(totals[m] for m in have)))
+    if spef_left:
+        sys.exit(f"{spefpath}: *D_NET for nets that no cell or port joins: {' '.join(sorted(spef_left)[:5])}")
+    wire = sum(c for _, c in caps)
+
+    text = [f"* {TOP} as the kit's stock OpenROAD flow routes it (flow/ctl_flow.sh): each kit cell as Magic",
+            f"* extracts it ({libpath.name}: {PREFIX}{KIT}NAME, joined by pin name against its own ports), VPWR",
+            "* and VPB on VDD, VGND and VNB on VSS; each signal net's routed wiring as one capacitor to VSS",
+            "* of its SPEF total (ground and coupling capacitance, the coupling grounded).",
+            f"* GENERATED by tools/logic_ext.py (make logic_ext) from {vpath} and {spefpath}.",
+            f"* {sum(used.values())} kit cells, {fet_count} MOSFETs; {len(caps)} nets, {wire:.1f} fF of wiring;"
+            f" {open_outputs} outputs left open, each on a node of its own, and {bare} on a net"
+            " that joins nothing else (no wire).",
+            f"* Left out, with no signal pin: {sum(left_out.values())} cells"
+            + (" (" + ", ".join(f"{c.removeprefix(KIT)} {k}" for c, k in sorted(left_out.items())) + ")" if left_out else "")
+            + ".",
+            f".subckt {ROUTED} {' '.join(PORTS)} VDD VSS"]
+    text += lines
+    text += [f"Cw_{node} {node} VSS {c:g}f" for node, c in caps]
+    text.append(f".ends {ROUTED}")
+    Path(out).write_text("\n".join(text) + "\n")
+
+
 if __name__ == "__main__":
     match sys.argv[1:]:
         case ["cells", *paths]:
@@ -83,5 +493,8 @@ if __name__ == "__main__":
             library(folder, cells(paths), out)
         case ["netlist", src, out]:
             netlist(src, out)
+        case ["routed", v, spef, out]:
+            routed(v, spef, out)
         case _:
-            sys.exit("usage: logic_ext.py cells NETLIST... | library FOLDER OUT NETLIST... | netlist SRC OUT")
+            sys.exit("usage: logic_ext.py cells NETLIST... | library FOLDER OUT NETLIST... | netlist SRC OUT"
+                     " | routed V SPEF OUT")
