@@ -35,7 +35,20 @@ export HOLD_SLACK_MARGIN = 0.05
 # some cells breaks npc.2.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Clock trees of the smallest clock buffer: each tree has 3 to 14 sinks, for which the flow's
-# default picks clkbuf_16 (about 4.6 uA each at 50 MHz by the tt Liberty, on REF's and FB's
-# ungated trees while locked).
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+# Clock trees on the gated clocks alone (CTS_ARGS in place of the flow's own arguments). Locked,
+# REF and FB reach few ungated pins, which REF's outside buffer and div8's output drive directly:
+# REF win_s1, ref_tog, ssc_s1 and the two REF gates' latches and ANDs (7 pins), FB t1 to t3 and
+# the watchdog gate's latch and NAND (5). A tree there toggles at 50 MHz for nothing: the flow's
+# own builds a root and leaf buffers, a register sub-tree and delay chains that balance the gated
+# trees' latency, and dummy loads, 23 clkbuf_2 on REF and FB: with them and the port buffers
+# the routed block draws 48.6 uA at tt beyond what the pll deck counts, with these settings 16.9
+# (benches/ctl_idd.sp).
+# The gated clocks (ref_run, ref_g, fb_wd) hold still while locked and keep trees of the
+# smallest clock buffer (the flow's default would pick clkbuf_16), without dummy loads; their
+# latency against the ungated flops is timed as any path's, the hold repair's buffers on
+# win_s1 to win_s2 and ssc_s1 to ssc_s2, which hold still while locked.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
+  -dont_use_dummy_load -clk_nets {u_seq.ref_run u_ssc.ref_g u_ssc.fb_wd}
+# No port buffers: WIN's toggles at 50 MHz while locked. Each input drives its few pins
+# directly, timed from flow/ctl.sdc's driving cell; each output is driven by its own cell.
+export DONT_BUFFER_PORTS = 1

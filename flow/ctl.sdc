@@ -5,8 +5,9 @@ create_clock -name REF -period 20.0 [get_ports REF]
 # FB: div8's output, which clocks the lock detector's watchdog. At most the ring's fastest
 # over 8: 1808 MHz extracted at ff_hot (VCTRL at VDD) / 8 = 226 MHz, 4.42 ns.
 create_clock -name FB -period 4.42 [get_ports FB]
-# REF and FB are unrelated while the loop acquires or REF is lost: every crossing goes
-# through a two-flop synchroniser (ref_tog into t1, t2; lost_f into lost_r1, lost_r2).
+# REF and FB are unrelated while the loop acquires or REF is lost: ref_tog crosses into FB
+# through a two-flop synchroniser (t1, t2), and the watchdog's flag lost_f reaches the REF side
+# as an asynchronous clear (det_rstn) and as a gate on LOCK and ADV.
 set_clock_groups -asynchronous -group [get_clocks REF] -group [get_clocks FB]
 
 # 5% on every cell and net delay, early and late (on-chip variation); OpenSTA takes
