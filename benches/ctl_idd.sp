@@ -3,15 +3,16 @@ citclk ctl_idd: the control logic's own supply current in the locked state, as r
 * corner, which adds the mean current to pll.idd_ua. The whole-PLL deck carries citclk_seq as its
 * synthesised kit cells with estimated wire loads and citclk_ssc as input loads alone
 * (spice/citclk_ssc_load.spice), yet the routed block (make logic_ext: the kit's stock OpenROAD
-* flow) adds clock trees, hold and port buffers and its routed wiring, all on citclk's one VDD.
+* flow) adds the gated clocks' trees, hold and placement buffers and its routed wiring, all on
+* citclk's one VDD.
 * VDD feeds the routed block (citclk_ctl_routed: its kit cells as Magic extracts them, each net's
 * SPEF capacitance) and the two buffers that stand for div8's FB and WIN outputs; VDDS feeds what
 * the pll deck counts of the control logic, citclk_seq (extracted cells, estimated wire loads) and
 * the stand-in for citclk_ssc (renamed citclk_ssc_standin), with its own two such buffers on the
 * same edges. ctl_idd_ua is VDD's mean current less VDDS's: the routed logic's current and the
 * charge of its FB and WIN inputs, less what the pll deck already counts of them; the buffers' own
-* currents cancel. 3721 MOSFETs on VDD (the routed block 3709, the two buffers 12); about 20
-* minutes on one thread at tt (citclk_ssc's kit cells alone took 10.5 on the same machine).
+* currents cancel. 3487 MOSFETs on VDD (the routed block 3475 at 3cba61e, the two buffers 12);
+* about 15 minutes on one thread at tt, with two other runs on the machine.
 * ctl_idd_header.spice is written by the post: the kit's models at the corner, .temp, vdd.
 .include ctl_idd_header.spice
 .include build/logic/ext/cells.spice

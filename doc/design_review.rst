@@ -129,14 +129,14 @@ The spread (issue: SSC_EN, psel, the modulator) answers three findings of the de
   tied low and SSC_EN low, and the recorded runs its RTL by d_cosim (`make deepest`, `make
   lockflag`). psel, an analog leaf of 221 MOSFETs, is in every whole-PLL deck: with it the pll
   bench holds 807 MOSFETs in citclk, and its first 0.6 us at tt ran in 356 s against 107 s
-  before (a whole corner about 30 to 40 minutes on one thread alone, about 60 in CI; its time-out is now
-  90 minutes). CI took 90 minutes (a fresh clone of 993ea34, green), over its 30-minute aim (signoff/pending ci_time);
+  before (a whole corner about 30 to 40 minutes on one thread alone, about 60 in CI, and its
+  post's routed-logic run about 20 more; its time-out is now 100 minutes). CI took 90 minutes (a fresh clone of 993ea34, green), over its 30-minute aim (signoff/pending ci_time);
   the deepest pattern on transistors is therefore the recorded run (pending
   pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
   one thread, and it is not measured yet.
-- **Supply current.** The control logic's kit cells simulate as Magic extracts them, with
-  estimated wire loads: 660.7 uA at tt, 648.8 once every flop that holds still is gated. The
-  routed clock trees stay outside (pending).
+- **Supply current.** The control logic simulates as routed (Magic-extracted kit cells, SPEF):
+  678.8 uA at tt with the flow's clock trees on REF and FB; 647.1 with trees on gated clocks
+  alone, no port buffers.
 - **DR-11 Minor.** psel's output drives div8's first stage with real edges: the psel bench
   clocks psel from the extracted core's own phases and loads CK with a running div8 (the
   1.1 x pass-through from copies of the core's phase drivers, since the core itself is then at

@@ -40,11 +40,12 @@ capacitance only) with the other blocks (pfd, cp, vstart, lpf, psel) as their **
 from model/citclk_pll.sv with block figures simulated at the same corner in the model bench's
 own run. `signoff run` in CI makes them all again (build/signoff/*/spec/table.md). The table
 follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each figure's run:
-the whole PLL's rows (function, lock time, ripple, supply current, phase offset) from the
+the whole PLL's rows (function, lock time, ripple, phase offset) from the
 supply runs (`signoff sim signoff/citclk.toml pll --corner C --samples 0` with the deck of
-647df55, the post's citclk_ssc run on e6ce88f; CI's run of 993ea34 printed the same), the model's (`signoff sim signoff/citclk.toml
-model --corner tt,ss_cold,ff_hot`, and the spread's `ssc`) and the logic's (`make test`, `make
-flow`) at e6ce88f, the other transistor rows from the CI run of commit f5b15eb; LOCK and the
+647df55; CI's run of 993ea34 printed the same), the supply current from the routed runs (the
+same deck's current and the post's ctl_idd run on the control logic as routed at 3cba61e), the
+model's (`signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the spread's
+`ssc`) and `make test` at e6ce88f, `make flow` at 3cba61e, the other transistor rows from the CI run of commit f5b15eb; LOCK and the
 deepest spread pattern on transistors from the recorded run `make deepest` at 62efa3f (not
 finished: signoff/pending pll_deepest_pattern).
 
@@ -58,14 +59,14 @@ finished: signoff/pending pll_deepest_pattern).
 | ripple | pll.ripple_mv | 0.17 | 0.36 | 0.20 | at most 10 mV | extracted leaves |
 | static_phase_offset | cp.spo_abs_ps | 27.7 worst of 30 at tt | | | at most 50 ps | schematic |
 | *_mismatch (30 at tt) | vco f(0.4) / f(1.1) / dev | 82-107 / 802-862 / 6.7-7.5 | | | as above | extracted |
-| supply_current | pll.idd_ua | 648.8 without the routed clock trees (the deck 630.2, citclk_ssc 18.7); about 675 as routed, failing | (604.5) | (814.0) | at most 650 uA at tt | extracted leaves; the logic's kit cells as Magic extracts them, with estimated wire loads; the routed clock trees not in it (pending) |
+| supply_current | pll.idd_ua | 647.1 (the deck 630.2, the routed logic 16.9) | (603.2) | (811.9) | at most 650 uA at tt | extracted leaves; the routed control logic's kit cells as Magic extracts them, with its SPEF wiring |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt, _ss_cold, _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
 | goals model_lock_error_* | model against transistors | 0.071 | 0.018 | 0.037 | at most 0.2 | model, extracted leaves |
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise |
 | logic_bench, logic_reset | ctl_bench.failures, unknown_outputs | 0, 0 | | | 0 | RTL around the model |
-| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.683, 0.160 | | | at least 0 ns | routed (stock flow) |
+| logic_setup_slack, _hold_slack | ctl_flow.*_slack_ns | 0.266, 0.157 | | | at least 0 ns | routed (stock flow) |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed (stock flow) |
 
 | row (the project's own) | figure | tt | ss_cold | ff_hot | limit | source |
@@ -104,8 +105,9 @@ citclk_seq.sv and citclk_ssc.sv) to the routed, OpenRCX-extracted design on a 90
 die (82 um core), repairing and timing it at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% early and late derate, with REF (20 ns) and FB
 (4.42 ns, the ring's fastest over 8) as asynchronous clocks (flow/ctl.sdc), clock trees of
-clkbuf_2 (whose current is outside the simulated netlists: signoff/pending
-supply_current_routed_clock);
+clkbuf_2 on the gated clocks alone and no port buffers (flow/config.mk: REF and FB drive their
+few ungated pins directly, so nothing toggles between them while locked); `make` runs the same
+flow for the routed netlist whose current the pll bench counts (benches/ctl_idd.sp);
 flow/ctl_slack.tcl then times 6_final.odb with its SPEF at both corners, each clock's
 paths too, and counts the router's DRC and the antenna violations. The flow's `make lvs` is left out: it fails as installed, and LVS here
 is Magic and Netgen.

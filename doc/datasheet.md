@@ -16,8 +16,8 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
   divwin.toml and psel.toml in `make check` (CI's `bash .ci/run`). The rows' other transistor
   figures were read from the CI run of commit f5b15eb (a fresh clone, empty HOME) or of 9486b78,
   on benches that hold no control logic and read the same in both; every CI run repeats them
-  (build/signoff/NAME/spec/table.md). The whole PLL's figures, Power and the model's lock
-  figures come from the supply runs below.
+  (build/signoff/NAME/spec/table.md). The whole PLL's figures and the model's lock figures
+  come from the supply runs below, the supply current and Power from the routed runs.
 - **model**: the model bench, `signoff sim signoff/citclk.toml model --corner C`, and the
   spread's model bench, `signoff sim signoff/citclk.toml ssc --corner C`, read from the same
   CI runs (its spec phase runs both at each corner).
@@ -34,13 +34,20 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
 - **starts**: `make starts CORNER=C` (signoff/starts.toml, outside CI), at e4e3d63 (the circuit
   before the five phases and psel; not run again).
 - **ctl**: the control logic's benches ctl_bench and ctl_flow (command benches in CI); the
-  figures below from `make test` and `make flow` at e6ce88f.
+  figures below from `make test` at e6ce88f (the RTL unchanged since) and `make flow` at
+  3cba61e.
 - **supply**: `signoff sim signoff/citclk.toml pll --corner C --samples 0` with the whole-PLL
   deck of 647df55 (citclk_seq's kit cells as Magic extracts them, with estimated wire loads),
-  each corner's post (benches/ssc_idd.sp) on citclk_ssc of e6ce88f, which changes nothing in
+  each corner's post of e6ce88f (benches/ssc_idd.sp at that commit, on citclk_ssc's synthesised
+  kit cells), which changes nothing in
   the deck; CI's run of 993ea34 printed the same figures. The model bench,
   `signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the ssc bench the same
   way, at e6ce88f.
+- **routed**: the pll bench's post (`measure/pll_post.tcl -ctl`) with the control logic as the
+  stock flow routes it at 3cba61e (benches/ctl_idd.sp on build/logic/ext/citclk_ctl_routed.spice):
+  at tt on the deck of a supply run (the deck unchanged since 647df55); at ss_cold and ff_hot
+  benches/ctl_idd.sp alone at the corner with the post's header, added to the deck's
+  idd_deck_ua of CI's run of 993ea34.
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
@@ -236,7 +243,7 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_low_end_mismatch (30, tt) | vco.f_at_0v4_mhz | 81.8 to 106.6 | | | at most 300 MHz | extracted, CI |
 | vco_high_end_mismatch (30, tt) | vco.f_at_1v1_mhz | 802.4 to 861.6 | | | at least 500 MHz | extracted, CI |
 | kvco_flatness_mismatch (30, tt) | vco.kvco_dev_pct | 6.65 to 7.55 | | | at most 20% | extracted, CI |
-| supply_current (tt) | pll.idd_ua | 648.8 without the routed clock trees; about 675 as routed, failing | (604.5) | (814.0) | at most 650 uA at tt | extracted, the logic's kit cells extracted, supply; the routed clock trees estimated by report_power |
+| supply_current (tt) | pll.idd_ua | 647.1 | (603.2) | (811.9) | at most 650 uA at tt | extracted, the routed logic's kit cells extracted with its SPEF, routed |
 | phase_margin | model.pm_deg | 55.6 | 54.2 | 55.3 | at least 50 deg | model |
 | lock_every_start | model.unlocked_starts | 0 of 504 | 0 of 504 | 0 of 504 | 0 | model |
 | model_lock_tt / _ss_cold / _ff_hot | model.lock_ns | 653.8 | 1340.3 | 594.4 | at most 2000 ns | model |
@@ -244,8 +251,8 @@ specification's; the status of every row in a CI run is in build/signoff/citclk/
 | vco_jitter (stretch) | jitter.period_rms_ps | 3.58 | 3.05 | 3.50 | under 5 ps | an estimate from .noise (schematic stage), CI |
 | logic_bench | ctl_bench.failures | 0 | | | 0 | RTL around the model, ctl |
 | logic_reset | ctl_bench.unknown_outputs | 0 | | | 0 | RTL around the model, ctl |
-| logic_setup_slack | ctl_flow.setup_slack_ns | 0.683 | | | at least 0 ns | routed, ctl |
-| logic_hold_slack | ctl_flow.hold_slack_ns | 0.160 | | | at least 0 ns | routed, ctl |
+| logic_setup_slack | ctl_flow.setup_slack_ns | 0.266 | | | at least 0 ns | routed, ctl |
+| logic_hold_slack | ctl_flow.hold_slack_ns | 0.157 | | | at least 0 ns | routed, ctl |
 | logic_routed | ctl_flow.violations | 0 | | | 0 | routed, ctl |
 
 The model's lock time agrees with the transistors' within 8% at every corner: 653.8 / 1340.3 /
@@ -285,7 +292,7 @@ is met on psel's schematic (1 / 1 / 1, `--schematic` at bba15f8) and not on its 
 `benches/pll.sp`: EN low from the operating point, rising at 210 ns (mid REF period); 2.8 us,
 20 ps step; 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159 as Magic
 extracts its kit cells, with estimated wire loads), about 30 to 40 minutes a corner on one
-thread, and its post's citclk_ssc run about 7 more.
+thread, and its post's ctl_idd run (the routed control logic, 3475 MOSFETs) about 15 to 20 more.
 The lock detector's input loads stand in for it (it only observes); estimated wire loads sit
 on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to the last
 8-CLK-period mean outside 396 to 404 MHz.
@@ -296,8 +303,8 @@ on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to 
 | model lock_ns (same EN start, same procedure) | 653.8 | 1340.3 | 594.4 | model |
 | fout_mhz (last 0.5 us) | 400.00 | 399.94 | 400.00 | extracted, supply |
 | ripple_mv | 0.17 | 0.36 | 0.20 | extracted, supply |
-| idd_ua (VDD + IBIAS, locked: the deck's and citclk_ssc's; without the routed clock trees, about 675 at tt as routed, failing) | 648.8 | 604.5 | 814.0 | extracted, supply |
-| idd_deck_ua, ssc_idd_ua (the two parts) | 630.2, 18.7 | 588.0, 16.5 | 791.7, 22.3 | extracted; the logic's kit cells extracted, supply |
+| idd_ua (VDD + IBIAS, locked: the deck's and the routed control logic's) | 647.1 | 603.2 | 811.9 | extracted, routed |
+| idd_deck_ua, ctl_idd_ua (the two parts) | 630.2, 16.9 | 588.0, 15.2 | 791.7, 20.1 | extracted; the routed logic's kit cells extracted, routed |
 | phase_offset_ps (REF to FB, mean of the last 20) | -3.4 | +34.5 | -16.3 | extracted, supply |
 | model phase_offset_ps | -12.9 | -4.5 | -26.6 | model |
 | fb_first_ns (PDN's fall to the first FB rise) | 28.7 | 37.6 | 25.5 | extracted, supply |
@@ -468,11 +475,12 @@ a clock and falls at the fifth REF rise seen after REF returns, so LOCK cannot p
 (ctl_bench: after REF's return the loop relocks and LOCK rises 549.2 ns after the lock time). Locked
 with SSC_EN low, 3 REF flops (WIN's and SSC_EN's first flops and REF's toggle), the watchdog's
 3 FB flops (its synchroniser and the toggle's edge) and the three gates' latches are clocked.
-The routed netlist's clock trees (clkbuf_2, flow/config.mk) balance the gated clocks against
-REF and FB and are timed (ctl_flow below); their current is outside the simulated netlists
-(Power). The synthesised kit-cell netlists have no clock tree: the sequencer's four flops
-share one gated clock, and citclk_ssc's kit cells serve its locked current alone (SSC_EN low,
-the gated flops still).
+In the routed block (flow/config.mk) only the three gated clocks have trees (clkbuf_2); REF
+and FB drive their few ungated pins directly (REF 7, FB 5: the flops above, the gates' latches
+and their AND or NAND), with no port buffers, so that nothing toggles between the pins and
+those sinks; the gated trees' latency against the ungated flops is timed as any path (ctl_flow
+below) and the hold repair puts two buffers on WIN's and SSC_EN's synchronisers, which hold
+still while locked.
 
 ctl_bench (tests/ctl_bench.sv, Icarus, around the model with the tt block figures of
 tests/cases/model_params_tt.txt): failures 0, unknown_outputs 0 (ctl run). It checks the
@@ -499,29 +507,33 @@ instance gives an ADV every 5 REF periods exactly; the reset test covers ADV.
 ctl_flow (flow/ctl_flow.sh): the kit's stock OpenROAD flow (platform sky130hd) to a routed
 design on a 90 um die (82 um core), timed at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate, REF at 50 MHz and FB at 4.42 ns (the ring's
-fastest over 8, ff_hot) as asynchronous clocks, clock trees of clkbuf_2: setup slack
-0.683 ns, hold slack 0.160 ns, violations 0 (routing DRC and antenna; `make flow` on the
-mended logic, recorded). The flow's own `make lvs` is left out:
+fastest over 8, ff_hot) as asynchronous clocks, clock trees of clkbuf_2 on the gated clocks
+alone and no port buffers: setup slack 0.266 ns (the slow corner, FB's paths), hold slack
+0.157 ns, violations 0 (routing DRC and antenna; `make flow` at 3cba61e, recorded); 313 kit
+cells, 1415.6 fF of routed wiring (6_final.spef). The flow's own `make lvs` is left out:
 it fails as installed.
 
 ## Power
 
-Locked, VDD plus IBIAS, SSC_EN low, without the routed clock trees: 648.8 / 604.5 / 814.0 uA at tt / ss_cold / ff_hot (pll
-bench, supply runs; the limit is 650 uA at tt, which the routed chip fails at about 675 uA, below): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
-and citclk_ssc's 18.7 / 16.5 / 22.3 uA. The control logic's kit cells are simulated as Magic
-extracts them from the kit's layouts (`signoff extract`: junction areas, each cell's own
-wiring; build/logic/ext, made by tools/logic_ext.py), with an estimated wire load on every net
-between cells (3.3 fF and 1.5 fF a pin beyond the first, a fit to the routed flow's wiring);
-the kit's cell netlists, which have neither, draw well under half of that. The deck holds citclk_seq's extracted
-kit cells and citclk_ssc's input loads alone, so the pll bench's post runs citclk_ssc locked at the same corner (benches/ssc_idd.sp: REF and FB in phase,
-WIN around FB's rise, LOCK high) beside the deck's stand-in for it, and adds the mean current of
-the one less the other over ten REF periods (pll.ssc_idd_ua, pll.idd_deck_ua, pll.idd_ua): its
-own current and the charge of its FB and WIN inputs, which div8 drives.
-Not in these figures: the routed block's clock trees. The synthesised netlists have none; the
-routed one (`make flow`, clkbuf_2) drives REF's and FB's ungated clocks through 21 clkbuf_2,
-27.9 uA at tt locked by OpenSTA's report_power (tt Liberty, routed SPEF, REF and FB at 50 MHz,
-gated clocks and data still; recorded at e6ce88f), about 1.7 uA of which the bench counts:
-about 675 uA as routed (signoff/pending supply_current_routed_clock). With spreading on: not
+Locked, VDD plus IBIAS, SSC_EN low: 647.1 / 603.2 / 811.9 uA at tt / ss_cold / ff_hot (pll
+bench, routed runs; the limit is 650 uA at tt): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
+and the routed control logic's 16.9 / 15.2 / 20.1 uA beyond what the deck counts of it. The
+deck holds citclk_seq's synthesised kit cells and citclk_ssc's input loads alone, so the pll
+bench's post runs the control logic as the kit's stock flow routes it (`make logic_ext` runs
+the flow: its 6_final.v and 6_final.spef, turned by tools/logic_ext.py into
+build/logic/ext/citclk_ctl_routed.spice), locked at the same corner (benches/ctl_idd.sp: REF
+and FB in phase, WIN around FB's rise, LOCK high, the sequencer released), beside what the deck
+counts of it (citclk_seq and the stand-in), and adds the mean current of the one less the other
+over ten REF periods (pll.ctl_idd_ua, pll.idd_deck_ua, pll.idd_ua): the routed block's own
+current and the charge of its FB and WIN inputs, which div8 drives. Every kit cell is simulated
+as Magic extracts it from the kit's layout (`signoff extract`: junction areas, each cell's own
+wiring), each routed net with its SPEF capacitance (ground and coupling, grounded), and
+citclk_seq in the deck with an estimated wire load on every net (3.3 fF and 1.5 fF a pin beyond
+the first). The routed block has no clock tree on REF and FB and no port buffers (flow/config.mk):
+with the flow's own trees (23 clkbuf_2 with delay chains, register sub-trees and dummy loads) and
+port buffers the same bench reads 48.6 uA at tt, 678.8 uA in all. The deck's stand-in presents
+one kit gate on FB, the routed block five pins and 6.7 fF of wire; the bench counts that charge,
+while the deck's FB edge carries the lighter load. With spreading on: not
 measured on transistors yet, since the deepest run has not finished (signoff/pending
 pll_deepest_pattern); the steps, at most one every 5 REF periods, switch psel's pointer once
 each, and citclk_ssc's profile and accumulator then take their clock every REF period.

@@ -551,5 +551,17 @@ crossings), not from a committed bench.
 - **The routed control logic's clock trees were of clkbuf_16**: 18 on REF's and FB's ungated
   trees for 3 to 14 sinks each, about 4.6 uA each at 50 MHz by the tt Liberty, none of it in
   the simulated netlists. Fix: CTS_BUF_LIST clkbuf_2 (routed setup 0.683 ns, hold 0.160 ns);
-  the trees' current is still outside the simulated figure (signoff/pending
-  supply_current_routed_clock).
+  the trees' current stayed outside the simulated figure (next entry).
+- **supply_current passed on the synthesised netlists, without the routed block's clock
+  trees.** The pll bench counted the control logic as its synthesised kit cells, which have no
+  clock tree, port buffer or routed wiring; the stock flow built REF's and FB's ungated clocks,
+  for three flops and the clock gates each, as trees with delay chains that balanced the gated
+  trees' latency, register sub-trees and dummy loads (23 clkbuf_2), and buffered the ports, all
+  toggling at 50 MHz while locked. Fix of the bench (b7ddb32): the post runs the routed netlist
+  with each net's SPEF capacitance (benches/ctl_idd.sp): 48.61 uA beyond what the deck counts,
+  678.8 uA at tt against 650. Fix of the circuit (3cba61e, flow/config.mk): clock trees on the
+  gated clocks alone (CTS_ARGS -clk_nets), no dummy loads, no port buffers: 16.93 uA, 647.1 uA;
+  routed setup 0.266 ns (0.683 before). Tried and left out: `-no_insertion_delay` with no port
+  buffers (six clkbuf_2 stay on REF and FB, about 11 uA by report_power at tt; setup -0.021 ns
+  on FB's paths at the slow corner); `-delay_buffer_derate 0` (20 clkbuf_2 stay, the delay
+  chains among them).

@@ -70,11 +70,11 @@ div8 24 uA (50), ctl about 3 uA (10), cp about 30 uA (25: 120%; the first landin
 extracted, at 400 MHz: i_core_ua 227 at tt (v2i 60 + ring 45 + vcobuf 110 = 215
 planned; the leg now runs at 2.5 x its old current, R-5), 231 at ss_cold,
 298 at ff_hot (vco bench, CI run of 51fff4f). Whole PLL 303 uA at tt (IBIAS counted) of the
-650 uA limit (pll bench, extracted core). Today's circuit: citclk_ssc, which the plan's ctl line
-did not hold, 18.7 uA at tt locked (its kit cells as Magic extracts them, with estimated wire
-loads, less the deck's stand-in), and the whole of citclk 648.8 uA without the routed control
-logic's clock trees (pll bench at tt, the supply run of e6ce88f); with them, about 26 uA more,
-about 675 uA as routed, failing the 650 uA limit (signoff/pending supply_current_routed_clock).
+650 uA limit (pll bench, extracted core). Today's circuit: the control logic as routed (the
+stock flow's netlist and SPEF, its kit cells as Magic extracts them, clock trees on the gated
+clocks alone, no port buffers; citclk_ssc, which the plan's ctl line did not hold, among it)
+adds 16.9 uA at tt locked to the deck's 630.2, and the whole of citclk draws 647.1 uA of the
+650 uA limit (pll bench at tt, the routed run of 3cba61e).
 
 ## Crossings (outside CI)
 
