@@ -130,7 +130,7 @@ The spread (issue: SSC_EN, psel, the modulator) answers three findings of the de
   lockflag`). psel, an analog leaf of 221 MOSFETs, is in every whole-PLL deck: with it the pll
   bench holds 807 MOSFETs in citclk, and its first 0.6 us at tt ran in 356 s against 107 s
   before (a whole corner about 30 to 40 minutes on one thread alone, about 60 in CI, and its
-  post's routed-logic run about 20 more; its time-out is now 100 minutes). CI took 90 minutes (a fresh clone of 993ea34, green), over its 30-minute aim (signoff/pending ci_time);
+  post's routed-logic run about 20 more; its time-out is now 100 minutes). CI took 111 minutes (a fresh clone of af58bd4, green), over its 30-minute aim (signoff/pending ci_time);
   the deepest pattern on transistors is therefore the recorded run (pending
   pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
   one thread, and it is not measured yet.

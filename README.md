@@ -140,7 +140,7 @@ make check     # the tests: builds, runs the tcltest cases and the logic's reset
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 90 minutes on 8 cores here (a fresh clone of 993ea34 with an empty HOME: SIGNOFF PASS for citclk, vco_core, ibias, div2 and divwin, OPEN for psel), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 45 minutes of one thread a corner on the loaded machine, then its post's citclk_ssc run, about 7) beside the 30 vco mismatch samples, then about 16 minutes for its four planted faults; psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 111 minutes on 8 cores here (a fresh clone of af58bd4 with an empty HOME: SIGNOFF PASS for citclk, vco_core, ibias, div2 and divwin, OPEN for psel), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 75 to 80 minutes of one thread a corner on the loaded machine, then its post's run of the routed control logic, about 15) beside the 30 vco mismatch samples, then about 12 minutes for its four planted faults; `make` first runs the stock flow for that routed netlist (about 3.5 minutes); psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
 pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
 `make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`

@@ -47,7 +47,8 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
   stock flow routes it at 3cba61e (benches/ctl_idd.sp on build/logic/ext/citclk_ctl_routed.spice):
   at tt on the deck of a supply run (the deck unchanged since 647df55); at ss_cold and ff_hot
   benches/ctl_idd.sp alone at the corner with the post's header, added to the deck's
-  idd_deck_ua of CI's run of 993ea34.
+  idd_deck_ua of CI's run of 993ea34. CI's run of af58bd4 printed the same figures at all three
+  corners (idd_ua 647.079 / 603.163 / 811.863, the other pll figures as the supply runs').
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
