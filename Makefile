@@ -5,7 +5,7 @@
 #                   (build/logic/ext; part of make)
 #   make main       the whole PLL at typical: lock time and output frequency
 #   make check      what CI runs: build, tests, then `signoff run` on each configuration
-#   make test       the measurement tests (tcltest) and the control logic's reset test
+#   make test       the measurement tests (tcltest), the control logic's reset test and layout_rules
 #   make sim BENCH=vco CORNER=ss_cold   one bench at one corner, while designing
 #   make lockflag   the whole PLL at typical with the lock detector's RTL: LOCK's delay (recorded, outside CI)
 #   make starts     the whole PLL from VCTRL = 0 and VCTRL = VDD (recorded runs, outside CI)
@@ -15,6 +15,7 @@
 #   make plots      the datasheet's PNG plots, after make check: its pll, vco and model runs, and a
 #                   schematic vco run (needs matplotlib)
 #   make layout     the drawn leaves (Magic): build/layout/BLOCK.gds, each block's .mag cells in build/layout/BLOCK
+#   make layout_rules  the kit's rule difftap.11 on each drawn leaf (KLayout; part of make test)
 #   make layout_png doc/BLOCK_layout.png of each drawn leaf from its GDS (doc/layout_png.py)
 #   make flow       the control logic through the kit's stock OpenROAD flow: slack and violations
 
@@ -32,7 +33,7 @@ SYMS := $(CELLS:%=build/sym/%.sym)
 BENCH ?= pll
 CORNER ?= tt
 
-.PHONY: all netlists symbols logic logic_ext layout layout_png cosim ctl flow test check main sim lockflag starts deepest crossings plots clean
+.PHONY: all netlists symbols logic logic_ext layout layout_rules layout_png cosim ctl flow test check main sim lockflag starts deepest crossings plots clean
 
 all: netlists symbols logic logic_ext layout
 
@@ -97,6 +98,17 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q "^$*: " build/layout/$*.log && test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; exit 1; }
 	mv build/layout/$*/$*.gds $@
 	@grep "^$*: " build/layout/$*.log
+
+# The kit's rule difftap.11 (a p+ tap 0.13 um or more from n-well; sky130A.lydrc's FEOL section),
+# which signoff's KLayout deck does not hold: tests/difftap11.drc on each drawn leaf's GDS
+# (KLayout, one thread; part of make test). Fails on a violation or a run that can't read its GDS.
+layout_rules: $(LAYOUTS:%=build/layout/%.gds)
+	@mkdir -p build/layout/rules
+	@for b in $(LAYOUTS); do \
+	  klayout -b -rd input=build/layout/$$b.gds -rd report=$(CURDIR)/build/layout/rules/$$b.lyrdb \
+	    -r tests/difftap11.drc > build/layout/rules/$$b.log 2>&1 || { tail -n 20 build/layout/rules/$$b.log; exit 1; }; \
+	  grep "^difftap.11: " build/layout/rules/$$b.log || exit 1; \
+	done
 
 # The drawn leaves' PNGs, 700 pixels wide, by doc/layout_png.py (KLayout's Python, $$PYTHON_EXE).
 layout_png: $(LAYOUTS:%=build/layout/%.gds)
@@ -171,7 +183,7 @@ CTL_CELLS_V = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # The reset test runs on the RTL, then on the two synthesised netlists under the RTL wrapper.
 CTL_RTL := rtl/citclk_ctl.sv $(CTL_MODS:%=rtl/%.sv)
-test: $(CTL_MODS:%=build/ctl/%.v)
+test: $(CTL_MODS:%=build/ctl/%.v) layout_rules
 	tclsh tests/all.tcl
 	@mkdir -p build/ctl
 	iverilog -g2012 -o build/ctl/ctl_reset_rtl.vvp tests/ctl_reset_tb.sv $(CTL_RTL)

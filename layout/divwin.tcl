@@ -137,7 +137,10 @@ foreach net [array names trk] {
 }
 
 # ---- Rails, taps, the n-well and the p-tap guard ring (as div2's)
-set xw1 [expr {[G PA x] - [G PA half] - 0.5}]; set xw2 [expr {$xE - 0.3}]
+# The n-well's west edge stands 0.18 from the guard ring's p-tap (its inner edge at 0.47; the
+# kit's difftap.11 asks 0.13) and 0.35 round PA's diffusion (at 1.0; difftap.8 asks 0.18).
+set xw1 0.65; set xw2 [expr {$xE - 0.3}]
+if {[G PA x] - [G PA half] - $xw1 < 0.18} { error "the n-well's west edge encloses PA by less than 0.18" }
 tap p 0 [expr {$xE + 0.52}] 0
 tap n [expr {$xw1 + 0.3}] [expr {$xw2 - 0.3}] $yV
 R m1 1.02 $yV [expr {$xE - 0.5}] [expr {$yV + 0.52}]

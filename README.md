@@ -88,7 +88,8 @@ finished: signoff/pending pll_deepest_pattern).
 | psel phase_step (signoff/psel.toml), schematic | psel.psel_ok, step_err_ps | 1, 2.23 ps | 1, 5.77 ps | 1, 2.43 ps | 1 | psel schematic (`--schematic` at bba15f8) |
 | psel phase_step, extracted (CI) | psel.psel_ok | no value (time-out in CI) | | | 1 | not met: signoff/pending psel:spec:phase_step |
 | pll_deep_mean, _ceiling, _lock_held (recorded) | pll_deep.* | not measured: the deepest run has not finished (signoff/pending pll_deepest_pattern) | | | 397.801 to 398.199 MHz, 0.1%, 0 | extracted core, psel schematic, `make deepest` |
-| vco_core, ibias, div2, divwin configurations | drc, lvs, pex and one row each | SIGNOFF PASS each (drc, lvs, pex, row) | | | | extracted |
+| vco_core, ibias, div2, divwin configurations | drc, lvs, pex and one row each; divwin's planted n-well fault | SIGNOFF PASS each (drc, lvs, pex, row; divwin's fault caught) | | | | extracted |
+| drawn leaves, the kit's difftap.11 (`make layout_rules`, in make test; not a corner figure) | violations | 0 in each of the five | | | 0 | drawn GDS, make layout_rules |
 
 The model (`model/`): its bench simulates the extracted core's f(VCTRL), the cp's currents
 and charge per pulse with the pfd's reset width, the filter by .ac, the precharge and the
@@ -125,7 +126,8 @@ Rows still open, each with its reason and best figure, are in
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is
   the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all
   that failed is on the pending list.
-- ngspice 45, xschem, Magic and Netgen (layout, LVS), KLayout (DRC), Yosys (with read_slang), Icarus Verilog, tclsh 8.6,
+- ngspice 45, xschem, Magic and Netgen (layout, LVS), KLayout (DRC; signoff's deck does not hold the kit's
+  difftap.11, which `make layout_rules` runs on each drawn leaf), Yosys (with read_slang), Icarus Verilog, tclsh 8.6,
   OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the control logic's stock flow),
   GNU make, Python 3, and the sky130A kit under `$PDK_ROOT` (sky130_fd_pr,
   sky130_fd_sc_hd).
@@ -136,7 +138,8 @@ On a fresh machine of this project's kind, from the project's root:
 
 ```
 make main      # builds everything and runs the whole PLL at typical: prints lock_ns and fout_mhz
-make check     # the tests: builds, runs the tcltest cases and the logic's reset test, then signoff run
+make check     # the tests: builds, runs the tcltest cases, the logic's reset test and the kit's
+               # difftap.11 on the drawn leaves (KLayout), then signoff run
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,

@@ -555,7 +555,9 @@ replica draw current.
 | psel | layout/psel.tcl | 144.5 x 27.7 | 4040 | one row, a common tile (AOI22, pointer flop, select inverter, switch) placed five times with each tile's own gates beside it; P0 to P4 equally long from the west edge between VSS shields; 1243 fF of wiring. Its extracted form fails phase_step (signoff/pending psel:spec:phase_step, psel_area). With ADV low, its extracted netlist also stops passing CK within the VCO's locking range at slow corners, so a whole PLL built with it does not lock at ss_cold. The drawn psel is not usable yet. | signoff/psel.toml, phase_step (not met extracted) |
 
 Each is DRC clean (KLayout and Magic), LVS matched (netgen) and extracted (capacitance) in its
-own configuration in CI, and every bench that holds it simulates its extraction, but psel: its
+own configuration in CI, and passes the kit's rule difftap.11 (a p+ tap 0.13 um or more from
+n-well), which signoff's KLayout deck does not hold: `make layout_rules` (tests/difftap11.drc,
+part of `make test`), whose catch divwin's planted fault divwin_nwell_tap checks in signoff/divwin.toml; and every bench that holds it simulates its extraction, but psel: its
 extracted form fails its own row, so the whole PLL holds its schematic (signoff/pending). pfd,
 cp, vstart and lpf are schematics with estimated wire loads.
 

@@ -565,3 +565,10 @@ crossings), not from a committed bench.
   buffers (six clkbuf_2 stay on REF and FB, about 11 uA by report_power at tt; setup -0.021 ns
   on FB's paths at the slow corner); `-delay_buffer_derate 0` (20 clkbuf_2 stay, the delay
   chains among them).
+- **divwin's n-well stood 0.03 um from its guard ring's p-tap** (the kit's difftap.11 asks
+  0.13): its west edge was taken 0.5 west of PA's diffusion, as in div2, but divwin's first
+  group stands at x = 1.0, beside the ring. signoff's KLayout deck (sky130A_mr.drc) does not
+  hold difftap.11, and Magic's rules passed it. Fix: the n-well's west edge at 0.65, 0.18 from
+  the p-tap and 0.35 round PA, with the script checking PA's enclosure; `make layout_rules`
+  (tests/difftap11.drc, in make test) runs the rule on every drawn leaf, and divwin's planted
+  fault divwin_nwell_tap puts the old edge back to check that it fails.
