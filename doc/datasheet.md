@@ -564,7 +564,7 @@ cp, vstart and lpf are schematics with estimated wire loads.
 ![VCO core layout](vco_core_layout.png)
 
 doc/vco_core_layout.png, doc/ibias_layout.png, doc/div2_layout.png, doc/divwin_layout.png and
-doc/psel_layout.png (doc/layout_png.py, `make layout_png`, from the GDS of 9486b78).
+doc/psel_layout.png (doc/layout_png.py, `make layout_png`, from the GDS of 9486b78; divwin's of 7915cb1).
 
 ![ibias layout](ibias_layout.png) ![div2 layout](div2_layout.png) ![divwin layout](divwin_layout.png)
 
