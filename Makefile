@@ -195,12 +195,17 @@ test: $(CTL_MODS:%=build/ctl/%.v) layout_rules
 	bash tests/ctl_bench.sh
 
 # The configurations run side by side, each into its own log, printed whole when all have
-# ended; fails when any run fails. citclk's run is bound by its whole-PLL decks (about 35 to 45
-# minutes a corner on one thread with psel), so the others fit in the cores that it leaves.
+# ended; fails when any run fails. citclk's run is bound by its whole-PLL decks (about 25 to 50
+# minutes a corner on one thread, each with its control logic's current run beside it), so the
+# others fit in the cores that it leaves. A configuration whose sign-off is open (signoff/pending:
+# psel, whose extracted bench fails its row) runs at nice 5, so that the cores go first to the
+# runs that sign off; its benches then run past their time-outs in CI, as they fail either way.
+OPEN_CONFIGS := signoff/psel.toml
 check: all test
 	@mkdir -p build/check; pids=(); \
 	for c in $(CONFIGS); do \
-	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
+	  n=0; case " $(OPEN_CONFIGS) " in *" $$c "*) n=5;; esac; \
+	  nice -n $$n signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	st=0; for p in "$${pids[@]}"; do wait $$p || st=1; done; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/check/$$(basename $$c .toml).log; done; \

@@ -1,6 +1,6 @@
 citclk ctl_idd: the control logic's own supply current in the locked state, as routed
-* Run by the pll bench's post (measure/pll_post.tcl -ctl) in the pll run's folder at the same
-* corner, which adds the mean current to pll.idd_ua. The whole-PLL deck carries citclk_seq as its
+* Started by the pll deck beside itself (measure/pll_post.tcl -ctl-start) in the pll run's folder at
+* the same corner; the pll bench's post (-ctl) adds the mean current to pll.idd_ua. The whole-PLL deck carries citclk_seq as its
 * synthesised kit cells with estimated wire loads and citclk_ssc as input loads alone
 * (spice/citclk_ssc_load.spice), yet the routed block (make logic_ext: the kit's stock OpenROAD
 * flow) adds the gated clocks' trees, hold and placement buffers and its routed wiring, all on
@@ -13,7 +13,8 @@ citclk ctl_idd: the control logic's own supply current in the locked state, as r
 * charge of its FB and WIN inputs, less what the pll deck already counts of them; the buffers' own
 * currents cancel. 3487 MOSFETs on VDD (the routed block 3475 at 3cba61e, the two buffers 12);
 * about 15 minutes on one thread at tt, with two other runs on the machine.
-* ctl_idd_header.spice is written by the post: the kit's models at the corner, .temp, vdd.
+* ctl_idd_header.spice is written by -ctl-start from the pll deck's own header (run.sp): the kit's
+* models at the corner, the seed, .temp and vdd, then the kit's cell netlists.
 .include ctl_idd_header.spice
 .include build/logic/ext/cells.spice
 .include build/logic/ext/citclk_ctl_routed.spice

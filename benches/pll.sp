@@ -1,14 +1,15 @@
 citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
 * 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159), about 890 in the
-* deck with the bench's kit cells; about 30 to 40 minutes a corner on one thread at the 20 ps
-* step (its first 0.6 us at tt in 356 s, against 107 s before psel). The lock detector and the
-* spread's modulator only observe, or stay idle with SSC_EN low, so this deck carries their
+* deck with the bench's kit cells. At the 20 ps step the tt deck ran 3091 s whole on one thread
+* at one hour of this machine, and its first 0.5 us 243 s at another (165 s with a kit clkbuf_4
+* in psel's place), as the machine's speed varies; 75 to 90 minutes in CI's runs. The lock
+* detector and the spread's modulator only observe, or stay idle with SSC_EN low, so this deck carries their
 * input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make lockflag` and `make
 * deepest` build decks with their RTL by d_cosim (spice/citclk_ssc_cosim.spice), recorded runs.
 * Their kit cells' own current, and what the routed block adds to the sequencer's (clock trees,
 * hold and port buffers, routed wiring), is measured apart: the pll bench's post
-* (measure/pll_post.tcl -ctl) runs benches/ctl_idd.sp at the same corner, about 20 minutes more,
-* and idd_ua adds it.
+* (measure/pll_post.tcl -ctl) adds the current of benches/ctl_idd.sp, which this deck starts
+* beside itself at the same corner.
 .include spice/div8.spice
 * the EN sequencer's kit cells as Magic extracts them, with estimated wire loads (make logic_ext)
 .include build/logic/ext/cells.spice
@@ -46,6 +47,11 @@ cload clk 0 50f
 .options klu
 .control
 set num_threads=1
+* the routed control logic's current (benches/ctl_idd.sp, about 15 minutes on one thread) runs
+* beside this deck, in this folder on this run's header: it needs nothing of this run, and this
+* deck waits for it at its end (measure/pll_post.tcl -ctl-start and -ctl-wait), so that both end
+* inside this run
+shell tclsh $ROOT/measure/pll_post.tcl -ctl-start
 * PDN for the first feedback edge after the release (fb_first_ns), which the model reproduces
 save v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
 * 20 ps step (it caps ngspice's internal step too): with 50 ps the locked loop's phase
@@ -56,5 +62,6 @@ tran 20p 2.8u
 set wr_singlescale
 set wr_vecnames
 wrdata pll.txt v(clk) v(ref) v(en) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.pdn) v(lock)
+shell tclsh $ROOT/measure/pll_post.tcl -ctl-wait
 .endc
 .end

@@ -53,29 +53,48 @@ proc pll_post::pdn_fall {t en pdn half} {
 # The control logic's own current as routed (-ctl): the whole-PLL decks carry citclk_seq as its
 # synthesised kit cells and citclk_ssc as its input loads alone (spice/citclk_ssc_load.spice),
 # yet the routed block's kit cells, clock trees and buffers draw from citclk's one VDD, so the
-# pll bench's post runs benches/ctl_idd.sp (the routed block, its kit cells as Magic extracts
-# them, locked, SSC_EN low, less the deck's citclk_seq and stand-in) in the run's folder at the
-# run's corner and adds its mean current. The corner's header: the kit's models by process (with
-# _mm for a mismatch sample), its cell netlists (the bench's buffers and the stand-in), the seed,
-# .temp and vdd. The logic is MOSFETs and extracted capacitances alone, so the corner's resistor
-# and capacitor models do not bear on it.
-proc pll_post::ctl_header {env pdk} {
-    foreach k {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
-        if {![dict exists $env $k] || [dict get $env $k] eq ""} { error "$k is not set" }
+# pll bench also runs benches/ctl_idd.sp (the routed block, its kit cells as Magic extracts them,
+# locked, SSC_EN low, less the deck's citclk_seq and stand-in) in the run's folder at the run's
+# corner, and its post adds the mean current. The corner's header is the deck's own, as signoff
+# writes it in run.sp (its lines from the second to the one before ".include cells.spice": the
+# kit's models at the corner, the seed, .temp and vdd), so both runs hold the same models,
+# temperature and supply; then the kit's cell netlists (the bench's buffers and the stand-in).
+proc pll_post::ctl_header {deck pdk} {
+    set lines [split $deck "\n"]
+    set end [lsearch -exact $lines ".include cells.spice"]
+    if {$end < 2} { error "the deck holds no header before '.include cells.spice'" }
+    set head [lrange $lines 1 [expr {$end - 1}]]
+    foreach {what re} {{.include of the corner's models} {^\.include \S+/combined/corners/[a-z_]+\.spice\s*$}
+                       .temp {^\.temp\s+\S+\s*$} {.param vdd} {^\.param vdd=\S+\s*$}} {
+        if {[lsearch -regexp $head $re] < 0} { error "the deck's header holds no $what" }
     }
-    set process [dict get $env SIGNOFF_PROCESS]
-    if {$process ni {tt ss ff sf fs}} { error "process '$process' is not one of the kit's" }
-    foreach k {SIGNOFF_TEMP SIGNOFF_VDD} {
-        if {![meas::is_number [dict get $env $k]]} { error "$k '[dict get $env $k]' is not a number" }
-    }
-    set seed [expr {[dict exists $env SIGNOFF_SEED] ? [dict get $env SIGNOFF_SEED] : ""}]
-    if {$seed ne "" && ![string is integer -strict $seed]} { error "SIGNOFF_SEED '$seed' is not a whole number" }
-    set section [expr {$seed eq "" ? $process : "${process}_mm"}]
-    set lines [list ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $section" \
-        ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
-        ".option seed=[expr {$seed eq {} ? 1 : $seed}]" \
-        ".temp [dict get $env SIGNOFF_TEMP]" ".param vdd=[dict get $env SIGNOFF_VDD]"]
-    return "[join $lines \n]\n"
+    lappend head ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return "[join $head \n]\n"
+}
+
+# -ctl-start, from the pll deck's .control before its transient, in the run's folder: writes
+# ctl_idd_header.spice from run.sp and starts benches/ctl_idd.sp there beside the deck, in the
+# background, holding an exclusive lock on ctl_idd.lock from before this returns until its run
+# has ended and left its exit status in ctl_idd.rc. The two runs need nothing of each other; the
+# deck waits for this one at its end (-ctl-wait), so both end inside the deck's run.
+proc pll_post::ctl_start {dir root} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set deck [file join $root benches ctl_idd.sp]
+    if {![file exists $deck]} { error "no deck $deck" }
+    set fh [open [file join $dir run.sp] r]; set text [read $fh]; close $fh
+    set fh [open [file join $dir ctl_idd_header.spice] w]
+    puts -nonewline $fh [ctl_header $text $env(PDK_ROOT)]
+    close $fh
+    file delete [file join $dir ctl_idd.rc]
+    set here [pwd]
+    cd $dir
+    # the shell takes the lock before it returns, and its background child inherits it (with the
+    # lock's descriptor) until ngspice has ended and the exit status is written
+    set rc [catch {exec sh -c {exec 9>ctl_idd.lock && flock -x 9 && { (ngspice -b "$0" >ctl_idd.log 2>&1; echo $? >ctl_idd.rc) & }} \
+        $deck </dev/null >/dev/null 2>/dev/null} msg]
+    cd $here
+    if {$rc} { error "ctl_idd: not started ($msg)" }
 }
 
 # The ctl_idd run's log: returns ctl_idd_ua. Over the averaged periods LOCK must stay high
@@ -105,23 +124,23 @@ proc pll_post::ctl_figure {text vdd} {
     return $f(ctl_idd_ua)
 }
 
-# Runs benches/ctl_idd.sp in dir (from the project's root, where the post starts) and returns
-# ctl_idd_ua.
+# Waits until the ctl_idd run in dir has ended (its lock is free).
+proc pll_post::ctl_wait {dir} {
+    set lock [file join $dir ctl_idd.lock]
+    if {![file exists $lock]} { error "ctl_idd: not started beside the deck (no ctl_idd.lock)" }
+    if {[catch {exec flock -s $lock true} msg]} { error "ctl_idd: cannot wait for its run ($msg)" }
+}
+
+# The ctl_idd run beside the deck, in dir: waits for it, then returns ctl_idd_ua. A run
+# not started (no lock), one that left no exit status, or one that failed, fails.
 proc pll_post::ctl_idd {dir vdd} {
-    global env
-    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set deck [file normalize benches/ctl_idd.sp]
-    if {![file exists $deck]} { error "no deck $deck" }
-    set fh [open [file join $dir ctl_idd_header.spice] w]
-    puts -nonewline $fh [ctl_header [array get env] $env(PDK_ROOT)]
-    close $fh
+    ctl_wait $dir
+    set rcf [file join $dir ctl_idd.rc]
+    if {![file exists $rcf]} { error "ctl_idd: its run left no exit status (ctl_idd.rc)" }
+    set fh [open $rcf r]; set rc [string trim [read $fh]]; close $fh
     set log [file join $dir ctl_idd.log]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $deck >$log 2>@1} msg]
-    cd $here
+    if {$rc ne "0"} { error "ctl_idd: ngspice failed (exit status '$rc'); see $log" }
     set fh [open $log r]; set text [read $fh]; close $fh
-    if {$rc} { error "ctl_idd: ngspice failed ($msg); see $log" }
     return [ctl_figure $text $vdd]
 }
 
@@ -185,7 +204,8 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ctl 0}} {
     if {$ctl} {
         lappend figs ctl_idd_ua {
             # the routed control logic locked with SSC_EN low, less what the deck counts of it
-            # (citclk_seq's kit cells, citclk_ssc's stand-in): mean current over ten REF periods
+            # (citclk_seq's kit cells, citclk_ssc's stand-in): mean current over ten REF periods,
+            # from the run that the deck started beside it
             set ctl_ua [ctl_idd [file dirname $path] $vdd]
         } idd_ua {
             # VDD plus IBIAS of the whole of citclk, locked: the deck's and the routed logic's part
@@ -252,6 +272,22 @@ proc pll_post::main {path prefix vdd {lock 0} {deep 0} {ctl 0}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] in {-ctl-start -ctl-wait}} {
+        # from the deck, in its run's folder (signoff sets no SIGNOFF_* there)
+        set flag [lindex $argv 0]
+        if {[llength $argv] != 1} { puts stderr "pll_post: $flag takes no arguments"; exit 2 }
+        if {[catch {
+            if {$flag eq "-ctl-start"} {
+                pll_post::ctl_start [pwd] [file dirname [file dirname [file normalize [info script]]]]
+            } else {
+                pll_post::ctl_wait [pwd]
+            }
+        } out]} {
+            puts stderr "pll_post: $flag: $out"
+            exit 1
+        }
+        exit 0
+    }
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     if {![info exists env(SIGNOFF_VDD)]} { puts stderr "pll_post: SIGNOFF_VDD is not set"; exit 2 }
     set lock 0

@@ -572,3 +572,11 @@ crossings), not from a committed bench.
   the p-tap and 0.35 round PA, with the script checking PA's enclosure; `make layout_rules`
   (tests/difftap11.drc, in make test) runs the rule on every drawn leaf, and divwin's planted
   fault divwin_nwell_tap puts the old edge back to check that it fails.
+- **CI did not finish within 120 minutes** (the landing's CI of 8f9365a; 136 minutes here):
+  the configurations ran side by side with more runs than cores at the start, the whole-PLL
+  decks took 75 to 90 minutes each on the loaded machine and each then ran its control logic's
+  current run (benches/ctl_idd.sp) after it, about 15 more, on the rows' path, and psel's open
+  configuration held three cores for an hour in runs to their 30-minute time-out, which fail
+  either way. Fix: the pll deck starts the ctl_idd run beside itself on its own header and
+  waits for it at its end (measure/pll_post.tcl -ctl-start, -ctl-wait: the same figure,
+  ctl_idd_ua 16.9323 at tt), and `make check` runs psel's configuration at nice 5.
