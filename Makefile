@@ -195,8 +195,8 @@ test: $(CTL_MODS:%=build/ctl/%.v) layout_rules
 	bash tests/ctl_bench.sh
 
 # The configurations run side by side, each into its own log, printed whole when all have
-# ended; fails when any run fails. citclk's run is bound by its whole-PLL decks (about 25 to 50
-# minutes a corner on one thread, each with its control logic's current run beside it), so the
+# ended; fails when any run fails. citclk's run is bound by its whole-PLL decks (41 to 44 minutes
+# a corner in CI's run of 9fdfd5a, each with its control logic's current run beside it), so the
 # others fit in the cores that it leaves. A configuration whose sign-off is open (signoff/pending:
 # psel, whose extracted bench fails its row) runs at nice 5, so that the cores go first to the
 # runs that sign off; its benches then run past their time-outs in CI, as they fail either way.

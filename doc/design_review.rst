@@ -129,8 +129,10 @@ The spread (issue: SSC_EN, psel, the modulator) answers three findings of the de
   tied low and SSC_EN low, and the recorded runs its RTL by d_cosim (`make deepest`, `make
   lockflag`). psel, an analog leaf of 221 MOSFETs, is in every whole-PLL deck: with it the pll
   bench holds 807 MOSFETs in citclk, and its first 0.6 us at tt ran in 356 s against 107 s
-  before (a whole corner about 30 to 40 minutes on one thread alone, 87 to 90 in CI's run of
-  8f9365a, and its post's routed-logic run about 15 more; its time-out is now 100 minutes). CI took 136 minutes (a fresh clone of 8f9365a, rc 0), over its 30-minute aim and over 120 (signoff/pending ci_time);
+  before (a whole corner at tt 3091 s on one thread here at one hour, 41 to 44 minutes in CI's
+  run of 9fdfd5a, each with its routed-logic run beside it; its time-out is 100 minutes). CI took
+  67 minutes (a fresh clone of 9fdfd5a, rc 0; `make check` runs psel's open configuration at
+  nice 5), over its 30-minute aim (signoff/pending ci_time);
   the deepest pattern on transistors is therefore the recorded run (pending
   pll_deepest_pattern); with about 790 MOSFETs in citclk its 7 us record ran past 90 minutes on
   one thread, and it is not measured yet.

@@ -43,7 +43,7 @@ follows the datasheet ([doc/datasheet.md](doc/datasheet.md)), which names each f
 the whole PLL's rows (function, lock time, ripple, phase offset) from the
 supply runs (`signoff sim signoff/citclk.toml pll --corner C --samples 0` with the deck of
 647df55; CI's run of 993ea34 printed the same), the supply current from the routed runs (the
-same deck's current and the post's ctl_idd run on the control logic as routed at 3cba61e), the
+same deck's current and benches/ctl_idd.sp's run on the control logic as routed at 3cba61e), the
 model's (`signoff sim signoff/citclk.toml model --corner tt,ss_cold,ff_hot`, and the spread's
 `ssc`) and `make test` at e6ce88f, `make flow` at 3cba61e, the other transistor rows from the CI run of commit f5b15eb; LOCK and the
 deepest spread pattern on transistors from the recorded run `make deepest` at 62efa3f (not
@@ -143,7 +143,7 @@ make check     # the tests: builds, runs the tcltest cases, the logic's reset te
 ```
 
 `bash .ci/run` is what CI runs: it installs what it uses and calls `make check`,
-then prints signoff/pending. A whole CI run took 136 minutes on 8 cores here (a fresh clone of 8f9365a with an empty HOME: SIGNOFF PASS for citclk, vco_core, ibias, div2 and divwin, OPEN for psel; 111 minutes for af58bd4), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side; on citclk the rows are bound by the whole PLL with psel (about 87 to 90 minutes of one thread a corner on the loaded machine in CI's run of 8f9365a, 75 to 80 in af58bd4's, then its post's run of the routed control logic, about 15) beside the 30 vco mismatch samples, then about 19 minutes for its four planted faults (12 in af58bd4's); `make` first runs the stock flow for that routed netlist (about 3.5 minutes); psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). While designing, `make sim BENCH=vco CORNER=ss_cold`
+then prints signoff/pending. A whole CI run took 67 minutes on 8 cores here (a fresh clone of 9fdfd5a with an empty HOME: SIGNOFF PASS for citclk, vco_core, ibias, div2 and divwin, OPEN for psel), against the project's 30-minute aim (signoff/pending ci_time): `make check` runs the citclk, vco_core, ibias, div2, divwin and psel configurations side by side, psel's, whose sign-off is open, at nice 5; on citclk the rows are bound by the three whole-PLL decks with psel (41 to 44 minutes each in that run, each with its control logic's current run beside it, 17 minutes) beside the 30 vco mismatch samples, then 11 minutes for its four planted faults; `make` first runs the stock flow for that routed netlist (about 3.5 minutes); psel's configuration spends two 30-minute time-outs in the same time (its extracted bench, then its fault). This machine's speed varies by up to about two times from hour to hour (signoff/pending ci_time), and CI's time with it; the landing's CI allows 120 minutes. While designing, `make sim BENCH=vco CORNER=ss_cold`
 runs one bench at one corner; `make deepest` runs the whole PLL at tt at the deepest spread
 pattern with the ctl's RTL (LOCK's delay too) and the model's same run (recorded, outside CI);
 `make lockflag` runs the whole PLL at tt with the lock detector's RTL; `make starts CORNER=tt`

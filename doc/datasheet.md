@@ -48,7 +48,10 @@ blocks, psel among them, are schematics), *schematic* (no drawn block in the ben
   at tt on the deck of a supply run (the deck unchanged since 647df55); at ss_cold and ff_hot
   benches/ctl_idd.sp alone at the corner with the post's header, added to the deck's
   idd_deck_ua of CI's run of 993ea34. CI's run of af58bd4 printed the same figures at all three
-  corners (idd_ua 647.079 / 603.163 / 811.863, the other pll figures as the supply runs').
+  corners (idd_ua 647.079 / 603.163 / 811.863, the other pll figures as the supply runs'). In
+  CI's run of 9fdfd5a the deck runs benches/ctl_idd.sp beside itself on its own header (the kit's
+  models as signoff writes them for the deck's corner): ctl_idd_ua 16.932 / 15.191 / 20.146,
+  idd_ua 647.079 / 603.163 / 811.846.
 
 Corners: tt (tt, 1.8 V, 25 C); ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high);
 ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Mismatch: 30 fixed-seed samples at
@@ -292,8 +295,10 @@ is met on psel's schematic (1 / 1 / 1, `--schematic` at bba15f8) and not on its 
 
 `benches/pll.sp`: EN low from the operating point, rising at 210 ns (mid REF period); 2.8 us,
 20 ps step; 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159 as Magic
-extracts its kit cells, with estimated wire loads), about 30 to 40 minutes a corner on one
-thread, and its post's ctl_idd run (the routed control logic, 3475 MOSFETs) about 15 to 20 more.
+extracts its kit cells, with estimated wire loads); at tt 3091 s on one thread here at one hour
+(its first 0.5 us 243 s at a faster one), 41 to 44 minutes a corner in CI's run of 9fdfd5a.
+Beside it the deck runs its control logic's current run (benches/ctl_idd.sp, the routed control
+logic, 3475 MOSFETs, 17 minutes in that run) on its own header, and waits for it at its end.
 The lock detector's input loads stand in for it (it only observes); estimated wire loads sit
 on the nets between blocks (spice/citclk.spice). Lock time is from EN's rise to the last
 8-CLK-period mean outside 396 to 404 MHz.
@@ -520,7 +525,7 @@ Locked, VDD plus IBIAS, SSC_EN low: 647.1 / 603.2 / 811.9 uA at tt / ss_cold / f
 bench, routed runs; the limit is 650 uA at tt): the whole-PLL deck's 630.2 / 588.0 / 791.7 uA
 and the routed control logic's 16.9 / 15.2 / 20.1 uA beyond what the deck counts of it. The
 deck holds citclk_seq's synthesised kit cells and citclk_ssc's input loads alone, so the pll
-bench's post runs the control logic as the kit's stock flow routes it (`make logic_ext` runs
+bench runs the control logic as the kit's stock flow routes it (`make logic_ext` runs
 the flow: its 6_final.v and 6_final.spef, turned by tools/logic_ext.py into
 build/logic/ext/citclk_ctl_routed.spice), locked at the same corner (benches/ctl_idd.sp: REF
 and FB in phase, WIN around FB's rise, LOCK high, the sequencer released), beside what the deck
