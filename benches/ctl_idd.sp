@@ -1,10 +1,10 @@
 citclk ctl_idd: the control logic's own supply current in the locked state, as routed
-* Started by the pll deck beside itself (measure/pll_post.tcl -ctl-start) in the pll run's folder at
-* the same corner; the pll bench's post (-ctl) adds the mean current to pll.idd_ua. The whole-PLL deck carries citclk_seq as its
-* synthesised kit cells with estimated wire loads and citclk_ssc as input loads alone
-* (spice/citclk_ssc_load.spice), yet the routed block (make logic_ext: the kit's stock OpenROAD
-* flow) adds the gated clocks' trees, hold and placement buffers and its routed wiring, all on
-* citclk's one VDD.
+* Started by the pll deck beside itself (measure/pll_post.tcl -ctl-start) in the pll run's folder
+* at the same corner; the pll bench's post (-ctl) adds the mean current to pll.idd_ua. The
+* whole-PLL deck carries citclk_seq as its synthesised kit cells with estimated wire loads and
+* citclk_ssc as input loads alone (spice/citclk_ssc_load.spice), yet the routed block (make
+* logic_ext: the kit's stock OpenROAD flow) adds the gated clocks' trees, hold and placement
+* buffers and its routed wiring, all on citclk's one VDD.
 * VDD feeds the routed block (citclk_ctl_routed: its kit cells as Magic extracts them, each net's
 * SPEF capacitance) and the two buffers that stand for div8's FB and WIN outputs; VDDS feeds what
 * the pll deck counts of the control logic, citclk_seq (extracted cells, estimated wire loads) and

@@ -1,15 +1,15 @@
 citclk pll bench: the whole PLL in transistors, EN rising at 210 ns, 2.8 us
-* 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159), about 890 in the
-* deck with the bench's kit cells. At the 20 ps step the tt deck ran 3091 s whole on one thread
-* at one hour of this machine, and its first 0.5 us 243 s at another (165 s with a kit clkbuf_4
-* in psel's place), as the machine's speed varies; 41 to 44 minutes a corner in CI's run of 9fdfd5a. The lock
-* detector and the spread's modulator only observe, or stay idle with SSC_EN low, so this deck carries their
-* input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make lockflag` and `make
-* deepest` build decks with their RTL by d_cosim (spice/citclk_ssc_cosim.spice), recorded runs.
-* Their kit cells' own current, and what the routed block adds to the sequencer's (clock trees,
-* hold and port buffers, routed wiring), is measured apart: the pll bench's post
-* (measure/pll_post.tcl -ctl) adds the current of benches/ctl_idd.sp, which this deck starts
-* beside itself at the same corner.
+* 843 MOSFETs in citclk (psel 221, the VCO core 189, the EN sequencer 159), about 890 in the deck
+* with the bench's kit cells. At the 20 ps step the tt deck ran 3091 s whole on one thread at one
+* hour of this machine, and its first 0.5 us 243 s at another (165 s with a kit clkbuf_4 in psel's
+* place), as the machine's speed varies; 41 to 44 minutes a corner in CI's run of 9fdfd5a. The
+* lock detector and the spread's modulator only observe, or stay idle with SSC_EN low, so this
+* deck carries their input loads alone with ADV tied low (spice/citclk_ssc_load.spice); `make
+* lockflag` and `make deepest` build decks with their RTL by d_cosim
+* (spice/citclk_ssc_cosim.spice), recorded runs. Their kit cells' own current, and what the routed
+* block adds to the sequencer's (clock trees, hold and port buffers, routed wiring), is measured
+* apart: the pll bench's post (measure/pll_post.tcl -ctl) adds the current of benches/ctl_idd.sp,
+* which this deck starts beside itself at the same corner.
 .include spice/div8.spice
 * the EN sequencer's kit cells as Magic extracts them, with estimated wire loads (make logic_ext)
 .include build/logic/ext/cells.spice
