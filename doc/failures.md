@@ -579,4 +579,6 @@ crossings), not from a committed bench.
   configuration held three cores for an hour in runs to their 30-minute time-out, which fail
   either way. Fix: the pll deck starts the ctl_idd run beside itself on its own header and
   waits for it at its end (measure/pll_post.tcl -ctl-start, -ctl-wait: the same figure,
-  ctl_idd_ua 16.9323 at tt), and `make check` runs psel's configuration at nice 5.
+  ctl_idd_ua 16.9323 at tt), and `make check` runs psel's configuration at nice 5. Tried first
+  and left out: the post waiting for a run that the deck left behind; signoff ends what a deck
+  leaves running when the deck exits, so that run was cut off with no exit status.
